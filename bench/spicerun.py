@@ -1,0 +1,118 @@
+# ============================================================================
+# spicerun.py        ngspice runs for the command benches
+# ============================================================================
+
+import os
+import re
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+
+SPICEINIT = """set num_threads=1
+set ng_nomodcheck
+set norefvalue
+set numdgt=10
+set ngbehavior=hsa
+"""
+
+NUMBER = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_.]*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?[a-zA-Z]*)(?:\s|$)")
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+# ---------------------------------------------------------------- corner
+
+def corner():
+    """Corner name, supply, temperature and parameters as signoff sets them."""
+    missing = [key for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR") if not os.environ.get(key)]
+    if missing:
+        raise SimulationError("not started by signoff: " + ", ".join(missing) + " unset")
+    return {
+        "name": os.environ.get("SIGNOFF_CORNER", ""),
+        "vdd": float(os.environ["SIGNOFF_VDD"]),
+        "temp": float(os.environ["SIGNOFF_TEMP"]),
+        "coil_q": float(os.environ.get("SIGNOFF_COIL_Q", "11")),
+        "header": Path(os.environ["SIGNOFF_HEADER"]),
+        "netlist": Path(os.environ["SIGNOFF_NETLIST"]),
+        "dir": Path(os.environ["SIGNOFF_DIR"]),
+    }
+
+
+def run_folder(name):
+    """A folder of its own for one ngspice run, under the bench's run folder."""
+    folder = corner()["dir"] / name
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    return folder
+
+
+# ---------------------------------------------------------------- runs
+
+def deck(title, body, stdcells=False, extra=()):
+    """A whole deck: title, the corner's header and cells, then the body."""
+    where = corner()
+    lines = [f"* {title}", f".include {where['header']}", f".include {where['netlist']}"]
+    if stdcells:
+        lines.append(f".include {STDCELLS}")
+    lines += [f".include {path}" for path in extra]
+    return "\n".join(lines) + "\n" + body.rstrip() + "\n.end\n"
+
+
+def run(name, text, minutes=30):
+    """Run one deck in batch mode and return its printed figures and log.
+
+    Any ngspice error, a failed measure or a time-out raises SimulationError.
+    """
+    folder = run_folder(name)
+    path = folder / f"{name}.spice"
+    path.write_text(text)
+    log = folder / f"{name}.log"
+    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    try:
+        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=subprocess.PIPE,
+                                stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL, timeout=minutes * 60)
+    except subprocess.TimeoutExpired:
+        raise SimulationError(f"{name}: ngspice ran past {minutes} minutes") from None
+    output = result.stdout.decode(errors="replace")
+    log.write_text(output)
+    seconds = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+    problems = [line for line in output.splitlines()
+                if re.search(r"\berror\b|failed|not available|no such vector|singular|timestep too small",
+                             line, re.IGNORECASE)]
+    if result.returncode != 0 or problems:
+        raise SimulationError(f"{name}: ngspice failed ({result.returncode}): "
+                              + "; ".join(problems[:3]) + f"; see {log}")
+    return figures(output), folder, seconds
+
+
+def figures(text):
+    """Every 'name = number' line printed by the deck, last value of each name kept."""
+    found = {}
+    for line in text.splitlines():
+        match = NUMBER.match(line)
+        if match:
+            found[match.group(1).lower()] = spice_number(match.group(2))
+    return found
+
+
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
+
+
+def spice_number(text):
+    match = re.fullmatch(r"([-+0-9.eE]+?)(meg|[fpnumkgt])?[a-zA-Z]*", text.strip(), re.IGNORECASE)
+    if not match:
+        raise ValueError(f"not a number: {text!r}")
+    value = float(match.group(1))
+    return value * SCALE[match.group(2).lower()] if match.group(2) else value
+
+
+def emit(name, value, digits=6):
+    """Print one figure as signoff reads it."""
+    print(f"{name} = {value:.{digits}g}")
+    sys.stdout.flush()
