@@ -4,6 +4,7 @@
 
 SIGNOFF  ?= signoff
 PYTHON   ?= python3
+PDK_ROOT ?= /opt/pdk
 CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER   ?= tt
@@ -33,8 +34,27 @@ varactor-map:
 unit:
 	$(PYTHON) -m pytest -q tests
 
-logic:
-	$(MAKE) -C tb
+LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+
+logic: build/pll_ctrl_synth.stat
+	iverilog -g2012 -Wall -o build/pll_ctrl_reset_tb.vvp tb/pll_ctrl_reset_tb.sv rtl/pll_ctrl.sv
+	vvp -n build/pll_ctrl_reset_tb.vvp
+	iverilog -g2012 -Wall -o build/pll_ctrl_tb.vvp tb/pll_ctrl_tb.sv rtl/pll_ctrl.sv
+	vvp -n build/pll_ctrl_tb.vvp
+	iverilog -g2012 -o build/pll_ctrl_cosim.vvp rtl/pll_ctrl_cosim.sv rtl/pll_ctrl.sv
+	ngspice -b bench/cosim_smoke.spice
+
+build/pll_ctrl_synth.stat: rtl/pll_ctrl.sv
+	mkdir -p build
+	yosys -q -l build/pll_ctrl_synth.log -p "read_liberty -lib $(LIBERTY); \
+	    read_slang rtl/pll_ctrl.sv --top pll_ctrl; synth -flatten -top pll_ctrl; \
+	    select -assert-none t:\$$_DLATCH* t:\$$_SR_* t:\$$dlatch* t:\$$adlatch*; \
+	    dfflibmap -liberty $(LIBERTY) -dont_use *lpflow*; \
+	    abc -liberty $(LIBERTY) -dont_use *lpflow*; opt_clean -purge; \
+	    hilomap -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO; \
+	    select -assert-none t:*__dl* t:*isolatch*; check -assert; \
+	    tee -q -o $@ stat -liberty $(LIBERTY)"
+	grep " cells" $@
 
 test: unit logic signoff pending
 
