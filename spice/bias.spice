@@ -1,0 +1,64 @@
+* ============================================================================
+* bias.spice        constant-gm bias, reference and common mode
+* ============================================================================
+
+.subckt bias en iref_cp iref_vco vref vcm vdd vss
+
+* ---------------------------------------------------------------- enable
+XMEP enb en vdd vdd sky130_fd_pr__pfet_01v8 w=1   l=0.15 nf=1 ad=0.29  as=0.29  pd=2.58 ps=2.58
+XMEN enb en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* ---------------------------------------------------------------- beta multiplier
+* 10 uA a side, M2 four times M1. At this current the Vgs of M1 (vref)
+* moves only 8 mV from -40 to 105 C at tt.
+XM1 nb nb vss vss sky130_fd_pr__nfet_01v8 w=4  l=2 nf=1 ad=1.16 as=1.16 pd=8.58  ps=8.58
+XM2 pb nb rs  vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+XRS rs vss vss sky130_fd_pr__res_high_po w=0.35 l=7.9
+
+* LVT mirrors, the standard PMOS needs about 1.1 V Vsg at 10 uA
+XM3 nb pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=2 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XM4 pb pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=2 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+* ---------------------------------------------------------------- start-up and shutdown
+* The weak pull-up holds kick high until the core conducts, then XMSN
+* pulls it low, so the start-up draws well under 1 uA once running.
+XMSP kick enb  vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20   nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMSN kick nb   vss vss sky130_fd_pr__nfet_01v8 w=1    l=1    nf=1 ad=0.29   as=0.29   pd=2.58 ps=2.58
+XMSK pb   kick nb  vss sky130_fd_pr__nfet_01v8 w=1    l=1    nf=1 ad=0.29   as=0.29   pd=2.58 ps=2.58
+XMSD kick enb  vss vss sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 nf=1 ad=0.145  as=0.145  pd=1.58 ps=1.58
+XMOP pb   en   vdd vdd sky130_fd_pr__pfet_01v8 w=1    l=0.15 nf=1 ad=0.29   as=0.29   pd=2.58 ps=2.58
+XMON nb   enb  vss vss sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 nf=1 ad=0.145  as=0.145  pd=1.58 ps=1.58
+
+* ---------------------------------------------------------------- reference
+* vref is the Vgs of a copy of M1 at 10 uA. The regulator mirrors it by
+* placing its own w 4, l 2 sinks on vref.
+XM5 vref pb   vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=2 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMR vref vref vss vss sky130_fd_pr__nfet_01v8     w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58  ps=8.58
+XCR vref vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+
+* ---------------------------------------------------------------- vref over resistor
+* amplifier, 10 uA tail, LVT inputs for tail headroom at 0.76 V
+XMT  tail nb   vss  vss sky130_fd_pr__nfet_01v8     w=4   l=2    nf=1 ad=1.16  as=1.16  pd=8.58  ps=8.58
+XMA1 oa   vref tail vss sky130_fd_pr__nfet_01v8_lvt w=10  l=1    nf=2 ad=1.45  as=2.9   pd=10.58 ps=21.16
+XMA2 og   vr   tail vss sky130_fd_pr__nfet_01v8_lvt w=10  l=1    nf=2 ad=1.45  as=2.9   pd=10.58 ps=21.16
+XMA3 oa   oa   vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=5   l=2    nf=1 ad=1.45  as=1.45  pd=10.58 ps=10.58
+XMA4 og   oa   vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=5   l=2    nf=1 ad=1.45  as=1.45  pd=10.58 ps=10.58
+XCA og vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XMAD og   enb  vss  vss sky130_fd_pr__nfet_01v8     w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58  ps=1.58
+
+* follower and resistor, 25 uA, LVT follower keeps og below 1.45 V
+XMF pd og vr  vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 nf=4 ad=2.9  as=4.35 pd=21.16 ps=31.74
+XRCP vr vss vss sky130_fd_pr__res_high_po w=0.35 l=29.3
+XMD pd pd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2   nf=2 ad=1.45 as=2.9  pd=10.58 ps=21.16
+
+* ---------------------------------------------------------------- outputs
+* L 2 mirrors hold the currents within 1% over 0.5 to 0.8 V of compliance
+XMCP iref_cp  pd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2 nf=2 ad=1.45 as=2.9  pd=10.58 ps=21.16
+XMVC iref_vco pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=25 l=2 nf=5 ad=4.35 as=4.35 pd=31.74 ps=31.74
+
+* common mode, 25 uA into a resistor of the same kind as XRCP
+XMCM vcm pd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+XRCM vcm vss vss sky130_fd_pr__res_high_po w=0.35 l=37.4
+XCCM vcm vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40
+
+.ends bias

@@ -9,3 +9,19 @@ A steady phase error that raised win in every reference cycle kept locked high i
 ## 2 Logic clocked twice by one clk edge in co-simulation
 
 With separate low and high thresholds the adc_bridge emits an unknown state during each edge, and Icarus counts 0 to x and x to 1 as two rising edges, so lock came early and a win pulse was missed in the ngspice smoke run. The bridges now use one threshold at half the supply.
+
+## 3 Regulator decoupling wired as a weak capacitor
+
+The MOS decoupling on vreg had its gate on vss and its drain on vreg, so each device gave about 13 fF and the regulator's loop crossed over near 35 MHz. The gates now sit on vreg.
+
+## 4 Regulator limit cycle
+
+The current-loaded output and the high-gain error amplifier formed two integrators, and the pass device at L 0.15 um had only about 230 ohm of output resistance, so the regulator oscillated in a large limit cycle. The amplifier output now carries a resistor and capacitor zero, the pass gate driver is degenerated and the pass device is drawn at L 0.5 um.
+
+## 5 Regulator good flag glitched at enable
+
+good went high for a moment when en rose, because the comparator output floated high while its tail was still off. The comparator output is now pulled low while en is low.
+
+## 6 Disabled regulator loaded the reference
+
+With the regulator disabled, its soft-start discharge switch drew 3 uA from vref and pulled it 32 mV low. A series switch, open while en is low, now isolates the soft-start path from vref.
