@@ -25,3 +25,19 @@ good went high for a moment when en rose, because the comparator output floated 
 ## 6 Disabled regulator loaded the reference
 
 With the regulator disabled, its soft-start discharge switch drew 3 uA from vref and pulled it 32 mV low. A series switch, open while en is low, now isolates the soft-start path from vref.
+
+## 7 CML latches did not regenerate
+
+The first div2_cml gave outputs of 0.1 V, because its tail mirror sat in triode and the regular-Vt data and hold pairs of 4 um had too little gain. The pairs are now LVT devices of 8 um and the tail is wider, at L 0.25 um.
+
+## 8 CML divider held at its balanced point
+
+The exactly symmetric divider stayed at its balanced operating point in simulation and never divided. One load resistor is drawn about 1% long, which starts it without an initial condition.
+
+## 9 Second divider stage at low tank swing
+
+At ss, 4.6 GHz and 0.3 V of tank swing, the second div2_cml did not divide, because the first stage's output swing was too small for the second stage's clock pair. The load is now 600 ohm and the clock pair is 12 um wide.
+
+## 10 Operating point of the dynamic dividers
+
+At ff the divider deck's operating point stopped with a gmin-stepping failure, because the TSPC stages' dynamic nodes float at DC. The decks that hold TSPC stages set gminsteps=0, so that ngspice goes straight to source stepping.
