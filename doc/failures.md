@@ -41,3 +41,11 @@ At ss, 4.6 GHz and 0.3 V of tank swing, the second div2_cml did not divide, beca
 ## 10 Operating point of the dynamic dividers
 
 At ff the divider deck's operating point stopped with a gmin-stepping failure, because the TSPC stages' dynamic nodes float at DC. The decks that hold TSPC stages set gminsteps=0, so that ngspice goes straight to source stepping.
+
+## 11 Static offset from unequal switch drivers
+
+up was driven through a buffer and upb through an inverter, so both PMOS steering switches were open at every fall of up, which gave about 45 ps of static offset. Every switch gate is now driven by one inverter from the flip-flop's Q or Q_N.
+
+## 12 up lagged dn at the pump switches
+
+A wide LVT PMOS steering switch loaded the up drivers, so up lagged dn by about 100 ps and the static offset was 16 ps at tt. The switches are now regular pfet_01v8 devices (w 16, L 0.15) driven by inv_4 on up and inv_2 on dn, and the offset is 3 ps.
