@@ -5,7 +5,7 @@
 `timescale 1ns / 1ps
 
 module pll_ctrl #(
-    parameter logic [3:0] BAND_PRESET = 4'd8
+    parameter logic [3:0] BAND_PRESET = 4'd6
 ) (
     input  logic       clk,
     input  logic       rst_n,

@@ -7,7 +7,7 @@
 `timescale 1ns / 1ps
 
 module pll_ctrl_cosim #(
-    parameter logic [3:0] BAND_PRESET = 4'd8
+    parameter logic [3:0] BAND_PRESET = 4'd6
 ) (
     input  logic [18:0] spice_in,
     output logic [25:0] spice_out

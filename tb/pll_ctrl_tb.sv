@@ -209,7 +209,7 @@ module pll_ctrl_tb;
         read_register(CTRL, value);
         result("CTRL reset 0x00", value === 8'h00, $sformatf("0x%02h", value));
         read_register(BAND, value);
-        result("BAND reset 0x08", value === 8'h08 && band === 4'd8, $sformatf("0x%02h", value));
+        result("BAND reset 0x06", value === 8'h06 && band === 4'd6, $sformatf("0x%02h", value));
         result("BAND reset 0x05 with BAND_PRESET 5", preset_band === 4'd5, $sformatf("%0d", preset_band));
         read_register(ICP, value);
         result("ICP reset 0x0b", value === 8'h0b && icp_code === 5'd11, $sformatf("0x%02h", value));

@@ -49,3 +49,23 @@ up was driven through a buffer and upb through an inverter, so both PMOS steerin
 ## 12 up lagged dn at the pump switches
 
 A wide LVT PMOS steering switch loaded the up drivers, so up lagged dn by about 100 ps and the static offset was 16 ps at tt. The switches are now regular pfet_01v8 devices (w 16, L 0.15) driven by inv_4 on up and inv_2 on dn, and the offset is 3 ps.
+
+## 13 Tank start by initial condition stalled the simulator
+
+An initial-condition difference across the tank nodes forced 57 mA through the ideal coil at the operating point, and ngspice stalled. The oscillator bench starts the tank with a short current pulse, and the closed loop uses a difference of a few millivolts.
+
+## 14 Standard-Vt core starved on 1.4 V
+
+A complementary core of standard-Vt devices on the 1.4 V rail drew only 0.7 mA, with its tail in deep triode. Both pairs are now LVT devices, with widths set by the start-up loop gain.
+
+## 15 Varactor tuned the wrong way
+
+A pfet_01v8 inversion varactor on a 1.4 V tank either tuned the wrong way or had a U-shaped C-V curve over 0.35 to 1.45 V. The varactor now uses accumulation fingers with source and drain on vss and MIM-coupled gates biased from vreg, which needs vreg as a fifth port.
+
+## 16 Band steps at time zero corrupted the sweep
+
+Band bits driven by a step at time zero charged the bank's bias network for about 15 ns, which corrupted the first points of each band sweep. The bench drives the band bits at DC.
+
+## 17 Tuning gain too low at the range ends
+
+A varactor of two sections gave only 37 to 47 MHz/V at the ends of the control range at ss and ff. A third section, with gate biases at 1.4, 1.1 and 0.6 V, spreads the gain over the range.
