@@ -198,6 +198,38 @@ def settling(edge_times, errors, cycles=CYCLES, band_ps=BAND_PS, drift_ps=DRIFT_
     return Settling(bool(settled), spread, drift, settle_time, band_ps, drift_ps)
 
 
+# ---------------------------------------------------------------- transistor check
+
+def divide_counts(fb_edges, out_edges):
+    """Output edges counted in each feedback period, first to last fb edge."""
+    fb_edges = np.asarray(fb_edges, dtype=float)
+    out_edges = np.asarray(out_edges, dtype=float)
+    if len(fb_edges) < 2:
+        raise WaveformError(f"{len(fb_edges)} feedback edges, at least 2 needed for a count")
+    return [int(np.count_nonzero((out_edges > start) & (out_edges <= stop)))
+            for start, stop in zip(fb_edges, fb_edges[1:])]
+
+
+def correction_signs(edge_times, errors, time, vctrl, before=1e-9, after=6e-9, least=20e-12):
+    """For each phase error above least, whether vctrl stepped the same way.
+
+    The step is vctrl after the reference edge less vctrl before it. A
+    positive error (fb late) must raise vctrl, since the tuning gain is
+    positive. Edges too close to the end of the record are left out.
+    """
+    time = np.asarray(time, dtype=float)
+    vctrl = np.asarray(vctrl, dtype=float)
+    signs = []
+    for edge, error in zip(edge_times, errors):
+        if abs(error) < least or edge - before < time[0] or edge + after > time[-1]:
+            continue
+        step = np.interp(edge + after, time, vctrl) - np.interp(edge - before, time, vctrl)
+        signs.append(bool(np.sign(step) == np.sign(error)))
+    if not signs:
+        raise WaveformError("no phase error large enough to judge the sign of the correction")
+    return signs
+
+
 # ---------------------------------------------------------------- loop figures
 
 @dataclass(frozen=True)

@@ -43,14 +43,15 @@ iref   0    iref {iref:.5g}
 """
 
 # Cloadp and Cloadn stand in for the input networks of the first div2_cml
-# and the outbuf, estimate.
+# (33 fF a side, div bench) and the outbuf (26 fF differential, regulator
+# bench), with 8 fF of wire.
 TANK = """
 Xcoil  outp outn ct vss                 coil
 Xvco   outp outn iref vreg vss          vco
 Xvar   outp outn ctrl vreg vss          varactor
 Xbank  outp outn b0 b1 b2 b3 vdd vss    capbank
-Cloadp outp vss 60f
-Cloadn outn vss 60f
+Cloadp outp vss 93f
+Cloadn outn vss 93f
 vss    vss  0   0
 rctrl  vctrl ctrl 100
 ikick  outp outn pulse(0 2m 20p 10p 10p 100p 1)
@@ -163,10 +164,38 @@ def crossings(rows, start, stop):
     return times
 
 
-def sweep(code):
+def ramp_capacitance(rows, centre):
+    """Mean current into ctrl while the ramp crosses centre +- 50 mV, over its slope."""
+    begin = RAMP[1][0] * 1e-9 + (centre - 0.05 - RAMP[1][1]) / RAMP_SLOPE
+    stop = begin + 0.1 / RAMP_SLOPE
+    span = [row for row in rows if begin <= row[0] <= stop]
+    charge = sum((b[0] - a[0]) * (a[4] + b[4]) / 2 for a, b in zip(span, span[1:]))
+    return -charge / (span[-1][0] - span[0][0]) / RAMP_SLOPE
+
+
+def standin_supply():
+    """Stand-in sources at the operating point of the bias and regulator blocks."""
+    figs, folder, seconds = spicerun.run("supply", supply_deck())
+    return STANDIN.format(vreg=figs["vreg_dc"], iref=figs["iref_vco"]), seconds
+
+
+def band_curve(code, supply):
+    """Frequency in GHz against vctrl of one band, on the stand-in sources."""
     figs, folder, seconds = spicerun.run(f"band{code:02d}", band_deck(code, supply))
-    curve = [(volts, figs[f"point{index}"] / 1e9) for index, volts in enumerate(STEPS_V)]
-    return code, curve, seconds
+    return [(volts, figs[f"point{index}"] / 1e9) for index, volts in enumerate(STEPS_V)], seconds
+
+
+def control_capacitance(code, lock_v):
+    """Capacitance at vctrl in F at both ends of the range, oscillator running, with the point run's rows."""
+    figs, folder, seconds = spicerun.run("point", point_deck(code, lock_v))
+    rows = read(folder / "point.txt", 5)
+    return rows, {volts: ramp_capacitance(rows, volts) for volts in (STEPS_V[0], STEPS_V[-1])}, seconds
+
+
+def lock_voltage(curve):
+    """vctrl at which the curve crosses the target frequency."""
+    return next(v0 + (TARGET_GHZ - f0) * (v1 - v0) / (f1 - f0)
+                for (v0, f0), (v1, f1) in zip(curve, curve[1:]) if f0 <= TARGET_GHZ <= f1)
 
 
 def interpolate(curve, volts):
@@ -184,99 +213,92 @@ def gain(curve, volts):
     raise ValueError(volts)
 
 
-# ---------------------------------------------------------------- bands
+def main():
+    # ---------------------------------------------------------------- bands
 
-figs, folder, cpu = spicerun.run("supply", supply_deck())
-supply = STANDIN.format(vreg=figs["vreg_dc"], iref=figs["iref_vco"])
+    supply, cpu = standin_supply()
 
-with ThreadPoolExecutor(max_workers=2) as pool:
-    results = list(pool.map(sweep, BANDS))
-curves = {code: curve for code, curve, _ in results}
-cpu += sum(seconds for _, _, seconds in results)
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        results = list(pool.map(lambda code: band_curve(code, supply), BANDS))
+    curves = {code: curve for code, (curve, _) in zip(BANDS, results)}
+    cpu += sum(seconds for _, seconds in results)
 
-for code in BANDS:
-    print(f"# band {code:2d}: " + " ".join(f"{f:.4f}" for _, f in curves[code]))
+    for code in BANDS:
+        print(f"# band {code:2d}: " + " ".join(f"{f:.4f}" for _, f in curves[code]))
 
-low = {code: curves[code][0][1] for code in BANDS}
-high = {code: curves[code][-1][1] for code in BANDS}
-tap = {code: interpolate(curves[code], TAP_V) for code in BANDS}
-gains = [gain(curves[code], (v0 + v1) / 2) for code in BANDS
-         for (v0, _), (v1, _) in zip(curves[code], curves[code][1:])]
+    low = {code: curves[code][0][1] for code in BANDS}
+    high = {code: curves[code][-1][1] for code in BANDS}
+    tap = {code: interpolate(curves[code], TAP_V) for code in BANDS}
+    gains = [gain(curves[code], (v0 + v1) / 2) for code in BANDS
+             for (v0, _), (v1, _) in zip(curves[code], curves[code][1:])]
 
-overlap = min(min(high[code], high[code + 1]) - max(low[code], low[code + 1]) for code in range(15))
-steps = [abs(tap[code] - tap[code + 1]) for code in range(15)]
+    overlap = min(min(high[code], high[code + 1]) - max(low[code], low[code + 1]) for code in range(15))
+    steps = [abs(tap[code] - tap[code + 1]) for code in range(15)]
 
-spicerun.emit("f_low_ghz", min(low.values()))
-spicerun.emit("f_high_ghz", max(high.values()))
-spicerun.emit("overlap_mhz", overlap * 1e3)
-spicerun.emit("band_step_mhz", max(steps) * 1e3)
-spicerun.emit("band_step_min_mhz", min(steps) * 1e3)
-spicerun.emit("reach_up_mhz", min(high[code] - tap[code] for code in BANDS) * 1e3)
-spicerun.emit("reach_down_mhz", min(tap[code] - low[code] for code in BANDS) * 1e3)
-spicerun.emit("kvco_min_mhz_per_v", min(gains))
-spicerun.emit("kvco_max_mhz_per_v", max(gains))
+    spicerun.emit("f_low_ghz", min(low.values()))
+    spicerun.emit("f_high_ghz", max(high.values()))
+    spicerun.emit("overlap_mhz", overlap * 1e3)
+    spicerun.emit("band_step_mhz", max(steps) * 1e3)
+    spicerun.emit("band_step_min_mhz", min(steps) * 1e3)
+    spicerun.emit("reach_up_mhz", min(high[code] - tap[code] for code in BANDS) * 1e3)
+    spicerun.emit("reach_down_mhz", min(tap[code] - low[code] for code in BANDS) * 1e3)
+    spicerun.emit("kvco_min_mhz_per_v", min(gains))
+    spicerun.emit("kvco_max_mhz_per_v", max(gains))
 
-# ---------------------------------------------------------------- preset band
+    # ---------------------------------------------------------------- preset band
 
-preset = min(BANDS, key=lambda code: abs(tap[code] - TARGET_GHZ))
-curve = curves[preset]
-if not low[preset] <= TARGET_GHZ <= high[preset]:
-    raise spicerun.SimulationError(f"band {preset} does not reach {TARGET_GHZ} GHz")
-lock_v = next(v0 + (TARGET_GHZ - f0) * (v1 - v0) / (f1 - f0)
-              for (v0, f0), (v1, f1) in zip(curve, curve[1:]) if f0 <= TARGET_GHZ <= f1)
+    preset = min(BANDS, key=lambda code: abs(tap[code] - TARGET_GHZ))
+    curve = curves[preset]
+    if not low[preset] <= TARGET_GHZ <= high[preset]:
+        raise spicerun.SimulationError(f"band {preset} does not reach {TARGET_GHZ} GHz")
+    lock_v = lock_voltage(curve)
 
-kvco_lock = gain(curve, lock_v)
-spicerun.emit("preset_band", preset)
-spicerun.emit("kvco_lock_mhz_per_v", kvco_lock)
-spicerun.emit("kvco_low_mhz_per_v", gain(curve, STEPS_V[0]))
-spicerun.emit("kvco_high_mhz_per_v", gain(curve, STEPS_V[-1]))
+    kvco_lock = gain(curve, lock_v)
+    spicerun.emit("preset_band", preset)
+    spicerun.emit("kvco_lock_mhz_per_v", kvco_lock)
+    spicerun.emit("kvco_low_mhz_per_v", gain(curve, STEPS_V[0]))
+    spicerun.emit("kvco_high_mhz_per_v", gain(curve, STEPS_V[-1]))
 
-# ---------------------------------------------------------------- operating point and control capacitance
+    # ---------------------------------------------------------------- operating point and control capacitance
 
-figs, folder, seconds = spicerun.run("point", point_deck(preset, lock_v))
-cpu += seconds
-rows = read(folder / "point.txt", 5)
-start, stop = (edge * 1e-9 for edge in PLATEAU_NS)
-settled = [row for row in rows if start <= row[0] <= stop]
-times = crossings(settled, start, stop)
-whole = [row for row in settled if times[0] <= row[0] <= times[-1]]
+    rows, capacitance, seconds = control_capacitance(preset, lock_v)
+    cpu += seconds
+    start, stop = (edge * 1e-9 for edge in PLATEAU_NS)
+    settled = [row for row in rows if start <= row[0] <= stop]
+    times = crossings(settled, start, stop)
+    whole = [row for row in settled if times[0] <= row[0] <= times[-1]]
 
-spicerun.emit("tank_cm_v", sum((row[1] + row[2]) / 2 for row in whole) / len(whole))
-spicerun.emit("swing_v", max(abs(row[1] - row[2]) for row in whole))
-spicerun.emit("core_ma", sum(row[3] for row in whole) / len(whole) * 1e3)
-spicerun.emit("vreg_v", sum(row[5] for row in whole) / len(whole))
+    spicerun.emit("tank_cm_v", sum((row[1] + row[2]) / 2 for row in whole) / len(whole))
+    spicerun.emit("swing_v", max(abs(row[1] - row[2]) for row in whole))
+    spicerun.emit("core_ma", sum(row[3] for row in whole) / len(whole) * 1e3)
+    spicerun.emit("vreg_v", sum(row[5] for row in whole) / len(whole))
 
-# The sweep points read about 10 MHz low against this plateau, because they
-# start from rest on the stand-in sources. The lock voltage is corrected once
-# with the local gain and then checked on the regulated supply.
-settled_ghz = (len(times) - 1) / (times[-1] - times[0]) / 1e9
-lock_v -= (settled_ghz - TARGET_GHZ) * 1e3 / kvco_lock
-figs, folder, seconds = spicerun.run("check", check_deck(preset, lock_v))
-cpu += seconds
-spicerun.emit("vctrl_lock_v", lock_v)
-spicerun.emit("f_lock_ghz", figs["f_check"] / 1e9)
+    # The sweep points read about 10 MHz low against this plateau, because they
+    # start from rest on the stand-in sources. The lock voltage is corrected once
+    # with the local gain and then checked on the regulated supply.
+    settled_ghz = (len(times) - 1) / (times[-1] - times[0]) / 1e9
+    lock_v -= (settled_ghz - TARGET_GHZ) * 1e3 / kvco_lock
+    figs, folder, seconds = spicerun.run("check", check_deck(preset, lock_v))
+    cpu += seconds
+    spicerun.emit("vctrl_lock_v", lock_v)
+    spicerun.emit("f_lock_ghz", figs["f_check"] / 1e9)
 
 
-def ramp_capacitance(centre):
-    """Mean current into ctrl while the ramp crosses centre +- 50 mV, over its slope."""
-    begin = RAMP[1][0] * 1e-9 + (centre - 0.05 - RAMP[1][1]) / RAMP_SLOPE
-    stop = begin + 0.1 / RAMP_SLOPE
-    span = [row for row in rows if begin <= row[0] <= stop]
-    charge = sum((b[0] - a[0]) * (a[4] + b[4]) / 2 for a, b in zip(span, span[1:]))
-    return -charge / (span[-1][0] - span[0][0]) / RAMP_SLOPE
+    spicerun.emit("cvctrl_low_ff", capacitance[STEPS_V[0]] * 1e15)
+    spicerun.emit("cvctrl_high_ff", capacitance[STEPS_V[-1]] * 1e15)
+
+    # ---------------------------------------------------------------- start-up gain
+    # Loop gain at start-up is the pair conductance over the tank conductance,
+    # both taken where the admittance is real.
+
+    figs, folder, seconds = spicerun.run("startup", startup_deck(preset, lock_v))
+    cpu += seconds
+    points = [(row[0], row[1], row[2]) for row in read(folder / "admittance.txt", 2)]
+    resonance = next(a for a, b in zip(points, points[1:]) if a[2] * b[2] <= 0)
+    pair = (figs["gm_n"] + figs["gm_p"]) / 2
+    spicerun.emit("startup_gain", pair / (resonance[1] + pair))
+    spicerun.emit("cpu_s", cpu)
 
 
-spicerun.emit("cvctrl_low_ff", ramp_capacitance(STEPS_V[0]) * 1e15)
-spicerun.emit("cvctrl_high_ff", ramp_capacitance(STEPS_V[-1]) * 1e15)
-
-# ---------------------------------------------------------------- start-up gain
-# Loop gain at start-up is the pair conductance over the tank conductance,
-# both taken where the admittance is real.
-
-figs, folder, seconds = spicerun.run("startup", startup_deck(preset, lock_v))
-cpu += seconds
-points = [(row[0], row[1], row[2]) for row in read(folder / "admittance.txt", 2)]
-resonance = next(a for a, b in zip(points, points[1:]) if a[2] * b[2] <= 0)
-pair = (figs["gm_n"] + figs["gm_p"]) / 2
-spicerun.emit("startup_gain", pair / (resonance[1] + pair))
-spicerun.emit("cpu_s", cpu)
+if __name__ == "__main__":
+    main()

@@ -395,3 +395,61 @@ def test_unequal_signal_lengths_raise():
     record["v(fb)"] = record["v(fb)"][:-1]
     with pytest.raises(measure.WaveformError, match="differ in length"):
         figures_of(record)
+
+
+# ---------------------------------------------------------------- transistor check
+
+def test_divide_counts_known_answer():
+    f_out = 4.0e9
+    out_edges = np.arange(0.1e-9, 40e-9, 1 / f_out)
+    fb_edges = [1.05e-9, 9.05e-9, 17.05e-9, 25.05e-9]
+    assert measure.divide_counts(fb_edges, out_edges) == [32, 32, 32]
+
+
+def test_divide_counts_catches_half_rate():
+    out_edges = np.arange(0.1e-9, 40e-9, 0.5e-9)
+    fb_edges = [1.05e-9, 9.05e-9, 17.05e-9]
+    assert measure.divide_counts(fb_edges, out_edges) == [16, 16]
+
+
+def test_divide_counts_needs_two_edges():
+    with pytest.raises(measure.WaveformError):
+        measure.divide_counts([1e-9], np.arange(0, 10e-9, 0.25e-9))
+
+
+def vctrl_steps(edges, errors, gain=1e8):
+    """A vctrl record that steps by gain times each error just after each edge."""
+    time = np.linspace(0, edges[-1] + 8e-9, 20001)
+    vctrl = np.full_like(time, 0.9)
+    for edge, error in zip(edges, errors):
+        vctrl += np.where(time > edge + 0.5e-9, gain * error, 0.0)
+    return time, vctrl
+
+
+@pytest.mark.parametrize("errors", [[80e-12, -60e-12, 150e-12], [-150e-12, 60e-12, -80e-12]])
+def test_correction_signs_right(errors):
+    edges = np.array([4e-9, 12e-9, 20e-9])
+    time, vctrl = vctrl_steps(edges, errors)
+    assert measure.correction_signs(edges, errors, time, vctrl) == [True, True, True]
+
+
+def test_correction_signs_catch_a_swapped_pump():
+    edges = np.array([4e-9, 12e-9, 20e-9])
+    errors = [80e-12, -60e-12, 150e-12]
+    time, vctrl = vctrl_steps(edges, errors, gain=-1e8)
+    assert measure.correction_signs(edges, errors, time, vctrl) == [False, False, False]
+
+
+def test_correction_signs_skip_small_errors_and_the_end():
+    edges = np.array([4e-9, 12e-9, 20e-9])
+    errors = [5e-12, -60e-12, 150e-12]
+    time, vctrl = vctrl_steps(edges, errors)
+    time, vctrl = time[time < 24e-9], vctrl[time < 24e-9]
+    assert measure.correction_signs(edges, errors, time, vctrl) == [True]
+
+
+def test_correction_signs_need_an_error():
+    edges = np.array([4e-9, 12e-9])
+    time, vctrl = vctrl_steps(edges, [1e-12, -2e-12])
+    with pytest.raises(measure.WaveformError):
+        measure.correction_signs(edges, [1e-12, -2e-12], time, vctrl)

@@ -69,3 +69,15 @@ Band bits driven by a step at time zero charged the bank's bias network for abou
 ## 17 Tuning gain too low at the range ends
 
 A varactor of two sections gave only 37 to 47 MHz/V at the ends of the control range at ss and ff. A third section, with gate biases at 1.4, 1.1 and 0.6 V, spreads the gain over the range.
+
+## 18 Logic outputs late and wrong at the start of the closed loop
+
+In the first closed-loop runs the regulator and bias were off for the first nanosecond and the oscillator died. d_cosim holds its outputs at zero until the logic reports them and then applies its own default delay of 1 ns, so bias_en and ldo_en fell at time zero. The co-simulation model now has a 10 ps delay, every control output leaves the logic through a kit buffer whose output takes the reset value at the operating point, and rst_n falls at 1 ps so that the reset is an edge.
+
+## 19 Settling-run operating point did not converge
+
+The ideal phase integrator of the settling run had no DC path, and fbq sat exactly on the bridges' threshold at the operating point, so ngspice fell back to transient operating points again and again. The phase source is off at the operating point, a 1 GOhm resistor to the start phase gives the node its DC value, and the start phase is half a cycle short of a quarter feedback period.
+
+## 20 Whole transistor loop did not settle at tt (open)
+
+The first whole transistor loop at tt (band 6, vctrl preset 0.844 V, 1 us, 39 minutes of CPU) held its phase error between +0.5 and +0.73 ns with a slow oscillation of about 300 ns and never declared lock. vctrl sat near 1.0 V, because the real divider and buffer inputs load the tank by about 33 fF a side more than the oscillator bench had assumed; the bench now uses the measured loads. The cause of the offset, which needs about 20 uA of net charge per reference cycle, is not found yet.
