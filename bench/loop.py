@@ -22,7 +22,7 @@ REF_EDGE     = 50e-12
 START_LEAD   = 0.6e-9     # feedback ahead of the reference at the first edge
 PROBE_STOP   = 24e-9
 KICK         = 0.01       # differential tank kick, V
-SAVED        = "v(ref) v(fb) v(clk_p) v(clk_n) i(vdd) v(vdd) v(vctrl) v(locked) v(win)".split()
+SAVED        = "v(ref) v(fb) v(clk_p) v(clk_n) i(vdd) v(vdd) v(vctrl) v(xpll.xlpf.mid) v(locked) v(win)".split()
 LOCK_CYCLES  = 32         # LOCKCNT written through the register port
 STOP         = 1.0e-6
 STEP         = 10e-12
@@ -283,9 +283,12 @@ def transistor_check(logic, vdd, band, vlock, tank_cm):
     ref_edges = measure.crossings(time, data["v(ref)"], vdd / 2)
     fb_edges = measure.crossings(time, data["v(fb)"], vdd / 2)
     out_edges = measure.crossings(time, data["v(clk_p)"] - data["v(clk_n)"], 0.0)
-    counts = measure.divide_counts(fb_edges, out_edges)
+    counts = measure.divide_counts(fb_edges[fb_edges > ref_edges[0] - REF_PERIOD / 2], out_edges)
     edge_times, errors = measure.phase_errors(ref_edges, fb_edges, time[0], time[-1])
-    signs = measure.correction_signs(edge_times, errors, time, data["v(vctrl)"])
+    # The charge on C1 across a reference cycle is the pump's net correction;
+    # vctrl itself still carries the proportional step as it decays.
+    signs = measure.correction_signs(edge_times, errors, time, data["v(xpll.xlpf.mid)"],
+                                     before=0.5e-9, after=REF_PERIOD - 0.5e-9)
 
     stop_time, start_time = time[-1], time[-1] - 4 * REF_PERIOD
     power = measure.window_mean(time, data["v(vdd)"] * -data["i(vdd)"], start_time, stop_time)
