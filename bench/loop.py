@@ -120,8 +120,8 @@ def pwl_bit(name, value, start, stop, vdd):
     """A register-port bit: high from start to stop when value is 1."""
     if not value:
         return f"V{name} {name} 0 0"
-    return (f"V{name} {name} 0 pwl(0 0 {start:.4g} 0 {start + 50e-12:.4g} {vdd} "
-            f"{stop:.4g} {vdd} {stop + 50e-12:.4g} 0)")
+    return (f"V{name} {name} 0 pwl(0 0 {start:.7g} 0 {start + 50e-12:.7g} {vdd} "
+            f"{stop:.7g} {vdd} {stop + 50e-12:.7g} 0)")
 
 
 def reset_levels(band, vdd):
@@ -148,7 +148,8 @@ def reference(delay):
 
 
 def body(logic, vdd, band, vlock, start, ref_delay, stop, top="pll", step=STEP,
-         load="Cload_p clk_p 0 200f\nCload_n clk_n 0 200f"):
+         load="Cload_p clk_p 0 200f\nCload_n clk_n 0 200f",
+         options=".options method=trap gminsteps=0 klu bypass=1"):
     lines = [
         f".param vlock={vlock}",
         "",
@@ -207,7 +208,7 @@ def body(logic, vdd, band, vlock, start, ref_delay, stop, top="pll", step=STEP,
         "* KLU, device bypass and saving only the measured nets keep the run",
         "* inside 30 minutes a corner.",
         f".save {' '.join(SAVED)}",
-        ".options method=trap gminsteps=0 klu bypass=1",
+        options,
         f".tran {step} {stop:.6g} 0 {step}",
         "",
         ".control",
@@ -237,12 +238,14 @@ def settle_deck(logic, vdd, band, vlock, top_file, ref_delay, stop):
     a quarter feedback period keeps fbq off the bridges' threshold at the
     operating point, where it would toggle the logic on every iteration. The
     ideal outputs carry no load, whose charge would hold the time step to the
-    4 GHz output.
+    4 GHz output. Without the TSPC chain the operating point needs gmin
+    stepping, which the whole deck turns off.
     """
     start = "* start phase set by Rhold in pll_settle"
     return spicerun.deck("closed loop, settling run",
                          body(logic, vdd, band, vlock, start, ref_delay, stop, top="pll_settle",
-                              step=SETTLE_STEP, load="* no output load: the outputs are ideal"),
+                              step=SETTLE_STEP, load="* no output load: the outputs are ideal",
+                              options=".options method=trap klu bypass=1"),
                          stdcells=True, extra=[top_file])
 
 

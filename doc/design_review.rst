@@ -50,8 +50,10 @@ run that covers it, with its state in this tree.
        measured with the oscillator running and the MIM part of C2 is sized
        around it.
      - The vco bench prints the tuning gain and the capacitance at vctrl at
-       both ends of the control range (run at tt); lpf is sized from these
-       figures. pm_deg at ff waits for the model (pending).
+       both ends of the control range with the oscillator running. At tt it
+       measured 1030 and 604 fF, over the plan's total of 0.35 to 0.55 pF
+       before the filter adds its own 0.10 pF, so the phase margin at ff must
+       be shown by the model with these figures. Open (pending).
    * - R4
      - A 256-cycle count signs a tap 7.5 MHz high as 7.5 MHz low about half
        the time, so K reads 143 MHz/V and the bandwidth falls to 2.8 MHz.
@@ -79,8 +81,9 @@ run that covers it, with its state in this tree.
      - Lock is taken on fbq, 2 ns from every clk edge in lock, with the win
        flag of the detector and a count of 128 cycles.
      - The div bench prints the time from each clk edge to the nearest fbq
-       edge (at least 1.5 ns, run at tt). The logic cases at 3.990 and
-       4.002 GHz and the 300 ps phase step wait for the model (pending).
+       edge, held to at least 1.5 ns by the row fbq_clearance at every
+       corner. The logic cases at 3.990 and 4.002 GHz and the 300 ps phase
+       step wait for the model (pending).
    * - R7
      - A complementary tank on 1.4 V sits at 0.55 to 0.8 V, too low for a CML
        pair and its tail, so the first divider's tail leaves saturation.
@@ -89,7 +92,8 @@ run that covers it, with its state in this tree.
        biased at vcm from the bias block.
      - The div bench drives div2_cml through its coupling network at the
        tank's common mode and swing and prints the tail current and the
-       lowest and highest dividing frequency (run at tt).
+       lowest and highest dividing frequency, held by the rows
+       divider_range_low and divider_range_high at every corner.
 
 2 Cases of the second review
 ----------------------------
@@ -124,17 +128,18 @@ it. All five held for the plan as written.
      - high
      - fbq is the complement of the master output, which lags fb by a quarter
        period.
-     - The div bench prints fbq_lag_ns on the transistor divider (run at
-       tt). The sign of the sampled pair with the oscillator above and below
-       4 GHz needs the meter, not built yet (pending).
+     - The div bench prints fbq_lag_ns on the transistor divider, held to
+       1.5 to 2.5 ns by the row fbq_lag at every corner. The sign of the
+       sampled pair with the oscillator above and below 4 GHz needs the
+       meter, not built yet (pending).
    * - S3
      - pfd_en drove nothing, so during the band search the pump delivers
        130 uA or more into the forced tap and moves it by about 0.1 V.
      - high
      - pfd has an enable input that holds up and dn inactive.
      - The pfdcp bench forces vctrl with the detector disabled and the
-       feedback off frequency, and prints the forced-voltage error (run at
-       tt).
+       feedback at 120 MHz, and the row forced_tap_error holds the error to
+       10 mV at every corner.
    * - S4
      - After a stopped feedback clock, up rises once and win is set for one
        cycle only, which the 62.5 MHz clk can miss, and the steady fbq then
@@ -142,8 +147,9 @@ it. All five held for the plan as written.
      - high
      - win is a level that stays high while up or dn stays high, and the
        logic catches short win pulses with a toggle flop clocked by win.
-     - The pfdcp bench holds fb low and checks that win stays high, and the
-       logic testbench has a stopped-feedback case (both run at tt).
+     - The pfdcp bench holds fb low, and the rows win_stopped_feedback and
+       win_in_lock hold the flag at every corner. The logic testbench has a
+       stopped-feedback case.
    * - S5
      - The taps divide vreg, which may be 5% off, while the logic assumes
        nominal taps, so the pump trim is off by 5.3% and the product of
