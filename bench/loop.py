@@ -4,6 +4,7 @@
 # ============================================================================
 
 import argparse
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -30,6 +31,10 @@ SETTLE_STEP  = 20e-12
 CHECK_CYCLES = 10
 CHECK_LEAD   = 0.1e-9     # feedback ahead of the reference in the transistor check
 RATIO        = 32
+
+# d_cosim cannot take back a time step that ngspice rejects, so Icarus may see
+# time run back by a few fs. Such runs go on, and the count is printed.
+REVERSAL     = r"time reversal \([^)]*\) in Icarus Shim VPI"
 START_PHASE  = RATIO / 4 - 0.5  # oscillator cycles before fb's first rising edge
 ICP_RESET    = 11
 TAP_RESET    = 3
@@ -348,7 +353,8 @@ def main():
     fb_first = START_PHASE / (vco.interpolate(curve, vlock) * 1e9)
     ref_delay = fb_first + START_LEAD - REF_EDGE / 2
     _, run_folder, seconds = spicerun.run("settle", settle_deck(logic, vdd, band, vlock, top_file,
-                                                                ref_delay, options.stop), minutes=30)
+                                                                ref_delay, options.stop),
+                                          minutes=30, tolerated=[REVERSAL])
     cpu += seconds
     figures = measure.measure_file(run_folder / "loop.txt")
     data = measure.read_wrdata(run_folder / "loop.txt", ["v(locked)", "v(vctrl)"], min_rows=3)
@@ -360,6 +366,8 @@ def main():
     spicerun.emit("initial_phase_ps", abs(figures.phase_error_ps[0]))
     spicerun.emit("vctrl_final_v", data["v(vctrl)"][-1])
     spicerun.emit("locked", int(data["v(locked)"][-1] > vdd / 2))
+    log = (run_folder / "settle.log").read_text(errors="replace")
+    spicerun.emit("cosim_reversals", len(re.findall(REVERSAL, log)))
 
     # transistor check
     counts, right_sign, power, errors, seconds = transistor_check(logic, vdd, band, vlock, options.tank_cm)

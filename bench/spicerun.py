@@ -64,10 +64,12 @@ def deck(title, body, stdcells=False, extra=()):
     return "\n".join(lines) + "\n" + body.rstrip() + "\n.end\n"
 
 
-def run(name, text, minutes=30):
+def run(name, text, minutes=30, tolerated=()):
     """Run one deck in batch mode and return its printed figures and log.
 
-    Any ngspice error, a failed measure or a time-out raises SimulationError.
+    Any ngspice error, a failed measure or a time-out raises SimulationError,
+    except lines that match one of the tolerated patterns, which the caller
+    counts and reports itself.
     """
     folder = run_folder(name)
     path = folder / f"{name}.spice"
@@ -84,7 +86,8 @@ def run(name, text, minutes=30):
     seconds = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
     problems = [line for line in output.splitlines()
                 if re.search(r"\berror\b|failed|not available|no such vector|singular|timestep too small",
-                             line, re.IGNORECASE)]
+                             line, re.IGNORECASE)
+                and not any(re.search(pattern, line) for pattern in tolerated)]
     if result.returncode != 0 or problems:
         raise SimulationError(f"{name}: ngspice failed ({result.returncode}): "
                               + "; ".join(problems[:3]) + f"; see {log}")
