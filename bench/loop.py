@@ -264,7 +264,7 @@ def feedback_phase(logic, vdd, band, vlock, tank_cm):
     start-up edge, so the second one sets the reference phase.
     """
     text = deck(logic, vdd, band, vlock, tank_cm, ref_delay=None, stop=PROBE_STOP)
-    _, folder, seconds = spicerun.run("probe", text)
+    _, folder, seconds = spicerun.run("probe", text, tolerated=[REVERSAL])
     data = measure.read_wrdata(folder / "loop.txt", ["v(fb)"], min_rows=3)
     edges = measure.crossings(data["time"], data["v(fb)"], vdd / 2)
     if len(edges) < 2:
@@ -284,7 +284,8 @@ def transistor_check(logic, vdd, band, vlock, tank_cm):
     while ref_delay > REF_PERIOD:
         ref_delay -= REF_PERIOD
     stop = ref_delay + (CHECK_CYCLES + 0.5) * REF_PERIOD
-    _, folder, seconds = spicerun.run("check", deck(logic, vdd, band, vlock, tank_cm, ref_delay, stop))
+    _, folder, seconds = spicerun.run("check", deck(logic, vdd, band, vlock, tank_cm, ref_delay, stop),
+                                      tolerated=[REVERSAL])
     data = measure.read_wrdata(folder / "loop.txt", SAVED, min_rows=3)
     time = data["time"]
 
