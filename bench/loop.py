@@ -35,6 +35,10 @@ RATIO        = 32
 # d_cosim cannot take back a time step that ngspice rejects, so Icarus may see
 # time run back by a few fs. Such runs go on, and the count is printed.
 REVERSAL     = r"time reversal \([^)]*\) in Icarus Shim VPI"
+
+# The settling run's operating point may fall back from dynamic to true gmin
+# stepping; a failure of the whole operating point still stops the run.
+GMIN_STEP    = r"^Warning: Dynamic gmin stepping failed$"
 START_PHASE  = RATIO / 4 - 0.5  # oscillator cycles before fb's first rising edge
 ICP_RESET    = 11
 TAP_RESET    = 3
@@ -355,7 +359,7 @@ def main():
     ref_delay = fb_first + START_LEAD - REF_EDGE / 2
     _, run_folder, seconds = spicerun.run("settle", settle_deck(logic, vdd, band, vlock, top_file,
                                                                 ref_delay, options.stop),
-                                          minutes=30, tolerated=[REVERSAL])
+                                          minutes=30, tolerated=[REVERSAL, GMIN_STEP])
     cpu += seconds
     figures = measure.measure_file(run_folder / "loop.txt")
     data = measure.read_wrdata(run_folder / "loop.txt", ["v(locked)", "v(vctrl)"], min_rows=3)
