@@ -36,8 +36,8 @@ RATIO        = 32
 # time run back by a few fs. Such runs go on, and the count is printed.
 REVERSAL     = r"time reversal \([^)]*\) in Icarus Shim VPI"
 
-# The settling run's operating point may fall back from dynamic to true gmin
-# stepping; a failure of the whole operating point still stops the run.
+# An operating point may fall back from dynamic to true gmin stepping; a
+# failure of the whole operating point still stops the run.
 GMIN_STEP    = r"^Warning: Dynamic gmin stepping failed$"
 START_PHASE  = RATIO / 4 - 0.5  # oscillator cycles before fb's first rising edge
 ICP_RESET    = 11
@@ -158,7 +158,7 @@ def reference(delay):
 
 def body(logic, vdd, band, vlock, start, ref_delay, stop, top="pll", step=STEP,
          load="Cload_p clk_p 0 200f\nCload_n clk_n 0 200f",
-         options=".options method=trap gminsteps=0 klu bypass=1"):
+         options=".options method=trap klu bypass=1"):
     lines = [
         f".param vlock={vlock}",
         "",
@@ -247,14 +247,12 @@ def settle_deck(logic, vdd, band, vlock, top_file, ref_delay, stop):
     a quarter feedback period keeps fbq off the bridges' threshold at the
     operating point, where it would toggle the logic on every iteration. The
     ideal outputs carry no load, whose charge would hold the time step to the
-    4 GHz output. Without the TSPC chain the operating point needs gmin
-    stepping, which the whole deck turns off.
+    4 GHz output.
     """
     start = "* start phase set by Rhold in pll_settle"
     return spicerun.deck("closed loop, settling run",
                          body(logic, vdd, band, vlock, start, ref_delay, stop, top="pll_settle",
-                              step=SETTLE_STEP, load="* no output load: the outputs are ideal",
-                              options=".options method=trap klu bypass=1"),
+                              step=SETTLE_STEP, load="* no output load: the outputs are ideal"),
                          stdcells=True, extra=[top_file])
 
 
@@ -268,7 +266,7 @@ def feedback_phase(logic, vdd, band, vlock, tank_cm):
     start-up edge, so the second one sets the reference phase.
     """
     text = deck(logic, vdd, band, vlock, tank_cm, ref_delay=None, stop=PROBE_STOP)
-    _, folder, seconds = spicerun.run("probe", text, tolerated=[REVERSAL])
+    _, folder, seconds = spicerun.run("probe", text, tolerated=[REVERSAL, GMIN_STEP])
     data = measure.read_wrdata(folder / "loop.txt", ["v(fb)"], min_rows=3)
     edges = measure.crossings(data["time"], data["v(fb)"], vdd / 2)
     if len(edges) < 2:
@@ -289,7 +287,7 @@ def transistor_check(logic, vdd, band, vlock, tank_cm):
         ref_delay -= REF_PERIOD
     stop = ref_delay + (CHECK_CYCLES + 0.5) * REF_PERIOD
     _, folder, seconds = spicerun.run("check", deck(logic, vdd, band, vlock, tank_cm, ref_delay, stop),
-                                      tolerated=[REVERSAL])
+                                      tolerated=[REVERSAL, GMIN_STEP])
     data = measure.read_wrdata(folder / "loop.txt", SAVED, min_rows=3)
     time = data["time"]
 

@@ -80,4 +80,4 @@ The ideal phase integrator of the settling run had no DC path, and fbq sat exact
 
 ## 20 Whole transistor loop did not settle at tt (open)
 
-The first whole transistor loop at tt (band 6, vctrl preset 0.844 V, 1 us, 39 minutes of CPU) held its phase error between +0.5 and +0.73 ns with a slow oscillation of about 300 ns and never declared lock. vctrl sat near 1.0 V, because the real divider and buffer inputs load the tank by about 33 fF a side more than the oscillator bench had assumed; the bench now uses the measured loads. The cause of the offset, which needs about 20 uA of net charge per reference cycle, is not found yet.
+The first whole transistor loop at tt (band 6, vctrl preset 0.844 V, 1 us, 39 minutes of CPU) held its phase error between +0.5 and +0.73 ns with a slow oscillation of about 300 ns and never declared lock. vctrl sat near 1.0 V, because the real divider and buffer inputs load the tank by about 33 fF a side more than the oscillator bench had assumed; the bench now uses the measured loads. The cause of the offset, which needs about 20 uA of net charge per reference cycle, is not found yet. The ten-cycle transistor check of the loop bench shows the same drain: C1 loses about 8 mV a cycle whatever the sign of the phase error. The oscillator alone, with vctrl held at 0.75 V, draws under 2 uA from vctrl, and the settling run with the same detector, pump and filter locks to a static phase error of 26 ps, so the charge is lost where the transistor oscillator and dividers meet the detector and pump. The loop bench therefore uses the settling run and the transistor check in place of the whole loop.
