@@ -9,7 +9,7 @@ CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER   ?= tt
 
-.PHONY: all loop loop-behavioural test unit logic signoff pending bench-% clean
+.PHONY: all loop loop-behavioural varactor-map test unit logic signoff pending bench-% clean
 
 all: test
 
@@ -27,7 +27,7 @@ bench-%:
 	$(SIGNOFF) sim signoff/pll.toml $* --corner $(CORNER)
 
 varactor-map:
-	$(SIGNOFF) sim signoff/pll.toml varactor_map --corner $(CORNER)
+	$(PYTHON) bench/varactor_map.py $(CORNER)
 
 # ---------------------------------------------------------------- tests
 

@@ -59,7 +59,7 @@ and the unit tests, the logic tests and `signoff run` on every configuration in 
 
     make test
 
-A single block bench runs with `make bench-NAME CORNER=tt` (NAME one of vco, div, pfdcp, regulator, loop, tables), and the behavioural loop that fixed the loop dynamics before the transistor blocks were swapped in runs with `make loop-behavioural`.
+A single block bench runs with `make bench-NAME CORNER=tt` (NAME one of vco, div, pfdcp, regulator, loop, tables), the behavioural loop that fixed the loop dynamics before the transistor blocks were swapped in runs with `make loop-behavioural`, and the varactor map (Q and Cmax/Cmin against finger size at 4 GHz) with `make varactor-map`.
 
 ## 4 Repository
 
