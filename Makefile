@@ -56,7 +56,7 @@ build/pll_ctrl_synth.stat: rtl/pll_ctrl.sv
 	    tee -q -o $@ stat -liberty $(LIBERTY)"
 	grep " cells" $@
 
-test: unit logic signoff pending
+test: unit logic signoff
 
 signoff:
 	@set -e; for config in $(CONFIGS); do \

@@ -175,9 +175,9 @@ def body(logic, vdd, band, vlock, start, ref_delay, stop, top="pll", step=STEP,
         "",
         "* ---------------------------------------------------------------- control logic",
         "* Each control output leaves the logic through a kit buffer, as in the",
-        "* synthesised block. The buffers also hold the reset values that the",
-        "* operating point takes from the initial conditions below, where the",
-        "* bridges' own outputs are still undefined.",
+        "* synthesised block. d_cosim holds its outputs low until the logic first",
+        "* reports them, so the buffer outputs take the reset values at the",
+        "* operating point from the initial conditions below.",
     ]
     lines += [f"Xdrive_{net} {net}_logic 0 0 vdd vdd {net} sky130_fd_sc_hd__buf_2" for net in BUFFERED]
     outputs = [f"{net}_logic" if net in BUFFERED else net for net in CONTROL_OUT.split()]
@@ -206,10 +206,9 @@ def body(logic, vdd, band, vlock, start, ref_delay, stop, top="pll", step=STEP,
         f".model drive dac_bridge(out_low=0 out_high={vdd} out_undef={vdd / 2} t_rise=50p t_fall=50p)",
         "",
         "* ---------------------------------------------------------------- start",
-        "* The logic's outputs are unknown during the operating point, so its",
-        "* reset values are set there as initial conditions.",
+        "* pll_ctrl's reset values on the control nets, for the operating point.",
     ]
-    lines += [f".ic v({net})={level:.3f} v({net}_logic)={level:.3f}" for net, level in reset_levels(band, vdd).items()]
+    lines += [f".ic v({net})={level:.3f}" for net, level in reset_levels(band, vdd).items()]
     lines += [
         "* Preset voltages at the lock point.",
         ".ic v(vctrl)={vlock} v(xpll.xlpf.mid)={vlock}",

@@ -50,8 +50,9 @@ run that covers it, with its state in this tree.
        measured with the oscillator running and the MIM part of C2 is sized
        around it.
      - The vco bench prints the tuning gain and the capacitance at vctrl at
-       both ends of the control range with the oscillator running. At tt it
-       measured 1030 and 604 fF, over the plan's total of 0.35 to 0.55 pF
+       both ends of the control range with the oscillator running. Its run
+       at tt (schematic, with 60 fF load estimates a side) measured 1030 and
+       604 fF, over the plan's total of 0.35 to 0.55 pF
        before the filter adds its own 0.10 pF, so the phase margin at ff must
        be shown by the model with these figures. Open (pending).
    * - R4

@@ -81,3 +81,11 @@ The ideal phase integrator of the settling run had no DC path, and fbq sat exact
 ## 20 Whole transistor loop did not settle at tt (open)
 
 The first whole transistor loop at tt (band 6, vctrl preset 0.844 V, 1 us, 39 minutes of CPU) held its phase error between +0.5 and +0.73 ns with a slow oscillation of about 300 ns and never declared lock. vctrl sat near 1.0 V, because the real divider and buffer inputs load the tank by about 33 fF a side more than the oscillator bench had assumed; the bench now uses the measured loads. The cause of the offset, which needs about 20 uA of net charge per reference cycle, is not found yet. The ten-cycle transistor check of the loop bench shows the same drain: C1 loses about 8 mV a cycle whatever the sign of the phase error. The oscillator alone, with vctrl held at 0.75 V, draws under 2 uA from vctrl, and the settling run with the same detector, pump and filter locks to a static phase error of 26 ps, so the charge is lost where the transistor oscillator and dividers meet the detector and pump. The loop bench therefore uses the settling run and the transistor check in place of the whole loop.
+
+## 21 Operating point of the whole loop at ss
+
+The transistor check's operating point at ss failed with gmin stepping turned off (source stepping and the transient operating point both failed). The loop decks keep gmin stepping, and the bench accepts the fall-back from dynamic to true gmin stepping, while a failed operating point still stops the run.
+
+## 22 Register write lost in the closed loop
+
+The first settling run never declared lock, because the LOCKCNT write ended before the logic accepted writes (it ignores them for two clk cycles after reset), and the register-port PWL times were rounded to four digits, which made some of them non-increasing. The write now spans three clk edges from 100 ns, with full-precision times, and locked rises in the settling run at every corner.
