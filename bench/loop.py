@@ -158,7 +158,7 @@ def reference(delay):
 
 def body(logic, vdd, band, vlock, start, ref_delay, stop, top="pll", step=STEP,
          load="Cload_p clk_p 0 200f\nCload_n clk_n 0 200f",
-         options=".options method=trap klu bypass=1"):
+         options=".options method=trap klu"):
     lines = [
         f".param vlock={vlock}",
         "",
@@ -213,7 +213,7 @@ def body(logic, vdd, band, vlock, start, ref_delay, stop, top="pll", step=STEP,
         "* Preset voltages at the lock point.",
         ".ic v(vctrl)={vlock} v(xpll.xlpf.mid)={vlock}",
         start,
-        "* KLU, device bypass and saving only the measured nets keep the run",
+        "* KLU and saving only the measured nets keep the run",
         "* inside 30 minutes a corner.",
         f".save {' '.join(SAVED)}",
         options,

@@ -13,7 +13,6 @@ ROOT = Path(__file__).resolve().parent.parent
 STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 SPICEINIT = """set num_threads=1
-set ng_nomodcheck
 set norefvalue
 set numdgt=10
 set ngbehavior=hsa

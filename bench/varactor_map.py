@@ -77,7 +77,7 @@ def measure(sizes, folder):
 
 sizes = [(width, length) for width in WIDTHS for length in LENGTHS]
 with tempfile.TemporaryDirectory() as folder:
-    Path(folder, ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
+    Path(folder, ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
     curves = measure(sizes, folder)
 
 print(f"varactor map at {CORNER}, {FREQUENCY / 1e9:g} GHz, {FINGERS} fingers, gate {GATE_V} V, well 0 to 1.8 V")

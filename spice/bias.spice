@@ -22,7 +22,10 @@ XM4 pb pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=2 nf=1 ad=1.45 as=1.45 pd=10
 * ---------------------------------------------------------------- start-up and shutdown
 * The weak pull-up holds kick high until the core conducts, then XMSN
 * pulls it low, so the start-up draws well under 1 uA once running.
-XMSP kick enb  vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20   nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* Two l 8 devices in series, because the single l 20 device falls in a
+* model bin whose Pclm is negative at ss.
+XMSP1 kick1 enb vdd  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8  nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMSP2 kick  enb kick1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8  nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMSN kick nb   vss vss sky130_fd_pr__nfet_01v8 w=1    l=1    nf=1 ad=0.29   as=0.29   pd=2.58 ps=2.58
 XMSK pb   kick nb  vss sky130_fd_pr__nfet_01v8 w=1    l=1    nf=1 ad=0.29   as=0.29   pd=2.58 ps=2.58
 XMSD kick enb  vss vss sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 nf=1 ad=0.145  as=0.145  pd=1.58 ps=1.58

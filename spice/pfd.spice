@@ -29,10 +29,12 @@ Xdnbdrv qdn  vss vss vdd vdd dnb sky130_fd_sc_hd__inv_2
 
 * ---------------------------------------------------------------- window
 * Two delay cells give about 0.5 ns at tt, longer than any pulse in lock.
+* clkdlybuf4s50 stands where dlygate4sd3 would, whose hvt PMOS falls in a
+* model bin that fails BSIM4's parameter check at ss.
 
-Xupdly1 qup    vss vss vdd vdd updly1 sky130_fd_sc_hd__dlygate4sd3_1
+Xupdly1 qup    vss vss vdd vdd updly1 sky130_fd_sc_hd__clkdlybuf4s50_1
 Xupdly2 updly1 vss vss vdd vdd updly2 sky130_fd_sc_hd__dlygate4sd1_1
-Xdndly1 qdn    vss vss vdd vdd dndly1 sky130_fd_sc_hd__dlygate4sd3_1
+Xdndly1 qdn    vss vss vdd vdd dndly1 sky130_fd_sc_hd__clkdlybuf4s50_1
 Xdndly2 dndly1 vss vss vdd vdd dndly2 sky130_fd_sc_hd__dlygate4sd1_1
 Xwin    qup updly2 qdn dndly2 vss vss vdd vdd win sky130_fd_sc_hd__a22o_1
 
