@@ -9,7 +9,7 @@ CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER   ?= tt
 
-.PHONY: all loop loop-behavioural varactor-map test unit logic signoff pending bench-% clean
+.PHONY: all loop loop-behavioural varactor-map test unit logic signoff pending bench-% hand-% clean
 
 all: test
 
@@ -28,6 +28,25 @@ bench-%:
 
 varactor-map:
 	$(PYTHON) bench/varactor_map.py $(CORNER)
+
+# ---------------------------------------------------------------- decks by hand
+# make hand-DECK runs bench/DECK.spice with its .param defaults at the
+# kit's corner CORNER, 27 C and 1.8 V, in build/hand/DECK.
+
+HAND_TEMP ?= 27
+HAND_VDD  ?= 1.8
+STDCELLS  := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+hand-%: bench/%.spice
+	rm -rf build/hand/$*
+	mkdir -p build/hand/$*
+	printf '* corner $(CORNER)\n.lib $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice $(CORNER)\n.temp $(HAND_TEMP)\n.param vdd=$(HAND_VDD)\n.param coil_q=11\n' \
+	    > build/hand/$*/header.spice
+	printf '* cells\n.include $(STDCELLS)\n' > build/hand/$*/cells.spice
+	for cell in $(sort $(wildcard $(CURDIR)/spice/*.spice)); do echo ".include $$cell" >> build/hand/$*/cells.spice; done
+	printf 'set num_threads=1\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n' > build/hand/$*/.spiceinit
+	cp $< build/hand/$*/
+	cd build/hand/$* && ngspice -b $*.spice
 
 # ---------------------------------------------------------------- tests
 

@@ -63,6 +63,49 @@ def deck(title, body, stdcells=False, extra=()):
     return "\n".join(lines) + "\n" + body.rstrip() + "\n.end\n"
 
 
+# ---------------------------------------------------------------- plain decks
+# A bench deck in bench/ is a plain ngspice file. It includes header.spice and
+# cells.spice from the folder it runs in, and gives every parameter that a
+# script may set a default on a .param line of its own.
+
+PARAM = re.compile(r"^\.param\s+([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(.*?)\s*$", re.IGNORECASE | re.MULTILINE)
+
+
+def set_params(text, values):
+    """The deck with the default of each named parameter replaced."""
+    defaults = {match.group(1).lower() for match in PARAM.finditer(text)}
+    unknown = sorted(name for name in values if name.lower() not in defaults)
+    if unknown:
+        raise SimulationError("no .param default in the deck for " + ", ".join(unknown))
+
+    def replace(match):
+        name = match.group(1)
+        for key, value in values.items():
+            if key.lower() == name.lower():
+                return f".param {name}={value}"
+        return match.group(0)
+
+    return PARAM.sub(replace, text)
+
+
+def plain(deck_name, name, values=None, stdcells=False, extra=(), minutes=30, tolerated=()):
+    """Run bench/DECK.spice with parameters set, in a run folder of its own.
+
+    The run folder gets header.spice (the corner) and cells.spice (the cells
+    of the bench, the standard cells where asked, and any extra files).
+    """
+    where = corner()
+    folder = run_folder(name)
+    (folder / "header.spice").write_text(f"* corner {where['name']}\n.include {where['header']}\n")
+    cells = [f".include {where['netlist']}"]
+    if stdcells:
+        cells.append(f".include {STDCELLS}")
+    cells += [f".include {path}" for path in extra]
+    (folder / "cells.spice").write_text("* cells\n" + "\n".join(cells) + "\n")
+    text = (ROOT / "bench" / f"{deck_name}.spice").read_text()
+    return run(name, set_params(text, values or {}), minutes=minutes, tolerated=tolerated)
+
+
 def run(name, text, minutes=30, tolerated=()):
     """Run one deck in batch mode and return its printed figures and log.
 
