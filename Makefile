@@ -9,7 +9,7 @@ CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER   ?= tt
 
-.PHONY: all loop loop-behavioural varactor-map test unit logic signoff pending bench-% hand-% clean
+.PHONY: all loop loop-behavioural loop-whole varactor-map test unit logic signoff pending bench-% hand-% clean
 
 all: test
 
@@ -20,6 +20,21 @@ loop:
 
 loop-behavioural:
 	$(PYTHON) bench/loop_behavioural.py
+
+# The whole transistor loop for WHOLE_US at tt, outside CI: over an hour of
+# CPU. Its figures go to build/whole/figures.txt and are recorded in doc/.
+WHOLE_US ?= 1.2
+LEAVES   := $(filter-out $(CURDIR)/spice/pll.spice,$(sort $(wildcard $(CURDIR)/spice/*.spice)))
+
+loop-whole:
+	rm -rf build/whole
+	mkdir -p build/whole
+	printf '* tt\n.lib $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice tt\n.option seed=1\n.temp 27\n.param vdd=1.8\n.param coil_q=11\n' \
+	    > build/whole/header.spice
+	for cell in $(LEAVES); do echo ".include $$cell" >> build/whole/cells.spice; done
+	SIGNOFF_HEADER=$(CURDIR)/build/whole/header.spice SIGNOFF_NETLIST=$(CURDIR)/build/whole/cells.spice \
+	SIGNOFF_DIR=$(CURDIR)/build/whole SIGNOFF_CORNER=tt SIGNOFF_VDD=1.8 SIGNOFF_TEMP=27 SIGNOFF_COIL_Q=11 \
+	    $(PYTHON) bench/loop.py --band 6 --whole $(WHOLE_US)e-6 | tee build/whole/figures.txt
 
 # ---------------------------------------------------------------- block benches
 
@@ -45,7 +60,9 @@ hand-%: bench/%.spice
 	printf '* cells\n.include $(STDCELLS)\n' > build/hand/$*/cells.spice
 	for cell in $(sort $(wildcard $(CURDIR)/spice/*.spice)); do echo ".include $$cell" >> build/hand/$*/cells.spice; done
 	printf 'set num_threads=1\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n' > build/hand/$*/.spiceinit
-	cp $< build/hand/$*/
+	cp $< bench/*.inc build/hand/$*/
+	if grep -q 'pll_ctrl_cosim.vvp\|loop_logic.inc' $<; then \
+	    iverilog -g2012 -Ppll_ctrl_cosim.AUTO_CAL=0 -o build/hand/$*/pll_ctrl_cosim.vvp rtl/pll_ctrl_cosim.sv rtl/pll_ctrl.sv; fi
 	cd build/hand/$* && ngspice -b $*.spice
 
 # ---------------------------------------------------------------- tests

@@ -5,6 +5,7 @@
 import os
 import re
 import resource
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -91,8 +92,9 @@ def set_params(text, values):
 def plain(deck_name, name, values=None, stdcells=False, extra=(), minutes=30, tolerated=()):
     """Run bench/DECK.spice with parameters set, in a run folder of its own.
 
-    The run folder gets header.spice (the corner) and cells.spice (the cells
-    of the bench, the standard cells where asked, and any extra files).
+    The run folder gets header.spice (the corner), cells.spice (the cells
+    of the bench, the standard cells where asked, and any extra files) and a
+    copy of each bench/*.inc that the deck includes.
     """
     where = corner()
     folder = run_folder(name)
@@ -103,6 +105,8 @@ def plain(deck_name, name, values=None, stdcells=False, extra=(), minutes=30, to
     cells += [f".include {path}" for path in extra]
     (folder / "cells.spice").write_text("* cells\n" + "\n".join(cells) + "\n")
     text = (ROOT / "bench" / f"{deck_name}.spice").read_text()
+    for include in re.findall(r"^\.include\s+(\S+\.inc)\s*$", text, re.MULTILINE):
+        shutil.copyfile(ROOT / "bench" / include, folder / include)
     return run(name, set_params(text, values or {}), minutes=minutes, tolerated=tolerated)
 
 

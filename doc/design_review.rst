@@ -161,3 +161,119 @@ it. All five held for the plan as written.
        regulator's own gain error stays in the trim budget.
      - The model must force the tap voltages simulated at each corner. Not
        built yet (pending).
+
+3 Findings on the first loop
+----------------------------
+
+The first transistor loop was read as a designer would read it, and the work
+orders that followed were read again by a reviewer who had no part in them.
+Each finding below was shown by a run named with it. The state column names
+the run of this tree that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and state
+   * - L1
+     - The transistor check with device bypass holds vctrl 0.29 V below C1
+       between pump pulses, so 14 uA leaves vctrl and C1 loses 8 mV a cycle
+       whatever the phase error.
+     - critical
+     - No deck that holds the tank sets bypass. The loop decks keep KLU.
+     - The transistor check's rows check_divide_min, check_divide_max and
+       check_wrong_sign at every corner (STATE_L1), and a vco bench row of
+       the mean DC current into the varactor's ctrl (STATE_L1B).
+   * - L2
+     - At ff with device bypass the tank's 10 mV kick dies within 10 ns and
+       the free-running dividers give 0 to 19 cycles a feedback period.
+     - critical
+     - As L1. The oscillator must also start from the enables with no more
+       than a 1 mV kick.
+     - check_divide_min and check_divide_max at ff, and a vco bench row of
+       the start-up time from the enables (STATE_L2).
+   * - L3
+     - With the measured control-node capacitance of 0.56 to 1.02 pF on
+       vctrl, R 20 kOhm and C1 13 pF give 56.1 deg at tt and 54.4 deg at ff
+       before process spread.
+     - high
+     - The filter is resized around the measured capacitance.
+     - The model bench's phase_margin and bandwidth rows after trim at every
+       corner, and a model unit test of the closed form (STATE_L3).
+   * - L4
+     - The loop bench kept the first band from 6 that holds 4 GHz, so it
+       locked at 1.23 V at ss and 0.53 V at ff, at the edge of the band.
+     - high
+     - The loop bench starts in the band that the calibration keeps: the
+       band nearest 4 GHz at the search tap, after the neighbour compare.
+       The band curves are first scaled to the whole transistor loop, which
+       a probe run measures 1.07% above the vco bench at tt.
+     - The loop bench prints band, vlock_v and start_freq_error_pct at every
+       corner (STATE_L4).
+   * - L5
+     - The settling run printed settled = 0 at every corner at 1 us, with
+       10.8 ps of drift at ff in a band whose gain is 62 MHz/V.
+     - medium
+     - The settling run starts in the calibration's band and its fitted
+       oscillator carries the control-node capacitance and DC current
+       measured at the corner.
+     - lock_held at every corner, with settled printed (STATE_L5).
+   * - L6
+     - Every bench deck was built from Python strings and could not be run
+       by hand.
+     - low
+     - Each deck is a plain ngspice file in bench/ with .param defaults, and
+       the scripts only set parameters, sweep and measure.
+     - `make hand-DECK` runs a deck by hand at tt (STATE_L6).
+   * - L7
+     - At a fixed control voltage the oscillator drifts 306 to 321 MHz over
+       -40 to 105 C, while a band reaches only 65 to 70 MHz from the search
+       tap, so a loop calibrated at -40 C loses lock after about 30 C.
+     - critical
+     - The drift must stay inside the reach left after half a band step
+       (about 45 MHz), or the logic must re-centre the band while running.
+     - A vco bench row of the drift at every process corner, and a model
+       case that calibrates at one extreme and ramps to the other
+       (STATE_L7).
+   * - L8
+     - At ss the pump's up and down currents differ by 6.9% at code 11,
+       13.6% at code 20 and 23% at code 31 near 1.3 V.
+     - high
+     - The pump meets 5% at its lowest, nominal and highest codes over 0.45
+       to 1.35 V at every corner.
+     - The row pump_mismatch at three codes (STATE_L8).
+   * - L9
+     - No row read the transistor check, so a deck option could break the
+       transistor loop with every row green.
+     - high
+     - Rows on the loop bench at every corner.
+     - check_divide_min (at least 32), check_divide_max (at most 32) and
+       check_wrong_sign (at most 0) (STATE_L9).
+   * - L10
+     - The varactor's schematic holds ideal gate and well resistors and
+       well capacitors, which LVS refuses.
+     - high
+     - The drawn cell holds kit devices only; the level above adds the
+       resistors and capacitors from the drawn geometry.
+     - The varactor's rows on the extracted cell. Open: the layout is not
+       built (pending).
+   * - L11
+     - static_phase is defined before trim, and the reset test and jitter
+       rows read figures of named benches.
+     - medium
+     - The settling run keeps the reset code (11) and starts in the
+       calibration's band; the reset test prints from the logic bench and
+       the jitter from the model bench.
+     - The rows themselves (STATE_L11).
+   * - L12
+     - Every bench silenced BSIM4's model check, which hid the bias block's
+       start-up pull-up in a bin whose Pclm is negative at ss.
+     - medium
+     - ng_nomodcheck is gone. The pull-up is two l 8 devices in series, and
+       the detector's window delay uses clkdlybuf4s50 where the kit's
+       dlygate4sd3 fails the check at ss.
+     - Every bench at tt, ss and ff without the option (STATE_L12).

@@ -78,9 +78,9 @@ In the first closed-loop runs the regulator and bias were off for the first nano
 
 The ideal phase integrator of the settling run had no DC path, and fbq sat exactly on the bridges' threshold at the operating point, so ngspice fell back to transient operating points again and again. The phase source is off at the operating point, a 1 GOhm resistor to the start phase gives the node its DC value, and the start phase is half a cycle short of a quarter feedback period.
 
-## 20 Whole transistor loop did not settle at tt (open)
+## 20 Whole transistor loop did not settle at tt
 
-The first whole transistor loop at tt (band 6, vctrl preset 0.844 V, 1 us, 39 minutes of CPU) held its phase error between +0.5 and +0.73 ns with a slow oscillation of about 300 ns and never declared lock. vctrl sat near 1.0 V, because the real divider and buffer inputs load the tank by about 33 fF a side more than the oscillator bench had assumed; the bench now uses the measured loads. The cause of the offset, which needs about 20 uA of net charge per reference cycle, is not found yet. The ten-cycle transistor check of the loop bench shows the same drain: C1 loses about 8 mV a cycle whatever the sign of the phase error. The oscillator alone, with vctrl held at 0.75 V, draws under 2 uA from vctrl, and the settling run with the same detector, pump and filter locks to a static phase error of 26 ps, so the charge is lost where the transistor oscillator and dividers meet the detector and pump. The loop bench therefore uses the settling run and the transistor check in place of the whole loop.
+The first whole transistor loop at tt (band 6, vctrl preset 0.844 V, 1 us, 39 minutes of CPU) held its phase error between +0.5 and +0.73 ns with a slow oscillation of about 300 ns and never declared lock, and the ten-cycle transistor check showed C1 losing about 8 mV a cycle whatever the sign of the phase error. Both decks ran with device bypass (note 23), which skips re-evaluating the varactor's charge and made vctrl leak. With bypass off the transistor check at tt moves C1 with the sign of the phase error in every cycle past the oscillator's start-up, and the loop bench now judges that.
 
 ## 21 Operating point of the whole loop at ss
 
@@ -89,3 +89,15 @@ The transistor check's operating point at ss failed with gmin stepping turned of
 ## 22 Register write lost in the closed loop
 
 The first settling run never declared lock, because the LOCKCNT write ended before the logic accepted writes (it ignores them for two clk cycles after reset), and the register-port PWL times were rounded to four digits, which made some of them non-increasing. The write now spans three clk edges from 100 ns, with full-precision times, and locked rises in the settling run at every corner.
+
+## 23 Device bypass broke the varactor's charge at 4 GHz
+
+With `bypass=1` in the loop decks ngspice skipped re-evaluating devices whose terminals moved little, so the varactor's charge was not conserved, vctrl lost charge in every reference cycle and a lightly kicked tank at ff died. The loop decks no longer set bypass (KLU stays, since it gave the same waveforms). The transistor check at tt then counted 32 output cycles in every feedback period and moved C1 with the error in 10 of 11 cycles (loop bench, schematic). The one exception was the first cycle, in which the oscillator's start-up still pushed the varactor's charge onto C1 (note 24).
+
+## 24 Transistor check started inside the oscillator's start-up
+
+vctrl rises about 65 mV above C1 in the first 5 ns while the tank's amplitude builds, because the varactor's mean charge changes with the swing. The first reference edge of the check came at 5 ns, so the charge that flowed from that step into C1 was counted as the pump's correction. The probe run also lost its reference: its copy of fb started at 1 ps, caught the dividers' start-up edge on the up flip-flop only, and pumped vctrl to 1.7 V for 4 ns. The copy now starts at 2.5 ns, inside fb's first low phase, the probe fails if win rises, and the check's reference copies fb until the second regular fb edge before the pulse train takes over 0.1 ns behind fb, so the loop starts in lock with the oscillator settled.
+
+## 25 Fitted oscillator 1% slow against the whole loop
+
+Held at the vco bench's lock voltage, the whole transistor loop ran 43 MHz (1.07%) above the bench's band curve at tt, because the bench's 93 fF a side stands in for the real divider and buffer inputs. The settling run therefore locked near 1.02 V where the whole loop locks near 0.8 V, and a band chosen on the bench's curves left the loop at 0.37 V, the end of its range. The loop bench now measures the whole loop's frequency in a probe run at the bench's lock voltage, scales every band curve by the ratio, and then chooses the band, the lock voltage and the settling run's oscillator from the scaled curves.
