@@ -58,11 +58,13 @@ hand-%: bench/%.spice
 	printf '* corner $(CORNER)\n.lib $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice $(CORNER)\n.temp $(HAND_TEMP)\n.param vdd=$(HAND_VDD)\n.param coil_q=11\n' \
 	    > build/hand/$*/header.spice
 	printf '* cells\n.include $(STDCELLS)\n' > build/hand/$*/cells.spice
-	for cell in $(sort $(wildcard $(CURDIR)/spice/*.spice)); do echo ".include $$cell" >> build/hand/$*/cells.spice; done
+	for cell in $(LEAVES); do echo ".include $$cell" >> build/hand/$*/cells.spice; done
 	printf 'set num_threads=1\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n' > build/hand/$*/.spiceinit
 	cp $< bench/*.inc build/hand/$*/
-	if grep -q 'pll_ctrl_cosim.vvp\|loop_logic.inc' $<; then \
-	    iverilog -g2012 -Ppll_ctrl_cosim.AUTO_CAL=0 -o build/hand/$*/pll_ctrl_cosim.vvp rtl/pll_ctrl_cosim.sv rtl/pll_ctrl.sv; fi
+	if grep -q 'loop_logic.inc' $<; then \
+	    iverilog -g2012 -Ppll_ctrl_cosim.AUTO_CAL=0 -o build/hand/$*/pll_ctrl_cosim.vvp rtl/pll_ctrl_cosim.sv rtl/pll_ctrl.sv; \
+	    $(PYTHON) bench/probe_top.py build/hand/$*/pll_probed.spice; \
+	    echo ".include pll_probed.spice" >> build/hand/$*/cells.spice; fi
 	cd build/hand/$* && ngspice -b $*.spice
 
 # ---------------------------------------------------------------- tests

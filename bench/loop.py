@@ -14,6 +14,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure
+import probe_top
 import spicerun
 import vco
 
@@ -25,12 +26,13 @@ START_LEAD   = 0.6e-9     # feedback ahead of the reference at the first edge
 PROBE_STOP   = 24e-9
 PROBE_COPY   = 2.5e-9     # ref copies fb from here, after the dividers' start-up edge
 KICK         = 0.01       # differential tank kick, V
-SAVED        = "v(ref) v(fb) v(clk_p) v(clk_n) i(vdd) v(vdd) v(vctrl) v(xpll.xlpf.mid) v(locked) v(win)".split()
+SAVED        = ("v(ref) v(fb) v(clk_p) v(clk_n) i(vdd) v(vdd) v(vctrl) v(xpll.xlpf.mid) v(locked) v(win) "
+                "i(v.xpll.vcheck_cp)").split()
 STOP         = 1.0e-6
 STEP         = 10e-12
 SETTLE_STEP  = 20e-12
 CHECK_CYCLES = 10
-CHECK_LEAD   = 0.1e-9     # feedback ahead of the reference in the transistor check
+CHECK_LEAD   = 0.25e-9    # feedback ahead of the reference in the transistor check
 DEAD_BAND    = 20e-12     # least phase error whose correction is judged
 RATIO        = 32
 
@@ -46,9 +48,10 @@ START_PHASE  = RATIO / 4 - 0.5  # oscillator cycles before fb's first rising edg
 # ---------------------------------------------------------------- logic build
 
 def build_logic(folder, band):
-    """Compile pll_ctrl for d_cosim with the corner's preset band as its reset value."""
+    """Compile pll_ctrl for d_cosim, closed at the preset band from reset, with no cold start."""
     target = folder / "pll_ctrl_cosim.vvp"
-    command = ["iverilog", "-g2012", f"-Ppll_ctrl_cosim.BAND_PRESET={band}", "-o", str(target),
+    command = ["iverilog", "-g2012", f"-Ppll_ctrl_cosim.BAND_PRESET={band}", "-Ppll_ctrl_cosim.AUTO_CAL=0",
+               "-o", str(target),
                str(ROOT / "rtl/pll_ctrl_cosim.sv"), str(ROOT / "rtl/pll_ctrl.sv")]
     result = subprocess.run(command, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
     if result.returncode != 0:
@@ -68,7 +71,7 @@ def run_deck(deck_name, name, logic, values, minutes=30):
     """One loop run in a folder of its own, with the compiled logic beside the deck."""
     folder = spicerun.run_folder(name)
     shutil.copyfile(logic, folder / logic.name)
-    extra = [ROOT / "spice/pll.spice"] if deck_name == "loop" else []
+    extra = [probe_top.write(folder / "pll_probed.spice")] if deck_name == "loop" else []
     return spicerun.plain(deck_name, name, values, stdcells=True, extra=extra, minutes=minutes,
                           tolerated=[REVERSAL, GMIN_STEP])
 
@@ -163,9 +166,9 @@ def transistor_check(logic, vdd, band, vlock, tank_cm, fb_edges, dead_band):
     out_edges = measure.crossings(time, data["v(clk_p)"] - data["v(clk_n)"], 0.0)
     counts = measure.divide_counts(fb_edges[fb_edges > ref_edges[0] - REF_PERIOD / 2], out_edges)
     edge_times, errors = measure.phase_errors(ref_edges, fb_edges, ref_edges[0] - REF_PERIOD / 2, time[-1])
-    # The charge on C1 across a reference cycle is the pump's net correction;
-    # vctrl itself still carries the proportional step as it decays.
-    signs = measure.correction_signs(edge_times, errors, time, data["v(xpll.xlpf.mid)"],
+    # The pump's charge is read at its output, since vctrl and C1 share it
+    # through R with a time constant of two reference cycles.
+    signs = measure.correction_signs(edge_times, errors, time, data["i(v.xpll.vcheck_cp)"],
                                      before=0.5e-9, after=REF_PERIOD - 0.5e-9, least=dead_band)
 
     stop_time, start_time = time[-1], time[-1] - 4 * REF_PERIOD

@@ -94,6 +94,7 @@ Aout   [d_band3 d_band2 d_band1 d_band0 d_icp4 d_icp3 d_icp2 d_icp1 d_icp0 d_tap
 * corner. No device bypass: it breaks the varactor's charge conservation.
 
 .save v(ref) v(fb) v(clk_p) v(clk_n) i(vdd) v(vdd) v(vctrl) v(xpll.xlpf.mid) v(locked) v(win)
++     v.xpll.vcheck_cp#branch
 .options method=trap klu
 .tran {step} {stop} 0 {step}
 
@@ -101,5 +102,5 @@ Aout   [d_band3 d_band2 d_band1 d_band0 d_icp4 d_icp3 d_icp2 d_icp1 d_icp0 d_tap
 run
 set wr_singlescale
 set wr_vecnames
-wrdata loop.txt v(ref) v(fb) v(clk_p) v(clk_n) i(vdd) v(vdd) v(vctrl) v(xpll.xlpf.mid) v(locked) v(win)
+wrdata loop.txt v(ref) v(fb) v(clk_p) v(clk_n) i(vdd) v(vdd) v(vctrl) v(xpll.xlpf.mid) v(locked) v(win) v.xpll.vcheck_cp#branch
 .endc

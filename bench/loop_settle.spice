@@ -57,11 +57,13 @@
 + band3 band2 band1 band0 icp4 icp3 icp2 icp1 icp0 tap2 tap1 tap0 force
 + pfd_en ldo_en bias_en vdd vss
 
-* transistor blocks, as in pll.spice
+* transistor blocks, as in pll.spice, with the pump's ammeter as in
+* probe_top.py
 Xbias  bias_en iref_cp iref_vco vref vcm vdd vss                 bias
 Xldo   vref ldo_en vreg good vdd vss                             ldo
 Xpfd   ref fb pfd_en up upb dn dnb win vdd vss                   pfd
-Xcp    up upb dn dnb icp4 icp3 icp2 icp1 icp0 iref_cp vctrl vdd vss cp
+Xcp    up upb dn dnb icp4 icp3 icp2 icp1 icp0 iref_cp n_cp vdd vss cp
+Vcheck_cp n_cp vctrl 0
 Xlpf   vctrl vss                                                 lpf
 Xtap   vreg tap2 tap1 tap0 force vctrl vss                       vtap
 Xrefb  ref vss vss vdd vdd refb                                  sky130_fd_sc_hd__clkinv_2

@@ -210,21 +210,22 @@ def divide_counts(fb_edges, out_edges):
             for start, stop in zip(fb_edges, fb_edges[1:])]
 
 
-def correction_signs(edge_times, errors, time, vctrl, before=1e-9, after=6e-9, least=20e-12):
-    """For each phase error above least, whether vctrl stepped the same way.
+def correction_signs(edge_times, errors, time, current, before=0.5e-9, after=7.5e-9, least=20e-12):
+    """For each phase error above least, whether the pump's net charge had its sign.
 
-    The step is vctrl after the reference edge less vctrl before it. A
-    positive error (fb late) must raise vctrl, since the tuning gain is
-    positive. Edges too close to the end of the record are left out.
+    The charge is the pump's output current integrated from before the
+    reference edge to after it. A positive error (fb late) must add charge,
+    since the tuning gain is positive. Edges too close to either end of the
+    record are left out.
     """
     time = np.asarray(time, dtype=float)
-    vctrl = np.asarray(vctrl, dtype=float)
+    current = np.asarray(current, dtype=float)
     signs = []
     for edge, error in zip(edge_times, errors):
         if abs(error) < least or edge - before < time[0] or edge + after > time[-1]:
             continue
-        step = np.interp(edge + after, time, vctrl) - np.interp(edge - before, time, vctrl)
-        signs.append(bool(np.sign(step) == np.sign(error)))
+        charge = window_mean(time, current, edge - before, edge + after) * (before + after)
+        signs.append(bool(np.sign(charge) == np.sign(error)))
     if not signs:
         raise WaveformError("no phase error large enough to judge the sign of the correction")
     return signs

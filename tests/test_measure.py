@@ -417,39 +417,48 @@ def test_divide_counts_needs_two_edges():
         measure.divide_counts([1e-9], np.arange(0, 10e-9, 0.25e-9))
 
 
-def vctrl_steps(edges, errors, gain=1e8):
-    """A vctrl record that steps by gain times each error just after each edge."""
-    time = np.linspace(0, edges[-1] + 8e-9, 20001)
-    vctrl = np.full_like(time, 0.9)
+def pump_pulses(edges, errors, amps=260e-6):
+    """A pump current that sources or sinks amps for the length of each error."""
+    time = np.linspace(0, edges[-1] + 8e-9, 40001)
+    current = np.zeros_like(time)
     for edge, error in zip(edges, errors):
-        vctrl += np.where(time > edge + 0.5e-9, gain * error, 0.0)
-    return time, vctrl
+        inside = (time > edge) & (time < edge + abs(error))
+        current += np.where(inside, np.sign(error) * amps, 0.0)
+    return time, current
 
 
 @pytest.mark.parametrize("errors", [[80e-12, -60e-12, 150e-12], [-150e-12, 60e-12, -80e-12]])
 def test_correction_signs_right(errors):
     edges = np.array([4e-9, 12e-9, 20e-9])
-    time, vctrl = vctrl_steps(edges, errors)
-    assert measure.correction_signs(edges, errors, time, vctrl) == [True, True, True]
+    time, current = pump_pulses(edges, errors)
+    assert measure.correction_signs(edges, errors, time, current) == [True, True, True]
 
 
 def test_correction_signs_catch_a_swapped_pump():
     edges = np.array([4e-9, 12e-9, 20e-9])
     errors = [80e-12, -60e-12, 150e-12]
-    time, vctrl = vctrl_steps(edges, errors, gain=-1e8)
-    assert measure.correction_signs(edges, errors, time, vctrl) == [False, False, False]
+    time, current = pump_pulses(edges, errors, amps=-260e-6)
+    assert measure.correction_signs(edges, errors, time, current) == [False, False, False]
+
+
+def test_correction_signs_see_a_leak_against_the_pulse():
+    edges = np.array([4e-9, 12e-9, 20e-9])
+    errors = [80e-12, -60e-12, 150e-12]
+    time, current = pump_pulses(edges, errors)
+    current = current - 5e-6
+    assert measure.correction_signs(edges, errors, time, current) == [False, True, False]
 
 
 def test_correction_signs_skip_small_errors_and_the_end():
     edges = np.array([4e-9, 12e-9, 20e-9])
     errors = [5e-12, -60e-12, 150e-12]
-    time, vctrl = vctrl_steps(edges, errors)
-    time, vctrl = time[time < 24e-9], vctrl[time < 24e-9]
-    assert measure.correction_signs(edges, errors, time, vctrl) == [True]
+    time, current = pump_pulses(edges, errors)
+    time, current = time[time < 24e-9], current[time < 24e-9]
+    assert measure.correction_signs(edges, errors, time, current) == [True]
 
 
 def test_correction_signs_need_an_error():
     edges = np.array([4e-9, 12e-9])
-    time, vctrl = vctrl_steps(edges, [1e-12, -2e-12])
+    time, current = pump_pulses(edges, [1e-12, -2e-12])
     with pytest.raises(measure.WaveformError):
-        measure.correction_signs(edges, [1e-12, -2e-12], time, vctrl)
+        measure.correction_signs(edges, [1e-12, -2e-12], time, current)
