@@ -5,7 +5,11 @@
 `timescale 1ns / 1ps
 
 module pll_ctrl #(
-    parameter logic [3:0] BAND_PRESET = 4'd6
+    parameter logic [3:0] BAND_PRESET = 4'd6,
+    // The sequencer that reads AUTO_CAL is not present yet.
+    /* verilator lint_off UNUSEDPARAM */
+    parameter bit         AUTO_CAL    = 1'b1
+    /* verilator lint_on UNUSEDPARAM */
 ) (
     input  logic       clk,
     input  logic       rst_n,

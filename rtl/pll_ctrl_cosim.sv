@@ -7,7 +7,8 @@
 `timescale 1ns / 1ps
 
 module pll_ctrl_cosim #(
-    parameter logic [3:0] BAND_PRESET = 4'd6
+    parameter logic [3:0] BAND_PRESET = 4'd6,
+    parameter bit         AUTO_CAL    = 1'b1
 ) (
     input  logic [18:0] spice_in,
     output logic [25:0] spice_out
@@ -42,7 +43,10 @@ module pll_ctrl_cosim #(
     assign spice_out = {band, icp_code, tap, tap_force, pfd_en, ldo_en,
                         bias_en, locked, cal_fail, rdata};
 
-    pll_ctrl #(.BAND_PRESET(BAND_PRESET)) core (
+    pll_ctrl #(
+        .BAND_PRESET (BAND_PRESET),
+        .AUTO_CAL    (AUTO_CAL)
+    ) core (
         .clk       (clk),
         .rst_n     (rst_n),
         .reg_good  (reg_good),
