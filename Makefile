@@ -58,9 +58,9 @@ LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_
 logic: build/pll_ctrl_synth.stat
 	iverilog -g2012 -Wall -o build/pll_ctrl_reset_tb.vvp tb/pll_ctrl_reset_tb.sv rtl/pll_ctrl.sv
 	vvp -n build/pll_ctrl_reset_tb.vvp
-	iverilog -g2012 -Wall -o build/pll_ctrl_tb.vvp tb/pll_ctrl_tb.sv rtl/pll_ctrl.sv
+	iverilog -g2012 -Wall -o build/pll_ctrl_tb.vvp tb/pll_ctrl_tb.sv tb/pll_osc_model.sv rtl/pll_ctrl.sv
 	vvp -n build/pll_ctrl_tb.vvp
-	iverilog -g2012 -o build/pll_ctrl_cosim.vvp rtl/pll_ctrl_cosim.sv rtl/pll_ctrl.sv
+	iverilog -g2012 -Ppll_ctrl_cosim.AUTO_CAL=0 -o build/pll_ctrl_cosim.vvp rtl/pll_ctrl_cosim.sv rtl/pll_ctrl.sv
 	ngspice -b bench/cosim_smoke.spice
 
 build/pll_ctrl_synth.stat: rtl/pll_ctrl.sv

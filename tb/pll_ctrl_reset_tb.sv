@@ -8,13 +8,15 @@ module pll_ctrl_reset_tb;
 
     logic       clk      = 1'b0;
     logic       rst_n    = 1'b1;
-    logic       reg_good = 1'b0;
-    logic       fb       = 1'b0;
-    logic       fbq      = 1'b0;
-    logic       win      = 1'b0;
-    logic [3:0] addr     = 4'd0;
-    logic [7:0] wdata    = 8'd0;
-    logic       we       = 1'b0;
+    logic       reg_good = 1'bx;
+    logic       fb       = 1'bx;
+    logic       fbq      = 1'bx;
+    logic       win      = 1'bx;
+    logic [3:0] addr     = 4'bx;
+    logic [7:0] wdata    = 8'bx;
+    logic       we       = 1'bx;
+
+    // Calibrating instance
     logic [3:0] band;
     logic [4:0] icp_code;
     logic [2:0] tap;
@@ -26,9 +28,43 @@ module pll_ctrl_reset_tb;
     logic       cal_fail;
     logic [7:0] rdata;
 
+    // Preset instance
+    logic [3:0] p_band;
+    logic [4:0] p_icp_code;
+    logic [2:0] p_tap;
+    logic       p_tap_force;
+    logic       p_pfd_en;
+    logic       p_ldo_en;
+    logic       p_bias_en;
+    logic       p_locked;
+    logic       p_cal_fail;
+    logic [7:0] p_rdata;
+
     integer     unknowns = 0;
 
     pll_ctrl dut (.*);
+
+    pll_ctrl #(.AUTO_CAL(1'b0)) preset_dut (
+        .clk       (clk),
+        .rst_n     (rst_n),
+        .reg_good  (reg_good),
+        .fb        (fb),
+        .fbq       (fbq),
+        .win       (win),
+        .band      (p_band),
+        .icp_code  (p_icp_code),
+        .tap       (p_tap),
+        .tap_force (p_tap_force),
+        .pfd_en    (p_pfd_en),
+        .ldo_en    (p_ldo_en),
+        .bias_en   (p_bias_en),
+        .locked    (p_locked),
+        .cal_fail  (p_cal_fail),
+        .addr      (addr),
+        .wdata     (wdata),
+        .we        (we),
+        .rdata     (p_rdata)
+    );
 
     // ------------------------------------------------------------------------
     // Stimulus
@@ -36,31 +72,45 @@ module pll_ctrl_reset_tb;
 
     always #8 clk = ~clk;
 
-    // Count unknown bits on every output, reading each register address.
+    // Count unknown bits on every output of both instances, reading each
+    // register address.
     task automatic count_unknowns(input string phase);
-        logic [32:0] output_bits;
+        logic [65:0] output_bits;
+        logic [3:0]  addr_before;
         integer      counted;
 
-        counted = unknowns;
+        counted     = unknowns;
+        addr_before = addr;
         for (int address = 0; address < 16; address++) begin
             addr = address[3:0];
             #1;
             output_bits = {band, icp_code, tap, tap_force, pfd_en, ldo_en, bias_en,
-                           locked, cal_fail, rdata};
+                           locked, cal_fail, rdata,
+                           p_band, p_icp_code, p_tap, p_tap_force, p_pfd_en, p_ldo_en, p_bias_en,
+                           p_locked, p_cal_fail, p_rdata};
             for (int i = 0; i < $bits(output_bits); i++)
                 if (output_bits[i] !== 1'b0 && output_bits[i] !== 1'b1) unknowns++;
         end
+        addr = addr_before;
         $display("%-14s unknown bits %0d", phase, unknowns - counted);
     endtask
 
     initial begin
-        // Asynchronous reset, before any clk edge
+        // Asynchronous reset before any clk edge, every input unknown
         #1 rst_n = 1'b0;
         #2;
         count_unknowns("in reset");
 
-        // Released, with the asynchronous inputs idle
-        repeat (4) @(posedge clk);
+        // Inputs settle while reset is held, then reset is released
+        repeat (2) @(posedge clk);
+        reg_good = 1'b0;
+        fb       = 1'b0;
+        fbq      = 1'b0;
+        win      = 1'b0;
+        addr     = 4'd0;
+        wdata    = 8'd0;
+        we       = 1'b0;
+        repeat (2) @(posedge clk);
         rst_n = 1'b1;
         repeat (8) @(posedge clk);
         count_unknowns("after reset");
