@@ -77,7 +77,7 @@ module pll_ctrl #(
     localparam int KVCO_MAX       = 208;
 
     localparam logic [31:0] TRIM_DIVIDEND = 32'(ICP_TARGET_NA * KVCO_NOMINAL * 16);
-    localparam logic [19:0] TRIM_STEP     = 20'(ICP_STEP_NA);
+    localparam logic [15:0] TRIM_STEP     = 16'(ICP_STEP_NA);
     localparam logic [19:0] TRIM_OFFSET   = 20'(ICP_BASE_NA - ICP_STEP_NA / 2);
     localparam logic [4:0]  ICP_NOMINAL   =
         5'((ICP_TARGET_NA - ICP_BASE_NA + ICP_STEP_NA / 2) / ICP_STEP_NA);
@@ -112,6 +112,7 @@ module pll_ctrl #(
     localparam logic [4:0] ST_CODE_WAIT    = 5'd18;
     localparam logic [4:0] ST_RELEASE      = 5'd19;
     localparam logic [4:0] ST_FAIL         = 5'd20;
+    localparam logic [4:0] ST_FIT_CHECK    = 5'd21;
 
     localparam logic [1:0] PHASE_BAND      = 2'd0;
     localparam logic [1:0] PHASE_NEIGHBOUR = 2'd1;
@@ -343,13 +344,13 @@ module pll_ctrl #(
     // combinational divide sits in the 16 ns clk period.
     logic        divide_go;
     logic [31:0] divide_dividend;
-    logic [19:0] divide_divisor;
+    logic [15:0] divide_divisor;
     logic        divide_busy;
     logic        divide_done;
     logic [5:0]  divide_count;
-    logic [19:0] divide_remainder;
+    logic [15:0] divide_remainder;
     logic [31:0] divide_quotient;
-    logic [20:0] divide_trial;
+    logic [16:0] divide_trial;
 
     assign divide_trial = {divide_remainder, divide_quotient[31]} - {1'b0, divide_divisor};
 
@@ -358,21 +359,21 @@ module pll_ctrl #(
             divide_busy      <= 1'b0;
             divide_done      <= 1'b0;
             divide_count     <= 6'd0;
-            divide_remainder <= 20'd0;
+            divide_remainder <= 16'd0;
             divide_quotient  <= 32'd0;
         end else begin
             divide_done <= 1'b0;
             if (divide_go) begin
                 divide_busy      <= 1'b1;
                 divide_count     <= 6'd32;
-                divide_remainder <= 20'd0;
+                divide_remainder <= 16'd0;
                 divide_quotient  <= divide_dividend;
             end else if (divide_busy) begin
-                if (!divide_trial[20]) begin
-                    divide_remainder <= divide_trial[19:0];
+                if (!divide_trial[16]) begin
+                    divide_remainder <= divide_trial[15:0];
                     divide_quotient  <= {divide_quotient[30:0], 1'b1};
                 end else begin
-                    divide_remainder <= {divide_remainder[18:0], divide_quotient[31]};
+                    divide_remainder <= {divide_remainder[14:0], divide_quotient[31]};
                     divide_quotient  <= {divide_quotient[30:0], 1'b0};
                 end
                 divide_count <= divide_count - 6'd1;
@@ -458,6 +459,7 @@ module pll_ctrl #(
     logic [8:0]  fit_ratio;
     logic [3:0]  fit_bit;
     logic [27:0] fit_product;
+    logic [31:0] fit_sum;
     logic [19:0] trim_current;
 
     // Magnitudes for the neighbour compare
@@ -480,7 +482,7 @@ module pll_ctrl #(
     logic signed [19:0] sum_p;
     logic signed [18:0] sum_q;
     logic signed [17:0] sum_s;
-    logic signed [17:0] sum_d;
+    logic        [15:0] sum_d;
     logic        [17:0] sum_s_magnitude;
 
     assign fit_e0          = 18'($signed(fit_below));
@@ -490,7 +492,7 @@ module pll_ctrl #(
     assign sum_p           = 20'sd3 * 20'(fit_e3 - fit_e0) + 20'(fit_e2 - fit_e1);
     assign sum_q           = 19'(fit_e0 + fit_e3) - 19'(fit_e1 + fit_e2);
     assign sum_s           = fit_e1 + fit_e2;
-    assign sum_d           = fit_e2 - fit_e1;
+    assign sum_d           = 16'(fit_e2 - fit_e1);
     assign sum_s_magnitude = sum_s[17] ? 18'(-sum_s) : 18'(sum_s);
 
     // Quadratic extrapolation for a missing end tap
@@ -500,11 +502,12 @@ module pll_ctrl #(
     assign extrapolate_below = 16'(18'sd3 * (fit_e1 - fit_e2) + fit_e3);
     assign extrapolate_above = 16'(18'sd3 * (fit_e2 - fit_e1) + fit_e0);
 
-    // Gain sum X = 1024 P + 10 M, with M = Q w0 x 256
+    // Gain sum X = 1024 P + 10 M, with M = Q w0 x 256. The sign of w0 is
+    // put on Q before the product.
     logic signed [31:0] gain_sum;
     logic signed [31:0] product_signed;
 
-    assign product_signed = fit_s_negative ? 32'($signed(fit_product)) : -32'($signed(fit_product));
+    assign product_signed = 32'($signed(fit_product));
     assign gain_sum       = (32'($signed(fit_p)) <<< 10) + (product_signed <<< 3) + (product_signed <<< 1);
 
     // Tap bookkeeping
@@ -551,12 +554,13 @@ module pll_ctrl #(
             fit_ratio      <= 9'd0;
             fit_bit        <= 4'd0;
             fit_product    <= 28'd0;
+            fit_sum        <= 32'd0;
             trim_current   <= 20'd0;
             meter_start    <= 1'b0;
             meter_quick    <= 1'b0;
             divide_go      <= 1'b0;
             divide_dividend <= 32'd0;
-            divide_divisor  <= 20'd0;
+            divide_divisor  <= 16'd0;
             for (int i = 0; i < 8; i++) tap_error[i] <= 16'd0;
         end else begin
             meter_start <= 1'b0;
@@ -625,7 +629,7 @@ module pll_ctrl #(
                     if (meter_done) begin
                         if (meter_enough) begin
                             divide_dividend <= {8'd0, rate_dividend};
-                            divide_divisor  <= {10'd0, meter_span};
+                            divide_divisor  <= {6'd0, meter_span};
                             divide_go       <= 1'b1;
                             state           <= ST_RATE;
                         end else begin
@@ -744,7 +748,7 @@ module pll_ctrl #(
                     fit_q           <= sum_q;
                     fit_s_negative  <= sum_s[17];
                     divide_dividend <= {6'd0, sum_s_magnitude, 8'd0};
-                    divide_divisor  <= {2'd0, sum_d};
+                    divide_divisor  <= sum_d;
                     divide_go       <= 1'b1;
                     state           <= ST_FIT_RATIO;
                 end
@@ -752,26 +756,32 @@ module pll_ctrl #(
                 ST_FIT_RATIO:
                     if (divide_done) begin
                         fit_ratio   <= divide_quotient[8:0];
-                        fit_bit     <= 4'd9;
+                        fit_bit     <= 4'd0;
+                        if (!fit_s_negative) fit_q <= -fit_q;
                         fit_product <= 28'd0;
                         state       <= ST_FIT_PRODUCT;
                     end
 
                 // Q x ratio by shift and add, most significant bit first
                 ST_FIT_PRODUCT: begin
-                    fit_product <= (fit_product << 1)
-                                 + (fit_ratio[fit_bit - 4'd1] ? 28'($signed(fit_q)) : 28'd0);
-                    fit_bit <= fit_bit - 4'd1;
-                    if (fit_bit == 4'd1) state <= ST_FIT_GAIN;
+                    fit_product <= (fit_product << 1) + (fit_ratio[8] ? 28'($signed(fit_q)) : 28'd0);
+                    fit_ratio   <= fit_ratio << 1;
+                    fit_bit     <= fit_bit + 4'd1;
+                    if (fit_bit == 4'd8) state <= ST_FIT_GAIN;
                 end
 
                 ST_FIT_GAIN: begin
-                    if (gain_sum <= 32'sd0 || gain_sum >= $signed(GAIN_LIMIT)) begin
-                        kvco_fine <= (gain_sum <= 32'sd0) ? 12'd0 : 12'hfff;
-                        state    <= ST_FAIL;
+                    fit_sum <= gain_sum;
+                    state   <= ST_FIT_CHECK;
+                end
+
+                ST_FIT_CHECK: begin
+                    if ($signed(fit_sum) <= 32'sd0 || $signed(fit_sum) >= $signed(GAIN_LIMIT)) begin
+                        kvco_fine <= ($signed(fit_sum) <= 32'sd0) ? 12'd0 : 12'hfff;
+                        state     <= ST_FAIL;
                     end else begin
-                        divide_dividend <= (gain_sum << 3) - gain_sum;
-                        divide_divisor  <= 20'd10240;
+                        divide_dividend <= (fit_sum << 3) - fit_sum;
+                        divide_divisor  <= 16'd10240;
                         divide_go       <= 1'b1;
                         state           <= ST_GAIN_WAIT;
                     end
@@ -784,7 +794,7 @@ module pll_ctrl #(
                             state <= ST_FAIL;
                         end else begin
                             divide_dividend <= TRIM_DIVIDEND;
-                            divide_divisor  <= divide_quotient[19:0];
+                            divide_divisor  <= divide_quotient[15:0];
                             divide_go       <= 1'b1;
                             state           <= ST_TRIM_CURRENT;
                         end

@@ -646,8 +646,11 @@ module pll_ctrl_tb;
         read_register(LOCKCNT, value);
         read_register(STATUS, readback);
         result("writes during calibration: result kept",
-               locked && band == 4'd7 && icp_code == 5'd11 && value == 8'd64 && readback[STATUS_BUSY] === 1'b0,
-               $sformatf("band %0d, code %0d, LOCKCNT %0d", band, icp_code, value));
+               locked && band == 4'd7 && code_matches(icp_code, real'(dut.kvco_fine) / 16.0)
+               && dut.kvco_fine >= 12'd1520 && dut.kvco_fine <= 12'd1680
+               && value == 8'd64 && readback[STATUS_BUSY] === 1'b0,
+               $sformatf("band %0d, code %0d, gain %.1f MHz/V, LOCKCNT %0d", band, icp_code,
+                         real'(dut.kvco_fine) / 16.0, value));
         count_locked(300, count);
         result("writes during calibration: start ignored while busy", count == 300,
                $sformatf("%0d of 300 locked", count));
