@@ -56,10 +56,9 @@ unit:
 LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 
 logic: build/pll_ctrl_synth.stat
-	iverilog -g2012 -Wall -o build/pll_ctrl_reset_tb.vvp tb/pll_ctrl_reset_tb.sv rtl/pll_ctrl.sv
-	vvp -n build/pll_ctrl_reset_tb.vvp
-	iverilog -g2012 -Wall -o build/pll_ctrl_tb.vvp tb/pll_ctrl_tb.sv tb/pll_osc_model.sv rtl/pll_ctrl.sv
-	vvp -n build/pll_ctrl_tb.vvp
+	verilator --lint-only -Wall rtl/pll_ctrl.sv
+	verilator --lint-only -Wall --top-module pll_ctrl_cosim rtl/pll_ctrl_cosim.sv rtl/pll_ctrl.sv
+	sh tb/run_logic.sh
 	iverilog -g2012 -Ppll_ctrl_cosim.AUTO_CAL=0 -o build/pll_ctrl_cosim.vvp rtl/pll_ctrl_cosim.sv rtl/pll_ctrl.sv
 	ngspice -b bench/cosim_smoke.spice
 
