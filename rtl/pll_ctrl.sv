@@ -5,12 +5,14 @@
 `timescale 1ns / 1ps
 
 module pll_ctrl #(
-    parameter logic [3:0] BAND_PRESET  = 4'd6,
-    parameter bit         AUTO_CAL     = 1'b1,
+    parameter logic [3:0] BAND_PRESET   = 4'd6,
+    parameter bit         AUTO_CAL      = 1'b1,
+
+    // Pump trim: target current at the nominal gain, and the DAC
     parameter int         ICP_TARGET_NA = 260000,
-    parameter int         KVCO_NOMINAL = 100,
-    parameter int         ICP_BASE_NA  = 125000,
-    parameter int         ICP_STEP_NA  = 12500
+    parameter int         KVCO_NOMINAL  = 100,
+    parameter int         ICP_BASE_NA   = 125000,
+    parameter int         ICP_STEP_NA   = 12500
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -106,13 +108,13 @@ module pll_ctrl #(
     localparam logic [4:0] ST_FIT_RATIO    = 5'd12;
     localparam logic [4:0] ST_FIT_PRODUCT  = 5'd13;
     localparam logic [4:0] ST_FIT_GAIN     = 5'd14;
-    localparam logic [4:0] ST_GAIN_WAIT    = 5'd15;
-    localparam logic [4:0] ST_TRIM_CURRENT = 5'd16;
-    localparam logic [4:0] ST_TRIM_CODE    = 5'd17;
-    localparam logic [4:0] ST_CODE_WAIT    = 5'd18;
-    localparam logic [4:0] ST_RELEASE      = 5'd19;
-    localparam logic [4:0] ST_FAIL         = 5'd20;
-    localparam logic [4:0] ST_FIT_CHECK    = 5'd21;
+    localparam logic [4:0] ST_FIT_CHECK    = 5'd15;
+    localparam logic [4:0] ST_GAIN_WAIT    = 5'd16;
+    localparam logic [4:0] ST_TRIM_CURRENT = 5'd17;
+    localparam logic [4:0] ST_TRIM_CODE    = 5'd18;
+    localparam logic [4:0] ST_CODE_WAIT    = 5'd19;
+    localparam logic [4:0] ST_RELEASE      = 5'd20;
+    localparam logic [4:0] ST_FAIL         = 5'd21;
 
     localparam logic [1:0] PHASE_BAND      = 2'd0;
     localparam logic [1:0] PHASE_NEIGHBOUR = 2'd1;

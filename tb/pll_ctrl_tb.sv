@@ -341,6 +341,9 @@ module pll_ctrl_tb;
     logic [4:0] code_before;
     logic [7:0] kvco_before;
     real        error_expected;
+    real        error_read;
+    bit         meter_good;
+    real        meter_offsets [] = '{900.0, 600.0, 150.0, 37.0, 11.0, 0.6, -0.6, -11.0, -37.0, -150.0, -600.0, -900.0};
 
     initial begin
         nominal_curves();
@@ -682,6 +685,28 @@ module pll_ctrl_tb;
                $sformatf("%.2f us, band %0d, code %0d, vctrl %.3f V", real'(cycles) * CLK_NS / 1000.0,
                          band, icp_code, osc.vctrl));
         write_register(CTRL, 8'h00);
+
+        // ---------------------------------------------------------------- frequency meter
+        // The oscillator is held off 4 GHz in band override, so every tap
+        // reads the same error and the last one is left in error_now.
+        foreach (meter_offsets[i]) begin
+            nominal_curves();
+            osc.hold_mhz = 4000.0 + meter_offsets[i];
+            restart();
+            write_register(BAND, 8'd7);
+            write_register(CTRL, 8'h02);
+            run_until_settled(COLD_LIMIT, cycles);
+            error_read = real'($signed(dut.error_now)) / 16.0;
+            if (meter_offsets[i] < 1.0 && meter_offsets[i] > -1.0)
+                meter_good = cal_fail && error_read == 0.0;
+            else
+                meter_good = cal_fail && (error_read - meter_offsets[i]) / meter_offsets[i] <= 0.015
+                             && (error_read - meter_offsets[i]) / meter_offsets[i] >= -0.015;
+            result($sformatf("meter: oscillator %+.1f MHz off", meter_offsets[i]), meter_good,
+                   $sformatf("reads %+.2f MHz", error_read));
+            write_register(CTRL, 8'h00);
+        end
+        osc.hold_mhz = 0.0;
 
         // ---------------------------------------------------------------- summary
         // The figures are the last lines, and the runner exits non-zero
