@@ -144,6 +144,30 @@ module pll_ctrl_tb;
     );
 
     // ------------------------------------------------------------------------
+    // Step times of the calibrating instance
+    // ------------------------------------------------------------------------
+
+    // Times in ns from the last reset release at which each cold-start
+    // step ends, for the budget table
+    real reset_release_ns = 0.0;
+    real good_ns          = 0.0;
+    real band_ns          = 0.0;
+    real taps_ns          = 0.0;
+    real release_ns       = 0.0;
+    real lock_ns          = 0.0;
+
+    always @(posedge rst_n) reset_release_ns = $realtime;
+
+    always @(posedge clk) begin
+        if (dut.state == 5'd2 && dut.reg_good_now) good_ns = $realtime - reset_release_ns;
+        if (dut.state == 5'd8 && dut.phase == 2'd1) band_ns = $realtime - reset_release_ns;
+        if (dut.state == 5'd9)                      taps_ns = $realtime - reset_release_ns;
+        if (dut.state == 5'd20)                     release_ns = $realtime - reset_release_ns;
+    end
+
+    always @(posedge locked) lock_ns = $realtime - reset_release_ns;
+
+    // ------------------------------------------------------------------------
     // Bookkeeping
     // ------------------------------------------------------------------------
 
@@ -494,6 +518,8 @@ module pll_ctrl_tb;
         // ---------------------------------------------------------------- nominal cold start
         nominal_curves();
         cold_start("nominal curves");
+        $display("     step ends: regulator %.2f us, band %.2f us, taps %.2f us, trim %.2f us, lock %.2f us",
+                 good_ns / 1000.0, band_ns / 1000.0, taps_ns / 1000.0, release_ns / 1000.0, lock_ns / 1000.0);
         read_register(STATUS, value);
         read_register(STATE, readback);
         result("nominal curves: band 7, released, status", band == 4'd7 && !tap_force && pfd_en

@@ -74,11 +74,11 @@ module pll_osc_model (
     always @(ldo_en or bias_en)
         if (!(ldo_en && bias_en)) reg_good = 1'b0;
 
-    always @(posedge ldo_en)
-        if (bias_en && !good_never) begin
-            #(good_delay_ns);
-            if (ldo_en && bias_en && !good_never) reg_good = 1'b1;
-        end
+    // The flag is raised at the first reference edge a delay after the last
+    // enable, so that a new enable always restarts the delay.
+    real enabled_at = 0.0;
+
+    always @(posedge ldo_en) enabled_at = $realtime;
 
     // ------------------------------------------------------------------------
     // Oscillator, divider and loop
@@ -161,6 +161,9 @@ module pll_osc_model (
                 jump = 0.0;
                 t_now = t_next_ref;
                 t_next_ref = t_next_ref + REF_NS;
+
+                if (ldo_en && bias_en && !good_never && t_now - enabled_at >= good_delay_ns)
+                    reg_good = 1'b1;
 
                 // Detector: phase difference kept within one cycle either way
                 theta = phase - t_now / REF_NS - slip;
