@@ -455,6 +455,9 @@ module pll_ctrl #(
     logic [15:0] fit_low;
     logic [15:0] fit_high;
     logic [15:0] fit_above;
+    logic [16:0] fit_outer_diff;
+    logic [16:0] fit_outer_sum;
+    logic [16:0] fit_inner_sum;
     logic [19:0] fit_p;
     logic [18:0] fit_q;
     logic        fit_s_negative;
@@ -481,21 +484,25 @@ module pll_ctrl #(
     logic signed [17:0] fit_e1;
     logic signed [17:0] fit_e2;
     logic signed [17:0] fit_e3;
+    logic signed [16:0] sum_s;
+    logic        [15:0] sum_d;
+    logic        [16:0] sum_s_magnitude;
     logic signed [19:0] sum_p;
     logic signed [18:0] sum_q;
-    logic signed [17:0] sum_s;
-    logic        [15:0] sum_d;
-    logic        [17:0] sum_s_magnitude;
 
     assign fit_e0          = 18'($signed(fit_below));
     assign fit_e1          = 18'($signed(fit_low));
     assign fit_e2          = 18'($signed(fit_high));
     assign fit_e3          = 18'($signed(fit_above));
-    assign sum_p           = 20'sd3 * 20'(fit_e3 - fit_e0) + 20'(fit_e2 - fit_e1);
-    assign sum_q           = 19'(fit_e0 + fit_e3) - 19'(fit_e1 + fit_e2);
-    assign sum_s           = fit_e1 + fit_e2;
+    assign sum_s           = 17'(fit_e1 + fit_e2);
     assign sum_d           = 16'(fit_e2 - fit_e1);
-    assign sum_s_magnitude = sum_s[17] ? 18'(-sum_s) : 18'(sum_s);
+    assign sum_s_magnitude = sum_s[16] ? 17'(-sum_s) : 17'(sum_s);
+
+    // P and Q from the partial sums registered in ST_FIT_SUMS, with the
+    // sign of w0 put on Q
+    assign sum_p = (20'($signed(fit_outer_diff)) <<< 1) + 20'($signed(fit_outer_diff)) + 20'($signed(sum_d));
+    assign sum_q = fit_s_negative ? 19'($signed(fit_outer_sum)) - 19'($signed(fit_inner_sum))
+                                  : 19'($signed(fit_inner_sum)) - 19'($signed(fit_outer_sum));
 
     // Quadratic extrapolation for a missing end tap
     logic [15:0] extrapolate_below;
@@ -550,6 +557,9 @@ module pll_ctrl #(
             fit_low        <= 16'd0;
             fit_high       <= 16'd0;
             fit_above      <= 16'd0;
+            fit_outer_diff <= 17'd0;
+            fit_outer_sum  <= 17'd0;
+            fit_inner_sum  <= 17'd0;
             fit_p          <= 20'd0;
             fit_q          <= 19'd0;
             fit_s_negative <= 1'b0;
@@ -746,10 +756,11 @@ module pll_ctrl #(
                 end
 
                 ST_FIT_SUMS: begin
-                    fit_p           <= sum_p;
-                    fit_q           <= sum_q;
-                    fit_s_negative  <= sum_s[17];
-                    divide_dividend <= {6'd0, sum_s_magnitude, 8'd0};
+                    fit_outer_diff  <= 17'(fit_e3 - fit_e0);
+                    fit_outer_sum   <= 17'(fit_e0 + fit_e3);
+                    fit_inner_sum   <= sum_s;
+                    fit_s_negative  <= sum_s[16];
+                    divide_dividend <= {7'd0, sum_s_magnitude, 8'd0};
                     divide_divisor  <= sum_d;
                     divide_go       <= 1'b1;
                     state           <= ST_FIT_RATIO;
@@ -759,7 +770,8 @@ module pll_ctrl #(
                     if (divide_done) begin
                         fit_ratio   <= divide_quotient[8:0];
                         fit_bit     <= 4'd0;
-                        if (!fit_s_negative) fit_q <= -fit_q;
+                        fit_p       <= sum_p;
+                        fit_q       <= sum_q;
                         fit_product <= 28'd0;
                         state       <= ST_FIT_PRODUCT;
                     end
