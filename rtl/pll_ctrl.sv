@@ -59,7 +59,8 @@ module pll_ctrl #(
 
     localparam int BIAS_CYCLES    = 32;     // 0.5 us for the bias to start
     localparam int GOOD_TIMEOUT   = 512;    // 8.2 us for the regulator
-    localparam int SETTLE_CYCLES  = 24;     // vctrl and the bank after a change
+    localparam int BAND_SETTLE    = 24;     // bank switches after a band change
+    localparam int TAP_SETTLE     = 48;     // vctrl through the tap switch and C1
     localparam int WINDOW_CYCLES  = 128;    // meter window, 1% above 10 MHz
     localparam int WINDOW_MAX     = 512;    // longest window for small errors
 
@@ -504,6 +505,18 @@ module pll_ctrl #(
     assign sum_q = fit_s_negative ? 19'($signed(fit_outer_sum)) - 19'($signed(fit_inner_sum))
                                   : 19'($signed(fit_inner_sum)) - 19'($signed(fit_outer_sum));
 
+    // A zero reading at lo puts the lock point on that tap within the
+    // meter's resolution, which is too coarse for the fit. The gain is then
+    // the central difference 3.5 (e2 - e0), which does not use that reading,
+    // and P = 5 (e2 - e0) with Q = 0 gives it.
+    logic               fit_on_tap;
+    logic signed [17:0] centre_difference;
+    logic signed [19:0] centre_p;
+
+    assign fit_on_tap        = (fit_low == 16'd0);
+    assign centre_difference = fit_e2 - fit_e0;
+    assign centre_p          = (20'(centre_difference) <<< 2) + 20'(centre_difference);
+
     // Quadratic extrapolation for a missing end tap
     logic [15:0] extrapolate_below;
     logic [15:0] extrapolate_above;
@@ -630,7 +643,8 @@ module pll_ctrl #(
 
                 ST_SETTLE: begin
                     wait_count <= wait_count + 10'd1;
-                    if (wait_count == 10'(SETTLE_CYCLES - 1)) begin
+                    if (wait_count == ((phase == PHASE_SEARCH || phase == PHASE_EXTRA) ?
+                                       10'(TAP_SETTLE - 1) : 10'(BAND_SETTLE - 1))) begin
                         meter_start <= 1'b1;
                         meter_quick <= (phase == PHASE_BAND) && (search_bit != 2'd0);
                         state       <= ST_MEASURE;
@@ -770,8 +784,8 @@ module pll_ctrl #(
                     if (divide_done) begin
                         fit_ratio   <= divide_quotient[8:0];
                         fit_bit     <= 4'd0;
-                        fit_p       <= sum_p;
-                        fit_q       <= sum_q;
+                        fit_p       <= fit_on_tap ? centre_p : sum_p;
+                        fit_q       <= fit_on_tap ? 19'd0    : sum_q;
                         fit_product <= 28'd0;
                         state       <= ST_FIT_PRODUCT;
                     end

@@ -35,7 +35,7 @@ module pll_osc_model (
     bit  stopped        = 1'b0;     // feedback stopped
     bit  good_never     = 1'b0;     // regulator never reports good
     real good_delay_ns  = 1500.0;
-    real force_tau_ns   = 60.0;     // vctrl settling through the tap switch
+    real force_tau_ns   = 200.0;    // vctrl settling through the tap switch
 
     localparam real REF_NS     = 8.0;
     localparam real WIN_NS     = 0.5;
