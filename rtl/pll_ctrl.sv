@@ -466,7 +466,6 @@ module pll_ctrl #(
     logic [3:0]  fit_bit;
     logic [27:0] fit_product;
     logic [31:0] fit_sum;
-    logic [19:0] trim_current;
 
     // Magnitudes for the neighbour compare
     logic [15:0] error_now_magnitude;
@@ -580,7 +579,6 @@ module pll_ctrl #(
             fit_bit        <= 4'd0;
             fit_product    <= 28'd0;
             fit_sum        <= 32'd0;
-            trim_current   <= 20'd0;
             meter_start    <= 1'b0;
             meter_quick    <= 1'b0;
             divide_go      <= 1'b0;
@@ -829,18 +827,16 @@ module pll_ctrl #(
                     end
 
                 // Pump code from the target current
+                // The target current in nA stays in the quotient register
                 ST_TRIM_CURRENT:
-                    if (divide_done) begin
-                        trim_current <= divide_quotient[19:0];
-                        state        <= ST_TRIM_CODE;
-                    end
+                    if (divide_done) state <= ST_TRIM_CODE;
 
                 ST_TRIM_CODE:
-                    if (trim_current < TRIM_OFFSET) begin
+                    if (divide_quotient[19:0] < TRIM_OFFSET) begin
                         icp_seq <= 5'd0;
                         state   <= ST_RELEASE;
                     end else begin
-                        divide_dividend <= {12'd0, trim_current - TRIM_OFFSET};
+                        divide_dividend <= {12'd0, divide_quotient[19:0] - TRIM_OFFSET};
                         divide_divisor  <= TRIM_STEP;
                         divide_go       <= 1'b1;
                         state           <= ST_CODE_WAIT;

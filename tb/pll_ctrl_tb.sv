@@ -256,6 +256,9 @@ module pll_ctrl_tb;
         rst_n = 1'b0;
         repeat (2) @(negedge clk);
         rst_n = 1'b1;
+
+        // Writes are ignored until the reset synchroniser has released
+        repeat (2) @(posedge clk);
     endtask
 
     task automatic preset_restart();
@@ -363,7 +366,6 @@ module pll_ctrl_tb;
     integer     ldo_time;
     logic [3:0] band_before;
     logic [4:0] code_before;
-    logic [7:0] kvco_before;
     real        error_expected;
     real        error_read;
     bit         meter_good;
@@ -701,7 +703,6 @@ module pll_ctrl_tb;
 
         // ---------------------------------------------------------------- band override
         nominal_curves();
-        read_register(KVCO, kvco_before);
         write_register(BAND, 8'd8);
         write_register(CTRL, 8'h03);
         repeat (4) @(posedge clk);
