@@ -79,7 +79,9 @@ module pll_ctrl #(
     localparam int KVCO_MIN       = 51;
     localparam int KVCO_MAX       = 208;
 
-    localparam logic [31:0] TRIM_DIVIDEND = 32'(ICP_TARGET_NA * KVCO_NOMINAL * 16);
+    localparam longint      TRIM_PRODUCT  = longint'(ICP_TARGET_NA) * KVCO_NOMINAL * 16;
+    localparam int          TRIM_BITS     = $clog2(TRIM_PRODUCT + 1);
+    localparam logic [31:0] TRIM_DIVIDEND = 32'(TRIM_PRODUCT << (32 - TRIM_BITS));
     localparam logic [15:0] TRIM_STEP     = 16'(ICP_STEP_NA);
     localparam logic [19:0] TRIM_OFFSET   = 20'(ICP_BASE_NA - ICP_STEP_NA / 2);
     localparam logic [4:0]  ICP_NOMINAL   =
@@ -344,8 +346,11 @@ module pll_ctrl #(
     // ------------------------------------------------------------------------
 
     // Shared restoring divider, one quotient bit a cycle, so that no wide
-    // combinational divide sits in the 16 ns clk period.
+    // combinational divide sits in the 16 ns clk period. Each dividend is
+    // placed at the top of divide_dividend and only divide_length bits are
+    // run, so the quotient lands in the low bits.
     logic        divide_go;
+    logic [5:0]  divide_length;
     logic [31:0] divide_dividend;
     logic [15:0] divide_divisor;
     logic        divide_busy;
@@ -368,7 +373,7 @@ module pll_ctrl #(
             divide_done <= 1'b0;
             if (divide_go) begin
                 divide_busy      <= 1'b1;
-                divide_count     <= 6'd32;
+                divide_count     <= divide_length;
                 divide_remainder <= 16'd0;
                 divide_quotient  <= divide_dividend;
             end else if (divide_busy) begin
@@ -583,6 +588,7 @@ module pll_ctrl #(
             meter_quick    <= 1'b0;
             divide_go      <= 1'b0;
             divide_dividend <= 32'd0;
+            divide_length   <= 6'd0;
             divide_divisor  <= 16'd0;
             for (int i = 0; i < 8; i++) tap_error[i] <= 16'd0;
         end else begin
@@ -649,10 +655,15 @@ module pll_ctrl #(
                     end
                 end
 
+                // A quick window gives only the sign, as 1/16 MHz
                 ST_MEASURE:
                     if (meter_done) begin
-                        if (meter_enough) begin
-                            divide_dividend <= {8'd0, rate_dividend};
+                        if (meter_enough && meter_quick) begin
+                            error_now <= meter_negative ? -16'd1 : 16'd1;
+                            state     <= ST_DECIDE;
+                        end else if (meter_enough) begin
+                            divide_dividend <= {rate_dividend, 8'd0};
+                            divide_length   <= 6'd24;
                             divide_divisor  <= {6'd0, meter_span};
                             divide_go       <= 1'b1;
                             state           <= ST_RATE;
@@ -772,7 +783,8 @@ module pll_ctrl #(
                     fit_outer_sum   <= 17'(fit_e0 + fit_e3);
                     fit_inner_sum   <= sum_s;
                     fit_s_negative  <= sum_s[16];
-                    divide_dividend <= {7'd0, sum_s_magnitude, 8'd0};
+                    divide_dividend <= {sum_s_magnitude, 8'd0, 7'd0};
+                    divide_length   <= 6'd25;
                     divide_divisor  <= sum_d;
                     divide_go       <= 1'b1;
                     state           <= ST_FIT_RATIO;
@@ -806,7 +818,8 @@ module pll_ctrl #(
                         kvco_fine <= ($signed(fit_sum) <= 32'sd0) ? 12'd0 : 12'hfff;
                         state     <= ST_FAIL;
                     end else begin
-                        divide_dividend <= (fit_sum << 3) - fit_sum;
+                        divide_dividend <= ((fit_sum << 3) - fit_sum) << 6;
+                        divide_length   <= 6'd26;
                         divide_divisor  <= 16'd10240;
                         divide_go       <= 1'b1;
                         state           <= ST_GAIN_WAIT;
@@ -820,6 +833,7 @@ module pll_ctrl #(
                             state <= ST_FAIL;
                         end else begin
                             divide_dividend <= TRIM_DIVIDEND;
+                            divide_length   <= 6'(TRIM_BITS);
                             divide_divisor  <= divide_quotient[15:0];
                             divide_go       <= 1'b1;
                             state           <= ST_TRIM_CURRENT;
@@ -836,7 +850,8 @@ module pll_ctrl #(
                         icp_seq <= 5'd0;
                         state   <= ST_RELEASE;
                     end else begin
-                        divide_dividend <= {12'd0, divide_quotient[19:0] - TRIM_OFFSET};
+                        divide_dividend <= {divide_quotient[19:0] - TRIM_OFFSET, 12'd0};
+                        divide_length   <= 6'd20;
                         divide_divisor  <= TRIM_STEP;
                         divide_go       <= 1'b1;
                         state           <= ST_CODE_WAIT;
