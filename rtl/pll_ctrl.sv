@@ -464,6 +464,9 @@ module pll_ctrl #(
     logic [16:0] fit_outer_diff;
     logic [16:0] fit_outer_sum;
     logic [16:0] fit_inner_sum;
+    logic [15:0] fit_inner_diff;
+    logic [17:0] fit_centre_diff;
+    logic        fit_on_tap;
     logic [19:0] fit_p;
     logic [18:0] fit_q;
     logic        fit_s_negative;
@@ -501,11 +504,11 @@ module pll_ctrl #(
     assign fit_e3          = 18'($signed(fit_above));
     assign sum_s           = 17'(fit_e1 + fit_e2);
     assign sum_d           = 16'(fit_e2 - fit_e1);
-    assign sum_s_magnitude = sum_s[16] ? 17'(-sum_s) : 17'(sum_s);
+    assign sum_s_magnitude = fit_s_negative ? 17'(-fit_inner_sum) : fit_inner_sum;
 
     // P and Q from the partial sums registered in ST_FIT_SUMS, with the
     // sign of w0 put on Q
-    assign sum_p = (20'($signed(fit_outer_diff)) <<< 1) + 20'($signed(fit_outer_diff)) + 20'($signed(sum_d));
+    assign sum_p = (20'($signed(fit_outer_diff)) <<< 1) + 20'($signed(fit_outer_diff)) + 20'($signed(fit_inner_diff));
     assign sum_q = fit_s_negative ? 19'($signed(fit_outer_sum)) - 19'($signed(fit_inner_sum))
                                   : 19'($signed(fit_inner_sum)) - 19'($signed(fit_outer_sum));
 
@@ -513,13 +516,9 @@ module pll_ctrl #(
     // meter's resolution, which is too coarse for the fit. The gain is then
     // the central difference 3.5 (e2 - e0), which does not use that reading,
     // and P = 5 (e2 - e0) with Q = 0 gives it.
-    logic               fit_on_tap;
-    logic signed [17:0] centre_difference;
     logic signed [19:0] centre_p;
 
-    assign fit_on_tap        = (fit_low == 16'd0);
-    assign centre_difference = fit_e2 - fit_e0;
-    assign centre_p          = (20'(centre_difference) <<< 2) + 20'(centre_difference);
+    assign centre_p = (20'($signed(fit_centre_diff)) <<< 2) + 20'($signed(fit_centre_diff));
 
     // Quadratic extrapolation for a missing end tap
     logic [15:0] extrapolate_below;
@@ -577,6 +576,9 @@ module pll_ctrl #(
             fit_outer_diff <= 17'd0;
             fit_outer_sum  <= 17'd0;
             fit_inner_sum  <= 17'd0;
+            fit_inner_diff <= 16'd0;
+            fit_centre_diff <= 18'd0;
+            fit_on_tap     <= 1'b0;
             fit_p          <= 20'd0;
             fit_q          <= 19'd0;
             fit_s_negative <= 1'b0;
@@ -775,14 +777,17 @@ module pll_ctrl #(
                 ST_FIT_FILL: begin
                     if (bracket == 3'd0) fit_below <= extrapolate_below;
                     if (bracket == 3'd6) fit_above <= extrapolate_above;
-                    state <= ST_FIT_SUMS;
+                    fit_inner_sum  <= sum_s;
+                    fit_s_negative <= sum_s[16];
+                    state          <= ST_FIT_SUMS;
                 end
 
                 ST_FIT_SUMS: begin
                     fit_outer_diff  <= 17'(fit_e3 - fit_e0);
                     fit_outer_sum   <= 17'(fit_e0 + fit_e3);
-                    fit_inner_sum   <= sum_s;
-                    fit_s_negative  <= sum_s[16];
+                    fit_inner_diff  <= sum_d;
+                    fit_centre_diff <= 18'(fit_e2 - fit_e0);
+                    fit_on_tap      <= (fit_low == 16'd0);
                     divide_dividend <= {sum_s_magnitude, 8'd0, 7'd0};
                     divide_length   <= 6'd25;
                     divide_divisor  <= sum_d;
