@@ -144,6 +144,24 @@ module pll_ctrl_tb;
     );
 
     // ------------------------------------------------------------------------
+    // Co-simulation wrappers, for their parameters and node order
+    // ------------------------------------------------------------------------
+
+    logic        w_rst_n = 1'b1;
+    logic [25:0] w_preset_out;
+    logic [25:0] w_auto_out;
+
+    pll_ctrl_cosim #(.BAND_PRESET(4'd9), .AUTO_CAL(1'b0)) preset_wrapper (
+        .spice_in  ({clk, w_rst_n, 1'b0, 1'b0, 1'b0, 1'b0, 4'd2, 8'd0, 1'b0}),
+        .spice_out (w_preset_out)
+    );
+
+    pll_ctrl_cosim #(.BAND_PRESET(4'd9)) auto_wrapper (
+        .spice_in  ({clk, w_rst_n, 1'b0, 1'b0, 1'b0, 1'b0, 4'd2, 8'd0, 1'b0}),
+        .spice_out (w_auto_out)
+    );
+
+    // ------------------------------------------------------------------------
     // Step times of the calibrating instance
     // ------------------------------------------------------------------------
 
@@ -394,6 +412,22 @@ module pll_ctrl_tb;
         result("preset: LOCKCNT reset 128", value === 8'h80, $sformatf("0x%02h", value));
         preset_read(STATE, value);
         result("preset: STATE reads closed loop", value === 8'h00, $sformatf("0x%02h", value));
+
+        // ---------------------------------------------------------------- wrappers
+        // spice_out is band, icp_code, tap, force, pfd_en, ldo_en, bias_en,
+        // locked, cal_fail, rdata, and ICP (2) is on the read port.
+        @(negedge clk);
+        w_rst_n = 1'b0;
+        repeat (2) @(negedge clk);
+        w_rst_n = 1'b1;
+        repeat (4) @(posedge clk);
+        #1;
+        result("wrapper: BAND_PRESET 9 and AUTO_CAL 0 passed through",
+               w_preset_out === {4'd9, 5'd11, 3'd3, 1'b0, 1'b1, 1'b1, 1'b1, 1'b0, 1'b0, 8'd11},
+               $sformatf("0x%07h", w_preset_out));
+        result("wrapper: AUTO_CAL 1 starts with bias only",
+               w_auto_out[25:22] === 4'd9 && w_auto_out[12:10] === 3'b001,
+               $sformatf("0x%07h", w_auto_out));
 
         // ---------------------------------------------------------------- preset lock detector
         preset_count_locked(150, count);

@@ -9,7 +9,8 @@
 mkdir -p build || exit 1
 
 iverilog -g2012 -Wall -o build/pll_ctrl_reset_tb.vvp tb/pll_ctrl_reset_tb.sv rtl/pll_ctrl.sv || exit 1
-iverilog -g2012 -Wall -o build/pll_ctrl_tb.vvp tb/pll_ctrl_tb.sv tb/pll_osc_model.sv rtl/pll_ctrl.sv || exit 1
+iverilog -g2012 -Wall -o build/pll_ctrl_tb.vvp tb/pll_ctrl_tb.sv tb/pll_osc_model.sv \
+    rtl/pll_ctrl_cosim.sv rtl/pll_ctrl.sv || exit 1
 
 vvp -n build/pll_ctrl_reset_tb.vvp | tee build/pll_ctrl_reset_tb.log
 vvp -n build/pll_ctrl_tb.vvp | tee build/pll_ctrl_tb.log
