@@ -101,12 +101,11 @@ module pll_ctrl_reset_tb;
         #2;
         count_unknowns("in reset");
 
-        // Inputs settle while reset is held, then reset is released
+        // The register port and reg_good settle while reset is held. fb, fbq
+        // and win stay unknown after release, since the oscillator and the
+        // detector may sit at any level until they are enabled.
         repeat (2) @(posedge clk);
         reg_good = 1'b0;
-        fb       = 1'b0;
-        fbq      = 1'b0;
-        win      = 1'b0;
         addr     = 4'd0;
         wdata    = 8'd0;
         we       = 1'b0;
