@@ -345,10 +345,13 @@ module pll_ctrl #(
     // Divider
     // ------------------------------------------------------------------------
 
-    // Shared restoring divider, one quotient bit a cycle, so that no wide
-    // combinational divide sits in the 16 ns clk period. Each dividend is
-    // placed at the top of divide_dividend and only divide_length bits are
-    // run, so the quotient lands in the low bits.
+    // Shared non-restoring divider, one quotient bit a cycle, so that no
+    // wide combinational divide sits in the 16 ns clk period. The sign of
+    // the last partial remainder picks add or subtract, and the 18-bit sum
+    // is split for carry select, because a ripple chain of 18 bits takes
+    // most of the period at the slow corner. Each dividend is placed at the
+    // top of divide_dividend and only divide_length bits are run, so the
+    // quotient lands in the low bits.
     logic        divide_go;
     logic [5:0]  divide_length;
     logic [31:0] divide_dividend;
@@ -356,35 +359,43 @@ module pll_ctrl #(
     logic        divide_busy;
     logic        divide_done;
     logic [5:0]  divide_count;
-    logic [15:0] divide_remainder;
+    logic [17:0] divide_remainder;
     logic [31:0] divide_quotient;
-    logic [16:0] divide_trial;
+    logic [17:0] divide_shifted;
+    logic [17:0] divide_operand;
+    logic        divide_subtract;
+    logic [9:0]  divide_low;
+    logic [8:0]  divide_high_carry;
+    logic [8:0]  divide_high_plain;
+    logic [17:0] divide_next;
 
-    assign divide_trial = {divide_remainder, divide_quotient[31]} - {1'b0, divide_divisor};
+    assign divide_subtract   = !divide_remainder[17];
+    assign divide_shifted    = {divide_remainder[16:0], divide_quotient[31]};
+    assign divide_operand    = divide_subtract ? ~{2'd0, divide_divisor} : {2'd0, divide_divisor};
+    assign divide_low        = {1'b0, divide_shifted[8:0]} + {1'b0, divide_operand[8:0]}
+                             + {9'd0, divide_subtract};
+    assign divide_high_plain = divide_shifted[17:9] + divide_operand[17:9];
+    assign divide_high_carry = divide_shifted[17:9] + divide_operand[17:9] + 9'd1;
+    assign divide_next       = {divide_low[9] ? divide_high_carry : divide_high_plain, divide_low[8:0]};
 
     always_ff @(posedge clk or negedge reset_n)
         if (!reset_n) begin
             divide_busy      <= 1'b0;
             divide_done      <= 1'b0;
             divide_count     <= 6'd0;
-            divide_remainder <= 16'd0;
+            divide_remainder <= 18'd0;
             divide_quotient  <= 32'd0;
         end else begin
             divide_done <= 1'b0;
             if (divide_go) begin
                 divide_busy      <= 1'b1;
                 divide_count     <= divide_length;
-                divide_remainder <= 16'd0;
+                divide_remainder <= 18'd0;
                 divide_quotient  <= divide_dividend;
             end else if (divide_busy) begin
-                if (!divide_trial[16]) begin
-                    divide_remainder <= divide_trial[15:0];
-                    divide_quotient  <= {divide_quotient[30:0], 1'b1};
-                end else begin
-                    divide_remainder <= {divide_remainder[14:0], divide_quotient[31]};
-                    divide_quotient  <= {divide_quotient[30:0], 1'b0};
-                end
-                divide_count <= divide_count - 6'd1;
+                divide_remainder <= divide_next;
+                divide_quotient  <= {divide_quotient[30:0], ~divide_next[17]};
+                divide_count     <= divide_count - 6'd1;
                 if (divide_count == 6'd1) begin
                     divide_busy <= 1'b0;
                     divide_done <= 1'b1;
@@ -452,7 +463,12 @@ module pll_ctrl #(
     logic        search_down;
     logic [2:0]  bracket;
     logic [15:0] error_now;
-    logic [15:0] tap_error [8];
+
+    // Tap errors are kept by tap number modulo 4. The fit reads the four
+    // consecutive taps around the bracket, and the search walks towards it
+    // from the search tap, so a tap outside those four shares a slot only
+    // with one that is measured after it.
+    logic [15:0] tap_error [4];
     logic [7:0]  tap_valid;
     logic [11:0] kvco_fine;
 
@@ -592,7 +608,7 @@ module pll_ctrl #(
             divide_dividend <= 32'd0;
             divide_length   <= 6'd0;
             divide_divisor  <= 16'd0;
-            for (int i = 0; i < 8; i++) tap_error[i] <= 16'd0;
+            for (int i = 0; i < 4; i++) tap_error[i] <= 16'd0;
         end else begin
             meter_start <= 1'b0;
             divide_go   <= 1'b0;
@@ -722,7 +738,7 @@ module pll_ctrl #(
                         end
 
                         PHASE_SEARCH: begin
-                            tap_error[tap_seq] <= error_now;
+                            tap_error[tap_seq[1:0]] <= error_now;
                             tap_valid[tap_seq] <= 1'b1;
                             if (bracket_found) begin
                                 bracket <= search_down ? tap_seq : tap_seq - 3'd1;
@@ -737,7 +753,7 @@ module pll_ctrl #(
                         end
 
                         default: begin
-                            tap_error[tap_seq] <= error_now;
+                            tap_error[tap_seq[1:0]] <= error_now;
                             tap_valid[tap_seq] <= 1'b1;
                             state              <= ST_PICK;
                         end
@@ -748,8 +764,7 @@ module pll_ctrl #(
                     if (phase == PHASE_NEIGHBOUR) begin
                         // The chosen band's error at the search tap starts
                         // the tap search.
-                        for (int i = 0; i < 8; i++) tap_error[i] <= 16'd0;
-                        tap_error[TAP_SEARCH] <= error_now;
+                        tap_error[TAP_SEARCH[1:0]] <= error_now;
                         tap_valid   <= 8'b0000_1000;
                         search_down <= ($signed(error_now) > 16'sd0);
                         tap_seq     <= ($signed(error_now) > 16'sd0) ? TAP_SEARCH - 3'd1 : TAP_SEARCH + 3'd1;
@@ -767,10 +782,10 @@ module pll_ctrl #(
 
                 // Gain fit
                 ST_FIT_LOAD: begin
-                    fit_below <= (bracket != 3'd0) ? tap_error[bracket - 3'd1] : 16'd0;
-                    fit_low   <= tap_error[bracket];
-                    fit_high  <= tap_error[bracket + 3'd1];
-                    fit_above <= (bracket < 3'd6) ? tap_error[bracket + 3'd2] : 16'd0;
+                    fit_below <= (bracket != 3'd0) ? tap_error[bracket[1:0] - 2'd1] : 16'd0;
+                    fit_low   <= tap_error[bracket[1:0]];
+                    fit_high  <= tap_error[bracket[1:0] + 2'd1];
+                    fit_above <= (bracket < 3'd6) ? tap_error[bracket[1:0] + 2'd2] : 16'd0;
                     state     <= ST_FIT_FILL;
                 end
 
