@@ -197,9 +197,4 @@ module pll_osc_model (
         end
     end
 
-    // Oscillator output in MHz right now, for checks
-    function automatic real output_mhz();
-        return (hold_mhz > 0.0) ? hold_mhz : f_vco;
-    endfunction
-
 endmodule
