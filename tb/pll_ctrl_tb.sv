@@ -289,6 +289,15 @@ module pll_ctrl_tb;
         repeat (2) @(posedge clk);
     endtask
 
+    task automatic preset_wait_lock(input integer limit);
+        integer waited;
+        waited = 0;
+        while (!p_locked && waited < limit) begin
+            @(posedge clk);
+            waited++;
+        end
+    endtask
+
     // Cycles from now until locked or cal_fail, up to a limit
     task automatic run_until_settled(input integer limit, output integer cycles);
         cycles = 0;
@@ -480,6 +489,29 @@ module pll_ctrl_tb;
         preset_read(STATUS, value);
         result("preset: loss of lock wins over a clear", value[STATUS_LOL] === 1'b1,
                $sformatf("STATUS 0x%02h", value));
+
+        // Short win pulse across a clk edge
+        preset_write(STATUS, 8'h02);
+        preset_wait_lock(2000);
+        @(posedge clk);
+        #15.8 preset_osc.pulse_win(0.4);
+        repeat (6) @(posedge clk);
+        preset_read(STATUS, value);
+        result("preset: 0.4 ns win pulse across a clk edge drops locked",
+               !p_locked && value[STATUS_LOL] === 1'b1, $sformatf("STATUS 0x%02h", value));
+
+        // Stopped feedback with win stuck high
+        preset_restart();
+        preset_write(LOCKCNT, 8'd16);
+        preset_wait_lock(2000);
+        preset_osc.stopped   = 1'b1;
+        preset_osc.win_extra = 1'b1;
+        preset_count_locked(1000, count);
+        preset_read(STATUS, value);
+        result("preset: stopped fb with win high stays unlocked", count <= 4 && value[STATUS_LOL] === 1'b1,
+               $sformatf("%0d locked cycles, STATUS 0x%02h", count, value));
+        preset_osc.stopped   = 1'b0;
+        preset_osc.win_extra = 1'b0;
 
         // win in every reference cycle, as from a steady offset
         preset_restart();
