@@ -49,12 +49,12 @@ vwin  win   0 pulse(0 1.8 1500n 50p 50p 0.75n 10u)
 
 * ---------------------------------------------------------------- register port
 * LOCKCNT (4) = 16 at the 164 ns clk edge, then STATUS (5) is read.
-* CTRL (0) = 2 at the 2404 ns edge clears the loss-of-lock flag.
+* STATUS (5) = 2 at the 2404 ns edge clears the loss-of-lock flag.
 
 vaddr3  addr3  0 0
-vaddr2  addr2  0 pwl(0 0 140n 0 140.05n 1.8 2380n 1.8 2380.05n 0 2430n 0 2430.05n 1.8)
+vaddr2  addr2  0 pwl(0 0 140n 0 140.05n 1.8)
 vaddr1  addr1  0 0
-vaddr0  addr0  0 pwl(0 0 190n 0 190.05n 1.8 2380n 1.8 2380.05n 0 2430n 0 2430.05n 1.8)
+vaddr0  addr0  0 pwl(0 0 190n 0 190.05n 1.8)
 vwdata7 wdata7 0 0
 vwdata6 wdata6 0 0
 vwdata5 wdata5 0 0

@@ -28,7 +28,7 @@ PROBE_COPY   = 2.5e-9     # ref copies fb from here, after the dividers' start-u
 KICK         = 0.01       # differential tank kick, V
 SAVED        = ("v(ref) v(fb) v(clk_p) v(clk_n) i(vdd) v(vdd) v(vctrl) v(xpll.xlpf.mid) v(locked) v(win) "
                 "i(v.xpll.vcheck_cp)").split()
-STOP         = 1.0e-6
+STOP         = 1.5e-6
 STEP         = 10e-12
 SETTLE_STEP  = 20e-12
 CHECK_CYCLES = 10
