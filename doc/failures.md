@@ -101,3 +101,15 @@ vctrl rises about 65 mV above C1 in the first 5 ns while the tank's amplitude bu
 ## 25 Fitted oscillator 1% slow against the whole loop
 
 Held at the vco bench's lock voltage, the whole transistor loop ran 43 MHz (1.07%) above the bench's band curve at tt, because the bench's 93 fF a side stands in for the real divider and buffer inputs. The settling run therefore locked near 1.02 V where the whole loop locks near 0.8 V, and a band chosen on the bench's curves left the loop at 0.37 V, the end of its range. The loop bench now measures the whole loop's frequency in a probe run at the bench's lock voltage, scales every band curve by the ratio, and then chooses the band, the lock voltage and the settling run's oscillator from the scaled curves.
+
+## 26 Band search one band off with every band slow
+
+The frequency meter ignored two-quadrant jumps of the sampled fb and fbq pair above 500 MHz of error, so band 0, 507 MHz slow, was read wrongly and band 1 was kept (logic testbench, behavioural oscillator). A two-quadrant jump now counts twice in the direction of the last single step, so the meter aliases only beyond 1 GHz.
+
+## 27 Gain read low near the lock point
+
+A tap within about 1 MHz of lock reads zero, and the quadratic fit used that zero, so 51 MHz/V read 48.8 MHz/V and 60 MHz/V with the lock point at the end tap read 13% low (logic testbench). When the low bracket tap reads zero, the gain is now the central difference of its neighbours, and the settling wait after a tap change is 48 clk cycles instead of 24.
+
+## 28 Gain arithmetic too long for 16 ns
+
+The gain sum, range check and divider load in one state gave an estimated 22.8 ns path, and the divider's 18-bit ripple carry 16.1 ns, against the 16 ns clock at the slow corner (OpenSTA on the unplaced Yosys netlist at ss_100C_1v60 with a 5% derate and an ideal clock). The work is split over registered stages, the product uses a shift register, and the divider is non-restoring with a carry-select sum, so the worst estimated path is 14.45 ns. The same estimate shows the reset synchroniser driving about 680 flip-flops unbuffered, which the flow must buffer.
