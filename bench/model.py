@@ -1,0 +1,401 @@
+#!/usr/bin/env python3
+# ============================================================================
+# model.py        block runs for the loop model, then the model
+# ============================================================================
+
+import argparse
+import os
+import re
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import spicerun
+from vco import STEPS_V, band_curve, control_capacitance, crossings, standin_supply
+
+ROOT = spicerun.ROOT
+
+# ---------------------------------------------------------------- settings
+
+BANDS          = range(16)
+CODES          = range(32)
+PUMP_GRID_V    = [round(0.35 + 0.1 * k, 2) for k in range(12)]
+TAP_V          = 0.40 + 3 / 7
+TARGET_HZ      = 4.0e9
+PFD_OFFSETS_PS = (0.0, 20.0)
+PLATEAU_NS     = (8, 12)
+WORKERS        = 2
+
+
+# ---------------------------------------------------------------- log tables
+
+def table(log, prefix):
+    """Rows 'prefix KEY : v0 v1 ...' that a deck echoed, as {KEY: [values]}."""
+    found = {}
+    pattern = re.compile(rf"^{re.escape(prefix)}\s*(\S*)\s*:\s*(.*)$")
+    for line in log.splitlines():
+        match = pattern.match(line.strip())
+        if match:
+            found[match.group(1)] = [spicerun.spice_number(field) for field in match.group(2).split()]
+    if not found:
+        raise spicerun.SimulationError(f"no '{prefix}' rows in the log")
+    return found
+
+
+def plain(deck, name, values=None, stdcells=True, table_file=None):
+    """Run a plain deck; log is the text of table_file when the deck writes one, else ngspice's log.
+
+    Tables go to a file of their own because ngspice's warnings on stderr
+    can land inside a long echoed line of its log.
+    """
+    if table_file:
+        (spicerun.run_folder(name) / table_file).unlink(missing_ok=True)
+    figures, folder, seconds = spicerun.plain(deck, name, values, stdcells=stdcells)
+    path = folder / (table_file or f"{name}.log")
+    if not path.exists():
+        raise spicerun.SimulationError(f"{name}: {path.name} was not written")
+    return figures, path.read_text(errors="replace"), folder, seconds
+
+
+# ---------------------------------------------------------------- loop filter
+
+def filter_fit(frequency, admittance):
+    """R, C1 and C2 of the series R-C1 branch in parallel with C2.
+
+    Y = jwC2 + jwC1 / (1 + jwRC1). The lowest point gives C1 + C2, the
+    highest C2, and the real part at the lowest point gives R, from
+    Re Y = w^2 R C1^2 / (1 + (w R C1)^2) taken at its smaller root.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    admittance = np.asarray(admittance, dtype=complex)
+    if len(frequency) < 3 or len(frequency) != len(admittance):
+        raise ValueError("filter fit needs at least three matched points")
+    omega = 2 * np.pi * frequency
+    total = admittance[0].imag / omega[0]
+    c2 = admittance[-1].imag / omega[-1]
+    c1 = total - c2
+    if not (c1 > 0 and c2 > 0):
+        raise ValueError(f"filter fit gives C1 {c1:.3g} F and C2 {c2:.3g} F")
+
+    # the point nearest the zero resolves R best
+    zero = np.argmin(np.abs(admittance.real / np.abs(admittance) - 0.5))
+    w, real = omega[zero], admittance[zero].real
+    a = real * (w * c1) ** 2
+    b = -(w ** 2) * c1 ** 2
+    disc = b * b - 4 * a * real
+    if not (real > 0 and disc >= 0):
+        raise ValueError("filter fit finds no resistance")
+    roots = sorted([(-b - np.sqrt(disc)) / (2 * a), (-b + np.sqrt(disc)) / (2 * a)])
+    model = lambda r: 1j * omega * c2 + 1j * omega * c1 / (1 + 1j * omega * r * c1)
+    r = min(roots, key=lambda r: np.max(np.abs(model(r) / admittance - 1)))
+    error = float(np.max(np.abs(model(r) / admittance - 1)))
+    return r, c1, c2, error
+
+
+def loop_filter():
+    _, log, _, seconds = plain("model_lpf", "lpf", stdcells=False, table_file="lpf.txt")
+    frequency = table(log, "lpf_frequency")[""]
+    real = table(log, "lpf_real")[""]
+    imag = table(log, "lpf_imag")[""]
+    admittance = np.array(real) + 1j * np.array(imag)
+    return filter_fit(frequency, admittance), seconds
+
+
+# ---------------------------------------------------------------- pump
+
+def pump():
+    _, log, _, seconds = plain("model_pump", "pump", table_file="pump.txt")
+    up = table(log, "pump_up")
+    down = table(log, "pump_down")
+    for name, rows in (("up", up), ("down", down)):
+        missing = [code for code in CODES if len(rows.get(str(code), [])) != len(PUMP_GRID_V)]
+        if missing:
+            raise spicerun.SimulationError(f"pump {name} rows missing or short for codes {missing}")
+    return ({code: up[str(code)] for code in CODES}, {code: down[str(code)] for code in CODES}), seconds
+
+
+# ---------------------------------------------------------------- detector
+
+def reset_pulse(figures):
+    """The shorter of the up and dn pulses with ref and fb aligned, s."""
+    widths = (figures["upfall"] - figures["uprise"], figures["dnfall"] - figures["dnrise"])
+    if min(widths) <= 0:
+        raise spicerun.SimulationError(f"detector pulse widths {widths} are not positive")
+    return min(widths)
+
+
+def detector(pump_up, pump_down):
+    """Reset pulse, window delay and the fb skew that the model's pump tables leave over."""
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        runs = list(pool.map(lambda offset: plain("model_pfd", f"pfd{offset:.0f}", {"offset": f"{offset}p"}),
+                             PFD_OFFSETS_PS))
+    (first, _, _, s0), (second, _, _, s1) = runs
+    seconds = s0 + s1
+    reset = reset_pulse(first)
+
+    # fb delay at which the pump nets no charge, from the two runs
+    (x0, q0), (x1, q1) = [(offset * 1e-12, run[0]["charge"]) for offset, run in zip(PFD_OFFSETS_PS, runs)]
+    if q1 == q0:
+        raise spicerun.SimulationError("detector charge does not move with the feedback delay")
+    offset = x0 - q0 * (x1 - x0) / (q1 - q0)
+
+    # The model's own tables give an offset from the up and down mismatch at
+    # 0.9 V; the rest is timing skew inside the detector.
+    up = np.interp(0.9, PUMP_GRID_V, pump_up[11])
+    down = np.interp(0.9, PUMP_GRID_V, pump_down[11])
+    skew = reset * (down - up) / up - offset
+
+    win, _, _, s2 = plain("model_win", "win")
+    window = win["winrise"] - win["uprise"]
+    return {"reset": reset, "offset": offset, "skew": skew, "window": window,
+            "win_lock": int(first["winmax"] > spicerun.corner()["vdd"] / 2)}, seconds + s2
+
+
+# ---------------------------------------------------------------- taps
+
+def taps():
+    figures, log, _, seconds = plain("model_vtap", "vtap", table_file="vtap.txt")
+    rows = table(log, "tap_")
+    voltage, resistance = [], []
+    for tap in range(8):
+        open_v, loaded_v = rows[str(tap)]
+        voltage.append(open_v)
+        resistance.append((loaded_v - open_v) / 10e-6)
+    return voltage, resistance, seconds
+
+
+# ---------------------------------------------------------------- regulator start
+
+def regulator():
+    ldo_on = 1e-6
+    figures, _, _, seconds = plain("model_ldo", "ldo", {"ldo_on": "1u"})
+    return figures["tgood"] - ldo_on, figures["vreg_end"], seconds
+
+
+# ---------------------------------------------------------------- dividers
+
+def stage_delay(time, before, after):
+    """Mean delay from the latest edge of either sign of before to each edge of after."""
+    inputs = np.sort(np.concatenate([crossing_times(time, before, sign) for sign in (True, False)]))
+    outputs = np.sort(np.concatenate([crossing_times(time, after, sign) for sign in (True, False)]))
+    outputs = outputs[outputs > time[-1] / 2]
+    if len(inputs) < 2 or len(outputs) < 2:
+        raise spicerun.SimulationError("divider stage gives too few edges")
+    index = np.searchsorted(inputs, outputs) - 1
+    return float(np.mean(outputs[index >= 0] - inputs[index[index >= 0]]))
+
+
+def crossing_times(time, signal, rising):
+    above = signal >= 0
+    index = np.nonzero(above[1:] != above[:-1])[0]
+    index = index[above[index + 1] == rising]
+    fraction = -signal[index] / (signal[index + 1] - signal[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def dividers():
+    """Delay from the tank's crossing to fb, stage by stage, and from ref's fall to clk.
+
+    Each stage's delay is taken to the latest input edge of either sign, so a
+    stage slower than half its input period would read short.
+    """
+    vdd = spicerun.corner()["vdd"]
+    _, _, folder, seconds = plain("model_div", "div")
+    data = np.loadtxt(folder / "div.txt", skiprows=1)
+    names = (folder / "div.txt").read_text().split("\n", 1)[0].lower().split()
+    column = {name: data[:, index] for index, name in enumerate(names)}
+    time = column["time"]
+    half = vdd / 2
+    stages = [
+        (column["v(inp)"] - column["v(inn)"], column["v(d2)"] - column["v(d2b)"]),
+        (column["v(d2)"] - column["v(d2b)"], column["v(d4)"] - column["v(d4b)"]),
+        (column["v(d4)"] - column["v(d4b)"], column["v(d4c)"] - half),
+        (column["v(d4c)"] - half, column["v(d8)"] - half),
+        (column["v(d8)"] - half, column["v(d16)"] - half),
+        (column["v(d16)"] - half, column["v(fb)"] - half),
+    ]
+    delays = [stage_delay(time, before, after) for before, after in stages]
+
+    ref_falls = crossing_times(time, column["v(ref)"] - half, False)
+    clk_edges = np.sort(np.concatenate([crossing_times(time, column["v(clk)"] - half, sign)
+                                        for sign in (True, False)]))
+    clk_edges = clk_edges[clk_edges > time[-1] / 2]
+    index = np.searchsorted(ref_falls, clk_edges) - 1
+    clock = float(np.mean(clk_edges - ref_falls[index]))
+
+    fb_rise = crossing_times(time, column["v(fb)"] - half, True)
+    fbq_rise = crossing_times(time, column["v(fbq)"] - half, True)
+    fb_rise = fb_rise[fb_rise > time[-1] / 2]
+    lag = float(np.mean([fbq_rise[fbq_rise > edge][0] - edge for edge in fb_rise if np.any(fbq_rise > edge)]))
+    return sum(delays), delays, clock, lag, seconds
+
+
+# ---------------------------------------------------------------- oscillator
+
+def oscillator():
+    """Band curves, the control node's capacitance and DC current near lock."""
+    supply, cpu = standin_supply()
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        results = list(pool.map(lambda code: band_curve(code, supply), BANDS))
+    curves = {code: [f * 1e9 for _, f in curve] for code, (curve, _) in zip(BANDS, results)}
+    cpu += sum(seconds for _, seconds in results)
+
+    tap = {code: np.interp(TAP_V, STEPS_V, curves[code]) for code in BANDS}
+    preset = min(BANDS, key=lambda code: abs(tap[code] - TARGET_HZ))
+    curve = curves[preset]
+    if not curve[0] <= TARGET_HZ <= curve[-1]:
+        raise spicerun.SimulationError(f"band {preset} does not hold 4 GHz")
+    lock_v = float(np.interp(TARGET_HZ, curve, STEPS_V))
+
+    rows, capacitance, seconds = control_capacitance(preset, lock_v)
+    cpu += seconds
+    start, stop = (edge * 1e-9 for edge in PLATEAU_NS)
+    settled = [row for row in rows if start <= row[0] <= stop]
+    times = crossings(settled, start, stop)
+    whole = [row for row in settled if times[0] <= row[0] <= times[-1]]
+    settled_hz = (len(times) - 1) / (times[-1] - times[0])
+
+    # The sweeps start from rest on stand-in sources and read a little low
+    # against the regulated plateau, so every curve takes the plateau's shift.
+    shift = settled_hz - float(np.interp(lock_v, STEPS_V, curve))
+    curves = {code: [f + shift for f in values] for code, values in curves.items()}
+
+    # Positive i(vctrl) is current that the oscillator drives into vctrl.
+    current = float(np.mean([row[4] for row in whole]))
+    (v_low, c_low), (v_high, c_high) = sorted(capacitance.items())
+    return {"curves": curves, "preset": preset, "lock_v": lock_v, "shift": shift,
+            "c_low": c_low, "c_high": c_high, "current": current}, cpu
+
+
+# ---------------------------------------------------------------- model input
+
+def input_file(path, where, fit, pump_tables, pfd, tap_v, tap_r, start, delay, clock, lag, osc):
+    r, c1, c2, _ = fit
+    up, down = pump_tables
+    line = lambda name, values, unit: f"{name:<22} " + " ".join(f"{v:.7g}" for v in np.atleast_1d(values)) + f"  {unit}"
+    lines = [
+        f"# loop model input, corner {where['name']}, schematic block runs of bench model",
+        line("supply_voltage", where["vdd"], "V"),
+        line("reference_frequency", 125e6, "Hz"),
+        line("divide_ratio", 32, "1"),
+        line("filter_r", r, "ohm"),
+        line("filter_c1", c1, "F"),
+        line("filter_c2", c2, "F"),
+        line("control_voltage", [STEPS_V[0], STEPS_V[-1]], "V"),
+        line("control_capacitance", [osc["c_low"], osc["c_high"]], "F"),
+        line("control_current", osc["current"], "A"),
+        line("pump_voltage", PUMP_GRID_V, "V"),
+    ]
+    lines += [line(f"pump_up_{code:02d}", up[code], "A") for code in CODES]
+    lines += [line(f"pump_down_{code:02d}", down[code], "A") for code in CODES]
+    lines += [
+        line("pfd_reset", pfd["reset"], "s"),
+        line("pfd_skew", pfd["skew"], "s"),
+        line("window_delay", pfd["window"], "s"),
+        line("divider_delay", delay, "s"),
+        line("clock_delay", clock, "s"),
+        line("regulator_start", start, "s"),
+        line("tap_voltage", tap_v, "V"),
+        line("tap_resistance", tap_r, "ohm"),
+        line("band_voltage", STEPS_V, "V"),
+    ]
+    lines += [line(f"band_{code:02d}", osc["curves"][code], "Hz") for code in BANDS]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+# ---------------------------------------------------------------- model runs
+
+def build_model(rtl_dir, folder):
+    """The model binaries, built in the run folder from pll_ctrl in rtl_dir."""
+    result = subprocess.run(["make", "-C", str(ROOT / "model"), f"RTL_DIR={Path(rtl_dir).resolve()}",
+                             f"BUILD={folder}", "all"],
+                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+    if result.returncode != 0:
+        raise spicerun.SimulationError("model build failed:\n" + result.stdout.decode(errors="replace")[-3000:])
+    return folder / "pllmodel", folder / "pllmodel_preset"
+
+
+def run_model(binary, arguments):
+    result = subprocess.run([str(binary)] + arguments, stdout=subprocess.PIPE, stderr=subprocess.PIPE,
+                            stdin=subprocess.DEVNULL)
+    if result.returncode != 0:
+        raise spicerun.SimulationError(f"model {' '.join(arguments)} failed: "
+                                       + result.stderr.decode(errors="replace"))
+    return spicerun.figures(result.stdout.decode()), result.stdout.decode()
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--rtl", default=os.environ.get("RTL_DIR", str(ROOT / "rtl")), help="pll_ctrl folder")
+    options = parser.parse_args()
+    where = spicerun.corner()
+
+    # ---------------------------------------------------------------- block runs
+
+    cpu = 0.0
+    fit, seconds = loop_filter()
+    cpu += seconds
+    pump_tables, seconds = pump()
+    cpu += seconds
+    pfd, seconds = detector(*pump_tables)
+    cpu += seconds
+    tap_v, tap_r, seconds = taps()
+    cpu += seconds
+    start, vreg_end, seconds = regulator()
+    cpu += seconds
+    delay, stages, clock, lag, seconds = dividers()
+    cpu += seconds
+    osc, seconds = oscillator()
+    cpu += seconds
+
+    r, c1, c2, error = fit
+    print(f"# block runs at {where['name']}, schematic")
+    spicerun.emit("filter_r_kohm", r * 1e-3)
+    spicerun.emit("filter_c1_pf", c1 * 1e12)
+    spicerun.emit("filter_c2_pf", c2 * 1e12)
+    spicerun.emit("filter_fit_error_pct", error * 100)
+    spicerun.emit("pump_up_11_ua", np.interp(0.9, PUMP_GRID_V, pump_tables[0][11]) * 1e6)
+    spicerun.emit("pump_down_11_ua", np.interp(0.9, PUMP_GRID_V, pump_tables[1][11]) * 1e6)
+    spicerun.emit("pfd_reset_ps", pfd["reset"] * 1e12)
+    spicerun.emit("pfd_offset_ps", pfd["offset"] * 1e12)
+    spicerun.emit("pfd_skew_ps", pfd["skew"] * 1e12)
+    spicerun.emit("window_delay_ps", pfd["window"] * 1e12)
+    spicerun.emit("tap3_v", tap_v[3])
+    spicerun.emit("tap_resistance_kohm", max(tap_r) * 1e-3)
+    spicerun.emit("regulator_start_us", start * 1e6)
+    spicerun.emit("vreg_v", vreg_end)
+    print("# divider stage delays, ps: " + " ".join(f"{stage * 1e12:.1f}" for stage in stages))
+    spicerun.emit("divider_delay_ns", delay * 1e9)
+    spicerun.emit("clock_delay_ns", clock * 1e9)
+    spicerun.emit("fbq_lag_ns", lag * 1e9)
+    spicerun.emit("band_shift_mhz", osc["shift"] * 1e-6)
+    spicerun.emit("cvctrl_low_ff", osc["c_low"] * 1e15)
+    spicerun.emit("cvctrl_high_ff", osc["c_high"] * 1e15)
+    spicerun.emit("vctrl_current_ua", osc["current"] * 1e6)
+    spicerun.emit("block_cpu_s", cpu)
+
+    model_input = where["dir"] / "model_input.txt"
+    input_file(model_input, where, fit, pump_tables, pfd, tap_v, tap_r, start, delay, clock, lag, osc)
+
+    # ---------------------------------------------------------------- model
+
+    binary, _ = build_model(options.rtl, where["dir"] / "model")
+    figures, text = run_model(binary, ["coldstart", str(model_input)])
+    print("# model: " + " ".join(line.lstrip("# ") for line in text.splitlines() if line.startswith("#")))
+    for name, value in figures.items():
+        spicerun.emit(name, value)
+
+    # trim one code either side, to show the bandwidth's margin to its limits
+    suffix = "" if figures.get("sequencer") else "_preset"
+    for offset, label in ((-1, "below"), (1, "above")):
+        shifted, _ = run_model(binary, ["coldstart", str(model_input), "--code-offset", str(offset)])
+        if f"bw{suffix}_mhz" in shifted:
+            spicerun.emit(f"bw{suffix}_code_{label}_mhz", shifted[f"bw{suffix}_mhz"])
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,189 @@
+// ============================================================================
+// main.cpp        loop model runs: cold start and phase step
+// ============================================================================
+
+#include <cstdio>
+#include <cstdlib>
+#include <map>
+#include <memory>
+#include <string>
+
+#include "input.hpp"
+#include "loop.hpp"
+#include "measure.hpp"
+#include "verilated_control.hpp"
+
+namespace {
+
+const char *USAGE =
+    "usage: pllmodel coldstart INPUT [--shift-hz F] [--gain-hz-per-v K] [--hold-hz F] [--stop-us T]\n"
+    "                 [--fb-stop-us T] [--step-ps P --step-us T] [--reset-us T]\n"
+    "                 [--write-us T --write-addr A --write-data D] [--start-phase C] [--code-offset K]\n"
+    "                 [--no-bandwidth 1]\n"
+    "       pllmodel step INPUT --band B --code C --vctrl V [--lead-ps P] [--cycles N]\n";
+
+struct Options {
+    std::string mode, input;
+    std::map<std::string, double> values;
+
+    double get(const std::string &name, double fallback) const {
+        auto found = values.find(name);
+        return found == values.end() ? fallback : found->second;
+    }
+    bool has(const std::string &name) const { return values.count(name); }
+};
+
+Options parse(int argc, char **argv) {
+    if (argc < 3) throw InputError(USAGE);
+    Options options{argv[1], argv[2], {}};
+    if (options.mode != "coldstart" && options.mode != "step") throw InputError(USAGE);
+    for (int k = 3; k < argc; k += 2) {
+        std::string name = argv[k];
+        if (name.rfind("--", 0) != 0 || k + 1 >= argc) throw InputError(std::string("bad option ") + name);
+        char *end = nullptr;
+        double value = std::strtod(argv[k + 1], &end);
+        if (*end || end == argv[k + 1]) throw InputError(name + ": '" + argv[k + 1] + "' is not a number");
+        options.values[name.substr(2)] = value;
+    }
+    return options;
+}
+
+void emit(const char *name, double value) { std::printf("%s = %.6g\n", name, value); }
+
+// ---------------------------------------------------------------- band curve changes
+
+void reshape(LoopParameters &p, const Options &options) {
+    Oscillator &osc = p.oscillator;
+    if (options.has("gain-hz-per-v")) {
+        // every band a straight line of the given gain through its own point at tap 3
+        double gain = options.get("gain-hz-per-v", 0), pivot = p.tap_voltage[3];
+        for (auto &curve : osc.bands) {
+            double centre = osc.frequency(&curve - &osc.bands[0], pivot);
+            for (size_t k = 0; k < curve.size(); ++k) curve[k] = centre + gain * (osc.grid[k] - pivot);
+        }
+    }
+    double shift = options.get("shift-hz", 0);
+    for (auto &curve : osc.bands)
+        for (double &f : curve) f += shift;
+    osc.held = options.get("hold-hz", 0);
+    osc.prepare();
+}
+
+// ---------------------------------------------------------------- cold start
+
+int cold_start(LoopParameters p, const Options &options) {
+    reshape(p, options);
+    Scenario scenario;
+    scenario.stop = options.get("stop-us", 60) * 1e-6;
+    scenario.fb_stop = options.get("fb-stop-us", -1e6) * 1e-6;
+    scenario.reset_again = options.get("reset-us", -1e6) * 1e-6;
+    scenario.write_time = options.get("write-us", -1e6) * 1e-6;
+    scenario.write_addr = int(options.get("write-addr", 0));
+    scenario.write_data = int(options.get("write-data", 0));
+    scenario.start_phase = options.get("start-phase", 0);
+    scenario.code_offset = int(options.get("code-offset", 0));
+    if (options.has("step-us")) {
+        scenario.step_time = options.get("step-us", 0) * 1e-6;
+        scenario.step = options.get("step-ps", 0) * 1e-12;
+    }
+
+    VerilatedControl control;
+    Loop loop(p, scenario, control);
+    const char *suffix = control.sequencer() ? "" : "_preset";
+    std::printf("# pll_ctrl %s\n", control.sequencer() ? "with its calibration sequencer (AUTO_CAL 1)"
+                                                       : "without a sequencer: loop closed at preset codes");
+
+    // run to lock, then on to the stop time for the scenario's events
+    while (loop.time < scenario.stop && loop.lock_time < 0) loop.run_until(loop.time + 1e-6);
+    bool locked_once = loop.lock_time >= 0;
+    double settle = std::min(scenario.stop, loop.time + 3e-6);
+    loop.run_until(std::max(settle, scenario.stop * (options.has("stop-us") ? 1 : 0)));
+
+    char name[64];
+    emit("sequencer", control.sequencer());
+    emit("locked", loop.out.locked);
+    emit("locked_once", locked_once);
+    emit("lock_losses", loop.lock_losses);
+    emit("cal_fail", loop.out.cal_fail);
+    std::snprintf(name, sizeof name, "lock%s_us", suffix);
+    if (locked_once) emit(name, loop.lock_time * 1e6);
+    emit("band", loop.out.band);
+    emit("code", loop.out.icp_code);
+    emit("vctrl_v", loop.filter.vctrl);
+    uint8_t status = loop.read_register(5);
+    emit("status", status);
+    if (control.sequencer()) {
+        emit("kvco_measured_mhz_per_v", loop.read_register(8));
+        emit("state", loop.read_register(9));
+    }
+    emit("kvco_true_mhz_per_v", loop.oscillator.gain(loop.out.band, loop.filter.vctrl) * 1e-6);
+    emit("pump_ua", loop.pump_current(loop.pump_code()) * 1e6);
+
+    auto errors = phase_errors(loop.ref_rises, loop.fb_rises, loop.ref_rises.size() - 20);
+    double mean = 0;
+    for (double e : errors) mean += e / errors.size();
+    emit("static_phase_ps", mean * 1e12);
+
+    if (locked_once && loop.out.locked && !options.has("no-bandwidth")) {
+        LoopGain gain = loop_gain(loop);
+        std::snprintf(name, sizeof name, "pm%s_deg", suffix);
+        emit(name, gain.phase_margin());
+        emit("bw_closed_form_mhz",
+             bandwidth_3db([&](double f) { return std::abs(gain.closed(f)); }) * 1e-6);
+        StepResponse response = step_response(loop, 10e-12, 1000);
+        std::snprintf(name, sizeof name, "bw%s_mhz", suffix);
+        emit(name, response.bandwidth() * 1e-6);
+        emit("step_lock_losses", loop.lock_losses);
+    }
+    return 0;
+}
+
+// ---------------------------------------------------------------- phase step from preset
+
+int phase_step(LoopParameters p, const Options &options) {
+    for (const char *required : {"band", "code", "vctrl"})
+        if (!options.has(required)) throw InputError(std::string("step: --") + required + " is required");
+    FixedControl control;
+    control.held.band = int(options.get("band", 0));
+    control.held.icp_code = int(options.get("code", 0));
+    control.held.locked = false;
+    if (control.held.band < 0 || control.held.band > 15 || control.held.icp_code < 0 || control.held.icp_code > 31)
+        throw InputError("step: band 0 to 15 and code 0 to 31");
+
+    // fb rises lead ahead of the first reference rise at 4 ns
+    Scenario scenario;
+    scenario.oscillator_on = true;
+    scenario.start_vctrl = options.get("vctrl", 0.9);
+    double lead = options.get("lead-ps", 600) * 1e-12;
+    double f0 = p.oscillator.frequency(control.held.band, scenario.start_vctrl);
+    double crossing = 4e-9 - lead - p.divider_delay;
+    scenario.start_phase = p.ratio - f0 * crossing;
+    while (scenario.start_phase < 0) scenario.start_phase += p.ratio;
+    int cycles = int(options.get("cycles", 125));
+
+    Loop loop(p, scenario, control);
+    loop.run_until((cycles + 1) * loop.period());
+    auto errors = phase_errors(loop.ref_rises, loop.fb_rises);
+    std::printf("# edge  time_ns  error_ps (fb minus ref)\n");
+    for (size_t k = 0; k < errors.size() && int(k) < cycles; ++k)
+        std::printf("edge %zu %.6f %.4f\n", k, loop.ref_rises[k] * 1e9, errors[k] * 1e12);
+    emit("final_error_ps", errors[std::min(errors.size(), size_t(cycles)) - 1] * 1e12);
+    emit("vctrl_final_v", loop.filter.vctrl);
+    return 0;
+}
+
+}  // namespace
+
+int main(int argc, char **argv) {
+    try {
+        Options options = parse(argc, argv);
+        LoopParameters parameters = LoopParameters::from(Input::read(options.input));
+        return options.mode == "coldstart" ? cold_start(parameters, options) : phase_step(parameters, options);
+    } catch (const InputError &error) {
+        std::fprintf(stderr, "pllmodel: %s\n", error.what());
+        return 2;
+    } catch (const std::exception &error) {
+        std::fprintf(stderr, "pllmodel: %s\n", error.what());
+        return 1;
+    }
+}

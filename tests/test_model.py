@@ -1,0 +1,167 @@
+# ============================================================================
+# test_model.py        loop model build, input checks and bench helpers
+# ============================================================================
+
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "bench"))
+import logic
+import model
+import spicerun
+
+PARAMETERS = ROOT / "model" / "params" / "tt.txt"
+
+
+# ---------------------------------------------------------------- model build
+
+@pytest.fixture(scope="module")
+def binary(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("model")
+    result = subprocess.run(["make", "-C", str(ROOT / "model"), f"BUILD={folder}", "all", "test"],
+                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+    assert result.returncode == 0, result.stdout.decode()[-2000:]
+    assert "failures = 0" in result.stdout.decode()
+    return folder / "pllmodel"
+
+
+def run(binary, *arguments):
+    return subprocess.run([str(binary), *map(str, arguments)], stdout=subprocess.PIPE, stderr=subprocess.PIPE)
+
+
+def test_step_mode_starts_at_the_lead(binary):
+    result = run(binary, "step", PARAMETERS, "--band", 6, "--code", 11, "--vctrl", 0.9545, "--cycles", 40)
+    assert result.returncode == 0
+    edges = [line.split() for line in result.stdout.decode().splitlines() if line.startswith("edge ")]
+    assert len(edges) == 40
+    assert float(edges[0][3]) == pytest.approx(-600, abs=1)
+    assert abs(float(edges[-1][3])) < 100
+
+
+def test_cold_start_locks_at_preset(binary):
+    figures = spicerun.figures(run(binary, "coldstart", PARAMETERS).stdout.decode())
+    assert figures["locked"] == 1
+    assert figures["band"] == 6
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda text: text.replace("filter_c1 ", "filter_c1x "), "filter_c1: missing"),
+    (lambda text: text.replace("1.303148e-11  F", "1.3o3148e-11  F"), "is not a number"),
+    (lambda text: text.replace("1.303148e-11  F", "1.303148e-11  pF"), "unit pF"),
+    (lambda text: text.replace("1.303148e-11  F", "1.303148e-7  F"), "outside"),
+    (lambda text: text.replace("divide_ratio           32", "divide_ratio           30"), "multiple of 4"),
+])
+def test_bad_input_is_refused(binary, tmp_path, change, message):
+    path = tmp_path / "input.txt"
+    path.write_text(change(PARAMETERS.read_text()))
+    result = run(binary, "coldstart", path)
+    assert result.returncode == 2
+    assert message in result.stderr.decode()
+
+
+def test_missing_input_is_refused(binary, tmp_path):
+    result = run(binary, "coldstart", tmp_path / "none.txt")
+    assert result.returncode == 2
+    assert "cannot open" in result.stderr.decode()
+
+
+# ---------------------------------------------------------------- filter fit
+
+def admittance(frequency, r, c1, c2):
+    s = 2j * np.pi * frequency
+    return s * c2 + s * c1 / (1 + s * r * c1)
+
+
+FREQUENCY = np.logspace(3, 10, 71)
+
+
+def test_filter_fit_known_answer():
+    r, c1, c2, error = model.filter_fit(FREQUENCY, admittance(FREQUENCY, 20e3, 26e-12, 0.1e-12))
+    assert r == pytest.approx(20e3, rel=1e-4)
+    assert c1 == pytest.approx(26e-12, rel=1e-4)
+    assert c2 == pytest.approx(0.1e-12, rel=1e-3)
+    assert error < 1e-4
+
+
+def test_filter_fit_tells_c1_from_c2():
+    r, c1, c2, _ = model.filter_fit(FREQUENCY, admittance(FREQUENCY, 10e3, 2e-12, 1e-12))
+    assert (r, c1, c2) == pytest.approx((10e3, 2e-12, 1e-12), rel=1e-3)
+
+
+def test_filter_fit_refuses_short_or_broken_input():
+    with pytest.raises(ValueError):
+        model.filter_fit(FREQUENCY[:2], admittance(FREQUENCY[:2], 20e3, 26e-12, 0.1e-12))
+    with pytest.raises(ValueError):
+        model.filter_fit(FREQUENCY, -admittance(FREQUENCY, 20e3, 26e-12, 0.1e-12))
+
+
+# ---------------------------------------------------------------- log tables and detector
+
+def test_table_reads_rows():
+    log = "noise\npump_up 3 : 1e-4 2.5e-4\npump_up 4 : 3u 4u\n"
+    assert model.table(log, "pump_up") == {"3": [1e-4, 2.5e-4], "4": [3e-6, 4e-6]}
+
+
+def test_table_refuses_missing_or_garbled_rows():
+    with pytest.raises(spicerun.SimulationError):
+        model.table("pump_down 3 : 1 2\n", "pump_up")
+    with pytest.raises(ValueError):
+        model.table("pump_up 3 : 1 two\n", "pump_up")
+
+
+@pytest.mark.parametrize("up, down", [(300e-12, 400e-12), (400e-12, 300e-12)])
+def test_reset_pulse_is_the_shorter(up, down):
+    figures = {"uprise": 1e-9, "upfall": 1e-9 + up, "dnrise": 2e-9, "dnfall": 2e-9 + down}
+    assert model.reset_pulse(figures) == pytest.approx(300e-12)
+
+
+def test_reset_pulse_refuses_a_swapped_edge():
+    with pytest.raises(spicerun.SimulationError):
+        model.reset_pulse({"uprise": 2e-9, "upfall": 1e-9, "dnrise": 1e-9, "dnfall": 1.3e-9})
+
+
+# ---------------------------------------------------------------- divider delays
+
+def test_stage_delay_known_answer():
+    time = np.arange(0, 20e-9, 1e-12)
+    before = np.sin(2 * np.pi * 1e9 * time)
+    after = np.sin(2 * np.pi * 0.5e9 * (time - 80e-12))
+    assert model.stage_delay(time, before, after) == pytest.approx(80e-12, abs=1e-12)
+
+
+def test_stage_delay_needs_edges():
+    time = np.arange(0, 20e-9, 1e-12)
+    with pytest.raises(spicerun.SimulationError):
+        model.stage_delay(time, np.sin(2 * np.pi * 1e9 * time), np.ones_like(time))
+
+
+def test_crossings_keep_their_sign():
+    time = np.arange(0, 4e-9, 1e-12)
+    wave = np.sin(2 * np.pi * 1e9 * time - 0.1)
+    rising = model.crossing_times(time, wave, True)
+    falling = model.crossing_times(time, wave, False)
+    assert rising[0] == pytest.approx(0.1 / (2 * np.pi) * 1e-9, abs=1e-13)
+    assert falling[0] == pytest.approx(0.1 / (2 * np.pi) * 1e-9 + 0.5e-9, abs=1e-13)
+
+
+# ---------------------------------------------------------------- logic bench helpers
+
+@pytest.mark.parametrize("gain, code", [(100, 11), (208, 0), (51, 31), (130, 6)])
+def test_expected_code_from_the_target_current(gain, code):
+    assert logic.expected_code(gain)[0] == code
+
+
+def test_band_step_of_the_typed_in_set():
+    step = logic.band_step(PARAMETERS)
+    assert 25e6 < step < 50e6
+
+
+def test_code_check_catches_a_scaled_code():
+    good = {"sequencer": 1, "kvco_measured_mhz_per_v": 100, "code": 11}
+    assert logic.code_check(good) == []
+    assert logic.code_check(dict(good, code=22))

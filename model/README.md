@@ -1,0 +1,59 @@
+# Loop model
+
+## 1 Design
+
+pllmodel is an event-driven simulator of the charge-pump loop around the Verilated pll_ctrl. Events are the reference and feedback edges, the detector's up, dn, reset and win transitions, the clk edges of the logic, the regulator's good flag, and register writes. Between events the pump current and any forced tap are constant, so the filter's two node voltages are advanced with the exact solution of their linear equations. The oscillator phase is the integral of the band curve at vctrl, taken by Simpson's rule on that exact trajectory. A divider edge is scheduled every quarter of the ratio of oscillator cycles, late by the measured divider delay, so fb and fbq reach the logic and the detector with the quadrature of the master-slave stage.
+
+Each block has its own header in src/, and the update beside each equation follows the loop's circuit.
+
+| Header | Block | Update |
+|---|---|---|
+| filter.hpp | R, C1, C2 and the control node | x(h) = e^(Ah) x0 + (integral of e^(As) over 0..h) b |
+| pump.hpp | up and down current per code against vctrl | I = Iup(code, v) while up, minus Idn(code, v) while dn |
+| detector.hpp | tri-state detector and window flag | both high: reset after the measured pulse |
+| oscillator.hpp | 16 band curves, monotone cubic in vctrl | phase = integral of f(band, vctrl) dt |
+| loop.hpp | divider, regulator, taps, clk and the event queue | fb, fbq at every quarter of N cycles plus the divider delay |
+| analysis.hpp | closed-form loop gain | L(s) = Icp K Z(s) e^(-s tau) / (N s) |
+| measure.hpp | phase errors and the step response | H(f) from the response to a reference phase step |
+
+## 2 Input file
+
+The model reads one plain text file, written by bench/model.py in its run folder. Every line holds a name, one or more values and a unit, and '#' starts a comment. A missing quantity, a wrong unit or count, a value out of range, a garbled number or a repeated name stops the model with a message and exit code 2.
+
+The quantities are listed below with the block run of bench model that gives them.
+
+| Name | Unit | Source |
+|---|---|---|
+| supply_voltage, reference_frequency, divide_ratio | V, Hz, 1 | corner and frequency plan |
+| filter_r, filter_c1, filter_c2 | ohm, F | AC run of lpf, fitted |
+| control_voltage, control_capacitance | V, F | oscillator's control node at both ends of the range |
+| control_current | A | mean DC current that the running oscillator drives into vctrl |
+| pump_voltage, pump_up_NN, pump_down_NN | V, A | DC run of cp with its switches held, every code |
+| pfd_reset, pfd_skew, window_delay | s | detector, pump and filter with ref and fb aligned, and with fb far behind |
+| divider_delay, clock_delay | s | divider chain driven at 4 GHz, and the clk divider |
+| regulator_start | s | bias and ldo from ldo_en to good |
+| tap_voltage, tap_resistance | V, ohm | Thevenin equivalent of every forced tap at vctrl |
+| band_voltage, band_NN | V, Hz | vco bench's band sweep, shifted to the regulated plateau |
+
+pfd_skew is the part of the detector's measured offset that the pump tables do not already give through the up and down mismatch.
+
+## 3 Runs
+
+The model is built with `make -C model RTL_DIR=path` (pll_ctrl.sv is taken from that folder, rtl/ by default) into build/pllmodel, with AUTO_CAL = 1 when pll_ctrl has that parameter, and build/pllmodel_preset with AUTO_CAL = 0. `make -C model test` builds and runs the unit tests, which need no Verilator.
+
+The two modes are listed below.
+
+| Command | Use |
+|---|---|
+| pllmodel coldstart INPUT [options] | from supply up and reset through the logic's calibration to lock, then the phase margin and the -3 dB bandwidth from a 10 ps reference phase step |
+| pllmodel step INPUT --band B --code C --vctrl V [--lead-ps P] [--cycles N] | preset band, code and vctrl with the logic left out, fb ahead of the first reference edge by P (600 ps by default), and fb minus ref printed at each reference edge |
+
+Cold start takes these options for the logic bench's cases: --shift-hz, --gain-hz-per-v (every band a straight line through its point at tap 3), --hold-hz, --fb-stop-us, --step-ps with --step-us, --reset-us, --write-us with --write-addr and --write-data, --start-phase (oscillator cycles at time zero), --stop-us and --no-bandwidth.
+
+Without a sequencer in pll_ctrl the cold start runs the loop closed at the preset codes, and its figures are printed as lock_preset_us, pm_preset_deg and bw_preset_mhz, so that they are never read as figures after trim.
+
+## 4 Figures
+
+The phase margin is taken from the closed form with the trimmed pump current at the lock voltage, the true gain of the band there, C2 with the control node, and a delay of half a reference period plus the divider delay. The bandwidth is the model's own: H(f) is the transform of the differenced response of fb to a 10 ps step of the reference phase over 1000 reference cycles.
+
+Note that the pump's pulses act as an impulse sampler. The unit test shows the model's bandwidth within 0.1% of the closed form with the divider delay alone, and about 8% under the closed form that adds half a reference period, which the phase margin keeps as a conservative figure.
