@@ -328,58 +328,80 @@ def run_model(binary, arguments):
     return spicerun.figures(result.stdout.decode()), result.stdout.decode()
 
 
+def measure_blocks():
+    """Every block run that the model needs at this corner, with their figures printed."""
+    where = spicerun.corner()
+    blocks, cpu = {"where": where}, 0.0
+    blocks["fit"], seconds = loop_filter()
+    cpu += seconds
+    blocks["pump"], seconds = pump()
+    cpu += seconds
+    blocks["pfd"], seconds = detector(*blocks["pump"])
+    cpu += seconds
+    blocks["tap_v"], blocks["tap_r"], seconds = taps()
+    cpu += seconds
+    blocks["start"], vreg_end, seconds = regulator()
+    cpu += seconds
+    blocks["delay"], stages, blocks["clock"], blocks["lag"], seconds = dividers()
+    cpu += seconds
+    blocks["osc"], seconds = oscillator()
+    cpu += seconds
+
+    r, c1, c2, error = blocks["fit"]
+    up, down = blocks["pump"]
+    pfd, osc = blocks["pfd"], blocks["osc"]
+    print(f"# block runs at {where['name']}, schematic")
+    spicerun.emit("filter_r_kohm", r * 1e-3)
+    spicerun.emit("filter_c1_pf", c1 * 1e12)
+    spicerun.emit("filter_c2_pf", c2 * 1e12)
+    spicerun.emit("filter_fit_error_pct", error * 100)
+    spicerun.emit("pump_up_11_ua", np.interp(0.9, PUMP_GRID_V, up[11]) * 1e6)
+    spicerun.emit("pump_down_11_ua", np.interp(0.9, PUMP_GRID_V, down[11]) * 1e6)
+    spicerun.emit("pfd_reset_ps", pfd["reset"] * 1e12)
+    spicerun.emit("pfd_offset_ps", pfd["offset"] * 1e12)
+    spicerun.emit("pfd_skew_ps", pfd["skew"] * 1e12)
+    spicerun.emit("window_delay_ps", pfd["window"] * 1e12)
+    spicerun.emit("tap3_v", blocks["tap_v"][3])
+    spicerun.emit("tap_resistance_kohm", max(blocks["tap_r"]) * 1e-3)
+    spicerun.emit("regulator_start_us", blocks["start"] * 1e6)
+    spicerun.emit("vreg_v", vreg_end)
+    print("# divider stage delays, ps: " + " ".join(f"{stage * 1e12:.1f}" for stage in stages))
+    spicerun.emit("divider_delay_ns", blocks["delay"] * 1e9)
+    spicerun.emit("clock_delay_ns", blocks["clock"] * 1e9)
+    spicerun.emit("fbq_lag_ns", blocks["lag"] * 1e9)
+    spicerun.emit("band_shift_mhz", osc["shift"] * 1e-6)
+    spicerun.emit("cvctrl_low_ff", osc["c_low"] * 1e15)
+    spicerun.emit("cvctrl_high_ff", osc["c_high"] * 1e15)
+    spicerun.emit("vctrl_current_ua", osc["current"] * 1e6)
+    spicerun.emit("block_cpu_s", cpu)
+    return blocks
+
+
+def write_input(path, blocks):
+    input_file(path, blocks["where"], blocks["fit"], blocks["pump"], blocks["pfd"], blocks["tap_v"], blocks["tap_r"],
+               blocks["start"], blocks["delay"], blocks["clock"], blocks["lag"], blocks["osc"])
+
+
+def step_errors(text):
+    """Reference edge times and fb minus ref, both in s, from the model's step mode."""
+    rows = [line.split()[1:] for line in text.splitlines() if line.startswith("edge ")]
+    if not rows:
+        raise spicerun.SimulationError("model step run printed no edges")
+    table = np.array(rows, dtype=float)
+    if not np.array_equal(table[:, 0], np.arange(len(table))):
+        raise spicerun.SimulationError("model step run skipped an edge")
+    return table[:, 1] * 1e-9, table[:, 2] * 1e-12
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--rtl", default=os.environ.get("RTL_DIR", str(ROOT / "rtl")), help="pll_ctrl folder")
     options = parser.parse_args()
     where = spicerun.corner()
 
-    # ---------------------------------------------------------------- block runs
-
-    cpu = 0.0
-    fit, seconds = loop_filter()
-    cpu += seconds
-    pump_tables, seconds = pump()
-    cpu += seconds
-    pfd, seconds = detector(*pump_tables)
-    cpu += seconds
-    tap_v, tap_r, seconds = taps()
-    cpu += seconds
-    start, vreg_end, seconds = regulator()
-    cpu += seconds
-    delay, stages, clock, lag, seconds = dividers()
-    cpu += seconds
-    osc, seconds = oscillator()
-    cpu += seconds
-
-    r, c1, c2, error = fit
-    print(f"# block runs at {where['name']}, schematic")
-    spicerun.emit("filter_r_kohm", r * 1e-3)
-    spicerun.emit("filter_c1_pf", c1 * 1e12)
-    spicerun.emit("filter_c2_pf", c2 * 1e12)
-    spicerun.emit("filter_fit_error_pct", error * 100)
-    spicerun.emit("pump_up_11_ua", np.interp(0.9, PUMP_GRID_V, pump_tables[0][11]) * 1e6)
-    spicerun.emit("pump_down_11_ua", np.interp(0.9, PUMP_GRID_V, pump_tables[1][11]) * 1e6)
-    spicerun.emit("pfd_reset_ps", pfd["reset"] * 1e12)
-    spicerun.emit("pfd_offset_ps", pfd["offset"] * 1e12)
-    spicerun.emit("pfd_skew_ps", pfd["skew"] * 1e12)
-    spicerun.emit("window_delay_ps", pfd["window"] * 1e12)
-    spicerun.emit("tap3_v", tap_v[3])
-    spicerun.emit("tap_resistance_kohm", max(tap_r) * 1e-3)
-    spicerun.emit("regulator_start_us", start * 1e6)
-    spicerun.emit("vreg_v", vreg_end)
-    print("# divider stage delays, ps: " + " ".join(f"{stage * 1e12:.1f}" for stage in stages))
-    spicerun.emit("divider_delay_ns", delay * 1e9)
-    spicerun.emit("clock_delay_ns", clock * 1e9)
-    spicerun.emit("fbq_lag_ns", lag * 1e9)
-    spicerun.emit("band_shift_mhz", osc["shift"] * 1e-6)
-    spicerun.emit("cvctrl_low_ff", osc["c_low"] * 1e15)
-    spicerun.emit("cvctrl_high_ff", osc["c_high"] * 1e15)
-    spicerun.emit("vctrl_current_ua", osc["current"] * 1e6)
-    spicerun.emit("block_cpu_s", cpu)
-
+    blocks = measure_blocks()
     model_input = where["dir"] / "model_input.txt"
-    input_file(model_input, where, fit, pump_tables, pfd, tap_v, tap_r, start, delay, clock, lag, osc)
+    write_input(model_input, blocks)
 
     # ---------------------------------------------------------------- model
 

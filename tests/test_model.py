@@ -165,3 +165,22 @@ def test_code_check_catches_a_scaled_code():
     good = {"sequencer": 1, "kvco_measured_mhz_per_v": 100, "code": 11}
     assert logic.code_check(good) == []
     assert logic.code_check(dict(good, code=22))
+
+
+# ---------------------------------------------------------------- step mode output
+
+def test_step_errors_known_answer():
+    text = "# edge  time_ns  error_ps\nedge 0 4.000000 -600.0\nedge 1 12.000000 250.5\nfinal_error_ps = 250.5\n"
+    times, errors = model.step_errors(text)
+    assert times == pytest.approx([4e-9, 12e-9])
+    assert errors == pytest.approx([-600e-12, 250.5e-12])
+
+
+@pytest.mark.parametrize("text, error", [
+    ("final_error_ps = 1\n", spicerun.SimulationError),
+    ("edge 0 4.0 -600\nedge 2 20.0 -500\n", spicerun.SimulationError),
+    ("edge 0 4.0 -6o0\n", ValueError),
+])
+def test_step_errors_refuse_missing_or_garbled_edges(text, error):
+    with pytest.raises(error):
+        model.step_errors(text)

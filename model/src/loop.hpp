@@ -225,7 +225,7 @@ private:
         return sequence_++;
     }
 
-    // Reference rising edges sit mid-period, so the first falls on 4 ns.
+    // Reference rises sit mid-period, the first at 4 ns; a step moves every later edge.
     double reference_time(long k) const {
         double ideal = k * period() + period() / 2;
         return ideal + (scenario.step_time >= 0 && ideal >= scenario.step_time ? scenario.step : 0);

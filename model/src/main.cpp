@@ -96,8 +96,7 @@ int cold_start(LoopParameters p, const Options &options) {
     // run to lock, then on to the stop time for the scenario's events
     while (loop.time < scenario.stop && loop.lock_time < 0) loop.run_until(loop.time + 1e-6);
     bool locked_once = loop.lock_time >= 0;
-    double settle = std::min(scenario.stop, loop.time + 3e-6);
-    loop.run_until(std::max(settle, scenario.stop * (options.has("stop-us") ? 1 : 0)));
+    loop.run_until(options.has("stop-us") ? scenario.stop : std::min(scenario.stop, loop.time + 3e-6));
 
     char name[64];
     emit("sequencer", control.sequencer());

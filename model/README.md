@@ -46,9 +46,9 @@ The two modes are listed below.
 | Command | Use |
 |---|---|
 | pllmodel coldstart INPUT [options] | from supply up and reset through the logic's calibration to lock, then the phase margin and the -3 dB bandwidth from a 10 ps reference phase step |
-| pllmodel step INPUT --band B --code C --vctrl V [--lead-ps P] [--cycles N] | preset band, code and vctrl with the logic left out, fb ahead of the first reference edge by P (600 ps by default), and fb minus ref printed at each reference edge |
+| pllmodel step INPUT --band B --code C --vctrl V [--lead-ps P] [--cycles N] | preset band, code and vctrl with the logic left out, C1 charged to vctrl, fb ahead of the first reference edge (at 4 ns) by P (600 ps by default), and fb minus ref printed at each reference edge as `edge n time_ns error_ps` |
 
-Cold start takes these options for the logic bench's cases: --shift-hz, --gain-hz-per-v (every band a straight line through its point at tap 3), --hold-hz, --fb-stop-us, --step-ps with --step-us, --reset-us, --write-us with --write-addr and --write-data, --start-phase (oscillator cycles at time zero), --stop-us and --no-bandwidth.
+Cold start takes these options for the logic bench's cases: --shift-hz, --gain-hz-per-v (every band a straight line through its point at tap 3), --hold-hz, --fb-stop-us, --step-ps with --step-us, --reset-us, --write-us with --write-addr and --write-data, --start-phase (oscillator cycles at time zero), --code-offset (the pump runs that many codes from the logic's code), --stop-us and --no-bandwidth.
 
 Without a sequencer in pll_ctrl the cold start runs the loop closed at the preset codes, and its figures are printed as lock_preset_us, pm_preset_deg and bw_preset_mhz, so that they are never read as figures after trim.
 
@@ -56,4 +56,8 @@ Without a sequencer in pll_ctrl the cold start runs the loop closed at the prese
 
 The phase margin is taken from the closed form with the trimmed pump current at the lock voltage, the true gain of the band there, C2 with the control node, and a delay of half a reference period plus the divider delay. The bandwidth is the model's own: H(f) is the transform of the differenced response of fb to a 10 ps step of the reference phase over 1000 reference cycles.
 
-Note that the pump's pulses act as an impulse sampler. The unit test shows the model's bandwidth within 0.1% of the closed form with the divider delay alone, and about 8% under the closed form that adds half a reference period, which the phase margin keeps as a conservative figure.
+Note that the pump's pulses act as an impulse sampler. The unit test shows the model's bandwidth within 0.1% of the closed form with the divider delay alone, and 7 to 8% under the closed form that adds half a reference period, which the phase margin keeps as a conservative figure.
+
+## 5 Logic bench
+
+bench/logic.py builds the model from the same pll_ctrl and runs its cases on the parameter sets in params/, which were typed in from bench model's block runs at tt, ss and ff (schematic) and name the commit of the circuits they came from. They must be renewed when a block that the model reads changes. A case that fails is printed as a miss and counted in failures.
