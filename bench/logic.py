@@ -32,8 +32,9 @@ PUMP_TARGET_A  = 260e-6
 GAIN_TARGET    = 100.0        # MHz/V
 SEARCH_TAP     = 3
 BAND_STEPS     = (0.0, 0.25, 0.5, 0.75, 1.0)
-NEAR_GAINS     = (60e6, 100e6)
-NEAR_ERROR_HZ  = 18e6         # search-tap error of the band that the search keeps
+# Gain and search-tap error of the band that the search keeps, chosen so
+# that the near tap reads 3 to 15 MHz on the far tap's side.
+NEAR_CASES     = ((60e6, 15e6), (100e6, 18e6))
 START_PHASES   = (0, 8, 16, 24)
 HELD_HZ        = (3.990e9, 4.002e9)
 HELD_US        = 30
@@ -153,14 +154,14 @@ def cases(model):
     for gain in GAINS:
         figures = model.run(gain_hz_per_v=gain)
         yield (f"gain {gain * 1e-6:.0f} MHz/V", locked_check(figures) + bandwidth_check(figures)
-               + code_check(figures), figures)
+               + code_check(figures) + gain_check(figures), figures)
 
     for fraction in BAND_STEPS:
         figures = model.run(shift_hz=fraction * step)
         yield f"band curves shifted by {fraction:.2f} of a band step", locked_check(figures), figures
 
-    for gain in NEAR_GAINS:
-        shift = shift_for(PARAMETERS["tt"], gain, NEAR_ERROR_HZ)
+    for gain, error in NEAR_CASES:
+        shift = shift_for(PARAMETERS["tt"], gain, error)
         for phase in START_PHASES:
             figures = model.run(gain_hz_per_v=gain, shift_hz=shift, start_phase=phase)
             yield (f"near tap on the far tap's side, {gain * 1e-6:.0f} MHz/V, start phase {phase}/32",
@@ -261,6 +262,9 @@ def main():
             extra += f", lock {lock:.2f} us"
         if "bw_mhz" in figures:
             extra += f", bandwidth {figures['bw_mhz']:.2f} MHz"
+        if "kvco_measured_mhz_per_v" in figures:
+            extra += (f", gain {figures['kvco_measured_mhz_per_v']:.0f} measured,"
+                      f" {figures['kvco_true_mhz_per_v']:.0f} MHz/V true")
         print(f"# case {count:2d} {name}: {verdict} ({extra})")
 
     spicerun.emit("failures", failures)
