@@ -184,3 +184,17 @@ def test_step_errors_known_answer():
 def test_step_errors_refuse_missing_or_garbled_edges(text, error):
     with pytest.raises(error):
         model.step_errors(text)
+
+
+def test_shift_for_puts_the_nearest_band_at_the_error():
+    grid, bands, taps = logic.read_parameters(PARAMETERS)
+    shift = logic.shift_for(PARAMETERS, 100e6, 18e6)
+    at_tap = sorted(np.interp(taps[logic.SEARCH_TAP], grid, curve) + shift for curve in bands)
+    nearest = min(at_tap, key=lambda f: abs(f - 4e9))
+    assert nearest - 4e9 == pytest.approx(18e6, abs=1e3)
+
+
+@pytest.mark.parametrize("measured, true, passes", [(100, 104, True), (100, 125, False), (125, 100, False)])
+def test_gain_check_both_ways(measured, true, passes):
+    figures = {"sequencer": 1, "kvco_measured_mhz_per_v": measured, "kvco_true_mhz_per_v": true}
+    assert (logic.gain_check(figures) == []) == passes

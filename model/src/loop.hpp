@@ -145,6 +145,7 @@ public:
     double lock_time = -1;                  // first rise of locked
     double lock_lost_time = -1;             // first fall of locked after lock
     int lock_losses = 0;
+    int window_pulses = 0;                  // rises of win
     std::function<void(Loop &)> on_reference;   // called at each reference edge
 
     Loop(const LoopParameters &parameters, const Scenario &run, Control &logic)
@@ -386,6 +387,7 @@ private:
     void set_window() {
         if (in.win != detector.win) {
             in.win = detector.win;
+            window_pulses += in.win;
             logic();
         }
     }

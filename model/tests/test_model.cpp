@@ -156,6 +156,21 @@ int main() {
     near(errors.front(), -0.6e-9, 5e-12, "first phase error, fb early, s");
     check(std::fabs(errors.back()) < 10e-12, "phase error settles within 10 ps");
 
+    // win rises only when a pulse outlasts the window delay
+    for (double step : {100e-12, 300e-12}) {
+        Loop windowed(p, scenario, control);
+        windowed.detector.window_delay = 500e-12;
+        windowed.run_until(3e-6);
+        int before = windowed.window_pulses;
+        windowed.scenario.step_time = 3.1e-6;
+        windowed.scenario.step = -step;
+        windowed.run_until(4e-6);
+        char text[128];
+        std::snprintf(text, sizeof text, "win pulses after a %.0f ps step with 300 ps of reset, 500 ps window",
+                      step * 1e12);
+        check(before == 0 && (windowed.window_pulses > 0) == (step > 250e-12), text);
+    }
+
     // ---------------------------------------------------------------- input file
 
     const std::string good = "filter_r 20e3 ohm\nfilter_c1 26e-12 F  # comment\nband_voltage 0.35 0.9 1.45 V\n";
