@@ -5,6 +5,7 @@
 
 import argparse
 import re
+from concurrent.futures import ThreadPoolExecutor
 import shutil
 import subprocess
 import sys
@@ -14,6 +15,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure
+import model
 import probe_top
 import spicerun
 import vco
@@ -283,9 +285,13 @@ def main():
         return
 
     # ---------------------------------------------------------------- settling run
+    # The model's block runs go on beside the settling run.
     fb_first = START_PHASE / (vco.interpolate(curve, vlock) * 1e9)
     ref_delay = fb_first + START_LEAD - REF_EDGE / 2
-    _, run_folder, seconds = settling_run(logic, band, vlock, curve, c_ctrl, i_ctrl, ref_delay, options.stop)
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        blocks_job = pool.submit(model.measure_blocks)
+        _, run_folder, seconds = settling_run(logic, band, vlock, curve, c_ctrl, i_ctrl, ref_delay, options.stop)
+        blocks = blocks_job.result()
     cpu += seconds
     figures = measure.measure_file(run_folder / "loop.txt")
     data = measure.read_wrdata(run_folder / "loop.txt", ["v(locked)", "v(vctrl)"], min_rows=3)
@@ -299,6 +305,27 @@ def main():
     spicerun.emit("locked", int(data["v(locked)"][-1] > vdd / 2))
     log = (run_folder / "settle.log").read_text(errors="replace")
     spicerun.emit("cosim_reversals", len(re.findall(REVERSAL, log)))
+
+    # ---------------------------------------------------------------- model against the settling run
+    # The model starts from the same preset and phase step, at the lock
+    # voltage of its own band curve, and both phase errors are compared at
+    # every reference edge.
+    folder = spicerun.run_folder("model")
+    model_input = folder / "model_input.txt"
+    model.write_input(model_input, blocks)
+    binary, _ = model.build_model(ROOT / "rtl", folder)
+    model_curve = blocks["osc"]["curves"][band]
+    model_vlock = float(np.interp(vco.TARGET_GHZ * 1e9, model_curve, vco.STEPS_V))
+    edges = len(figures.phase_error_ps)
+    _, text = model.run_model(binary, ["step", str(model_input), "--band", str(band), "--code", "11",
+                                       "--vctrl", f"{model_vlock:.5f}", "--lead-ps", f"{START_LEAD * 1e12:.1f}",
+                                       "--cycles", str(edges)])
+    _, model_errors = model.step_errors(text)
+    count = min(edges, len(model_errors))
+    difference = np.abs(model_errors[:count] * 1e12 - figures.phase_error_ps[:count])
+    print(f"# model against the settling run over {count} reference edges, model lock at {model_vlock:.4f} V")
+    spicerun.emit("step_error_pct", float(np.max(difference)) / (START_LEAD * 1e12) * 100)
+    spicerun.emit("step_error_edge", int(np.argmax(difference)))
 
     # ---------------------------------------------------------------- transistor check
     # Within the dead band the pump's own offset, not the phase error, sets
