@@ -15,145 +15,42 @@ import spicerun
 BANDS = range(16)
 TAP_V = 0.40 + 3 / 7
 STEPS_V = [0.35, 0.40, 0.60, 0.70, TAP_V, 0.90, 1.00, 1.10, 1.20, 1.30, 1.40, 1.45]
-STOP_NS = 6.0
-MEASURE_NS = 3.8
-CYCLES = 6
 PLATEAU_NS = (8, 12)
 RAMP = [(12.1, 0.2), (15, 0.2), (43, 1.6)]
 RAMP_SLOPE = 0.05e9
 TARGET_GHZ = 4.0
-
-# Regulator and bias blocks on, enables tied high. The pump's input diode is
-# stood in for by an NMOS diode on iref_cp. vprobe measures the vreg current.
-REGULATED = """
-vdd    vdd  0  {vdd}
-Xbias  vdd iref_cp iref vref vcm vdd vss   bias
-Xldo   vref vdd vreg0 good vdd vss         ldo
-vprobe vreg0 vreg 0
-XMcp   iref_cp iref_cp vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-"""
-
-# The band sweeps replace the regulator and bias by sources set to their
-# operating point, which cuts the CPU time to a third.
-STANDIN = """
-vdd    vdd  0  {{vdd}}
-vreg0  vreg0 0 {vreg:.5f}
-vprobe vreg0 vreg 0
-iref   0    iref {iref:.5g}
-"""
-
-# Cloadp and Cloadn stand in for the input networks of the first div2_cml
-# (33 fF a side, div bench) and the outbuf (26 fF differential, regulator
-# bench), with 8 fF of wire.
-TANK = """
-Xcoil  outp outn ct vss                 coil
-Xvco   outp outn iref vreg vss          vco
-Xvar   outp outn ctrl vreg vss          varactor
-Xbank  outp outn b0 b1 b2 b3 vdd vss    capbank
-Cloadp outp vss 93f
-Cloadn outn vss 93f
-vss    vss  0   0
-rctrl  vctrl ctrl 100
-ikick  outp outn pulse(0 2m 20p 10p 10p 100p 1)
-"""
+REFERENCE_C = 27
+CTRL_WINDOW = (100e-9, 200)
+SETTLED_WINDOW = 50e-9
+START_FRACTION = 0.9
 
 
-def band_sources(code):
-    return "".join(f"vb{bit} b{bit} 0 {'{vdd}' if code >> bit & 1 else 0}\n" for bit in range(4))
-
-
-# ---------------------------------------------------------------- decks
-
-def supply_deck():
-    body = REGULATED + TANK.replace("ikick", "*ikick") + band_sources(8) + """
-vctrl vctrl 0 0.9
-.control
-op
-let iref_vco = @m.xvco.xmd.msky130_fd_pr__nfet_01v8[id]
-echo vreg_dc = $&v(vreg)
-echo iref_vco = $&iref_vco
-.endc
-"""
-    return spicerun.deck("vco regulator operating point", body)
-
-
-def band_deck(code, supply):
-    lines = []
-    for index, volts in enumerate(STEPS_V):
-        lines += [f"alter vctrl dc = {volts:.4f}",
-                  f"tran 5p {STOP_NS}n 0 5p",
-                  f"meas tran first when v(outp)=v(outn) rise=1 td={MEASURE_NS}n",
-                  f"meas tran last when v(outp)=v(outn) rise={CYCLES + 1} td={MEASURE_NS}n",
-                  f"let freq{index} = {CYCLES}/(last - first)",
-                  f"echo point{index} = $&freq{index}"]
-    body = supply + TANK + band_sources(code) + """
-vctrl vctrl 0 0.9
-.options method=trap
-.control
-""" + "\n".join(lines) + """
-.endc
-"""
-    return spicerun.deck(f"vco band {code}", body)
-
-
-def point_deck(code, lock_v):
-    ramp = " ".join(f"{time}n {volts}" for time, volts in RAMP)
-    body = REGULATED + TANK + band_sources(code) + f"""
-vctrl vctrl 0 pwl(0 {lock_v:.4f} {PLATEAU_NS[1]}n {lock_v:.4f} {ramp})
-.options method=trap
-.tran 5p {RAMP[-1][0]}n 0 5p
-.control
-run
-wrdata point.txt v(outp) v(outn) i(vprobe) i(vctrl) v(vreg)
-.endc
-"""
-    return spicerun.deck(f"vco operating point band {code}", body)
-
-
-def check_deck(code, lock_v):
-    body = REGULATED + TANK + band_sources(code) + f"""
-vctrl vctrl 0 {lock_v:.4f}
-.options method=trap
-.tran 5p {PLATEAU_NS[1]}n 0 5p
-.meas tran first when v(outp)=v(outn) rise=1 td={PLATEAU_NS[0]}n
-.meas tran last when v(outp)=v(outn) rise={2 * CYCLES + 1} td={PLATEAU_NS[0]}n
-.meas tran f_check param='{2 * CYCLES}/(last - first)'
-"""
-    return spicerun.deck(f"vco lock check band {code}", body)
-
-
-def startup_deck(code, lock_v):
-    """Small-signal tank admittance at the unstable balance point, no kick."""
-    body = REGULATED + TANK.replace("ikick", "*ikick") + band_sources(code) + f"""
-vctrl vctrl 0 {lock_v:.4f}
-iac   outn outp dc 0 ac 1
-.control
-op
-let gmn = @m.xvco.xmn1.msky130_fd_pr__nfet_01v8_lvt[gm]
-let gmp = @m.xvco.xmp1.msky130_fd_pr__pfet_01v8_lvt[gm]
-echo gm_n = $&gmn
-echo gm_p = $&gmp
-ac lin 801 3g 5g
-let yr = real(1/(v(outp)-v(outn)))
-let yi = imag(1/(v(outp)-v(outn)))
-wrdata admittance.txt yr yi
-.endc
-"""
-    return spicerun.deck(f"vco start-up band {code}", body)
+def band_bits(code):
+    return {f"bit{bit}": code >> bit & 1 for bit in range(4)}
 
 
 # ---------------------------------------------------------------- waveforms
 
 def read(path, columns):
+    """Rows of time and the named columns from a wrdata file; a short or garbled file fails."""
     rows = []
-    for line in Path(path).read_text().split("\n"):
+    for number, line in enumerate(Path(path).read_text().split("\n")):
         fields = line.split()
-        if len(fields) >= 2 * columns:
+        if not fields:
+            continue
+        if len(fields) < 2 * columns:
+            raise spicerun.SimulationError(f"{path}: line {number + 1} has {len(fields)} fields")
+        try:
             rows.append([float(fields[0])] + [float(fields[2 * k + 1]) for k in range(columns)])
+        except ValueError:
+            raise spicerun.SimulationError(f"{path}: line {number + 1} is not numeric") from None
+    if len(rows) < 3:
+        raise spicerun.SimulationError(f"{path}: {len(rows)} rows")
     return rows
 
 
 def crossings(rows, start, stop):
+    """Rising zero crossings of column 1 minus column 2 between start and stop."""
     times = []
     for before, after in zip(rows, rows[1:]):
         if before[0] < start or after[0] > stop:
@@ -162,6 +59,84 @@ def crossings(rows, start, stop):
         if low < 0 <= high:
             times.append(before[0] + (after[0] - before[0]) * -low / (high - low))
     return times
+
+
+def value_at(rows, column, time):
+    for before, after in zip(rows, rows[1:]):
+        if before[0] <= time <= after[0]:
+            if after[0] == before[0]:
+                return before[column]
+            share = (time - before[0]) / (after[0] - before[0])
+            return before[column] + share * (after[column] - before[column])
+    raise spicerun.SimulationError(f"time {time} outside the waveform")
+
+
+def cycle_mean(rows, column, start, cycles):
+    """Mean of a column over exactly cycles whole oscillation cycles from the first rising crossing after start."""
+    times = crossings(rows, start, rows[-1][0])
+    if len(times) < cycles + 1:
+        raise spicerun.SimulationError(f"{len(times) - 1} whole cycles after {start}, {cycles} needed")
+    begin, stop = times[0], times[cycles]
+    points = [(begin, value_at(rows, column, begin))]
+    points += [(row[0], row[column]) for row in rows if begin < row[0] < stop]
+    points.append((stop, value_at(rows, column, stop)))
+    area = sum((b[0] - a[0]) * (a[1] + b[1]) / 2 for a, b in zip(points, points[1:]))
+    return area / (stop - begin)
+
+
+def half_cycle_peaks(rows):
+    """Time and largest magnitude of column 1 minus column 2 in each half cycle."""
+    peaks, best, sign = [], None, 0
+    for row in rows:
+        value = row[1] - row[2]
+        now = 1 if value > 0 else -1 if value < 0 else sign
+        if now != sign and best is not None:
+            peaks.append(best)
+            best = None
+        sign = now
+        if best is None or abs(value) > best[1]:
+            best = (row[0], abs(value))
+    if best is not None:
+        peaks.append(best)
+    return peaks
+
+
+def startup_time(rows, enable, fraction=START_FRACTION, window=SETTLED_WINDOW):
+    """Time from enable until the differential amplitude first reaches fraction of its final value.
+
+    The final value is the mean half-cycle peak over the last window, which
+    must agree with the window before it within 2 %, or the run has not
+    settled and the figure fails.
+    """
+    end = rows[-1][0]
+    peaks = half_cycle_peaks(rows)
+    last = [size for time, size in peaks if time > end - window]
+    before = [size for time, size in peaks if end - 2 * window < time <= end - window]
+    if not last or not before:
+        raise spicerun.SimulationError("no oscillation in the last windows")
+    final = sum(last) / len(last)
+    if abs(final - sum(before) / len(before)) > 0.02 * final:
+        raise spicerun.SimulationError(f"amplitude still moving at the end ({final:.4f} V)")
+    reached = next((time for time, size in peaks if time > enable and size >= fraction * final), None)
+    if reached is None:
+        raise spicerun.SimulationError("amplitude never reached its final value")
+    return reached - enable, final
+
+
+def rising_edge(rows, column, level):
+    """First time a column rises through level."""
+    for before, after in zip(rows, rows[1:]):
+        if before[column] < level <= after[column]:
+            return before[0] + (after[0] - before[0]) * (level - before[column]) / (after[column] - before[column])
+    raise spicerun.SimulationError(f"column {column} never rises through {level}")
+
+
+def largest_change(values):
+    """Largest difference between any two values."""
+    values = list(values)
+    if len(values) < 2:
+        raise spicerun.SimulationError("fewer than two values")
+    return max(values) - min(values)
 
 
 def ramp_capacitance(rows, centre):
@@ -173,21 +148,26 @@ def ramp_capacitance(rows, centre):
     return -charge / (span[-1][0] - span[0][0]) / RAMP_SLOPE
 
 
+# ---------------------------------------------------------------- runs
+
 def standin_supply():
-    """Stand-in sources at the operating point of the bias and regulator blocks."""
-    figs, folder, seconds = spicerun.run("supply", supply_deck())
-    return STANDIN.format(vreg=figs["vreg_dc"], iref=figs["iref_vco"]), seconds
+    """Stand-in source values at the operating point of the bias and regulator blocks."""
+    figs, folder, seconds = spicerun.plain("vco_supply", "supply")
+    return {"vreg_v": f"{figs['vreg_dc']:.5f}", "iref_a": f"{figs['iref_vco']:.5g}"}, seconds
 
 
 def band_curve(code, supply):
     """Frequency in GHz against vctrl of one band, on the stand-in sources."""
-    figs, folder, seconds = spicerun.run(f"band{code:02d}", band_deck(code, supply))
+    figs, folder, seconds = spicerun.plain("vco_band", f"band{code:02d}", {**supply, **band_bits(code)})
+    swept = [figs[f"volts{index}"] for index in range(len(STEPS_V))]
+    if any(abs(a - b) > 1e-4 for a, b in zip(swept, STEPS_V)):
+        raise spicerun.SimulationError(f"vco_band sweeps {swept}, not STEPS_V")
     return [(volts, figs[f"point{index}"] / 1e9) for index, volts in enumerate(STEPS_V)], seconds
 
 
 def control_capacitance(code, lock_v):
     """Capacitance at vctrl in F at both ends of the range, oscillator running, with the point run's rows."""
-    figs, folder, seconds = spicerun.run("point", point_deck(code, lock_v))
+    figs, folder, seconds = spicerun.plain("vco_point", "point", {"lock_v": f"{lock_v:.4f}", **band_bits(code)})
     rows = read(folder / "point.txt", 5)
     return rows, {volts: ramp_capacitance(rows, volts) for volts in (STEPS_V[0], STEPS_V[-1])}, seconds
 
@@ -211,6 +191,26 @@ def gain(curve, volts):
         if v0 <= volts <= v1:
             return (f1 - f0) / (v1 - v0) * 1e3
     raise ValueError(volts)
+
+
+def drift_curve(code):
+    """Frequency in GHz at the search tap against temperature, regulated, in one band."""
+    figs, folder, seconds = spicerun.plain("vco_drift", f"drift{code:02d}", {"vctrl_v": f"{TAP_V:.6f}", **band_bits(code)})
+    points = sorted(key for key in figs if key.startswith("celsius"))
+    curve = [(figs[key], figs["freq" + key[len("celsius"):]] / 1e9) for key in points]
+    if len(curve) < 5 or not any(abs(celsius - REFERENCE_C) < 0.5 for celsius, _ in curve):
+        raise spicerun.SimulationError(f"drift run gave {curve}")
+    return curve, seconds
+
+
+def at_reference(curve):
+    return next(freq for celsius, freq in curve if abs(celsius - REFERENCE_C) < 0.5)
+
+
+def enable_run(code, lock_v):
+    figs, folder, seconds = spicerun.plain("vco_enable", "enable", {"lock_v": f"{lock_v:.4f}", **band_bits(code)},
+                                           stdcells=True)
+    return read(folder / "enable.txt", 4), seconds
 
 
 def main():
@@ -259,6 +259,10 @@ def main():
     spicerun.emit("kvco_low_mhz_per_v", gain(curve, STEPS_V[0]))
     spicerun.emit("kvco_high_mhz_per_v", gain(curve, STEPS_V[-1]))
 
+    # The start-up run is the longest, so it runs beside the others.
+    pool = ThreadPoolExecutor(max_workers=1)
+    started = pool.submit(enable_run, preset, lock_v)
+
     # ---------------------------------------------------------------- operating point and control capacitance
 
     rows, capacitance, seconds = control_capacitance(preset, lock_v)
@@ -273,30 +277,63 @@ def main():
     spicerun.emit("core_ma", sum(row[3] for row in whole) / len(whole) * 1e3)
     spicerun.emit("vreg_v", sum(row[5] for row in whole) / len(whole))
 
+    # ---------------------------------------------------------------- lock check and ctrl current
     # The sweep points read about 10 MHz low against this plateau, because they
     # start from rest on the stand-in sources. The lock voltage is corrected once
     # with the local gain and then checked on the regulated supply.
+
     settled_ghz = (len(times) - 1) / (times[-1] - times[0]) / 1e9
     lock_v -= (settled_ghz - TARGET_GHZ) * 1e3 / kvco_lock
-    figs, folder, seconds = spicerun.run("check", check_deck(preset, lock_v))
+    figs, folder, seconds = spicerun.plain("vco_check", "check", {"lock_v": f"{lock_v:.4f}", **band_bits(preset)})
     cpu += seconds
     spicerun.emit("vctrl_lock_v", lock_v)
     spicerun.emit("f_lock_ghz", figs["f_check"] / 1e9)
-
-
     spicerun.emit("cvctrl_low_ff", capacitance[STEPS_V[0]] * 1e15)
     spicerun.emit("cvctrl_high_ff", capacitance[STEPS_V[-1]] * 1e15)
+
+    checked = read(folder / "check.txt", 3)
+    spicerun.emit("ctrl_current_ua", abs(cycle_mean(checked, 3, *CTRL_WINDOW)) * 1e6)
 
     # ---------------------------------------------------------------- start-up gain
     # Loop gain at start-up is the pair conductance over the tank conductance,
     # both taken where the admittance is real.
 
-    figs, folder, seconds = spicerun.run("startup", startup_deck(preset, lock_v))
+    figs, folder, seconds = spicerun.plain("vco_gain", "gain", {"lock_v": f"{lock_v:.4f}", **band_bits(preset)})
     cpu += seconds
     points = [(row[0], row[1], row[2]) for row in read(folder / "admittance.txt", 2)]
     resonance = next(a for a, b in zip(points, points[1:]) if a[2] * b[2] <= 0)
     pair = (figs["gm_n"] + figs["gm_p"]) / 2
     spicerun.emit("startup_gain", pair / (resonance[1] + pair))
+
+    # ---------------------------------------------------------------- temperature drift
+    # In the band that the search would choose at 27 C. The preset band comes
+    # from the sweep at the corner's own temperature, so its 27 C point moves
+    # it by whole band steps where needed.
+
+    step_ghz = sum(steps) / len(steps)
+    band, drift, seconds = preset, *drift_curve(preset)
+    cpu += seconds
+    move = round((at_reference(drift) - TARGET_GHZ) / step_ghz)
+    if move and 0 <= preset + move <= 15:
+        other, seconds = drift_curve(preset + move)
+        cpu += seconds
+        if abs(at_reference(other) - TARGET_GHZ) < abs(at_reference(drift) - TARGET_GHZ):
+            band, drift = preset + move, other
+    print("# drift: " + " ".join(f"{celsius:g} C {freq:.4f}" for celsius, freq in drift))
+    spicerun.emit("drift_band", band)
+    spicerun.emit("drift_mhz", largest_change(freq for _, freq in drift) * 1e3)
+
+    # ---------------------------------------------------------------- start-up from the enables
+
+    rows, seconds = started.result()
+    pool.shutdown()
+    cpu += seconds
+    enable = rising_edge(rows, 3, spicerun.corner()["vdd"] / 2)
+    kick = max(abs(row[1] - row[2]) for row in rows if row[0] < enable)
+    delay, amplitude = startup_time(rows, enable)
+    spicerun.emit("kick_mv", kick * 1e3)
+    spicerun.emit("startup_ns", delay * 1e9)
+    spicerun.emit("startup_swing_v", amplitude)
     spicerun.emit("cpu_s", cpu)
 
 

@@ -11,7 +11,7 @@
 
 * ---------------------------------------------------------------- base capacitor
 * centres the band set on 4 GHz
-XCB   p    n    sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+XCB   p    n    sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6
 
 * ---------------------------------------------------------------- bit 0, 1 unit
 * 50 fF a side, about 40 MHz. Switch Ron near 50 ohm for a unit Q near 30.

@@ -1,0 +1,57 @@
+vco lock check and control current
+* ============================================================================
+* vco_check.spice         lock frequency and current into ctrl
+* ============================================================================
+.include header.spice
+.include cells.spice
+
+.param lock_v=0.75
+.param bit0=0
+.param bit1=1
+.param bit2=1
+.param bit3=0
+
+* ---------------------------------------------------------------- bias and regulator
+* Both blocks enabled. The pump's input diode is stood in for by an NMOS
+* diode on iref_cp, and vprobe measures the vreg current.
+vdd    vdd   0  {vdd}
+Xbias  vdd iref_cp iref vref vcm vdd vss   bias
+Xldo   vref vdd vreg0 good vdd vss         ldo
+vprobe vreg0 vreg 0
+XMcp   iref_cp iref_cp vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* ---------------------------------------------------------------- tank and loads
+* Cloadp and Cloadn stand in for the input networks of the first div2_cml
+* (33 fF a side) and the outbuf (26 fF differential), with 8 fF of wire.
+Xcoil  outp outn ct vss                 coil
+Xvco   outp outn iref vreg vss          vco
+Xvar   outp outn ctrl vreg vss          varactor
+Xbank  outp outn b0 b1 b2 b3 vdd vss    capbank
+Cloadp outp vss 93f
+Cloadn outn vss 93f
+vss    vss   0  0
+rctrl  vctrl ctrl 100
+ikick  outp outn pulse(0 2m 20p 10p 10p 100p 1)
+
+* ---------------------------------------------------------------- band
+vb0    b0    0  {vdd*bit0}
+vb1    b1    0  {vdd*bit1}
+vb2    b2    0  {vdd*bit2}
+vb3    b3    0  {vdd*bit3}
+vctrl  vctrl 0  {lock_v}
+
+* ---------------------------------------------------------------- transient
+* 12 cycles from 8 ns give the frequency. The run goes on to 155 ns, so that
+* the ctrl current can be averaged over 200 cycles from 100 ns, after the
+* varactor's gate bias (about 22 ns through its bias resistors) has settled.
+.options method=trap
+.tran 5p 155n 0 5p
+.control
+run
+meas tran first when v(outp)=v(outn) rise=1 td=8n
+meas tran last when v(outp)=v(outn) rise=13 td=8n
+let f_check = 12/(last - first)
+echo f_check = $&f_check
+wrdata check.txt v(outp) v(outn) i(vctrl)
+.endc
+.end

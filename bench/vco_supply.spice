@@ -1,0 +1,49 @@
+vco regulator operating point
+* ============================================================================
+* vco_supply.spice        bias and regulator operating point
+* ============================================================================
+.include header.spice
+.include cells.spice
+
+.param vctrl_v=0.9
+.param bit0=0
+.param bit1=1
+.param bit2=1
+.param bit3=0
+
+* ---------------------------------------------------------------- bias and regulator
+* Both blocks enabled. The pump's input diode is stood in for by an NMOS
+* diode on iref_cp, and vprobe measures the vreg current.
+vdd    vdd   0  {vdd}
+Xbias  vdd iref_cp iref vref vcm vdd vss   bias
+Xldo   vref vdd vreg0 good vdd vss         ldo
+vprobe vreg0 vreg 0
+XMcp   iref_cp iref_cp vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* ---------------------------------------------------------------- tank and loads
+* Cloadp and Cloadn stand in for the input networks of the first div2_cml
+* (33 fF a side) and the outbuf (26 fF differential), with 8 fF of wire.
+Xcoil  outp outn ct vss                 coil
+Xvco   outp outn iref vreg vss          vco
+Xvar   outp outn ctrl vreg vss          varactor
+Xbank  outp outn b0 b1 b2 b3 vdd vss    capbank
+Cloadp outp vss 93f
+Cloadn outn vss 93f
+vss    vss   0  0
+rctrl  vctrl ctrl 100
+
+* ---------------------------------------------------------------- band
+vb0    b0    0  {vdd*bit0}
+vb1    b1    0  {vdd*bit1}
+vb2    b2    0  {vdd*bit2}
+vb3    b3    0  {vdd*bit3}
+vctrl  vctrl 0  {vctrl_v}
+
+* ---------------------------------------------------------------- operating point
+.control
+op
+let iref_vco = @m.xvco.xmd.msky130_fd_pr__nfet_01v8[id]
+echo vreg_dc = $&v(vreg)
+echo iref_vco = $&iref_vco
+.endc
+.end
