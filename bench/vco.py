@@ -198,7 +198,8 @@ def drift_curve(code):
     figs, folder, seconds = spicerun.plain("vco_drift", f"drift{code:02d}", {"vctrl_v": f"{TAP_V:.6f}", **band_bits(code)})
     points = sorted(key for key in figs if key.startswith("celsius"))
     curve = [(figs[key], figs["freq" + key[len("celsius"):]] / 1e9) for key in points]
-    if len(curve) < 5 or not any(abs(celsius - REFERENCE_C) < 0.5 for celsius, _ in curve):
+    span = [celsius for celsius, _ in curve]
+    if len(curve) < 5 or min(span) > -40 or max(span) < 105 or not any(abs(c - REFERENCE_C) < 0.5 for c in span):
         raise spicerun.SimulationError(f"drift run gave {curve}")
     return curve, seconds
 

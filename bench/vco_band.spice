@@ -5,10 +5,10 @@ vco band sweep
 .include header.spice
 .include cells.spice
 
-.param vreg_v=1.4
-.param iref_a=50u
+.param vreg_v=1.40
+.param iref_a=80u
 .param bit0=0
-.param bit1=1
+.param bit1=0
 .param bit2=1
 .param bit3=0
 

@@ -7,7 +7,7 @@ vco temperature drift at a fixed control voltage
 
 .param vctrl_v=0.828571
 .param bit0=0
-.param bit1=1
+.param bit1=0
 .param bit2=1
 .param bit3=0
 

@@ -5,9 +5,9 @@ vco start-up loop gain
 .include header.spice
 .include cells.spice
 
-.param lock_v=0.75
+.param lock_v=0.69
 .param bit0=0
-.param bit1=1
+.param bit1=0
 .param bit2=1
 .param bit3=0
 

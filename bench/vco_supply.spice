@@ -7,7 +7,7 @@ vco regulator operating point
 
 .param vctrl_v=0.9
 .param bit0=0
-.param bit1=1
+.param bit1=0
 .param bit2=1
 .param bit3=0
 

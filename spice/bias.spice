@@ -60,10 +60,11 @@ XMCP iref_cp  pd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2 nf=2 ad=1.45 as=2.
 
 * The oscillator frequency falls with its tail current (about 4 MHz/uA), so
 * iref_vco falls with temperature to cancel the tank's own drift. It is
-* 5.6 times the V/R current less 6.2 times the beta multiplier's PTAT
-* current, about 86 uA at -40 C and 55 uA at 105 C at tt.
-XMVC iref_vco pd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=56   l=2 nf=14 ad=8.12  as=9.28  pd=60.06 ps=68.64
-XMVS iref_vco nb vss vss sky130_fd_pr__nfet_01v8     w=24.8 l=2 nf=4  ad=3.596 as=5.394 pd=25.96 ps=38.94
+* 6.8 times the V/R current less 8.5 times the beta multiplier's PTAT
+* current, about 99 uA at -40 C and 56 uA at 105 C at tt. The core's tail
+* is in triode at the cold end, so its current falls less than iref_vco.
+XMVC iref_vco pd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=68 l=2 nf=16 ad=9.86 as=11.09 pd=72.64 ps=81.72
+XMVS iref_vco nb vss vss sky130_fd_pr__nfet_01v8     w=34 l=2 nf=4  ad=4.93 as=7.395 pd=35.16 ps=52.74
 
 * common mode, 25 uA into a resistor of the same kind as XRCP
 XMCM vcm pd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
