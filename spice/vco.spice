@@ -7,8 +7,8 @@
 * ---------------------------------------------------------------- tail mirror
 * iref in, 1:60 to the tail. Only about 0.2 V is left under the NMOS pair
 * at 1.4 V, so the tail is wide (Vdsat near 0.1 V) and sits at the edge of
-* triode, and the core draws less than the mirrored current (about 3.5 mA
-* from 75 uA at tt, 27 C).
+* triode, and the core draws less than the mirrored current (about 3.6 mA
+* from 79 uA at tt, 27 C).
 XMD   iref iref vss  vss  sky130_fd_pr__nfet_01v8     w=8   l=0.3  nf=4   ad=1.16 as=1.74  pd=9.16  ps=13.74
 XMT   tail iref vss  vss  sky130_fd_pr__nfet_01v8     w=480 l=0.3  nf=240 ad=69.6 as=70.18 pd=549.6 ps=554.18
 
