@@ -86,7 +86,7 @@ def whole_loop(name, logic, band, vlock, tank_cm, stop, ref_delay=0.0, copy_unti
     and would pump vctrl for a whole cycle. Given copy_until, the copy hands
     over to the pulse train there.
     """
-    values = band_bits(band) | {"vlock": f"{vlock:.5f}", "tank_cm": tank_cm, "kick": KICK,
+    values = band_bits(band) | {"vlock": f"{vlock:.5f}", "tank_cm": f"{tank_cm:.4f}", "kick": KICK,
                                 "copy_from": f"{PROBE_COPY:.6g}", "step": f"{STEP:.6g}", "stop": f"{stop:.7g}",
                                 "ref_delay": f"{ref_delay:.7g}",
                                 "copy_until": 1 if copy_until is None else f"{copy_until:.7g}"}
@@ -110,14 +110,27 @@ def settling_run(logic, band, vlock, curve, c_ctrl, i_ctrl, ref_delay, stop):
     return run_deck("loop_settle", "settle", logic, values)
 
 
-def control_current(rows):
-    """Mean current into the varactor's ctrl over whole cycles of the vco bench's plateau."""
+def oscillator_point(band, vlock, current=True):
+    """The tank's common mode, the control node's capacitance and its DC current.
+
+    Capacitance and common mode come from the vco bench's point run, the
+    current into ctrl from its lock check, over 200 whole cycles after the
+    varactor's gate bias has settled.
+    """
+    rows, capacitance, seconds = vco.control_capacitance(band, vlock)
     start, stop = (edge * 1e-9 for edge in vco.PLATEAU_NS)
     settled = [row for row in rows if start <= row[0] <= stop]
     times = vco.crossings(settled, start, stop)
     whole = [row for row in settled if times[0] <= row[0] <= times[-1]]
-    charge = sum((b[0] - a[0]) * (a[4] + b[4]) / 2 for a, b in zip(whole, whole[1:]))
-    return -charge / (whole[-1][0] - whole[0][0])
+    tank_cm = sum((row[1] + row[2]) / 2 for row in whole) / len(whole)
+    (v_low, c_low), (v_high, c_high) = sorted(capacitance.items())
+    c_ctrl = c_low + (c_high - c_low) * (vlock - v_low) / (v_high - v_low)
+    i_ctrl = 0.0
+    if current:
+        _, folder, spent = spicerun.plain("vco_check", "vco_check", {"lock_v": f"{vlock:.4f}", **vco.band_bits(band)})
+        seconds += spent
+        i_ctrl = -vco.cycle_mean(vco.read(folder / "check.txt", 3), 3, *vco.CTRL_WINDOW)
+    return tank_cm, c_ctrl, i_ctrl, seconds
 
 
 # ---------------------------------------------------------------- runs
@@ -186,7 +199,7 @@ def whole_run(logic, vdd, band, vlock, tank_cm, fb_edges, stop, cpu):
     """
     ref_delay = fb_edges[1] + START_LEAD - REF_EDGE / 2
     copy_until = fb_edges[0] + 0.75 * REF_PERIOD
-    values = band_bits(band) | {"vlock": f"{vlock:.5f}", "tank_cm": tank_cm, "kick": KICK,
+    values = band_bits(band) | {"vlock": f"{vlock:.5f}", "tank_cm": f"{tank_cm:.4f}", "kick": KICK,
                                 "copy_from": f"{PROBE_COPY:.6g}", "step": f"{STEP:.6g}", "stop": f"{stop:.7g}",
                                 "ref_delay": f"{ref_delay:.7g}", "copy_until": f"{copy_until:.7g}"}
     _, folder, seconds = run_deck("loop", "whole", logic, values, minutes=240)
@@ -236,7 +249,6 @@ def calibration_band(start, supply, curves, scale=1.0, tries=6):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--band", type=int, required=True, help="band code the search starts from")
-    parser.add_argument("--tank-cm", type=float, default=0.85, help="tank common mode for the kick, V")
     parser.add_argument("--stop", type=float, default=STOP, help="end of the settling run, s")
     parser.add_argument("--whole", type=float, help="run the whole transistor loop for this long, s, "
                         "in place of the settling run and the check")
@@ -254,9 +266,11 @@ def main():
     bench_band, bench_curve, seconds = calibration_band(options.band, supply, curves)
     cpu += seconds
     bench_lock = vco.lock_voltage(bench_curve)
+    tank_cm, _, _, seconds = oscillator_point(bench_band, bench_lock, current=False)
+    cpu += seconds
     folder = spicerun.run_folder("logic")
     logic = build_logic(folder, bench_band)
-    _, probe_ghz, probe_v, seconds = probe(logic, vdd, bench_band, bench_lock, options.tank_cm, "probe_bench")
+    _, probe_ghz, probe_v, seconds = probe(logic, vdd, bench_band, bench_lock, tank_cm, "probe_bench")
     cpu += seconds
     scale = probe_ghz / vco.interpolate(bench_curve, probe_v)
 
@@ -265,12 +279,9 @@ def main():
     vlock = vco.lock_voltage(curve)
     if band != bench_band:
         logic = build_logic(folder, band)
-    rows, capacitance, seconds = vco.control_capacitance(band, vlock)
+    tank_cm, c_ctrl, i_ctrl, seconds = oscillator_point(band, vlock)
     cpu += seconds
-    (v_low, c_low), (v_high, c_high) = sorted(capacitance.items())
-    c_ctrl = c_low + (c_high - c_low) * (vlock - v_low) / (v_high - v_low)
-    i_ctrl = control_current(rows)
-    fb_edges, start_ghz, _, seconds = probe(logic, vdd, band, vlock, options.tank_cm, "probe_lock")
+    fb_edges, start_ghz, _, seconds = probe(logic, vdd, band, vlock, tank_cm, "probe_lock")
     cpu += seconds
     print(f"# oscillator fit: vco bench band {bench_band} at {bench_lock:.4f} V, whole loop "
           f"{(scale - 1) * 1e2:+.2f} % from the bench, band {band} at {vlock:.4f} V, "
@@ -281,7 +292,7 @@ def main():
     spicerun.emit("start_freq_error_pct", abs(start_ghz / vco.TARGET_GHZ - 1) * 1e2)
 
     if options.whole:
-        whole_run(logic, vdd, band, vlock, options.tank_cm, fb_edges, options.whole, cpu)
+        whole_run(logic, vdd, band, vlock, tank_cm, fb_edges, options.whole, cpu)
         return
 
     # ---------------------------------------------------------------- settling run
@@ -331,7 +342,7 @@ def main():
     # Within the dead band the pump's own offset, not the phase error, sets
     # the sign of the net charge, so such cycles are not judged.
     dead_band = max(DEAD_BAND, 2 * figures.static_phase_ps * 1e-12)
-    counts, signs, power, errors, seconds = transistor_check(logic, vdd, band, vlock, options.tank_cm,
+    counts, signs, power, errors, seconds = transistor_check(logic, vdd, band, vlock, tank_cm,
                                                              fb_edges, dead_band)
     cpu += seconds
     print("# transistor check: every block on transistors, ten reference cycles from lock")
