@@ -25,8 +25,9 @@ ROOT = spicerun.ROOT
 REF_PERIOD   = 8e-9
 REF_EDGE     = 50e-12
 START_LEAD   = 0.6e-9     # feedback ahead of the reference at the first edge
-PROBE_STOP   = 24e-9
-PROBE_COPY   = 2.5e-9     # ref copies fb from here, after the dividers' start-up edge
+PROBE_STOP   = 26e-9
+PROBE_COPY   = 2.5e-9     # earliest start of ref's copy of fb
+START_STOP   = 7e-9       # length of the run that finds fb's first low phase
 KICK         = 0.01       # differential tank kick, V
 SAVED        = ("v(ref) v(fb) v(clk_p) v(clk_n) i(vdd) v(vdd) v(vctrl) v(xpll.xlpf.mid) v(locked) v(win) "
                 "i(v.xpll.vcheck_cp)").split()
@@ -78,19 +79,19 @@ def run_deck(deck_name, name, logic, values, minutes=30):
                           tolerated=[REVERSAL, GMIN_STEP])
 
 
-def whole_loop(name, logic, band, vlock, tank_cm, stop, ref_delay=0.0, copy_until=None):
+def whole_loop(name, logic, band, vlock, tank_cm, stop, copy_from, ref_delay=0.0, copy_until=None, minutes=30):
     """The whole transistor loop: a probe with no ref_delay, else a run from lock.
 
-    The probe's reference copies fb from PROBE_COPY on, inside fb's first low
+    The probe's reference copies fb from copy_from on, inside fb's first low
     phase, because the dividers' start-up edge reaches only the up flip-flop
     and would pump vctrl for a whole cycle. Given copy_until, the copy hands
     over to the pulse train there.
     """
     values = band_bits(band) | {"vlock": f"{vlock:.5f}", "tank_cm": f"{tank_cm:.4f}", "kick": KICK,
-                                "copy_from": f"{PROBE_COPY:.6g}", "step": f"{STEP:.6g}", "stop": f"{stop:.7g}",
+                                "copy_from": f"{copy_from:.7g}", "step": f"{STEP:.6g}", "stop": f"{stop:.7g}",
                                 "ref_delay": f"{ref_delay:.7g}",
                                 "copy_until": 1 if copy_until is None else f"{copy_until:.7g}"}
-    return run_deck("loop", name, logic, values)
+    return run_deck("loop", name, logic, values, minutes)
 
 
 def settling_run(logic, band, vlock, curve, c_ctrl, i_ctrl, ref_delay, stop):
@@ -135,21 +136,43 @@ def oscillator_point(band, vlock, current=True):
 
 # ---------------------------------------------------------------- runs
 
+def copy_start(logic, vdd, band, vlock, tank_cm):
+    """A time inside fb's first low phase after PROBE_COPY, for the reference's copy.
+
+    The dividers leave an arbitrary operating point, so fb may start high
+    and fall only some nanoseconds in. A short run with no reference finds
+    its first low phase.
+    """
+    _, folder, seconds = whole_loop("probe_start", logic, band, vlock, tank_cm, START_STOP, copy_from=1.0,
+                                    ref_delay=1.0, copy_until=0.0)
+    data = measure.read_wrdata(folder / "loop.txt", ["v(fb)"], min_rows=3)
+    time, fb = data["time"], data["v(fb)"]
+    if np.interp(PROBE_COPY, time, fb) < vdd / 2:
+        return PROBE_COPY, seconds
+    falls = measure.crossings(time, fb, vdd / 2, rising=False)
+    falls = falls[falls > PROBE_COPY]
+    if len(falls) == 0:
+        raise spicerun.SimulationError(f"fb did not fall within {START_STOP * 1e9:.0f} ns: the dividers did not start")
+    return float(falls[0]) + 0.2e-9, seconds
+
+
 def probe(logic, vdd, band, vlock, tank_cm, name):
-    """Regular fb edges and the oscillator's frequency with the loop held.
+    """Regular fb edges, the oscillator's frequency with the loop held, and the copy's start.
 
     The reference is a copy of fb, so the detector gives only reset pulses
     and vctrl holds near vlock while the oscillator settles. The frequency
     comes from the output over the last whole feedback period, with the mean
     vctrl over the same period.
     """
-    _, folder, seconds = whole_loop(name, logic, band, vlock, tank_cm, PROBE_STOP)
+    copy_from, seconds = copy_start(logic, vdd, band, vlock, tank_cm)
+    _, folder, spent = whole_loop(name, logic, band, vlock, tank_cm, PROBE_STOP, copy_from)
+    seconds += spent
     data = measure.read_wrdata(folder / "loop.txt", SAVED, min_rows=3)
     time = data["time"]
     if np.max(data["v(win)"]) > vdd / 2:
         raise spicerun.SimulationError(f"{name}: win rose, so the detector saw an unmatched edge")
     edges = measure.crossings(time, data["v(fb)"], vdd / 2)
-    edges = edges[edges > PROBE_COPY]
+    edges = edges[edges > copy_from]
     if len(edges) < 3:
         raise spicerun.SimulationError(f"{name}: {len(edges)} regular feedback edges; "
                                        "the oscillator or divider did not start")
@@ -157,10 +180,10 @@ def probe(logic, vdd, band, vlock, tank_cm, name):
     window = out[(out >= edges[-2]) & (out <= edges[-1])]
     ghz = (len(window) - 1) / (window[-1] - window[0]) / 1e9
     volts = measure.window_mean(time, data["v(vctrl)"], window[0], window[-1])
-    return edges, ghz, volts, seconds
+    return edges, ghz, volts, copy_from, seconds
 
 
-def transistor_check(logic, vdd, band, vlock, tank_cm, fb_edges, dead_band):
+def transistor_check(logic, vdd, band, vlock, tank_cm, fb_edges, copy_from, dead_band):
     """Ten reference cycles of the whole transistor loop, started in lock.
 
     The reference copies fb until fb's second regular edge, then runs free
@@ -171,7 +194,7 @@ def transistor_check(logic, vdd, band, vlock, tank_cm, fb_edges, dead_band):
     ref_delay = fb_edges[1] + CHECK_LEAD - REF_EDGE / 2
     copy_until = fb_edges[0] + 0.75 * REF_PERIOD
     stop = ref_delay + (CHECK_CYCLES + 0.5) * REF_PERIOD
-    _, folder, seconds = whole_loop("check", logic, band, vlock, tank_cm, stop, ref_delay, copy_until)
+    _, folder, seconds = whole_loop("check", logic, band, vlock, tank_cm, stop, copy_from, ref_delay, copy_until)
     data = measure.read_wrdata(folder / "loop.txt", SAVED, min_rows=3)
     time = data["time"]
 
@@ -191,7 +214,7 @@ def transistor_check(logic, vdd, band, vlock, tank_cm, fb_edges, dead_band):
     return counts, signs, power, errors, seconds
 
 
-def whole_run(logic, vdd, band, vlock, tank_cm, fb_edges, stop, cpu):
+def whole_run(logic, vdd, band, vlock, tank_cm, fb_edges, copy_from, stop, cpu):
     """The whole transistor loop from lock with the phase step of the settling run.
 
     The reference copies fb until its second regular edge and then runs
@@ -199,10 +222,8 @@ def whole_run(logic, vdd, band, vlock, tank_cm, fb_edges, stop, cpu):
     """
     ref_delay = fb_edges[1] + START_LEAD - REF_EDGE / 2
     copy_until = fb_edges[0] + 0.75 * REF_PERIOD
-    values = band_bits(band) | {"vlock": f"{vlock:.5f}", "tank_cm": f"{tank_cm:.4f}", "kick": KICK,
-                                "copy_from": f"{PROBE_COPY:.6g}", "step": f"{STEP:.6g}", "stop": f"{stop:.7g}",
-                                "ref_delay": f"{ref_delay:.7g}", "copy_until": f"{copy_until:.7g}"}
-    _, folder, seconds = run_deck("loop", "whole", logic, values, minutes=240)
+    _, folder, seconds = whole_loop("whole", logic, band, vlock, tank_cm, stop, copy_from, ref_delay, copy_until,
+                                    minutes=240)
     figures = measure.measure_file(folder / "loop.txt")
     data = measure.read_wrdata(folder / "loop.txt", ["v(locked)", "v(vctrl)"], min_rows=3)
     print("# whole transistor loop: every block on transistors, logic in d_cosim")
@@ -270,7 +291,7 @@ def main():
     cpu += seconds
     folder = spicerun.run_folder("logic")
     logic = build_logic(folder, bench_band)
-    _, probe_ghz, probe_v, seconds = probe(logic, vdd, bench_band, bench_lock, tank_cm, "probe_bench")
+    _, probe_ghz, probe_v, _, seconds = probe(logic, vdd, bench_band, bench_lock, tank_cm, "probe_bench")
     cpu += seconds
     scale = probe_ghz / vco.interpolate(bench_curve, probe_v)
 
@@ -281,7 +302,7 @@ def main():
         logic = build_logic(folder, band)
     tank_cm, c_ctrl, i_ctrl, seconds = oscillator_point(band, vlock)
     cpu += seconds
-    fb_edges, start_ghz, _, seconds = probe(logic, vdd, band, vlock, tank_cm, "probe_lock")
+    fb_edges, start_ghz, _, copy_from, seconds = probe(logic, vdd, band, vlock, tank_cm, "probe_lock")
     cpu += seconds
     print(f"# oscillator fit: vco bench band {bench_band} at {bench_lock:.4f} V, whole loop "
           f"{(scale - 1) * 1e2:+.2f} % from the bench, band {band} at {vlock:.4f} V, "
@@ -292,7 +313,7 @@ def main():
     spicerun.emit("start_freq_error_pct", abs(start_ghz / vco.TARGET_GHZ - 1) * 1e2)
 
     if options.whole:
-        whole_run(logic, vdd, band, vlock, tank_cm, fb_edges, options.whole, cpu)
+        whole_run(logic, vdd, band, vlock, tank_cm, fb_edges, copy_from, options.whole, cpu)
         return
 
     # ---------------------------------------------------------------- settling run
@@ -343,7 +364,7 @@ def main():
     # the sign of the net charge, so such cycles are not judged.
     dead_band = max(DEAD_BAND, 2 * figures.static_phase_ps * 1e-12)
     counts, signs, power, errors, seconds = transistor_check(logic, vdd, band, vlock, tank_cm,
-                                                             fb_edges, dead_band)
+                                                             fb_edges, copy_from, dead_band)
     cpu += seconds
     print("# transistor check: every block on transistors, ten reference cycles from lock")
     spicerun.emit("divide_min", min(counts))
