@@ -1,5 +1,5 @@
 * ============================================================================
-* cp.spice        current-steering charge pump with 5-bit trim
+* cp.spice        current-steering charge pump with replica loop
 * ============================================================================
 
 .subckt cp up upb dn dnb icp4 icp3 icp2 icp1 icp0 iref out vdd vss
@@ -9,37 +9,11 @@
 
 XMref  iref  iref  vss   vss  sky130_fd_pr__nfet_01v8     w=2  l=2    m=4  ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* ---------------------------------------------------------------- half-scale DAC
-* 62.5 uA + 6.25 uA x code into the PMOS diode, which mirrors 1:2 into the
-* up source. Series switches are one per unit so every unit sees the same drop.
-
-XMh    hb    iref  vss   vss  sky130_fd_pr__nfet_01v8     w=2  l=2    m=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XSh    pg    vdd   hb    vss  sky130_fd_pr__nfet_01v8     w=1  l=0.15 m=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMh0   h0    iref  vss   vss  sky130_fd_pr__nfet_01v8     w=2  l=2    m=1  ad=0.58 as=0.58 pd=4.58 ps=4.58
-XSh0   pg    icp0  h0    vss  sky130_fd_pr__nfet_01v8     w=1  l=0.15 m=1  ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMh1   h1    iref  vss   vss  sky130_fd_pr__nfet_01v8     w=2  l=2    m=2  ad=0.58 as=0.58 pd=4.58 ps=4.58
-XSh1   pg    icp1  h1    vss  sky130_fd_pr__nfet_01v8     w=1  l=0.15 m=2  ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMh2   h2    iref  vss   vss  sky130_fd_pr__nfet_01v8     w=2  l=2    m=4  ad=0.58 as=0.58 pd=4.58 ps=4.58
-XSh2   pg    icp2  h2    vss  sky130_fd_pr__nfet_01v8     w=1  l=0.15 m=4  ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMh3   h3    iref  vss   vss  sky130_fd_pr__nfet_01v8     w=2  l=2    m=8  ad=0.58 as=0.58 pd=4.58 ps=4.58
-XSh3   pg    icp3  h3    vss  sky130_fd_pr__nfet_01v8     w=1  l=0.15 m=8  ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMh4   h4    iref  vss   vss  sky130_fd_pr__nfet_01v8     w=2  l=2    m=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XSh4   pg    icp4  h4    vss  sky130_fd_pr__nfet_01v8     w=1  l=0.15 m=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* LVT at l=2, about 16 uA a unit at Vsg 0.95 V, wide to keep headroom at vctrl 1.3 V
-XMpd   pg    pg    vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=12 l=2    m=8  ad=3.48 as=3.48 pd=24.58 ps=24.58
-
-* ---------------------------------------------------------------- up source
-
-XMup   pn    pg    vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=12 l=2    m=16 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XSupo  out   upb   pn    vdd  sky130_fd_pr__pfet_01v8     w=16 l=0.15      ad=4.64 as=4.64 pd=32.58 ps=32.58
-XSupd  dummy up    pn    vdd  sky130_fd_pr__pfet_01v8     w=16 l=0.15      ad=4.64 as=4.64 pd=32.58 ps=32.58
-
 * ---------------------------------------------------------------- down sink
 * Full-scale DAC, 125 uA + 12.5 uA x code, drawn straight from the steering pair
 
-XSdno  out   dn    nn    vss  sky130_fd_pr__nfet_01v8     w=4  l=0.15      ad=1.16 as=1.16 pd=8.58 ps=8.58
-XSdnd  dummy dnb   nn    vss  sky130_fd_pr__nfet_01v8     w=4  l=0.15      ad=1.16 as=1.16 pd=8.58 ps=8.58
+XSdno  out   dn    nn    vss  sky130_fd_pr__nfet_01v8     w=8  l=0.15      ad=2.32 as=2.32 pd=16.58 ps=16.58
+XSdnd  dummy dnb   nn    vss  sky130_fd_pr__nfet_01v8     w=8  l=0.15      ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 XMd    db    iref  vss   vss  sky130_fd_pr__nfet_01v8     w=2  l=2    m=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XSd    nn    vdd   db    vss  sky130_fd_pr__nfet_01v8     w=1  l=0.15 m=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -54,11 +28,76 @@ XSd3   nn    icp3  d3    vss  sky130_fd_pr__nfet_01v8     w=1  l=0.15 m=16 ad=0.
 XMd4   d4    iref  vss   vss  sky130_fd_pr__nfet_01v8     w=2  l=2    m=32 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XSd4   nn    icp4  d4    vss  sky130_fd_pr__nfet_01v8     w=1  l=0.15 m=32 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
+* ---------------------------------------------------------------- up source
+* Regular PMOS at l=1, about 6.5 uA/um at Vsg 1.4 V at ss, so 256 um still
+* gives 512 uA in triode with 0.2 V across it at vctrl 1.35 V and 1.71 V.
+* Its gate comes from the replica loop, not from a diode.
+
+XMup   pn    pg    vdd   vdd  sky130_fd_pr__pfet_01v8     w=16 l=1    m=16 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XSupo  out   upb   pn    vdd  sky130_fd_pr__pfet_01v8     w=16 l=0.15      ad=4.64 as=4.64 pd=32.58 ps=32.58
+XSupd  dummy up    pn    vdd  sky130_fd_pr__pfet_01v8     w=16 l=0.15      ad=4.64 as=4.64 pd=32.58 ps=32.58
+
+* ---------------------------------------------------------------- replica branch
+* Half-scale copy of the output path, switches held on. The loop below
+* sets pg so that this branch balances with rep at out, so the up source
+* matches the down sink at out even when it is pushed into triode.
+
+XMrp   pr    pg    vdd   vdd  sky130_fd_pr__pfet_01v8     w=16 l=1    m=8  ad=4.64 as=4.64 pd=32.58 ps=32.58
+XSrp   rep   vss   pr    vdd  sky130_fd_pr__pfet_01v8     w=8  l=0.15      ad=2.32 as=2.32 pd=16.58 ps=16.58
+XSrn   rep   vdd   nr    vss  sky130_fd_pr__nfet_01v8     w=4  l=0.15      ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+XMh    hb    iref  vss   vss  sky130_fd_pr__nfet_01v8     w=2  l=2    m=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSh    nr    vdd   hb    vss  sky130_fd_pr__nfet_01v8     w=1  l=0.15 m=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMh0   h0    iref  vss   vss  sky130_fd_pr__nfet_01v8     w=2  l=2    m=1  ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSh0   nr    icp0  h0    vss  sky130_fd_pr__nfet_01v8     w=1  l=0.15 m=1  ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMh1   h1    iref  vss   vss  sky130_fd_pr__nfet_01v8     w=2  l=2    m=2  ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSh1   nr    icp1  h1    vss  sky130_fd_pr__nfet_01v8     w=1  l=0.15 m=2  ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMh2   h2    iref  vss   vss  sky130_fd_pr__nfet_01v8     w=2  l=2    m=4  ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSh2   nr    icp2  h2    vss  sky130_fd_pr__nfet_01v8     w=1  l=0.15 m=4  ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMh3   h3    iref  vss   vss  sky130_fd_pr__nfet_01v8     w=2  l=2    m=8  ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSh3   nr    icp3  h3    vss  sky130_fd_pr__nfet_01v8     w=1  l=0.15 m=8  ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMh4   h4    iref  vss   vss  sky130_fd_pr__nfet_01v8     w=2  l=2    m=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSh4   nr    icp4  h4    vss  sky130_fd_pr__nfet_01v8     w=1  l=0.15 m=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
 * ---------------------------------------------------------------- replica amplifier
-* Follower that holds the dummy branch at out, within 25 mV from 0.7 to 1.3 V
-* at tt. In lock it only carries the up/down mismatch, so 50 uA and the dummy
-* capacitor are enough. Far from lock the dummy node sags, which only
-* disturbs acquisition.
+* Symmetrical OTA with both input pairs, so that it works from 0.45 to
+* 1.35 V. Each pair's drain currents are mirrored onto pg, which then
+* swings nearly rail to rail. pg rises when rep is above out.
+
+* tails, 12.5 uA each
+XMtn   tn    iref  vss   vss  sky130_fd_pr__nfet_01v8     w=2  l=2    m=2  ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMbn   pb    iref  vss   vss  sky130_fd_pr__nfet_01v8     w=2  l=2    m=2  ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMbp   pb    pb    vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=4  l=2    m=2  ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMtp   tp    pb    vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=4  l=2    m=2  ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* NMOS pair, weak inversion at 6.25 uA, Vgs near 0.6 V, live above about 0.75 V
+XMn1   na    rep   tn    vss  sky130_fd_pr__nfet_01v8_lvt w=8  l=0.5  m=2  ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMn2   nb    out   tn    vss  sky130_fd_pr__nfet_01v8_lvt w=8  l=0.5  m=2  ad=2.32 as=2.32 pd=16.58 ps=16.58
+XPa    na    na    vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=8  l=1         ad=2.32 as=2.32 pd=16.58 ps=16.58
+XPao   pg    na    vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=8  l=1         ad=2.32 as=2.32 pd=16.58 ps=16.58
+XPb    nb    nb    vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=8  l=1         ad=2.32 as=2.32 pd=16.58 ps=16.58
+XPbo   nc    nb    vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=8  l=1         ad=2.32 as=2.32 pd=16.58 ps=16.58
+XNc    nc    nc    vss   vss  sky130_fd_pr__nfet_01v8_lvt w=4  l=1         ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNco   pg    nc    vss   vss  sky130_fd_pr__nfet_01v8_lvt w=4  l=1         ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* PMOS pair, Vsg near 0.6 V, live below about 0.95 V at ss
+XMp1   pa    rep   tp    vdd  sky130_fd_pr__pfet_01v8_lvt w=8  l=0.5  m=2  ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMp2   pc    out   tp    vdd  sky130_fd_pr__pfet_01v8_lvt w=8  l=0.5  m=2  ad=2.32 as=2.32 pd=16.58 ps=16.58
+XNa    pa    pa    vss   vss  sky130_fd_pr__nfet_01v8_lvt w=4  l=1         ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNao   pg    pa    vss   vss  sky130_fd_pr__nfet_01v8_lvt w=4  l=1         ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNb    pc    pc    vss   vss  sky130_fd_pr__nfet_01v8_lvt w=4  l=1         ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNbo   pd    pc    vss   vss  sky130_fd_pr__nfet_01v8_lvt w=4  l=1         ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPd    pd    pd    vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=8  l=1         ad=2.32 as=2.32 pd=16.58 ps=16.58
+XPdo   pg    pd    vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=8  l=1         ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* Miller capacitor across the replica source splits the poles of pg and rep
+XCc    pg    rep   sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+
+* ---------------------------------------------------------------- dummy follower
+* Holds the dummy branch at out, within 25 mV from 0.7 to 1.3 V at tt.
+* In lock it only carries what the two sources leave over, so 50 uA and
+* the dummy capacitor are enough. Far from lock the dummy node sags,
+* which only disturbs acquisition.
 
 XMtail tail  iref  vss   vss  sky130_fd_pr__nfet_01v8     w=2  l=2    m=8  ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMinp  ld    out   tail  vss  sky130_fd_pr__nfet_01v8_lvt w=4  l=0.5  m=2  ad=1.16 as=1.16 pd=8.58 ps=8.58
