@@ -237,6 +237,7 @@ def main():
     spicerun.emit("win_lock", int(aligned["winmax"] > half))
     spicerun.emit("pfdcp_supply_ua", -aligned["supply"] * 1e6)
     spicerun.emit("lock_offset_ps", offset)
+    spicerun.emit("lock_offset_abs_ps", abs(offset))
 
     found, seconds = loop_run("stopped", 0.0, stop=True)
     cpu += seconds

@@ -10,7 +10,9 @@
 XMref  iref  iref  vss   vss  sky130_fd_pr__nfet_01v8     w=2  l=2    m=4  ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ---------------------------------------------------------------- down sink
-* Full-scale DAC, 125 uA + 12.5 uA x code, drawn straight from the steering pair
+* Full-scale DAC, 125 uA + 12.5 uA x code, drawn straight from the steering
+* pair. The steering switches are w=8 so that they drop about 0.1 V at
+* 512 uA and leave the sinks some headroom at vctrl 0.45 V.
 
 XSdno  out   dn    nn    vss  sky130_fd_pr__nfet_01v8     w=8  l=0.15      ad=2.32 as=2.32 pd=16.58 ps=16.58
 XSdnd  dummy dnb   nn    vss  sky130_fd_pr__nfet_01v8     w=8  l=0.15      ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -30,7 +32,7 @@ XSd4   nn    icp4  d4    vss  sky130_fd_pr__nfet_01v8     w=1  l=0.15 m=32 ad=0.
 
 * ---------------------------------------------------------------- up source
 * Regular PMOS at l=1, about 6.5 uA/um at Vsg 1.4 V at ss, so 256 um still
-* gives 512 uA in triode with 0.2 V across it at vctrl 1.35 V and 1.71 V.
+* gives 512 uA in triode with 0.2 V across it at vctrl 1.35 V on 1.71 V.
 * Its gate comes from the replica loop, not from a diode.
 
 XMup   pn    pg    vdd   vdd  sky130_fd_pr__pfet_01v8     w=16 l=1    m=16 ad=4.64 as=4.64 pd=32.58 ps=32.58
@@ -64,13 +66,16 @@ XSh4   nr    icp4  h4    vss  sky130_fd_pr__nfet_01v8     w=1  l=0.15 m=16 ad=0.
 * 1.35 V. Each pair's drain currents are mirrored onto pg, which then
 * swings nearly rail to rail. pg rises when rep is above out.
 
-* tails, 12.5 uA each
+* tails, 12.5 uA each from two reference units
 XMtn   tn    iref  vss   vss  sky130_fd_pr__nfet_01v8     w=2  l=2    m=2  ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMbn   pb    iref  vss   vss  sky130_fd_pr__nfet_01v8     w=2  l=2    m=2  ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMbp   pb    pb    vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=4  l=2    m=2  ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMtp   tp    pb    vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=4  l=2    m=2  ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* NMOS pair, weak inversion at 6.25 uA, Vgs near 0.6 V, live above about 0.75 V
+* NMOS pair, 0.4 uA/um, weak inversion (gm/ID about 18 in the nfet_01v8_lvt
+* table). With body effect Vgs is about 0.6 V, so the pair is live above
+* about 0.75 V. Loads and mirrors are l=1 so that their mismatch sets a
+* small offset, and it only moves rep against out by millivolts.
 XMn1   na    rep   tn    vss  sky130_fd_pr__nfet_01v8_lvt w=8  l=0.5  m=2  ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMn2   nb    out   tn    vss  sky130_fd_pr__nfet_01v8_lvt w=8  l=0.5  m=2  ad=2.32 as=2.32 pd=16.58 ps=16.58
 XPa    na    na    vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=8  l=1         ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -80,7 +85,8 @@ XPbo   nc    nb    vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=8  l=1         ad=2.
 XNc    nc    nc    vss   vss  sky130_fd_pr__nfet_01v8_lvt w=4  l=1         ad=1.16 as=1.16 pd=8.58 ps=8.58
 XNco   pg    nc    vss   vss  sky130_fd_pr__nfet_01v8_lvt w=4  l=1         ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* PMOS pair, Vsg near 0.6 V, live below about 0.95 V at ss
+* PMOS pair, Vsg near 0.6 V, live below about 0.95 V at ss, so the two
+* pairs overlap over 0.75 to 0.95 V at every corner
 XMp1   pa    rep   tp    vdd  sky130_fd_pr__pfet_01v8_lvt w=8  l=0.5  m=2  ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMp2   pc    out   tp    vdd  sky130_fd_pr__pfet_01v8_lvt w=8  l=0.5  m=2  ad=2.32 as=2.32 pd=16.58 ps=16.58
 XNa    pa    pa    vss   vss  sky130_fd_pr__nfet_01v8_lvt w=4  l=1         ad=1.16 as=1.16 pd=8.58 ps=8.58
