@@ -30,55 +30,10 @@ half = vdd / 2
 
 # ---------------------------------------------------------------- decks
 
-def chain(freq):
-    return f"""
-VDD   vdd  0    {{vdd}}
-VCM   vcm  0    {vcm}
-VP    sp   0    sin({tank_cm} {swing} {freq:.6g} 0 0 0)
-VN    sn   0    sin({tank_cm} {swing} {freq:.6g} 0 0 180)
-RSP   sp   inp  {source_ohm}
-RSN   sn   inn  {source_ohm}
-X1    inp  inn  vcm  d2  d2b  d2q  d2qb  vdd 0 div2_cml
-X2    d2   d2b  vcm  d4  d4b  d4q  d4qb  vdd 0 div2_cml
-X3    d4   d4b  d4c  vdd 0 cml2cmos
-X4    d4c  d8   d8b  vdd 0 div2_tspc
-X5    d8   d16  d16b vdd 0 div2_tspc
-X6    d16  fb   fbq  vdd 0 div2_ms
-"""
-
-REVIEW_LOADS = """
-CFB   fb   0    10f   $ estimated flip-flop input
-CFBQ  fbq  0    10f   $ estimated flip-flop input
-"""
-
-TAILS = "@m.x1.xmt1.msky130_fd_pr__nfet_01v8[id] @m.x1.xmt2.msky130_fd_pr__nfet_01v8[id]"
-
-
-def lock_loads(delay, width, period):
-    return f"""
-VREF  refs 0    pulse(0 {{vdd}} {delay:.5g} {ref_edge_ps}p {ref_edge_ps}p {width:.5g} {period:.5g})
-RREF  refs ref  100
-XINV  ref  0 0 vdd vdd refb sky130_fd_sc_hd__clkinv_2
-X7    refb clk  clkb vdd 0 div2_tspc
-CCLK  clk  0    20f   $ estimated control logic clock load
-XFB   clk  fb   0 0 vdd vdd fbs  sky130_fd_sc_hd__dfxtp_1
-XFBQ  clk  fbq  0 0 vdd vdd fbqs sky130_fd_sc_hd__dfxtp_1
-"""
-
-
-def transient(stop, step, vectors):
-    # The dynamic nodes of the TSPC stages float at DC and defeat gmin stepping,
-    # so the operating point goes straight to source stepping.
-    return f"""
-.options method=trap gminsteps=0
-.control
-set wr_singlescale
-set wr_vecnames
-save {vectors}
-tran {step:.4g} {stop:.4g} 0 {step:.4g}
-wrdata waves.txt {vectors}
-.endc
-"""
+def drive(freq):
+    """Parameters of the tank drive shared by both decks."""
+    return {"freq": f"{freq:.6g}", "tank_cm": tank_cm, "swing": swing, "source_ohm": source_ohm,
+            "vcm_v": vcm, "tmax": f"{1 / (steps_a_cycle * freq):.4g}"}
 
 
 def load(folder):
@@ -118,10 +73,8 @@ def chain_run(ghz):
     freq = ghz * 1e9
     out_period = 32 / freq
     stop = (settle_cycles + check_cycles) * out_period
-    vectors = f"v(d4c) v(d8) v(d16) v(fb) i(vdd) {TAILS}"
-    body = chain(freq) + REVIEW_LOADS + transient(stop, 1 / (steps_a_cycle * freq), vectors)
     name = f"chain_{ghz * 1000:.0f}mhz"
-    _, folder, seconds = spicerun.run(name, spicerun.deck(f"divider chain at {ghz:.3f} GHz", body))
+    _, folder, seconds = spicerun.plain("div_chain", name, {**drive(freq), "stop": f"{stop:.4g}"})
     waves = load(folder)
 
     time = waves["time"]
@@ -178,11 +131,9 @@ stop = 3 * period + lock_clk_cycles * 2 * period
 
 
 def lock_run(name, delay):
-    vectors = "v(ref) v(clk) v(fb) v(fbq)"
-    loads = lock_loads(delay, period / 2 - ref_edge_ps * 1e-12, period)
-    body = chain(freq) + loads + transient(stop, 1 / (steps_a_cycle * freq), vectors)
-    text = spicerun.deck("divider chain and clk divider in lock", body, stdcells=True)
-    _, folder, _ = spicerun.run(name, text)
+    values = {**drive(freq), "ref_delay": f"{delay:.5g}", "ref_edge": f"{ref_edge_ps}p",
+              "ref_period": f"{period:.5g}", "stop": f"{stop:.4g}"}
+    _, folder, _ = spicerun.plain("div_lock", name, values, stdcells=True)
     return load(folder)
 
 

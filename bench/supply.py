@@ -1,0 +1,265 @@
+#!/usr/bin/env python3
+# ============================================================================
+# supply.py        supply pushing of the regulated oscillator
+# ============================================================================
+
+import os
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import measure
+import spicerun
+
+# ---------------------------------------------------------------- settings
+
+TARGET_HZ      = 4.0e9
+TAP_V          = 0.40 + 3 / 7
+BAND_BITS      = 4
+GAIN_GUESS     = 100e6     # Hz/V, first secant step of the lock search
+LOCK_STEPS     = 4
+LOCK_CLOSE_HZ  = 2e6
+VCTRL_RANGE    = (0.35, 1.45)
+
+TUNE_STOP_NS   = 40
+TUNE_WINDOW_NS = (20, 39.5)
+CTRL_STEP_NS   = 40
+CTRL_CHARGE_NS = 5
+
+STEP_V         = 0.05
+EDGE_NS        = 1
+STEP_NS        = 300
+STOP_NS        = 750
+BEFORE_NS      = (150, 298)
+AFTER_NS       = (550, 749.5)
+STEPS_A_CYCLE  = 50
+
+DECK = "supply_oscillator"
+
+
+def workers():
+    """ngspice runs at once: one in a mismatch sample, which signoff runs two at a time."""
+    return 1 if os.environ.get("SIGNOFF_SEED") else 2
+
+
+# ---------------------------------------------------------------- frequency
+
+def cycle_frequency(time, signal, start, stop, level=0.0):
+    """Mean frequency over the whole cycles between start and stop.
+
+    The cycles run from the first to the last rising crossing of level in the
+    window, so a part cycle at either end adds nothing.
+    """
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    if time.shape != signal.shape or time.ndim != 1:
+        raise measure.WaveformError("time and signal differ in shape")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(signal))):
+        raise measure.WaveformError("non-finite sample in the waveform")
+    if np.any(np.diff(time) <= 0):
+        raise measure.WaveformError("time does not increase")
+    if not stop > start or start < time[0] or stop > time[-1]:
+        raise measure.WaveformError(f"window {start:.4g} to {stop:.4g} s lies outside the record "
+                                    f"{time[0]:.4g} to {time[-1]:.4g} s")
+    edges = measure.crossings(time, signal, level)
+    edges = edges[(edges >= start) & (edges <= stop)]
+    if len(edges) < 3:
+        raise measure.WaveformError(f"{len(edges)} rising crossings in the window, at least 3 needed")
+    return (len(edges) - 1) / (edges[-1] - edges[0])
+
+
+def pushing_pct(f_before, f_after):
+    """Magnitude of the frequency change, in percent of the frequency before."""
+    if not f_before > 0 or not f_after > 0:
+        raise ValueError(f"frequencies must be positive, got {f_before} and {f_after}")
+    return abs(f_after - f_before) / f_before * 100
+
+
+def window_average(time, values, start, stop):
+    if start < time[0] or stop > time[-1]:
+        raise measure.WaveformError("averaging window lies outside the record")
+    return measure.window_mean(np.asarray(time, dtype=float), np.asarray(values, dtype=float), start, stop)
+
+
+# ---------------------------------------------------------------- oscillator runs
+
+def band_values(code):
+    return {f"band{bit}": code >> bit & 1 for bit in range(BAND_BITS)}
+
+
+def oscillator_run(name, code, vctrl, step_v=0.0, stop_ns=TUNE_STOP_NS, step_ns=None, ctrl_step_v=0.0):
+    """One run of the oscillator deck; returns the waveform and the CPU time.
+
+    Without step_ns the supply step and the control step fall after the end.
+    """
+    after_end = 2 * stop_ns
+    values = {**band_values(code), "vctrl_v": f"{vctrl:.5f}", "step_v": step_v,
+              "step_ns": step_ns if step_ns is not None else after_end, "edge_ns": EDGE_NS,
+              "stop_ns": stop_ns, "tmax_ps": f"{1e12 / (TARGET_HZ * 1.15) / STEPS_A_CYCLE:.3f}",
+              "ctrl_step_v": ctrl_step_v, "ctrl_step_ns": CTRL_STEP_NS if ctrl_step_v else after_end}
+    _, folder, seconds = spicerun.plain(DECK, name, values)
+    waves = measure.read_wrdata(folder / "oscillator.txt", ["vdiff", "v(vreg)", "v(vdd)", "i(vctrl)"],
+                                min_rows=100)
+    return waves, seconds
+
+
+def tuned_frequency(name, code, vctrl):
+    waves, seconds = oscillator_run(name, code, vctrl)
+    start, stop = (edge * 1e-9 for edge in TUNE_WINDOW_NS)
+    return cycle_frequency(waves["time"], waves["vdiff"], start, stop), seconds
+
+
+def step_capacitance(time, current, step_time, step_v, window):
+    """Capacitance that a control step of step_v at step_time charges within window.
+
+    current is the source's branch current (negative while it charges the
+    node). The mean current over the window ahead of the step is taken off.
+    """
+    time = np.asarray(time, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if step_v == 0:
+        raise ValueError("a control step of 0 V gives no capacitance")
+    if step_time - window < time[0] or step_time + window > time[-1]:
+        raise measure.WaveformError("capacitance window lies outside the record")
+    baseline = measure.window_mean(time, current, step_time - window, step_time)
+    charge = -(measure.window_mean(time, current, step_time, step_time + window) - baseline) * window
+    return charge / step_v
+
+
+def control_run(name, code, vctrl, ctrl_step_v):
+    """Frequency at vctrl and the capacitance at vctrl, from one run."""
+    waves, seconds = oscillator_run(name, code, vctrl, stop_ns=CTRL_STEP_NS + EDGE_NS + CTRL_CHARGE_NS + 0.5,
+                                    ctrl_step_v=ctrl_step_v)
+    start, stop = (edge * 1e-9 for edge in TUNE_WINDOW_NS)
+    hz = cycle_frequency(waves["time"], waves["vdiff"], start, stop)
+    farad = step_capacitance(waves["time"], waves["i(vctrl)"], CTRL_STEP_NS * 1e-9, ctrl_step_v,
+                             (EDGE_NS + CTRL_CHARGE_NS) * 1e-9)
+    print(f"# band {code:2d} at {vctrl:.4f} V: {hz / 1e9:.5f} GHz, {farad * 1e15:.0f} fF at vctrl")
+    return hz, farad, seconds
+
+
+class Tuner:
+    """Oscillator frequency at a band and control voltage, each point run once."""
+
+    def __init__(self, prefix):
+        self.prefix = prefix
+        self.points = {}
+        self.seconds = 0.0
+
+    def frequency(self, code, vctrl):
+        key = (code, round(vctrl, 5))
+        if key not in self.points:
+            name = f"{self.prefix}_b{code:02d}_{round(vctrl * 1e4):05d}"
+            self.points[key], seconds = tuned_frequency(name, code, vctrl)
+            self.seconds += seconds
+            print(f"# band {code:2d} at {vctrl:.4f} V: {self.points[key] / 1e9:.5f} GHz")
+        return self.points[key]
+
+    def frequencies(self, pairs):
+        """Several points, two ngspice runs at a time."""
+        with ThreadPoolExecutor(max_workers=workers()) as pool:
+            return list(pool.map(lambda pair: self.frequency(*pair), pairs))
+
+
+def search_band(tuner, tap_v=TAP_V, target=TARGET_HZ):
+    """Band nearest the target at the search tap: binary steps, then the neighbour.
+
+    A higher code adds bank capacitance and lowers the frequency, so each
+    step keeps a bit while the frequency stays at or above the target.
+    """
+    code = 0
+    for bit in reversed(range(BAND_BITS)):
+        trial = code | 1 << bit
+        if tuner.frequency(trial, tap_v) >= target:
+            code = trial
+    candidates = [code] + ([code + 1] if code + 1 < 1 << BAND_BITS else [])
+    found = tuner.frequencies([(candidate, tap_v) for candidate in candidates])
+    return min(zip(candidates, found), key=lambda pair: (abs(pair[1] - target), pair[0]))[0]
+
+
+def solve_lock(frequency, first_v, first_hz, target=TARGET_HZ, gain_guess=GAIN_GUESS,
+               steps=LOCK_STEPS, close_hz=LOCK_CLOSE_HZ, limits=VCTRL_RANGE):
+    """Control voltage at which frequency(v) reaches the target, by secant steps.
+
+    Returns the voltage, the frequency there and the points tried. Raises
+    ValueError when the target is not reached within the steps or the range.
+    """
+    points = [(first_v, first_hz)]
+    volts = first_v + (target - first_hz) / gain_guess
+    for _ in range(steps):
+        if not limits[0] <= volts <= limits[1]:
+            raise ValueError(f"lock search left the control range at {volts:.3f} V")
+        points.append((volts, frequency(volts)))
+        if abs(points[-1][1] - target) <= close_hz:
+            return volts, points[-1][1], points
+        (v0, f0), (v1, f1) = sorted(points, key=lambda point: abs(point[1] - target))[:2]
+        if f1 == f0:
+            raise ValueError("two lock search points give the same frequency")
+        volts = v0 + (target - f0) * (v1 - v0) / (f1 - f0)
+    raise ValueError(f"lock search ended {abs(points[-1][1] - target) / 1e6:.1f} MHz from the target")
+
+
+def lock_point(tuner, code, tap_v=TAP_V):
+    tap_hz = tuner.frequency(code, tap_v)
+    volts, hz, _ = solve_lock(lambda v: tuner.frequency(code, v), tap_v, tap_hz)
+    return volts, hz
+
+
+# ---------------------------------------------------------------- main
+
+def main():
+    spicerun.corner()
+    tuner = Tuner("tune")
+
+    band = search_band(tuner)
+    lock_v, lock_hz = lock_point(tuner, band)
+    spicerun.emit("band", band)
+    spicerun.emit("vctrl_lock_v", lock_v)
+    spicerun.emit("f_tune_ghz", lock_hz / 1e9)
+
+    # The regulator's error amplifier settles with a tail of about 150 ns after
+    # the oscillator starts, which moves the frequency by a few MHz over the
+    # run. A second run without the step follows the same start exactly, so
+    # the frequency that the step changes is read from it at the same instants.
+    runs = [("step", STEP_V), ("flat", 0.0)]
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        results = list(pool.map(lambda run: oscillator_run(run[0], band, lock_v, step_v=run[1], stop_ns=STOP_NS,
+                                                           step_ns=STEP_NS), runs))
+    (step, step_seconds), (flat, flat_seconds) = results
+    before = [edge * 1e-9 for edge in BEFORE_NS]
+    after = [edge * 1e-9 for edge in AFTER_NS]
+
+    f_before = cycle_frequency(flat["time"], flat["vdiff"], *after)
+    f_after = cycle_frequency(step["time"], step["vdiff"], *after)
+    vreg_before = window_average(flat["time"], flat["v(vreg)"], *after)
+    vreg_after = window_average(step["time"], step["v(vreg)"], *after)
+
+    # settling checks, the halves of the window after the step
+    middle = sum(after) / 2
+    halves = [pushing_pct(cycle_frequency(waves["time"], waves["vdiff"], *after[:1], middle),
+                          cycle_frequency(waves["time"], waves["vdiff"], middle, *after[1:]))
+              for waves in (step, flat)]
+    pre_step = cycle_frequency(flat["time"], flat["vdiff"], *before)
+
+    spicerun.emit("f_before_ghz", f_before / 1e9, digits=9)
+    spicerun.emit("f_after_ghz", f_after / 1e9, digits=9)
+    spicerun.emit("pushing_pct", pushing_pct(f_before, f_after))
+    spicerun.emit("pushing_mhz", (f_after - f_before) / 1e6)
+    spicerun.emit("step_drift_pct", halves[0])
+    spicerun.emit("start_drift_pct", pushing_pct(pre_step, f_before))
+    spicerun.emit("vreg_before_v", vreg_before, digits=7)
+    spicerun.emit("vreg_after_v", vreg_after, digits=7)
+    spicerun.emit("vreg_shift_mv", (vreg_after - vreg_before) * 1e3)
+    spicerun.emit("vreg_pre_step_v", window_average(step["time"], step["v(vreg)"], *before), digits=7)
+    spicerun.emit("cpu_s", tuner.seconds + step_seconds + flat_seconds)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spicerun.SimulationError, measure.WaveformError, ValueError) as error:
+        print(f"supply bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,156 @@
+# ============================================================================
+# test_supply.py        checks of the supply pushing measurement
+# ============================================================================
+
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "bench"))
+import measure  # noqa: E402
+import supply  # noqa: E402
+
+
+def uneven_time(stop, step, seed=7):
+    rng = np.random.default_rng(seed)
+    steps = step * rng.uniform(0.5, 1.0, int(2 * stop / step))
+    time = np.concatenate(([0.0], np.cumsum(steps)))
+    return time[time <= stop]
+
+
+# ---------------------------------------------------------------- frequency
+
+def test_frequency_of_a_sine():
+    time = uneven_time(60e-9, 5e-12)
+    signal = 0.9 * np.sin(2 * np.pi * 3.987e9 * time + 0.4)
+    assert supply.cycle_frequency(time, signal, 20e-9, 59e-9) == pytest.approx(3.987e9, rel=2e-6)
+
+
+def test_frequency_counts_one_edge_a_cycle():
+    # a square wave with 30 % duty, level off centre, would read twice as
+    # fast if falling edges were counted too
+    time = uneven_time(40e-9, 4e-12)
+    phase = (time * 4.1e9) % 1
+    signal = np.where(phase < 0.3, 1.2, 0.2) + 0.01 * np.sin(2 * np.pi * 4.1e9 * time)
+    assert supply.cycle_frequency(time, signal, 5e-9, 39e-9, level=0.7) == pytest.approx(4.1e9, rel=1e-3)
+
+
+def test_frequency_follows_its_window():
+    time = uneven_time(80e-9, 4e-12)
+    freq = np.where(time < 40e-9, 3.9e9, 3.95e9)
+    signal = np.sin(2 * np.pi * np.cumsum(freq * np.gradient(time)))
+    assert supply.cycle_frequency(time, signal, 5e-9, 38e-9) == pytest.approx(3.90e9, rel=1e-4)
+    assert supply.cycle_frequency(time, signal, 42e-9, 79e-9) == pytest.approx(3.95e9, rel=1e-4)
+
+
+def test_frequency_window_outside_record_fails():
+    time = uneven_time(30e-9, 5e-12)
+    signal = np.sin(2 * np.pi * 4e9 * time)
+    with pytest.raises(measure.WaveformError, match="outside"):
+        supply.cycle_frequency(time, signal, 10e-9, 31e-9)
+
+
+def test_frequency_of_a_dead_oscillator_fails():
+    time = uneven_time(30e-9, 5e-12)
+    with pytest.raises(measure.WaveformError, match="crossings"):
+        supply.cycle_frequency(time, 1e-3 * np.ones_like(time), 5e-9, 29e-9)
+
+
+def test_frequency_with_a_gap_in_the_data_fails():
+    time = uneven_time(30e-9, 5e-12)
+    signal = np.sin(2 * np.pi * 4e9 * time)
+    signal[100] = np.nan
+    with pytest.raises(measure.WaveformError, match="non-finite"):
+        supply.cycle_frequency(time, signal, 5e-9, 29e-9)
+
+
+def test_frequency_with_time_running_back_fails():
+    time = uneven_time(30e-9, 5e-12)
+    signal = np.sin(2 * np.pi * 4e9 * time)
+    time[200], time[201] = time[201], time[200]
+    with pytest.raises(measure.WaveformError, match="increase"):
+        supply.cycle_frequency(time, signal, 5e-9, 29e-9)
+
+
+# ---------------------------------------------------------------- pushing
+
+def test_pushing_is_a_magnitude_over_the_first_frequency():
+    assert supply.pushing_pct(4.000e9, 4.002e9) == pytest.approx(0.05)
+    assert supply.pushing_pct(4.002e9, 4.000e9) == pytest.approx(0.05 * 4.000 / 4.002)
+
+
+def test_pushing_of_a_missing_frequency_fails():
+    with pytest.raises(ValueError):
+        supply.pushing_pct(0.0, 4e9)
+    with pytest.raises(ValueError):
+        supply.pushing_pct(4e9, float("nan"))
+
+
+# ---------------------------------------------------------------- capacitance
+
+def test_capacitance_of_a_control_step():
+    time = uneven_time(80e-9, 10e-12)
+    slope = 0.02 / 1e-9
+    charging = (time >= 60e-9) & (time < 61e-9)
+    current = -0.8e-12 * slope * charging + 15e-9
+    assert supply.step_capacitance(time, current, 60e-9, 0.02, 6e-9) == pytest.approx(0.8e-12, rel=0.02)
+    assert supply.step_capacitance(time, -current + 30e-9, 60e-9, -0.02, 6e-9) == pytest.approx(0.8e-12, rel=0.02)
+
+
+def test_capacitance_without_a_step_fails():
+    time = uneven_time(80e-9, 10e-12)
+    with pytest.raises(ValueError):
+        supply.step_capacitance(time, np.zeros_like(time), 60e-9, 0.0, 6e-9)
+    with pytest.raises(measure.WaveformError):
+        supply.step_capacitance(time, np.zeros_like(time), 76e-9, 0.02, 6e-9)
+
+
+# ---------------------------------------------------------------- band and lock search
+
+class FakeTuner:
+    """Bands 40 MHz apart, code 0 highest, 100 MHz/V in every band."""
+
+    def __init__(self, top_hz):
+        self.top_hz = top_hz
+        self.calls = []
+
+    def frequency(self, code, volts):
+        self.calls.append((code, volts))
+        return self.top_hz - 40e6 * code + 100e6 * (volts - supply.TAP_V)
+
+    def frequencies(self, pairs):
+        return [self.frequency(*pair) for pair in pairs]
+
+
+@pytest.mark.parametrize("top_hz, band", [(4.245e9, 6), (4.255e9, 6), (4.265e9, 7), (4.035e9, 1), (4.615e9, 15)])
+def test_band_nearest_the_target_at_the_tap(top_hz, band):
+    assert supply.search_band(FakeTuner(top_hz)) == band
+
+
+def test_band_search_takes_binary_steps():
+    tuner = FakeTuner(4.245e9)
+    supply.search_band(tuner)
+    assert [code for code, _ in tuner.calls[:4]] == [8, 4, 6, 7]
+    assert all(volts == supply.TAP_V for _, volts in tuner.calls)
+
+
+def test_lock_voltage_of_a_straight_curve():
+    volts, hz, _ = supply.solve_lock(lambda v: 3.9e9 + 150e6 * (v - 0.35), 0.8, 3.9e9 + 150e6 * 0.45)
+    assert volts == pytest.approx(0.35 + 0.1e9 / 150e6, abs=1e-3)
+    assert hz == pytest.approx(4e9, abs=supply.LOCK_CLOSE_HZ)
+
+
+def test_lock_voltage_of_a_bent_curve():
+    def curve(v):
+        return 3.93e9 + 60e6 * v + 80e6 * v * v
+    volts, hz, _ = supply.solve_lock(curve, 0.83, curve(0.83))
+    assert abs(curve(volts) - 4e9) <= supply.LOCK_CLOSE_HZ
+
+
+def test_lock_out_of_reach_fails():
+    with pytest.raises(ValueError):
+        supply.solve_lock(lambda v: 3.5e9 + 100e6 * v, 0.83, 3.5e9 + 83e6)
+    with pytest.raises(ValueError):
+        supply.solve_lock(lambda v: 3.95e9, 0.83, 3.95e9)
