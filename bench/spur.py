@@ -4,9 +4,7 @@
 # ============================================================================
 
 import math
-import os
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -30,9 +28,10 @@ SEARCH_STEP_PS = 10.0
 CLOSE_PS       = 0.1
 TONE_POINTS    = 512         # samples a reference cycle for the tone
 
-# Varactor current into vctrl with the oscillator running, over whole cycles
-# once the gate bias has settled (vco bench, band 6 at 0.9 V). The ff figure
-# is not measured; the tt one is used, since leakage falls at -40 C.
+# Varactor current into vctrl with the oscillator running, averaged over
+# whole cycles once the gate bias has settled (design review of the first
+# loop, L1). No ff figure was measured, so the tt one stands in, because the
+# leakage only falls at -40 C.
 VARACTOR_NA = {"tt": 13.0, "ss": 32.0, "ff": 13.0}
 
 DECK = "spur_pump"
@@ -133,10 +132,8 @@ def static_phase(ref_edges, fb_edges, cycles):
 def gain_and_capacitance(tuner, band, lock_v):
     """Tuning gain in Hz/V across the lock voltage, and the capacitance at vctrl."""
     low, high = lock_v - GAIN_SPAN_V / 2, lock_v + GAIN_SPAN_V / 2
-    with ThreadPoolExecutor(max_workers=supply.workers()) as pool:
-        results = list(pool.map(lambda volts: supply.control_run(f"gain_{round(volts * 1e4):05d}", band, volts,
-                                                                  CTRL_STEP_V), (low, high)))
-    (f_low, c_low, s_low), (f_high, c_high, s_high) = results
+    f_low, c_low, s_low = supply.control_run(f"gain_{round(low * 1e4):05d}", band, low, CTRL_STEP_V)
+    f_high, c_high, s_high = supply.control_run(f"gain_{round(high * 1e4):05d}", band, high, CTRL_STEP_V)
     return (f_high - f_low) / (high - low), (c_low + c_high) / 2, s_low + s_high
 
 
@@ -171,7 +168,6 @@ class Pump:
 
 def main():
     where = spicerun.corner()
-    seed = os.environ.get("SIGNOFF_SEED", "")
     tuner = supply.Tuner("tune")
 
     band = supply.search_band(tuner)
@@ -183,13 +179,7 @@ def main():
     i_ctrl = VARACTOR_NA[where["name"]] * 1e-9
 
     pump = Pump(lock_v, c_ctrl, i_ctrl, where["vdd"])
-    runs = {}
-
-    def charge(offset_ps):
-        runs[offset_ps] = pump.run(offset_ps)
-        return runs[offset_ps]["charge"]
-
-    offset, _ = zero_charge_offset(charge)
+    offset, _ = zero_charge_offset(lambda offset_ps: pump.run(offset_ps)["charge"])
     waves = pump.run(offset)
     cpu += pump.seconds
 
@@ -199,7 +189,7 @@ def main():
     spicerun.emit("band", band)
     spicerun.emit("vctrl_lock_v", lock_v)
     spicerun.emit("kvco_mhz_per_v", gain / 1e6)
-    spicerun.emit("cvctrl_ff", (c_ctrl - 0) * 1e15)
+    spicerun.emit("cvctrl_ff", c_ctrl * 1e15)
     spicerun.emit("ivaractor_na", i_ctrl * 1e9)
     spicerun.emit("pump_code", CODE)
     spicerun.emit("lock_offset_ps", offset)
@@ -209,8 +199,6 @@ def main():
     spicerun.emit("ripple_mv", amplitude * 1e3)
     spicerun.emit("spur_dbc", spur_dbc(gain, amplitude))
     spicerun.emit("pump_runs", pump.runs)
-    if seed:
-        print(f"# mismatch sample, seed {seed}")
     spicerun.emit("cpu_s", cpu)
 
 

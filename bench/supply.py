@@ -3,9 +3,7 @@
 # supply.py        supply pushing of the regulated oscillator
 # ============================================================================
 
-import os
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -38,11 +36,6 @@ AFTER_NS       = (550, 749.5)
 STEPS_A_CYCLE  = 50
 
 DECK = "supply_oscillator"
-
-
-def workers():
-    """ngspice runs at once: one in a mismatch sample, which signoff runs two at a time."""
-    return 1 if os.environ.get("SIGNOFF_SEED") else 2
 
 
 # ---------------------------------------------------------------- frequency
@@ -159,9 +152,7 @@ class Tuner:
         return self.points[key]
 
     def frequencies(self, pairs):
-        """Several points, two ngspice runs at a time."""
-        with ThreadPoolExecutor(max_workers=workers()) as pool:
-            return list(pool.map(lambda pair: self.frequency(*pair), pairs))
+        return [self.frequency(*pair) for pair in pairs]
 
 
 def search_band(tuner, tap_v=TAP_V, target=TARGET_HZ):
@@ -224,11 +215,8 @@ def main():
     # the oscillator starts, which moves the frequency by a few MHz over the
     # run. A second run without the step follows the same start exactly, so
     # the frequency that the step changes is read from it at the same instants.
-    runs = [("step", STEP_V), ("flat", 0.0)]
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        results = list(pool.map(lambda run: oscillator_run(run[0], band, lock_v, step_v=run[1], stop_ns=STOP_NS,
-                                                           step_ns=STEP_NS), runs))
-    (step, step_seconds), (flat, flat_seconds) = results
+    step, step_seconds = oscillator_run("step", band, lock_v, step_v=STEP_V, stop_ns=STOP_NS, step_ns=STEP_NS)
+    flat, flat_seconds = oscillator_run("flat", band, lock_v, step_v=0.0, stop_ns=STOP_NS, step_ns=STEP_NS)
     before = [edge * 1e-9 for edge in BEFORE_NS]
     after = [edge * 1e-9 for edge in AFTER_NS]
 
@@ -237,18 +225,18 @@ def main():
     vreg_before = window_average(flat["time"], flat["v(vreg)"], *after)
     vreg_after = window_average(step["time"], step["v(vreg)"], *after)
 
-    # settling checks, the halves of the window after the step
+    # settling checks: the shift in each half of the window, and the drift
+    # of the run without the step from before the step to after it
     middle = sum(after) / 2
-    halves = [pushing_pct(cycle_frequency(waves["time"], waves["vdiff"], *after[:1], middle),
-                          cycle_frequency(waves["time"], waves["vdiff"], middle, *after[1:]))
-              for waves in (step, flat)]
+    shifts = [cycle_frequency(step["time"], step["vdiff"], *half) - cycle_frequency(flat["time"], flat["vdiff"], *half)
+              for half in ((after[0], middle), (middle, after[1]))]
     pre_step = cycle_frequency(flat["time"], flat["vdiff"], *before)
 
     spicerun.emit("f_before_ghz", f_before / 1e9, digits=9)
     spicerun.emit("f_after_ghz", f_after / 1e9, digits=9)
     spicerun.emit("pushing_pct", pushing_pct(f_before, f_after))
     spicerun.emit("pushing_mhz", (f_after - f_before) / 1e6)
-    spicerun.emit("step_drift_pct", halves[0])
+    spicerun.emit("shift_settling_pct", abs(shifts[1] - shifts[0]) / f_before * 100)
     spicerun.emit("start_drift_pct", pushing_pct(pre_step, f_before))
     spicerun.emit("vreg_before_v", vreg_before, digits=7)
     spicerun.emit("vreg_after_v", vreg_after, digits=7)
