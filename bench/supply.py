@@ -240,7 +240,7 @@ def main():
     spicerun.emit("start_drift_pct", pushing_pct(pre_step, f_before))
     spicerun.emit("vreg_before_v", vreg_before, digits=7)
     spicerun.emit("vreg_after_v", vreg_after, digits=7)
-    spicerun.emit("vreg_shift_mv", (vreg_after - vreg_before) * 1e3)
+    spicerun.emit("vreg_shift_mv", abs(vreg_after - vreg_before) * 1e3)
     spicerun.emit("vreg_pre_step_v", window_average(step["time"], step["v(vreg)"], *before), digits=7)
     spicerun.emit("cpu_s", tuner.seconds + step_seconds + flat_seconds)
 
