@@ -113,3 +113,39 @@ A tap within about 1 MHz of lock reads zero, and the quadratic fit used that zer
 ## 28 Gain arithmetic too long for 16 ns
 
 The gain sum, range check and divider load in one state gave an estimated 22.8 ns path, and the divider's 18-bit ripple carry 16.1 ns, against the 16 ns clock at the slow corner (OpenSTA on the unplaced Yosys netlist at ss_100C_1v60 with a 5% derate and an ideal clock). The work is split over registered stages, the product uses a shift register, and the divider is non-restoring with a carry-select sum, so the worst estimated path is 14.45 ns. The same estimate shows the reset synchroniser driving about 680 flip-flops unbuffered, which the flow must buffer.
+
+## 29 Oscillator drifted 311 MHz over temperature
+
+At a fixed control voltage the oscillator fell from 4.149 to 3.838 GHz over -40 to 105 C at tt (vco drift deck, schematic), because the tail reference rose from 41 to 61 uA, the frequency falls 4 to 7 MHz per uA of tail current, and the LVT PMOS pair's capacitance drifts too. With vreg and the tail held by ideal sources the drift was still 177 MHz. The PMOS pair is now w 200 with the capacitance it gave moved into the bank's MIM base capacitor, and iref_vco falls with temperature (6.8 times the V/R current less 8.5 times the beta multiplier's PTAT current). The drift is 27.5, 40.4 and 37.2 MHz at tt, ss and ff against the 45 MHz left after half a band step.
+
+## 30 Falling tail reference starved the start-up gain at ss
+
+A reference steep enough to cancel the drift left 35 uA in the tail at ss and 105 C, and the start-up loop gain fell to 2.54. The reference level was raised and the NMOS pair drawn at L 0.2 for output resistance, which gives 3.07 at ss. A mix with less PTAT current left the ss drift at 46.25 MHz, because the PTAT term shrinks with high resistors, so its share was raised.
+
+## 31 Tail in triode bends the compensation
+
+At the cold end the core current stops rising at about 3.6 mA (tt) and 4.1 mA (ff) while the reference keeps rising, so the frequency against temperature is U-shaped and the ff hot end rises. This holds the margin to 37.2 against 45 MHz at ff, and the core draws 3.56 mA at tt against the 3 mA of the plan.
+
+## 32 Pump up source out of headroom
+
+The up source copied a PMOS diode, so at 1.71 V and vctrl 1.35 V it went into triode and fell 7 to 23% below the sink. Its gate is now driven by an amplifier that holds a half-scale replica branch, switches included, at the output voltage, so the up current follows the down current into triode. The worst mismatch over codes 0, 11 and 31 and 0.45 to 1.35 V is 0.63% at ss (pfdcp bench, schematic).
+
+## 33 Replica node held by an initial condition
+
+The first pfdcp run of the new pump gave a lock offset of -112 ps at tt. The deck's initial condition held the replica node during the operating point, so the amplifier started where its own inputs balanced, and its slow Miller loop had not recovered within 41 ns. The decks leave that node free, and the offset is 2 ps.
+
+## 34 Forced tap slowed by the larger C1
+
+With C1 at 36 pF, vctrl was still 9.4 mV from the forced tap after 1 us at tt, because C1 settles through the 19.5 kOhm resistor and the string's share of that path. The string is now 7 kOhm and its switches are twice as wide, and the error is 1.3 to 3.1 mV. The string now draws 200 uA from vreg.
+
+## 35 Pump tables cut by model-check warnings
+
+BSIM4 parameter warnings on standard error landed inside the long rows that the model bench's decks echoed to the ngspice log at ff, so rows were cut. The decks now write their tables to files of their own, and the bench refuses a short or missing row.
+
+## 36 Loop counters lost in .control loops
+
+Vectors made with `let` live in the current plot, and each `op` or `dc` makes a new one, so a loop counter vanished after one pass in the model bench's decks. The decks loop with `foreach` and carry values in `set` variables.
+
+## 37 A 300 ps phase step in lock raises win (open)
+
+The detector's window (583, 783 and 456 ps at tt, ss and ff before the pump rework; model bench, schematic) is shorter than a 300 ps step plus the reset pulse (368, 507 and 292 ps), so the logic bench's step case loses lock. In the model a window of about 0.75 ns at tt and 0.85 ns at ss passes both this case and the 4.002 GHz case, and 0.9 ns at tt lets the 4.002 GHz oscillator be declared locked, so the window must track the reset pulse with little margin. Not fixed yet.
