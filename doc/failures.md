@@ -149,3 +149,7 @@ Vectors made with `let` live in the current plot, and each `op` or `dc` makes a 
 ## 37 A 300 ps phase step in lock raises win (open)
 
 The detector's window (583, 783 and 456 ps at tt, ss and ff before the pump rework; model bench, schematic) is shorter than a 300 ps step plus the reset pulse (368, 507 and 292 ps), so the logic bench's step case loses lock. In the model a window of about 0.75 ns at tt and 0.85 ns at ss passes both this case and the 4.002 GHz case, and 0.9 ns at tt lets the 4.002 GHz oscillator be declared locked, so the window must track the reset pulse with little margin. Not fixed yet.
+
+## 38 Fitted oscillator misses the varactor's slow settling
+
+The whole transistor loop at tt (make loop-whole, commit fd94d80, schematic) locked and held lock, but ended with vctrl at 0.907 V where the 26 ns probe run had put the lock point at 0.724 V. The varactor's gates are coupled through MIM capacitors and biased through resistors, so the oscillator keeps slowing for about a microsecond after start-up, while every run behind the settling run's fitted curve lasts under 200 ns. Open: the fit should be taken after the gate bias has settled, as the vco bench's ctrl current already is.
