@@ -71,6 +71,7 @@ hand-%: bench/%.spice
 
 unit:
 	$(PYTHON) -m pytest -q tests
+	$(MAKE) -C model test
 
 LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 
@@ -106,4 +107,4 @@ pending:
 	@cat signoff/pending
 
 clean:
-	rm -rf build
+	rm -rf build model/build

@@ -70,16 +70,16 @@ def band_bits(band):
     return {f"band{bit}": (band >> bit) & 1 for bit in range(4)}
 
 
-def run_deck(deck_name, name, logic, values, minutes=30):
+def run_deck(deck_name, name, logic, values):
     """One loop run in a folder of its own, with the compiled logic beside the deck."""
     folder = spicerun.run_folder(name)
     shutil.copyfile(logic, folder / logic.name)
     extra = [probe_top.write(folder / "pll_probed.spice")] if deck_name == "loop" else []
-    return spicerun.plain(deck_name, name, values, stdcells=True, extra=extra, minutes=minutes,
+    return spicerun.plain(deck_name, name, values, stdcells=True, extra=extra,
                           tolerated=[REVERSAL, GMIN_STEP])
 
 
-def whole_loop(name, logic, band, vlock, tank_cm, stop, copy_from, ref_delay=0.0, copy_until=None, minutes=30):
+def whole_loop(name, logic, band, vlock, tank_cm, stop, copy_from, ref_delay=0.0, copy_until=None):
     """The whole transistor loop: a probe with no ref_delay, else a run from lock.
 
     The probe's reference copies fb from copy_from on, inside fb's first low
@@ -91,7 +91,7 @@ def whole_loop(name, logic, band, vlock, tank_cm, stop, copy_from, ref_delay=0.0
                                 "copy_from": f"{copy_from:.7g}", "step": f"{STEP:.6g}", "stop": f"{stop:.7g}",
                                 "ref_delay": f"{ref_delay:.7g}",
                                 "copy_until": 1 if copy_until is None else f"{copy_until:.7g}"}
-    return run_deck("loop", name, logic, values, minutes)
+    return run_deck("loop", name, logic, values)
 
 
 def settling_run(logic, band, vlock, curve, c_ctrl, i_ctrl, ref_delay, stop):
@@ -222,8 +222,7 @@ def whole_run(logic, vdd, band, vlock, tank_cm, fb_edges, copy_from, stop, cpu):
     """
     ref_delay = fb_edges[1] + START_LEAD - REF_EDGE / 2
     copy_until = fb_edges[0] + 0.75 * REF_PERIOD
-    _, folder, seconds = whole_loop("whole", logic, band, vlock, tank_cm, stop, copy_from, ref_delay, copy_until,
-                                    minutes=240)
+    _, folder, seconds = whole_loop("whole", logic, band, vlock, tank_cm, stop, copy_from, ref_delay, copy_until)
     figures = measure.measure_file(folder / "loop.txt")
     data = measure.read_wrdata(folder / "loop.txt", ["v(locked)", "v(vctrl)"], min_rows=3)
     print("# whole transistor loop: every block on transistors, logic in d_cosim")

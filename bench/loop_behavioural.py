@@ -20,7 +20,7 @@ def main():
     (folder / ".spiceinit").write_text(spicerun.SPICEINIT)
     deck = ROOT / "bench" / "loop_behavioural.spice"
     result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=subprocess.PIPE,
-                            stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL, timeout=600)
+                            stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
     (folder / "loop_behavioural.log").write_bytes(result.stdout)
     if result.returncode != 0:
         sys.exit(f"ngspice failed, see {folder / 'loop_behavioural.log'}")

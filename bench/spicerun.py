@@ -89,7 +89,7 @@ def set_params(text, values):
     return PARAM.sub(replace, text)
 
 
-def plain(deck_name, name, values=None, stdcells=False, extra=(), minutes=30, tolerated=()):
+def plain(deck_name, name, values=None, stdcells=False, extra=(), tolerated=()):
     """Run bench/DECK.spice with parameters set, in a run folder of its own.
 
     The run folder gets header.spice (the corner), cells.spice (the cells
@@ -107,26 +107,24 @@ def plain(deck_name, name, values=None, stdcells=False, extra=(), minutes=30, to
     text = (ROOT / "bench" / f"{deck_name}.spice").read_text()
     for include in re.findall(r"^\.include\s+(\S+\.inc)\s*$", text, re.MULTILINE):
         shutil.copyfile(ROOT / "bench" / include, folder / include)
-    return run(name, set_params(text, values or {}), minutes=minutes, tolerated=tolerated)
+    return run(name, set_params(text, values or {}), tolerated=tolerated)
 
 
-def run(name, text, minutes=30, tolerated=()):
+def run(name, text, tolerated=()):
     """Run one deck in batch mode and return its printed figures and log.
 
-    Any ngspice error, a failed measure or a time-out raises SimulationError,
-    except lines that match one of the tolerated patterns, which the caller
-    counts and reports itself.
+    Any ngspice error or failed measure raises SimulationError, except lines
+    that match one of the tolerated patterns, which the caller counts and
+    reports itself. A run ends with its analysis; signoff's bench time limit
+    stands over it.
     """
     folder = run_folder(name)
     path = folder / f"{name}.spice"
     path.write_text(text)
     log = folder / f"{name}.log"
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    try:
-        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=subprocess.PIPE,
-                                stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL, timeout=minutes * 60)
-    except subprocess.TimeoutExpired:
-        raise SimulationError(f"{name}: ngspice ran past {minutes} minutes") from None
+    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=subprocess.PIPE,
+                            stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
     output = result.stdout.decode(errors="replace")
     log.write_text(output)
     seconds = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
