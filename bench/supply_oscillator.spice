@@ -62,7 +62,7 @@ Ikick  outp   outn   pulse(0 2m 20p 10p 10p 100p 1)
 * ============================================================================
 * analysis
 * ============================================================================
-.options method=trap
+.options method=trap bypass=0
 .tran {tmax_ps*1e-12} {stop_ns*1e-9} 0 {tmax_ps*1e-12}
 .control
 set wr_singlescale
