@@ -17,8 +17,8 @@ import spicerun
 
 ROOT = spicerun.ROOT
 
-# Parameter sets typed in from the model bench's block runs (schematic) at
-# tt, ss and ff, since this bench runs at no corner.
+# Parameter sets copied from the input files that the model bench wrote from
+# its block runs (schematic) at tt, ss and ff, since this bench runs at no corner.
 PARAMETERS = {corner: ROOT / "model" / "params" / f"{corner}.txt" for corner in ("tt", "ss", "ff")}
 
 # ---------------------------------------------------------------- settings

@@ -1,6 +1,6 @@
 # measuredlcpll
 
-measuredlcpll is a 4.0 GHz integer-N charge-pump PLL on SKY130 for the clock tree of a wide memory PHY. It multiplies a 125 MHz reference by 32 around a complementary LC oscillator that runs on its own 1.4 V regulator. A 4-bit switched MIM bank sets the band and a pfet_01v8 varactor tunes within it. The control logic, pll_ctrl, holds the registers and the lock detector. Its calibration sequencer, which will measure the tuning gain in the chosen band and trim the pump current so that the loop bandwidth stays near 4 MHz at every corner, is not built yet.
+measuredlcpll is a 4.0 GHz integer-N charge-pump PLL on SKY130 for the clock tree of a wide memory PHY. It multiplies a 125 MHz reference by 32 around a complementary LC oscillator that runs on its own 1.4 V regulator. A 4-bit switched MIM bank sets the band and a pfet_01v8 varactor tunes within it. The control logic, pll_ctrl, starts the bias and the regulator, searches the band, measures the tuning gain at the lock point of that band and trims the pump current, so that the product of pump current and tuning gain, and with it the loop bandwidth, stays near 4 MHz at every corner.
 
 ## 1 Block diagram
 
@@ -19,59 +19,92 @@ ref --> [ pfd ] -------> [ cp ] -----+----------> [ vco, varactor, capbank ] ---
 
 Every leaf block is one hand-written SPICE subcircuit in spice/, and spice/pll.spice wires them. The ports follow the plan, with three additions: pfd has an enable (en), so that the pump is idle while vctrl is forced during calibration; vco takes its tail reference current (iref) from the bias block; and the varactor takes vreg, from which its gate bias is divided. capbank has its own vdd for the switch drivers.
 
-## 2 Results
+The pump is a current-steering pump whose up source is held to its down sink by a replica loop, with a 5-bit DAC of 125 uA + 12.5 uA x code (code 11 at reset). The filter is 19.5 kOhm in series with 36 pF, with 0.1 pF of MIM beside the oscillator's own 0.54 to 1.06 pF at vctrl. The oscillator's tail reference falls with temperature, which holds its drift at a fixed control voltage to 28 to 40 MHz over -40 to 105 C.
 
-Every figure below comes from the CI run of `signoff run signoff/pll.toml` on this tree (bench and corner named in the table), on schematics with estimated wire loads. The loop figures come from the settling run of the loop bench unless the row names the transistor check.
+## 2 Operation
 
-| Row | Limit | tt | ss | ff | Bench and run |
+After reset, pll_ctrl enables the bias, then the regulator, and waits for the synchronised good flag. It then forces vctrl to tap 3 of the tap string (0.829 V), searches the band in four binary steps on the sign of the frequency error and keeps the better of the found band and its neighbour. The frequency meter reads the Gray steps of fb and fbq sampled on clk, whose direction gives the sign of the error and whose rate gives its size. The forced tap is then stepped towards the lock point, the gain K is taken as the slope of a quadratic fit at the interpolated lock voltage, and the pump current is set to 260 uA x (100 MHz/V) / K before the code is rounded. Last, the force is released, the detector is enabled, and lock is declared after LOCKCNT clk cycles in which win stays low and the sampled fbq does not change. A later change of either clears locked and sets the loss-of-lock flag, and the loop relocks. When no band or tap pair brackets 4 GHz, or the gain lies outside 51 to 208 MHz/V, cal_fail is set and the loop is closed on the nearest band with code 11.
+
+The register port (addr[3:0], wdata[7:0], we, rdata[7:0]) is synchronous to clk. The registers are listed below.
+
+| Addr | Name | Bits | Access | Reset | Meaning |
 |---|---|---|---|---|---|
-| lock, lock_typical: frequency error | at most 0.01 % | 0.0017 % | 0.0025 % | 0.0073 % | loop, settling run |
-| lock_held, lock_held_typical: phase wander | at most 10 ps | 2.7 ps | 3.7 ps | 10.7 ps (missed) | loop, settling run |
-| static_phase: mean phase error | at most 80 ps | 26.3 ps | 12.4 ps | 63.7 ps | loop, settling run |
-| locked from pll_ctrl at the end | 1 | 1 | 1 | 1 | loop, settling run |
-| power from 1.8 V | at most 36 mW (tt) | 22.0 mW | 17.8 mW | 23.7 mW | loop, transistor check |
-| output cycles per feedback period | 32 | 32 | 32 | 0 to 19 | loop, transistor check |
-| cycles whose pump correction has the right sign | all | 67 % | 22 % | 33 % | loop, transistor check |
-| band_low: lowest band at 0.35 V | at most 3.90 GHz | 3.62 GHz | 3.53 GHz | 3.71 GHz | vco |
-| band_high: highest band at 1.45 V | at least 4.10 GHz | 4.31 GHz | 4.26 GHz | 4.35 GHz | vco |
-| band_overlap | at least 0 MHz | 84 MHz | 84 MHz | 81 MHz | vco |
-| divider range, low and high end | 3.5 and 4.6 GHz | 2.0 to 6.0 GHz | 2.0 to 6.0 GHz | 2.0 to 6.0 GHz | div |
-| fbq_clearance: clk edge to fbq edge | at least 1.5 ns | 1.97 ns | 2.00 ns | 1.94 ns | div |
-| fbq_lag: fbq after fb | 1.5 to 2.5 ns | 2.05 ns | 2.07 ns | 2.04 ns | div |
-| forced_tap_error | at most 10 mV | 1.8 mV | 3.5 mV | 0.7 mV | pfdcp |
-| pump_mismatch at code 11 | at most 5 % | 2.5 % | 6.9 % (missed) | 3.2 % | pfdcp |
-| regulator_output: vreg at 3.5 mA | 1.33 to 1.47 V | 1.40 V | 1.39 V | 1.42 V | regulator |
-| regulator_step: vreg after a 50 mV supply step | at most 10 mV | 5.2 mV | 8.4 mV | 4.4 mV | regulator |
+| 0 | CTRL | 0 start, 1 band override, 2 pump-code override | rw | 0x00 | bit 0 starts a calibration and reads 1 until the sequencer takes it; a start while busy is ignored |
+| 1 | BAND | 3:0 | rw | BAND_PRESET | written: override value; read: band in use |
+| 2 | ICP | 4:0 | rw | 11 | written: override value; read: code in use |
+| 3 | TAP | 7 force, 2:0 tap | r | 0x03 | tap in use |
+| 4 | LOCKCNT | 7:0 | rw | 128 | clean clk cycles before lock |
+| 5 | STATUS | 0 locked, 1 loss of lock, 2 cal_fail, 3 busy, 4 reg_good, 5 fb active | r, bit 1 cleared by writing 1 | 0x08 (AUTO_CAL = 1) | |
+| 6, 7 | FERR_LOW, FERR_HIGH | signed 16 bits | r | 0 | last frequency error at the oscillator, 1 MHz a count |
+| 8 | KVCO | 7:0 | r | 0 | measured gain in MHz/V, saturating at 255 |
+| 9 | STATE | 4:0 | r | 1 | sequencer state |
 
-Rows that are not built yet (supply pushing, reference spur, the model's bandwidth, phase margin, cold start and jitter, the logic bench and the flow) stand on the pending list with their reasons. The logic testbench, reset test and synthesis run in `make test` outside signoff: 33 cases with no failure, no unknown output after reset, and 188 cells with no latch.
+With the parameter AUTO_CAL = 1 the cold start runs from reset. With AUTO_CAL = 0, which the closed-loop transistor bench uses, pll_ctrl comes out of reset closed at its preset codes and calibrates when CTRL bit 0 is written.
 
-The whole transistor loop takes about 39 minutes of CPU for 1 us at tt, over the 30 minutes a corner that the sign-off allows, so the loop bench uses the two runs that the specification allows in its place. The settling run keeps the detector, pump, filter, tap string, bias, regulator, clk divider and the logic (in d_cosim) on transistors, with the oscillator and dividers as an ideal phase integrator fitted to the vco bench at the corner. The transistor check runs every block on transistors for ten reference cycles, started at the fitted lock voltage, and counts the output cycles in each feedback period and the sign of the pump's correction. A first whole-transistor run of 1 us at tt did not settle (doc/failures.md, note 20), and the transistor check shows the same loss of charge on C1, so its correction does not yet have the right sign in every cycle. The lock rows are therefore met through the settling run alone, and lock of the whole transistor loop is not yet shown; both items stand on the pending list.
+## 3 Results
 
-## 3 Use
+The figures below come from `signoff sim signoff/pll.toml BENCH --corner C` on this tree, one run per bench and corner, on schematics with estimated wire loads (no block is drawn yet). Model rows are the C++ loop model fed by block simulations of the same bench at the corner. The loop rows come from the settling run of the loop bench, and the rows marked check from its ten-cycle transistor check.
 
-The project needs the sign-off command `signoff`, installed on the build machine, besides ngspice 45 with its d_cosim library for Icarus, Icarus Verilog 13, Yosys with read_slang, the SKY130 PDK under $PDK_ROOT (sky130A), and Python 3 with numpy and pytest (`.ci/run` installs the Python packages with pip). Only a `signoff run` whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands on the pending list, signoff/pending, which CI prints.
+| Row | Limit | tt | ss | ff | Bench, run and view |
+|---|---|---|---|---|---|
+| lock, lock_typical: frequency error | at most 0.01 % | 0.0005 % | 0.0005 % | FF_FREQ | loop, settling run, schematic |
+| lock_held, lock_held_typical: phase wander | at most 10 ps | 0.71 ps | 0.62 ps | FF_WANDER | loop, settling run, schematic |
+| static_phase | at most 80 ps | 33.7 ps | 34.1 ps | FF_STATIC | loop, settling run, schematic |
+| power (tt) | at most 36 mW | 25.0 mW | 18.4 mW | FF_POWER | loop, check, schematic |
+| check_divide_min, check_divide_max | 32 | 32, 32 | 32, 32 | FF_DIVIDE | loop, check, schematic |
+| check_wrong_sign (cycles judged) | at most 0 | 0 (5) | 0 (10) | FF_WRONG | loop, check, schematic |
+| model_agreement | at most 20 % | 13.5 % | 14.6 % | FF_AGREE | loop, model against settling run |
+| bandwidth after trim | 3 to 5 MHz | TT_BW | 3.77 MHz | 3.50 MHz | model |
+| phase_margin after trim | at least 55 deg | TT_PM | 61.4 deg | 66.9 deg | model |
+| cold_start | at most 40 us | TT_LOCK | 29.5 us | 27.1 us | model |
+| band_low | at most 3.90 GHz | 3.571 GHz | 3.572 GHz | 3.593 GHz | vco, schematic |
+| band_high | at least 4.10 GHz | 4.288 GHz | 4.348 GHz | 4.245 GHz | vco, schematic |
+| band_overlap | at least 0 MHz | 88.8 MHz | 87.0 MHz | 94.0 MHz | vco, schematic |
+| vco_drift, -40 to 105 C at the search tap | at most 45 MHz | 27.5 MHz | 40.4 MHz | 37.2 MHz | vco, schematic |
+| vco_ctrl_current | at most 1 uA | 0.086 uA | 0.031 uA | 0.063 uA | vco, schematic |
+| vco_startup from the enables | at most 4000 ns | 2552 ns | 2764 ns | 2197 ns | vco, schematic |
+| supply_pushing | at most 0.05 % | TT_PUSH | SS_PUSH | 0.041 % | supply, schematic |
+| reference_spur (ss) | at most -42 dBc | TT_SPUR | SS_SPUR | -92.9 dBc | spur, schematic |
+| pump_mismatch, codes 0, 11, 31 over 0.45 to 1.35 V | at most 5 % | 0.16 % | 0.63 % | 0.19 % | pfdcp, schematic |
+| detector_pump_offset | at most 25 ps | 2.0 ps | 6.2 ps | 2.2 ps | pfdcp, schematic |
+| forced_tap_error | at most 10 mV | 2.2 mV | 3.1 mV | 1.3 mV | pfdcp, schematic |
+| divider range, low and high end | 3.5 and 4.6 GHz | 2.0 to 6.0 GHz | 2.0 to 6.0 GHz | FF_DIV | div, schematic |
+| fbq_clearance | at least 1.5 ns | 1.97 ns | 2.00 ns | FF_CLEAR | div, schematic |
+| regulator_output at 3.5 mA | 1.33 to 1.47 V | 1.40 V | SS_VREG | FF_VREG | regulator, schematic |
+| regulator_step | at most 10 mV | 5.2 mV | SS_STEP | FF_STEP | regulator, schematic |
+| logic_bench failures (cases) | at most 0 | LOGIC_FAIL | | | logic, model around the Verilated pll_ctrl |
+| logic_reset unknown outputs | at most 0 | 0 | | | logic, Icarus reset test |
+
+Rows that are not met or not built (the logic bench's 300 ps phase step, jitter, the OpenROAD flow, the layout and the crossing runs) stand on the pending list, signoff/pending, with their reasons.
+
+The whole transistor loop takes about an hour of CPU for 1 us at tt, over the 30 minutes a corner that the sign-off allows, so the loop bench uses the two runs that the specification allows in its place. The settling run keeps the detector, pump, filter, tap string, bias, regulator, clk divider and the logic (in d_cosim) on transistors, with the oscillator and dividers as an ideal phase integrator fitted to the vco bench and scaled to the whole loop's frequency, which a short probe run of the whole transistor loop measures at the corner. The transistor check runs every block on transistors for ten reference cycles from lock, with fb 0.25 ns ahead, counts the output cycles in each feedback period, and reads the pump's net charge in each cycle at its output. The whole transistor loop was also run once at tt for 1.2 us outside CI (`make loop-whole`, doc/whole_loop.md): it locked, with 0.0015 % of frequency error, 2.15 ps of wander and 11.8 ps of static phase error, on the circuits before the pump and oscillator rework.
+
+## 4 Use
+
+The project needs the sign-off command `signoff`, installed on the build machine, besides ngspice 45 with its d_cosim library for Icarus, Icarus Verilog 13, Verilator 5, Yosys with read_slang, g++, the SKY130 PDK under $PDK_ROOT (sky130A), and Python 3 with numpy and pytest (`.ci/run` installs the Python packages with pip). Only a `signoff run` whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands on the pending list, signoff/pending, which CI prints.
 
 The closed loop at the typical corner runs and prints its figures with
 
     make loop
 
-and the unit tests, the logic tests and `signoff run` on every configuration in signoff/ run with
+and the unit tests, the model's tests, the logic tests and `signoff run` on every configuration in signoff/ run with
 
     make test
 
-A single block bench runs with `make bench-NAME CORNER=tt` (NAME one of vco, div, pfdcp, regulator, loop, tables), the behavioural loop that fixed the loop dynamics before the transistor blocks were swapped in runs with `make loop-behavioural`, and the varactor map (Q and Cmax/Cmin against finger size at 4 GHz) with `make varactor-map`.
+A single block bench runs with `make bench-NAME CORNER=tt` (NAME one of vco, div, pfdcp, regulator, supply, spur, loop, model, logic, tables). Every bench deck is a plain ngspice file in bench/, and `make hand-DECK` runs one with its default parameters at tt in build/hand/. `make loop-whole` runs the whole transistor loop at tt for an hour of CPU, `make loop-behavioural` the behavioural loop that fixed the loop dynamics before the transistor blocks were swapped in, and `make varactor-map` the varactor's Q and Cmax/Cmin against finger size at 4 GHz.
 
-## 4 Repository
+## 5 Repository
 
-The table below lists the folders.
+The folders are listed below.
 
 | Folder | Contents |
 |---|---|
 | spice/ | one hand-written subcircuit a block, and pll.spice for the top level |
-| bench/ | bench scripts and decks, the measurement code and the behavioural loop |
-| rtl/, tb/ | pll_ctrl in SystemVerilog, its co-simulation wrapper, testbench and reset test |
+| bench/ | bench scripts and plain ngspice decks, the measurement code and the behavioural loop |
+| rtl/, tb/ | pll_ctrl in SystemVerilog, its co-simulation wrapper, the SystemVerilog testbench and the reset test |
+| model/ | the C++ loop model around the Verilated pll_ctrl, its parameter sets for the logic bench and its tests |
 | signoff/ | the locked limits, pll.toml and the pending list |
-| doc/ | design review table, design failure notes, device tables (generated by bench/tables.py) |
+| doc/ | design review table, design failure notes, the whole-loop run, device tables (generated by bench/tables.py) |
 | tests/ | unit tests of the measurement code, cases/, fixtures/, faults/ |
 
-The specification names gdstk, Magic and netgen for the drawn block and OpenROAD for the logic; they are not used yet, because neither the layout nor the flow is built.
+The specification names gdstk, Magic and netgen for the drawn block and OpenROAD for the logic. They are not used yet, because neither the layout nor the flow is built.

@@ -60,4 +60,4 @@ Note that the pump's pulses act as an impulse sampler. The unit test shows the m
 
 ## 5 Logic bench
 
-bench/logic.py builds the model from the same pll_ctrl and runs its cases on the parameter sets in params/, which were typed in from bench model's block runs at tt, ss and ff (schematic) and name the commit of the circuits they came from. They must be renewed when a block that the model reads changes. A case that fails is printed as a miss and counted in failures.
+bench/logic.py builds the model from the same pll_ctrl and runs its cases on the parameter sets in params/, which are copies of the input files that bench model wrote from its block runs at tt, ss and ff (schematic) and name the commit of the circuits they came from. They must be renewed when a block that the model reads changes. A case that fails is printed as a miss and counted in failures.
