@@ -23,9 +23,9 @@ GAIN_SPAN_V    = 0.05
 CTRL_STEP_V    = 0.02
 SETTLE_CYCLES  = 3
 MEASURE_CYCLES = 4
-SEARCH_RUNS    = 8
+SEARCH_RUNS    = 10
 SEARCH_STEP_PS = 10.0
-CLOSE_PS       = 0.1
+CLOSE_PS       = 0.5
 TONE_POINTS    = 512         # samples a reference cycle for the tone
 
 # Varactor current into vctrl with the oscillator running, averaged over
@@ -92,16 +92,29 @@ def charge_per_cycle(time, current, ref_edges, cycles):
 
 
 def zero_charge_offset(charge, first_ps=0.0, step_ps=SEARCH_STEP_PS, runs=SEARCH_RUNS, close_ps=CLOSE_PS):
-    """Offset at which charge(offset) is zero, by secant steps.
+    """Offset at which charge(offset) is zero, by secant steps, then false position.
 
     charge rises with the offset (feedback late draws up pulses), which sets
-    the direction of the second point. Returns the offset and the points
-    tried; raises ValueError when the steps run out first.
+    the direction of the second point. Once two points of opposite sign are
+    found, the closest such pair is narrowed, because the charge carries
+    some tenths of a femtocoulomb of noise near zero and a secant through
+    two noisy points can run away. Returns the offset and the points tried;
+    raises ValueError when the runs are used up first.
     """
     points = [(first_ps, charge(first_ps))]
     offset = first_ps - step_ps if points[0][1] > 0 else first_ps + step_ps
     for _ in range(runs - 1):
         points.append((offset, charge(offset)))
+        best = min(points, key=lambda point: abs(point[1]))
+        pairs = [(low, high) for low in points for high in points if low[1] < 0 < high[1]]
+        if pairs:
+            (x0, q0), (x1, q1) = min(pairs, key=lambda pair: abs(pair[1][0] - pair[0][0]))
+            offset = x0 - q0 * (x1 - x0) / (q1 - q0)
+            if abs(x1 - x0) <= close_ps or abs(offset - best[0]) <= close_ps:
+                return offset, points
+            if any(abs(offset - x) < close_ps / 4 for x, _ in points):
+                offset = (x0 + x1) / 2
+            continue
         (x0, q0), (x1, q1) = sorted(points, key=lambda point: abs(point[1]))[:2]
         if q1 == q0:
             raise ValueError(f"charge is the same at {x0:.2f} and {x1:.2f} ps")

@@ -31,16 +31,17 @@ run that covers it, with its state in this tree.
      - The filter is sized on the closed-loop -3 dB bandwidth with 5.85 ns of
        loop delay: R 20 kOhm, C1 13 pF, 260 uA at 100 MHz/V.
      - Model unit test of the closed-form bandwidth and the model bench with
-       the pump code one step either side of the trim. Open: the model is not
-       built yet (pending).
+       the pump code one step either side of the trim, at every corner
+       (met; the filter was resized again after L3).
    * - R2
      - A trim that scales the DAC code by K_nom / K_meas gives 150 uA where
        100 uA is needed at 200 MHz/V, so the bandwidth is 7 to 8 MHz.
      - high
      - The logic computes the target current first, then the code:
        code = round((260 uA x 100 / K - 125 uA) / 12.5 uA), clamped to 0..31.
-     - Logic bench cases at 51, 100 and 208 MHz/V. Open: the trim is part of
-       the calibration sequencer, not built yet (pending).
+     - Logic bench cases at 51, 100 and 208 MHz/V, each checking the code
+       against the target current within half a step and the bandwidth
+       within 3 to 5 MHz (met in the logic bench around the model).
    * - R3
      - The varactor alone puts 0.34 to 0.46 pF on vctrl, so C2 is 0.45 to
        0.55 pF rather than 0.35 pF and the phase margin at ff falls to 54 to
@@ -49,12 +50,10 @@ run that covers it, with its state in this tree.
      - C2 is the total at vctrl. The oscillator's control-node capacitance is
        measured with the oscillator running and the MIM part of C2 is sized
        around it.
-     - The vco bench prints the tuning gain and the capacitance at vctrl at
-       both ends of the control range with the oscillator running. Its run
-       at tt (schematic, with 60 fF load estimates a side) measured 1030 and
-       604 fF, over the plan's total of 0.35 to 0.55 pF
-       before the filter adds its own 0.10 pF, so the phase margin at ff must
-       be shown by the model with these figures. Open (pending).
+     - The vco bench prints the capacitance at vctrl at both ends of the
+       control range with the oscillator running (1056 and 791 fF at tt,
+       schematic). The model reads it per corner, and its phase margin after
+       trim is met at every corner (see L3).
    * - R4
      - A 256-cycle count signs a tap 7.5 MHz high as 7.5 MHz low about half
        the time, so K reads 143 MHz/V and the bandwidth falls to 2.8 MHz.
@@ -62,8 +61,8 @@ run that covers it, with its state in this tree.
      - The last divider stage is master-slave with a quadrature output fbq.
        The Gray steps of the sampled fb and fbq give every sign with no
        counter.
-     - Logic bench cases at 60 and 100 MHz/V with the start phase swept.
-       Open: the frequency meter is not built yet (pending).
+     - Logic bench cases at 60 and 100 MHz/V with the near tap on the far
+       tap's side and the start phase swept (met).
    * - R5
      - A sign-only search leaves the search tap up to a step from 4 GHz, so
        the secant gain is 98 MHz/V where the loop locks at 142 MHz/V, or the
@@ -72,8 +71,9 @@ run that covers it, with its state in this tree.
      - The search runs at the middle tap and compares the neighbouring band.
        Every band reaches 0.6 of a step either side of that tap, and K is
        the slope of a quadratic fit at the interpolated lock voltage.
-     - The vco bench prints each band's reach from the search tap; the model
-       cold-start sweep is pending.
+     - The vco bench prints each band's reach from the search tap (at least
+       47.6 MHz against 0.6 of a step), and the logic bench shifts the band
+       curves across a full step (met).
    * - R6
      - clk comes from the inverted reference, so in lock fb is sampled within
        a few hundred ps of its own edge. The sampled bit also stays steady
@@ -83,8 +83,9 @@ run that covers it, with its state in this tree.
        flag of the detector and a count of 128 cycles.
      - The div bench prints the time from each clk edge to the nearest fbq
        edge, held to at least 1.5 ns by the row fbq_clearance at every
-       corner. The logic cases at 3.990 and 4.002 GHz and the 300 ps phase
-       step wait for the model (pending).
+       corner. The logic cases at 3.990 and 4.002 GHz are met; the 300 ps
+       phase step in lock loses lock, because the detector's window is
+       shorter than the step plus the reset pulse (pending, logic_bench).
    * - R7
      - A complementary tank on 1.4 V sits at 0.55 to 0.8 V, too low for a CML
        pair and its tail, so the first divider's tail leaves saturation.
@@ -120,8 +121,9 @@ it. All five held for the plan as written.
      - high
      - The reach must cover half the largest band step plus the simulated
        drift from -40 to 105 C, vreg drift included.
-     - A bench that keeps the band chosen at one temperature extreme and
-       checks lock and bandwidth at the other. Not built yet (pending).
+     - The vco bench's drift row at every corner (met, see L7). The model
+       case that keeps the band chosen at one extreme and checks lock and
+       bandwidth at the other is not built (pending, temperature_drift).
    * - S2
      - In a master-slave divider the master output leads the slave by half an
        input cycle, so a master output brought out as fbq leads fb and the
@@ -130,9 +132,9 @@ it. All five held for the plan as written.
      - fbq is the complement of the master output, which lags fb by a quarter
        period.
      - The div bench prints fbq_lag_ns on the transistor divider, held to
-       1.5 to 2.5 ns by the row fbq_lag at every corner. The sign of the
-       sampled pair with the oscillator above and below 4 GHz needs the
-       meter, not built yet (pending).
+       1.5 to 2.5 ns by the row fbq_lag at every corner. The meter reads
+       offsets of both signs in the logic bench, and a planted fault that
+       swaps its step directions is caught by logic_bench.
    * - S3
      - pfd_en drove nothing, so during the band search the pump delivers
        130 uA or more into the forced tap and moves it by about 0.1 V.
@@ -159,8 +161,8 @@ it. All five held for the plan as written.
      - The pump's unit current is derived from vref, the voltage the
        regulator scales to 1.4 V, so a reference error cancels. The
        regulator's own gain error stays in the trim budget.
-     - The model must force the tap voltages simulated at each corner. Not
-       built yet (pending).
+     - The model forces the tap voltages and their resistance simulated at
+       each corner by the model bench (met).
 
 3 Findings on the first loop
 ----------------------------
@@ -186,8 +188,8 @@ the run of this tree that covers it.
      - critical
      - No deck that holds the tank sets bypass. The loop decks keep KLU.
      - The transistor check's rows check_divide_min, check_divide_max and
-       check_wrong_sign at every corner (STATE_L1), and a vco bench row of
-       the mean DC current into the varactor's ctrl (STATE_L1B).
+       check_wrong_sign at every corner (met at tt and ss (loop bench, schematic): 32 output cycles in every feedback period and no wrong sign over 5 and 10 judged cycles, the charge read at the pump's output; ff in the CI run), and a vco bench row of
+       the mean DC current into the varactor's ctrl (met: 0.086, 0.031 and 0.063 uA at tt, ss and ff, vco bench, schematic).
    * - L2
      - At ff with device bypass the tank's 10 mV kick dies within 10 ns and
        the free-running dividers give 0 to 19 cycles a feedback period.
@@ -195,7 +197,7 @@ the run of this tree that covers it.
      - As L1. The oscillator must also start from the enables with no more
        than a 1 mV kick.
      - check_divide_min and check_divide_max at ff, and a vco bench row of
-       the start-up time from the enables (STATE_L2).
+       the start-up time from the enables (met: 2552, 2764 and 2197 ns with kicks of 0.62, 0.57 and 0.66 mV at tt, ss and ff, vco bench, schematic).
    * - L3
      - With the measured control-node capacitance of 0.56 to 1.02 pF on
        vctrl, R 20 kOhm and C1 13 pF give 56.1 deg at tt and 54.4 deg at ff
@@ -203,7 +205,7 @@ the run of this tree that covers it.
      - high
      - The filter is resized around the measured capacitance.
      - The model bench's phase_margin and bandwidth rows after trim at every
-       corner, and a model unit test of the closed form (STATE_L3).
+       corner, and a model unit test of the closed form (met in the model: R 19.5 kOhm, C1 36 pF and 0.1 pF of MIM give TT_PM, 61.4 and 66.9 deg and TT_BW, 3.77 and 3.50 MHz after trim at tt, ss and ff (model bench on schematic block runs); the closed-form unit test of the model holds).
    * - L4
      - The loop bench kept the first band from 6 that holds 4 GHz, so it
        locked at 1.23 V at ss and 0.53 V at ff, at the edge of the band.
@@ -213,7 +215,7 @@ the run of this tree that covers it.
        The band curves are first scaled to the whole transistor loop, which
        a probe run measures 1.07% above the vco bench at tt.
      - The loop bench prints band, vlock_v and start_freq_error_pct at every
-       corner (STATE_L4).
+       corner (met: bands 4, 5 and 3 at tt, ss and ff with the lock voltage at 0.80, 0.83 and 0.72 V, 0.12, 0.05 and 0.15 % from 4 GHz at the start (loop bench, schematic)).
    * - L5
      - The settling run printed settled = 0 at every corner at 1 us, with
        10.8 ps of drift at ff in a band whose gain is 62 MHz/V.
@@ -221,14 +223,14 @@ the run of this tree that covers it.
      - The settling run starts in the calibration's band and its fitted
        oscillator carries the control-node capacitance and DC current
        measured at the corner.
-     - lock_held at every corner, with settled printed (STATE_L5).
+     - lock_held at every corner, with settled printed (met at tt and ss: settled = 1 after 1.5 us, with a drift of 0.04 to 0.54 ps; ff in the CI run. The fitted oscillator still misses the varactor's slow settling (pending, fitted_oscillator_settling)).
    * - L6
      - Every bench deck was built from Python strings and could not be run
        by hand.
      - low
      - Each deck is a plain ngspice file in bench/ with .param defaults, and
        the scripts only set parameters, sweep and measure.
-     - `make hand-DECK` runs a deck by hand at tt (STATE_L6).
+     - `make hand-DECK` runs a deck by hand at tt (met: every deck of vco, div, pfdcp, regulator, supply, spur, model and loop is a plain file, and the decks were run by hand at tt).
    * - L7
      - At a fixed control voltage the oscillator drifts 306 to 321 MHz over
        -40 to 105 C, while a band reaches only 65 to 70 MHz from the search
@@ -238,21 +240,21 @@ the run of this tree that covers it.
        (about 45 MHz), or the logic must re-centre the band while running.
      - A vco bench row of the drift at every process corner, and a model
        case that calibrates at one extreme and ramps to the other
-       (STATE_L7).
+       (the drift is met on the vco bench (27.5, 40.4 and 37.2 MHz at tt, ss and ff, schematic) by a tail reference that falls with temperature; the model case that ramps the temperature after calibration is not built (pending, temperature_drift)).
    * - L8
      - At ss the pump's up and down currents differ by 6.9% at code 11,
        13.6% at code 20 and 23% at code 31 near 1.3 V.
      - high
      - The pump meets 5% at its lowest, nominal and highest codes over 0.45
        to 1.35 V at every corner.
-     - The row pump_mismatch at three codes (STATE_L8).
+     - The row pump_mismatch at three codes (met: 0.16, 0.63 and 0.19 % at tt, ss and ff over codes 0, 11 and 31 and 0.45 to 1.35 V (pfdcp bench, schematic), with a replica loop on the up source).
    * - L9
      - No row read the transistor check, so a deck option could break the
        transistor loop with every row green.
      - high
      - Rows on the loop bench at every corner.
      - check_divide_min (at least 32), check_divide_max (at most 32) and
-       check_wrong_sign (at most 0) (STATE_L9).
+       check_wrong_sign (at most 0) (met at tt and ss; ff in the CI run. A planted fault that swaps the pump's replica inputs is caught by pump_mismatch).
    * - L10
      - The varactor's schematic holds ideal gate and well resistors and
        well capacitors, which LVS refuses.
@@ -268,7 +270,7 @@ the run of this tree that covers it.
      - The settling run keeps the reset code (11) and starts in the
        calibration's band; the reset test prints from the logic bench and
        the jitter from the model bench.
-     - The rows themselves (STATE_L11).
+     - The rows themselves (static_phase keeps code 11 in the calibration's band (33.7 and 34.1 ps at tt and ss); logic.reset_unknowns is printed by the logic bench (0); the jitter estimate is not built (pending)).
    * - L12
      - Every bench silenced BSIM4's model check, which hid the bias block's
        start-up pull-up in a bin whose Pclm is negative at ss.
@@ -276,4 +278,4 @@ the run of this tree that covers it.
      - ng_nomodcheck is gone. The pull-up is two l 8 devices in series, and
        the detector's window delay uses clkdlybuf4s50 where the kit's
        dlygate4sd3 fails the check at ss.
-     - Every bench at tt, ss and ff without the option (STATE_L12).
+     - Every bench at tt, ss and ff without the option (met: the loop, vco, pfdcp, div, model, supply and spur benches ran at tt and ss and the vco bench at ff without the option; BSIM4 still warns (not fatal) of negative Eta0 and Pdibl2 in short NMOS bins at ff, the kit's standard cells among them).

@@ -909,18 +909,33 @@ module pll_ctrl #(
     // Lock detector
     // ------------------------------------------------------------------------
 
+    // In lock, win must persist for WIN_LOSS_CYCLES clk cycles before lock is
+    // dropped. A 300 ps phase step raises win for a cycle or two while the
+    // loop pulls it back, because the window ends only a few hundred ps after
+    // the detector's reset pulse; a real frequency error holds it high. Lock
+    // itself still needs LOCKCNT cycles with no win at all.
+    localparam logic [2:0] WIN_LOSS_CYCLES = 3'd4;
+
     logic [7:0] clean_count;
     logic       clean;
+    logic [2:0] win_run;
+    logic       lost;
     logic       lock_seen;
     logic       lol;
 
     assign clean = !win_seen && !fbq_moved && fb_active;
+    assign lost  = fbq_moved || !fb_active || (win_run == WIN_LOSS_CYCLES);
+
+    always_ff @(posedge clk or negedge reset_n)
+        if (!reset_n)                             win_run <= 3'd0;
+        else if (!win_seen)                       win_run <= 3'd0;
+        else if (win_run != WIN_LOSS_CYCLES)      win_run <= win_run + 3'd1;
 
     always_ff @(posedge clk or negedge reset_n)
         if (!reset_n) begin
             clean_count <= 8'd0;
             lock_seen   <= 1'b0;
-        end else if (!clean || !running || cal_fail_reg) begin
+        end else if (!running || cal_fail_reg || (lock_seen ? lost : !clean)) begin
             clean_count <= 8'd0;
             lock_seen   <= 1'b0;
         end else if (!lock_seen) begin
@@ -932,7 +947,7 @@ module pll_ctrl #(
     // is dropped.
     always_ff @(posedge clk or negedge reset_n)
         if (!reset_n)                     lol <= 1'b0;
-        else if (lock_seen && !clean)     lol <= 1'b1;
+        else if (lock_seen && lost)       lol <= 1'b1;
         else if (lol_clear)               lol <= 1'b0;
 
     // ------------------------------------------------------------------------

@@ -102,6 +102,15 @@ def test_offset_of_a_bent_charge_curve():
     assert offset == pytest.approx(6.0, abs=spur.CLOSE_PS)
 
 
+def test_offset_of_a_noisy_charge_curve():
+    # a tenth of a femtocoulomb of noise that changes sign every 0.37 ps,
+    # as the pump's charge does near zero at ff
+    def charge(x):
+        return 0.26e-15 * (x - 24.0) + 0.1e-15 * (1 if int(abs(x) / 0.37) % 2 else -1)
+    offset, _ = spur.zero_charge_offset(charge)
+    assert offset == pytest.approx(24.0, abs=0.5)
+
+
 def test_offset_search_first_step_goes_towards_zero():
     tried = []
 
