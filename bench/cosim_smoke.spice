@@ -44,8 +44,9 @@ vfbq  fbq 0 pulse(0 1.8 2n 50p 50p 3.95n 8n)
 vrst  rst_n 0 pwl(0 0 100n 0 100.05n 1.8)
 vgood good  0 pwl(0 0 20n 0 20.05n 1.8)
 
-* A single 0.8 ns win pulse in lock
-vwin  win   0 pulse(0 1.8 1500n 50p 50p 0.75n 10u)
+* win held high for five clk cycles in lock, one more than pll_ctrl's loss
+* filter lets pass
+vwin  win   0 pulse(0 1.8 1500n 50p 50p 80n 10u)
 
 * ---------------------------------------------------------------- register port
 * LOCKCNT (4) = 16 at the 164 ns clk edge, then STATUS (5) is read.
@@ -106,9 +107,10 @@ echo "icp_code = $&icp_final"
 echo "tap_code = $&tap_final"
 
 * Pass limits: LOCKCNT 16 gives lock near 420 ns, far ahead of the 128-cycle
-* reset count, and the loss of lock must drop locked within 4 clk cycles.
+* reset count, and the loss of lock must drop locked within the synchroniser
+* and the four clk cycles of persistent win, seven clk cycles in all.
 let smoke_pass = (t_locked gt 300n) * (t_locked lt 800n)
-+              * (t_dropped gt 1500n) * (t_dropped lt 1564n)
++              * (t_dropped gt 1500n) * (t_dropped lt 1612n)
 +              * (t_relocked gt t_dropped) * (lol_before_clear gt 0.9) * (lol_after_clear lt 0.9)
 +              * (band_final eq 6) * (icp_final eq 11) * (tap_final eq 3)
 echo "smoke_pass = $&smoke_pass"

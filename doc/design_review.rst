@@ -83,9 +83,10 @@ run that covers it, with its state in this tree.
        flag of the detector and a count of 128 cycles.
      - The div bench prints the time from each clk edge to the nearest fbq
        edge, held to at least 1.5 ns by the row fbq_clearance at every
-       corner. The logic cases at 3.990 and 4.002 GHz are met; the 300 ps
-       phase step in lock loses lock, because the detector's window is
-       shorter than the step plus the reset pulse (pending, logic_bench).
+       corner. The logic cases at 3.990 and 4.002 GHz and the 300 ps phase
+       step in lock are met, since lock is dropped only when win persists
+       for four clk cycles (the window is shorter than the step plus the
+       reset pulse at every corner).
    * - R7
      - A complementary tank on 1.4 V sits at 0.55 to 0.8 V, too low for a CML
        pair and its tail, so the first divider's tail leaves saturation.

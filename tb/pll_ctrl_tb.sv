@@ -452,12 +452,22 @@ module pll_ctrl_tb;
         preset_restart();
         preset_write(LOCKCNT, 8'd32);
         repeat (400) @(posedge clk);
-        cycles = 0;
         repeat (2) @(posedge clk);
         preset_osc.pulse_win(0.8);
         repeat (6) @(posedge clk);
         preset_read(STATUS, value);
-        result("preset: 0.8 ns win pulse drops locked", !p_locked && value[STATUS_LOL] === 1'b1,
+        result("preset: one 0.8 ns win pulse keeps lock", p_locked && value[STATUS_LOL] === 1'b0,
+               $sformatf("STATUS 0x%02h", value));
+
+        // win in five clk cycles running, one more than WIN_LOSS_CYCLES
+        cycles = 0;
+        repeat (5) begin
+            @(posedge clk);
+            #2 preset_osc.pulse_win(0.8);
+        end
+        repeat (3) @(posedge clk);
+        preset_read(STATUS, value);
+        result("preset: win in five clk cycles running drops locked", !p_locked && value[STATUS_LOL] === 1'b1,
                $sformatf("STATUS 0x%02h", value));
         while (!p_locked && cycles < 400) begin
             @(posedge clk);
@@ -490,14 +500,18 @@ module pll_ctrl_tb;
         result("preset: loss of lock wins over a clear", value[STATUS_LOL] === 1'b1,
                $sformatf("STATUS 0x%02h", value));
 
-        // Short win pulse across a clk edge
+        // Short win pulses across clk edges, caught by the Johnson counter
         preset_write(STATUS, 8'h02);
         preset_wait_lock(2000);
-        @(posedge clk);
-        #15.8 preset_osc.pulse_win(0.4);
+        repeat (5) begin
+            @(posedge clk);
+            fork
+                #15.8 preset_osc.pulse_win(0.4);
+            join_none
+        end
         repeat (6) @(posedge clk);
         preset_read(STATUS, value);
-        result("preset: 0.4 ns win pulse across a clk edge drops locked",
+        result("preset: 0.4 ns win pulses across five clk edges drop locked",
                !p_locked && value[STATUS_LOL] === 1'b1, $sformatf("STATUS 0x%02h", value));
 
         // Stopped feedback with win stuck high
@@ -524,7 +538,9 @@ module pll_ctrl_tb;
             end
             preset_count_locked(490, count);
         join
-        result("preset: win every reference cycle stays unlocked", count <= 4,
+        // Lock held before the pulses start lasts the loss delay of four clk
+        // cycles plus the two-flop synchroniser.
+        result("preset: win every reference cycle stays unlocked", count <= 6,
                $sformatf("%0d locked cycles", count));
 
         // ---------------------------------------------------------------- R6, held oscillator

@@ -72,10 +72,10 @@ The figures below come from `signoff sim signoff/pll.toml BENCH --corner C` on t
 | fbq_clearance | at least 1.5 ns | 1.97 ns | 2.00 ns | FF_CLEAR | div, schematic |
 | regulator_output at 3.5 mA | 1.33 to 1.47 V | 1.40 V | SS_VREG | FF_VREG | regulator, schematic |
 | regulator_step | at most 10 mV | 5.2 mV | SS_STEP | FF_STEP | regulator, schematic |
-| logic_bench failures (cases) | at most 0 | LOGIC_FAIL | | | logic, model around the Verilated pll_ctrl |
+| logic_bench failures (cases) | at most 0 | 0 (27) | | | logic, model around the Verilated pll_ctrl |
 | logic_reset unknown outputs | at most 0 | 0 | | | logic, Icarus reset test |
 
-Rows that are not met or not built (the logic bench's 300 ps phase step, jitter, the OpenROAD flow, the layout and the crossing runs) stand on the pending list, signoff/pending, with their reasons.
+Rows that are not met or not built (jitter, the OpenROAD flow, the layout and the crossing runs) stand on the pending list, signoff/pending, with their reasons.
 
 The whole transistor loop takes about an hour of CPU for 1 us at tt, over the 30 minutes a corner that the sign-off allows, so the loop bench uses the two runs that the specification allows in its place. The settling run keeps the detector, pump, filter, tap string, bias, regulator, clk divider and the logic (in d_cosim) on transistors, with the oscillator and dividers as an ideal phase integrator fitted to the vco bench and scaled to the whole loop's frequency, which a short probe run of the whole transistor loop measures at the corner. The transistor check runs every block on transistors for ten reference cycles from lock, with fb 0.25 ns ahead, counts the output cycles in each feedback period, and reads the pump's net charge in each cycle at its output. The whole transistor loop was also run once at tt for 1.2 us outside CI (`make loop-whole`, doc/whole_loop.md): it locked, with 0.0015 % of frequency error, 2.15 ps of wander and 11.8 ps of static phase error, on the circuits before the pump and oscillator rework.
 

@@ -146,9 +146,9 @@ BSIM4 parameter warnings on standard error landed inside the long rows that the 
 
 Vectors made with `let` live in the current plot, and each `op` or `dc` makes a new one, so a loop counter vanished after one pass in the model bench's decks. The decks loop with `foreach` and carry values in `set` variables.
 
-## 37 A 300 ps phase step in lock raises win (open)
+## 37 A 300 ps phase step in lock raised win and lost lock
 
-The detector's window (583, 783 and 456 ps at tt, ss and ff before the pump rework; model bench, schematic) is shorter than a 300 ps step plus the reset pulse (368, 507 and 292 ps), so the logic bench's step case loses lock. In the model a window of about 0.75 ns at tt and 0.85 ns at ss passes both this case and the 4.002 GHz case, and 0.9 ns at tt lets the 4.002 GHz oscillator be declared locked, so the window must track the reset pulse with little margin. Not fixed yet.
+The detector's window (580, 779 and 454 ps at tt, ss and ff; model bench, schematic) is shorter than a 300 ps step plus the reset pulse (364, 502 and 287 ps), so the logic bench's step case lost lock. A longer window cannot serve every corner, because the 4.002 GHz case must still never lock, and in the model 0.9 ns at tt already let it lock. pll_ctrl now drops lock only when win persists for four clk cycles, while a change of the sampled fbq or a stopped fb still drops it at once, and lock itself still needs LOCKCNT cycles with no win at all. The logic bench passes all 27 cases, the testbench keeps cases for a single pulse (lock kept) and for pulses in five clk cycles running (lock dropped), and the co-simulation smoke run holds win for five clk cycles.
 
 ## 38 Fitted oscillator misses the varactor's slow settling
 
