@@ -189,7 +189,7 @@ the run of this tree that covers it.
      - critical
      - No deck that holds the tank sets bypass. The loop decks keep KLU.
      - The transistor check's rows check_divide_min, check_divide_max and
-       check_wrong_sign at every corner (met at tt and ss (loop bench, schematic): 32 output cycles in every feedback period and no wrong sign over 5 and 10 judged cycles, the charge read at the pump's output; ff in the CI run), and a vco bench row of
+       check_wrong_sign at every corner (met at tt and ss (loop bench, schematic): 32 output cycles in every feedback period and no wrong sign over 9 and 10 judged cycles, the charge read at the pump's output; ff in the CI run), and a vco bench row of
        the mean DC current into the varactor's ctrl (met: 0.086, 0.031 and 0.063 uA at tt, ss and ff, vco bench, schematic).
    * - L2
      - At ff with device bypass the tank's 10 mV kick dies within 10 ns and
@@ -206,7 +206,7 @@ the run of this tree that covers it.
      - high
      - The filter is resized around the measured capacitance.
      - The model bench's phase_margin and bandwidth rows after trim at every
-       corner, and a model unit test of the closed form (met in the model: R 19.5 kOhm, C1 36 pF and 0.1 pF of MIM give TT_PM, 61.4 and 66.9 deg and TT_BW, 3.77 and 3.50 MHz after trim at tt, ss and ff (model bench on schematic block runs); the closed-form unit test of the model holds).
+       corner, and a model unit test of the closed form (met in the model: R 19.5 kOhm, C1 36 pF and 0.1 pF of MIM give 63.0, 61.4 and 66.9 deg and 3.86, 3.77 and 3.50 MHz after trim at tt, ss and ff (model bench on schematic block runs); the closed-form unit test of the model holds).
    * - L4
      - The loop bench kept the first band from 6 that holds 4 GHz, so it
        locked at 1.23 V at ss and 0.53 V at ff, at the edge of the band.

@@ -47,31 +47,31 @@ The figures below come from `signoff sim signoff/pll.toml BENCH --corner C` on t
 
 | Row | Limit | tt | ss | ff | Bench, run and view |
 |---|---|---|---|---|---|
-| lock, lock_typical: frequency error | at most 0.01 % | 0.0005 % | 0.0005 % | FF_FREQ | loop, settling run, schematic |
-| lock_held, lock_held_typical: phase wander | at most 10 ps | 0.71 ps | 0.62 ps | FF_WANDER | loop, settling run, schematic |
-| static_phase | at most 80 ps | 33.7 ps | 34.1 ps | FF_STATIC | loop, settling run, schematic |
+| lock, lock_typical: frequency error | at most 0.01 % | 0.0005 % | 0.0005 % | 0.0011 % | loop, settling run, schematic |
+| lock_held, lock_held_typical: phase wander | at most 10 ps | 0.71 ps | 0.62 ps | 1.76 ps | loop, settling run, schematic |
+| static_phase | at most 80 ps | 33.7 ps | 34.1 ps | 24.2 ps | loop, settling run, schematic |
 | power (tt) | at most 36 mW | 25.0 mW | 18.4 mW | FF_POWER | loop, check, schematic |
 | check_divide_min, check_divide_max | 32 | 32, 32 | 32, 32 | FF_DIVIDE | loop, check, schematic |
-| check_wrong_sign (cycles judged) | at most 0 | 0 (5) | 0 (10) | FF_WRONG | loop, check, schematic |
-| model_agreement | at most 20 % | 13.5 % | 14.6 % | FF_AGREE | loop, model against settling run |
-| bandwidth after trim | 3 to 5 MHz | TT_BW | 3.77 MHz | 3.50 MHz | model |
-| phase_margin after trim | at least 55 deg | TT_PM | 61.4 deg | 66.9 deg | model |
-| cold_start | at most 40 us | TT_LOCK | 29.5 us | 27.1 us | model |
+| check_wrong_sign (cycles judged) | at most 0 | 0 (9) | 0 (10) | FF_WRONG | loop, check, schematic |
+| model_agreement | at most 20 % | 13.5 % | 14.6 % | 7.6 % | loop, model against settling run |
+| bandwidth after trim | 3 to 5 MHz | 3.86 MHz | 3.77 MHz | 3.50 MHz | model |
+| phase_margin after trim | at least 55 deg | 63.0 deg | 61.4 deg | 66.9 deg | model |
+| cold_start | at most 40 us | 26.6 us | 29.5 us | 27.1 us | model |
 | band_low | at most 3.90 GHz | 3.571 GHz | 3.572 GHz | 3.593 GHz | vco, schematic |
 | band_high | at least 4.10 GHz | 4.288 GHz | 4.348 GHz | 4.245 GHz | vco, schematic |
 | band_overlap | at least 0 MHz | 88.8 MHz | 87.0 MHz | 94.0 MHz | vco, schematic |
 | vco_drift, -40 to 105 C at the search tap | at most 45 MHz | 27.5 MHz | 40.4 MHz | 37.2 MHz | vco, schematic |
 | vco_ctrl_current | at most 1 uA | 0.086 uA | 0.031 uA | 0.063 uA | vco, schematic |
 | vco_startup from the enables | at most 4000 ns | 2552 ns | 2764 ns | 2197 ns | vco, schematic |
-| supply_pushing | at most 0.05 % | TT_PUSH | SS_PUSH | 0.041 % | supply, schematic |
+| supply_pushing | at most 0.05 % | TT_PUSH | 0.0506 % (missed) | 0.041 % | supply, schematic |
 | reference_spur (ss) | at most -42 dBc | TT_SPUR | SS_SPUR | -92.9 dBc | spur, schematic |
 | pump_mismatch, codes 0, 11, 31 over 0.45 to 1.35 V | at most 5 % | 0.16 % | 0.63 % | 0.19 % | pfdcp, schematic |
 | detector_pump_offset | at most 25 ps | 2.0 ps | 6.2 ps | 2.2 ps | pfdcp, schematic |
 | forced_tap_error | at most 10 mV | 2.2 mV | 3.1 mV | 1.3 mV | pfdcp, schematic |
 | divider range, low and high end | 3.5 and 4.6 GHz | 2.0 to 6.0 GHz | 2.0 to 6.0 GHz | FF_DIV | div, schematic |
 | fbq_clearance | at least 1.5 ns | 1.97 ns | 2.00 ns | FF_CLEAR | div, schematic |
-| regulator_output at 3.5 mA | 1.33 to 1.47 V | 1.40 V | SS_VREG | FF_VREG | regulator, schematic |
-| regulator_step | at most 10 mV | 5.2 mV | SS_STEP | FF_STEP | regulator, schematic |
+| regulator_output at 3.5 mA | 1.33 to 1.47 V | 1.40 V | 1.39 V | FF_VREG | regulator, schematic |
+| regulator_step | at most 10 mV | 5.2 mV | 8.4 mV | FF_STEP | regulator, schematic |
 | logic_bench failures (cases) | at most 0 | 0 (27) | | | logic, model around the Verilated pll_ctrl |
 | logic_reset unknown outputs | at most 0 | 0 | | | logic, Icarus reset test |
 
