@@ -189,7 +189,7 @@ the run of this tree that covers it.
      - critical
      - No deck that holds the tank sets bypass. The loop decks keep KLU.
      - The transistor check's rows check_divide_min, check_divide_max and
-       check_wrong_sign at every corner (met at tt and ss (loop bench, schematic): 32 output cycles in every feedback period and no wrong sign over 9 and 10 judged cycles, the charge read at the pump's output; ff in the CI run), and a vco bench row of
+       check_wrong_sign at every corner (met at tt, ss and ff (loop bench, schematic): 32 output cycles in every feedback period and no wrong sign over 9, 10 and 7 judged cycles, the charge read at the pump's output), and a vco bench row of
        the mean DC current into the varactor's ctrl (met: 0.086, 0.031 and 0.063 uA at tt, ss and ff, vco bench, schematic).
    * - L2
      - At ff with device bypass the tank's 10 mV kick dies within 10 ns and
@@ -224,7 +224,7 @@ the run of this tree that covers it.
      - The settling run starts in the calibration's band and its fitted
        oscillator carries the control-node capacitance and DC current
        measured at the corner.
-     - lock_held at every corner, with settled printed (met at tt and ss: settled = 1 after 1.5 us, with a drift of 0.04 to 0.54 ps; ff in the CI run. The fitted oscillator still misses the varactor's slow settling (pending, fitted_oscillator_settling)).
+     - lock_held at every corner, with settled printed (met at tt, ss and ff: settled = 1 after 1.5 us. The fitted oscillator still misses the varactor's slow settling (pending, fitted_oscillator_settling)).
    * - L6
      - Every bench deck was built from Python strings and could not be run
        by hand.
@@ -255,7 +255,7 @@ the run of this tree that covers it.
      - high
      - Rows on the loop bench at every corner.
      - check_divide_min (at least 32), check_divide_max (at most 32) and
-       check_wrong_sign (at most 0) (met at tt and ss; ff in the CI run. A planted fault that swaps the pump's replica inputs is caught by pump_mismatch).
+       check_wrong_sign (at most 0) (met at tt, ss and ff. A planted fault that swaps the pump's replica inputs is caught by pump_mismatch).
    * - L10
      - The varactor's schematic holds ideal gate and well resistors and
        well capacitors, which LVS refuses.

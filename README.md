@@ -50,9 +50,9 @@ The figures below come from `signoff sim signoff/pll.toml BENCH --corner C` on t
 | lock, lock_typical: frequency error | at most 0.01 % | 0.0005 % | 0.0005 % | 0.0011 % | loop, settling run, schematic |
 | lock_held, lock_held_typical: phase wander | at most 10 ps | 0.71 ps | 0.62 ps | 1.76 ps | loop, settling run, schematic |
 | static_phase | at most 80 ps | 33.7 ps | 34.1 ps | 24.2 ps | loop, settling run, schematic |
-| power (tt) | at most 36 mW | 25.0 mW | 18.4 mW | FF_POWER | loop, check, schematic |
-| check_divide_min, check_divide_max | 32 | 32, 32 | 32, 32 | FF_DIVIDE | loop, check, schematic |
-| check_wrong_sign (cycles judged) | at most 0 | 0 (9) | 0 (10) | FF_WRONG | loop, check, schematic |
+| power (tt) | at most 36 mW | 25.0 mW | 18.4 mW | 32.8 mW | loop, check, schematic |
+| check_divide_min, check_divide_max | 32 | 32, 32 | 32, 32 | 32, 32 | loop, check, schematic |
+| check_wrong_sign (cycles judged) | at most 0 | 0 (9) | 0 (10) | 0 (7) | loop, check, schematic |
 | model_agreement | at most 20 % | 13.5 % | 14.6 % | 7.6 % | loop, model against settling run |
 | bandwidth after trim | 3 to 5 MHz | 3.86 MHz | 3.77 MHz | 3.50 MHz | model |
 | phase_margin after trim | at least 55 deg | 63.0 deg | 61.4 deg | 66.9 deg | model |
