@@ -63,15 +63,16 @@ The figures below come from `signoff sim signoff/pll.toml BENCH --corner C` on t
 | vco_drift, -40 to 105 C at the search tap | at most 45 MHz | 27.5 MHz | 40.4 MHz | 37.2 MHz | vco, schematic |
 | vco_ctrl_current | at most 1 uA | 0.086 uA | 0.031 uA | 0.063 uA | vco, schematic |
 | vco_startup from the enables | at most 4000 ns | 2552 ns | 2764 ns | 2197 ns | vco, schematic |
-| supply_pushing | at most 0.05 % | TT_PUSH | 0.0506 % (missed) | 0.041 % | supply, schematic |
-| reference_spur (ss) | at most -42 dBc | TT_SPUR | SS_SPUR | -92.9 dBc | spur, schematic |
+| supply_pushing | at most 0.05 % | 0.040 % | 0.0506 % (missed) | 0.041 % | supply, schematic |
+| reference_spur (ss) | at most -42 dBc | -89.7 dBc | -85.7 dBc | -92.9 dBc | spur, schematic (ff on commit ee4661b, before the offset search was changed) |
+| static_phase_mismatch, worst of 10 samples (tt) | at most 80 ps | SAMPLES_WORST | | | spur, schematic, mismatch samples |
 | pump_mismatch, codes 0, 11, 31 over 0.45 to 1.35 V | at most 5 % | 0.16 % | 0.63 % | 0.19 % | pfdcp, schematic |
 | detector_pump_offset | at most 25 ps | 2.0 ps | 6.2 ps | 2.2 ps | pfdcp, schematic |
 | forced_tap_error | at most 10 mV | 2.2 mV | 3.1 mV | 1.3 mV | pfdcp, schematic |
-| divider range, low and high end | 3.5 and 4.6 GHz | 2.0 to 6.0 GHz | 2.0 to 6.0 GHz | FF_DIV | div, schematic |
-| fbq_clearance | at least 1.5 ns | 1.97 ns | 2.00 ns | FF_CLEAR | div, schematic |
-| regulator_output at 3.5 mA | 1.33 to 1.47 V | 1.40 V | 1.39 V | FF_VREG | regulator, schematic |
-| regulator_step | at most 10 mV | 5.2 mV | 8.4 mV | FF_STEP | regulator, schematic |
+| divider range, low and high end | 3.5 and 4.6 GHz | 2.0 to 6.0 GHz | 2.0 to 6.0 GHz | 2.0 to 6.0 GHz | div, schematic |
+| fbq_clearance | at least 1.5 ns | 1.97 ns | 2.00 ns | 1.94 ns | div, schematic |
+| regulator_output at 3.5 mA | 1.33 to 1.47 V | 1.40 V | 1.39 V | 1.42 V | regulator, schematic |
+| regulator_step | at most 10 mV | 5.2 mV | 8.4 mV | 4.4 mV | regulator, schematic |
 | logic_bench failures (cases) | at most 0 | 0 (27) | | | logic, model around the Verilated pll_ctrl |
 | logic_reset unknown outputs | at most 0 | 0 | | | logic, Icarus reset test |
 
