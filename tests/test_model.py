@@ -15,7 +15,7 @@ import logic
 import model
 import spicerun
 
-PARAMETERS = ROOT / "model" / "params" / "tt.txt"
+PARAMETERS = ROOT / "tests" / "cases" / "model_input_tt.txt"
 
 
 # ---------------------------------------------------------------- model build
