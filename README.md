@@ -65,7 +65,7 @@ The figures below come from `signoff sim signoff/pll.toml BENCH --corner C` on t
 | vco_startup from the enables | at most 4000 ns | 2552 ns | 2764 ns | 2197 ns | vco, schematic |
 | supply_pushing | at most 0.05 % | 0.040 % | 0.0506 % (missed) | 0.041 % | supply, schematic |
 | reference_spur (ss) | at most -42 dBc | -89.7 dBc | -85.7 dBc | -92.9 dBc | spur, schematic (ff on commit ee4661b, before the offset search was changed) |
-| static_phase_mismatch, worst of 10 samples (tt) | at most 80 ps | SAMPLES_WORST | | | spur, schematic, mismatch samples |
+| static_phase_mismatch, worst of 10 samples (tt) | at most 80 ps | 64.3 ps | | | spur, schematic, 10 mismatch samples (signoff run on commit ecc1c2d) |
 | pump_mismatch, codes 0, 11, 31 over 0.45 to 1.35 V | at most 5 % | 0.16 % | 0.63 % | 0.19 % | pfdcp, schematic |
 | detector_pump_offset | at most 25 ps | 2.0 ps | 6.2 ps | 2.2 ps | pfdcp, schematic |
 | forced_tap_error | at most 10 mV | 2.2 mV | 3.1 mV | 1.3 mV | pfdcp, schematic |
