@@ -255,7 +255,7 @@ the run of this tree that covers it.
      - high
      - Rows on the loop bench at every corner.
      - check_divide_min (at least 32), check_divide_max (at most 32) and
-       check_wrong_sign (at most 0) (met at tt, ss and ff. A planted fault that swaps the pump's replica inputs is caught by pump_mismatch).
+       check_wrong_sign (at most 0) (met at tt, ss and ff. A planted fault that draws the pump's replica bit-4 source with eight units is caught by pump_mismatch).
    * - L10
      - The varactor's schematic holds ideal gate and well resistors and
        well capacitors, which LVS refuses.
