@@ -92,6 +92,8 @@ and the unit tests, the model's tests, the logic tests and `signoff run` on ever
 
     make test
 
+A CI run takes about 65 minutes on 8 cores (a clean clone of commit ecc1c2d: 53 minutes for the benches and 11 for the planted faults), over the 30 minutes that the specification aims at. The loop bench at each corner and the spur bench's ten mismatch samples take most of it.
+
 A single block bench runs with `make bench-NAME CORNER=tt` (NAME one of vco, div, pfdcp, regulator, supply, spur, loop, model, logic, tables). Every bench deck is a plain ngspice file in bench/, and `make hand-DECK` runs one with its default parameters at tt in build/hand/. `make loop-whole` runs the whole transistor loop at tt for an hour of CPU, `make loop-behavioural` the behavioural loop that fixed the loop dynamics before the transistor blocks were swapped in, and `make varactor-map` the varactor's Q and Cmax/Cmin against finger size at 4 GHz.
 
 ## 5 Repository
