@@ -119,10 +119,7 @@ def oscillator_point(band, vlock, current=True):
     varactor's gate bias has settled.
     """
     rows, capacitance, seconds = vco.control_capacitance(band, vlock)
-    start, stop = (edge * 1e-9 for edge in vco.PLATEAU_NS)
-    settled = [row for row in rows if start <= row[0] <= stop]
-    times = vco.crossings(settled, start, stop)
-    whole = [row for row in settled if times[0] <= row[0] <= times[-1]]
+    _, whole = vco.plateau_cycles(rows)
     tank_cm = sum((row[1] + row[2]) / 2 for row in whole) / len(whole)
     (v_low, c_low), (v_high, c_high) = sorted(capacitance.items())
     c_ctrl = c_low + (c_high - c_low) * (vlock - v_low) / (v_high - v_low)

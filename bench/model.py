@@ -15,7 +15,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import spicerun
-from vco import STEPS_V, band_curve, control_capacitance, crossings, standin_supply
+from vco import STEPS_V, band_curve, control_capacitance, plateau_cycles, standin_supply
 
 ROOT = spicerun.ROOT
 
@@ -27,7 +27,6 @@ PUMP_GRID_V    = [round(0.35 + 0.1 * k, 2) for k in range(12)]
 TAP_V          = 0.40 + 3 / 7
 TARGET_HZ      = 4.0e9
 PFD_OFFSETS_PS = (0.0, 20.0)
-PLATEAU_NS     = (8, 12)
 WORKERS        = 2
 
 
@@ -253,10 +252,7 @@ def oscillator():
 
     rows, capacitance, seconds = control_capacitance(preset, lock_v)
     cpu += seconds
-    start, stop = (edge * 1e-9 for edge in PLATEAU_NS)
-    settled = [row for row in rows if start <= row[0] <= stop]
-    times = crossings(settled, start, stop)
-    whole = [row for row in settled if times[0] <= row[0] <= times[-1]]
+    times, whole = plateau_cycles(rows)
     settled_hz = (len(times) - 1) / (times[-1] - times[0])
 
     # The sweeps start from rest on stand-in sources and read a little low

@@ -150,6 +150,16 @@ def ramp_capacitance(rows, centre):
 
 # ---------------------------------------------------------------- runs
 
+def plateau_cycles(rows):
+    """Crossing times and the rows of whole cycles on the point run's plateau."""
+    start, stop = (edge * 1e-9 for edge in PLATEAU_NS)
+    settled = [row for row in rows if start <= row[0] <= stop]
+    times = crossings(settled, start, stop)
+    if len(times) < 2:
+        raise spicerun.SimulationError(f"{len(times)} crossings on the plateau, the oscillator did not run")
+    return times, [row for row in settled if times[0] <= row[0] <= times[-1]]
+
+
 def standin_supply():
     """Stand-in source values at the operating point of the bias and regulator blocks."""
     figs, folder, seconds = spicerun.plain("vco_supply", "supply")
@@ -268,10 +278,7 @@ def main():
 
     rows, capacitance, seconds = control_capacitance(preset, lock_v)
     cpu += seconds
-    start, stop = (edge * 1e-9 for edge in PLATEAU_NS)
-    settled = [row for row in rows if start <= row[0] <= stop]
-    times = crossings(settled, start, stop)
-    whole = [row for row in settled if times[0] <= row[0] <= times[-1]]
+    times, whole = plateau_cycles(rows)
 
     spicerun.emit("tank_cm_v", sum((row[1] + row[2]) / 2 for row in whole) / len(whole))
     spicerun.emit("swing_v", max(abs(row[1] - row[2]) for row in whole))
