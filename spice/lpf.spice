@@ -18,7 +18,7 @@ XC1c    mid  vss  sky130_fd_pr__cap_mim_m3_1 w=67 l=67
 XC1d    mid  vss  sky130_fd_pr__cap_mim_m3_1 w=67 l=67
 
 * ---------------------------------------------------------------- ripple
-* 0.10 pF, on top of the oscillator's own 0.56 to 1.02 pF at vctrl
+* 0.10 pF, on top of the oscillator's own 0.54 to 1.06 pF at vctrl
 
 XC2     in   vss  sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
