@@ -3,49 +3,77 @@
 # ============================================================================
 
 import sys
+from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, "bench")
-import spicerun
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import spicerun  # noqa: E402
 
 # ---------------------------------------------------------------- settings
 
-tank_cm         = 0.81      # V, tank common mode from the vco bench at tt
-swing           = 0.545     # V, peak on each side (1.09 V differential)
-source_ohm      = 100       # tank source impedance on each side
-vcm             = 0.95      # V, from the bias block
-coarse_ghz      = [2.0, 3.0, 3.5, 4.0, 4.6, 5.0, 6.0]
-bisect_steps    = 3
-steps_a_cycle   = 50
-settle_cycles   = 3         # output cycles before the checks
-check_cycles    = 3
-ref_mhz         = 125.0
-ref_edge_ps     = 80
-lock_clk_cycles = 4
+TANK_CM         = 0.81      # V, tank common mode from the vco bench at tt
+SWING           = 0.545     # V, peak on each side (1.09 V differential)
+SOURCE_OHM      = 100       # tank source impedance on each side
+VCM             = 0.95      # V, from the bias block
+REVIEW_GHZ      = 4.0
+RANGE_LOW_GHZ   = 3.5
+RANGE_HIGH_GHZ  = 4.6
+BISECT_STEPS    = 3
+STEPS_A_CYCLE   = 50
+SETTLE_CYCLES   = 1         # output cycles before the checks
+CHECK_CYCLES    = 3
+REF_MHZ         = 125.0
+REF_EDGE_PS     = 80
+PHASE_CYCLES    = 3         # reference cycles of the run that finds fb's phase
+LOCK_START      = 2         # reference cycles before the lock checks
+LOCK_CLK_CYCLES = 2
 
-where = spicerun.corner()
-vdd = where["vdd"]
-half = vdd / 2
+# Every stage holds its period from about 0.6 output cycles and fb's phase,
+# the clearance and the lag repeat to 0.5 ps from the second reference
+# cycle, so one settling cycle and short lock runs are enough.
 
-# ---------------------------------------------------------------- decks
-
-def drive(freq):
-    """Parameters of the tank drive shared by both decks."""
-    return {"freq": f"{freq:.6g}", "tank_cm": tank_cm, "swing": swing, "source_ohm": source_ohm,
-            "vcm_v": vcm, "tmax": f"{1 / (steps_a_cycle * freq):.4g}"}
+# node, division ratio and period tolerance of each checked stage
+STAGES = (("v(d4c)", 4, 0.05), ("v(d8)", 8, 0.03), ("v(d16)", 16, 0.02), ("v(fb)", 32, 0.01))
 
 
-def load(folder):
-    with open(folder / "waves.txt") as handle:
-        names = handle.readline().lower().split()
-    data = np.loadtxt(folder / "waves.txt", skiprows=1)
+class MeasureError(ValueError):
+    pass
+
+
+# ---------------------------------------------------------------- waveform file
+
+def load(path):
+    """Named columns of a wrdata file with one scale column and a header."""
+    path = Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as error:
+        raise MeasureError(f"{path}: cannot read ({error.strerror})") from error
+    if len(lines) < 3:
+        raise MeasureError(f"{path}: {len(lines)} lines, a header and two rows needed")
+    names = lines[0].lower().split()
+    try:
+        data = np.array([[float(field) for field in line.split()] for line in lines[1:]])
+    except ValueError:
+        raise MeasureError(f"{path}: a row is not numeric or has the wrong length") from None
+    if data.ndim != 2 or data.shape[1] != len(names):
+        raise MeasureError(f"{path}: rows do not match the {len(names)} names of the header")
+    if not np.all(np.isfinite(data)) or np.any(np.diff(data[:, 0]) <= 0):
+        raise MeasureError(f"{path}: non-finite value or time that does not increase")
     return {name: data[:, index] for index, name in enumerate(names)}
+
+
+def column(waves, name):
+    if name not in waves:
+        raise MeasureError(f"no vector {name}")
+    return waves[name]
 
 
 # ---------------------------------------------------------------- waveform checks
 
-def edges(time, wave, rising=True):
+def edges(time, wave, half, rising=True):
+    """Interpolated crossings of half; rising, falling (False) or both (None)."""
     above = wave >= half
     index = np.nonzero(above[1:] != above[:-1])[0]
     if rising is not None:
@@ -54,8 +82,8 @@ def edges(time, wave, rising=True):
     return time[index] + fraction * (time[index + 1] - time[index])
 
 
-def periods_ok(time, wave, expected, start, tolerance):
-    rises = edges(time, wave)
+def periods_ok(time, wave, expected, start, tolerance, half):
+    rises = edges(time, wave, half)
     rises = rises[rises >= start]
     if len(rises) < 3:
         return False
@@ -67,94 +95,147 @@ def average(time, wave, start):
     return np.trapezoid(wave[keep], time[keep]) / (time[keep][-1] - time[keep][0])
 
 
-# ---------------------------------------------------------------- review case
-
-def chain_run(ghz):
-    freq = ghz * 1e9
-    out_period = 32 / freq
-    stop = (settle_cycles + check_cycles) * out_period
-    name = f"chain_{ghz * 1000:.0f}mhz"
-    _, folder, seconds = spicerun.plain("div_chain", name, {**drive(freq), "stop": f"{stop:.4g}"})
-    waves = load(folder)
-
-    time = waves["time"]
-    start = settle_cycles * out_period - 0.5 / freq
-    ok = all(periods_ok(time, waves[node], ratio / freq, start, tolerance)
-             for node, ratio, tolerance in (("v(d4c)", 4, 0.05), ("v(d8)", 8, 0.03),
-                                            ("v(d16)", 16, 0.02), ("v(fb)", 32, 0.01)))
-    ok = ok and waves["v(fb)"][time >= start].min() < 0.2 * vdd and waves["v(fb)"][time >= start].max() > 0.8 * vdd
-    result = {
-        "ok": ok,
-        "seconds": seconds,
-        "supply_ma": -1e3 * average(time, waves["i(vdd)"], start),
-        "tail_ua": 1e6 * sum(average(time, waves[key], start) for key in waves if key.startswith("@m.x1.xmt")),
-    }
-    print(f"# {ghz:.4f} GHz {'divides' if ok else 'fails'} ({seconds:.0f} s)")
-    return result
+def divides(waves, freq, start, vdd):
+    """True when every stage runs at its ratio and fb swings rail to rail."""
+    time = column(waves, "time")
+    fb = column(waves, "v(fb)")[time >= start]
+    if not all(periods_ok(time, column(waves, node), ratio / freq, start, tolerance, vdd / 2)
+               for node, ratio, tolerance in STAGES):
+        return False
+    return bool(fb.min() < 0.2 * vdd and fb.max() > 0.8 * vdd)
 
 
-def band_edge(inside, outside):
-    for _ in range(bisect_steps):
+def range_end(divides_at, inside, outside, steps=BISECT_STEPS):
+    """Last dividing frequency from inside towards outside.
+
+    Returns the frequency and whether it is only a bound: when the chain
+    still divides at outside, the true end lies beyond the checked range.
+    """
+    if divides_at(outside):
+        return outside, True
+    for _ in range(steps):
         middle = round((inside + outside) / 2, 4)
-        if chain_run(middle)["ok"]:
+        if divides_at(middle):
             inside = middle
         else:
             outside = middle
-    return inside
+    return inside, False
 
 
-runs = {ghz: chain_run(ghz) for ghz in coarse_ghz}
-if runs[4.0]["ok"]:
-    position = coarse_ghz.index(4.0)
-    low = position
-    while low > 0 and runs[coarse_ghz[low - 1]]["ok"]:
-        low -= 1
-    high = position
-    while high < len(coarse_ghz) - 1 and runs[coarse_ghz[high + 1]]["ok"]:
-        high += 1
-    fmin = coarse_ghz[low] if low == 0 else band_edge(coarse_ghz[low], coarse_ghz[low - 1])
-    last = len(coarse_ghz) - 1
-    fmax = coarse_ghz[high] if high == last else band_edge(coarse_ghz[high], coarse_ghz[high + 1])
-else:
-    fmin = fmax = 0.0
+# ---------------------------------------------------------------- lock timing
 
-spicerun.emit("cml_tail_ua", runs[4.0]["tail_ua"])
-spicerun.emit("div_fmin_ghz", fmin)
-spicerun.emit("div_fmax_ghz", fmax)
-spicerun.emit("div_ma", runs[4.0]["supply_ma"])
-
-# ---------------------------------------------------------------- lock detector case
-
-period = 1e-6 / ref_mhz
-freq = 32 / period
-stop = 3 * period + lock_clk_cycles * 2 * period
+def fb_delay(waves, period, edge, half):
+    """Reference delay that puts ref's mid-edge on fb's last rise."""
+    rises = edges(column(waves, "time"), column(waves, "v(fb)"), half)
+    if len(rises) < 2:
+        raise MeasureError(f"fb rose {len(rises)} times in the phase run")
+    return (rises[-1] - edge / 2) % period
 
 
-def lock_run(name, delay):
-    values = {**drive(freq), "ref_delay": f"{delay:.5g}", "ref_edge": f"{ref_edge_ps}p",
-              "ref_period": f"{period:.5g}", "stop": f"{stop:.4g}"}
-    _, folder, _ = spicerun.plain("div_lock", name, values, stdcells=True)
-    return load(folder)
+def lock_timing(waves, start, half):
+    """ref to fb offset, smallest clk to fbq clearance and mean fbq lag."""
+    time = column(waves, "time")
+    ref_rises = edges(time, column(waves, "v(ref)"), half)
+    fb_rises = edges(time, column(waves, "v(fb)"), half)
+    fbq_rises = edges(time, column(waves, "v(fbq)"), half)
+    fbq_edges = edges(time, column(waves, "v(fbq)"), half, rising=None)
+    clk_rises = edges(time, column(waves, "v(clk)"), half)
+    clk_rises = clk_rises[clk_rises >= start]
+    fb_checked = fb_rises[fb_rises >= start]
+    if len(ref_rises) == 0 or len(fb_checked) == 0 or len(clk_rises) == 0 or len(fbq_edges) == 0:
+        raise MeasureError("no ref, fb, clk or fbq edge in the checked window")
+
+    offset = min(abs(fb_rises[-1] - ref) for ref in ref_rises)
+    clear = min(np.min(np.abs(fbq_edges - rise)) for rise in clk_rises)
+    lags = [fbq_rises[fbq_rises > rise][0] - rise for rise in fb_checked if np.any(fbq_rises > rise)]
+    if not lags:
+        raise MeasureError("no fbq rise after a checked fb rise")
+    return offset, clear, float(np.mean(lags))
 
 
-waves = lock_run("lock_phase", 0.0)
-fb_rises = edges(waves["time"], waves["v(fb)"])
-delay = (fb_rises[-1] - ref_edge_ps * 1e-12 / 2) % period
+# ---------------------------------------------------------------- runs
 
-waves = lock_run("lock", delay)
-time = waves["time"]
-start = 3 * period
-ref_rises = edges(time, waves["v(ref)"])
-fb_rises = edges(time, waves["v(fb)"])
-fbq_rises = edges(time, waves["v(fbq)"])
-fbq_edges = edges(time, waves["v(fbq)"], rising=None)
-clk_rises = edges(time, waves["v(clk)"])
-clk_rises = clk_rises[clk_rises >= start]
+def drive(freq):
+    """Parameters of the tank drive shared by both decks."""
+    return {"freq": f"{freq:.6g}", "tank_cm": TANK_CM, "swing": SWING, "source_ohm": SOURCE_OHM,
+            "vcm_v": VCM, "tmax": f"{1 / (STEPS_A_CYCLE * freq):.4g}"}
 
-offset = min(abs(fb_rises[-1] - ref) for ref in ref_rises)
-clear = min(np.min(np.abs(fbq_edges - rise)) for rise in clk_rises)
-lags = [fbq_rises[fbq_rises > rise][0] - rise for rise in fb_rises[fb_rises >= start] if np.any(fbq_rises > rise)]
 
-spicerun.emit("ref_fb_offset_ps", offset * 1e12)
-spicerun.emit("fbq_clear_ns", clear * 1e9)
-spicerun.emit("fbq_lag_ns", np.mean(lags) * 1e9)
+class Bench:
+    def __init__(self):
+        self.vdd = spicerun.corner()["vdd"]
+        self.cpu = 0.0
+        self.chains = {}
+
+    def chain_run(self, ghz):
+        if ghz in self.chains:
+            return self.chains[ghz]
+        freq = ghz * 1e9
+        out_period = 32 / freq
+        stop = (SETTLE_CYCLES + CHECK_CYCLES) * out_period
+        name = f"chain_{ghz * 1000:.0f}mhz"
+        _, folder, seconds = spicerun.plain("div_chain", name, {**drive(freq), "stop": f"{stop:.4g}"})
+        self.cpu += seconds
+        waves = load(folder / "waves.txt")
+
+        time = column(waves, "time")
+        start = SETTLE_CYCLES * out_period - 0.5 / freq
+        tails = [key for key in waves if key.startswith("@m.x1.xmt")]
+        if len(tails) != 2:
+            raise MeasureError(f"{name}: {len(tails)} tail currents in the waves, 2 expected")
+        result = {
+            "ok": divides(waves, freq, start, self.vdd),
+            "supply_ma": -1e3 * average(time, column(waves, "i(vdd)"), start),
+            "tail_ua": 1e6 * sum(average(time, waves[key], start) for key in tails),
+        }
+        print(f"# {ghz:.4f} GHz {'divides' if result['ok'] else 'fails'} ({seconds:.0f} s)")
+        self.chains[ghz] = result
+        return result
+
+    def divides_at(self, ghz):
+        return self.chain_run(ghz)["ok"]
+
+    def lock_run(self, name, delay, cycles):
+        period = 1e-6 / REF_MHZ
+        values = {**drive(32 / period), "ref_delay": f"{delay:.5g}", "ref_edge": f"{REF_EDGE_PS}p",
+                  "ref_period": f"{period:.5g}", "stop": f"{cycles * period:.4g}"}
+        _, folder, seconds = spicerun.plain("div_lock", name, values, stdcells=True)
+        self.cpu += seconds
+        return load(folder / "waves.txt")
+
+
+def main():
+    bench = Bench()
+    half = bench.vdd / 2
+
+    # dividing range
+    review = bench.chain_run(REVIEW_GHZ)
+    spicerun.emit("cml_tail_ua", review["tail_ua"])
+    spicerun.emit("div_ma", review["supply_ma"])
+    if not review["ok"]:
+        raise MeasureError(f"the chain does not divide at {REVIEW_GHZ} GHz")
+    fmin, fmin_bound = range_end(bench.divides_at, REVIEW_GHZ, RANGE_LOW_GHZ)
+    fmax, fmax_bound = range_end(bench.divides_at, REVIEW_GHZ, RANGE_HIGH_GHZ)
+    spicerun.emit("div_fmin_ghz", fmin)
+    spicerun.emit("div_fmin_bound", int(fmin_bound))
+    spicerun.emit("div_fmax_ghz", fmax)
+    spicerun.emit("div_fmax_bound", int(fmax_bound))
+
+    # lock detector case
+    period = 1e-6 / REF_MHZ
+    waves = bench.lock_run("lock_phase", 0.0, PHASE_CYCLES)
+    delay = fb_delay(waves, period, REF_EDGE_PS * 1e-12, half)
+    waves = bench.lock_run("lock", delay, LOCK_START + 2 * LOCK_CLK_CYCLES)
+    offset, clear, lag = lock_timing(waves, LOCK_START * period, half)
+    spicerun.emit("ref_fb_offset_ps", offset * 1e12)
+    spicerun.emit("fbq_clear_ns", clear * 1e9)
+    spicerun.emit("fbq_lag_ns", lag * 1e9)
+    spicerun.emit("cpu_s", bench.cpu)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spicerun.SimulationError, MeasureError) as error:
+        print(f"div: {error}", file=sys.stderr)
+        sys.exit(1)

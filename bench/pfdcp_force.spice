@@ -15,6 +15,7 @@ control voltage forced to a tap with the detector off
 .param edge=30p
 .param settle=1u
 .param window=20n
+.param tmax=1n
 
 .func bit(value, place) {floor(value/pow(2, place)) - 2*floor(value/pow(2, place + 1))}
 
@@ -59,8 +60,12 @@ Xtap   vreg t2 t1 t0 force vctrl 0  vtap
 .ic v(vctrl)={vstart} v(xlpf.mid)={vstart} v(xcp.dummy)={vstart}
 
 * ---------------------------------------------------------------- measures
+* The detector is off, so only the clock edges need short steps, and the
+* step control gives them those. Between edges vctrl settles with a time
+* constant of hundreds of nanoseconds, which tmax of 1 ns follows closely.
 
-.tran 50p {settle + window}
+.options klu
+.tran 50p {settle + window} 0 {tmax}
 .meas tran vlow   min v(vctrl) from={settle} to={settle + window}
 .meas tran vhigh  max v(vctrl) from={settle} to={settle + window}
 .meas tran irefcp avg i(VIREF) from={settle} to={settle + window}
