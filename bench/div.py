@@ -29,9 +29,9 @@ PHASE_CYCLES    = 3         # reference cycles of the run that finds fb's phase
 LOCK_START      = 2         # reference cycles before the lock checks
 LOCK_CLK_CYCLES = 2
 
-# Every stage holds its period from about 0.6 output cycles and fb's phase,
-# the clearance and the lag repeat to 0.5 ps from the second reference
-# cycle, so one settling cycle and short lock runs are enough.
+# Every stage holds its period within 0.75 output cycles of the start, and
+# fb's phase, the clearance and the lag repeat to within 1 ps from the
+# second reference cycle, so one settling cycle and short lock runs are enough.
 
 # node, division ratio and period tolerance of each checked stage
 STAGES = (("v(d4c)", 4, 0.05), ("v(d8)", 8, 0.03), ("v(d16)", 16, 0.02), ("v(fb)", 32, 0.01))
