@@ -6,16 +6,16 @@
 import argparse
 import os
 import re
+import resource
 import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import spicerun
-from vco import STEPS_V, band_curve, control_capacitance, plateau_cycles, standin_supply
+from vco import STEPS_V, band_bits, band_curve, control_capacitance, plateau_cycles, standin_supply
 
 ROOT = spicerun.ROOT
 
@@ -23,11 +23,13 @@ ROOT = spicerun.ROOT
 
 BANDS          = range(16)
 CODES          = range(32)
+RESET_CODE     = 11
 PUMP_GRID_V    = [round(0.35 + 0.1 * k, 2) for k in range(12)]
 TAP_V          = 0.40 + 3 / 7
 TARGET_HZ      = 4.0e9
 PFD_OFFSETS_PS = (0.0, 20.0)
-WORKERS        = 2
+FAR_CELSIUS    = (-40.0, 105.0)
+RAMP_CYCLES    = 12500
 
 
 # ---------------------------------------------------------------- log tables
@@ -106,15 +108,20 @@ def loop_filter():
 
 # ---------------------------------------------------------------- pump
 
-def pump():
-    _, log, _, seconds = plain("model_pump", "pump", table_file="pump.txt")
-    up = table(log, "pump_up")
-    down = table(log, "pump_down")
-    for name, rows in (("up", up), ("down", down)):
-        missing = [code for code in CODES if len(rows.get(str(code), [])) != len(PUMP_GRID_V)]
-        if missing:
-            raise spicerun.SimulationError(f"pump {name} rows missing or short for codes {missing}")
-    return ({code: up[str(code)] for code in CODES}, {code: down[str(code)] for code in CODES}), seconds
+def pump(codes):
+    """Up and down tables of the given codes, as ({code: [A]}, {code: [A]}), and the CPU seconds."""
+    up, down, seconds = {}, {}, 0.0
+    for code in sorted(set(codes)):
+        _, log, _, cpu = plain("model_pump", f"pump{code:02d}", {"code": code}, table_file="pump.txt")
+        seconds += cpu
+        rows = table(log, "pump_")
+        if rows.get("bits") != [code]:
+            raise spicerun.SimulationError(f"pump run for code {code} set bits {rows.get('bits')}")
+        for name in ("up", "down"):
+            if len(rows.get(name, [])) != len(PUMP_GRID_V):
+                raise spicerun.SimulationError(f"pump {name} row of code {code} missing or short")
+        up[code], down[code] = rows["up"], rows["down"]
+    return (up, down), seconds
 
 
 # ---------------------------------------------------------------- detector
@@ -128,10 +135,12 @@ def reset_pulse(figures):
 
 
 def detector(pump_up, pump_down):
-    """Reset pulse, window delay and the fb skew that the model's pump tables leave over."""
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        runs = list(pool.map(lambda offset: plain("model_pfd", f"pfd{offset:.0f}", {"offset": f"{offset}p"}),
-                             PFD_OFFSETS_PS))
+    """Reset pulse, window delay and the fb skew that the model's pump tables leave over.
+
+    Both runs end with a reference edge that fb does not follow, and the
+    first gives the window delay from it.
+    """
+    runs = [plain("model_pfd", f"pfd{offset:.0f}", {"offset": f"{offset}p"}) for offset in PFD_OFFSETS_PS]
     (first, _, _, s0), (second, _, _, s1) = runs
     seconds = s0 + s1
     reset = reset_pulse(first)
@@ -144,14 +153,15 @@ def detector(pump_up, pump_down):
 
     # The model's own tables give an offset from the up and down mismatch at
     # 0.9 V; the rest is timing skew inside the detector.
-    up = np.interp(0.9, PUMP_GRID_V, pump_up[11])
-    down = np.interp(0.9, PUMP_GRID_V, pump_down[11])
+    up = np.interp(0.9, PUMP_GRID_V, pump_up[RESET_CODE])
+    down = np.interp(0.9, PUMP_GRID_V, pump_down[RESET_CODE])
     skew = reset * (down - up) / up - offset
 
-    win, _, _, s2 = plain("model_win", "win")
-    window = win["winrise"] - win["uprise"]
+    window = first["winrise"] - first["lateup"]
+    if window <= 0:
+        raise spicerun.SimulationError(f"win rose {window * 1e12:.1f} ps after up")
     return {"reset": reset, "offset": offset, "skew": skew, "window": window,
-            "win_lock": int(first["winmax"] > spicerun.corner()["vdd"] / 2)}, seconds + s2
+            "win_lock": int(first["winmax"] > spicerun.corner()["vdd"] / 2)}, seconds
 
 
 # ---------------------------------------------------------------- taps
@@ -238,8 +248,7 @@ def dividers():
 def oscillator():
     """Band curves, the control node's capacitance and DC current near lock."""
     supply, cpu = standin_supply()
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        results = list(pool.map(lambda code: band_curve(code, supply), BANDS))
+    results = [band_curve(code, supply) for code in BANDS]
     curves = {code: [f * 1e9 for _, f in curve] for code, (curve, _) in zip(BANDS, results)}
     cpu += sum(seconds for _, seconds in results)
 
@@ -278,6 +287,7 @@ def input_file(path, where, fit, pump_tables, pfd, tap_v, tap_r, start, delay, c
         line("supply_voltage", where["vdd"], "V"),
         line("reference_frequency", 125e6, "Hz"),
         line("divide_ratio", 32, "1"),
+        line("temperature", where["temp"], "C"),
         line("filter_r", r, "ohm"),
         line("filter_c1", c1, "F"),
         line("filter_c2", c2, "F"),
@@ -286,8 +296,8 @@ def input_file(path, where, fit, pump_tables, pfd, tap_v, tap_r, start, delay, c
         line("control_current", osc["current"], "A"),
         line("pump_voltage", PUMP_GRID_V, "V"),
     ]
-    lines += [line(f"pump_up_{code:02d}", up[code], "A") for code in CODES]
-    lines += [line(f"pump_down_{code:02d}", down[code], "A") for code in CODES]
+    lines += [line(f"pump_up_{code:02d}", up[code], "A") for code in sorted(up)]
+    lines += [line(f"pump_down_{code:02d}", down[code], "A") for code in sorted(down)]
     lines += [
         line("pfd_reset", pfd["reset"], "s"),
         line("pfd_skew", pfd["skew"], "s"),
@@ -303,16 +313,86 @@ def input_file(path, where, fit, pump_tables, pfd, tap_v, tap_r, start, delay, c
     Path(path).write_text("\n".join(lines) + "\n")
 
 
+# ---------------------------------------------------------------- temperature drift
+# The band that calibration chose is swept again on the same deck at the
+# middle and the far end of the ramp, with stand-in sources from the bias
+# and regulator at that temperature and the plateau shift of the corner.
+# pll_ctrl keeps its band while it runs, and the model refuses any other
+# band off the corner's temperature, so a band tracker in the logic would
+# need its neighbours added here.
+
+def drift_temperatures(celsius):
+    """Middle and far end of the ramp from the corner's temperature to the other extreme."""
+    far = max(FAR_CELSIUS, key=lambda end: abs(end - celsius))
+    return (celsius + far) / 2, far
+
+
+def temperature_file(celsius):
+    """An include that sets the circuit temperature, read after the corner's header."""
+    path = spicerun.corner()["dir"] / f"celsius_{celsius:g}.spice"
+    path.write_text(f"* drift temperature\n.temp {celsius:g}\n")
+    return path
+
+
+def drift_bands(band):
+    return [band]
+
+
+def drift_curves(band, shift):
+    """{celsius: {code: curve in Hz}} of the drift bands, and the CPU seconds."""
+    where = spicerun.corner()
+    curves, cpu = {}, 0.0
+    for celsius in drift_temperatures(where["temp"]):
+        extra = [temperature_file(celsius)]
+        label = f"{celsius:g}C"
+        figures, _, seconds = spicerun.plain("vco_supply", f"supply_{label}", extra=extra)
+        cpu += seconds
+        supply = {"vreg_v": f"{figures['vreg_dc']:.5f}", "iref_a": f"{figures['iref_vco']:.5g}"}
+        curves[celsius] = {}
+        for code in drift_bands(band):
+            figures, _, seconds = spicerun.plain("vco_band", f"band{code:02d}_{label}", {**supply, **band_bits(code)},
+                                                 extra=extra)
+            cpu += seconds
+            curves[celsius][code] = [point + shift for point in swept_curve(figures)]
+    return curves, cpu
+
+
+def swept_curve(figures):
+    """Frequencies in Hz of one band sweep, checked against STEPS_V."""
+    try:
+        swept = [figures[f"volts{index}"] for index in range(len(STEPS_V))]
+        points = [figures[f"point{index}"] for index in range(len(STEPS_V))]
+    except KeyError as missing:
+        raise spicerun.SimulationError(f"band sweep printed no {missing}") from None
+    if any(abs(a - b) > 1e-4 for a, b in zip(swept, STEPS_V)):
+        raise spicerun.SimulationError(f"vco_band sweeps {swept}, not STEPS_V")
+    return points
+
+
+def drift_lines(where, curves):
+    """Input lines of the drift curves, in the order of the ramp."""
+    line = lambda name, values, unit: f"{name:<22} " + " ".join(f"{v:.7g}" for v in np.atleast_1d(values)) + f"  {unit}"
+    temperatures = list(curves)
+    bands = sorted(curves[temperatures[0]])
+    lines = [f"# band curves off the corner's temperature, schematic block runs of bench model at {where['name']}",
+             line("drift_temperature", temperatures, "C"),
+             line("drift_band", bands, "1")]
+    for index, celsius in enumerate(temperatures, 1):
+        lines += [line(f"band_{code:02d}_t{index}", curves[celsius][code], "Hz") for code in bands]
+    return lines
+
+
 # ---------------------------------------------------------------- model runs
 
-def build_model(rtl_dir, folder):
-    """The model binaries, built in the run folder from pll_ctrl in rtl_dir."""
+def build_model(rtl_dir, folder, preset=True):
+    """The model binaries, built in the run folder from pll_ctrl in rtl_dir; the preset one only when asked."""
+    targets = [f"{folder}/pllmodel"] + ([f"{folder}/pllmodel_preset"] if preset else [])
     result = subprocess.run(["make", "-C", str(ROOT / "model"), f"RTL_DIR={Path(rtl_dir).resolve()}",
-                             f"BUILD={folder}", "all"],
+                             f"BUILD={folder}", *targets],
                             stdout=subprocess.PIPE, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
     if result.returncode != 0:
         raise spicerun.SimulationError("model build failed:\n" + result.stdout.decode(errors="replace")[-3000:])
-    return folder / "pllmodel", folder / "pllmodel_preset"
+    return folder / "pllmodel", (folder / "pllmodel_preset" if preset else None)
 
 
 def run_model(binary, arguments):
@@ -327,21 +407,14 @@ def run_model(binary, arguments):
 def measure_blocks():
     """Every block run that the model needs at this corner, with their figures printed."""
     where = spicerun.corner()
-    blocks, cpu = {"where": where}, 0.0
-    blocks["fit"], seconds = loop_filter()
-    cpu += seconds
-    blocks["pump"], seconds = pump()
-    cpu += seconds
-    blocks["pfd"], seconds = detector(*blocks["pump"])
-    cpu += seconds
-    blocks["tap_v"], blocks["tap_r"], seconds = taps()
-    cpu += seconds
-    blocks["start"], vreg_end, seconds = regulator()
-    cpu += seconds
-    blocks["delay"], stages, blocks["clock"], blocks["lag"], seconds = dividers()
-    cpu += seconds
-    blocks["osc"], seconds = oscillator()
-    cpu += seconds
+    blocks, cpu = {"where": where}, {}
+    blocks["fit"], cpu["lpf"] = loop_filter()
+    blocks["pump"], cpu["pump"] = pump([RESET_CODE])
+    blocks["pfd"], cpu["pfd"] = detector(*blocks["pump"])
+    blocks["tap_v"], blocks["tap_r"], cpu["vtap"] = taps()
+    blocks["start"], vreg_end, cpu["ldo"] = regulator()
+    blocks["delay"], stages, blocks["clock"], blocks["lag"], cpu["div"] = dividers()
+    blocks["osc"], cpu["vco"] = oscillator()
 
     r, c1, c2, error = blocks["fit"]
     up, down = blocks["pump"]
@@ -351,8 +424,8 @@ def measure_blocks():
     spicerun.emit("filter_c1_pf", c1 * 1e12)
     spicerun.emit("filter_c2_pf", c2 * 1e12)
     spicerun.emit("filter_fit_error_pct", error * 100)
-    spicerun.emit("pump_up_11_ua", np.interp(0.9, PUMP_GRID_V, up[11]) * 1e6)
-    spicerun.emit("pump_down_11_ua", np.interp(0.9, PUMP_GRID_V, down[11]) * 1e6)
+    spicerun.emit("pump_up_11_ua", np.interp(0.9, PUMP_GRID_V, up[RESET_CODE]) * 1e6)
+    spicerun.emit("pump_down_11_ua", np.interp(0.9, PUMP_GRID_V, down[RESET_CODE]) * 1e6)
     spicerun.emit("pfd_reset_ps", pfd["reset"] * 1e12)
     spicerun.emit("pfd_offset_ps", pfd["offset"] * 1e12)
     spicerun.emit("pfd_skew_ps", pfd["skew"] * 1e12)
@@ -369,7 +442,8 @@ def measure_blocks():
     spicerun.emit("cvctrl_low_ff", osc["c_low"] * 1e15)
     spicerun.emit("cvctrl_high_ff", osc["c_high"] * 1e15)
     spicerun.emit("vctrl_current_ua", osc["current"] * 1e6)
-    spicerun.emit("block_cpu_s", cpu)
+    print("# block run cpu, s: " + " ".join(f"{name} {seconds:.1f}" for name, seconds in cpu.items()))
+    spicerun.emit("block_cpu_s", sum(cpu.values()))
     return blocks
 
 
@@ -392,16 +466,35 @@ def step_errors(text):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--rtl", default=os.environ.get("RTL_DIR", str(ROOT / "rtl")), help="pll_ctrl folder")
+    parser.add_argument("--all-codes", action="store_true",
+                        help="measure every pump code, as the logic bench's parameter sets need")
     options = parser.parse_args()
     where = spicerun.corner()
+    started = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
 
     blocks = measure_blocks()
     model_input = where["dir"] / "model_input.txt"
     write_input(model_input, blocks)
+    binary, _ = build_model(options.rtl, where["dir"] / "model", preset=False)
+
+    # ---------------------------------------------------------------- pump codes of the trim
+    # The detector stays disabled through calibration, so the model finds the
+    # trimmed code before it reads any pump table. That code and its two
+    # neighbours are measured, beside the reset code of measure_blocks.
+
+    trimmed, _ = run_model(binary, ["trim", str(model_input)])
+    code = int(trimmed["code"])
+    wanted = CODES if options.all_codes else [code - 1, code, code + 1]
+    (up, down), seconds = pump([c for c in wanted if c in CODES and c not in blocks["pump"][0]])
+    blocks["pump"][0].update(up)
+    blocks["pump"][1].update(down)
+    print(f"# trim: band {int(trimmed['band'])}, code {code}, pump tables of codes "
+          + " ".join(str(c) for c in sorted(blocks["pump"][0])))
+    spicerun.emit("trim_pump_cpu_s", seconds)
+    write_input(model_input, blocks)
 
     # ---------------------------------------------------------------- model
 
-    binary, _ = build_model(options.rtl, where["dir"] / "model")
     figures, text = run_model(binary, ["coldstart", str(model_input)])
     print("# model: " + " ".join(line.lstrip("# ") for line in text.splitlines() if line.startswith("#")))
     for name, value in figures.items():
@@ -413,6 +506,30 @@ def main():
         shifted, _ = run_model(binary, ["coldstart", str(model_input), "--code-offset", str(offset)])
         if f"bw{suffix}_mhz" in shifted:
             spicerun.emit(f"bw{suffix}_code_{label}_mhz", shifted[f"bw{suffix}_mhz"])
+
+    # ---------------------------------------------------------------- temperature drift
+    # Calibrated and locked at the corner's temperature, then ramped to the
+    # other extreme over RAMP_CYCLES reference cycles (100 us), over 100 times
+    # the loop's settling time, so the loop follows the drift quasi-statically.
+
+    if not figures.get("sequencer"):
+        raise spicerun.SimulationError("the drift case needs pll_ctrl's calibration sequencer")
+    band = int(figures["band"])
+    curves, seconds = drift_curves(band, blocks["osc"]["shift"])
+    spicerun.emit("drift_block_cpu_s", seconds)
+    at_tap = {where["temp"]: np.interp(TAP_V, STEPS_V, blocks["osc"]["curves"][band])}
+    at_tap.update({celsius: np.interp(TAP_V, STEPS_V, curves[celsius][band]) for celsius in curves})
+    print(f"# band {band} at the search tap: " + ", ".join(f"{celsius:g} C {f * 1e-9:.4f} GHz"
+                                                       for celsius, f in sorted(at_tap.items())))
+    spicerun.emit("drift_tap_mhz", (max(at_tap.values()) - min(at_tap.values())) * 1e-6)
+
+    drift_input = where["dir"] / "model_input_drift.txt"
+    drift_input.write_text(model_input.read_text() + "\n".join(drift_lines(where, curves)) + "\n")
+    drifted, text = run_model(binary, ["drift", str(drift_input), "--ramp-cycles", str(RAMP_CYCLES)])
+    print("# model: " + " ".join(line.lstrip("# ") for line in text.splitlines() if line.startswith("#")))
+    for name, value in drifted.items():
+        spicerun.emit(name, value)
+    spicerun.emit("cpu_s", resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - started)
 
 
 if __name__ == "__main__":

@@ -14,6 +14,7 @@ sys.path.insert(0, str(ROOT / "bench"))
 import logic
 import model
 import spicerun
+import vco
 
 PARAMETERS = ROOT / "tests" / "cases" / "model_input_tt.txt"
 
@@ -198,3 +199,137 @@ def test_shift_for_puts_the_nearest_band_at_the_error():
 def test_gain_check_both_ways(measured, true, passes):
     figures = {"sequencer": 1, "kvco_measured_mhz_per_v": measured, "kvco_true_mhz_per_v": true}
     assert (logic.gain_check(figures) == []) == passes
+
+
+# ---------------------------------------------------------------- temperature drift
+
+def drift_case(shifts=((66, 10e6), (105, 25e6)), bands=(5, 6, 7)):
+    """The typed-in tt set with the bands around its lock band moved by a known step at each temperature."""
+    text = PARAMETERS.read_text()
+    curves = {line.split()[0]: [float(v) for v in line.split()[1:-1]]
+              for line in text.splitlines() if line.startswith("band_")}
+    lines = ["temperature 27 C", "drift_temperature " + " ".join(str(c) for c, _ in shifts) + " C",
+             "drift_band " + " ".join(str(b) for b in bands) + " 1"]
+    for index, (_, shift) in enumerate(shifts, 1):
+        lines += [f"band_{b:02d}_t{index} " + " ".join(f"{f + shift:.7g}" for f in curves[f"band_{b:02d}"]) + " Hz"
+                  for b in bands]
+    return text + "\n".join(lines) + "\n"
+
+
+def test_drift_ramp_follows_the_band(binary, tmp_path):
+    path = tmp_path / "drift.txt"
+    path.write_text(drift_case())
+    result = run(binary, "drift", path, "--ramp-cycles", 2500)
+    assert result.returncode == 0, result.stderr.decode()
+    figures = spicerun.figures(result.stdout.decode())
+    assert figures["drift_locked"] == 1
+    assert figures["drift_to_c"] == 105
+    assert figures["drift_band"] == 6
+
+    # 25 MHz faster at 105 C, so the loop settles where the 27 C curve gives 3.975 GHz
+    grid, bands, _ = logic.read_parameters(PARAMETERS)
+    assert figures["drift_start_v"] == pytest.approx(np.interp(4e9, bands[6], grid), abs=5e-3)
+    assert figures["drift_vctrl_v"] == pytest.approx(np.interp(4e9 - 25e6, bands[6], grid), abs=5e-3)
+    assert figures["drift_vctrl_v"] < figures["drift_start_v"]
+    assert 3 < figures["drift_bw_mhz"] < 5
+
+
+def test_drift_beyond_the_band_loses_lock(binary, tmp_path):
+    path = tmp_path / "drift.txt"
+    path.write_text(drift_case(shifts=((66, 80e6), (105, 160e6))))
+    figures = spicerun.figures(run(binary, "drift", path, "--ramp-cycles", 2500).stdout.decode())
+    assert figures["drift_locked"] == 0
+    assert "drift_bw_mhz" not in figures
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda text: text.replace("band_06_t2 3.", "band_06_t2 3x"), "is not a number"),
+    (lambda text: "\n".join(line for line in text.splitlines() if not line.startswith("band_07_t1")),
+     "band_07_t1: missing"),
+    (lambda text: text.replace("drift_temperature 66 105 C", "drift_temperature 27.5 105 C"), "differ by 1 C"),
+    (lambda text: text.replace("drift_band 5 6 7 1", "drift_band 5 6 6.5 1"), "whole"),
+    (lambda text: text.replace("drift_temperature 66 105 C", ""), "without drift_temperature"),
+    (lambda text: text.replace("temperature 27 C", ""), "temperature: missing"),
+])
+def test_garbled_drift_input_is_refused(binary, tmp_path, change, message):
+    path = tmp_path / "drift.txt"
+    path.write_text(change(drift_case()))
+    result = run(binary, "drift", path)
+    assert result.returncode == 2
+    assert message in result.stderr.decode()
+
+
+def test_drift_needs_curves_of_the_running_band(binary, tmp_path):
+    path = tmp_path / "drift.txt"
+    path.write_text(drift_case(bands=(2, 3)))
+    result = run(binary, "drift", path, "--ramp-cycles", 2500)
+    assert result.returncode == 1
+    assert "band 6 has no curve" in result.stderr.decode()
+
+
+@pytest.mark.parametrize("celsius, expected", [(27, (66, 105)), (105, (32.5, -40)), (-40, (32.5, 105))])
+def test_drift_runs_to_the_far_extreme(celsius, expected):
+    assert model.drift_temperatures(celsius) == expected
+
+
+def test_swept_curve_refuses_a_missing_or_moved_point():
+    figures = {f"volts{k}": v for k, v in enumerate(vco.STEPS_V)}
+    figures.update({f"point{k}": 4e9 + k * 1e6 for k in range(len(vco.STEPS_V))})
+    assert model.swept_curve(figures)[3] == 4.003e9
+    with pytest.raises(spicerun.SimulationError):
+        model.swept_curve({key: value for key, value in figures.items() if key != "point5"})
+    with pytest.raises(spicerun.SimulationError):
+        model.swept_curve(dict(figures, volts4=0.9))
+
+
+# ---------------------------------------------------------------- pump codes
+
+def pump_log(code, up=None, down=None):
+    up = up if up is not None else [200e-6] * len(model.PUMP_GRID_V)
+    down = down if down is not None else [201e-6] * len(model.PUMP_GRID_V)
+    return (f"pump_bits : {code}\npump_up : " + " ".join(map(str, up)) + "\npump_down : "
+            + " ".join(map(str, down)) + "\n")
+
+
+def test_pump_reads_each_code(monkeypatch):
+    monkeypatch.setattr(model, "plain", lambda deck, name, values, table_file: (
+        {}, pump_log(values["code"], up=[values["code"] * 1e-5] * len(model.PUMP_GRID_V)), None, 2.0))
+    (up, down), seconds = model.pump([4, 3, 4])
+    assert sorted(up) == [3, 4]
+    assert up[4][0] == pytest.approx(4e-5)
+    assert down[3][0] == pytest.approx(201e-6)
+    assert seconds == 4.0
+
+
+@pytest.mark.parametrize("log", [
+    pump_log(5),
+    pump_log(4, up=[1e-4] * 3),
+    "pump_bits : 4\npump_up : " + " ".join(["1e-4"] * len(model.PUMP_GRID_V)) + "\n",
+])
+def test_pump_refuses_a_wrong_code_or_short_row(monkeypatch, log):
+    monkeypatch.setattr(model, "plain", lambda deck, name, values, table_file: ({}, log, None, 1.0))
+    with pytest.raises(spicerun.SimulationError):
+        model.pump([4])
+
+
+def test_model_runs_on_the_codes_it_was_given(binary, tmp_path):
+    kept = ("pump_up_05", "pump_down_05", "pump_up_11", "pump_down_11")
+    text = "\n".join(line for line in PARAMETERS.read_text().splitlines()
+                     if not line.startswith("pump_") or line.startswith(kept + ("pump_voltage",)))
+    path = tmp_path / "input.txt"
+    path.write_text(text + "\n")
+    trimmed = spicerun.figures(run(binary, "trim", path).stdout.decode())
+    assert trimmed["code"] == 5
+    assert run(binary, "coldstart", path, "--no-bandwidth", 1).returncode == 0
+    result = run(binary, "coldstart", path, "--code-offset", 1, "--no-bandwidth", 1)
+    assert result.returncode == 1
+    assert "pump code 6 has no table" in result.stderr.decode()
+
+
+def test_model_refuses_half_a_pump_code(binary, tmp_path):
+    text = "\n".join(line for line in PARAMETERS.read_text().splitlines() if not line.startswith("pump_down_07"))
+    path = tmp_path / "input.txt"
+    path.write_text(text + "\n")
+    result = run(binary, "coldstart", path)
+    assert result.returncode == 2
+    assert "pump_down_07: missing" in result.stderr.decode()

@@ -83,6 +83,8 @@ public:
         return quantity.values;
     }
 
+    bool has(const std::string &name) const { return quantities_.count(name) > 0; }
+
     double value(const std::string &name, const std::string &unit, double low, double high) const {
         return values(name, unit, low, high, 1)[0];
     }

@@ -52,13 +52,20 @@ struct LoopParameters {
         p.pump.grid = input.values("pump_voltage", "V", 0, 2);
         if (p.pump.grid.size() < 2) throw InputError("pump_voltage: needs two points or more");
         check_rising("pump_voltage", p.pump.grid);
+        // codes the bench did not measure stay empty
+        int measured = 0;
         for (int code = 0; code < 32; ++code) {
-            char name[32];
-            std::snprintf(name, sizeof name, "pump_up_%02d", code);
-            p.pump.up.push_back(input.values(name, "A", 1e-6, 5e-3, p.pump.grid.size()));
-            std::snprintf(name, sizeof name, "pump_down_%02d", code);
-            p.pump.down.push_back(input.values(name, "A", 1e-6, 5e-3, p.pump.grid.size()));
+            char up[32], down[32];
+            std::snprintf(up, sizeof up, "pump_up_%02d", code);
+            std::snprintf(down, sizeof down, "pump_down_%02d", code);
+            p.pump.up.emplace_back();
+            p.pump.down.emplace_back();
+            if (!input.has(up) && !input.has(down)) continue;
+            p.pump.up.back() = input.values(up, "A", 1e-6, 5e-3, p.pump.grid.size());
+            p.pump.down.back() = input.values(down, "A", 1e-6, 5e-3, p.pump.grid.size());
+            ++measured;
         }
+        if (!measured) throw InputError("pump_up_NN: no pump code given");
 
         p.reset_pulse = input.value("pfd_reset", "s", 10e-12, 2e-9);
         p.skew = input.value("pfd_skew", "s", -500e-12, 500e-12);
@@ -80,6 +87,7 @@ struct LoopParameters {
             check_rising(name, curve);
             p.oscillator.bands.push_back(curve);
         }
+        read_drift(input, p.oscillator);
         p.oscillator.prepare();
         return p;
     }
@@ -90,6 +98,39 @@ struct LoopParameters {
     }
 
 private:
+    // Optional: curves of a few bands at other temperatures, for the drift ramp.
+    static void read_drift(const Input &input, Oscillator &osc) {
+        if (input.has("temperature")) osc.celsius = input.value("temperature", "C", -60, 150);
+        if (!input.has("drift_temperature")) {
+            if (input.has("drift_band")) throw InputError("drift_band: given without drift_temperature");
+            return;
+        }
+        if (!input.has("temperature")) throw InputError("temperature: missing, drift curves need it");
+        osc.drift_celsius = input.values("drift_temperature", "C", -60, 150);
+        std::vector<double> all = osc.drift_celsius;
+        all.push_back(osc.celsius);
+        std::sort(all.begin(), all.end());
+        for (size_t k = 1; k < all.size(); ++k)
+            if (!(all[k] - all[k - 1] >= 1)) throw InputError("drift_temperature: temperatures must differ by 1 C or more");
+
+        for (double band : input.values("drift_band", "1", 0, 15)) {
+            if (band != std::floor(band)) throw InputError("drift_band: band numbers must be whole");
+            if (std::count(osc.drift_bands.begin(), osc.drift_bands.end(), int(band)))
+                throw InputError("drift_band: a band given twice");
+            osc.drift_bands.push_back(int(band));
+        }
+        for (size_t t = 0; t < osc.drift_celsius.size(); ++t) {
+            osc.drift.emplace_back();
+            for (int band : osc.drift_bands) {
+                char name[32];
+                std::snprintf(name, sizeof name, "band_%02d_t%zu", band, t + 1);
+                auto curve = input.values(name, "Hz", 1e9, 10e9, osc.grid.size());
+                check_rising(name, curve);
+                osc.drift.back().push_back(curve);
+            }
+        }
+    }
+
     static void check_rising(const std::string &name, const std::vector<double> &values) {
         for (size_t k = 1; k < values.size(); ++k)
             if (!(values[k] > values[k - 1])) throw InputError(name + ": values must rise");
@@ -111,6 +152,7 @@ struct Scenario {
     bool oscillator_on = false;     // oscillator running from time zero (preset runs)
     int code_offset = 0;            // pump code used against the logic's code
     double start_vctrl = NAN;       // preset vctrl, V
+    bool detector_held = false;     // detector stays disabled whatever pfd_en says
 };
 
 // ---------------------------------------------------------------- loop
@@ -410,7 +452,7 @@ private:
             detector.disable();
             reset_pending_ = -1;
             set_window();
-        } else if (out.pfd_en) {
+        } else if (out.pfd_en && !scenario.detector_held) {
             detector.enabled = true;
         }
 

@@ -3,6 +3,7 @@
 // ============================================================================
 
 #include <cstdio>
+#include <algorithm>
 #include <cstdlib>
 #include <map>
 #include <memory>
@@ -20,7 +21,9 @@ const char *USAGE =
     "                 [--fb-stop-us T] [--step-ps P --step-us T] [--reset-us T]\n"
     "                 [--write-us T --write-addr A --write-data D] [--start-phase C] [--code-offset K]\n"
     "                 [--no-bandwidth 1]\n"
-    "       pllmodel step INPUT --band B --code C --vctrl V [--lead-ps P] [--cycles N]\n";
+    "       pllmodel step INPUT --band B --code C --vctrl V [--lead-ps P] [--cycles N]\n"
+    "       pllmodel drift INPUT [--settle-cycles N] [--ramp-cycles N] [--hold-cycles N]\n"
+    "       pllmodel trim INPUT\n";
 
 struct Options {
     std::string mode, input;
@@ -36,7 +39,8 @@ struct Options {
 Options parse(int argc, char **argv) {
     if (argc < 3) throw InputError(USAGE);
     Options options{argv[1], argv[2], {}};
-    if (options.mode != "coldstart" && options.mode != "step") throw InputError(USAGE);
+    if (options.mode != "coldstart" && options.mode != "step" && options.mode != "drift" && options.mode != "trim")
+        throw InputError(USAGE);
     for (int k = 3; k < argc; k += 2) {
         std::string name = argv[k];
         if (name.rfind("--", 0) != 0 || k + 1 >= argc) throw InputError(std::string("bad option ") + name);
@@ -65,6 +69,9 @@ void reshape(LoopParameters &p, const Options &options) {
     double shift = options.get("shift-hz", 0);
     for (auto &curve : osc.bands)
         for (double &f : curve) f += shift;
+    for (auto &set : osc.drift)
+        for (auto &curve : set)
+            for (double &f : curve) f += shift;
     osc.held = options.get("hold-hz", 0);
     osc.prepare();
 }
@@ -137,6 +144,100 @@ int cold_start(LoopParameters p, const Options &options) {
     return 0;
 }
 
+// ---------------------------------------------------------------- calibration alone
+// The detector stays disabled until the sequencer releases vctrl, so the
+// pump carries no current before then and its tables are not read. It is
+// held off after the release too, since the run stops there.
+
+int trim(LoopParameters p) {
+    Scenario scenario;
+    scenario.detector_held = true;
+    VerilatedControl control;
+    if (!control.sequencer()) throw InputError("trim: pll_ctrl has no calibration sequencer");
+    Loop loop(p, scenario, control);
+    while (loop.time < scenario.stop && !loop.out.pfd_en && !loop.out.cal_fail) loop.run_until(loop.time + 50e-9);
+    if (!loop.out.pfd_en && !loop.out.cal_fail) throw std::runtime_error("trim: calibration did not end");
+    emit("trim_us", loop.time * 1e6);
+    emit("cal_fail", loop.out.cal_fail);
+    emit("band", loop.out.band);
+    emit("code", loop.out.icp_code);
+    return 0;
+}
+
+// ---------------------------------------------------------------- temperature drift after lock
+// Cold start and lock at the corner's temperature, then a linear ramp to the
+// drift temperature farthest from it, a hold there, and the loop's figures
+// at the far end. The band curves follow the ramp at every reference edge.
+
+int temperature_drift(LoopParameters p, const Options &options) {
+    Oscillator &curves = p.oscillator;
+    if (curves.drift_celsius.empty()) throw InputError("drift: the input has no drift_temperature");
+    double from = curves.celsius;
+    double to = *std::max_element(curves.drift_celsius.begin(), curves.drift_celsius.end(),
+                                  [&](double a, double b) { return std::fabs(a - from) < std::fabs(b - from); });
+    for (const char *name : {"settle-cycles", "ramp-cycles", "hold-cycles"})
+        if (options.has(name) && !(options.get(name, 0) >= 1)) throw InputError(std::string("drift: --") + name + " below 1");
+    long settle = long(options.get("settle-cycles", 250));
+    long ramp = long(options.get("ramp-cycles", 12500));
+    long hold = long(options.get("hold-cycles", 250));
+
+    Scenario scenario;
+    VerilatedControl control;
+    Loop loop(p, scenario, control);
+    if (!control.sequencer()) throw InputError("drift: pll_ctrl has no calibration sequencer");
+    while (loop.time < scenario.stop && loop.lock_time < 0) loop.run_until(loop.time + 1e-6);
+    if (loop.lock_time < 0) {
+        emit("drift_locked", 0);
+        std::printf("# drift: no lock at %g C before the ramp\n", from);
+        return 0;
+    }
+    loop.run_until(loop.time + settle * loop.period());
+
+    // ramp, then hold
+    double start = loop.time, length = ramp * loop.period();
+    double margin = INFINITY, low = loop.filter.vctrl, high = loop.filter.vctrl;
+    const std::vector<double> &grid = loop.oscillator.grid;
+    bool held = loop.out.locked;
+    int losses = loop.lock_losses;
+    size_t first = loop.ref_rises.size();
+    double start_v = loop.filter.vctrl;
+    loop.on_reference = [&](Loop &running) {
+        double share = std::clamp((running.time - start) / length, 0.0, 1.0);
+        running.oscillator.set_temperature(from + share * (to - from));
+        double v = running.filter.vctrl;
+        margin = std::min({margin, v - grid.front(), grid.back() - v});
+        low = std::min(low, v);
+        high = std::max(high, v);
+    };
+    loop.run_until(start + length + hold * loop.period());
+    held = held && loop.out.locked && loop.lock_losses == losses;
+    auto errors = phase_errors(loop.ref_rises, loop.fb_rises, first);
+    double worst = 0;
+    for (double e : errors) worst = std::max(worst, std::fabs(e));
+
+    std::printf("# drift: locked at %g C, ramped to %g C over %ld reference cycles, held %ld; band curves "
+                "interpolated in temperature, other blocks at the corner's temperature\n", from, to, ramp, hold);
+    emit("drift_locked", held);
+    emit("drift_lock_losses", loop.lock_losses - losses);
+    emit("drift_from_c", from);
+    emit("drift_to_c", loop.oscillator.temperature());
+    emit("drift_band", loop.out.band);
+    emit("drift_code", loop.out.icp_code);
+    emit("drift_start_v", start_v);
+    emit("drift_vctrl_v", loop.filter.vctrl);
+    emit("drift_vctrl_low_v", low);
+    emit("drift_vctrl_high_v", high);
+    emit("drift_margin_v", margin);
+    emit("drift_phase_max_ps", worst * 1e12);
+    emit("drift_kvco_mhz_per_v", loop.oscillator.gain(loop.out.band, loop.filter.vctrl) * 1e-6);
+    if (held) {
+        emit("drift_pm_deg", loop_gain(loop).phase_margin());
+        StepResponse response = step_response(loop, 10e-12, 1000);
+        emit("drift_bw_mhz", response.bandwidth() * 1e-6);
+    }
+    return 0;
+}
+
 // ---------------------------------------------------------------- phase step from preset
 
 int phase_step(LoopParameters p, const Options &options) {
@@ -177,7 +278,10 @@ int main(int argc, char **argv) {
     try {
         Options options = parse(argc, argv);
         LoopParameters parameters = LoopParameters::from(Input::read(options.input));
-        return options.mode == "coldstart" ? cold_start(parameters, options) : phase_step(parameters, options);
+        if (options.mode == "coldstart") return cold_start(parameters, options);
+        if (options.mode == "drift") return temperature_drift(parameters, options);
+        if (options.mode == "trim") return trim(parameters);
+        return phase_step(parameters, options);
     } catch (const InputError &error) {
         std::fprintf(stderr, "pllmodel: %s\n", error.what());
         return 2;

@@ -6,11 +6,41 @@
 
 #include <algorithm>
 #include <cmath>
+#include <stdexcept>
+#include <string>
 #include <vector>
+
+// ---------------------------------------------------------------- temperature
+
+// Curve at celsius, linear in temperature between the two measured
+// temperatures around it. Temperatures must rise; outside their span fails.
+inline std::vector<double> curve_at_temperature(const std::vector<double> &temperatures,
+                                                const std::vector<std::vector<double>> &curves, double celsius) {
+    if (temperatures.empty() || temperatures.size() != curves.size())
+        throw std::runtime_error("temperature interpolation needs one curve per temperature");
+    for (size_t k = 1; k < temperatures.size(); ++k)
+        if (!(temperatures[k] > temperatures[k - 1]))
+            throw std::runtime_error("temperature interpolation needs rising temperatures");
+    const double slack = 1e-6;
+    if (!(celsius >= temperatures.front() - slack && celsius <= temperatures.back() + slack))
+        throw std::runtime_error("no band curve at " + std::to_string(celsius) + " C");
+    if (temperatures.size() == 1) return curves[0];
+    size_t k = std::upper_bound(temperatures.begin(), temperatures.end(), celsius) - temperatures.begin();
+    k = std::clamp<size_t>(k, 1, temperatures.size() - 1);
+    double t = std::clamp((celsius - temperatures[k - 1]) / (temperatures[k] - temperatures[k - 1]), 0.0, 1.0);
+    std::vector<double> curve(curves[k].size());
+    for (size_t point = 0; point < curve.size(); ++point)
+        curve[point] = curves[k - 1][point] + t * (curves[k][point] - curves[k - 1][point]);
+    return curve;
+}
 
 // f(band, v) is a monotone cubic (Fritsch-Carlson) through the vco bench's
 // points, so the tuning gain K = df/dv is continuous. Outside the grid the
 // end slope carries on. The phase, in oscillator cycles, is the integral of f.
+//
+// bands hold every band at the corner's temperature. The drift bands also
+// have curves at the drift temperatures, and away from the corner's
+// temperature only they can run.
 class Oscillator {
 public:
     std::vector<double> grid;                  // V
@@ -19,15 +49,53 @@ public:
     double phase = 0;                          // cycles
     bool running = false;
 
+    double celsius = 27;                                   // temperature of bands
+    std::vector<double> drift_celsius;                     // other temperatures
+    std::vector<int> drift_bands;
+    std::vector<std::vector<std::vector<double>>> drift;   // [temperature][drift band][point], Hz
+
     void prepare() {
+        active_ = bands;
         slopes_.assign(bands.size(), {});
         for (size_t b = 0; b < bands.size(); ++b) slopes_[b] = monotone_slopes(bands[b]);
+        usable_.assign(bands.size(), true);
+        now_ = celsius;
     }
+
+    // Band curves at a temperature on the drift ramp; bands without drift curves become unusable.
+    void set_temperature(double at) {
+        if (at == now_) return;
+        if (at == celsius) {
+            prepare();
+            return;
+        }
+        std::vector<std::pair<double, size_t>> order{{celsius, 0}};
+        for (size_t k = 0; k < drift_celsius.size(); ++k) order.push_back({drift_celsius[k], k + 1});
+        std::sort(order.begin(), order.end());
+        std::vector<double> temperatures;
+        for (auto &entry : order) temperatures.push_back(entry.first);
+
+        usable_.assign(bands.size(), false);
+        for (size_t index = 0; index < drift_bands.size(); ++index) {
+            int b = drift_bands[index];
+            std::vector<std::vector<double>> curves;
+            for (auto &entry : order) curves.push_back(entry.second ? drift[entry.second - 1][index] : bands[b]);
+            active_[b] = curve_at_temperature(temperatures, curves, at);
+            slopes_[b] = monotone_slopes(active_[b]);
+            usable_[b] = true;
+        }
+        now_ = at;
+    }
+
+    double temperature() const { return now_; }
 
     double frequency(int band, double v) const {
         if (held > 0) return held;
-        const std::vector<double> &f = bands[std::clamp(band, 0, int(bands.size()) - 1)];
-        const std::vector<double> &m = slopes_[std::clamp(band, 0, int(bands.size()) - 1)];
+        int b = std::clamp(band, 0, int(bands.size()) - 1);
+        if (!usable_[b])
+            throw std::runtime_error("band " + std::to_string(b) + " has no curve at " + std::to_string(now_) + " C");
+        const std::vector<double> &f = active_[b];
+        const std::vector<double> &m = slopes_[b];
         if (v <= grid.front()) return f.front() + m.front() * (v - grid.front());
         if (v >= grid.back()) return f.back() + m.back() * (v - grid.back());
         size_t k = std::upper_bound(grid.begin(), grid.end(), v) - grid.begin() - 1;
@@ -55,7 +123,9 @@ public:
     }
 
 private:
-    std::vector<std::vector<double>> slopes_;
+    std::vector<std::vector<double>> active_, slopes_;
+    std::vector<bool> usable_;
+    double now_ = 27;
 
     std::vector<double> monotone_slopes(const std::vector<double> &f) const {
         size_t n = f.size();

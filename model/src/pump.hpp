@@ -5,11 +5,13 @@
 #pragma once
 
 #include <algorithm>
+#include <stdexcept>
+#include <string>
 #include <vector>
 
 // Up and down currents of each code on a vctrl grid, from the held-switch DC
 // run. Beyond the grid the current falls linearly to zero at the rails,
-// where the sources leave saturation.
+// where the sources leave saturation. A code without a table cannot run.
 class Pump {
 public:
     std::vector<double> grid;
@@ -29,6 +31,7 @@ public:
 private:
     double look(const std::vector<std::vector<double>> &table, int code, double v) const {
         const std::vector<double> &row = table[std::clamp(code, 0, int(table.size()) - 1)];
+        if (row.empty()) throw std::runtime_error("pump code " + std::to_string(code) + " has no table");
         if (v <= grid.front()) return row.front() * std::clamp(v / grid.front(), 0.0, 1.0);
         if (v >= grid.back())
             return row.back() * std::clamp((supply - v) / (supply - grid.back()), 0.0, 1.0);

@@ -127,6 +127,16 @@ int main() {
     near(pump.current(0, true, false, 0.9), 200e-6, 1e-12, "up current at 0.9 V, A");
     near(pump.current(0, false, true, 0.9), -125e-6, 1e-12, "down current at 0.9 V, A");
     near(pump.current(0, true, true, 0.9), 75e-6, 1e-12, "up and down at once, A");
+    pump.up.push_back({});
+    pump.down.push_back({});
+    near(pump.current(1, false, false, 0.9), 0, 0, "an idle pump reads no table, A");
+    bool missing = false;
+    try {
+        pump.current(1, true, false, 0.9);
+    } catch (const std::runtime_error &) {
+        missing = true;
+    }
+    check(missing, "a code without a table cannot run");
 
     // ---------------------------------------------------------------- model against the closed form
 
@@ -170,6 +180,40 @@ int main() {
                       step * 1e12);
         check(before == 0 && (windowed.window_pulses > 0) == (step > 250e-12), text);
     }
+
+    // ---------------------------------------------------------------- temperature
+
+    // 4.00 GHz at 105 C, 4.03 GHz at 32.5 C and 4.05 GHz at -40 C at every point
+    std::vector<double> temperatures{-40, 32.5, 105};
+    std::vector<std::vector<double>> sets{{4.05e9, 4.15e9}, {4.03e9, 4.13e9}, {4.00e9, 4.10e9}};
+    near(curve_at_temperature(temperatures, sets, 68.75)[0], 4.015e9, 1, "curve halfway from 32.5 to 105 C, Hz");
+    near(curve_at_temperature(temperatures, sets, -3.75)[1], 4.14e9, 1, "curve halfway from -40 to 32.5 C, Hz");
+    near(curve_at_temperature(temperatures, sets, 105)[0], 4.00e9, 1, "curve at the last temperature, Hz");
+    bool outside = false;
+    try {
+        curve_at_temperature(temperatures, sets, 120);
+    } catch (const std::runtime_error &) {
+        outside = true;
+    }
+    check(outside, "no curve beyond the measured temperatures");
+
+    LoopParameters warm = synthetic();
+    warm.oscillator.celsius = 105;
+    warm.oscillator.drift_celsius = {-40};
+    warm.oscillator.drift_bands = {6};
+    warm.oscillator.drift = {{{4.3e9 - 55e6, 4.3e9, 4.3e9 + 55e6}}};
+    warm.oscillator.prepare();
+    warm.oscillator.set_temperature(32.5);
+    near(warm.oscillator.frequency(6, 0.9), 4.15e9, 1, "band 6 at 0.9 V halfway down the ramp, Hz");
+    bool unusable = false;
+    try {
+        warm.oscillator.frequency(5, 0.9);
+    } catch (const std::runtime_error &) {
+        unusable = true;
+    }
+    check(unusable, "a band without drift curves cannot run off the corner's temperature");
+    warm.oscillator.set_temperature(105);
+    near(warm.oscillator.frequency(5, 0.9), 4.04e9, 1, "every band usable back at the corner's temperature, Hz");
 
     // ---------------------------------------------------------------- input file
 

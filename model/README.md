@@ -11,7 +11,7 @@ Each block has its own header in src/, and the update beside each equation follo
 | filter.hpp | R, C1, C2 and the control node | x(h) = e^(Ah) x0 + (integral of e^(As) over 0..h) b |
 | pump.hpp | up and down current per code against vctrl | I = Iup(code, v) while up, minus Idn(code, v) while dn |
 | detector.hpp | tri-state detector and window flag | both high: reset after the measured pulse |
-| oscillator.hpp | 16 band curves, monotone cubic in vctrl | phase = integral of f(band, vctrl) dt |
+| oscillator.hpp | 16 band curves, monotone cubic in vctrl, linear in temperature | phase = integral of f(band, vctrl, T) dt |
 | loop.hpp | divider, regulator, taps, clk and the event queue | fb, fbq at every quarter of N cycles plus the divider delay |
 | analysis.hpp | closed-form loop gain | L(s) = Icp K Z(s) e^(-s tau) / (N s) |
 | measure.hpp | phase errors and the step response | H(f) from the response to a reference phase step |
@@ -25,10 +25,11 @@ The quantities are listed below with the block run of bench model that gives the
 | Name | Unit | Source |
 |---|---|---|
 | supply_voltage, reference_frequency, divide_ratio | V, Hz, 1 | corner and frequency plan |
+| temperature | C | corner, the temperature of the band curves (optional, needed with drift curves) |
 | filter_r, filter_c1, filter_c2 | ohm, F | AC run of lpf, fitted |
 | control_voltage, control_capacitance | V, F | oscillator's control node at both ends of the range |
 | control_current | A | mean DC current that the running oscillator drives into vctrl |
-| pump_voltage, pump_up_NN, pump_down_NN | V, A | DC run of cp with its switches held, every code |
+| pump_voltage, pump_up_NN, pump_down_NN | V, A | DC run of cp with its switches held, one run a code |
 | pfd_reset, pfd_skew, window_delay | s | detector, pump and filter with ref and fb aligned, and with fb far behind |
 | divider_delay, clock_delay | s | divider chain driven at 4 GHz, and the clk divider |
 | regulator_start | s | bias and ldo from ldo_en to good |
@@ -36,6 +37,18 @@ The quantities are listed below with the block run of bench model that gives the
 | band_voltage, band_NN | V, Hz | vco bench's band sweep, shifted to the regulated plateau |
 
 pfd_skew is the part of the detector's measured offset that the pump tables do not already give through the up and down mismatch.
+
+The pump tables need not cover every code. The bench measures the reset code 11, then the code that the calibration chooses and its two neighbours, because the detector is disabled until the trim ends and no table is read before then. A code without a table stops the run with exit code 1 when the pump is first switched on at it.
+
+Drift curves are optional. They give a few bands at other temperatures, for the drift mode, and are read as below.
+
+| Name | Unit | Meaning |
+|---|---|---|
+| drift_temperature | C | temperatures of the drift curves, each at least 1 C from the others and from temperature |
+| drift_band | 1 | bands that have drift curves |
+| band_NN_tK | Hz | band NN at the K-th drift temperature, on the band_voltage grid |
+
+Between the measured temperatures every point of a curve is interpolated linearly in temperature. Away from the corner's temperature only the drift bands can run, and the run stops with exit code 1 if the logic selects another.
 
 ## 3 Runs
 
@@ -47,6 +60,8 @@ The two modes are listed below.
 |---|---|
 | pllmodel coldstart INPUT [options] | from supply up and reset through the logic's calibration to lock, then the phase margin and the -3 dB bandwidth from a 10 ps reference phase step |
 | pllmodel step INPUT --band B --code C --vctrl V [--lead-ps P] [--cycles N] | preset band, code and vctrl with the logic left out, C1 charged to vctrl, fb ahead of the first reference edge (at 4 ns) by P (600 ps by default), and fb minus ref printed at each reference edge as `edge n time_ns error_ps` |
+| pllmodel trim INPUT | cold start until the sequencer releases vctrl, then the band and pump code that it chose |
+| pllmodel drift INPUT [--settle-cycles N] [--ramp-cycles N] [--hold-cycles N] | cold start and lock at the corner's temperature, N settling cycles (250), a linear ramp to the drift temperature farthest away over N reference cycles (12500), a hold of N cycles (250), then the figures below |
 
 Cold start takes these options for the logic bench's cases: --shift-hz, --gain-hz-per-v (every band a straight line through its point at tap 3), --hold-hz, --fb-stop-us, --step-ps with --step-us, --reset-us, --write-us with --write-addr and --write-data, --start-phase (oscillator cycles at time zero), --code-offset (the pump runs that many codes from the logic's code), --stop-us and --no-bandwidth.
 
@@ -56,8 +71,10 @@ Without a sequencer in pll_ctrl the cold start runs the loop closed at the prese
 
 The phase margin is taken from the closed form with the trimmed pump current at the lock voltage, the true gain of the band there, C2 with the control node, and a delay of half a reference period plus the divider delay. The bandwidth is the model's own: H(f) is the transform of the differenced response of fb to a 10 ps step of the reference phase over 1000 reference cycles.
 
+The drift mode prints drift_locked (1 when locked at the start of the ramp and never lost through the hold), drift_vctrl_v at the end, drift_margin_v (the smallest distance of vctrl from either end of band_voltage over the ramp and hold), the largest phase error over the ramp, and at the far temperature the true gain, the phase margin and the bandwidth (drift_pm_deg, drift_bw_mhz) by the same methods as above. The pump, filter, detector and dividers keep their values at the corner's temperature.
+
 Note that the pump's pulses act as an impulse sampler. The unit test shows the model's bandwidth within 0.1% of the closed form with the divider delay alone, and 7 to 8% under the closed form that adds half a reference period, which the phase margin keeps as a conservative figure.
 
 ## 5 Logic bench
 
-bench/logic.py builds the model from the same pll_ctrl and runs its cases on the parameter sets in params/, which are copies of the input files that bench model wrote from its block runs at tt, ss and ff (schematic) and name the commit of the circuits they came from. They must be renewed when a block that the model reads changes. A case that fails is printed as a miss and counted in failures.
+bench/logic.py builds the model from the same pll_ctrl and runs its cases on the parameter sets in params/, which are copies of the input files that bench model wrote from its block runs at tt, ss and ff (schematic) and name the commit of the circuits they came from. They must be renewed when a block that the model reads changes, from a run of bench model with --all-codes, since the logic bench's cases trim to codes across the whole range. A case that fails is printed as a miss and counted in failures.
