@@ -19,12 +19,20 @@ import supply
 REF_HZ         = 125e6
 CODE           = 11          # pump code out of reset, before trim
 TAP            = 3           # tap code out of reset, force low
+PUMP_A         = 125e-6 + 12.5e-6 * CODE
+
+BAND_START     = 5           # in the bracketing pair at tt and at ss
+BAND_STEP_HZ   = 42e6        # first guess of one band step near 4 GHz
+BAND_RUNS      = 8
+GAIN_GUESS     = 150e6       # Hz/V, first step of the lock search
 GAIN_SPAN_V    = 0.05
 CTRL_STEP_V    = 0.02
-SETTLE_CYCLES  = 3
-MEASURE_CYCLES = 4
-SEARCH_RUNS    = 10
-SEARCH_STEP_PS = 10.0
+LOCK_RUNS      = 6
+
+MEASURE_CYCLES = 1           # from half a period after the first reference edge
+TMAX_PS        = 10
+WIRE_F         = 6e-15       # Cw_vctrl in the pump deck
+SEARCH_RUNS    = 8
 CLOSE_PS       = 0.5
 TONE_POINTS    = 512         # samples a reference cycle for the tone
 
@@ -51,12 +59,13 @@ def check_waveform(time, signal):
     return time, signal
 
 
-def tone_amplitude(time, signal, freq, start, cycles, points=TONE_POINTS):
-    """Peak amplitude of the component at freq over whole cycles from start.
+def tone_phasor(time, signal, freq, start, cycles, points=TONE_POINTS):
+    """Complex peak amplitude of the component at freq over whole cycles from start.
 
     The straight line through the window's end points is taken off first. For
     a periodic signal on a linear drift the end points differ by the drift
-    alone, so the drift does not leak into the tone.
+    alone, so the drift does not leak into the tone. The phase is taken
+    against start.
     """
     time, signal = check_waveform(time, signal)
     stop = start + cycles / freq
@@ -67,8 +76,12 @@ def tone_amplitude(time, signal, freq, start, cycles, points=TONE_POINTS):
     values = np.interp(grid, time, signal)
     last = np.interp(stop, time, signal)
     values = values - (last - values[0]) * (grid - start) / (stop - start)
-    phasor = np.sum(values * np.exp(-2j * np.pi * freq * (grid - start))) / count
-    return 2 * abs(phasor)
+    return 2 * np.sum(values * np.exp(-2j * np.pi * freq * (grid - start))) / count
+
+
+def tone_amplitude(time, signal, freq, start, cycles, points=TONE_POINTS):
+    """Peak amplitude of the component at freq over whole cycles from start."""
+    return abs(tone_phasor(time, signal, freq, start, cycles, points))
 
 
 def charge_per_cycle(time, current, ref_edges, cycles):
@@ -91,37 +104,63 @@ def charge_per_cycle(time, current, ref_edges, cycles):
     return measure.window_mean(time, current, start, stop) * (stop - start) / cycles, start, stop
 
 
-def zero_charge_offset(charge, first_ps=0.0, step_ps=SEARCH_STEP_PS, runs=SEARCH_RUNS, close_ps=CLOSE_PS):
+def node_charge(time, current, voltage, capacitance, ref_edges, cycles):
+    """Charge a cycle into the filter and the capacitance at its input, and the window.
+
+    A pump pulse lands on the control node's capacitance first and reaches
+    the filter through its resistor over some ten nanoseconds, so the charge
+    on that capacitance is added. Both read zero at the same offset once
+    settled, and the sum settles within the first cycle.
+    """
+    time, voltage = check_waveform(time, voltage)
+    charge, start, stop = charge_per_cycle(time, current, ref_edges, cycles)
+    step = np.interp(stop, time, voltage) - np.interp(start, time, voltage)
+    return charge + capacitance * step / cycles, start, stop
+
+
+def zero_charge_offset(charge, slope, first_ps=0.0, runs=SEARCH_RUNS, close_ps=CLOSE_PS):
     """Offset at which charge(offset) is zero, by secant steps, then false position.
 
-    charge rises with the offset (feedback late draws up pulses), which sets
-    the direction of the second point. Once two points of opposite sign are
-    found, the closest such pair is narrowed, because the charge carries
-    some tenths of a femtocoulomb of noise near zero and a secant through
-    two noisy points can run away. Returns the offset and the points tried;
-    raises ValueError when the runs are used up first.
+    The second point is a step along the expected slope (charge a ps). Once
+    two points of opposite sign are found, the narrowest such pair is used,
+    because the charge carries some tenths of a femtocoulomb of noise near
+    zero and a secant through two noisy points can run away. The search ends
+    when the estimate lies within close_ps of a point already run. Returns the
+    estimate and the points tried; raises ValueError when the runs are used
+    up first.
     """
+    if not slope > 0:
+        raise ValueError(f"expected charge slope must be positive, got {slope}")
     points = [(first_ps, charge(first_ps))]
-    offset = first_ps - step_ps if points[0][1] > 0 else first_ps + step_ps
+    offset = first_ps - points[0][1] / slope
     for _ in range(runs - 1):
         points.append((offset, charge(offset)))
-        best = min(points, key=lambda point: abs(point[1]))
-        pairs = [(low, high) for low in points for high in points if low[1] < 0 < high[1]]
-        if pairs:
-            (x0, q0), (x1, q1) = min(pairs, key=lambda pair: abs(pair[1][0] - pair[0][0]))
-            offset = x0 - q0 * (x1 - x0) / (q1 - q0)
-            if abs(x1 - x0) <= close_ps or abs(offset - best[0]) <= close_ps:
-                return offset, points
-            if any(abs(offset - x) < close_ps / 4 for x, _ in points):
-                offset = (x0 + x1) / 2
-            continue
-        (x0, q0), (x1, q1) = sorted(points, key=lambda point: abs(point[1]))[:2]
+        (x0, q0), (x1, q1) = nearest_pair(points)
         if q1 == q0:
             raise ValueError(f"charge is the same at {x0:.2f} and {x1:.2f} ps")
         offset = x0 - q0 * (x1 - x0) / (q1 - q0)
-        if abs(offset - x0) <= close_ps:
+        if min(abs(offset - x) for x, _ in points) <= close_ps:
             return offset, points
     raise ValueError(f"no zero-charge offset within {runs} runs (last {offset:.2f} ps)")
+
+
+def nearest_pair(points):
+    """The narrowest pair of points of opposite sign, else the two smallest in size."""
+    pairs = [(low, high) for low in points for high in points if low[1] < 0 < high[1]]
+    if pairs:
+        return min(pairs, key=lambda pair: abs(pair[1][0] - pair[0][0]))
+    if len(points) < 2:
+        raise ValueError("two points are needed")
+    return tuple(sorted(points, key=lambda point: abs(point[1]))[:2])
+
+
+def at_zero(points, values, offset):
+    """values (one a point) carried linearly to offset from the pair that nearest_pair picks."""
+    (x0, _), (x1, _) = nearest_pair(points)
+    if x0 == x1:
+        raise ValueError(f"both points of the pair lie at {x0:.3f} ps")
+    share = (offset - x0) / (x1 - x0)
+    return values[x0] + share * (values[x1] - values[x0])
 
 
 def spur_dbc(gain_hz_per_v, amplitude_v, ref_hz=REF_HZ):
@@ -140,14 +179,134 @@ def static_phase(ref_edges, fb_edges, cycles):
     return float(np.mean(errors[-cycles:]))
 
 
-# ---------------------------------------------------------------- oscillator gain
+# ---------------------------------------------------------------- band and lock point
 
-def gain_and_capacitance(tuner, band, lock_v):
-    """Tuning gain in Hz/V across the lock voltage, and the capacitance at vctrl."""
-    low, high = lock_v - GAIN_SPAN_V / 2, lock_v + GAIN_SPAN_V / 2
-    f_low, c_low, s_low = supply.control_run(f"gain_{round(low * 1e4):05d}", band, low, CTRL_STEP_V)
-    f_high, c_high, s_high = supply.control_run(f"gain_{round(high * 1e4):05d}", band, high, CTRL_STEP_V)
-    return (f_high - f_low) / (high - low), (c_low + c_high) / 2, s_low + s_high
+def nearest_band(frequency, start=BAND_START, step_hz=BAND_STEP_HZ, target=supply.TARGET_HZ,
+                 bands=1 << supply.BAND_BITS, runs=BAND_RUNS):
+    """Band that the binary search and neighbour compare keep, and the frequencies run.
+
+    A higher code adds bank capacitance and lowers the frequency. The band is
+    decided once two neighbouring codes bracket the target, or at code 0
+    below it or the last code above it; then the nearer of the pair is kept,
+    the lower code on a tie. Every code adds about the same capacitance, so
+    1/f^2 is close to linear in the code, and each next code is interpolated
+    on it from the two codes nearest the target (from step_hz while only one
+    is known).
+    """
+    found = {}
+
+    def decided():
+        for code in sorted(found):
+            if code + 1 in found and found[code] >= target > found[code + 1]:
+                return min((abs(found[code] - target), code), (abs(found[code + 1] - target), code + 1))[1]
+        if found.get(0, target) < target:
+            return 0
+        if found.get(bands - 1, 0.0) >= target:
+            return bands - 1
+        return None
+
+    code = start
+    for _ in range(runs):
+        found[code] = frequency(code)
+        if not found[code] > 0:
+            raise ValueError(f"band {code} gives {found[code]} Hz")
+        band = decided()
+        if band is not None:
+            return band, found
+
+        # next code on 1/f^2 against the code
+        near = sorted(found, key=lambda known: abs(found[known] - target))[:2]
+        inverse = {known: found[known] ** -2 for known in near}
+        if len(near) == 1:
+            slope = 2 * step_hz / found[near[0]] * inverse[near[0]]
+        else:
+            slope = (inverse[near[1]] - inverse[near[0]]) / (near[1] - near[0])
+        if not slope > 0:
+            raise ValueError(f"band frequencies do not fall with the code: {found}")
+        estimate = near[0] + (target ** -2 - inverse[near[0]]) / slope
+        low = min(max(math.floor(estimate), 0), bands - 2)
+        fresh = [trial for trial in sorted((low, low + 1), key=lambda trial: abs(trial - estimate))
+                 if trial not in found]
+        if not fresh:
+            raise ValueError(f"bands {low} and {low + 1} do not bracket the target: {found}")
+        code = fresh[0]
+    raise ValueError(f"band search used {runs} runs: {found}")
+
+
+def lock_point(control, first_v, first_hz, target=supply.TARGET_HZ, gain_guess=GAIN_GUESS,
+               close_hz=supply.LOCK_CLOSE_HZ, span=GAIN_SPAN_V, runs=LOCK_RUNS, limits=supply.VCTRL_RANGE):
+    """Lock voltage, gain and capacitance at vctrl from a pair of control runs span apart.
+
+    control(v) returns the frequency and the capacitance at v. The pair's
+    frequencies give the gain and, by interpolation, the lock voltage, which
+    must lie within close_hz of the pair's centre. Each run goes where the
+    secant through the two points nearest the target (the search tap first)
+    puts the lock voltage, half a span towards the tap, or completes a pair
+    about it.
+    """
+    points = {round(first_v, 5): (first_hz, None)}
+    estimate = first_v + (target - first_hz) / gain_guess
+    estimate = min(max(estimate, limits[0] + span / 2), limits[1] - span / 2)
+    volts = estimate - math.copysign(span / 2, estimate - first_v)
+
+    for _ in range(runs):
+        volts = round(volts, 5)
+        if not limits[0] <= volts <= limits[1]:
+            raise ValueError(f"lock search left the control range at {volts:.3f} V")
+        points[volts] = control(volts)
+
+        # a pair about the lock voltage
+        for low in sorted(points):
+            high = round(low + span, 5)
+            if points[low][1] is None or high not in points:
+                continue
+            (f_low, c_low), (f_high, c_high) = points[low], points[high]
+            if not f_high > f_low:
+                raise ValueError(f"frequency does not rise from {low:.4f} to {high:.4f} V")
+            pair_gain = (f_high - f_low) / span
+            lock_v = low + (target - f_low) / pair_gain
+            if abs(lock_v - low - span / 2) * pair_gain <= close_hz:
+                return lock_v, pair_gain, (c_low + c_high) / 2
+
+        # secant estimate, then the next run
+        (v0, (f0, _)), (v1, (f1, _)) = sorted(points.items(), key=lambda point: abs(point[1][0] - target))[:2]
+        if f1 == f0:
+            raise ValueError(f"frequency is the same at {v0:.4f} and {v1:.4f} V")
+        gain = (f1 - f0) / (v1 - v0)
+        estimate = v0 + (target - f0) / gain
+        partners = [(abs(known + side * span / 2 - estimate), round(known + side * span, 5))
+                    for known, (_, farad) in points.items() if farad is not None for side in (-1, 1)]
+        partners = [(distance, partner) for distance, partner in partners
+                    if distance * abs(gain) <= close_hz and partner not in points]
+        if partners:
+            volts = min(partners)[1]
+        else:
+            volts = estimate - math.copysign(span / 2, estimate - first_v)
+            if round(volts, 5) in points:
+                volts = estimate + math.copysign(span / 2, estimate - first_v)
+    raise ValueError(f"no control pair about the lock voltage within {runs} runs")
+
+
+class Oscillator:
+    """Runs of the oscillator deck in one band, with their CPU time."""
+
+    def __init__(self):
+        self.band = None
+        self.runs = 0
+        self.seconds = 0.0
+
+    def tune(self, band, vctrl):
+        hz, seconds = supply.tuned_frequency(f"tune_b{band:02d}_{round(vctrl * 1e4):05d}", band, vctrl)
+        self.runs += 1
+        self.seconds += seconds
+        print(f"# band {band:2d} at {vctrl:.4f} V: {hz / 1e9:.5f} GHz")
+        return hz
+
+    def control(self, vctrl):
+        hz, farad, seconds = supply.control_run(f"gain_{round(vctrl * 1e4):05d}", self.band, vctrl, CTRL_STEP_V)
+        self.runs += 1
+        self.seconds += seconds
+        return hz, farad
 
 
 # ---------------------------------------------------------------- pump runs
@@ -155,49 +314,62 @@ def gain_and_capacitance(tuner, band, lock_v):
 class Pump:
     def __init__(self, lock_v, c_ctrl, i_ctrl, vdd):
         self.values = {"vlock": f"{lock_v:.5f}", "c_ctrl": f"{c_ctrl:.5g}", "i_ctrl": f"{i_ctrl:.5g}",
-                       "cycles": SETTLE_CYCLES + MEASURE_CYCLES, "ref_mhz": REF_HZ / 1e6,
+                       "cycles": MEASURE_CYCLES, "ref_mhz": REF_HZ / 1e6, "tmax_ps": TMAX_PS,
                        **{f"icp{bit}": CODE >> bit & 1 for bit in range(5)},
                        **{f"tap{bit}": TAP >> bit & 1 for bit in range(3)}}
+        self.node_f = c_ctrl + WIRE_F
         self.half = vdd / 2
         self.seconds = 0.0
-        self.runs = 0
+        self.runs = {}
 
     def run(self, offset_ps):
-        self.runs += 1
-        name = f"pump{self.runs:02d}"
+        name = f"pump{len(self.runs) + 1:02d}"
         _, folder, seconds = spicerun.plain(DECK, name, {**self.values, "offset_ps": f"{offset_ps:.4f}"},
                                             stdcells=True)
         self.seconds += seconds
         waves = measure.read_wrdata(folder / "pump.txt", ["v(ref)", "v(fb)", "v(vctrl)", "i(vlpf)"], min_rows=100)
-        waves["ref_edges"] = measure.crossings(waves["time"], waves["v(ref)"], self.half)
-        waves["fb_edges"] = measure.crossings(waves["time"], waves["v(fb)"], self.half)
-        charge, start, stop = charge_per_cycle(waves["time"], waves["i(vlpf)"], waves["ref_edges"], MEASURE_CYCLES)
-        waves.update(charge=charge, start=start, stop=stop)
-        print(f"# fb offset {offset_ps:8.3f} ps: {charge * 1e15:9.4f} fC a cycle into the filter")
-        return waves
+        time = waves["time"]
+        ref_edges = measure.crossings(time, waves["v(ref)"], self.half)
+        fb_edges = measure.crossings(time, waves["v(fb)"], self.half)
+        charge, start, _ = node_charge(time, waves["i(vlpf)"], waves["v(vctrl)"], self.node_f, ref_edges,
+                                       MEASURE_CYCLES)
+        self.runs[offset_ps] = {
+            "charge": charge,
+            "start":  start,
+            "phase":  static_phase(ref_edges, fb_edges, MEASURE_CYCLES),
+            "tone":   tone_phasor(time, waves["v(vctrl)"], REF_HZ, start, MEASURE_CYCLES),
+        }
+        print(f"# fb offset {offset_ps:8.3f} ps: {charge * 1e15:9.4f} fC a cycle into vctrl")
+        return charge
+
+    def at(self, offset_ps):
+        """Static phase, tone amplitude and the nearest run's charge, carried to offset_ps."""
+        points = [(offset, run["charge"]) for offset, run in self.runs.items()]
+        starts = [run["start"] for run in self.runs.values()]
+        if max(starts) - min(starts) > 1e-12:
+            raise measure.WaveformError("pump runs measure over different windows")
+        phase = at_zero(points, {offset: run["phase"] for offset, run in self.runs.items()}, offset_ps)
+        tone = at_zero(points, {offset: run["tone"] for offset, run in self.runs.items()}, offset_ps)
+        nearest = min(self.runs, key=lambda offset: abs(offset - offset_ps))
+        return phase, abs(tone), self.runs[nearest]["charge"]
 
 
 # ---------------------------------------------------------------- main
 
 def main():
     where = spicerun.corner()
-    tuner = supply.Tuner("tune")
-
-    band = supply.search_band(tuner)
-    lock_v, _ = supply.lock_point(tuner, band)
-    gain, c_ctrl, seconds = gain_and_capacitance(tuner, band, lock_v)
-    cpu = tuner.seconds + seconds
     if where["name"] not in VARACTOR_NA:
         raise spicerun.SimulationError(f"no varactor current for corner {where['name']}")
     i_ctrl = VARACTOR_NA[where["name"]] * 1e-9
 
-    pump = Pump(lock_v, c_ctrl, i_ctrl, where["vdd"])
-    offset, _ = zero_charge_offset(lambda offset_ps: pump.run(offset_ps)["charge"])
-    waves = pump.run(offset)
-    cpu += pump.seconds
+    oscillator = Oscillator()
+    band, found = nearest_band(lambda code: oscillator.tune(code, supply.TAP_V))
+    oscillator.band = band
+    lock_v, gain, c_ctrl = lock_point(oscillator.control, supply.TAP_V, found[band])
 
-    amplitude = tone_amplitude(waves["time"], waves["v(vctrl)"], REF_HZ, waves["start"], MEASURE_CYCLES)
-    phase = static_phase(waves["ref_edges"], waves["fb_edges"], MEASURE_CYCLES)
+    pump = Pump(lock_v, c_ctrl, i_ctrl, where["vdd"])
+    offset, _ = zero_charge_offset(pump.run, PUMP_A * 1e-12)
+    phase, amplitude, residual = pump.at(offset)
 
     spicerun.emit("band", band)
     spicerun.emit("vctrl_lock_v", lock_v)
@@ -206,13 +378,14 @@ def main():
     spicerun.emit("ivaractor_na", i_ctrl * 1e9)
     spicerun.emit("pump_code", CODE)
     spicerun.emit("lock_offset_ps", offset)
-    spicerun.emit("residual_charge_fc", waves["charge"] * 1e15)
+    spicerun.emit("residual_charge_fc", residual * 1e15)
     spicerun.emit("static_phase_ps", abs(phase) * 1e12)
     spicerun.emit("phase_mean_ps", phase * 1e12)
     spicerun.emit("ripple_mv", amplitude * 1e3)
     spicerun.emit("spur_dbc", spur_dbc(gain, amplitude))
-    spicerun.emit("pump_runs", pump.runs)
-    spicerun.emit("cpu_s", cpu)
+    spicerun.emit("oscillator_runs", oscillator.runs)
+    spicerun.emit("pump_runs", len(pump.runs))
+    spicerun.emit("cpu_s", oscillator.seconds + pump.seconds)
 
 
 if __name__ == "__main__":

@@ -20,7 +20,7 @@
 .param ref_mhz=125
 .param edge_ps=50
 .param start_ns=2
-.param cycles=7
+.param cycles=1
 .param tmax_ps=10
 
 * ============================================================================
@@ -98,7 +98,9 @@ Cw_vref  vref   vss  4f
 * analysis
 * ============================================================================
 .options method=trap
-.tran {tmax_ps*1e-12} {start_ns*1e-9 + cycles*1e-6/ref_mhz + 1e-9} 0 {tmax_ps*1e-12}
+* The measured cycles start half a period after the first reference edge,
+* so the run ends half a period and a little after the last one.
+.tran {tmax_ps*1e-12} {start_ns*1e-9 + (cycles + 0.5)*1e-6/ref_mhz + 0.5e-9} 0 {tmax_ps*1e-12}
 .control
 set wr_singlescale
 set wr_vecnames

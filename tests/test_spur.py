@@ -12,6 +12,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "bench"))
 import measure  # noqa: E402
 import spur  # noqa: E402
+import supply  # noqa: E402
 
 PERIOD = 8e-9
 
@@ -79,6 +80,40 @@ def test_charge_a_cycle_is_up_less_down():
     assert charge == pytest.approx(-2e-15, rel=0.05)
 
 
+def lagged_node(time, charge, edges, node_f=0.7e-12, tau=14e-9):
+    """Filter current and node voltage when each edge dumps charge on the node's capacitance."""
+    current = np.zeros_like(time)
+    voltage = 0.9 + np.zeros_like(time)
+    for edge in edges:
+        after = time >= edge
+        current[after] += charge / tau * np.exp(-(time[after] - edge) / tau)
+        voltage[after] += charge / node_f * np.exp(-(time[after] - edge) / tau)
+    return current, voltage
+
+
+@pytest.mark.parametrize("charge", [0.5e-15, -0.5e-15])
+def test_node_charge_reads_the_pulse_without_its_lag(charge):
+    time = uneven_time(15e-9, 5e-12)
+    edges = 2e-9 + PERIOD * np.arange(2)
+    current, voltage = lagged_node(time, charge, edges)
+    into_filter, _, _ = spur.charge_per_cycle(time, current, edges, 1)
+    assert abs(into_filter) < 0.6 * abs(charge)
+    total, start, stop = spur.node_charge(time, current, voltage, 0.7e-12, edges, 1)
+    assert total == pytest.approx(charge, rel=0.01)
+    assert (start, stop) == pytest.approx((6e-9, 14e-9))
+
+
+def test_node_charge_of_a_garbled_voltage_fails():
+    time = uneven_time(15e-9, 5e-12)
+    edges = 2e-9 + PERIOD * np.arange(2)
+    current, voltage = lagged_node(time, 0.5e-15, edges)
+    with pytest.raises(measure.WaveformError):
+        spur.node_charge(time, current, voltage[:-3], 0.7e-12, edges, 1)
+    voltage[40] = np.nan
+    with pytest.raises(measure.WaveformError):
+        spur.node_charge(time, current, voltage, 0.7e-12, edges, 1)
+
+
 def test_charge_with_too_few_edges_fails():
     time = uneven_time(30e-9, 5e-12)
     edges = 1e-9 + PERIOD * np.arange(3)
@@ -88,17 +123,21 @@ def test_charge_with_too_few_edges_fails():
 
 # ---------------------------------------------------------------- zero-charge offset
 
-@pytest.mark.parametrize("root", [3.7, -12.3, 0.05])
+SLOPE = 0.26e-15             # C a ps, the pump's 262.5 uA
+
+
+@pytest.mark.parametrize("root", [3.7, -12.3, 0.05, 64.0])
 def test_offset_of_a_straight_charge_curve(root):
-    offset, points = spur.zero_charge_offset(lambda x: 0.26e-15 * (x - root))
-    assert offset == pytest.approx(root, abs=spur.CLOSE_PS)
+    # the charge in the window rises at 0.2 fC a ps, slower than the guess
+    offset, points = spur.zero_charge_offset(lambda x: 0.2e-15 * (x - root), SLOPE)
+    assert offset == pytest.approx(root, abs=0.01)
     assert len(points) <= 3
 
 
 def test_offset_of_a_bent_charge_curve():
     def charge(x):
         return 0.26e-15 * (x - 6.0) + 2e-18 * (x - 6.0) ** 3 - 1e-20 * (x - 6.0) ** 4
-    offset, _ = spur.zero_charge_offset(charge)
+    offset, _ = spur.zero_charge_offset(charge, SLOPE)
     assert offset == pytest.approx(6.0, abs=spur.CLOSE_PS)
 
 
@@ -107,29 +146,193 @@ def test_offset_of_a_noisy_charge_curve():
     # as the pump's charge does near zero at ff
     def charge(x):
         return 0.26e-15 * (x - 24.0) + 0.1e-15 * (1 if int(abs(x) / 0.37) % 2 else -1)
-    offset, _ = spur.zero_charge_offset(charge)
+    offset, _ = spur.zero_charge_offset(charge, SLOPE)
     assert offset == pytest.approx(24.0, abs=0.5)
 
 
-def test_offset_search_first_step_goes_towards_zero():
+@pytest.mark.parametrize("root", [-4.0, 30.0])
+def test_offset_search_first_step_goes_towards_zero(root):
     tried = []
 
     def charge(x):
         tried.append(x)
-        return 0.26e-15 * (x + 4.0)
-    spur.zero_charge_offset(charge)
-    assert tried[1] < tried[0]
+        return 0.2e-15 * (x - root)
+    spur.zero_charge_offset(charge, SLOPE)
+    assert (tried[1] - tried[0]) * (root - tried[0]) > 0
+    assert abs(tried[1] - tried[0]) == pytest.approx(abs(root) * 0.2 / 0.26, rel=1e-6)
 
 
 def test_offset_of_a_flat_charge_curve_fails():
     with pytest.raises(ValueError):
-        spur.zero_charge_offset(lambda x: 1e-15)
+        spur.zero_charge_offset(lambda x: 1e-15, SLOPE)
+
+
+def test_offset_with_a_wrong_slope_fails():
+    with pytest.raises(ValueError, match="slope"):
+        spur.zero_charge_offset(lambda x: 0.2e-15 * x, -SLOPE)
 
 
 def test_offset_search_stops_after_its_runs():
     # a curve with a step at the root never closes within the tolerance
     with pytest.raises(ValueError, match="runs"):
-        spur.zero_charge_offset(lambda x: 1e-15 * (1 if x > 2.0 else -1) + 1e-20 * x, runs=4)
+        spur.zero_charge_offset(lambda x: 1e-15 * (1 if x > 2.0 else -1) + 1e-20 * x, SLOPE, runs=3)
+
+
+# ---------------------------------------------------------------- figures at the zero
+
+def test_pair_is_the_narrowest_bracket_in_either_order():
+    points = [(0.0, -3e-15), (10.0, -1e-15), (16.0, 0.2e-15), (40.0, 5e-15)]
+    assert spur.nearest_pair(points) == ((10.0, -1e-15), (16.0, 0.2e-15))
+    assert spur.nearest_pair(points[::-1]) == ((10.0, -1e-15), (16.0, 0.2e-15))
+
+
+def test_pair_without_a_bracket_is_the_two_smallest():
+    points = [(0.0, -3e-15), (10.0, -1e-15), (12.0, -0.5e-15)]
+    assert sorted(spur.nearest_pair(points)) == [(10.0, -1e-15), (12.0, -0.5e-15)]
+
+
+def test_values_carried_to_the_zero():
+    # phase rises 1 ps a ps, and a tone phasor changes linearly
+    points = [(0.0, -3e-15), (10.0, -1e-15), (16.0, 0.2e-15)]
+    phase = {0.0: -6.6e-12, 10.0: 3.4e-12, 16.0: 9.4e-12}
+    tone = {x: (0.09 + 0.01j) * 1e-3 + (0.02 + 0.07j) * 1e-3 * (x - 15.0) for x, _ in points}
+    assert spur.at_zero(points, phase, 15.0) == pytest.approx(8.4e-12, abs=1e-16)
+    assert abs(spur.at_zero(points, tone, 15.0)) == pytest.approx(abs(0.09 + 0.01j) * 1e-3, rel=1e-9)
+    assert spur.at_zero(points[::-1], phase, 15.0) == pytest.approx(8.4e-12, abs=1e-16)
+
+
+def test_values_from_one_point_fail():
+    with pytest.raises(ValueError):
+        spur.at_zero([(3.0, 0.1e-15)], {3.0: 1e-12}, 3.0)
+    with pytest.raises(KeyError):
+        spur.at_zero([(3.0, 0.1e-15), (5.0, 0.3e-15)], {3.0: 1e-12}, 3.0)
+
+
+def test_tone_phasor_follows_the_phase():
+    time = uneven_time(60e-9, 10e-12)
+    start = 20e-9
+    signal = 0.9 + 7e-3 * np.cos(2 * np.pi * 125e6 * (time - start) - 0.6)
+    phasor = spur.tone_phasor(time, signal, 125e6, start, 4)
+    assert abs(phasor) == pytest.approx(7e-3, rel=0.01)
+    assert np.angle(phasor) == pytest.approx(-0.6, abs=0.01)
+
+
+# ---------------------------------------------------------------- band search
+
+def bank(top_hz, step_hz=40e6):
+    """Bands with the same capacitance a code, top_hz at code 0, step_hz at 4 GHz."""
+    unit = 2 * step_hz / 4e9 * 4e9 ** -2
+    return lambda code: (top_hz ** -2 + unit * code) ** -0.5
+
+
+class Bank:
+    def __init__(self, curve):
+        self.curve = curve
+        self.calls = []
+
+    def frequency(self, code, volts=None):
+        self.calls.append(code)
+        return self.curve(code)
+
+    def frequencies(self, pairs):
+        return [self.frequency(*pair) for pair in pairs]
+
+
+@pytest.mark.parametrize("top_hz", np.linspace(3.95e9, 4.75e9, 41))
+@pytest.mark.parametrize("step_hz", [30e6, 44e6, 60e6])
+def test_band_as_the_binary_search_keeps_it(top_hz, step_hz):
+    curve = bank(top_hz, step_hz)
+    band, found = spur.nearest_band(Bank(curve).frequency)
+    assert band == supply.search_band(Bank(curve))
+    assert len(found) <= 4
+
+
+def test_band_search_takes_two_runs_when_the_start_brackets():
+    # the target lies between codes 5 and 6 in the first case, 4 and 5 in the second
+    for top_hz, band in [(4.245e9, 6), (4.18e9, 4)]:
+        tuner = Bank(bank(top_hz))
+        assert spur.nearest_band(tuner.frequency)[0] == band
+        assert tuner.calls[0] == spur.BAND_START
+        assert len(tuner.calls) == 2
+
+
+def test_band_tie_keeps_the_lower_code():
+    frequencies = {code: 4.2e9 - 40e6 * code for code in range(16)}
+    frequencies = {code: hz + 20e6 for code, hz in frequencies.items()}
+    # codes 5 and 6 lie 20 MHz either side of 4 GHz
+    assert spur.nearest_band(frequencies.get)[0] == 5
+
+
+def test_band_at_the_ends():
+    assert spur.nearest_band(bank(3.98e9))[0] == 0
+    assert spur.nearest_band(bank(4.8e9))[0] == 15
+
+
+def test_band_frequencies_rising_with_the_code_fail():
+    with pytest.raises(ValueError):
+        spur.nearest_band(lambda code: 3.9e9 + 40e6 * code)
+
+
+def test_band_of_a_dead_oscillator_fails():
+    with pytest.raises(ValueError):
+        spur.nearest_band(lambda code: 0.0)
+    with pytest.raises(ValueError):
+        spur.nearest_band(lambda code: float("nan"))
+
+
+# ---------------------------------------------------------------- lock point
+
+class Control:
+    """Frequency and capacitance against vctrl in one band."""
+
+    def __init__(self, lock_v, gain, bend=0.0):
+        self.lock_v, self.gain, self.bend = lock_v, gain, bend
+        self.calls = []
+
+    def frequency(self, volts):
+        return 4e9 + self.gain * (volts - self.lock_v) + self.bend * (volts - self.lock_v) ** 2
+
+    def __call__(self, volts):
+        self.calls.append(volts)
+        return self.frequency(volts), 0.7e-12 - 0.3e-12 * (volts - self.lock_v)
+
+
+@pytest.mark.parametrize("lock_v, gain", [(0.936, 153e6), (0.852, 152e6), (0.55, 90e6), (1.3, 210e6)])
+def test_lock_point_of_a_straight_curve(lock_v, gain):
+    control = Control(lock_v, gain)
+    volts, slope, farad = spur.lock_point(control, supply.TAP_V, control.frequency(supply.TAP_V))
+    assert volts == pytest.approx(lock_v, abs=1e-6)
+    assert slope == pytest.approx(gain, rel=1e-6)
+    centre = (control.calls[-1] + control.calls[-2]) / 2
+    assert farad == pytest.approx(0.7e-12 - 0.3e-12 * (centre - lock_v), rel=1e-6)
+    assert abs(centre - lock_v) * gain <= supply.LOCK_CLOSE_HZ
+    assert max(control.calls[-2:]) - min(control.calls[-2:]) == pytest.approx(spur.GAIN_SPAN_V, abs=1e-5)
+
+
+def test_lock_point_near_the_guess_takes_two_runs():
+    control = Control(0.936, 153e6)
+    spur.lock_point(control, supply.TAP_V, control.frequency(supply.TAP_V))
+    assert len(control.calls) == 2
+
+
+def test_lock_point_of_a_bent_curve():
+    # a chord 50 mV long misses a parabola by bend (span / 2)^2 at most
+    control = Control(0.6, 120e6, bend=200e6)
+    volts, slope, _ = spur.lock_point(control, supply.TAP_V, control.frequency(supply.TAP_V))
+    assert abs(control.frequency(volts) - 4e9) <= 200e6 * (spur.GAIN_SPAN_V / 2) ** 2 * 1.01
+    centre = (control.calls[-1] + control.calls[-2]) / 2
+    assert slope == pytest.approx(120e6 + 2 * 200e6 * (centre - 0.6), rel=1e-3)
+
+
+def test_lock_point_out_of_reach_fails():
+    control = Control(1.9, 100e6)
+    with pytest.raises(ValueError, match="range"):
+        spur.lock_point(control, supply.TAP_V, control.frequency(supply.TAP_V))
+
+
+def test_lock_point_of_a_flat_curve_fails():
+    with pytest.raises(ValueError):
+        spur.lock_point(lambda volts: (3.95e9, 0.7e-12), supply.TAP_V, 3.95e9)
 
 
 # ---------------------------------------------------------------- spur and phase
