@@ -9,6 +9,7 @@ import re
 import resource
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -408,13 +409,17 @@ def measure_blocks():
     """Every block run that the model needs at this corner, with their figures printed."""
     where = spicerun.corner()
     blocks, cpu = {"where": where}, {}
-    blocks["fit"], cpu["lpf"] = loop_filter()
-    blocks["pump"], cpu["pump"] = pump([RESET_CODE])
-    blocks["pfd"], cpu["pfd"] = detector(*blocks["pump"])
-    blocks["tap_v"], blocks["tap_r"], cpu["vtap"] = taps()
-    blocks["start"], vreg_end, cpu["ldo"] = regulator()
-    blocks["delay"], stages, blocks["clock"], blocks["lag"], cpu["div"] = dividers()
-    blocks["osc"], cpu["vco"] = oscillator()
+
+    # two lanes of about equal length: the band curves, and the rest
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        oscillator_lane = pool.submit(oscillator)
+        blocks["fit"], cpu["lpf"] = loop_filter()
+        blocks["pump"], cpu["pump"] = pump([RESET_CODE])
+        blocks["pfd"], cpu["pfd"] = detector(*blocks["pump"])
+        blocks["tap_v"], blocks["tap_r"], cpu["vtap"] = taps()
+        blocks["start"], vreg_end, cpu["ldo"] = regulator()
+        blocks["delay"], stages, blocks["clock"], blocks["lag"], cpu["div"] = dividers()
+        blocks["osc"], cpu["vco"] = oscillator_lane.result()
 
     r, c1, c2, error = blocks["fit"]
     up, down = blocks["pump"]

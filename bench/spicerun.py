@@ -4,7 +4,6 @@
 
 import os
 import re
-import resource
 import shutil
 import subprocess
 import sys
@@ -122,18 +121,22 @@ def run(name, text, tolerated=()):
     path = folder / f"{name}.spice"
     path.write_text(text)
     log = folder / f"{name}.log"
-    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=subprocess.PIPE,
-                            stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
-    output = result.stdout.decode(errors="replace")
+    # The run's own CPU time comes from wait4 on its process, because the
+    # children's total also counts runs that end meanwhile in other threads.
+    process = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, stdout=subprocess.PIPE,
+                               stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+    output = process.stdout.read().decode(errors="replace")
+    process.stdout.close()
+    _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
     log.write_text(output)
-    seconds = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+    seconds = usage.ru_utime
     problems = [line for line in output.splitlines()
                 if re.search(r"\berror\b|failed|not available|no such vector|singular|timestep too small",
                              line, re.IGNORECASE)
                 and not any(re.search(pattern, line) for pattern in tolerated)]
-    if result.returncode != 0 or problems:
-        raise SimulationError(f"{name}: ngspice failed ({result.returncode}): "
+    if process.returncode != 0 or problems:
+        raise SimulationError(f"{name}: ngspice failed ({process.returncode}): "
                               + "; ".join(problems[:3]) + f"; see {log}")
     return figures(output), folder, seconds
 

@@ -153,3 +153,27 @@ The detector's window (580, 779 and 454 ps at tt, ss and ff; model bench, schema
 ## 38 Fitted oscillator misses the varactor's slow settling
 
 The whole transistor loop at tt (make loop-whole, commit fd94d80, schematic) locked and held lock, but ended with vctrl at 0.907 V where the 26 ns probe run had put the lock point at 0.724 V. The varactor's gates are coupled through MIM capacitors and biased through resistors, so the oscillator keeps slowing for about a microsecond after start-up, while every run behind the settling run's fitted curve lasts under 200 ns. Open: the fit should be taken after the gate bias has settled, as the vco bench's ctrl current already is.
+
+## 39 Divider range printed the ends of its sweep
+
+The div bench swept the chain from 2 to 6 GHz and printed the lowest and highest frequencies that divided, so it printed the sweep's ends (2 and 6 GHz) as limits, and a chain that failed at 4.0 GHz would have printed 0, which meets the low-end row. The bench now runs 4.0, 3.5 and 4.6 GHz, prints an end that still divides as a bound (div_fmin_bound, div_fmax_bound), bisects towards 4.0 GHz when one fails, and stops with an error when 4.0 GHz fails.
+
+## 40 Model bench's CPU time counted twice
+
+The model bench read RUSAGE_CHILDREN around each block run in two threads, so a run that ended in the other thread was counted again, and block_cpu_s read 439 s at tt where the runs took about 312 s. The block runs now go in sequence. The loop bench still runs the block runs beside its settling run, so its block and total CPU figures overlap.
+
+## 41 Pump tables dominated the model bench
+
+Every DC point of the pump falls back to gmin stepping, about 540 Newton iterations a point, and no solver option tried (itl2, gmin, rshunt, gear, gminsteps, KLU) made it faster. The model bench now measures code 11 and the trimmed code with its two neighbours, found by a trim-only run of the model before any pump table is read. That run first read a missing table, because it ran past the release of force with the detector on, and it now holds the detector off.
+
+## 42 Bandwidth falls after cooling at ss
+
+Calibrated at 105 C and ramped to -40 C in the model, the loop keeps lock, but vctrl ends at 0.605 V, where the band's gain is 113 MHz/V against 162 MHz/V at calibration, so the bandwidth falls to 2.39 MHz (model bench, ss, model on schematic block runs). pll_ctrl neither re-trims the pump nor re-centres the band while running. The row drift_bandwidth stays open.
+
+## 43 Spur bench read the pump charge through the filter
+
+A one-cycle window of filter current read 0.12 fC per ps of offset at ss against the pump's 0.26 fC per ps, because each pulse lands on the 0.7 pF at vctrl and reaches C1 through 19.5 kOhm with a time constant near 14 ns. The spur bench now adds the charge on the control node's capacitance, which reads 0.24 fC per ps from the first cycle and is zero at the same settled offset. Its pump runs keep a 10 ps step, because 20 ps moved the static phase by 0.81 ps at ss.
+
+## 44 Supply pushing read within the regulator's slow settling
+
+The supply bench reads the frequency after the step 250 to 450 ns after it, inside a slow mode of the regulator of about 300 ns. Run on to 1.7 us at ss, the same decks give a pushing that keeps falling, from 0.0512 % (550 to 650 ns) to 0.0470 % (1.3 to 1.7 us), and vreg's shift from 4.09 to 3.25 mV. The bench's figure therefore overstates the settled pushing. A settled reading needs about 1 us more after the step, which doubles the bench's cost. Open.
