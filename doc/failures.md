@@ -160,7 +160,7 @@ The div bench swept the chain from 2 to 6 GHz and printed the lowest and highest
 
 ## 40 Model bench's CPU time counted twice
 
-The model bench read RUSAGE_CHILDREN around each block run in two threads, so a run that ended in the other thread was counted again, and block_cpu_s read 439 s at tt where the runs took about 312 s. The block runs now go in sequence. The loop bench still runs the block runs beside its settling run, so its block and total CPU figures overlap.
+The model bench read RUSAGE_CHILDREN around each block run in two threads, so a run that ended in the other thread was counted again, and block_cpu_s read 439 s at tt where the runs took about 312 s. Each run's CPU time is now read by wait4 on its own ngspice process, so the block runs go in two lanes again and every bench that runs in threads counts each run once.
 
 ## 41 Pump tables dominated the model bench
 
