@@ -5,10 +5,13 @@
 
 import argparse
 import re
-from concurrent.futures import ThreadPoolExecutor
+import resource
 import shutil
 import subprocess
 import sys
+import threading
+import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -27,13 +30,14 @@ REF_EDGE     = 50e-12
 START_LEAD   = 0.6e-9     # feedback ahead of the reference at the first edge
 PROBE_STOP   = 26e-9
 PROBE_COPY   = 2.5e-9     # earliest start of ref's copy of fb
-START_STOP   = 7e-9       # length of the run that finds fb's first low phase
 KICK         = 0.01       # differential tank kick, V
 SAVED        = ("v(ref) v(fb) v(clk_p) v(clk_n) i(vdd) v(vdd) v(vctrl) v(xpll.xlpf.mid) v(locked) v(win) "
-                "i(v.xpll.vcheck_cp)").split()
+                "i(v.xpll.vcheck_cp) v(armed)").split()
+ARMED        = 0.2        # level of the armed node at which the copy starts, as in the deck
 STOP         = 1.5e-6
 STEP         = 10e-12
-SETTLE_STEP  = 20e-12
+SETTLE_STEP  = 20e-12     # .tran step
+SETTLE_LIMIT = 50e-12     # largest time step, five points an output cycle
 CHECK_CYCLES = 10
 CHECK_LEAD   = 0.25e-9    # feedback ahead of the reference in the transistor check
 DEAD_BAND    = 20e-12     # least phase error whose correction is judged
@@ -47,6 +51,57 @@ REVERSAL     = r"time reversal \([^)]*\) in Icarus Shim VPI"
 # failure of the whole operating point still stops the run.
 GMIN_STEP    = r"^Warning: Dynamic gmin stepping failed$"
 START_PHASE  = RATIO / 4 - 0.5  # oscillator cycles before fb's first rising edge
+MAX_RUNS     = 3          # ngspice processes of the bench at once
+
+# ---------------------------------------------------------------- run slots
+# The model's block runs, the settling run and the transistor check go on
+# side by side. Every ngspice run of the bench, the block runs included,
+# takes one of MAX_RUNS slots, so the bench never holds more cores. The
+# settling run's chain is the longest, so its runs take a free slot first.
+
+URGENT = ("point", "vco_check", "settle")
+
+
+class Slots:
+    def __init__(self, count):
+        self.free = count
+        self.waiting = 0
+        self.change = threading.Condition()
+
+    def run(self, name, *arguments, **options):
+        urgent = name in URGENT
+        with self.change:
+            self.waiting += urgent
+            self.change.wait_for(lambda: self.free > 0 and (urgent or self.waiting == 0))
+            self.waiting -= urgent
+            self.free -= 1
+        try:
+            return _unlimited_run(name, *arguments, **options)
+        finally:
+            with self.change:
+                self.free += 1
+                self.change.notify_all()
+
+
+_unlimited_run = spicerun.run
+spicerun.run = Slots(MAX_RUNS).run
+
+
+class Stages:
+    """Wall time from the start and the bench's CPU so far, printed as each stage ends."""
+
+    def __init__(self):
+        self.start = time.monotonic()
+
+    def mark(self, name, seconds):
+        print(f"# stage {name}: ends at {time.monotonic() - self.start:.0f} s, {seconds:.0f} s of CPU so far")
+        sys.stdout.flush()
+
+
+def children_cpu():
+    """CPU seconds of every finished child process: ngspice, iverilog and the model build."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
 # ---------------------------------------------------------------- logic build
 
@@ -82,13 +137,14 @@ def run_deck(deck_name, name, logic, values):
 def whole_loop(name, logic, band, vlock, tank_cm, stop, copy_from, ref_delay=0.0, copy_until=None):
     """The whole transistor loop: a probe with no ref_delay, else a run from lock.
 
-    The probe's reference copies fb from copy_from on, inside fb's first low
-    phase, because the dividers' start-up edge reaches only the up flip-flop
-    and would pump vctrl for a whole cycle. Given copy_until, the copy hands
-    over to the pulse train there.
+    The reference copies fb from fb's first low phase after copy_from,
+    because the dividers' start-up edge reaches only the up flip-flop and
+    would pump vctrl for a whole cycle. Given copy_until, the copy hands over
+    to the pulse train there.
     """
     values = band_bits(band) | {"vlock": f"{vlock:.5f}", "tank_cm": f"{tank_cm:.4f}", "kick": KICK,
-                                "copy_from": f"{copy_from:.7g}", "step": f"{STEP:.6g}", "stop": f"{stop:.7g}",
+                                "copy_from": f"{copy_from:.7g}", "step": f"{STEP:.6g}", "max_step": f"{STEP:.6g}",
+                                "stop": f"{stop:.7g}",
                                 "ref_delay": f"{ref_delay:.7g}",
                                 "copy_until": 1 if copy_until is None else f"{copy_until:.7g}"}
     return run_deck("loop", name, logic, values)
@@ -102,7 +158,8 @@ def settling_run(logic, band, vlock, curve, c_ctrl, i_ctrl, ref_delay, stop):
     operating point, where it would toggle the logic on every iteration.
     """
     values = band_bits(band) | {"vlock": f"{vlock:.5f}", "ref_delay": f"{ref_delay:.7g}",
-                                "step": f"{SETTLE_STEP:.6g}", "stop": f"{stop:.7g}",
+                                "step": f"{SETTLE_STEP:.6g}", "max_step": f"{SETTLE_LIMIT:.6g}",
+                                "stop": f"{stop:.7g}",
                                 "c_ctrl": f"{c_ctrl:.4g}", "i_ctrl": f"{i_ctrl:.4g}",
                                 "start": f"{-START_PHASE}"}
     for index, (volts, ghz) in enumerate(curve):
@@ -111,65 +168,43 @@ def settling_run(logic, band, vlock, curve, c_ctrl, i_ctrl, ref_delay, stop):
     return run_deck("loop_settle", "settle", logic, values)
 
 
-def oscillator_point(band, vlock, current=True):
-    """The tank's common mode, the control node's capacitance and its DC current.
-
-    Capacitance and common mode come from the vco bench's point run, the
-    current into ctrl from its lock check, over 200 whole cycles after the
-    varactor's gate bias has settled.
-    """
+def oscillator_point(band, vlock):
+    """The tank's common mode and the control node's capacitance, from the vco bench's point run."""
     rows, capacitance, seconds = vco.control_capacitance(band, vlock)
     _, whole = vco.plateau_cycles(rows)
     tank_cm = sum((row[1] + row[2]) / 2 for row in whole) / len(whole)
     (v_low, c_low), (v_high, c_high) = sorted(capacitance.items())
     c_ctrl = c_low + (c_high - c_low) * (vlock - v_low) / (v_high - v_low)
-    i_ctrl = 0.0
-    if current:
-        _, folder, spent = spicerun.plain("vco_check", "vco_check", {"lock_v": f"{vlock:.4f}", **vco.band_bits(band)})
-        seconds += spent
-        i_ctrl = -vco.cycle_mean(vco.read(folder / "check.txt", 3), 3, *vco.CTRL_WINDOW)
-    return tank_cm, c_ctrl, i_ctrl, seconds
+    return tank_cm, c_ctrl, seconds
+
+
+def control_current(band, vlock):
+    """DC current into ctrl from the vco bench's lock check, over 200 whole cycles after the varactor's gate bias has settled."""
+    _, folder, seconds = spicerun.plain("vco_check", "vco_check", {"lock_v": f"{vlock:.4f}", **vco.band_bits(band)})
+    return -vco.cycle_mean(vco.read(folder / "check.txt", 3), 3, *vco.CTRL_WINDOW), seconds
 
 
 # ---------------------------------------------------------------- runs
-
-def copy_start(logic, vdd, band, vlock, tank_cm):
-    """A time inside fb's first low phase after PROBE_COPY, for the reference's copy.
-
-    The dividers leave an arbitrary operating point, so fb may start high
-    and fall only some nanoseconds in. A short run with no reference finds
-    its first low phase.
-    """
-    _, folder, seconds = whole_loop("probe_start", logic, band, vlock, tank_cm, START_STOP, copy_from=1.0,
-                                    ref_delay=1.0, copy_until=0.0)
-    data = measure.read_wrdata(folder / "loop.txt", ["v(fb)"], min_rows=3)
-    time, fb = data["time"], data["v(fb)"]
-    if np.interp(PROBE_COPY, time, fb) < vdd / 2:
-        return PROBE_COPY, seconds
-    falls = measure.crossings(time, fb, vdd / 2, rising=False)
-    falls = falls[falls > PROBE_COPY]
-    if len(falls) == 0:
-        raise spicerun.SimulationError(f"fb did not fall within {START_STOP * 1e9:.0f} ns: the dividers did not start")
-    return float(falls[0]) + 0.2e-9, seconds
-
 
 def probe(logic, vdd, band, vlock, tank_cm, name):
     """Regular fb edges, the oscillator's frequency with the loop held, and the copy's start.
 
     The reference is a copy of fb, so the detector gives only reset pulses
-    and vctrl holds near vlock while the oscillator settles. The frequency
-    comes from the output over the last whole feedback period, with the mean
-    vctrl over the same period.
+    and vctrl holds near vlock while the oscillator settles. The copy starts
+    at fb's first low phase after PROBE_COPY, where the deck's armed node
+    rises. The frequency comes from the output over the last whole feedback
+    period, with the mean vctrl over the same period.
     """
-    copy_from, seconds = copy_start(logic, vdd, band, vlock, tank_cm)
-    _, folder, spent = whole_loop(name, logic, band, vlock, tank_cm, PROBE_STOP, copy_from)
-    seconds += spent
+    _, folder, seconds = whole_loop(name, logic, band, vlock, tank_cm, PROBE_STOP, PROBE_COPY)
     data = measure.read_wrdata(folder / "loop.txt", SAVED, min_rows=3)
     time = data["time"]
     if np.max(data["v(win)"]) > vdd / 2:
         raise spicerun.SimulationError(f"{name}: win rose, so the detector saw an unmatched edge")
+    armed = measure.crossings(time, data["v(armed)"], ARMED)
+    if len(armed) == 0:
+        raise spicerun.SimulationError(f"{name}: fb had no low phase after {PROBE_COPY * 1e9:.1f} ns")
     edges = measure.crossings(time, data["v(fb)"], vdd / 2)
-    edges = edges[edges > copy_from]
+    edges = edges[edges > armed[0]]
     if len(edges) < 3:
         raise spicerun.SimulationError(f"{name}: {len(edges)} regular feedback edges; "
                                        "the oscillator or divider did not start")
@@ -177,24 +212,26 @@ def probe(logic, vdd, band, vlock, tank_cm, name):
     window = out[(out >= edges[-2]) & (out <= edges[-1])]
     ghz = (len(window) - 1) / (window[-1] - window[0]) / 1e9
     volts = measure.window_mean(time, data["v(vctrl)"], window[0], window[-1])
-    return edges, ghz, volts, copy_from, seconds
+    return edges, ghz, volts, PROBE_COPY, seconds
 
 
-def transistor_check(logic, vdd, band, vlock, tank_cm, fb_edges, copy_from, dead_band):
+def check_run(logic, band, vlock, tank_cm, fb_edges, copy_from):
     """Ten reference cycles of the whole transistor loop, started in lock.
 
     The reference copies fb until fb's second regular edge, then runs free
-    from CHECK_LEAD after it. Returns the output cycles counted in every
-    feedback period, the corrections judged and how many had the wrong sign,
-    the phase errors and the power.
+    from CHECK_LEAD after it. Returns the waveforms, the end of the copy and
+    the CPU seconds.
     """
     ref_delay = fb_edges[1] + CHECK_LEAD - REF_EDGE / 2
     copy_until = fb_edges[0] + 0.75 * REF_PERIOD
     stop = ref_delay + (CHECK_CYCLES + 0.5) * REF_PERIOD
     _, folder, seconds = whole_loop("check", logic, band, vlock, tank_cm, stop, copy_from, ref_delay, copy_until)
-    data = measure.read_wrdata(folder / "loop.txt", SAVED, min_rows=3)
-    time = data["time"]
+    return measure.read_wrdata(folder / "loop.txt", SAVED, min_rows=3), copy_until, seconds
 
+
+def check_figures(data, copy_until, vdd, dead_band):
+    """Output cycles in every feedback period, the sign of each correction judged, the power and the phase errors."""
+    time = data["time"]
     ref_edges = measure.crossings(time, data["v(ref)"], vdd / 2)
     ref_edges = ref_edges[ref_edges > copy_until]
     fb_edges = measure.crossings(time, data["v(fb)"], vdd / 2)
@@ -208,7 +245,7 @@ def transistor_check(logic, vdd, band, vlock, tank_cm, fb_edges, copy_from, dead
 
     stop_time, start_time = time[-1], time[-1] - 4 * REF_PERIOD
     power = measure.window_mean(time, data["v(vdd)"] * -data["i(vdd)"], start_time, stop_time)
-    return counts, signs, power, errors, seconds
+    return counts, signs, power, errors
 
 
 def whole_run(logic, vdd, band, vlock, tank_cm, fb_edges, copy_from, stop, cpu):
@@ -273,54 +310,82 @@ def main():
 
     where = spicerun.corner()
     vdd = where["vdd"]
+    stages = Stages()
 
     # ---------------------------------------------------------------- oscillator fit
     # The vco bench stands in for the divider and buffer inputs, so its
     # curves are scaled to the frequency of the whole transistor loop, held
     # at the bench's lock voltage by a probe run, before the band is chosen.
-    supply, cpu = vco.standin_supply()
+    supply, _ = vco.standin_supply()
     curves = {}
-    bench_band, bench_curve, seconds = calibration_band(options.band, supply, curves)
-    cpu += seconds
+    bench_band, bench_curve, _ = calibration_band(options.band, supply, curves)
     bench_lock = vco.lock_voltage(bench_curve)
-    tank_cm, _, _, seconds = oscillator_point(bench_band, bench_lock, current=False)
-    cpu += seconds
+    tank_cm, _, _ = oscillator_point(bench_band, bench_lock)
     folder = spicerun.run_folder("logic")
     logic = build_logic(folder, bench_band)
-    _, probe_ghz, probe_v, _, seconds = probe(logic, vdd, bench_band, bench_lock, tank_cm, "probe_bench")
-    cpu += seconds
+    stages.mark("calibration", children_cpu())
+    _, probe_ghz, probe_v, _, _ = probe(logic, vdd, bench_band, bench_lock, tank_cm, "probe_bench")
     scale = probe_ghz / vco.interpolate(bench_curve, probe_v)
+    stages.mark("probe_bench", children_cpu())
 
-    band, curve, seconds = calibration_band(bench_band, supply, curves, scale)
-    cpu += seconds
+    band, curve, _ = calibration_band(bench_band, supply, curves, scale)
     vlock = vco.lock_voltage(curve)
     if band != bench_band:
         logic = build_logic(folder, band)
-    tank_cm, c_ctrl, i_ctrl, seconds = oscillator_point(band, vlock)
-    cpu += seconds
-    fb_edges, start_ghz, _, copy_from, seconds = probe(logic, vdd, band, vlock, tank_cm, "probe_lock")
-    cpu += seconds
-    print(f"# oscillator fit: vco bench band {bench_band} at {bench_lock:.4f} V, whole loop "
-          f"{(scale - 1) * 1e2:+.2f} % from the bench, band {band} at {vlock:.4f} V, "
-          f"{c_ctrl * 1e15:.0f} fF and {i_ctrl * 1e9:.0f} nA into vctrl")
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        current_job = pool.submit(control_current, band, vlock)
+        tank_cm, c_ctrl, _ = oscillator_point(band, vlock)
+        stages.mark("oscillator_point", children_cpu())
+        i_ctrl, _ = current_job.result()
+        stages.mark("vco_check", children_cpu())
     spicerun.emit("band", band)
     spicerun.emit("fit_scale_pct", (scale - 1) * 1e2)
     spicerun.emit("vlock_v", vlock)
-    spicerun.emit("start_freq_error_pct", abs(start_ghz / vco.TARGET_GHZ - 1) * 1e2)
 
     if options.whole:
-        whole_run(logic, vdd, band, vlock, tank_cm, fb_edges, copy_from, options.whole, cpu)
+        fb_edges, start_ghz, _, copy_from, _ = probe(logic, vdd, band, vlock, tank_cm, "probe_lock")
+        spicerun.emit("start_freq_error_pct", abs(start_ghz / vco.TARGET_GHZ - 1) * 1e2)
+        whole_run(logic, vdd, band, vlock, tank_cm, fb_edges, copy_from, options.whole, children_cpu())
         return
 
-    # ---------------------------------------------------------------- settling run
-    # The model's block runs go on beside the settling run.
+    # ---------------------------------------------------------------- parallel runs
+    # From here three chains share the run slots: the probe at the lock
+    # point and the transistor check that starts from its edges; the
+    # settling run; the model's block runs. The block runs reuse the
+    # calibration's run folders, so they start only now.
     fb_first = START_PHASE / (vco.interpolate(curve, vlock) * 1e9)
     ref_delay = fb_first + START_LEAD - REF_EDGE / 2
-    with ThreadPoolExecutor(max_workers=1) as pool:
-        blocks_job = pool.submit(model.measure_blocks)
-        _, run_folder, seconds = settling_run(logic, band, vlock, curve, c_ctrl, i_ctrl, ref_delay, options.stop)
+
+    def check_chain():
+        fb_edges, start_ghz, _, copy_from, _ = probe(logic, vdd, band, vlock, tank_cm, "probe_lock")
+        stages.mark("probe_lock", children_cpu())
+        data, copy_until, _ = check_run(logic, band, vlock, tank_cm, fb_edges, copy_from)
+        stages.mark("check", children_cpu())
+        return start_ghz, data, copy_until
+
+    def settle_chain():
+        print(f"# oscillator fit: vco bench band {bench_band} at {bench_lock:.4f} V, whole loop "
+              f"{(scale - 1) * 1e2:+.2f} % from the bench, band {band} at {vlock:.4f} V, "
+              f"{c_ctrl * 1e15:.0f} fF and {i_ctrl * 1e9:.0f} nA into vctrl")
+        _, run_folder, _ = settling_run(logic, band, vlock, curve, c_ctrl, i_ctrl, ref_delay, options.stop)
+        stages.mark("settle", children_cpu())
+        return run_folder
+
+    def blocks_chain():
+        blocks = model.measure_blocks()
+        stages.mark("blocks", children_cpu())
+        return blocks
+
+    with ThreadPoolExecutor(max_workers=3) as pool:
+        check_job = pool.submit(check_chain)
+        settle_job = pool.submit(settle_chain)
+        blocks_job = pool.submit(blocks_chain)
+        run_folder = settle_job.result()
         blocks = blocks_job.result()
-    cpu += seconds
+        start_ghz, check_data, copy_until = check_job.result()
+    spicerun.emit("start_freq_error_pct", abs(start_ghz / vco.TARGET_GHZ - 1) * 1e2)
+
+    # ---------------------------------------------------------------- settling run
     figures = measure.measure_file(run_folder / "loop.txt")
     data = measure.read_wrdata(run_folder / "loop.txt", ["v(locked)", "v(vctrl)"], min_rows=3)
     print("# settling run: transistor detector, pump, filter, taps, bias, regulator and clk divider;")
@@ -354,14 +419,13 @@ def main():
     print(f"# model against the settling run over {count} reference edges, model lock at {model_vlock:.4f} V")
     spicerun.emit("step_error_pct", float(np.max(difference)) / (START_LEAD * 1e12) * 100)
     spicerun.emit("step_error_edge", int(np.argmax(difference)))
+    stages.mark("model", children_cpu())
 
     # ---------------------------------------------------------------- transistor check
     # Within the dead band the pump's own offset, not the phase error, sets
     # the sign of the net charge, so such cycles are not judged.
     dead_band = max(DEAD_BAND, 2 * figures.static_phase_ps * 1e-12)
-    counts, signs, power, errors, seconds = transistor_check(logic, vdd, band, vlock, tank_cm,
-                                                             fb_edges, copy_from, dead_band)
-    cpu += seconds
+    counts, signs, power, errors = check_figures(check_data, copy_until, vdd, dead_band)
     print("# transistor check: every block on transistors, ten reference cycles from lock")
     spicerun.emit("divide_min", min(counts))
     spicerun.emit("divide_max", max(counts))
@@ -371,7 +435,7 @@ def main():
     spicerun.emit("correction_right_pct", signs.count(True) / len(signs) * 100)
     spicerun.emit("check_phase_max_ps", float(np.max(np.abs(errors))) * 1e12)
     spicerun.emit("power_mw", power * 1e3)
-    spicerun.emit("cpu_s", cpu)
+    spicerun.emit("cpu_s", children_cpu())
 
 
 if __name__ == "__main__":

@@ -14,6 +14,7 @@
 .param copy_from=2.5n
 .param copy_until=1
 .param step=10p
+.param max_step=10p
 .param stop=24n
 .param tank_cm=0.85
 .param kick=10m

@@ -4,13 +4,19 @@
 * Shared by loop.spice and loop_settle.spice, which set its parameters.
 
 * ---------------------------------------------------------------- supply and reference
-* The reference copies fb from copy_from to copy_until, so that the detector
-* sees matched edges while the oscillator settles, and is the pulse train
-* from then on.
+* The reference copies fb from its first low phase after copy_from to
+* copy_until, so that the detector sees matched edges while the oscillator
+* settles, and is the pulse train from then on. The dividers leave an
+* arbitrary operating point, so fb may still be high at copy_from: armed
+* charges only while fb is low, and the copy starts when it reaches 0.2 V,
+* about 0.22 ns into that low phase.
 
 Vdd    vdd        0 {vdd}
 Vpulse ref_pulse  0 pulse(0 {vdd} {ref_delay} 50p 50p 3.95n 8n)
-Bref   ref_source 0 V={time < copy_until ? (time > copy_from ? v(fb) : 0) : v(ref_pulse)}
+Barm   0 armed    I={time > copy_from && v(fb) < vdd/2 ? 1m*(1 - v(armed)) : 0}
+Carm   armed 0    1p
+Rarm   armed 0    1g
+Bref   ref_source 0 V={time < copy_until ? (v(armed) > 0.2 ? v(fb) : 0) : v(ref_pulse)}
 Rref   ref_source ref 50
 
 * ---------------------------------------------------------------- control logic
@@ -94,13 +100,13 @@ Aout   [d_band3 d_band2 d_band1 d_band0 d_icp4 d_icp3 d_icp2 d_icp1 d_icp0 d_tap
 * corner. No device bypass: it breaks the varactor's charge conservation.
 
 .save v(ref) v(fb) v(clk_p) v(clk_n) i(vdd) v(vdd) v(vctrl) v(xpll.xlpf.mid) v(locked) v(win)
-+     v.xpll.vcheck_cp#branch
++     v.xpll.vcheck_cp#branch v(armed)
 .options method=trap klu
-.tran {step} {stop} 0 {step}
+.tran {step} {stop} 0 {max_step}
 
 .control
 run
 set wr_singlescale
 set wr_vecnames
-wrdata loop.txt v(ref) v(fb) v(clk_p) v(clk_n) i(vdd) v(vdd) v(vctrl) v(xpll.xlpf.mid) v(locked) v(win) v.xpll.vcheck_cp#branch
+wrdata loop.txt v(ref) v(fb) v(clk_p) v(clk_n) i(vdd) v(vdd) v(vctrl) v(xpll.xlpf.mid) v(locked) v(win) v.xpll.vcheck_cp#branch v(armed)
 .endc

@@ -14,9 +14,10 @@
 .param band1=1
 .param band0=0
 .param ref_delay=8.5n
-.param copy_from=0
+.param copy_from=1
 .param copy_until=0
 .param step=20p
+.param max_step=50p
 .param stop=1u
 .param c_ctrl=800f
 .param i_ctrl=0
