@@ -17,7 +17,7 @@
 .param copy_from=1
 .param copy_until=0
 .param step=20p
-.param max_step=50p
+.param max_step=20p
 .param stop=1u
 .param c_ctrl=800f
 .param i_ctrl=0
