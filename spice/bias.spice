@@ -11,13 +11,28 @@ XMEN enb en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 
 * ---------------------------------------------------------------- beta multiplier
 * 10 uA a side, M2 four times M1. At this current the Vgs of M1 (vref)
 * moves only 8 mV from -40 to 105 C at tt.
-XM1 nb nb vss vss sky130_fd_pr__nfet_01v8 w=4  l=2 nf=1 ad=1.16 as=1.16 pd=8.58  ps=8.58
-XM2 pb nb rs  vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
-XRS rs vss vss sky130_fd_pr__res_high_po w=0.35 l=7.9
+XM1  nb  nb vss vss sky130_fd_pr__nfet_01v8 w=4  l=2 nf=1 ad=1.16 as=1.16 pd=8.58  ps=8.58
+XM2  x2  nb rs  vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+XRS  rs  vss vss sky130_fd_pr__res_high_po w=0.35 l=7.5
 
 * LVT mirrors, the standard PMOS needs about 1.1 V Vsg at 10 uA
-XM3 nb pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=2 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XM4 pb pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=2 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XM3  a3  pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2 nf=2 ad=1.45 as=2.9  pd=10.58 ps=21.16
+XM4  a4  pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2 nf=2 ad=1.45 as=2.9  pd=10.58 ps=21.16
+
+* cascodes
+* Without them the drains of M2 and M3 followed vdd, and the current rose
+* 0.76 % for a 50 mV supply step. The PMOS side is a wide-swing cascode,
+* because pb sits at only 0.76 V at ss, -40 C and 1.71 V.
+XMC2 pb  nc x2  vss sky130_fd_pr__nfet_01v8_lvt w=8  l=1 nf=2 ad=1.16 as=2.32 pd=8.58  ps=17.16
+XMC3 nb  pc a3  vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=4 ad=2.9  as=4.35 pd=21.16 ps=31.74
+XMC4 pb  pc a4  vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=4 ad=2.9  as=4.35 pd=21.16 ps=31.74
+
+* cascode bias, 10 uA each
+XMPC pc  pc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1  l=1 nf=1 ad=0.29 as=0.29 pd=2.58  ps=2.58
+XMNP pc  nb vss vss sky130_fd_pr__nfet_01v8     w=4  l=2 nf=1 ad=1.16 as=1.16 pd=8.58  ps=8.58
+XMPN an  pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2 nf=2 ad=1.45 as=2.9  pd=10.58 ps=21.16
+XMCN nc  pc an  vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=4 ad=2.9  as=4.35 pd=21.16 ps=31.74
+XMNC nc  nc vss vss sky130_fd_pr__nfet_01v8     w=2  l=4 nf=1 ad=0.58 as=0.58 pd=4.58  ps=4.58
 
 * ---------------------------------------------------------------- start-up and shutdown
 * The weak pull-up holds kick high until the core conducts, then XMSN
@@ -35,24 +50,27 @@ XMON nb   enb  vss vss sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 nf=1 ad=0.145  as=0
 * ---------------------------------------------------------------- reference
 * vref is the Vgs of a copy of M1 at 10 uA. The regulator mirrors it by
 * placing its own w 4, l 2 sinks on vref.
-XM5 vref pb   vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=2 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XM5  a5   pb   vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2 nf=2 ad=1.45 as=2.9  pd=10.58 ps=21.16
+XMC5 vref pc   a5  vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=4 ad=2.9  as=4.35 pd=21.16 ps=31.74
 XMR vref vref vss vss sky130_fd_pr__nfet_01v8     w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58  ps=8.58
 XCR vref vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * ---------------------------------------------------------------- vref over resistor
 * amplifier, 10 uA tail, LVT inputs for tail headroom at 0.76 V
 XMT  tail nb   vss  vss sky130_fd_pr__nfet_01v8     w=4   l=2    nf=1 ad=1.16  as=1.16  pd=8.58  ps=8.58
-XMA1 oa   vref tail vss sky130_fd_pr__nfet_01v8_lvt w=10  l=1    nf=2 ad=1.45  as=2.9   pd=10.58 ps=21.16
-XMA2 og   vr   tail vss sky130_fd_pr__nfet_01v8_lvt w=10  l=1    nf=2 ad=1.45  as=2.9   pd=10.58 ps=21.16
+XMA1 oa   vr   tail vss sky130_fd_pr__nfet_01v8_lvt w=10  l=1    nf=2 ad=1.45  as=2.9   pd=10.58 ps=21.16
+XMA2 pd   vref tail vss sky130_fd_pr__nfet_01v8_lvt w=10  l=1    nf=2 ad=1.45  as=2.9   pd=10.58 ps=21.16
 XMA3 oa   oa   vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=5   l=2    nf=1 ad=1.45  as=1.45  pd=10.58 ps=10.58
-XMA4 og   oa   vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=5   l=2    nf=1 ad=1.45  as=1.45  pd=10.58 ps=10.58
-XCA og vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-XMAD og   enb  vss  vss sky130_fd_pr__nfet_01v8     w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58  ps=1.58
+XMA4 pd   oa   vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=5   l=2    nf=1 ad=1.45  as=1.45  pd=10.58 ps=10.58
+XMAD pd   en   vdd  vdd sky130_fd_pr__pfet_01v8     w=1   l=0.15 nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58
 
-* follower and resistor, 25 uA, LVT follower keeps og below 1.45 V
-XMF pd og vr  vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 nf=4 ad=2.9  as=4.35 pd=21.16 ps=31.74
-XRCP vr vss vss sky130_fd_pr__res_high_po w=0.35 l=29.3
-XMD pd pd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2   nf=2 ad=1.45 as=2.9  pd=10.58 ps=21.16
+* The amplifier drives the gate of XMD directly, so XMD and its copies sit
+* at nearly the same Vsd and follow vdd together. A follower into a PMOS
+* diode here ran out of headroom at ss, -40 C and 1.71 V. XCA to vdd sets
+* the dominant pole and holds Vsg through a supply step.
+XMD  vr   pd   vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=10  l=2    nf=2 ad=1.45  as=2.9   pd=10.58 ps=21.16
+XRCP vr   vss  vss      sky130_fd_pr__res_high_po   w=0.35 l=29.3
+XCA  pd   vdd           sky130_fd_pr__cap_mim_m3_1  w=40  l=40
 
 * ---------------------------------------------------------------- outputs
 * L 2 mirrors hold the currents within 1% over 0.5 to 0.8 V of compliance
@@ -60,11 +78,13 @@ XMCP iref_cp  pd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2 nf=2 ad=1.45 as=2.
 
 * The oscillator frequency falls with its tail current (about 4 MHz/uA), so
 * iref_vco falls with temperature to cancel the tank's own drift. It is
-* 6.8 times the V/R current less 8.5 times the beta multiplier's PTAT
+* 6.46 times the V/R current less 7.7 times the beta multiplier's PTAT
 * current, about 99 uA at -40 C and 56 uA at 105 C at tt. The core's tail
 * is in triode at the cold end, so its current falls less than iref_vco.
-XMVC iref_vco pd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=68 l=2 nf=16 ad=9.86 as=11.09 pd=72.64 ps=81.72
-XMVS iref_vco nb vss vss sky130_fd_pr__nfet_01v8     w=34 l=2 nf=4  ad=4.93 as=7.395 pd=35.16 ps=52.74
+* With the beta multiplier cascoded and XMD tracking vdd, a 50 mV supply
+* step moves iref_vco by at most 0.02 % (0.12 % at ff and 105 C).
+XMVC iref_vco pd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=64.64 l=2 nf=16 ad=9.373 as=10.54 pd=69.28 ps=77.94
+XMVS iref_vco nb vss vss sky130_fd_pr__nfet_01v8     w=30.9 l=2 nf=4 ad=4.481 as=6.721 pd=32.06 ps=48.09
 
 * common mode, 25 uA into a resistor of the same kind as XRCP
 XMCM vcm pd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
