@@ -30,8 +30,7 @@ XMC4 pb  pc a4  vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=4 ad=2.9  as=4.35 pd
 * cascode bias, 10 uA each
 XMPC pc  pc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1  l=1 nf=1 ad=0.29 as=0.29 pd=2.58  ps=2.58
 XMNP pc  nb vss vss sky130_fd_pr__nfet_01v8     w=4  l=2 nf=1 ad=1.16 as=1.16 pd=8.58  ps=8.58
-XMPN an  pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2 nf=2 ad=1.45 as=2.9  pd=10.58 ps=21.16
-XMCN nc  pc an  vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=4 ad=2.9  as=4.35 pd=21.16 ps=31.74
+XMPN nc  pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2 nf=2 ad=1.45 as=2.9  pd=10.58 ps=21.16
 XMNC nc  nc vss vss sky130_fd_pr__nfet_01v8     w=2  l=4 nf=1 ad=0.58 as=0.58 pd=4.58  ps=4.58
 
 * ---------------------------------------------------------------- start-up and shutdown
