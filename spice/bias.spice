@@ -10,7 +10,7 @@ XMEN enb en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 
 
 * ---------------------------------------------------------------- beta multiplier
 * 10 uA a side, M2 four times M1. At this current the Vgs of M1 (vref)
-* moves only 8 mV from -40 to 105 C at tt.
+* moves only about 5 mV from -40 to 105 C at tt.
 XM1  nb  nb vss vss sky130_fd_pr__nfet_01v8 w=4  l=2 nf=1 ad=1.16 as=1.16 pd=8.58  ps=8.58
 XM2  x2  nb rs  vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 XRS  rs  vss vss sky130_fd_pr__res_high_po w=0.35 l=7.5
