@@ -177,3 +177,19 @@ A one-cycle window of filter current read 0.12 fC per ps of offset at ss against
 ## 44 Supply pushing read within the regulator's slow settling
 
 The supply bench reads the frequency after the step 250 to 450 ns after it, inside a slow mode of the regulator of about 300 ns. Run on to 1.7 us at ss, the same decks give a pushing that keeps falling, from 0.0512 % (550 to 650 ns) to 0.0470 % (1.3 to 1.7 us), and vreg's shift from 4.09 to 3.25 mV. The bench's figure therefore overstates the settled pushing. A settled reading needs about 1 us more after the step, which doubles the bench's cost. Open.
+
+## 45 V/R follower in triode at ss and -40 C
+
+At 1.71 V the PMOS diode above the follower of the bias block's V/R source took 1.01 V, which left the follower's drain 5 mV above vr, so vr was 74 mV low and iref_vco moved 9.9 % for a 50 mV supply step (bias_supply hand deck, ss, -40 C, schematic). The vco bench's drift sweep at ss passes through that point. The amplifier now drives the gate of the source device directly, with its dominant pole set by a capacitor to vdd, so every copy of the source sits at the same source-drain voltage and tracks vdd.
+
+## 46 Bias current followed the supply
+
+The drains of the beta multiplier's M2 and M3 followed vdd, so its current rose 0.76 % for a 50 mV step, vref 0.78 mV, and vreg about 1.5 mV more. The change cancelled in iref_vco only at tt, and supply_pushing read 0.0506 % at ss. An NMOS cascode on M2 and a wide-swing PMOS cascode on M3, M4 and M5 bring the step to 0.05 mV of vref and 0.02 % of iref_vco, and supply_pushing to 0.026, 0.018 and 0.024 % at tt, ss and ff (supply bench, schematic). iref_vco is now 6.46 times the V/R current less 7.7 times the PTAT current, and the drift is 30.1, 30.9 and 39.4 MHz (vco bench, schematic).
+
+## 47 Operating point with the cascoded bias
+
+The first cascoded bias failed dynamic gmin stepping at ss and -40 C in the vco bench's drift deck, which that bench counts as a failure. The branch that biases the NMOS cascode lost its own cascode, and an operating point of every bench deck that holds the bias, at five temperatures and three corners (run by hand), then failed once (model_div at ss, at a temperature outside that bench's corner, converging by source stepping), as often as with the old bias.
+
+## 48 Settling-run figures move with the largest time step
+
+fb and fbq in the settling run are tanh functions of the integrated phase, so with a 50 ps largest step about 10 % of fb's edges fall inside one step, and the phase error read from fb's waveform jitters by about 0.5 ps and shifts by about 1 ps. At ss the static phase read 29.2 ps at 50 ps against 34.1 ps at 20 ps, and 30 ps gave settled = 0 at tt (loop bench, schematic). The settling run keeps its 20 ps step, which makes it the loop bench's longest run (about 1100 s of CPU a corner). Open: the phase error is to be read from the phase node itself, which the solver integrates smoothly, before a larger step is tried again.
