@@ -168,7 +168,7 @@ Every DC point of the pump falls back to gmin stepping, about 540 Newton iterati
 
 ## 42 Bandwidth falls after cooling at ss
 
-Calibrated at 105 C and ramped to -40 C in the model, the loop keeps lock, but vctrl ends at 0.605 V, where the band's gain is 113 MHz/V against 162 MHz/V at calibration, so the bandwidth falls to 2.39 MHz (model bench, ss, model on schematic block runs). pll_ctrl neither re-trims the pump nor re-centres the band while running. The row drift_bandwidth stays open.
+Calibrated at 105 C and ramped to -40 C in the model, the loop keeps lock, but vctrl ends at 0.605 V, where the band's gain is 113 MHz/V against 162 MHz/V at calibration, so the bandwidth falls to 2.39 MHz (model bench, ss, model on schematic block runs). pll_ctrl neither re-trims the pump nor re-centres the band while running. With the cascoded bias of note 46 the oscillator drifts 30.9 MHz at ss in place of 40.4 MHz, so the same case ends at 0.732 V with 154 MHz/V, and the bandwidth at the end of the ramp is 3.13, 3.76 and 3.23 MHz at tt, ss and ff (model bench, model on schematic block runs, commit 2e9e646). The margin at ff is 0.23 MHz, so a re-trim while running remains the remedy if the drift grows again.
 
 ## 43 Spur bench read the pump charge through the filter
 
