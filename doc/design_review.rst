@@ -241,7 +241,19 @@ the run of this tree that covers it.
        (about 45 MHz), or the logic must re-centre the band while running.
      - A vco bench row of the drift at every process corner, and a model
        case that calibrates at one extreme and ramps to the other
-       (the drift is met on the vco bench (27.5, 40.4 and 37.2 MHz at tt, ss and ff, schematic) by a tail reference that falls with temperature; the model case that ramps the temperature after calibration is not built (pending, temperature_drift)).
+       (met. The drift is 30.1, 30.9 and 39.4 MHz at tt, ss and ff on the
+       vco bench (schematic), held by a tail reference that falls with
+       temperature and, since the bias rework, hardly follows the supply.
+       In the model bench the loop calibrates at the corner's temperature
+       and ramps to the other extreme over 12500 reference cycles (27 to
+       105 C at tt), with the chosen band's curves from block runs at the
+       middle and far end. It keeps lock at every corner, vctrl stays 0.22
+       to 0.37 V inside the band's range, and the bandwidth at the far end
+       is 3.13, 3.76 and 3.23 MHz with 64.9, 62.7 and 66.0 deg (rows
+       drift_lock, drift_vctrl_margin, drift_bandwidth and
+       drift_phase_margin; model bench on commit 2e9e646). pll_ctrl does
+       not re-centre the band while running, so the ff margin of 0.23 MHz
+       is the one to watch).
    * - L8
      - At ss the pump's up and down currents differ by 6.9% at code 11,
        13.6% at code 20 and 23% at code 31 near 1.3 V.
