@@ -19,7 +19,7 @@ ref --> [ pfd ] -------> [ cp ] -----+----------> [ vco, varactor, capbank ] ---
 
 Every leaf block is one hand-written SPICE subcircuit in spice/, and spice/pll.spice wires them. The ports follow the plan, with three additions: pfd has an enable (en), so that the pump is idle while vctrl is forced during calibration; vco takes its tail reference current (iref) from the bias block; and the varactor takes vreg, from which its gate bias is divided. capbank has its own vdd for the switch drivers.
 
-The pump is a current-steering pump whose up source is held to its down sink by a replica loop, with a 5-bit DAC of 125 uA + 12.5 uA x code (code 11 at reset). The filter is 19.5 kOhm in series with 36 pF, with 0.1 pF of MIM beside the oscillator's own 0.54 to 1.06 pF at vctrl. The oscillator's tail reference falls with temperature, which holds its drift at a fixed control voltage to 28 to 40 MHz over -40 to 105 C.
+The pump is a current-steering pump whose up source is held to its down sink by a replica loop, with a 5-bit DAC of 125 uA + 12.5 uA x code (code 11 at reset). The filter is 19.5 kOhm in series with 36 pF, with 0.1 pF of MIM beside the oscillator's own 0.54 to 1.06 pF at vctrl. The oscillator's tail reference falls with temperature, which holds its drift at a fixed control voltage to 30 to 39 MHz over -40 to 105 C, and the bias block's cascoded mirrors keep that reference nearly independent of the supply.
 
 ## 2 Operation
 
@@ -43,38 +43,45 @@ With the parameter AUTO_CAL = 1 the cold start runs from reset. With AUTO_CAL = 
 
 ## 3 Results
 
-The figures below come from `signoff sim signoff/pll.toml BENCH --corner C` on this tree, one run per bench and corner, on schematics with estimated wire loads (no block is drawn yet). Model rows are the C++ loop model fed by block simulations of the same bench at the corner. The loop rows come from the settling run of the loop bench, and the rows marked check from its ten-cycle transistor check.
+The figures below come from `signoff sim signoff/pll.toml BENCH --corner C`, one run per bench and corner, on schematics with estimated wire loads (no block is drawn yet). Unless a row names another commit, the runs were made on commit 2e9e646. Model rows are the C++ loop model fed by block simulations of the same bench at the corner. The loop rows come from the settling run of the loop bench, and the rows marked check from its ten-cycle transistor check.
 
 | Row | Limit | tt | ss | ff | Bench, run and view |
 |---|---|---|---|---|---|
-| lock, lock_typical: frequency error | at most 0.01 % | 0.0005 % | 0.0005 % | 0.0011 % | loop, settling run, schematic |
-| lock_held, lock_held_typical: phase wander | at most 10 ps | 0.71 ps | 0.62 ps | 1.76 ps | loop, settling run, schematic |
-| static_phase | at most 80 ps | 33.7 ps | 34.1 ps | 24.2 ps | loop, settling run, schematic |
-| power (tt) | at most 36 mW | 25.0 mW | 18.4 mW | 32.8 mW | loop, check, schematic |
+| lock, lock_typical: frequency error | at most 0.01 % | 0.0003 % | 0.0007 % | 0.0004 % | loop, settling run, schematic |
+| lock_held, lock_held_typical: phase wander | at most 10 ps | 0.50 ps | 1.08 ps | 1.15 ps | loop, settling run, schematic |
+| static_phase | at most 80 ps | 33.8 ps | 34.2 ps | 18.8 ps | loop, settling run, schematic |
+| power (tt) | at most 36 mW | 25.1 mW | 18.6 mW | 32.6 mW | loop, check, schematic |
 | check_divide_min, check_divide_max | 32 | 32, 32 | 32, 32 | 32, 32 | loop, check, schematic |
-| check_wrong_sign (cycles judged) | at most 0 | 0 (9) | 0 (10) | 0 (7) | loop, check, schematic |
-| model_agreement | at most 20 % | 13.5 % | 14.6 % | 7.6 % | loop, model against settling run |
-| bandwidth after trim | 3 to 5 MHz | 3.86 MHz | 3.77 MHz | 3.50 MHz | model |
-| phase_margin after trim | at least 55 deg | 63.0 deg | 61.4 deg | 66.9 deg | model |
-| cold_start | at most 40 us | 26.6 us | 29.5 us | 27.1 us | model |
-| band_low | at most 3.90 GHz | 3.571 GHz | 3.572 GHz | 3.593 GHz | vco, schematic |
-| band_high | at least 4.10 GHz | 4.288 GHz | 4.348 GHz | 4.245 GHz | vco, schematic |
-| band_overlap | at least 0 MHz | 88.8 MHz | 87.0 MHz | 94.0 MHz | vco, schematic |
-| vco_drift, -40 to 105 C at the search tap | at most 45 MHz | 27.5 MHz | 40.4 MHz | 37.2 MHz | vco, schematic |
-| vco_ctrl_current | at most 1 uA | 0.086 uA | 0.031 uA | 0.063 uA | vco, schematic |
-| vco_startup from the enables | at most 4000 ns | 2552 ns | 2764 ns | 2197 ns | vco, schematic |
-| supply_pushing | at most 0.05 % | 0.040 % | 0.0506 % (missed) | 0.041 % | supply, schematic |
-| reference_spur (ss) | at most -42 dBc | -89.7 dBc | -85.7 dBc | -92.9 dBc | spur, schematic (ff on commit ee4661b, before the offset search was changed) |
-| static_phase_mismatch, worst of 10 samples (tt) | at most 80 ps | 64.3 ps | | | spur, schematic, 10 mismatch samples (signoff run on commit ecc1c2d) |
-| pump_mismatch, codes 0, 11, 31 over 0.45 to 1.35 V | at most 5 % | 0.16 % | 0.63 % | 0.19 % | pfdcp, schematic |
-| detector_pump_offset | at most 25 ps | 2.0 ps | 6.2 ps | 2.2 ps | pfdcp, schematic |
-| forced_tap_error | at most 10 mV | 2.2 mV | 3.1 mV | 1.3 mV | pfdcp, schematic |
-| divider range, low and high end | 3.5 and 4.6 GHz | 2.0 to 6.0 GHz | 2.0 to 6.0 GHz | 2.0 to 6.0 GHz | div, schematic |
-| fbq_clearance | at least 1.5 ns | 1.97 ns | 2.00 ns | 1.94 ns | div, schematic |
-| regulator_output at 3.5 mA | 1.33 to 1.47 V | 1.40 V | 1.39 V | 1.42 V | regulator, schematic |
-| regulator_step | at most 10 mV | 5.2 mV | 8.4 mV | 4.4 mV | regulator, schematic |
+| check_wrong_sign (cycles judged) | at most 0 | 0 (8) | 0 (10) | 0 (8) | loop, check, schematic |
+| model_agreement | at most 20 % | 13.2 % | 16.6 % | 10.2 % | loop, model against settling run |
+| bandwidth after trim | 3 to 5 MHz | 3.59 MHz | 3.77 MHz | 3.47 MHz | model |
+| phase_margin after trim | at least 55 deg | 63.9 deg | 61.9 deg | 65.9 deg | model |
+| cold_start | at most 40 us | 26.6 us | 25.9 us | 30.1 us | model |
+| drift_lock, lock kept over the temperature ramp | 1 | 1 | 1 | 1 | model, 27 to 105 C at tt, 105 to -40 C at ss, -40 to 105 C at ff |
+| drift_bandwidth at the end of the ramp | 3 to 5 MHz | 3.13 MHz | 3.76 MHz | 3.23 MHz | model, same ramp |
+| drift_phase_margin at the end of the ramp | at least 55 deg | 64.9 deg | 62.7 deg | 66.0 deg | model, same ramp |
+| drift_vctrl_margin to the band's range | at least 0 V | 0.22 V | 0.37 V | 0.34 V | model, same ramp |
+| band_low | at most 3.90 GHz | 3.571 GHz | 3.569 GHz | 3.594 GHz | vco, schematic, commit d6f52a4 |
+| band_high | at least 4.10 GHz | 4.287 GHz | 4.343 GHz | 4.248 GHz | vco, schematic, commit d6f52a4 |
+| band_overlap | at least 0 MHz | 88.7 MHz | 86.7 MHz | 94.4 MHz | vco, schematic, commit d6f52a4 |
+| vco_drift, -40 to 105 C at the search tap | at most 45 MHz | 30.1 MHz | 30.9 MHz | 39.4 MHz | vco, schematic, commit d6f52a4 |
+| vco_ctrl_current | at most 1 uA | 0.085 uA | 0.051 uA | 0.066 uA | vco, schematic, commit d6f52a4 |
+| vco_startup from the enables | at most 4000 ns | 2545 ns | 2753 ns | 2207 ns | vco, schematic, commit d6f52a4 |
+| supply_pushing | at most 0.05 % | 0.026 % | 0.018 % | 0.024 % | supply, schematic (ss on commit d6f52a4) |
+| supply_vreg_shift | at most 10 mV | 2.37 mV | 3.17 mV | 1.90 mV | supply, schematic (ss on commit d6f52a4) |
+| reference_spur (ss) | at most -42 dBc | -89.0 dBc | -84.5 dBc | | spur, schematic (tt is the nominal run beside the samples) |
+| static_phase_mismatch, worst of 10 samples (tt) | at most 80 ps | 48.9 ps | | | spur, schematic, 10 mismatch samples |
+| pump_mismatch, codes 0, 11, 31 over 0.45 to 1.35 V | at most 5 % | 0.16 % | 0.63 % | 0.19 % | pfdcp, schematic (tt on commit d6f52a4) |
+| detector_pump_offset | at most 25 ps | 2.0 ps | 6.2 ps | 2.2 ps | pfdcp, schematic (tt on commit d6f52a4) |
+| forced_tap_error | at most 10 mV | 2.2 mV | 3.1 mV | 1.3 mV | pfdcp, schematic (tt on commit d6f52a4) |
+| divider range, low and high end | 3.5 and 4.6 GHz | divides at both | divides at both | divides at both | div, schematic, commit 3000ee5 (bounds: the chain is run at 3.5, 4.0 and 4.6 GHz) |
+| fbq_clearance | at least 1.5 ns | 1.97 ns | 2.00 ns | 1.94 ns | div, schematic, commit 3000ee5 |
+| regulator_output at 3.5 mA | 1.33 to 1.47 V | 1.40 V | 1.40 V | 1.41 V | regulator, schematic, commit d6f52a4 |
+| regulator_step | at most 10 mV | 4.9 mV | 8.4 mV | 4.1 mV | regulator, schematic, commit d6f52a4 |
 | logic_bench failures (cases) | at most 0 | 0 (27) | | | logic, model around the Verilated pll_ctrl |
 | logic_reset unknown outputs | at most 0 | 0 | | | logic, Icarus reset test |
+
+The supply bench reads the frequency after the step 250 to 450 ns after it, within a slow mode of the regulator of about 300 ns, so its pushing figure lies above the settled one (doc/failures.md, note 44). The oscillator core draws 3.56, 2.85 and 4.07 mA at tt, ss and ff (vco bench, commit d6f52a4), over the plan's 3 mA.
 
 Rows that are not met or not built (jitter, the OpenROAD flow, the layout and the crossing runs) stand on the pending list, signoff/pending, with their reasons.
 
