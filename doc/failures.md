@@ -192,4 +192,4 @@ The first cascoded bias failed dynamic gmin stepping at ss and -40 C in the vco 
 
 ## 48 Settling-run figures move with the largest time step
 
-fb and fbq in the settling run are tanh functions of the integrated phase, so with a 50 ps largest step about 10 % of fb's edges fall inside one step, and the phase error read from fb's waveform jitters by about 0.5 ps and shifts by about 1 ps. At ss the static phase read 29.2 ps at 50 ps against 34.1 ps at 20 ps, and 30 ps gave settled = 0 at tt (loop bench, schematic). The settling run keeps its 20 ps step, which makes it the loop bench's longest run (about 1100 s of CPU a corner). Open: the phase error is to be read from the phase node itself, which the solver integrates smoothly, before a larger step is tried again.
+fb and fbq in the settling run are tanh functions of the integrated phase, so with a 50 ps largest step about 10 % of fb's edges fall inside one step, and the phase error read from fb's waveform jitters by about 0.5 ps and shifts by about 1 ps. At ss the static phase read 29.2 ps at 50 ps against 34.1 ps at 20 ps, and 30 ps gave settled = 0 at tt (loop bench, schematic). A second reading of the same runs, with fb's edges taken from the phase node that the solver integrates smoothly (not merged), agreed with the waveform reading within 0.023 ps at 20 ps and 0.35 ps at 50 ps, and still gave 29.0 ps at ss, so the shift lies in the transistor detector and pump: at 50 ps their phase error scatters by 0.4 to 0.5 ps rms from cycle to cycle against 0.07 to 0.18 ps at 20 ps, with six co-simulation time reversals at ss, and trtol=1 changed nothing. The settling run keeps its 20 ps step, which makes it the loop bench's longest run (about 1100 s of CPU a corner).
