@@ -43,7 +43,7 @@ With the parameter AUTO_CAL = 1 the cold start runs from reset. With AUTO_CAL = 
 
 ## 3 Results
 
-The figures below come from `signoff sim signoff/pll.toml BENCH --corner C`, one run per bench and corner, on schematics with estimated wire loads (no block is drawn yet). Unless a row names another commit, the runs were made on commit 2e9e646. Model rows are the C++ loop model fed by block simulations of the same bench at the corner. The loop rows come from the settling run of the loop bench, and the rows marked check from its ten-cycle transistor check.
+The figures below come from the CI run of `signoff run signoff/pll.toml` on a clean clone of commit 8be0f35, one run per bench and corner, on schematics with estimated wire loads (no block is drawn yet). Single-bench runs (`signoff sim`) on commits 2e9e646 (loop, model, spur, supply, pfdcp, logic), d6f52a4 (vco, regulator) and 3000ee5 (div) gave the same figures. Model rows are the C++ loop model fed by block simulations of the same bench at the corner. The loop rows come from the settling run of the loop bench, and the rows marked check from its ten-cycle transistor check.
 
 | Row | Limit | tt | ss | ff | Bench, run and view |
 |---|---|---|---|---|---|
@@ -61,27 +61,27 @@ The figures below come from `signoff sim signoff/pll.toml BENCH --corner C`, one
 | drift_bandwidth at the end of the ramp | 3 to 5 MHz | 3.13 MHz | 3.76 MHz | 3.23 MHz | model, same ramp |
 | drift_phase_margin at the end of the ramp | at least 55 deg | 64.9 deg | 62.7 deg | 66.0 deg | model, same ramp |
 | drift_vctrl_margin to the band's range | at least 0 V | 0.22 V | 0.37 V | 0.34 V | model, same ramp |
-| band_low | at most 3.90 GHz | 3.571 GHz | 3.569 GHz | 3.594 GHz | vco, schematic, commit d6f52a4 |
-| band_high | at least 4.10 GHz | 4.287 GHz | 4.343 GHz | 4.248 GHz | vco, schematic, commit d6f52a4 |
-| band_overlap | at least 0 MHz | 88.7 MHz | 86.7 MHz | 94.4 MHz | vco, schematic, commit d6f52a4 |
-| vco_drift, -40 to 105 C at the search tap | at most 45 MHz | 30.1 MHz | 30.9 MHz | 39.4 MHz | vco, schematic, commit d6f52a4 |
-| vco_ctrl_current | at most 1 uA | 0.085 uA | 0.051 uA | 0.066 uA | vco, schematic, commit d6f52a4 |
-| vco_startup from the enables | at most 4000 ns | 2545 ns | 2753 ns | 2207 ns | vco, schematic, commit d6f52a4 |
-| supply_pushing | at most 0.05 % | 0.026 % | 0.018 % | 0.024 % | supply, schematic (ss on commit d6f52a4) |
-| supply_vreg_shift | at most 10 mV | 2.37 mV | 3.17 mV | 1.90 mV | supply, schematic (ss on commit d6f52a4) |
-| reference_spur (ss) | at most -42 dBc | -89.0 dBc | -84.5 dBc | | spur, schematic (tt is the nominal run beside the samples) |
+| band_low | at most 3.90 GHz | 3.571 GHz | 3.569 GHz | 3.594 GHz | vco, schematic |
+| band_high | at least 4.10 GHz | 4.287 GHz | 4.343 GHz | 4.248 GHz | vco, schematic |
+| band_overlap | at least 0 MHz | 88.7 MHz | 86.7 MHz | 94.4 MHz | vco, schematic |
+| vco_drift, -40 to 105 C at the search tap | at most 45 MHz | 30.1 MHz | 30.9 MHz | 39.4 MHz | vco, schematic |
+| vco_ctrl_current | at most 1 uA | 0.085 uA | 0.051 uA | 0.066 uA | vco, schematic |
+| vco_startup from the enables | at most 4000 ns | 2545 ns | 2753 ns | 2207 ns | vco, schematic |
+| supply_pushing | at most 0.05 % | 0.026 % | 0.018 % | 0.024 % | supply, schematic |
+| supply_vreg_shift | at most 10 mV | 2.37 mV | 3.17 mV | 1.90 mV | supply, schematic |
+| reference_spur (ss) | at most -42 dBc | -89.0 dBc | -84.5 dBc | | spur, schematic (tt from `signoff sim` of the nominal run beside the samples, commit 2e9e646) |
 | static_phase_mismatch, worst of 10 samples (tt) | at most 80 ps | 48.9 ps | | | spur, schematic, 10 mismatch samples |
-| pump_mismatch, codes 0, 11, 31 over 0.45 to 1.35 V | at most 5 % | 0.16 % | 0.63 % | 0.19 % | pfdcp, schematic (tt on commit d6f52a4) |
-| detector_pump_offset | at most 25 ps | 2.0 ps | 6.2 ps | 2.2 ps | pfdcp, schematic (tt on commit d6f52a4) |
-| forced_tap_error | at most 10 mV | 2.2 mV | 3.1 mV | 1.3 mV | pfdcp, schematic (tt on commit d6f52a4) |
-| divider range, low and high end | 3.5 and 4.6 GHz | divides at both | divides at both | divides at both | div, schematic, commit 3000ee5 (bounds: the chain is run at 3.5, 4.0 and 4.6 GHz) |
-| fbq_clearance | at least 1.5 ns | 1.97 ns | 2.00 ns | 1.94 ns | div, schematic, commit 3000ee5 |
-| regulator_output at 3.5 mA | 1.33 to 1.47 V | 1.40 V | 1.40 V | 1.41 V | regulator, schematic, commit d6f52a4 |
-| regulator_step | at most 10 mV | 4.9 mV | 8.4 mV | 4.1 mV | regulator, schematic, commit d6f52a4 |
+| pump_mismatch, codes 0, 11, 31 over 0.45 to 1.35 V | at most 5 % | 0.16 % | 0.63 % | 0.19 % | pfdcp, schematic |
+| detector_pump_offset | at most 25 ps | 2.0 ps | 6.2 ps | 2.2 ps | pfdcp, schematic |
+| forced_tap_error | at most 10 mV | 2.2 mV | 3.1 mV | 1.3 mV | pfdcp, schematic |
+| divider range, low and high end | 3.5 and 4.6 GHz | divides at both | divides at both | divides at both | div, schematic (bounds: the chain is run at 3.5, 4.0 and 4.6 GHz) |
+| fbq_clearance | at least 1.5 ns | 1.97 ns | 2.00 ns | 1.94 ns | div, schematic |
+| regulator_output at 3.5 mA | 1.33 to 1.47 V | 1.40 V | 1.40 V | 1.41 V | regulator, schematic |
+| regulator_step | at most 10 mV | 4.9 mV | 8.4 mV | 4.1 mV | regulator, schematic |
 | logic_bench failures (cases) | at most 0 | 0 (27) | | | logic, model around the Verilated pll_ctrl |
 | logic_reset unknown outputs | at most 0 | 0 | | | logic, Icarus reset test |
 
-The supply bench reads the frequency after the step 250 to 450 ns after it, within a slow mode of the regulator of about 300 ns, so its pushing figure lies above the settled one (doc/failures.md, note 44). The oscillator core draws 3.56, 2.85 and 4.07 mA at tt, ss and ff (vco bench, commit d6f52a4), over the plan's 3 mA.
+The supply bench reads the frequency after the step 250 to 450 ns after it, within a slow mode of the regulator of about 300 ns, so its pushing figure lies above the settled one (doc/failures.md, note 44). The oscillator core draws 3.56, 2.85 and 4.07 mA at tt, ss and ff (vco bench), over the plan's 3 mA.
 
 Rows that are not met or not built (jitter, the OpenROAD flow, the layout and the crossing runs) stand on the pending list, signoff/pending, with their reasons.
 
@@ -99,7 +99,7 @@ and the unit tests, the model's tests, the logic tests and `signoff run` on ever
 
     make test
 
-A CI run takes about 65 minutes on 8 cores (a clean clone of commit ecc1c2d: 53 minutes for the benches and 11 for the planted faults), over the 30 minutes that the specification aims at. The loop bench at each corner and the spur bench's ten mismatch samples take most of it.
+A CI run takes about 55 minutes on 8 cores (a clean clone of commit 8be0f35 with an empty HOME: 2 minutes of tests, 46 for the benches and 7 for the planted faults), over the 30 minutes that the specification aims at. signoff starts eight runs at a time in the order of the specification's rows, so the loop bench starts after the vco, supply and spur runs, about 17 minutes in, and its settling run, about 1100 s of CPU at a 20 ps step (doc/failures.md, note 48), then sets the end.
 
 A single block bench runs with `make bench-NAME CORNER=tt` (NAME one of vco, div, pfdcp, regulator, supply, spur, loop, model, logic, tables). Every bench deck is a plain ngspice file in bench/, and `make hand-DECK` runs one with its default parameters at tt in build/hand/. `make loop-whole` runs the whole transistor loop at tt for an hour of CPU, `make loop-behavioural` the behavioural loop that fixed the loop dynamics before the transistor blocks were swapped in, and `make varactor-map` the varactor's Q and Cmax/Cmin against finger size at 4 GHz.
 
