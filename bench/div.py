@@ -8,6 +8,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import measure  # noqa: E402
 import spicerun  # noqa: E402
 
 # ---------------------------------------------------------------- settings
@@ -42,27 +43,6 @@ class MeasureError(ValueError):
 
 
 # ---------------------------------------------------------------- waveform file
-
-def load(path):
-    """Named columns of a wrdata file with one scale column and a header."""
-    path = Path(path)
-    try:
-        lines = path.read_text().splitlines()
-    except OSError as error:
-        raise MeasureError(f"{path}: cannot read ({error.strerror})") from error
-    if len(lines) < 3:
-        raise MeasureError(f"{path}: {len(lines)} lines, a header and two rows needed")
-    names = lines[0].lower().split()
-    try:
-        data = np.array([[float(field) for field in line.split()] for line in lines[1:]])
-    except ValueError:
-        raise MeasureError(f"{path}: a row is not numeric or has the wrong length") from None
-    if data.ndim != 2 or data.shape[1] != len(names):
-        raise MeasureError(f"{path}: rows do not match the {len(names)} names of the header")
-    if not np.all(np.isfinite(data)) or np.any(np.diff(data[:, 0]) <= 0):
-        raise MeasureError(f"{path}: non-finite value or time that does not increase")
-    return {name: data[:, index] for index, name in enumerate(names)}
-
 
 def column(waves, name):
     if name not in waves:
@@ -176,7 +156,7 @@ class Bench:
         name = f"chain_{ghz * 1000:.0f}mhz"
         _, folder, seconds = spicerun.plain("div_chain", name, {**drive(freq), "stop": f"{stop:.4g}"})
         self.cpu += seconds
-        waves = load(folder / "waves.txt")
+        waves = measure.read_wrdata(folder / "waves.txt")
 
         time = column(waves, "time")
         start = SETTLE_CYCLES * out_period - 0.5 / freq
@@ -201,7 +181,7 @@ class Bench:
                   "ref_period": f"{period:.5g}", "stop": f"{cycles * period:.4g}"}
         _, folder, seconds = spicerun.plain("div_lock", name, values, stdcells=True)
         self.cpu += seconds
-        return load(folder / "waves.txt")
+        return measure.read_wrdata(folder / "waves.txt")
 
 
 def main():
@@ -236,6 +216,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (spicerun.SimulationError, MeasureError) as error:
+    except (spicerun.SimulationError, measure.WaveformError, MeasureError) as error:
         print(f"div: {error}", file=sys.stderr)
         sys.exit(1)

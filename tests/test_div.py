@@ -144,30 +144,3 @@ def test_fb_delay_wraps_into_one_period():
     waves = lock_waves(2e-9)
     delay = div.fb_delay(waves, 8e-9, 80e-12, HALF)
     assert delay == pytest.approx(1.002e-9 - 40e-12, abs=2e-12)
-
-
-# ---------------------------------------------------------------- waveform file
-
-def test_load_known_file(tmp_path):
-    path = tmp_path / "waves.txt"
-    path.write_text("time v(fb) v(fbq)\n0 0 1.8\n1e-12 0.9 1.8\n2e-12 1.8 0.9\n")
-    waves = div.load(path)
-    assert list(waves) == ["time", "v(fb)", "v(fbq)"]
-    assert waves["v(fbq)"][2] == pytest.approx(0.9)
-
-
-def test_load_rejects_missing_or_garbled_files(tmp_path):
-    with pytest.raises(div.MeasureError):
-        div.load(tmp_path / "absent.txt")
-    path = tmp_path / "waves.txt"
-    cases = [
-        "time v(fb)\n0 0\n1e-12 abc\n",
-        "time v(fb) v(fbq)\n0 0\n1e-12 1\n",
-        "time v(fb)\n0 0\n",
-        "time v(fb)\n1e-12 0\n0 1\n",
-        "",
-    ]
-    for text in cases:
-        path.write_text(text)
-        with pytest.raises(div.MeasureError):
-            div.load(path)
