@@ -16,7 +16,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import spicerun
-from vco import STEPS_V, band_bits, band_curve, control_capacitance, plateau_cycles, standin_supply
+from vco import STEPS_V, band_curve, control_capacitance, plateau_cycles, standin_supply
 
 ROOT = spicerun.ROOT
 
@@ -344,30 +344,15 @@ def drift_curves(band, shift):
     where = spicerun.corner()
     curves, cpu = {}, 0.0
     for celsius in drift_temperatures(where["temp"]):
-        extra = [temperature_file(celsius)]
-        label = f"{celsius:g}C"
-        figures, _, seconds = spicerun.plain("vco_supply", f"supply_{label}", extra=extra)
+        extra, suffix = [temperature_file(celsius)], f"_{celsius:g}C"
+        supply, seconds = standin_supply(extra, suffix)
         cpu += seconds
-        supply = {"vreg_v": f"{figures['vreg_dc']:.5f}", "iref_a": f"{figures['iref_vco']:.5g}"}
         curves[celsius] = {}
         for code in drift_bands(band):
-            figures, _, seconds = spicerun.plain("vco_band", f"band{code:02d}_{label}", {**supply, **band_bits(code)},
-                                                 extra=extra)
+            curve, seconds = band_curve(code, supply, extra, suffix)
             cpu += seconds
-            curves[celsius][code] = [point + shift for point in swept_curve(figures)]
+            curves[celsius][code] = [ghz * 1e9 + shift for _, ghz in curve]
     return curves, cpu
-
-
-def swept_curve(figures):
-    """Frequencies in Hz of one band sweep, checked against STEPS_V."""
-    try:
-        swept = [figures[f"volts{index}"] for index in range(len(STEPS_V))]
-        points = [figures[f"point{index}"] for index in range(len(STEPS_V))]
-    except KeyError as missing:
-        raise spicerun.SimulationError(f"band sweep printed no {missing}") from None
-    if any(abs(a - b) > 1e-4 for a, b in zip(swept, STEPS_V)):
-        raise spicerun.SimulationError(f"vco_band sweeps {swept}, not STEPS_V")
-    return points
 
 
 def drift_lines(where, curves):

@@ -160,19 +160,29 @@ def plateau_cycles(rows):
     return times, [row for row in settled if times[0] <= row[0] <= times[-1]]
 
 
-def standin_supply():
+def standin_supply(extra=(), suffix=""):
     """Stand-in source values at the operating point of the bias and regulator blocks."""
-    figs, folder, seconds = spicerun.plain("vco_supply", "supply")
+    figs, folder, seconds = spicerun.plain("vco_supply", "supply" + suffix, extra=extra)
     return {"vreg_v": f"{figs['vreg_dc']:.5f}", "iref_a": f"{figs['iref_vco']:.5g}"}, seconds
 
 
-def band_curve(code, supply):
+def band_curve(code, supply, extra=(), suffix=""):
     """Frequency in GHz against vctrl of one band, on the stand-in sources."""
-    figs, folder, seconds = spicerun.plain("vco_band", f"band{code:02d}", {**supply, **band_bits(code)})
-    swept = [figs[f"volts{index}"] for index in range(len(STEPS_V))]
+    figs, folder, seconds = spicerun.plain("vco_band", f"band{code:02d}{suffix}", {**supply, **band_bits(code)},
+                                           extra=extra)
+    return swept_points(figs), seconds
+
+
+def swept_points(figs):
+    """(vctrl, GHz) of one band sweep, checked against STEPS_V."""
+    try:
+        swept = [figs[f"volts{index}"] for index in range(len(STEPS_V))]
+        points = [figs[f"point{index}"] for index in range(len(STEPS_V))]
+    except KeyError as missing:
+        raise spicerun.SimulationError(f"band sweep printed no {missing}") from None
     if any(abs(a - b) > 1e-4 for a, b in zip(swept, STEPS_V)):
         raise spicerun.SimulationError(f"vco_band sweeps {swept}, not STEPS_V")
-    return [(volts, figs[f"point{index}"] / 1e9) for index, volts in enumerate(STEPS_V)], seconds
+    return [(volts, point / 1e9) for volts, point in zip(STEPS_V, points)]
 
 
 def control_capacitance(code, lock_v):

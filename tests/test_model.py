@@ -272,14 +272,14 @@ def test_drift_runs_to_the_far_extreme(celsius, expected):
     assert model.drift_temperatures(celsius) == expected
 
 
-def test_swept_curve_refuses_a_missing_or_moved_point():
+def test_swept_points_refuse_a_missing_or_moved_point():
     figures = {f"volts{k}": v for k, v in enumerate(vco.STEPS_V)}
     figures.update({f"point{k}": 4e9 + k * 1e6 for k in range(len(vco.STEPS_V))})
-    assert model.swept_curve(figures)[3] == 4.003e9
+    assert vco.swept_points(figures)[3] == (vco.STEPS_V[3], pytest.approx(4.003))
     with pytest.raises(spicerun.SimulationError):
-        model.swept_curve({key: value for key, value in figures.items() if key != "point5"})
+        vco.swept_points({key: value for key, value in figures.items() if key != "point5"})
     with pytest.raises(spicerun.SimulationError):
-        model.swept_curve(dict(figures, volts4=0.9))
+        vco.swept_points(dict(figures, volts4=0.9))
 
 
 # ---------------------------------------------------------------- pump codes
