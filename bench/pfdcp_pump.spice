@@ -61,13 +61,13 @@ VHD    ohd  vctrl  0
 
 * ---------------------------------------------------------------- sweep
 * Currents in uA, both positive, written for the script to measure. Every
-* point of this deck falls back to gmin stepping, at about 1 s a point, and
-* the worst mismatch lies at an end of the range at every corner, so the
-* sweep takes 50 mV steps.
+* point of this deck falls back to gmin stepping, at about 1 s a point. The
+* sweep keeps 25 mV steps, because a mismatch that peaks inside the range
+* must not fall between points.
 
 .options klu
 .control
-dc VCTRL 0.45 1.35 0.05
+dc VCTRL 0.45 1.35 0.025
 let low_up_ua   = i(VLU)*1e6
 let low_dn_ua   = -i(VLD)*1e6
 let mid_up_ua   = i(VMU)*1e6
