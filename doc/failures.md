@@ -160,11 +160,11 @@ The div bench swept the chain from 2 to 6 GHz and printed the lowest and highest
 
 ## 40 Model bench's CPU time counted twice
 
-The model bench read RUSAGE_CHILDREN around each block run in two threads, so a run that ended in the other thread was counted again, and block_cpu_s read 439 s at tt where the runs took about 312 s. Each run's CPU time is now read by wait4 on its own ngspice process, so the block runs go in two lanes again and every bench that runs in threads counts each run once.
+The model bench read RUSAGE_CHILDREN around each block run in two threads, so a run that ended in the other thread was counted again, and block_cpu_s read 439 s at tt where the runs took about 312 s (model bench, tt, schematic block runs). Each run's CPU time is now read by wait4 on its own ngspice process, so the block runs go in two lanes again and every bench that runs in threads counts each run once.
 
 ## 41 Pump tables dominated the model bench
 
-Every DC point of the pump falls back to gmin stepping, about 540 Newton iterations a point, and no solver option tried (itl2, gmin, rshunt, gear, gminsteps, KLU) made it faster. The model bench now measures code 11 and the trimmed code with its two neighbours, found by a trim-only run of the model before any pump table is read. That run first read a missing table, because it ran past the release of force with the detector on, and it now holds the detector off.
+Every DC point of the pump falls back to gmin stepping, about 540 Newton iterations a point (model bench's pump deck at tt, schematic), and no solver option tried (itl2, gmin, rshunt, gear, gminsteps, KLU) made it faster. The model bench now measures code 11 and the trimmed code with its two neighbours, found by a trim-only run of the model before any pump table is read. That run first read a missing table, because it ran past the release of force with the detector on, and it now holds the detector off.
 
 ## 42 Bandwidth falls after cooling at ss
 
@@ -172,11 +172,11 @@ Calibrated at 105 C and ramped to -40 C in the model, the loop keeps lock, but v
 
 ## 43 Spur bench read the pump charge through the filter
 
-A one-cycle window of filter current read 0.12 fC per ps of offset at ss against the pump's 0.26 fC per ps, because each pulse lands on the 0.7 pF at vctrl and reaches C1 through 19.5 kOhm with a time constant near 14 ns. The spur bench now adds the charge on the control node's capacitance, which reads 0.24 fC per ps from the first cycle and is zero at the same settled offset. Its pump runs keep a 10 ps step, because 20 ps moved the static phase by 0.81 ps at ss.
+A one-cycle window of filter current read 0.12 fC per ps of offset at ss against the pump's 0.26 fC per ps (spur bench, ss, schematic), because each pulse lands on the 0.7 pF at vctrl and reaches C1 through 19.5 kOhm with a time constant near 14 ns. The spur bench now adds the charge on the control node's capacitance, which reads 0.24 fC per ps from the first cycle and is zero at the same settled offset. Its pump runs keep a 10 ps step, because 20 ps moved the static phase by 0.81 ps at ss.
 
 ## 44 Supply pushing read within the regulator's slow settling
 
-The supply bench reads the frequency after the step 250 to 450 ns after it, inside a slow mode of the regulator of about 300 ns. Run on to 1.7 us at ss, the same decks give a pushing that keeps falling, from 0.0512 % (550 to 650 ns) to 0.0470 % (1.3 to 1.7 us), and vreg's shift from 4.09 to 3.25 mV. The bench's figure therefore overstates the settled pushing. A settled reading needs about 1 us more after the step, which doubles the bench's cost. Open.
+The supply bench reads the frequency after the step 250 to 450 ns after it, inside a slow mode of the regulator of about 300 ns. Run on to 1.7 us at ss by hand (supply decks, schematic, on the bias before note 46), the same decks give a pushing that keeps falling, from 0.0512 % (550 to 650 ns) to 0.0470 % (1.3 to 1.7 us), and vreg's shift from 4.09 to 3.25 mV. The bench's figure therefore overstates the settled pushing. A settled reading needs about 1 us more after the step, which doubles the bench's cost. Open.
 
 ## 45 V/R follower in triode at ss and -40 C
 
@@ -184,7 +184,7 @@ At 1.71 V the PMOS diode above the follower of the bias block's V/R source took 
 
 ## 46 Bias current followed the supply
 
-The drains of the beta multiplier's M2 and M3 followed vdd, so its current rose 0.76 % for a 50 mV step, vref 0.78 mV, and vreg about 1.5 mV more. The change cancelled in iref_vco only at tt, and supply_pushing read 0.0506 % at ss. An NMOS cascode on M2 and a wide-swing PMOS cascode on M3, M4 and M5 bring the step to 0.05 mV of vref and 0.02 % of iref_vco, and supply_pushing to 0.026, 0.018 and 0.024 % at tt, ss and ff (supply bench, schematic). iref_vco is now 6.46 times the V/R current less 7.7 times the PTAT current, and the drift is 30.1, 30.9 and 39.4 MHz (vco bench, schematic).
+The drains of the beta multiplier's M2 and M3 followed vdd, so its current rose 0.76 % for a 50 mV step, vref 0.78 mV, and vreg about 1.5 mV more (bias_supply hand deck, schematic). The change cancelled in iref_vco only at tt, and supply_pushing read 0.0506 % at ss. An NMOS cascode on M2 and a wide-swing PMOS cascode on M3, M4 and M5 bring the step to 0.05 mV of vref and 0.02 % of iref_vco (same hand deck), and supply_pushing to 0.026, 0.018 and 0.024 % at tt, ss and ff (supply bench, schematic, CI run on commit 8be0f35). iref_vco is now 6.46 times the V/R current less 7.7 times the PTAT current, and the drift is 30.1, 30.9 and 39.4 MHz (vco bench, schematic).
 
 ## 47 Operating point with the cascoded bias
 
