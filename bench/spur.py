@@ -21,9 +21,6 @@ CODE           = 11          # pump code out of reset, before trim
 TAP            = 3           # tap code out of reset, force low
 PUMP_A         = 125e-6 + 12.5e-6 * CODE
 
-BAND_START     = 5           # in the bracketing pair at tt and at ss
-BAND_STEP_HZ   = 42e6        # first guess of one band step near 4 GHz
-BAND_RUNS      = 8
 GAIN_GUESS     = 150e6       # Hz/V, first step of the lock search
 GAIN_SPAN_V    = 0.05
 CTRL_STEP_V    = 0.02
@@ -181,58 +178,6 @@ def static_phase(ref_edges, fb_edges, cycles):
 
 # ---------------------------------------------------------------- band and lock point
 
-def nearest_band(frequency, start=BAND_START, step_hz=BAND_STEP_HZ, target=supply.TARGET_HZ,
-                 bands=1 << supply.BAND_BITS, runs=BAND_RUNS):
-    """Band that the binary search and neighbour compare keep, and the frequencies run.
-
-    A higher code adds bank capacitance and lowers the frequency. The band is
-    decided once two neighbouring codes bracket the target, or at code 0
-    below it or the last code above it; then the nearer of the pair is kept,
-    the lower code on a tie. Every code adds about the same capacitance, so
-    1/f^2 is close to linear in the code, and each next code is interpolated
-    on it from the two codes nearest the target (from step_hz while only one
-    is known).
-    """
-    found = {}
-
-    def decided():
-        for code in sorted(found):
-            if code + 1 in found and found[code] >= target > found[code + 1]:
-                return min((abs(found[code] - target), code), (abs(found[code + 1] - target), code + 1))[1]
-        if found.get(0, target) < target:
-            return 0
-        if found.get(bands - 1, 0.0) >= target:
-            return bands - 1
-        return None
-
-    code = start
-    for _ in range(runs):
-        found[code] = frequency(code)
-        if not found[code] > 0:
-            raise ValueError(f"band {code} gives {found[code]} Hz")
-        band = decided()
-        if band is not None:
-            return band, found
-
-        # next code on 1/f^2 against the code
-        near = sorted(found, key=lambda known: abs(found[known] - target))[:2]
-        inverse = {known: found[known] ** -2 for known in near}
-        if len(near) == 1:
-            slope = 2 * step_hz / found[near[0]] * inverse[near[0]]
-        else:
-            slope = (inverse[near[1]] - inverse[near[0]]) / (near[1] - near[0])
-        if not slope > 0:
-            raise ValueError(f"band frequencies do not fall with the code: {found}")
-        estimate = near[0] + (target ** -2 - inverse[near[0]]) / slope
-        low = min(max(math.floor(estimate), 0), bands - 2)
-        fresh = [trial for trial in sorted((low, low + 1), key=lambda trial: abs(trial - estimate))
-                 if trial not in found]
-        if not fresh:
-            raise ValueError(f"bands {low} and {low + 1} do not bracket the target: {found}")
-        code = fresh[0]
-    raise ValueError(f"band search used {runs} runs: {found}")
-
-
 def lock_point(control, first_v, first_hz, target=supply.TARGET_HZ, gain_guess=GAIN_GUESS,
                close_hz=supply.LOCK_CLOSE_HZ, span=GAIN_SPAN_V, runs=LOCK_RUNS, limits=supply.VCTRL_RANGE):
     """Lock voltage, gain and capacitance at vctrl from a pair of control runs span apart.
@@ -363,7 +308,7 @@ def main():
     i_ctrl = VARACTOR_NA[where["name"]] * 1e-9
 
     oscillator = Oscillator()
-    band, found = nearest_band(lambda code: oscillator.tune(code, supply.TAP_V))
+    band, found = supply.nearest_band(lambda code: oscillator.tune(code, supply.TAP_V))
     oscillator.band = band
     lock_v, gain, c_ctrl = lock_point(oscillator.control, supply.TAP_V, found[band])
 

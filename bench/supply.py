@@ -3,6 +3,7 @@
 # supply.py        supply pushing of the regulated oscillator
 # ============================================================================
 
+import math
 import sys
 from pathlib import Path
 
@@ -17,6 +18,9 @@ import spicerun
 TARGET_HZ      = 4.0e9
 TAP_V          = 0.40 + 3 / 7
 BAND_BITS      = 4
+BAND_START     = 5           # in the bracketing pair at tt and at ss
+BAND_STEP_HZ   = 42e6        # first guess of one band step near 4 GHz
+BAND_RUNS      = 8
 GAIN_GUESS     = 100e6     # Hz/V, first secant step of the lock search
 LOCK_STEPS     = 4
 LOCK_CLOSE_HZ  = 2e6
@@ -156,19 +160,61 @@ class Tuner:
 
 
 def search_band(tuner, tap_v=TAP_V, target=TARGET_HZ):
-    """Band nearest the target at the search tap: binary steps, then the neighbour.
+    """Band nearest the target at the search tap, as the calibration keeps it."""
+    band, _ = nearest_band(lambda code: tuner.frequency(code, tap_v), target=target)
+    return band
 
-    A higher code adds bank capacitance and lowers the frequency, so each
-    step keeps a bit while the frequency stays at or above the target.
+
+def nearest_band(frequency, start=BAND_START, step_hz=BAND_STEP_HZ, target=TARGET_HZ,
+                 bands=1 << BAND_BITS, runs=BAND_RUNS):
+    """Band that the binary search and neighbour compare keep, and the frequencies run.
+
+    A higher code adds bank capacitance and lowers the frequency. The band is
+    decided once two neighbouring codes bracket the target, or at code 0
+    below it or the last code above it; then the nearer of the pair is kept,
+    the lower code on a tie. Every code adds about the same capacitance, so
+    1/f^2 is close to linear in the code, and each next code is interpolated
+    on it from the two codes nearest the target (from step_hz while only one
+    is known).
     """
-    code = 0
-    for bit in reversed(range(BAND_BITS)):
-        trial = code | 1 << bit
-        if tuner.frequency(trial, tap_v) >= target:
-            code = trial
-    candidates = [code] + ([code + 1] if code + 1 < 1 << BAND_BITS else [])
-    found = tuner.frequencies([(candidate, tap_v) for candidate in candidates])
-    return min(zip(candidates, found), key=lambda pair: (abs(pair[1] - target), pair[0]))[0]
+    found = {}
+
+    def decided():
+        for code in sorted(found):
+            if code + 1 in found and found[code] >= target > found[code + 1]:
+                return min((abs(found[code] - target), code), (abs(found[code + 1] - target), code + 1))[1]
+        if found.get(0, target) < target:
+            return 0
+        if found.get(bands - 1, 0.0) >= target:
+            return bands - 1
+        return None
+
+    code = start
+    for _ in range(runs):
+        found[code] = frequency(code)
+        if not found[code] > 0:
+            raise ValueError(f"band {code} gives {found[code]} Hz")
+        band = decided()
+        if band is not None:
+            return band, found
+
+        # next code on 1/f^2 against the code
+        near = sorted(found, key=lambda known: abs(found[known] - target))[:2]
+        inverse = {known: found[known] ** -2 for known in near}
+        if len(near) == 1:
+            slope = 2 * step_hz / found[near[0]] * inverse[near[0]]
+        else:
+            slope = (inverse[near[1]] - inverse[near[0]]) / (near[1] - near[0])
+        if not slope > 0:
+            raise ValueError(f"band frequencies do not fall with the code: {found}")
+        estimate = near[0] + (target ** -2 - inverse[near[0]]) / slope
+        low = min(max(math.floor(estimate), 0), bands - 2)
+        fresh = [trial for trial in sorted((low, low + 1), key=lambda trial: abs(trial - estimate))
+                 if trial not in found]
+        if not fresh:
+            raise ValueError(f"bands {low} and {low + 1} do not bracket the target: {found}")
+        code = fresh[0]
+    raise ValueError(f"band search used {runs} runs: {found}")
 
 
 def solve_lock(frequency, first_v, first_hz, target=TARGET_HZ, gain_guess=GAIN_GUESS,

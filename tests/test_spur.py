@@ -238,12 +238,22 @@ class Bank:
         return [self.frequency(*pair) for pair in pairs]
 
 
+def binary_search_band(curve, target=4.0e9):
+    """The calibration's four binary steps and neighbour compare, run on every code asked."""
+    code = 0
+    for bit in reversed(range(4)):
+        if curve(code | 1 << bit) >= target:
+            code |= 1 << bit
+    candidates = [code] + ([code + 1] if code < 15 else [])
+    return min(candidates, key=lambda candidate: (abs(curve(candidate) - target), candidate))
+
+
 @pytest.mark.parametrize("top_hz", np.linspace(3.95e9, 4.75e9, 41))
 @pytest.mark.parametrize("step_hz", [30e6, 44e6, 60e6])
 def test_band_as_the_binary_search_keeps_it(top_hz, step_hz):
     curve = bank(top_hz, step_hz)
-    band, found = spur.nearest_band(Bank(curve).frequency)
-    assert band == supply.search_band(Bank(curve))
+    band, found = supply.nearest_band(Bank(curve).frequency)
+    assert band == binary_search_band(curve)
     assert len(found) <= 4
 
 
@@ -251,8 +261,8 @@ def test_band_search_takes_two_runs_when_the_start_brackets():
     # the target lies between codes 5 and 6 in the first case, 4 and 5 in the second
     for top_hz, band in [(4.245e9, 6), (4.18e9, 4)]:
         tuner = Bank(bank(top_hz))
-        assert spur.nearest_band(tuner.frequency)[0] == band
-        assert tuner.calls[0] == spur.BAND_START
+        assert supply.nearest_band(tuner.frequency)[0] == band
+        assert tuner.calls[0] == supply.BAND_START
         assert len(tuner.calls) == 2
 
 
@@ -260,24 +270,24 @@ def test_band_tie_keeps_the_lower_code():
     frequencies = {code: 4.2e9 - 40e6 * code for code in range(16)}
     frequencies = {code: hz + 20e6 for code, hz in frequencies.items()}
     # codes 5 and 6 lie 20 MHz either side of 4 GHz
-    assert spur.nearest_band(frequencies.get)[0] == 5
+    assert supply.nearest_band(frequencies.get)[0] == 5
 
 
 def test_band_at_the_ends():
-    assert spur.nearest_band(bank(3.98e9))[0] == 0
-    assert spur.nearest_band(bank(4.8e9))[0] == 15
+    assert supply.nearest_band(bank(3.98e9))[0] == 0
+    assert supply.nearest_band(bank(4.8e9))[0] == 15
 
 
 def test_band_frequencies_rising_with_the_code_fail():
     with pytest.raises(ValueError):
-        spur.nearest_band(lambda code: 3.9e9 + 40e6 * code)
+        supply.nearest_band(lambda code: 3.9e9 + 40e6 * code)
 
 
 def test_band_of_a_dead_oscillator_fails():
     with pytest.raises(ValueError):
-        spur.nearest_band(lambda code: 0.0)
+        supply.nearest_band(lambda code: 0.0)
     with pytest.raises(ValueError):
-        spur.nearest_band(lambda code: float("nan"))
+        supply.nearest_band(lambda code: float("nan"))
 
 
 # ---------------------------------------------------------------- lock point

@@ -129,10 +129,11 @@ def test_band_nearest_the_target_at_the_tap(top_hz, band):
     assert supply.search_band(FakeTuner(top_hz)) == band
 
 
-def test_band_search_takes_binary_steps():
+def test_band_search_brackets_from_the_start_code_at_the_tap():
     tuner = FakeTuner(4.245e9)
-    supply.search_band(tuner)
-    assert [code for code, _ in tuner.calls[:4]] == [8, 4, 6, 7]
+    assert supply.search_band(tuner) == 6
+    assert tuner.calls[0][0] == supply.BAND_START
+    assert len(tuner.calls) <= 3
     assert all(volts == supply.TAP_V for _, volts in tuner.calls)
 
 
