@@ -63,10 +63,11 @@ URGENT = ("point", "vco_check", "settle")
 
 
 class Slots:
-    def __init__(self, count):
+    def __init__(self, count, run):
         self.free = count
         self.waiting = 0
         self.change = threading.Condition()
+        self.inner = run
 
     def run(self, name, *arguments, **options):
         urgent = name in URGENT
@@ -76,15 +77,11 @@ class Slots:
             self.waiting -= urgent
             self.free -= 1
         try:
-            return _unlimited_run(name, *arguments, **options)
+            return self.inner(name, *arguments, **options)
         finally:
             with self.change:
                 self.free += 1
                 self.change.notify_all()
-
-
-_unlimited_run = spicerun.run
-spicerun.run = Slots(MAX_RUNS).run
 
 
 class Stages:
@@ -311,6 +308,7 @@ def main():
     where = spicerun.corner()
     vdd = where["vdd"]
     stages = Stages()
+    spicerun.run = Slots(MAX_RUNS, spicerun.run).run
 
     # ---------------------------------------------------------------- oscillator fit
     # The vco bench stands in for the divider and buffer inputs, so its

@@ -3,6 +3,9 @@
 # ============================================================================
 
 import sys
+import threading
+import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -98,3 +101,26 @@ def test_stopped_feedback_fails():
     data["v(fb)"] = np.zeros_like(data["time"])
     with pytest.raises(measure.WaveformError):
         loop.check_figures(data, COPY_UNTIL, VDD, 20e-12)
+
+
+# ---------------------------------------------------------------- run slots
+
+def test_slots_hold_runs_to_their_count_and_pass_results_back():
+    running, most = [0], [0]
+    guard = threading.Lock()
+
+    def fake_run(name, value):
+        with guard:
+            running[0] += 1
+            most[0] = max(most[0], running[0])
+        time.sleep(0.01)
+        with guard:
+            running[0] -= 1
+        return name, value
+
+    slots = loop.Slots(2, fake_run)
+    with ThreadPoolExecutor(max_workers=6) as pool:
+        results = list(pool.map(lambda index: slots.run("settle" if index == 3 else f"band{index:02d}", index), range(6)))
+    assert most[0] == 2
+    assert results[3] == ("settle", 3)
+    assert [value for _, value in results] == list(range(6))
