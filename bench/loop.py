@@ -51,6 +51,10 @@ REVERSAL     = r"time reversal \([^)]*\) in Icarus Shim VPI"
 # failure of the whole operating point still stops the run.
 GMIN_STEP    = r"^Warning: Dynamic gmin stepping failed$"
 START_PHASE  = RATIO / 4 - 0.5  # oscillator cycles before fb's first rising edge
+FB_OFFSET    = 0.0        # output cycles from a multiple of RATIO to fb's rising edge, as Bfb is written
+EDGE_AGREE   = 10e-12     # largest gap between an fb edge read from the phase and from fb's waveform
+SETTLE_SAVED = ["v(ref)", "v(fb)", "i(vdd)", "v(vdd)", "v(vctrl)", "v(locked)"]
+PHASE        = "v(xpll.phase)"
 MAX_RUNS     = 3          # ngspice processes of the bench at once
 
 # ---------------------------------------------------------------- run slots
@@ -264,6 +268,84 @@ def whole_run(logic, vdd, band, vlock, tank_cm, fb_edges, copy_from, stop, cpu):
     spicerun.emit("cpu_s", cpu + seconds)
 
 
+# ---------------------------------------------------------------- settling run figures
+# The fitted oscillator's phase is an integral of its frequency and stays
+# smooth at any time step, while fb is a steep tanh of it that a long step
+# samples coarsely. Each fb edge is therefore the instant the phase passes
+# its edge, and fb's own waveform only confirms the edge offset.
+
+def read_settle(folder):
+    """The settling run's record, with the phase from phase.txt on the same time points."""
+    data = measure.read_wrdata(folder / "loop.txt", SETTLE_SAVED, min_rows=3)
+    phase = measure.read_wrdata(folder / "phase.txt", [PHASE], min_rows=3)
+    if not np.array_equal(phase["time"], data["time"]):
+        raise measure.WaveformError(f"{folder}: phase.txt and loop.txt differ in their time points")
+    return data | {PHASE: phase[PHASE]}
+
+
+def phase_edges(time, phase, ratio=RATIO, offset=FB_OFFSET):
+    """Times at which the phase passes offset plus each multiple of ratio, interpolated."""
+    time = np.asarray(time, dtype=float)
+    phase = np.asarray(phase, dtype=float)
+    stalled = np.flatnonzero(np.diff(phase) <= 0)
+    if len(stalled):
+        raise measure.WaveformError(f"oscillator phase does not advance at {time[stalled[0]] * 1e9:.3f} ns")
+    first = np.ceil((phase[0] - offset) / ratio)
+    last = np.floor((phase[-1] - offset) / ratio)
+    return np.interp(offset + ratio * np.arange(first, last + 1), phase, time)
+
+
+def settle_figures(data, vdd, cycles=measure.CYCLES):
+    """Settling-run figures over the last cycles, with fb's edges read from the phase.
+
+    Returns the figures and the largest gap between the phase-read edges
+    and fb's waveform crossings, which must stay within EDGE_AGREE.
+    """
+    missing = [name for name in ["time", PHASE] + SETTLE_SAVED if name not in data]
+    if missing:
+        raise measure.WaveformError("settling record lacks " + ", ".join(missing))
+    time, phase = data["time"], data[PHASE]
+
+    # edges
+    ref_edges = measure.crossings(time, data["v(ref)"], vdd / 2)
+    fb_edges = phase_edges(time, phase)
+    waveform = measure.crossings(time, data["v(fb)"], vdd / 2)
+    if len(waveform) != len(fb_edges):
+        raise measure.WaveformError(f"{len(fb_edges)} fb edges in the phase, {len(waveform)} on fb")
+    gap = float(np.max(np.abs(fb_edges - waveform))) if len(fb_edges) else 0.0
+    if gap > EDGE_AGREE:
+        raise measure.WaveformError(f"fb's edges lie up to {gap * 1e12:.1f} ps from the phase's, "
+                                    "so the deck's edge offset or ratio differs from the bench's")
+
+    # phase error at each reference edge
+    edge_times, errors = measure.phase_errors(ref_edges, fb_edges, time[0], time[-1])
+    if len(edge_times) < cycles + 1:
+        raise measure.WaveformError(f"{len(edge_times)} reference edges with a feedback edge, {cycles + 1} needed")
+    start, stop = edge_times[-cycles - 1], edge_times[-1]
+    if np.count_nonzero(ref_edges > stop) > 1:
+        raise measure.WaveformError(f"feedback edges stop near {fb_edges[-1] * 1e9:.1f} ns while the reference runs on")
+    window = errors[-cycles:]
+
+    # output frequency from the phase advance over the window
+    f_out = (np.interp(stop, time, phase) - np.interp(start, time, phase)) / (stop - start)
+    power = measure.window_mean(time, data["v(vdd)"] * -data["i(vdd)"], start, stop)
+
+    figures = measure.LoopFigures(
+        freq_error_pct=float(abs(f_out / measure.F_TARGET - 1) * 100),
+        f_out_ghz=float(f_out * 1e-9),
+        wander_ps=float(np.ptp(window) * 1e12),
+        static_phase_ps=float(abs(window.mean()) * 1e12),
+        phase_mean_ps=float(window.mean() * 1e12),
+        power_mw=power * 1e3,
+        window_start_ns=float(start * 1e9),
+        window_stop_ns=float(stop * 1e9),
+        settling=measure.settling(edge_times, errors, cycles),
+        phase_time_ns=edge_times * 1e9,
+        phase_error_ps=errors * 1e12,
+    )
+    return figures, gap
+
+
 def calibration_band(start, supply, curves, scale=1.0, tries=6):
     """The band that the calibration keeps at this corner.
 
@@ -384,13 +466,15 @@ def main():
     spicerun.emit("start_freq_error_pct", abs(start_ghz / vco.TARGET_GHZ - 1) * 1e2)
 
     # ---------------------------------------------------------------- settling run
-    figures = measure.measure_file(run_folder / "loop.txt")
-    data = measure.read_wrdata(run_folder / "loop.txt", ["v(locked)", "v(vctrl)"], min_rows=3)
+    data = read_settle(run_folder)
+    figures, gap = settle_figures(data, vdd)
     print("# settling run: transistor detector, pump, filter, taps, bias, regulator and clk divider;")
-    print("# oscillator and dividers fitted to the vco bench and the probe run at this corner")
+    print("# oscillator and dividers fitted to the vco bench and the probe run at this corner;")
+    print("# fb's edges and the output frequency read from the oscillator's phase")
     for name, value in figures.scalars().items():
         if name != "power_mw":
             spicerun.emit(name, value)
+    spicerun.emit("fb_edge_gap_ps", gap * 1e12)
     spicerun.emit("initial_phase_ps", abs(figures.phase_error_ps[0]))
     spicerun.emit("vctrl_final_v", data["v(vctrl)"][-1])
     spicerun.emit("locked", int(data["v(locked)"][-1] > vdd / 2))

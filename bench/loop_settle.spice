@@ -105,4 +105,12 @@ Xpll   ref clk_p clk_n vctrl clk fb fbq win good
 +      band3 band2 band1 band0 icp4 icp3 icp2 icp1 icp0 tap2 tap1 tap0 force
 +      pfd_en ldo_en bias_en vdd 0 pll_settle
 
+* ---------------------------------------------------------------- phase record
+* fb's edges are read from the integrator's phase, which stays smooth at
+* any time step, in a file of its own because loop.spice has no such node.
+.save v(xpll.phase)
+.control
+wrdata phase.txt v(xpll.phase)
+.endc
+
 .end
