@@ -37,7 +37,7 @@ ARMED        = 0.2        # level of the armed node at which the copy starts, as
 STOP         = 1.5e-6
 STEP         = 10e-12
 SETTLE_STEP  = 20e-12     # .tran step
-SETTLE_LIMIT = 20e-12     # largest time step; 50 ps moved the static phase by up to 5 ps
+SETTLE_LIMIT = 200e-12    # largest time step between the guided windows around the reference edges
 CHECK_CYCLES = 10
 CHECK_LEAD   = 0.25e-9    # feedback ahead of the reference in the transistor check
 DEAD_BAND    = 20e-12     # least phase error whose correction is judged
@@ -170,13 +170,17 @@ def settling_run(logic, band, vlock, curve, c_ctrl, i_ctrl, ref_delay, stop):
 
 
 def oscillator_point(band, vlock):
-    """The tank's common mode and the control node's capacitance, from the vco bench's point run."""
+    """The tank's common mode and the control node's capacitance at both ends of the range, from the vco bench's point run."""
     rows, capacitance, seconds = vco.control_capacitance(band, vlock)
     _, whole = vco.plateau_cycles(rows)
     tank_cm = sum((row[1] + row[2]) / 2 for row in whole) / len(whole)
+    return tank_cm, capacitance, seconds
+
+
+def control_capacitance(capacitance, vlock):
+    """Capacitance at vctrl, interpolated at vlock between the two ends of the range."""
     (v_low, c_low), (v_high, c_high) = sorted(capacitance.items())
-    c_ctrl = c_low + (c_high - c_low) * (vlock - v_low) / (v_high - v_low)
-    return tank_cm, c_ctrl, seconds
+    return c_low + (c_high - c_low) * (vlock - v_low) / (v_high - v_low)
 
 
 def control_current(band, vlock):
@@ -198,9 +202,16 @@ def probe(logic, vdd, band, vlock, tank_cm, name):
     """
     _, folder, seconds = whole_loop(name, logic, band, vlock, tank_cm, PROBE_STOP, PROBE_COPY)
     data = measure.read_wrdata(folder / "loop.txt", SAVED, min_rows=3)
-    time = data["time"]
     if np.max(data["v(win)"]) > vdd / 2:
         raise spicerun.SimulationError(f"{name}: win rose, so the detector saw an unmatched edge")
+    edges = regular_edges(data, vdd, name)
+    ghz, volts = held_frequency(data, edges[-2], edges[-1])
+    return edges, ghz, volts, PROBE_COPY, seconds
+
+
+def regular_edges(data, vdd, name):
+    """fb's rising edges from the copy's start on."""
+    time = data["time"]
     armed = measure.crossings(time, data["v(armed)"], ARMED)
     if len(armed) == 0:
         raise spicerun.SimulationError(f"{name}: fb had no low phase after {PROBE_COPY * 1e9:.1f} ns")
@@ -209,11 +220,16 @@ def probe(logic, vdd, band, vlock, tank_cm, name):
     if len(edges) < 3:
         raise spicerun.SimulationError(f"{name}: {len(edges)} regular feedback edges; "
                                        "the oscillator or divider did not start")
+    return edges
+
+
+def held_frequency(data, start, stop):
+    """Output frequency in GHz over the whole cycles from start to stop, and the mean vctrl there."""
+    time = data["time"]
     out = measure.crossings(time, data["v(clk_p)"] - data["v(clk_n)"], 0.0)
-    window = out[(out >= edges[-2]) & (out <= edges[-1])]
+    window = out[(out >= start) & (out <= stop)]
     ghz = (len(window) - 1) / (window[-1] - window[0]) / 1e9
-    volts = measure.window_mean(time, data["v(vctrl)"], window[0], window[-1])
-    return edges, ghz, volts, PROBE_COPY, seconds
+    return ghz, measure.window_mean(time, data["v(vctrl)"], window[0], window[-1])
 
 
 def check_run(logic, band, vlock, tank_cm, fb_edges, copy_from):
@@ -400,24 +416,34 @@ def main():
     curves = {}
     bench_band, bench_curve, _ = calibration_band(options.band, supply, curves)
     bench_lock = vco.lock_voltage(bench_curve)
-    tank_cm, _, _ = oscillator_point(bench_band, bench_lock)
+    tank_cm, capacitance, _ = oscillator_point(bench_band, bench_lock)
     folder = spicerun.run_folder("logic")
     logic = build_logic(folder, bench_band)
     stages.mark("calibration", children_cpu())
-    _, probe_ghz, probe_v, _, _ = probe(logic, vdd, bench_band, bench_lock, tank_cm, "probe_bench")
-    scale = probe_ghz / vco.interpolate(bench_curve, probe_v)
-    stages.mark("probe_bench", children_cpu())
+
+    # The varactor's DC current is measured at the bench's lock voltage
+    # beside the probe. In the same band the probe's scale moves vlock by
+    # only 20 to 40 mV, so that current and the point run's capacitances
+    # stand for vlock too.
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        current_job = pool.submit(control_current, bench_band, bench_lock)
+        bench_edges, probe_ghz, probe_v, _, _ = probe(logic, vdd, bench_band, bench_lock, tank_cm, "probe_bench")
+        scale = probe_ghz / vco.interpolate(bench_curve, probe_v)
+        stages.mark("probe_bench", children_cpu())
+        i_ctrl, _ = current_job.result()
+        stages.mark("vco_check", children_cpu())
 
     band, curve, _ = calibration_band(bench_band, supply, curves, scale)
     vlock = vco.lock_voltage(curve)
     if band != bench_band:
         logic = build_logic(folder, band)
-    with ThreadPoolExecutor(max_workers=1) as pool:
-        current_job = pool.submit(control_current, band, vlock)
-        tank_cm, c_ctrl, _ = oscillator_point(band, vlock)
-        stages.mark("oscillator_point", children_cpu())
-        i_ctrl, _ = current_job.result()
-        stages.mark("vco_check", children_cpu())
+        with ThreadPoolExecutor(max_workers=1) as pool:
+            current_job = pool.submit(control_current, band, vlock)
+            tank_cm, capacitance, _ = oscillator_point(band, vlock)
+            stages.mark("oscillator_point", children_cpu())
+            i_ctrl, _ = current_job.result()
+            stages.mark("vco_check", children_cpu())
+    c_ctrl = control_capacitance(capacitance, vlock)
     spicerun.emit("band", band)
     spicerun.emit("fit_scale_pct", (scale - 1) * 1e2)
     spicerun.emit("vlock_v", vlock)
@@ -436,11 +462,19 @@ def main():
     fb_first = START_PHASE / (vco.interpolate(curve, vlock) * 1e9)
     ref_delay = fb_first + START_LEAD - REF_EDGE / 2
 
+    # In the band of the bench probe, its edges time the check: they lie
+    # within about 0.1 % of 20 ns (20 ps) of the check's own at vlock, well
+    # inside CHECK_LEAD, so no second probe is run.
     def check_chain():
-        fb_edges, start_ghz, _, copy_from, _ = probe(logic, vdd, band, vlock, tank_cm, "probe_lock")
-        stages.mark("probe_lock", children_cpu())
+        if band == bench_band:
+            fb_edges, copy_from = bench_edges, PROBE_COPY
+        else:
+            fb_edges, _, _, copy_from, _ = probe(logic, vdd, band, vlock, tank_cm, "probe_lock")
+            stages.mark("probe_lock", children_cpu())
         data, copy_until, _ = check_run(logic, band, vlock, tank_cm, fb_edges, copy_from)
         stages.mark("check", children_cpu())
+        edges = regular_edges(data, vdd, "check")
+        start_ghz, _ = held_frequency(data, edges[0], edges[1])
         return start_ghz, data, copy_until
 
     def settle_chain():

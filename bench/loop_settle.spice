@@ -22,6 +22,9 @@
 .param c_ctrl=800f
 .param i_ctrl=0
 .param start=-7.5
+.param guide_lead=0.8n
+.param guide_width=2n
+.param guide_period=450p
 .param v0=0.35
 .param v1=0.4
 .param v2=0.6
@@ -104,6 +107,18 @@ Cw_clk   clk   vss 6f
 Xpll   ref clk_p clk_n vctrl clk fb fbq win good
 +      band3 band2 band1 band0 icp4 icp3 icp2 icp1 icp0 tap2 tap1 tap0 force
 +      pfd_en ldo_en bias_en vdd 0 pll_settle
+
+* ---------------------------------------------------------------- step guide
+* The truncation-error control hardly acts on the detector's small internal
+* nodes, so only the largest step holds their edges. A sine on an isolated
+* 1 nF node, live from guide_lead before every reference edge for
+* guide_width, holds the step near 20 ps around the edges, and lets it
+* grow to max_step in between.
+
+Bguide guide 0 V={(time + guide_lead - ref_delay - 8n*floor((time + guide_lead - ref_delay)/8n)) < guide_width ?
++      sin(2*pi*time/guide_period)
++      * pow(sin(pi*(time + guide_lead - ref_delay - 8n*floor((time + guide_lead - ref_delay)/8n))/guide_width), 2) : 0}
+Cguide guide 0 1n
 
 * ---------------------------------------------------------------- phase record
 * fb's edges are read from the integrator's phase, which stays smooth at

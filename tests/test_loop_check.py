@@ -124,3 +124,52 @@ def test_slots_hold_runs_to_their_count_and_pass_results_back():
     assert most[0] == 2
     assert results[3] == ("settle", 3)
     assert [value for _, value in results] == list(range(6))
+
+
+# ---------------------------------------------------------------- held frequency
+
+def held_record(ghz, armed_at=2.5e-9, first_fb=3e-9, cycles=4):
+    """fb every 32 output cycles of a clock at ghz, armed from armed_at, vctrl a ramp."""
+    period = 32 / (ghz * 1e9)
+    stop = first_fb + (cycles + 0.5) * period
+    time = np.arange(0.0, stop, GRID)
+    fb_rise = first_fb + period * np.arange(cycles)
+    out = np.sin(2 * np.pi * ghz * 1e9 * (time - first_fb) + 0.3)
+    return {
+        "time": time,
+        "v(fb)": square(fb_rise, stop, time),
+        "v(armed)": np.where(time > armed_at, 1.0, 0.0),
+        "v(clk_p)": 0.9 + 0.3 * out,
+        "v(clk_n)": 0.9 - 0.3 * out,
+        "v(vctrl)": 0.5 + 1e7 * time,
+    }, fb_rise
+
+
+def test_held_frequency_known_answer():
+    data, fb_rise = held_record(3.99)
+    edges = loop.regular_edges(data, VDD, "test")
+    assert edges == pytest.approx(fb_rise, abs=2e-12)
+    ghz, volts = loop.held_frequency(data, edges[0], edges[1])
+    assert ghz == pytest.approx(3.99, rel=1e-4)
+    assert volts == pytest.approx(0.5 + 1e7 * (edges[0] + edges[1]) / 2, abs=2e-3)
+
+
+def test_edges_before_the_copy_left_out():
+    data, fb_rise = held_record(4.01, armed_at=fb_rise_gap(4.01))
+    edges = loop.regular_edges(data, VDD, "test")
+    assert edges[0] == pytest.approx(fb_rise[1], abs=2e-12)
+
+
+def fb_rise_gap(ghz):
+    """A time between the first and second fb edges of held_record."""
+    return 3e-9 + 0.5 * 32 / (ghz * 1e9)
+
+
+def test_no_copy_or_too_few_edges_fail():
+    data, _ = held_record(4.0)
+    data["v(armed)"] = np.zeros_like(data["time"])
+    with pytest.raises(loop.spicerun.SimulationError):
+        loop.regular_edges(data, VDD, "test")
+    data, _ = held_record(4.0, cycles=2)
+    with pytest.raises(loop.spicerun.SimulationError):
+        loop.regular_edges(data, VDD, "test")
