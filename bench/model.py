@@ -23,12 +23,15 @@ ROOT = spicerun.ROOT
 # ---------------------------------------------------------------- settings
 
 BANDS          = range(16)
+BASIS_BANDS    = (0, 1, 2, 4, 8)
+ESTIMATE_LIMIT = 10e6       # Hz, a quarter of a band step
 CODES          = range(32)
 RESET_CODE     = 11
 PUMP_GRID_V    = [round(0.35 + 0.1 * k, 2) for k in range(12)]
 TAP_V          = 0.40 + 3 / 7
 TARGET_HZ      = 4.0e9
 PFD_OFFSETS_PS = (0.0, 20.0)
+DIV_SETTLED    = 10e-9      # s, start of the divider readings; the deck stops at 26 ns
 FAR_CELSIUS    = (-40.0, 105.0)
 RAMP_CYCLES    = 12500
 
@@ -109,11 +112,14 @@ def loop_filter():
 
 # ---------------------------------------------------------------- pump
 
-def pump(codes):
+def pump(codes, lanes=1):
     """Up and down tables of the given codes, as ({code: [A]}, {code: [A]}), and the CPU seconds."""
+    codes = sorted(set(codes))
+    run = lambda code: plain("model_pump", f"pump{code:02d}", {"code": code}, table_file="pump.txt")
+    with ThreadPoolExecutor(max_workers=lanes) as pool:
+        runs = list(pool.map(run, codes))
     up, down, seconds = {}, {}, 0.0
-    for code in sorted(set(codes)):
-        _, log, _, cpu = plain("model_pump", f"pump{code:02d}", {"code": code}, table_file="pump.txt")
+    for code, (_, log, _, cpu) in zip(codes, runs):
         seconds += cpu
         rows = table(log, "pump_")
         if rows.get("bits") != [code]:
@@ -188,11 +194,22 @@ def regulator():
 
 # ---------------------------------------------------------------- dividers
 
-def stage_delay(time, before, after):
-    """Mean delay from the latest edge of either sign of before to each edge of after."""
+def whole_periods(edges, start):
+    """Edges after start, cut to an even count.
+
+    Rising and falling edges alternate, so an even count weighs both alike.
+    Their delays differ by up to 30 ps in the dividers, and an odd count
+    moved the mean with the length of the run.
+    """
+    edges = edges[edges > start]
+    return edges[:len(edges) // 2 * 2]
+
+
+def stage_delay(time, before, after, start):
+    """Mean delay from the latest edge of either sign of before to each edge of after past start."""
     inputs = np.sort(np.concatenate([crossing_times(time, before, sign) for sign in (True, False)]))
     outputs = np.sort(np.concatenate([crossing_times(time, after, sign) for sign in (True, False)]))
-    outputs = outputs[outputs > time[-1] / 2]
+    outputs = whole_periods(outputs, start)
     if len(inputs) < 2 or len(outputs) < 2:
         raise spicerun.SimulationError("divider stage gives too few edges")
     index = np.searchsorted(inputs, outputs) - 1
@@ -228,33 +245,96 @@ def dividers():
         (column["v(d8)"] - half, column["v(d16)"] - half),
         (column["v(d16)"] - half, column["v(fb)"] - half),
     ]
-    delays = [stage_delay(time, before, after) for before, after in stages]
+    delays = [stage_delay(time, before, after, DIV_SETTLED) for before, after in stages]
 
     ref_falls = crossing_times(time, column["v(ref)"] - half, False)
     clk_edges = np.sort(np.concatenate([crossing_times(time, column["v(clk)"] - half, sign)
                                         for sign in (True, False)]))
-    clk_edges = clk_edges[clk_edges > time[-1] / 2]
+    clk_edges = whole_periods(clk_edges, DIV_SETTLED)
     index = np.searchsorted(ref_falls, clk_edges) - 1
+    if len(clk_edges) < 2 or np.any(index < 0):
+        raise spicerun.SimulationError("clk divider gives too few edges")
     clock = float(np.mean(clk_edges - ref_falls[index]))
 
     fb_rise = crossing_times(time, column["v(fb)"] - half, True)
     fbq_rise = crossing_times(time, column["v(fbq)"] - half, True)
-    fb_rise = fb_rise[fb_rise > time[-1] / 2]
-    lag = float(np.mean([fbq_rise[fbq_rise > edge][0] - edge for edge in fb_rise if np.any(fbq_rise > edge)]))
+    fb_rise = fb_rise[fb_rise > DIV_SETTLED]
+    lags = [fbq_rise[fbq_rise > edge][0] - edge for edge in fb_rise if np.any(fbq_rise > edge)]
+    if not lags:
+        raise spicerun.SimulationError("no fbq edge follows fb in the divider run")
+    lag = float(np.mean(lags))
     return sum(delays), delays, clock, lag, seconds
 
 
 # ---------------------------------------------------------------- oscillator
 
-def oscillator():
+def superposed(swept):
+    """Every band's curve in Hz from the all-off band and the band of each bank bit alone.
+
+    Each bit switches its own unit into the tank, so 1/f^2 of a band is that
+    of the all-off band plus the change that each of its bits makes alone.
+    """
+    inverse = {code: 1 / np.asarray(swept[code], dtype=float) ** 2 for code in BASIS_BANDS}
+    curves = {}
+    for code in BANDS:
+        total = inverse[0] + sum(inverse[1 << bit] - inverse[0] for bit in range(4) if code >> bit & 1)
+        curves[code] = list(1 / np.sqrt(total))
+    return curves
+
+
+def nearest_band(curves):
+    """The band whose curve passes nearest the target at the search tap."""
+    return min(curves, key=lambda code: abs(np.interp(TAP_V, STEPS_V, curves[code]) - TARGET_HZ))
+
+
+def band_curves(supply, known=None):
+    """All 16 band curves in Hz, the swept bands, the estimate's largest error and the CPU seconds.
+
+    The bank's bits are swept alone, and every other band is estimated from
+    them. The band nearest the target and the neighbour on the other side of
+    it, between which the search chooses, are always swept, and the
+    estimate's error at the swept bands outside the basis is printed. Every
+    band is swept when that error exceeds ESTIMATE_LIMIT. known holds sweeps
+    already made on the same stand-in supply, as band_curve gives them.
+    """
+    swept = {code: [ghz * 1e9 for _, ghz in curve] for code, curve in (known or {}).items()}
+    cpu = 0.0
+
+    def sweep(codes):
+        nonlocal cpu
+        for code in codes:
+            if code not in swept:
+                curve, seconds = band_curve(code, supply)
+                swept[code] = [ghz * 1e9 for _, ghz in curve]
+                cpu += seconds
+
+    sweep(BASIS_BANDS)
+    while True:
+        curves = {**superposed(swept), **swept}
+        preset = nearest_band(curves)
+        partner = preset + (1 if np.interp(TAP_V, STEPS_V, curves[preset]) > TARGET_HZ else -1)
+        wanted = [code for code in (preset, partner) if code in BANDS and code not in swept]
+        if not wanted:
+            break
+        sweep(wanted)
+    if set(swept) <= set(BASIS_BANDS):
+        sweep([min(sorted(set(BANDS) - set(BASIS_BANDS)), key=lambda code: abs(code - preset))])
+
+    estimate = superposed(swept)
+    error = max(np.max(np.abs(np.subtract(estimate[code], swept[code])))
+                for code in swept if code not in BASIS_BANDS)
+    if error > ESTIMATE_LIMIT:
+        sweep(BANDS)
+    return {**estimate, **swept}, sorted(swept), error, cpu
+
+
+def oscillator(known_bands=None):
     """Band curves, the control node's capacitance and DC current near lock."""
     supply, cpu = standin_supply()
-    results = [band_curve(code, supply) for code in BANDS]
-    curves = {code: [f * 1e9 for _, f in curve] for code, (curve, _) in zip(BANDS, results)}
-    cpu += sum(seconds for _, seconds in results)
+    curves, swept, estimate_error, seconds = band_curves(supply, known_bands)
+    cpu += seconds
 
-    tap = {code: np.interp(TAP_V, STEPS_V, curves[code]) for code in BANDS}
-    preset = min(BANDS, key=lambda code: abs(tap[code] - TARGET_HZ))
+    preset = nearest_band(curves)
     curve = curves[preset]
     if not curve[0] <= TARGET_HZ <= curve[-1]:
         raise spicerun.SimulationError(f"band {preset} does not hold 4 GHz")
@@ -273,8 +353,8 @@ def oscillator():
     # Positive i(vctrl) is current that the oscillator drives into vctrl.
     current = float(np.mean([row[4] for row in whole]))
     (v_low, c_low), (v_high, c_high) = sorted(capacitance.items())
-    return {"curves": curves, "preset": preset, "lock_v": lock_v, "shift": shift,
-            "c_low": c_low, "c_high": c_high, "current": current}, cpu
+    return {"curves": curves, "preset": preset, "lock_v": lock_v, "shift": shift, "swept": swept,
+            "estimate_error": estimate_error, "c_low": c_low, "c_high": c_high, "current": current}, cpu
 
 
 # ---------------------------------------------------------------- model input
@@ -310,6 +390,7 @@ def input_file(path, where, fit, pump_tables, pfd, tap_v, tap_r, start, delay, c
         line("tap_resistance", tap_r, "ohm"),
         line("band_voltage", STEPS_V, "V"),
     ]
+    lines.append("# bands " + " ".join(str(code) for code in osc["swept"]) + " swept, the others from the bank's bits")
     lines += [line(f"band_{code:02d}", osc["curves"][code], "Hz") for code in BANDS]
     Path(path).write_text("\n".join(lines) + "\n")
 
@@ -342,17 +423,22 @@ def drift_bands(band):
 def drift_curves(band, shift):
     """{celsius: {code: curve in Hz}} of the drift bands, and the CPU seconds."""
     where = spicerun.corner()
-    curves, cpu = {}, 0.0
-    for celsius in drift_temperatures(where["temp"]):
+
+    def at(celsius):
         extra, suffix = [temperature_file(celsius)], f"_{celsius:g}C"
-        supply, seconds = standin_supply(extra, suffix)
-        cpu += seconds
-        curves[celsius] = {}
+        supply, cpu = standin_supply(extra, suffix)
+        found = {}
         for code in drift_bands(band):
             curve, seconds = band_curve(code, supply, extra, suffix)
             cpu += seconds
-            curves[celsius][code] = [ghz * 1e9 + shift for _, ghz in curve]
-    return curves, cpu
+            found[code] = [ghz * 1e9 + shift for _, ghz in curve]
+        return found, cpu
+
+    temperatures = drift_temperatures(where["temp"])
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        runs = list(pool.map(at, temperatures))
+    curves = {celsius: found for celsius, (found, _) in zip(temperatures, runs)}
+    return curves, sum(cpu for _, cpu in runs)
 
 
 def drift_lines(where, curves):
@@ -390,14 +476,18 @@ def run_model(binary, arguments):
     return spicerun.figures(result.stdout.decode()), result.stdout.decode()
 
 
-def measure_blocks():
-    """Every block run that the model needs at this corner, with their figures printed."""
+def measure_blocks(known_bands=None):
+    """Every block run that the model needs at this corner, with their figures printed.
+
+    known_bands holds band sweeps that the caller has already made at this
+    corner on vco.standin_supply(), as {code: vco.band_curve(code, supply)[0]}.
+    """
     where = spicerun.corner()
     blocks, cpu = {"where": where}, {}
 
     # two lanes of about equal length: the band curves, and the rest
     with ThreadPoolExecutor(max_workers=2) as pool:
-        oscillator_lane = pool.submit(oscillator)
+        oscillator_lane = pool.submit(oscillator, known_bands)
         blocks["fit"], cpu["lpf"] = loop_filter()
         blocks["pump"], cpu["pump"] = pump([RESET_CODE])
         blocks["pfd"], cpu["pfd"] = detector(*blocks["pump"])
@@ -428,6 +518,11 @@ def measure_blocks():
     spicerun.emit("divider_delay_ns", blocks["delay"] * 1e9)
     spicerun.emit("clock_delay_ns", blocks["clock"] * 1e9)
     spicerun.emit("fbq_lag_ns", blocks["lag"] * 1e9)
+    reused = sorted(known_bands or {})
+    print("# bands swept: " + " ".join(str(code) for code in osc["swept"])
+          + (" (" + " ".join(map(str, reused)) + " given)" if reused else "")
+          + "; the others from the bank's bits swept alone")
+    spicerun.emit("band_estimate_error_mhz", osc["estimate_error"] * 1e-6)
     spicerun.emit("band_shift_mhz", osc["shift"] * 1e-6)
     spicerun.emit("cvctrl_low_ff", osc["c_low"] * 1e15)
     spicerun.emit("cvctrl_high_ff", osc["c_high"] * 1e15)
@@ -475,7 +570,7 @@ def main():
     trimmed, _ = run_model(binary, ["trim", str(model_input)])
     code = int(trimmed["code"])
     wanted = CODES if options.all_codes else [code - 1, code, code + 1]
-    (up, down), seconds = pump([c for c in wanted if c in CODES and c not in blocks["pump"][0]])
+    (up, down), seconds = pump([c for c in wanted if c in CODES and c not in blocks["pump"][0]], lanes=2)
     blocks["pump"][0].update(up)
     blocks["pump"][1].update(down)
     print(f"# trim: band {int(trimmed['band'])}, code {code}, pump tables of codes "

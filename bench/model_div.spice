@@ -38,12 +38,15 @@ Xfbs  clk  fb   0 0 vdd vdd fbs  sky130_fd_sc_hd__dfxtp_1
 Xfbqs clk  fbq  0 0 vdd vdd fbqs sky130_fd_sc_hd__dfxtp_1
 
 * TSPC nodes float at DC, so the operating point goes straight to source stepping.
-.options method=trap gminsteps=0
+* The bench reads the delays from 10 ns on, where they agree with those read
+* from 22 to 44 ns within 0.1 ps at tt. A 10 ps largest step with chgtol at
+* 1e-16 C moved the chain's delay by 1.2 ps against 5 ps steps.
+.options method=trap gminsteps=0 chgtol=1e-16
 .control
 set wr_singlescale
 set wr_vecnames
 save v(inp) v(inn) v(d2) v(d2b) v(d4) v(d4b) v(d4c) v(d8) v(d16) v(fb) v(fbq) v(ref) v(clk)
-tran 5p 44n 0 5p
+tran 5p 26n 0 10p
 wrdata div.txt v(inp) v(inn) v(d2) v(d2b) v(d4) v(d4b) v(d4c) v(d8) v(d16) v(fb) v(fbq) v(ref) v(clk)
 .endc
 .end

@@ -21,11 +21,8 @@ Xtap   vreg t2 t1 t0 vdd vctrl 0 vtap
 Iprobe 0 vctrl 0
 
 .control
-op
-let level = v(vdd)
+let level = @vdd[dc]
 set level = "$&level"
-let vreg_v = v(vreg)
-echo vreg_v = $&vreg_v
 foreach tap 0 1 2 3 4 5 6 7
   let b0 = (floor($tap/1) - 2*floor($tap/2))*$level
   let b1 = (floor($tap/2) - 2*floor($tap/4))*$level
@@ -33,14 +30,10 @@ foreach tap 0 1 2 3 4 5 6 7
   alter vt0 dc = $&b0
   alter vt1 dc = $&b1
   alter vt2 dc = $&b2
-  alter iprobe dc = 0
-  op
-  let open = v(vctrl)
-  set open = "$&open"
-  alter iprobe dc = 10u
-  op
-  let loaded = v(vctrl)
-  echo tap_$tap : $open $&loaded >> vtap.txt
+  dc iprobe 0 10u 10u
+  let open = v(vctrl)[0]
+  let loaded = v(vctrl)[1]
+  echo tap_$tap : $&open $&loaded >> vtap.txt
 end
 .endc
 .end

@@ -132,13 +132,36 @@ def test_stage_delay_known_answer():
     time = np.arange(0, 20e-9, 1e-12)
     before = np.sin(2 * np.pi * 1e9 * time)
     after = np.sin(2 * np.pi * 0.5e9 * (time - 80e-12))
-    assert model.stage_delay(time, before, after) == pytest.approx(80e-12, abs=1e-12)
+    assert model.stage_delay(time, before, after, 10e-9) == pytest.approx(80e-12, abs=1e-12)
 
 
 def test_stage_delay_needs_edges():
     time = np.arange(0, 20e-9, 1e-12)
     with pytest.raises(spicerun.SimulationError):
-        model.stage_delay(time, np.sin(2 * np.pi * 1e9 * time), np.ones_like(time))
+        model.stage_delay(time, np.sin(2 * np.pi * 1e9 * time), np.ones_like(time), 10e-9)
+
+
+def uneven_divider(rise, fall):
+    """A 1 GHz input and a divide-by-2 output whose rising and falling edges lag by rise and fall."""
+    time = np.arange(0, 20e-9, 1e-12)
+    before = np.sin(2 * np.pi * 1e9 * time)
+    phase = np.floor(time * 1e9) % 2
+    delayed = np.interp(time - np.where(phase == 0, rise, fall), time, phase, left=0)
+    return time, before, 0.5 - delayed
+
+
+@pytest.mark.parametrize("rise, fall", [(40e-12, 160e-12), (160e-12, 40e-12)])
+@pytest.mark.parametrize("start", [8.3e-9, 9.3e-9, 10.3e-9])
+def test_stage_delay_weighs_rising_and_falling_alike(rise, fall, start):
+    time, before, after = uneven_divider(rise, fall)
+    assert model.stage_delay(time, before, after, start) == pytest.approx(100e-12, abs=2e-12)
+
+
+def test_whole_periods_drop_the_odd_edge():
+    edges = np.array([1.0, 2.0, 3.0, 4.0, 5.0, 6.0])
+    assert list(model.whole_periods(edges, 1.5)) == [2.0, 3.0, 4.0, 5.0]
+    assert list(model.whole_periods(edges, 2.5)) == [3.0, 4.0, 5.0, 6.0]
+    assert len(model.whole_periods(edges, 6.5)) == 0
 
 
 def test_crossings_keep_their_sign():
@@ -333,3 +356,85 @@ def test_model_refuses_half_a_pump_code(binary, tmp_path):
     result = run(binary, "coldstart", path)
     assert result.returncode == 2
     assert "pump_down_07: missing" in result.stderr.decode()
+
+
+# ---------------------------------------------------------------- band curves
+
+UNITS_F = (25e-15, 52e-15, 101e-15, 207e-15)
+
+
+def bank_curve(code, base_f=0.55e-12, bend=0.0):
+    """f against STEPS_V of a 1.5 nH tank whose bank adds UNITS_F per bit, with a term beyond superposition."""
+    varactor = 0.62e-12 - 0.3e-12 * np.asarray(vco.STEPS_V)
+    units = sum(unit for bit, unit in enumerate(UNITS_F) if code >> bit & 1)
+    capacitance = base_f + varactor + units + bend * code ** 2
+    return list(1 / (2 * np.pi * np.sqrt(1.5e-9 * capacitance)))
+
+
+def test_superposed_bands_known_answer():
+    swept = {code: bank_curve(code) for code in model.BASIS_BANDS}
+    curves = model.superposed(swept)
+    assert sorted(curves) == list(model.BANDS)
+    for code in model.BANDS:
+        assert curves[code] == pytest.approx(bank_curve(code), rel=1e-9)
+
+
+def test_superposed_bands_refuse_a_missing_or_garbled_basis():
+    swept = {code: bank_curve(code) for code in model.BASIS_BANDS}
+    with pytest.raises(KeyError):
+        model.superposed({code: curve for code, curve in swept.items() if code != 4})
+    with pytest.raises(ValueError):
+        model.superposed({**swept, 8: ["4.0e9x"] * len(vco.STEPS_V)})
+
+
+def fake_sweeps(monkeypatch, base_f=0.55e-12, bend=0.0):
+    """band_curve replaced by the tank of bank_curve; returns the list of swept codes."""
+    calls = []
+
+    def sweep(code, supply):
+        calls.append(code)
+        return list(zip(vco.STEPS_V, np.array(bank_curve(code, base_f, bend)) * 1e-9)), 1.0
+
+    monkeypatch.setattr(model, "band_curve", sweep)
+    return calls
+
+
+def test_band_curves_sweep_the_basis_and_the_bands_at_the_target(monkeypatch):
+    calls = fake_sweeps(monkeypatch)
+    curves, swept, error, seconds = model.band_curves({})
+    tap = {code: np.interp(model.TAP_V, vco.STEPS_V, curves[code]) for code in model.BANDS}
+    preset = min(model.BANDS, key=lambda code: abs(tap[code] - 4e9))
+    assert preset == model.nearest_band(curves) == 5
+    partner = preset + 1 if tap[preset] > 4e9 else preset - 1
+    assert swept == sorted(set(model.BASIS_BANDS) | {preset, partner})
+    assert sorted(calls) == swept
+    assert error < 1e3
+    assert seconds == len(swept)
+    for code in model.BANDS:
+        assert curves[code] == pytest.approx(bank_curve(code), rel=1e-9)
+
+
+def test_band_curves_check_the_estimate_at_a_low_preset(monkeypatch):
+    fake_sweeps(monkeypatch, base_f=0.665e-12)
+    curves, swept, _, _ = model.band_curves({})
+    assert model.nearest_band(curves) == 1
+    assert swept == [0, 1, 2, 3, 4, 8]
+
+
+def test_band_curves_sweep_every_band_when_the_estimate_misses(monkeypatch):
+    fake_sweeps(monkeypatch, bend=0.4e-15)
+    curves, swept, error, _ = model.band_curves({})
+    assert error > model.ESTIMATE_LIMIT
+    assert swept == list(model.BANDS)
+    for code in model.BANDS:
+        assert curves[code] == pytest.approx(bank_curve(code, bend=0.4e-15), rel=1e-9)
+
+
+def test_band_curves_take_the_given_sweeps(monkeypatch):
+    calls = fake_sweeps(monkeypatch)
+    given = {code: list(zip(vco.STEPS_V, np.array(bank_curve(code)) * 1e-9)) for code in (4, 5, 6)}
+    curves, swept, _, seconds = model.band_curves({}, given)
+    assert not set(calls) & set(given)
+    assert seconds == len(calls)
+    assert set(given) <= set(swept)
+    assert curves[5] == pytest.approx(bank_curve(5), rel=1e-9)
