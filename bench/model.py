@@ -557,10 +557,13 @@ def main():
     where = spicerun.corner()
     started = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
 
-    blocks = measure_blocks()
+    # the model builds beside the block runs
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        build = pool.submit(build_model, options.rtl, where["dir"] / "model", False)
+        blocks = measure_blocks()
+        binary, _ = build.result()
     model_input = where["dir"] / "model_input.txt"
     write_input(model_input, blocks)
-    binary, _ = build_model(options.rtl, where["dir"] / "model", preset=False)
 
     # ---------------------------------------------------------------- pump codes of the trim
     # The detector stays disabled through calibration, so the model finds the

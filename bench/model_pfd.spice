@@ -41,9 +41,11 @@ Vclk   clk  0  0
 * ---------------------------------------------------------------- measures
 * Charge over cycles 2 to 4 after the pump has settled, pulse widths of
 * cycle 4, and the window from cycle 5, where fb no longer comes.
-* A 20 ps largest step with chgtol at 1e-16 C moved the offset by 0.03 ps and
-* the window by 0.3 ps against 5 ps steps at tt. With the default chgtol the
-* logic nodes lose their truncation control and the window moved by 6 ps.
+* A 20 ps largest step with chgtol at 1e-16 C moved the offset by 0.03, 0.63
+* and 0.60 ps at tt, ss and ff against 5 ps steps, and the window by at most
+* 1.5 ps. A 10 ps step moved the offset by 0.52 ps at tt. With the default
+* chgtol the logic nodes lose their truncation control, and the window moved
+* by 6 ps at tt.
 .options method=trap chgtol=1e-16
 .tran 5p {1n+5*period+2n} 0 20p
 .meas tran charge  integ i(vq) from={1n+2*period} to={1n+5*period}

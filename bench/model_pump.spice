@@ -26,7 +26,10 @@ Vout   out  0  0.9
 * ---------------------------------------------------------------- sweeps
 * Every point of these sweeps falls back to gmin stepping, which sets the
 * run's CPU time, so a run holds one code and the bench asks only for the
-* codes that the model will use.
+* codes that the model will use. noopiter sends each operating point
+* straight to the gmin stepping where it ends anyway, which gave the same
+* tables at tt with 15 to 27 % less CPU.
+.options noopiter
 .control
 op
 let level = v(vdd)
