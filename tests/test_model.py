@@ -314,10 +314,11 @@ def pump_log(code, up=None, down=None):
             + " ".join(map(str, down)) + "\n")
 
 
-def test_pump_reads_each_code(monkeypatch):
+@pytest.mark.parametrize("lanes", [1, 2])
+def test_pump_reads_each_code(monkeypatch, lanes):
     monkeypatch.setattr(model, "plain", lambda deck, name, values, table_file: (
         {}, pump_log(values["code"], up=[values["code"] * 1e-5] * len(model.PUMP_GRID_V)), None, 2.0))
-    (up, down), seconds = model.pump([4, 3, 4])
+    (up, down), seconds = model.pump([4, 3, 4], lanes=lanes)
     assert sorted(up) == [3, 4]
     assert up[4][0] == pytest.approx(4e-5)
     assert down[3][0] == pytest.approx(201e-6)
