@@ -39,8 +39,8 @@ Xfbqs clk  fbq  0 0 vdd vdd fbqs sky130_fd_sc_hd__dfxtp_1
 
 * TSPC nodes float at DC, so the operating point goes straight to source stepping.
 * The bench reads the delays from 10 ns on, where they agree with those read
-* from 22 to 44 ns within 0.1 ps at tt. A 10 ps largest step with chgtol at
-* 1e-16 C moved the chain's delay by 1.2 ps against 5 ps steps.
+* from 22 to 44 ns within 0.25 ps at tt, ss and ff. A 10 ps largest step with
+* chgtol at 1e-16 C moved the chain's delay by 1.2 to 1.3 ps against 5 ps steps.
 .options method=trap gminsteps=0 chgtol=1e-16
 .control
 set wr_singlescale
