@@ -5,6 +5,7 @@
 
 import math
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -21,7 +22,7 @@ BAND_BITS      = 4
 BAND_START     = 5           # in the bracketing pair at tt and at ss
 BAND_STEP_HZ   = 42e6        # first guess of one band step near 4 GHz
 BAND_RUNS      = 8
-GAIN_GUESS     = 100e6     # Hz/V, first secant step of the lock search
+GAIN_GUESS     = 150e6       # Hz/V, near the 153 and 159 MHz/V about lock at tt and ss
 LOCK_STEPS     = 4
 LOCK_CLOSE_HZ  = 2e6
 VCTRL_RANGE    = (0.35, 1.45)
@@ -38,6 +39,8 @@ STOP_NS        = 750
 BEFORE_NS      = (150, 298)
 AFTER_NS       = (550, 749.5)
 STEPS_A_CYCLE  = 50
+LONG_STEPS     = 25          # the step and flat runs share the rule's frequency error
+MAX_RUNS       = 2           # ngspice processes of the bench at once
 
 DECK = "supply_oscillator"
 
@@ -87,7 +90,8 @@ def band_values(code):
     return {f"band{bit}": code >> bit & 1 for bit in range(BAND_BITS)}
 
 
-def oscillator_run(name, code, vctrl, step_v=0.0, stop_ns=TUNE_STOP_NS, step_ns=None, ctrl_step_v=0.0):
+def oscillator_run(name, code, vctrl, step_v=0.0, stop_ns=TUNE_STOP_NS, step_ns=None, ctrl_step_v=0.0,
+                   steps=STEPS_A_CYCLE):
     """One run of the oscillator deck; returns the waveform and the CPU time.
 
     Without step_ns the supply step and the control step fall after the end.
@@ -95,7 +99,7 @@ def oscillator_run(name, code, vctrl, step_v=0.0, stop_ns=TUNE_STOP_NS, step_ns=
     after_end = 2 * stop_ns
     values = {**band_values(code), "vctrl_v": f"{vctrl:.5f}", "step_v": step_v,
               "step_ns": step_ns if step_ns is not None else after_end, "edge_ns": EDGE_NS,
-              "stop_ns": stop_ns, "tmax_ps": f"{1e12 / (TARGET_HZ * 1.15) / STEPS_A_CYCLE:.3f}",
+              "stop_ns": stop_ns, "tmax_ps": f"{1e12 / (TARGET_HZ * 1.15) / steps:.3f}",
               "ctrl_step_v": ctrl_step_v, "ctrl_step_ns": CTRL_STEP_NS if ctrl_step_v else after_end}
     _, folder, seconds = spicerun.plain(DECK, name, values)
     waves = measure.read_wrdata(folder / "oscillator.txt", ["vdiff", "v(vreg)", "v(vdd)", "i(vctrl)"],
@@ -261,8 +265,13 @@ def main():
     # the oscillator starts, which moves the frequency by a few MHz over the
     # run. A second run without the step follows the same start exactly, so
     # the frequency that the step changes is read from it at the same instants.
-    step, step_seconds = oscillator_run("step", band, lock_v, step_v=STEP_V, stop_ns=STOP_NS, step_ns=STEP_NS)
-    flat, flat_seconds = oscillator_run("flat", band, lock_v, step_v=0.0, stop_ns=STOP_NS, step_ns=STEP_NS)
+    # Both runs take the same coarser step, whose frequency error cancels in
+    # the shift but not in f_before_ghz and f_after_ghz.
+    with ThreadPoolExecutor(max_workers=MAX_RUNS) as pool:
+        runs = [pool.submit(oscillator_run, name, band, lock_v, step_v=volts, stop_ns=STOP_NS, step_ns=STEP_NS,
+                            steps=LONG_STEPS)
+                for name, volts in (("step", STEP_V), ("flat", 0.0))]
+        (step, step_seconds), (flat, flat_seconds) = (run.result() for run in runs)
     before = [edge * 1e-9 for edge in BEFORE_NS]
     after = [edge * 1e-9 for edge in AFTER_NS]
 

@@ -155,3 +155,15 @@ def test_lock_out_of_reach_fails():
         supply.solve_lock(lambda v: 3.5e9 + 100e6 * v, 0.83, 3.5e9 + 83e6)
     with pytest.raises(ValueError):
         supply.solve_lock(lambda v: 3.95e9, 0.83, 3.95e9)
+
+
+def test_lock_at_the_usual_gain_takes_one_run():
+    runs = []
+
+    def curve(v):
+        runs.append(v)
+        return 3.98e9 + 155e6 * (v - supply.TAP_V)
+
+    volts, hz, _ = supply.solve_lock(curve, supply.TAP_V, curve(supply.TAP_V))
+    assert len(runs) == 2
+    assert abs(hz - 4e9) <= supply.LOCK_CLOSE_HZ
