@@ -35,11 +35,11 @@ CTRL_CHARGE_NS = 5
 STEP_V         = 0.05
 EDGE_NS        = 1
 STEP_NS        = 300
-STOP_NS        = 750
+STOP_NS        = 750         # windows 100 ns earlier read 0.031 % in place of 0.026 % at tt
 BEFORE_NS      = (150, 298)
 AFTER_NS       = (550, 749.5)
 STEPS_A_CYCLE  = 50
-LONG_STEPS     = 25          # the step and flat runs share the rule's frequency error
+LONG_STEPS     = 25          # pushing within 0.0003 % of its 50-step reading at every corner
 MAX_RUNS       = 2           # ngspice processes of the bench at once
 
 DECK = "supply_oscillator"
@@ -265,8 +265,8 @@ def main():
     # the oscillator starts, which moves the frequency by a few MHz over the
     # run. A second run without the step follows the same start exactly, so
     # the frequency that the step changes is read from it at the same instants.
-    # Both runs take the same coarser step, whose frequency error cancels in
-    # the shift but not in f_before_ghz and f_after_ghz.
+    # Both runs take the same coarser step. Its frequency error cancels in the
+    # shift, but f_before_ghz and f_after_ghz read 10 to 12 MHz below 50 steps.
     with ThreadPoolExecutor(max_workers=MAX_RUNS) as pool:
         runs = [pool.submit(oscillator_run, name, band, lock_v, step_v=volts, stop_ns=STOP_NS, step_ns=STEP_NS,
                             steps=LONG_STEPS)
@@ -297,6 +297,8 @@ def main():
     spicerun.emit("vreg_after_v", vreg_after, digits=7)
     spicerun.emit("vreg_shift_mv", abs(vreg_after - vreg_before) * 1e3)
     spicerun.emit("vreg_pre_step_v", window_average(step["time"], step["v(vreg)"], *before), digits=7)
+    print(f"# {len(tuner.points)} tune runs {tuner.seconds:.0f} s, step run {step_seconds:.0f} s, "
+          f"flat run {flat_seconds:.0f} s of CPU")
     spicerun.emit("cpu_s", tuner.seconds + step_seconds + flat_seconds)
 
 
