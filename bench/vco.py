@@ -23,10 +23,44 @@ REFERENCE_C = 27
 CTRL_WINDOW = (100e-9, 200)
 SETTLED_WINDOW = 50e-9
 START_FRACTION = 0.9
+MAX_RUNS = 2
 
 
 def band_bits(code):
     return {f"bit{bit}": code >> bit & 1 for bit in range(4)}
+
+
+# ---------------------------------------------------------------- band search
+
+def next_bands(taps, count=MAX_RUNS):
+    """Bands to sweep next while looking for the two either side of the target at the search tap.
+
+    taps maps each swept band to its frequency at TAP_V. The first round
+    sweeps both end bands, and each later round the bands nearest the
+    interpolated crossing, until the two bands around it have been swept.
+    The search assumes that the frequency falls with the band code, which
+    the caller checks once every band is in.
+    """
+    if any(not 3.0 < freq < 5.0 for freq in taps.values()):
+        raise spicerun.SimulationError(f"search-tap frequencies {taps} out of range")
+    if not taps:
+        return [BANDS[0], BANDS[-1]][:count]
+    above = [code for code in taps if taps[code] >= TARGET_GHZ]
+    below = [code for code in taps if taps[code] < TARGET_GHZ]
+    if not above or not below:
+        return []
+    low, high = max(above), min(below)
+    if high <= low + 1:
+        return []
+    crossing = low + (taps[low] - TARGET_GHZ) / (taps[low] - taps[high]) * (high - low)
+    return sorted(range(low + 1, high), key=lambda code: abs(code - crossing))[:count]
+
+
+def nearest_band(taps):
+    """Band whose search-tap frequency lies nearest the target, the lower code on a tie."""
+    if not taps:
+        raise spicerun.SimulationError("no band swept")
+    return min(sorted(taps), key=lambda code: abs(taps[code] - TARGET_GHZ))
 
 
 # ---------------------------------------------------------------- waveforms
@@ -234,15 +268,36 @@ def enable_run(code, lock_v):
     return read(folder / "enable.txt", 4), seconds
 
 
+def reaches(curve):
+    return curve[0][1] <= TARGET_GHZ <= curve[-1][1]
+
+
 def main():
+    pool = ThreadPoolExecutor(max_workers=MAX_RUNS)
+
     # ---------------------------------------------------------------- bands
+    # The bands either side of the target are swept first, so that the
+    # start-up run, the longest, can start beside the remaining sweeps.
 
     supply, cpu = standin_supply()
 
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        results = list(pool.map(lambda code: band_curve(code, supply), BANDS))
-    curves = {code: curve for code, (curve, _) in zip(BANDS, results)}
-    cpu += sum(seconds for _, seconds in results)
+    def sweep(codes):
+        nonlocal cpu
+        for code, (curve, seconds) in zip(codes, pool.map(lambda code: band_curve(code, supply), codes)):
+            curves[code] = curve
+            cpu += seconds
+
+    curves = {}
+    while codes := next_bands({code: interpolate(curve, TAP_V) for code, curve in curves.items()}):
+        sweep(codes)
+
+    early = nearest_band({code: interpolate(curve, TAP_V) for code, curve in curves.items()})
+    started, enabled = None, None
+    if reaches(curves[early]):
+        enabled = early, lock_voltage(curves[early])
+        started = pool.submit(enable_run, *enabled)
+
+    sweep([code for code in BANDS if code not in curves])
 
     for code in BANDS:
         print(f"# band {code:2d}: " + " ".join(f"{f:.4f}" for _, f in curves[code]))
@@ -274,19 +329,26 @@ def main():
         raise spicerun.SimulationError(f"band {preset} does not reach {TARGET_GHZ} GHz")
     lock_v = lock_voltage(curve)
 
+    # The search found another band only where the frequency does not fall
+    # with the band code, and the start-up run is then repeated.
+    repeated = None
+    if enabled != (preset, lock_v):
+        if started:
+            repeated = started
+            print(f"# start-up run repeated in band {preset}, the search chose band {early}")
+        started = pool.submit(enable_run, preset, lock_v)
+
     kvco_lock = gain(curve, lock_v)
     spicerun.emit("preset_band", preset)
     spicerun.emit("kvco_lock_mhz_per_v", kvco_lock)
     spicerun.emit("kvco_low_mhz_per_v", gain(curve, STEPS_V[0]))
     spicerun.emit("kvco_high_mhz_per_v", gain(curve, STEPS_V[-1]))
 
-    # The start-up run is the longest, so it runs beside the others.
-    pool = ThreadPoolExecutor(max_workers=1)
-    started = pool.submit(enable_run, preset, lock_v)
-
     # ---------------------------------------------------------------- operating point and control capacitance
 
-    rows, capacitance, seconds = control_capacitance(preset, lock_v)
+    pointed = pool.submit(control_capacitance, preset, lock_v)
+    drifted = pool.submit(drift_curve, preset)
+    rows, capacitance, seconds = pointed.result()
     cpu += seconds
     times, whole = plateau_cycles(rows)
 
@@ -302,7 +364,11 @@ def main():
 
     settled_ghz = (len(times) - 1) / (times[-1] - times[0]) / 1e9
     lock_v -= (settled_ghz - TARGET_GHZ) * 1e3 / kvco_lock
-    figs, folder, seconds = spicerun.plain("vco_check", "check", {"lock_v": f"{lock_v:.4f}", **band_bits(preset)})
+    locked = {"lock_v": f"{lock_v:.4f}", **band_bits(preset)}
+    checked = pool.submit(spicerun.plain, "vco_check", "check", locked)
+    gained = pool.submit(spicerun.plain, "vco_gain", "gain", locked)
+
+    figs, folder, seconds = checked.result()
     cpu += seconds
     spicerun.emit("vctrl_lock_v", lock_v)
     spicerun.emit("f_lock_ghz", figs["f_check"] / 1e9)
@@ -316,7 +382,7 @@ def main():
     # Loop gain at start-up is the pair conductance over the tank conductance,
     # both taken where the admittance is real.
 
-    figs, folder, seconds = spicerun.plain("vco_gain", "gain", {"lock_v": f"{lock_v:.4f}", **band_bits(preset)})
+    figs, folder, seconds = gained.result()
     cpu += seconds
     points = [(row[0], row[1], row[2]) for row in read(folder / "admittance.txt", 2)]
     resonance = next(a for a, b in zip(points, points[1:]) if a[2] * b[2] <= 0)
@@ -329,11 +395,12 @@ def main():
     # it by whole band steps where needed.
 
     step_ghz = sum(steps) / len(steps)
-    band, drift, seconds = preset, *drift_curve(preset)
+    band = preset
+    drift, seconds = drifted.result()
     cpu += seconds
     move = round((at_reference(drift) - TARGET_GHZ) / step_ghz)
     if move and 0 <= preset + move <= 15:
-        other, seconds = drift_curve(preset + move)
+        other, seconds = pool.submit(drift_curve, preset + move).result()
         cpu += seconds
         if abs(at_reference(other) - TARGET_GHZ) < abs(at_reference(drift) - TARGET_GHZ):
             band, drift = preset + move, other
@@ -344,8 +411,8 @@ def main():
     # ---------------------------------------------------------------- start-up from the enables
 
     rows, seconds = started.result()
+    cpu += seconds + (repeated.result()[1] if repeated else 0)
     pool.shutdown()
-    cpu += seconds
     enable = rising_edge(rows, 3, spicerun.corner()["vdd"] / 2)
     kick = max(abs(row[1] - row[2]) for row in rows if row[0] < enable)
     delay, amplitude = startup_time(rows, enable)

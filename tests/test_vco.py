@@ -120,3 +120,52 @@ def test_read_short_line_fails(tmp_path):
 def test_read_missing_file_fails(tmp_path):
     with pytest.raises(FileNotFoundError):
         vco.read(tmp_path / "none.txt", 3)
+
+
+# ---------------------------------------------------------------- band search
+# Search-tap frequencies of the 16 bands at tt, ss and ff (vco bench, schematic).
+
+TAPS = {
+    "tt": [4.1852, 4.1386, 4.0941, 4.0502, 4.0094, 3.9681, 3.9289, 3.8899,
+           3.8545, 3.8178, 3.7828, 3.7481, 3.7158, 3.6829, 3.6516, 3.6205],
+    "ss": [4.2503, 4.1978, 4.1489, 4.0997, 4.0549, 4.0085, 3.9654, 3.9219,
+           3.8841, 3.8430, 3.8039, 3.7650, 3.7299, 3.6931, 3.6585, 3.6235],
+    "ff": [4.1437, 4.1036, 4.0646, 4.0267, 3.9900, 3.9541, 3.9192, 3.8852,
+           3.8523, 3.8199, 3.7886, 3.7579, 3.7279, 3.6986, 3.6701, 3.6421],
+}
+
+
+def search(table):
+    swept, rounds = {}, 0
+    while codes := vco.next_bands(swept):
+        assert len(codes) <= vco.MAX_RUNS and not set(codes) & set(swept)
+        swept.update({code: table[code] for code in codes})
+        rounds += 1
+    return vco.nearest_band(swept), rounds
+
+
+@pytest.mark.parametrize("corner, preset", [("tt", 4), ("ss", 5), ("ff", 4)])
+def test_search_finds_the_nearest_band(corner, preset):
+    table = TAPS[corner]
+    found, rounds = search(table)
+    assert found == preset == min(range(16), key=lambda code: abs(table[code] - 4.0))
+    assert rounds <= 3
+
+
+def test_search_keeps_the_nearer_of_the_two():
+    assert search([4.29 - 0.04 * code for code in range(16)])[0] == 7
+    assert search([4.31 - 0.04 * code for code in range(16)])[0] == 8
+
+
+def test_search_stops_at_an_end_band():
+    assert search([3.99 - 0.04 * code for code in range(16)]) == (0, 1)
+    assert search([4.70 - 0.04 * code for code in range(16)]) == (15, 1)
+
+
+def test_search_fails_on_a_garbled_frequency():
+    with pytest.raises(spicerun.SimulationError):
+        vco.next_bands({0: 4.1e9, 15: 3.6})
+    with pytest.raises(spicerun.SimulationError):
+        vco.next_bands({0: float("nan"), 15: 3.6})
+    with pytest.raises(spicerun.SimulationError):
+        vco.nearest_band({})
