@@ -43,13 +43,14 @@ vctrl  vctrl 0  {vctrl_v}
 * ---------------------------------------------------------------- temperature sweep
 * Each point starts from its own operating point and counts 8 cycles from
 * 6 ns. Every device is evaluated at each temperature, so a model bin that
-* is invalid anywhere in -40 to 105 C stops the run.
+* is invalid anywhere in -40 to 105 C stops the run. The ninth rise comes
+* by 8.6 ns down to 3.5 GHz, below the lowest band, so the run stops at 9 ns.
 .options method=trap
 .control
 let index = 0
 foreach celsius -40 -5 27 66 105
   option temp=$celsius
-  tran 5p 10n 0 5p
+  tran 5p 9n 0 5p
   meas tran first when v(outp)=v(outn) rise=1 td=6n
   meas tran last when v(outp)=v(outn) rise=9 td=6n
   let freq = 8/(last - first)

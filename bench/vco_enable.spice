@@ -54,9 +54,13 @@ vb2    b2    0  {vdd*bit2}
 vb3    b3    0  {vdd*bit3}
 
 * ---------------------------------------------------------------- transient
+* The tank's own truncation error holds the step near 14 ps once it runs, so
+* tmax only paces the quiet tank, which lasts until vreg rises near 2.1 us.
+* 100 ps moved startup_ns by 4 ns and startup_swing_v by 0.1 % against 20 ps.
 .options method=trap
-.tran 20p 3.5u 0 20p
+.tran 20p 3.5u 0 100p
 .control
+save v(outp) v(outn) v(bias_en) v(vreg)
 run
 wrdata enable.txt v(outp) v(outn) v(bias_en) v(vreg)
 .endc
