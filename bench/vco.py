@@ -38,8 +38,8 @@ def next_bands(taps, count=MAX_RUNS):
     taps maps each swept band to its frequency at TAP_V. The first round
     sweeps both end bands, and each later round the bands nearest the
     interpolated crossing, until the two bands around it have been swept.
-    The search assumes that the frequency falls with the band code, which
-    the caller checks once every band is in.
+    The search assumes that the frequency falls with the band code, so the
+    caller compares its choice with the preset taken from every band.
     """
     if any(not 3.0 < freq < 5.0 for freq in taps.values()):
         raise spicerun.SimulationError(f"search-tap frequencies {taps} out of range")
@@ -292,10 +292,10 @@ def main():
         sweep(codes)
 
     early = nearest_band({code: interpolate(curve, TAP_V) for code, curve in curves.items()})
-    started, enabled = None, None
+    startup, enabled = None, None
     if reaches(curves[early]):
         enabled = early, lock_voltage(curves[early])
-        started = pool.submit(enable_run, *enabled)
+        startup = pool.submit(enable_run, *enabled)
 
     sweep([code for code in BANDS if code not in curves])
 
@@ -333,10 +333,10 @@ def main():
     # with the band code, and the start-up run is then repeated.
     repeated = None
     if enabled != (preset, lock_v):
-        if started:
-            repeated = started
+        if startup:
+            repeated = startup
             print(f"# start-up run repeated in band {preset}, the search chose band {early}")
-        started = pool.submit(enable_run, preset, lock_v)
+        startup = pool.submit(enable_run, preset, lock_v)
 
     kvco_lock = gain(curve, lock_v)
     spicerun.emit("preset_band", preset)
@@ -346,9 +346,9 @@ def main():
 
     # ---------------------------------------------------------------- operating point and control capacitance
 
-    pointed = pool.submit(control_capacitance, preset, lock_v)
-    drifted = pool.submit(drift_curve, preset)
-    rows, capacitance, seconds = pointed.result()
+    point_run = pool.submit(control_capacitance, preset, lock_v)
+    drift_run = pool.submit(drift_curve, preset)
+    rows, capacitance, seconds = point_run.result()
     cpu += seconds
     times, whole = plateau_cycles(rows)
 
@@ -365,10 +365,10 @@ def main():
     settled_ghz = (len(times) - 1) / (times[-1] - times[0]) / 1e9
     lock_v -= (settled_ghz - TARGET_GHZ) * 1e3 / kvco_lock
     locked = {"lock_v": f"{lock_v:.4f}", **band_bits(preset)}
-    checked = pool.submit(spicerun.plain, "vco_check", "check", locked)
-    gained = pool.submit(spicerun.plain, "vco_gain", "gain", locked)
+    check_run = pool.submit(spicerun.plain, "vco_check", "check", locked)
+    gain_run = pool.submit(spicerun.plain, "vco_gain", "gain", locked)
 
-    figs, folder, seconds = checked.result()
+    figs, folder, seconds = check_run.result()
     cpu += seconds
     spicerun.emit("vctrl_lock_v", lock_v)
     spicerun.emit("f_lock_ghz", figs["f_check"] / 1e9)
@@ -382,7 +382,7 @@ def main():
     # Loop gain at start-up is the pair conductance over the tank conductance,
     # both taken where the admittance is real.
 
-    figs, folder, seconds = gained.result()
+    figs, folder, seconds = gain_run.result()
     cpu += seconds
     points = [(row[0], row[1], row[2]) for row in read(folder / "admittance.txt", 2)]
     resonance = next(a for a, b in zip(points, points[1:]) if a[2] * b[2] <= 0)
@@ -396,7 +396,7 @@ def main():
 
     step_ghz = sum(steps) / len(steps)
     band = preset
-    drift, seconds = drifted.result()
+    drift, seconds = drift_run.result()
     cpu += seconds
     move = round((at_reference(drift) - TARGET_GHZ) / step_ghz)
     if move and 0 <= preset + move <= 15:
@@ -410,7 +410,7 @@ def main():
 
     # ---------------------------------------------------------------- start-up from the enables
 
-    rows, seconds = started.result()
+    rows, seconds = startup.result()
     cpu += seconds + (repeated.result()[1] if repeated else 0)
     pool.shutdown()
     enable = rising_edge(rows, 3, spicerun.corner()["vdd"] / 2)
