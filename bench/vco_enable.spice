@@ -56,7 +56,8 @@ vb3    b3    0  {vdd*bit3}
 * ---------------------------------------------------------------- transient
 * The tank's own truncation error holds the step near 14 ps once it runs, so
 * tmax only paces the quiet tank, which lasts until vreg rises near 2.1 us.
-* 100 ps moved startup_ns by 4 ns and startup_swing_v by 0.1 % against 20 ps.
+* Against 20 ps, 100 ps moved startup_ns by at most 4.2 ns and startup_swing_v
+* by at most 0.17 % over tt, ss and ff.
 .options method=trap
 .tran 20p 3.5u 0 100p
 .control
