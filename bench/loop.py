@@ -414,6 +414,13 @@ def main():
     # at the bench's lock voltage by a probe run, before the band is chosen.
     supply, _ = vco.standin_supply()
     curves = {}
+
+    # The search walks down from --band at every corner, so its first three
+    # sweeps run side by side. The model's block runs use them too.
+    first = [band for band in range(options.band - 2, options.band + 1) if 0 <= band <= 15]
+    with ThreadPoolExecutor(max_workers=len(first)) as pool:
+        sweeps = {band: pool.submit(vco.band_curve, band, supply) for band in first}
+        curves.update({band: job.result()[0] for band, job in sweeps.items()})
     bench_band, bench_curve, _ = calibration_band(options.band, supply, curves)
     bench_lock = vco.lock_voltage(bench_curve)
     tank_cm, capacitance, _ = oscillator_point(bench_band, bench_lock)
@@ -486,7 +493,7 @@ def main():
         return run_folder
 
     def blocks_chain():
-        blocks = model.measure_blocks()
+        blocks = model.measure_blocks(known_bands=dict(curves))
         stages.mark("blocks", children_cpu())
         return blocks
 
