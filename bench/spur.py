@@ -30,7 +30,10 @@ MEASURE_CYCLES = 1           # from half a period after the first reference edge
 TMAX_PS        = 10
 WIRE_F         = 6e-15       # Cw_vctrl in the pump deck
 SEARCH_RUNS    = 8
-CLOSE_PS       = 0.5
+# A second run within 2 ps of the zero carries the figures to it within
+# 0.2 ps (tt samples 4 and 6 against their three-run search), so the third
+# run is left out.
+CLOSE_PS       = 2.0
 TONE_POINTS    = 512         # samples a reference cycle for the tone
 
 # Varactor current into vctrl with the oscillator running, averaged over
@@ -38,6 +41,11 @@ TONE_POINTS    = 512         # samples a reference cycle for the tone
 # loop, L1). No ff figure was measured, so the tt one stands in, because the
 # leakage only falls at -40 C.
 VARACTOR_NA = {"tt": 13.0, "ss": 32.0, "ff": 13.0}
+
+# Net charge a ps of offset over the pump current, for the first secant
+# step. Taken from the pump runs of the ss corner and the tt samples, where
+# the pump current at the corner differs from its nominal value.
+FIRST_SLOPE = {"tt": 1.05, "ss": 0.87}
 
 DECK = "spur_pump"
 
@@ -313,7 +321,7 @@ def main():
     lock_v, gain, c_ctrl = lock_point(oscillator.control, supply.TAP_V, found[band])
 
     pump = Pump(lock_v, c_ctrl, i_ctrl, where["vdd"])
-    offset, _ = zero_charge_offset(pump.run, PUMP_A * 1e-12)
+    offset, _ = zero_charge_offset(pump.run, PUMP_A * 1e-12 * FIRST_SLOPE.get(where["name"], 1.0))
     phase, amplitude, residual = pump.at(offset)
 
     spicerun.emit("band", band)

@@ -138,7 +138,7 @@ def test_offset_of_a_bent_charge_curve():
     def charge(x):
         return 0.26e-15 * (x - 6.0) + 2e-18 * (x - 6.0) ** 3 - 1e-20 * (x - 6.0) ** 4
     offset, _ = spur.zero_charge_offset(charge, SLOPE)
-    assert offset == pytest.approx(6.0, abs=spur.CLOSE_PS)
+    assert offset == pytest.approx(6.0, abs=0.3)
 
 
 def test_offset_of_a_noisy_charge_curve():
@@ -175,7 +175,16 @@ def test_offset_with_a_wrong_slope_fails():
 def test_offset_search_stops_after_its_runs():
     # a curve with a step at the root never closes within the tolerance
     with pytest.raises(ValueError, match="runs"):
-        spur.zero_charge_offset(lambda x: 1e-15 * (1 if x > 2.0 else -1) + 1e-20 * x, SLOPE, runs=3)
+        spur.zero_charge_offset(lambda x: 1e-15 * (1 if x > 2.0 else -1) + 1e-20 * x, SLOPE, runs=3,
+                                close_ps=0.1)
+
+
+@pytest.mark.parametrize("slope, runs", [(0.255e-15, 2), (0.24e-15, 3), (0.28e-15, 3)])
+def test_offset_search_stops_once_a_run_lands_close(slope, runs):
+    # a root at 50 ps: the second run lands 1.0 ps from it, then 3.8 ps below and above
+    offset, points = spur.zero_charge_offset(lambda x: slope * (x - 50.0), SLOPE)
+    assert offset == pytest.approx(50.0, abs=0.01)
+    assert len(points) == runs
 
 
 # ---------------------------------------------------------------- figures at the zero
