@@ -27,7 +27,7 @@ CTRL_STEP_V    = 0.02
 LOCK_RUNS      = 6
 
 MEASURE_CYCLES = 1           # from half a period after the first reference edge
-TMAX_PS        = 10
+TMAX_PS        = 10          # 20 ps moves the lock offset by 0.64 ps at ss
 WIRE_F         = 6e-15       # Cw_vctrl in the pump deck
 SEARCH_RUNS    = 8
 # A second run within 2 ps of the zero carries the figures to it within
