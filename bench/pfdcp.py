@@ -2,7 +2,10 @@
 # pfdcp.py        detector, pump, loop filter and tap string bench
 # ============================================================================
 
+import re
 import sys
+import threading
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -29,6 +32,13 @@ STOP_CYCLES     = 4
 CHECK_CYCLES    = 3
 FORCE_US        = 1.0
 FORCE_WINDOW_NS = 20
+STOP_TMAX_PS    = 50        # win's level only, see pfdcp_loop.spice
+STOP_CHGTOL     = 1e-16
+MAX_RUNS        = 2         # ngspice processes of the bench at once
+
+# A pump point may fall back from dynamic to true gmin stepping; a failure
+# of the whole point still stops the run. The fallbacks are counted.
+GMIN_STEP       = r"^Warning: Dynamic gmin stepping failed$"
 
 PERIOD_NS = 1e3 / REF_MHZ
 START_NS  = 1.0
@@ -155,16 +165,31 @@ def nearest_tap(volts):
     return min(range(8), key=lambda k: (abs(0.40 + k / 7 - volts), -k))
 
 
+# ---------------------------------------------------------------- run slots
+# The offset search is one chain of runs, and the force run is the longest
+# single run, so each takes a lane while the pump, stopped-feedback and tap
+# runs fill in behind them. Every ngspice run holds one of MAX_RUNS slots.
+
+class Slots:
+    def __init__(self, count, run):
+        self.free = threading.BoundedSemaphore(count)
+        self.inner = run
+
+    def run(self, *arguments, **options):
+        with self.free:
+            return self.inner(*arguments, **options)
+
+
 # ---------------------------------------------------------------- runs
 
-def pump_curves():
-    values = {f"code_{name}": code for name, code in CODES.items()}
-    values["iref"] = f"{IREF_UA}u"
-    _, folder, seconds = spicerun.plain("pfdcp_pump", "pump", values)
-    names = [f"{name}_{side}_ua" for name in CODES for side in ("up", "dn")]
-    volts, vectors = read_sweep(folder / "pump.txt", names)
-    curves = {CODES[name]: (volts, vectors[f"{name}_up_ua"], vectors[f"{name}_dn_ua"]) for name in CODES}
-    return curves, seconds
+def pump_curve(code):
+    name = f"pump{code}"
+    _, folder, seconds = spicerun.plain("pfdcp_pump", name, {"code": code, "iref": f"{IREF_UA}u"},
+                                        tolerated=(GMIN_STEP,))
+    volts, vectors = read_sweep(folder / "pump.txt", ["up_ua", "dn_ua"])
+    log = (folder / f"{name}.log").read_text()
+    fallbacks = len(re.findall(GMIN_STEP, log, re.MULTILINE))
+    return (volts, vectors["up_ua"], vectors["dn_ua"]), fallbacks, seconds
 
 
 def loop_run(name, offset_ps, stop=False):
@@ -182,6 +207,8 @@ def loop_run(name, offset_ps, stop=False):
         "window_start": f"{START_NS + SETTLE_CYCLES * period:.6g}n",
         "last_start": f"{end - CHECK_CYCLES * period:.6g}n",
     }
+    if stop:
+        values.update({"tmax": f"{STOP_TMAX_PS}p", "chgtol": STOP_CHGTOL})
     found, _, seconds = spicerun.plain("pfdcp_loop", name, values, stdcells=True)
     return found, seconds
 
@@ -204,14 +231,52 @@ def lock_offset():
     return offset, aligned, seconds
 
 
+def tap_run(tap):
+    found, _, seconds = spicerun.plain("pfdcp_tap", "tap", {"tap": tap, "vreg": VREG_V}, stdcells=True)
+    return found, seconds
+
+
+def force_run(tap):
+    values = {"tap": tap, "code": CODES["mid"], "vstart": VCTRL_V, "vreg": VREG_V,
+              "ref_period": f"{PERIOD_NS:.6g}n", "fb_period": f"{1e3 / FB_FORCE_MHZ:.6g}n",
+              "edge": f"{EDGE_PS}p", "settle": f"{FORCE_US}u", "window": f"{FORCE_WINDOW_NS}n"}
+    found, _, seconds = spicerun.plain("pfdcp_force", "force", values, stdcells=True)
+    return found, seconds
+
+
+def run_all(tap):
+    """Every run of the bench, MAX_RUNS at a time, longest lanes first."""
+    jobs = {
+        "offset": (lock_offset, ()),
+        "force": (force_run, (tap,)),
+        **{f"pump{code}": (pump_curve, (code,)) for code in CODES.values()},
+        "stopped": (loop_run, ("stopped", 0.0, True)),
+        "tap": (tap_run, (tap,)),
+    }
+    with ThreadPoolExecutor(max_workers=MAX_RUNS) as pool:
+        futures = {name: pool.submit(job, *arguments) for name, (job, arguments) in jobs.items()}
+        try:
+            return {name: future.result() for name, future in futures.items()}
+        except BaseException:
+            for future in futures.values():
+                future.cancel()
+            raise
+
+
 def main():
     where = spicerun.corner()
     half = where["vdd"] / 2
-    cpu = 0.0
+    tap = nearest_tap(VCTRL_V)
+    spicerun.run = Slots(MAX_RUNS, spicerun.run).run
+    results = run_all(tap)
+    cpu = sum(result[-1] for result in results.values())
 
     # pump currents
-    curves, seconds = pump_curves()
-    cpu += seconds
+    curves = {code: results[f"pump{code}"][0] for code in CODES.values()}
+    for code in CODES.values():
+        fallbacks = results[f"pump{code}"][1]
+        if fallbacks:
+            print(f"# pump code {code}: {fallbacks} sweep points fell back to true gmin stepping")
     worst, worst_code, worst_volts, each = worst_mismatch(curves)
     for code in CODES.values():
         volts, up, dn = curves[code]
@@ -231,30 +296,22 @@ def main():
         spicerun.emit(f"cp_code{code}_ua", (value_at(volts, up_code, VCTRL_V) + value_at(volts, dn_code, VCTRL_V)) / 2)
 
     # lock offset, reset pulse and win
-    offset, aligned, seconds = lock_offset()
-    cpu += seconds
+    offset, aligned, _ = results["offset"]
     spicerun.emit("pfd_reset_ps", reset_pulse(aligned) * 1e12)
     spicerun.emit("win_lock", int(aligned["winmax"] > half))
     spicerun.emit("pfdcp_supply_ua", -aligned["supply"] * 1e6)
     spicerun.emit("lock_offset_ps", offset)
     spicerun.emit("lock_offset_abs_ps", abs(offset))
 
-    found, seconds = loop_run("stopped", 0.0, stop=True)
-    cpu += seconds
+    found, _ = results["stopped"]
     spicerun.emit("win_stopped", int(found["winmin"] > half))
 
     # forced control voltage
-    tap = nearest_tap(VCTRL_V)
-    found, _, seconds = spicerun.plain("pfdcp_tap", "tap", {"tap": tap, "vreg": VREG_V}, stdcells=True)
-    cpu += seconds
+    found, _ = results["tap"]
     tap_v = found[f"tap_v{tap}"]
     spicerun.emit("vtap_string_ua", found["string_ua"])
 
-    values = {"tap": tap, "code": CODES["mid"], "vstart": VCTRL_V, "vreg": VREG_V,
-              "ref_period": f"{PERIOD_NS:.6g}n", "fb_period": f"{1e3 / FB_FORCE_MHZ:.6g}n",
-              "edge": f"{EDGE_PS}p", "settle": f"{FORCE_US}u", "window": f"{FORCE_WINDOW_NS}n"}
-    found, _, seconds = spicerun.plain("pfdcp_force", "force", values, stdcells=True)
-    cpu += seconds
+    found, _ = results["force"]
     bias_ua = found["irefcp"] * 1e6
     spicerun.emit("force_tap", tap)
     spicerun.emit("force_tap_v", tap_v)

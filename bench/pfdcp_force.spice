@@ -65,6 +65,7 @@ Xtap   vreg t2 t1 t0 force vctrl 0  vtap
 * constant of hundreds of nanoseconds, which tmax of 1 ns follows closely.
 
 .options klu
+.save v(vctrl) i(VIREF)
 .tran 50p {settle + window} 0 {tmax}
 .meas tran vlow   min v(vctrl) from={settle} to={settle + window}
 .meas tran vhigh  max v(vctrl) from={settle} to={settle + window}

@@ -15,6 +15,8 @@ detector, pump and filter with fb offset from ref
 .param tstop=41n
 .param window_start=17n
 .param last_start=17n
+.param tmax=10p
+.param chgtol=1e-14
 
 .func bit(value, place) {floor(value/pow(2, place)) - 2*floor(value/pow(2, place + 1))}
 
@@ -50,8 +52,15 @@ Xlpf   vctrl 0  lpf
 .ic v(vctrl)={vstart} v(xlpf.mid)={vstart} v(out)={vstart} v(xcp.dummy)={vstart}
 
 * ---------------------------------------------------------------- measures
+* The offset runs keep a 10 ps step and the default chgtol, because a 5 or
+* 20 ps step moves the net charge at zero offset by about 0.5 fC, the
+* charge of 1 ps of offset. The stopped-feedback run only reads win's
+* level, so it takes a 50 ps step with chgtol at 1e-16, which still lets
+* the step control follow the logic edges.
 
-.tran 10p {tstop}
+.options klu chgtol={chgtol}
+.save v(up) v(dn) v(win) i(VQ) i(VDD)
+.tran 10p {tstop} 0 {tmax}
 .meas tran charge  integ i(VQ) from={window_start} to={tstop}
 .meas tran supply  avg i(VDD) from={window_start} to={tstop}
 .meas tran winmax  max v(win) from={window_start} to={tstop}
