@@ -270,6 +270,8 @@ def main():
     spicerun.run = Slots(MAX_RUNS, spicerun.run).run
     results = run_all(tap)
     cpu = sum(result[-1] for result in results.values())
+    for name, result in results.items():
+        print(f"# {name}: {result[-1]:.1f} s of CPU")
 
     # pump currents
     curves = {code: results[f"pump{code}"][0] for code in CODES.values()}

@@ -2,7 +2,9 @@
 # test_pfdcp.py        checks of the pump and detector measurements
 # ============================================================================
 
+import re
 import sys
+import threading
 from pathlib import Path
 
 import numpy as np
@@ -140,3 +142,86 @@ def test_nearest_tap():
     assert pfdcp.nearest_tap(0.40) == 0
     assert pfdcp.nearest_tap(0.9) == 4
     assert pfdcp.nearest_tap(1.40) == 7
+
+
+# ---------------------------------------------------------------- runs
+
+def test_slots_hold_at_most_count_runs():
+    inside, most, change, release = [0], [0], threading.Condition(), threading.Event()
+
+    def fake_run(name):
+        with change:
+            inside[0] += 1
+            most[0] = max(most[0], inside[0])
+            change.notify_all()
+        release.wait()
+        with change:
+            inside[0] -= 1
+        return name
+
+    slots = pfdcp.Slots(2, fake_run)
+    threads = [threading.Thread(target=slots.run, args=(f"run{index}",)) for index in range(5)]
+    for thread in threads:
+        thread.start()
+    with change:
+        assert change.wait_for(lambda: inside[0] == 2, timeout=10)
+    release.set()
+    for thread in threads:
+        thread.join()
+    assert most[0] == 2
+
+
+def fake_jobs(monkeypatch, failing=None):
+    def job(name):
+        def run(*arguments):
+            if name == failing:
+                raise pfdcp.MeasureError(f"{name} failed")
+            return name, arguments, 1.5
+        return run
+    monkeypatch.setattr(pfdcp, "lock_offset", job("offset"))
+    monkeypatch.setattr(pfdcp, "force_run", job("force"))
+    monkeypatch.setattr(pfdcp, "pump_curve", job("pump"))
+    monkeypatch.setattr(pfdcp, "loop_run", job("stopped"))
+    monkeypatch.setattr(pfdcp, "tap_run", job("tap"))
+
+
+def test_run_all_returns_every_run(monkeypatch):
+    fake_jobs(monkeypatch)
+    results = pfdcp.run_all(4)
+    assert sorted(results) == ["force", "offset", "pump0", "pump11", "pump31", "stopped", "tap"]
+    assert results["pump31"] == ("pump", (31,), 1.5)
+    assert results["force"] == ("force", (4,), 1.5)
+    assert results["stopped"][1] == ("stopped", 0.0, True)
+
+
+def test_run_all_fails_when_one_run_fails(monkeypatch):
+    fake_jobs(monkeypatch, failing="pump")
+    with pytest.raises(pfdcp.MeasureError):
+        pfdcp.run_all(4)
+
+
+def fake_pump_run(monkeypatch, tmp_path, text, log):
+    def plain(deck, name, values, tolerated=()):
+        assert deck == "pfdcp_pump" and values["code"] == 31
+        assert any(re.search(pattern, "Warning: Dynamic gmin stepping failed") for pattern in tolerated)
+        (tmp_path / "pump.txt").write_text(text)
+        (tmp_path / f"{name}.log").write_text(log)
+        return {}, tmp_path, 2.0
+    monkeypatch.setattr(pfdcp.spicerun, "plain", plain)
+
+
+def test_pump_curve_reads_currents_and_counts_fallbacks(monkeypatch, tmp_path):
+    text = "v-sweep up_ua dn_ua\n0.45 508.0 509.0\n0.9 509.0 509.5\n1.35 507.0 510.0\n"
+    log = ("Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\n"
+           "Note: True gmin stepping completed\nNote: Dynamic gmin stepping completed\n")
+    fake_pump_run(monkeypatch, tmp_path, text, log)
+    (volts, up, dn), fallbacks, seconds = pfdcp.pump_curve(31)
+    assert list(volts) == [0.45, 0.9, 1.35]
+    assert (up[2], dn[2]) == (507.0, 510.0)
+    assert (fallbacks, seconds) == (1, 2.0)
+
+
+def test_pump_curve_refuses_a_swapped_column(monkeypatch, tmp_path):
+    fake_pump_run(monkeypatch, tmp_path, "v-sweep up_ua high_dn_ua\n0.45 508 509\n0.9 509 509\n", "")
+    with pytest.raises(pfdcp.MeasureError):
+        pfdcp.pump_curve(31)
