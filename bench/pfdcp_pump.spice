@@ -35,11 +35,11 @@ VDN    odn  vctrl  0
 
 * ---------------------------------------------------------------- sweep
 * Currents in uA, both positive, written for the script to measure. Every
-* point of this deck falls back to gmin stepping. One code a deck keeps
-* that matrix small: three such runs take half the CPU of one deck with
-* all three codes, and give the same currents. The sweep keeps 25 mV
-* steps, because a mismatch that peaks inside the range must not fall
-* between points.
+* point of this deck falls back to gmin stepping, so the deck holds one
+* code to keep that matrix small. Three such runs take about 70 % of the
+* CPU of one deck with all three codes, and give the same currents. The
+* sweep keeps 25 mV steps, because a mismatch that peaks inside the range
+* must not fall between points.
 
 .options klu
 .control
