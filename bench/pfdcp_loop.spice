@@ -52,11 +52,11 @@ Xlpf   vctrl 0  lpf
 .ic v(vctrl)={vstart} v(xlpf.mid)={vstart} v(out)={vstart} v(xcp.dummy)={vstart}
 
 * ---------------------------------------------------------------- measures
-* The offset runs keep a 10 ps step and the default chgtol, because a 5 or
-* 20 ps step moves the net charge at zero offset by about 0.5 fC, the
-* charge of 1 ps of offset. The stopped-feedback run only reads win's
-* level, so it takes a 50 ps step with chgtol at 1e-16, which still lets
-* the step control follow the logic edges.
+* The offset runs keep a 10 ps step and the default chgtol. A 50 ps step
+* with chgtol at 1e-16 moved the lock offset by -0.9 ps at tt and +1.4 ps
+* at ss, and a 5 ps step by -0.5 ps at both. The stopped-feedback run only
+* reads win's level, so it takes that 50 ps step, with chgtol low enough
+* that the step control still follows the logic edges.
 
 .options klu chgtol={chgtol}
 .save v(up) v(dn) v(win) i(VQ) i(VDD)
