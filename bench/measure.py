@@ -324,3 +324,15 @@ def measure_file(path, columns=COLUMNS, **options):
     names = [columns[key] for key in COLUMNS]
     data = read_wrdata(path, names, min_rows=3)
     return loop_figures(data["time"], *(data[name] for name in names), **options)
+
+
+# ---------------------------------------------------------------- zero search
+
+def nearest_pair(points):
+    """The narrowest pair of points of opposite sign, else the two smallest in size."""
+    pairs = [(low, high) for low in points for high in points if low[1] < 0 < high[1]]
+    if pairs:
+        return min(pairs, key=lambda pair: abs(pair[1][0] - pair[0][0]))
+    if len(points) < 2:
+        raise ValueError("two points are needed")
+    return tuple(sorted(points, key=lambda point: abs(point[1]))[:2])

@@ -11,6 +11,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import measure  # noqa: E402
 import spicerun  # noqa: E402
 
 # ---------------------------------------------------------------- settings
@@ -151,11 +152,11 @@ def reset_pulse(found):
 
 
 def next_offset(points):
-    """Secant step towards zero net charge from (offset, charge) points."""
+    """Secant step towards zero net charge from (offset, charge) points, within a bracket once there is one."""
     if len(points) == 1:
         offset, charge = points[0]
         return offset + (OFFSET_STEP_PS if charge < 0 else -OFFSET_STEP_PS)
-    (x0, q0), (x1, q1) = sorted(points, key=lambda point: abs(point[1]))[:2]
+    (x0, q0), (x1, q1) = measure.nearest_pair(points)
     if q1 == q0:
         return None
     return x0 - q0 * (x1 - x0) / (q1 - q0)

@@ -140,7 +140,7 @@ def zero_charge_offset(charge, slope, first_ps=0.0, runs=SEARCH_RUNS, close_ps=C
     offset = first_ps - points[0][1] / slope
     for _ in range(runs - 1):
         points.append((offset, charge(offset)))
-        (x0, q0), (x1, q1) = nearest_pair(points)
+        (x0, q0), (x1, q1) = measure.nearest_pair(points)
         if q1 == q0:
             raise ValueError(f"charge is the same at {x0:.2f} and {x1:.2f} ps")
         offset = x0 - q0 * (x1 - x0) / (q1 - q0)
@@ -149,19 +149,9 @@ def zero_charge_offset(charge, slope, first_ps=0.0, runs=SEARCH_RUNS, close_ps=C
     raise ValueError(f"no zero-charge offset within {runs} runs (last {offset:.2f} ps)")
 
 
-def nearest_pair(points):
-    """The narrowest pair of points of opposite sign, else the two smallest in size."""
-    pairs = [(low, high) for low in points for high in points if low[1] < 0 < high[1]]
-    if pairs:
-        return min(pairs, key=lambda pair: abs(pair[1][0] - pair[0][0]))
-    if len(points) < 2:
-        raise ValueError("two points are needed")
-    return tuple(sorted(points, key=lambda point: abs(point[1]))[:2])
-
-
 def at_zero(points, values, offset):
-    """values (one a point) carried linearly to offset from the pair that nearest_pair picks."""
-    (x0, _), (x1, _) = nearest_pair(points)
+    """values (one a point) carried linearly to offset from the pair that measure.nearest_pair picks."""
+    (x0, _), (x1, _) = measure.nearest_pair(points)
     if x0 == x1:
         raise ValueError(f"both points of the pair lie at {x0:.3f} ps")
     share = (offset - x0) / (x1 - x0)

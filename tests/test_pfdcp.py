@@ -225,3 +225,11 @@ def test_pump_curve_refuses_a_swapped_column(monkeypatch, tmp_path):
     fake_pump_run(monkeypatch, tmp_path, "v-sweep up_ua high_dn_ua\n0.45 508 509\n0.9 509 509\n", "")
     with pytest.raises(pfdcp.MeasureError):
         pfdcp.pump_curve(31)
+
+
+def test_next_offset_keeps_to_the_bracket():
+    # two small charges of one sign would extrapolate far past the zero
+    points = [(0.556, -0.118e-15), (0.986, -0.082e-15), (1.961, 0.505e-15)]
+    expected = 0.986 + 0.082 * (1.961 - 0.986) / (0.505 + 0.082)
+    assert pfdcp.next_offset(points) == pytest.approx(expected)
+    assert pfdcp.next_offset(points[::-1]) == pytest.approx(expected)

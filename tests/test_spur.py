@@ -191,13 +191,13 @@ def test_offset_search_stops_once_a_run_lands_close(slope, runs):
 
 def test_pair_is_the_narrowest_bracket_in_either_order():
     points = [(0.0, -3e-15), (10.0, -1e-15), (16.0, 0.2e-15), (40.0, 5e-15)]
-    assert spur.nearest_pair(points) == ((10.0, -1e-15), (16.0, 0.2e-15))
-    assert spur.nearest_pair(points[::-1]) == ((10.0, -1e-15), (16.0, 0.2e-15))
+    assert measure.nearest_pair(points) == ((10.0, -1e-15), (16.0, 0.2e-15))
+    assert measure.nearest_pair(points[::-1]) == ((10.0, -1e-15), (16.0, 0.2e-15))
 
 
 def test_pair_without_a_bracket_is_the_two_smallest():
     points = [(0.0, -3e-15), (10.0, -1e-15), (12.0, -0.5e-15)]
-    assert sorted(spur.nearest_pair(points)) == [(10.0, -1e-15), (12.0, -0.5e-15)]
+    assert sorted(measure.nearest_pair(points)) == [(10.0, -1e-15), (12.0, -0.5e-15)]
 
 
 def test_values_carried_to_the_zero():
