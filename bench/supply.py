@@ -113,11 +113,14 @@ def tuned_frequency(name, code, vctrl):
     return cycle_frequency(waves["time"], waves["vdiff"], start, stop), seconds
 
 
-def step_capacitance(time, current, step_time, step_v, window):
+def step_capacitance(time, current, step_time, step_v, window, signal=None):
     """Capacitance that a control step of step_v at step_time charges within window.
 
     current is the source's branch current (negative while it charges the
     node). The mean current over the window ahead of the step is taken off.
+    Given the oscillator's signal, both windows are cut to whole cycles at
+    its rising crossings, since the current carries the oscillation at about
+    1 mA peak to peak and a part cycle moved the reading by 15 to 20 %.
     """
     time = np.asarray(time, dtype=float)
     current = np.asarray(current, dtype=float)
@@ -125,8 +128,16 @@ def step_capacitance(time, current, step_time, step_v, window):
         raise ValueError("a control step of 0 V gives no capacitance")
     if step_time - window < time[0] or step_time + window > time[-1]:
         raise measure.WaveformError("capacitance window lies outside the record")
-    baseline = measure.window_mean(time, current, step_time - window, step_time)
-    charge = -(measure.window_mean(time, current, step_time, step_time + window) - baseline) * window
+    before, start, stop = step_time - window, step_time, step_time + window
+    if signal is not None:
+        edges = measure.crossings(time, np.asarray(signal, dtype=float), 0.0)
+        ahead = edges[(edges >= before) & (edges <= step_time)]
+        after = edges[(edges > step_time) & (edges <= stop)]
+        if len(ahead) < 2 or len(after) < 1:
+            raise measure.WaveformError("too few oscillator cycles in the capacitance windows")
+        before, start, stop = ahead[0], ahead[-1], after[-1]
+    baseline = measure.window_mean(time, current, before, start)
+    charge = -(measure.window_mean(time, current, start, stop) - baseline) * (stop - start)
     return charge / step_v
 
 
@@ -137,7 +148,7 @@ def control_run(name, code, vctrl, ctrl_step_v):
     start, stop = (edge * 1e-9 for edge in TUNE_WINDOW_NS)
     hz = cycle_frequency(waves["time"], waves["vdiff"], start, stop)
     farad = step_capacitance(waves["time"], waves["i(vctrl)"], CTRL_STEP_NS * 1e-9, ctrl_step_v,
-                             (EDGE_NS + CTRL_CHARGE_NS) * 1e-9)
+                             (EDGE_NS + CTRL_CHARGE_NS) * 1e-9, waves["vdiff"])
     print(f"# band {code:2d} at {vctrl:.4f} V: {hz / 1e9:.5f} GHz, {farad * 1e15:.0f} fF at vctrl")
     return hz, farad, seconds
 

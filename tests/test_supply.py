@@ -99,6 +99,21 @@ def test_capacitance_of_a_control_step():
     assert supply.step_capacitance(time, -current + 30e-9, 60e-9, -0.02, 6e-9) == pytest.approx(0.8e-12, rel=0.02)
 
 
+def test_capacitance_over_whole_cycles_of_a_ripple():
+    # the oscillation's current, 1 mA peak to peak, dwarfs the 16 uA charging step
+    time = uneven_time(80e-9, 5e-12)
+    signal = np.sin(2 * np.pi * 3.97e9 * time + 0.4)
+    charging = (time >= 60e-9) & (time < 61e-9)
+    current = -0.8e-12 * 0.02 / 1e-9 * charging + 0.5e-3 * np.sin(2 * np.pi * 3.97e9 * time + 1.1) + 15e-9
+    for window in (5.9e-9, 6.0e-9, 6.1e-9):
+        whole = supply.step_capacitance(time, current, 60e-9, 0.02, window, signal)
+        assert whole == pytest.approx(0.8e-12, rel=0.03)
+    part = supply.step_capacitance(time, current, 60e-9, 0.02, 6.06e-9)
+    assert abs(part / 0.8e-12 - 1) > 0.1
+    with pytest.raises(measure.WaveformError):
+        supply.step_capacitance(time, current, 60e-9, 0.02, 6e-9, np.zeros_like(time))
+
+
 def test_capacitance_without_a_step_fails():
     time = uneven_time(80e-9, 10e-12)
     with pytest.raises(ValueError):

@@ -164,7 +164,7 @@ The model bench read RUSAGE_CHILDREN around each block run in two threads, so a 
 
 ## 41 Pump tables dominated the model bench
 
-Every DC point of the pump falls back to gmin stepping, about 540 Newton iterations a point (model bench's pump deck at tt, schematic), and no solver option tried (itl2, gmin, rshunt, gear, gminsteps, KLU) made it faster. The model bench now measures code 11 and the trimmed code with its two neighbours, found by a trim-only run of the model before any pump table is read. That run first read a missing table, because it ran past the release of force with the detector on, and it now holds the detector off.
+Every DC point of the pump falls back to gmin stepping, about 540 Newton iterations a point (model bench's pump deck at tt, schematic), and no solver option tried (itl2, gmin, rshunt, gear, gminsteps, KLU) made it faster. The model bench now measures code 11 and the trimmed code with its two neighbours, found by a trim-only run of the model before any pump table is read. That run first read a missing table, because it ran past the release of force with the detector on, and it now holds the detector off. noopiter, which was not among the options tried, later cut the model bench's pump and tap runs by 15 to 27 % and 22 % at tt with the same digits, and one pump code a deck cut the pfdcp bench's sweep by about 30 %.
 
 ## 42 Bandwidth falls after cooling at ss
 
@@ -193,3 +193,23 @@ The first cascoded bias failed dynamic gmin stepping at ss and -40 C in the vco 
 ## 48 Settling-run figures move with the largest time step
 
 fb and fbq in the settling run are tanh functions of the integrated phase, so with a 50 ps largest step about 10 % of fb's edges fall inside one step, and the phase error read from fb's waveform jitters by about 0.5 ps and shifts by about 1 ps. At ss the static phase read 29.2 ps at 50 ps against 34.1 ps at 20 ps, and 30 ps gave settled = 0 at tt (loop bench, schematic). A second reading of the same runs, with fb's edges taken from the phase node that the solver integrates smoothly (not merged), agreed with the waveform reading within 0.023 ps at 20 ps and 0.35 ps at 50 ps, and still gave 29.0 ps at ss, so the shift lies in the transistor detector and pump: at 50 ps their phase error scatters by 0.4 to 0.5 ps rms from cycle to cycle against 0.07 to 0.18 ps at 20 ps, with six co-simulation time reversals at ss, and trtol=1 changed nothing. The settling run keeps its 20 ps step, which makes it the loop bench's longest run (about 1100 s of CPU a corner).
+
+## 50 Supply bench's long runs at a coarser step
+
+The step and flat runs took 300 to 430 s of CPU each at 50 steps a cycle. At 25 steps a cycle the absolute frequency reads 10 to 12 MHz low, as the trapezoidal rule's dispersion predicts (11.7 MHz), but the error is common to both runs and pushing moves by +0.00018, +0.00013 and -0.00027 % at tt, ss and ff (supply long runs by hand at the baseline lock voltages, schematic). The runs now take 25 steps a cycle and run side by side, so the difference stays within 1 % of the 0.05 % limit while the tune runs, whose absolute frequency matters, keep 50. At 17 steps a cycle the truncation-error control took over, the CPU fell only 15 % more and pushing moved by 0.0017 % at tt. A stop 100 ns earlier reads 0.031 % in place of 0.026 % at tt, since the regulator is still settling (note 44), so the runs keep their 750 ns.
+
+## 51 vco start-up run paced by its largest step
+
+vreg stays near 0 V until about 2.05 us at tt, so more than half of the start-up run's 197k time points stepped the quiet tank at the 20 ps largest step, while the running tank's own truncation error holds the step near 14 ps. The largest step is now 100 ps, which moved startup_ns by at most 4.2 ns and startup_swing_v by at most 0.17 % at tt, ss and ff (vco bench, schematic). trtol = 14 halved the running tank's points but moved startup_ns by -66 ns at tt, and a stop at 3.4 us moved it by -13 ns at ss, because the amplitude still grows 0.4 % per 100 ns there, so neither was taken.
+
+## 52 Divider delays moved with the length of the run
+
+The model bench averaged each divider stage's delay over the edges in the run's second half. Rising and falling edges differ by up to 30 ps, so an odd count of edges biased the mean, and divider_delay read 548 to 561 ps at tt for stops from 20 to 44 ns (model div deck, schematic). The bench now reads whole periods from 10 ns on, which gives 552.9 ps for every stop from 22 to 44 ns, and the deck stops at 26 ns.
+
+## 53 A larger step needs a smaller chgtol on logic nodes
+
+ngspice's default chgtol (1e-14 C) exceeds the charge of a small logic node, so the truncation-error control hardly acts there and the largest step alone holds the edges. With a 20 ps largest step and the default chgtol the detector run's window moved by 6.3 ps and the offset by 0.48 ps at tt; with chgtol at 1e-16 C they moved by 0.3 and 0.03 ps (model pfd deck, schematic), and the detector runs now take 17 s in place of 47. The same trade did not pay elsewhere. In the spur bench's pump runs a 20 ps step with chgtol 1e-16 moved the ss lock offset by 0.64 ps and the settings that matched the 10 ps run took as long, and in the pfdcp bench's offset runs a 50 ps step with chgtol 1e-16 moved the offset by 0.9 to 1.4 ps. Those runs keep their fixed 10 ps step, and only the stopped-feedback run of pfdcp, whose figure is a level, moved to 50 ps.
+
+## 54 pfdcp lock offset extrapolated from noise
+
+The offset search stepped by a secant through the two points of smallest charge, even when both lay on one side of zero. At tt those were -0.118 and -0.082 fC, a slope of 0.084 fC/ps against about 0.5 fC/ps over the range, and a run at the printed 1.961 ps read +0.505 fC (pfdcp bench, schematic), so the figure was uncertain by about 1 ps at tt and ss and up to 3.7 ps at ff. The search now keeps to the narrowest pair that brackets zero, as the spur bench's does, and the finder moved to measure.py for both.
