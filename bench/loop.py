@@ -170,11 +170,11 @@ def settling_run(logic, band, vlock, curve, c_ctrl, i_ctrl, ref_delay, stop):
 
 
 def oscillator_point(band, vlock):
-    """The tank's common mode and the control node's capacitance at both ends of the range, from the vco bench's point run."""
+    """The tank's common mode, the control node's capacitance at both ends of the range and the point run's rows."""
     rows, capacitance, seconds = vco.control_capacitance(band, vlock)
     _, whole = vco.plateau_cycles(rows)
     tank_cm = sum((row[1] + row[2]) / 2 for row in whole) / len(whole)
-    return tank_cm, capacitance, seconds
+    return tank_cm, capacitance, rows
 
 
 def control_capacitance(capacitance, vlock):
@@ -423,7 +423,8 @@ def main():
         curves.update({band: job.result()[0] for band, job in sweeps.items()})
     bench_band, bench_curve, _ = calibration_band(options.band, supply, curves)
     bench_lock = vco.lock_voltage(bench_curve)
-    tank_cm, capacitance, _ = oscillator_point(bench_band, bench_lock)
+    tank_cm, capacitance, rows = oscillator_point(bench_band, bench_lock)
+    bench_point = (bench_band, bench_lock, rows, capacitance)
     folder = spicerun.run_folder("logic")
     logic = build_logic(folder, bench_band)
     stages.mark("calibration", children_cpu())
@@ -493,7 +494,7 @@ def main():
         return run_folder
 
     def blocks_chain():
-        blocks = model.measure_blocks(known_bands=dict(curves))
+        blocks = model.measure_blocks(known_bands=dict(curves), known_point=bench_point)
         stages.mark("blocks", children_cpu())
         return blocks
 

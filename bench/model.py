@@ -328,8 +328,13 @@ def band_curves(supply, known=None):
     return {**estimate, **swept}, sorted(swept), error, cpu
 
 
-def oscillator(known_bands=None):
-    """Band curves, the control node's capacitance and DC current near lock."""
+def oscillator(known_bands=None, known_point=None):
+    """Band curves, the control node's capacitance and DC current near lock.
+
+    known_point is a point run that the caller has made at this corner, as
+    (band, lock_v, rows, capacitance); it stands in for this one when its
+    band and lock voltage are the ones found here.
+    """
     supply, cpu = standin_supply()
     curves, swept, estimate_error, seconds = band_curves(supply, known_bands)
     cpu += seconds
@@ -340,8 +345,11 @@ def oscillator(known_bands=None):
         raise spicerun.SimulationError(f"band {preset} does not hold 4 GHz")
     lock_v = float(np.interp(TARGET_HZ, curve, STEPS_V))
 
-    rows, capacitance, seconds = control_capacitance(preset, lock_v)
-    cpu += seconds
+    if known_point and known_point[0] == preset and f"{known_point[1]:.4f}" == f"{lock_v:.4f}":
+        rows, capacitance = known_point[2:]
+    else:
+        rows, capacitance, seconds = control_capacitance(preset, lock_v)
+        cpu += seconds
     times, whole = plateau_cycles(rows)
     settled_hz = (len(times) - 1) / (times[-1] - times[0])
 
@@ -476,18 +484,19 @@ def run_model(binary, arguments):
     return spicerun.figures(result.stdout.decode()), result.stdout.decode()
 
 
-def measure_blocks(known_bands=None):
+def measure_blocks(known_bands=None, known_point=None):
     """Every block run that the model needs at this corner, with their figures printed.
 
     known_bands holds band sweeps that the caller has already made at this
-    corner on vco.standin_supply(), as {code: vco.band_curve(code, supply)[0]}.
+    corner on vco.standin_supply(), as {code: vco.band_curve(code, supply)[0]},
+    and known_point a point run, as oscillator() takes it.
     """
     where = spicerun.corner()
     blocks, cpu = {"where": where}, {}
 
     # two lanes of about equal length: the band curves, and the rest
     with ThreadPoolExecutor(max_workers=2) as pool:
-        oscillator_lane = pool.submit(oscillator, known_bands)
+        oscillator_lane = pool.submit(oscillator, known_bands, known_point)
         blocks["fit"], cpu["lpf"] = loop_filter()
         blocks["pump"], cpu["pump"] = pump([RESET_CODE])
         blocks["pfd"], cpu["pfd"] = detector(*blocks["pump"])

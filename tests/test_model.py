@@ -439,3 +439,33 @@ def test_band_curves_take_the_given_sweeps(monkeypatch):
     assert seconds == len(calls)
     assert set(given) <= set(swept)
     assert curves[5] == pytest.approx(bank_curve(5), rel=1e-9)
+
+
+def fake_point(monkeypatch):
+    """A point run at 4.0 GHz whose capacitance and current are known, with the runs counted."""
+    calls = []
+    times = np.arange(100) * 0.25e-9
+    rows = [(t, 0.7, 0.7, 3e-3, -0.1e-6) for t in times]
+
+    def point(code, lock_v):
+        calls.append((code, lock_v))
+        return rows, {0.35: 1.0e-12, 1.45: 0.8e-12}, 5.0
+
+    monkeypatch.setattr(model, "standin_supply", lambda: ({}, 0.0))
+    monkeypatch.setattr(model, "control_capacitance", point)
+    monkeypatch.setattr(model, "plateau_cycles", lambda found: (times, found))
+    return calls, rows
+
+
+def test_oscillator_takes_the_given_point_run_only_where_it_fits(monkeypatch):
+    fake_sweeps(monkeypatch)
+    calls, rows = fake_point(monkeypatch)
+    osc, _ = model.oscillator()
+    assert len(calls) == 1
+    band, lock_v = calls[0]
+    given = (band, lock_v, rows, {0.35: 1.0e-12, 1.45: 0.8e-12})
+    again, _ = model.oscillator(known_point=given)
+    assert len(calls) == 1 and again["c_low"] == osc["c_low"]
+    model.oscillator(known_point=(band + 1, lock_v, rows, given[3]))
+    model.oscillator(known_point=(band, lock_v + 0.01, rows, given[3]))
+    assert len(calls) == 3
