@@ -212,4 +212,8 @@ ngspice's default chgtol (1e-14 C) exceeds the charge of a small logic node, so 
 
 ## 54 pfdcp lock offset extrapolated from noise
 
-The offset search stepped by a secant through the two points of smallest charge, even when both lay on one side of zero. At tt those were -0.118 and -0.082 fC, a slope of 0.084 fC/ps against about 0.5 fC/ps over the range, and a run at the printed 1.961 ps read +0.505 fC (pfdcp bench, schematic), so the figure was uncertain by about 1 ps at tt and ss and up to 3.7 ps at ff. The search now keeps to the narrowest pair that brackets zero, as the spur bench's does, and the finder moved to measure.py for both.
+The offset search stepped by a secant through the two points of smallest charge, even when both lay on one side of zero. At tt those were -0.118 and -0.082 fC, a slope of 0.084 fC/ps against about 0.5 fC/ps over the range, and a run at the printed 1.961 ps read +0.505 fC (pfdcp bench, schematic), so the figure was uncertain by about 1 ps at tt and ss and up to 3.7 ps at ff. The search now keeps to the narrowest pair that brackets zero, as the spur bench's does, and the finder moved to measure.py for both. detector_pump_offset now reads 0.94, 6.20 and 3.63 ps at tt, ss and ff (pfdcp bench, schematic, commits 952b29d at tt and cb4cc95 at ss and ff, the same bench), against 1.96, 6.18 and 2.22 ps before.
+
+## 55 Control-node capacitance read over part cycles
+
+The spur bench reads the capacitance at vctrl from the charge that a 20 mV control step draws, averaged over 6 ns windows of the source current. That current carries the oscillation at about 1 mA peak to peak against a charging current of a few microamperes, so a window that ends inside a cycle moved the reading by 15 to 20 % between nearby voltages (895, 912, 896 and 728 fF at 0.950, 0.953, 0.960 and 0.970 V in band 5 at tt, spur decks by hand, schematic). Both windows now run over whole cycles between the oscillator's rising crossings. At ss the bench reads 845 fF, -84.45 dBc and 2.12 ps of static phase (spur bench, schematic, commit b89ed0a) against -84.50 dBc and 2.11 ps before.
