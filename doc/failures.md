@@ -200,7 +200,7 @@ The step and flat runs took 300 to 430 s of CPU each at 50 steps a cycle. At 25 
 
 ## 51 vco start-up run paced by its largest step
 
-vreg stays near 0 V until about 2.05 us at tt, so more than half of the start-up run's 197k time points stepped the quiet tank at the 20 ps largest step, while the running tank's own truncation error holds the step near 14 ps. The largest step is now 100 ps, which moved startup_ns by at most 4.2 ns and startup_swing_v by at most 0.17 % at tt, ss and ff (vco bench, schematic). trtol = 14 halved the running tank's points but moved startup_ns by -66 ns at tt, and a stop at 3.4 us moved it by -13 ns at ss, because the amplitude still grows 0.4 % per 100 ns there, so neither was taken.
+vreg stays near 0 V until about 2.05 us at tt, since the regulator's soft start (250 kOhm into 2 pF ahead of the error amplifier) ramps for about a microsecond after its enable at 0.91 us, so more than half of the start-up run's 197k time points stepped the quiet tank at the 20 ps largest step, while the running tank's own truncation error holds the step near 14 ps. The largest step is now 100 ps, which moved startup_ns by at most 4.2 ns and startup_swing_v by at most 0.17 % at tt, ss and ff (vco bench, schematic). trtol = 14 halved the running tank's points but moved startup_ns by -66 ns at tt, and a stop at 3.4 us moved it by -13 ns at ss, because the amplitude still grows 0.4 % per 100 ns there, so neither was taken.
 
 ## 52 Divider delays moved with the length of the run
 
