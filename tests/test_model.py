@@ -24,7 +24,7 @@ PARAMETERS = ROOT / "tests" / "cases" / "model_input_tt.txt"
 @pytest.fixture(scope="module")
 def binary(tmp_path_factory):
     folder = tmp_path_factory.mktemp("model")
-    result = subprocess.run(["make", "-C", str(ROOT / "model"), f"BUILD={folder}", "all", "test"],
+    result = subprocess.run(["make", "-j2", "-C", str(ROOT / "model"), f"BUILD={folder}", "all", "test"],
                             stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
     assert result.returncode == 0, result.stdout.decode()[-2000:]
     assert "failures = 0" in result.stdout.decode()
