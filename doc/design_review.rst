@@ -214,9 +214,9 @@ the run of this tree that covers it.
      - The loop bench starts in the band that the calibration keeps: the
        band nearest 4 GHz at the search tap, after the neighbour compare.
        The band curves are first scaled to the whole transistor loop, which
-       a probe run measures 1.07% above the vco bench at tt.
+       a probe run measured 1.07% above the vco bench at tt.
      - The loop bench prints band, vlock_v and start_freq_error_pct at every
-       corner (met: bands 4, 5 and 3 at tt, ss and ff with the lock voltage at 0.80, 0.83 and 0.72 V, 0.12, 0.05 and 0.15 % from 4 GHz at the start (loop bench, schematic)).
+       corner (met: bands 4, 5 and 4 at tt, ss and ff with the lock voltage at 0.79, 0.80 and 0.93 V, the whole loop 0.09, 0.11 and 0.15 % below the vco bench (loop bench, schematic, commit 0a8506f). start_freq_error_pct is now read over the transistor check's first feedback period, before its reference runs free, and gives 0.23, 0.09 and 0.41 %, since the varactor's gate bias is still settling there (fitted_oscillator_settling)).
    * - L5
      - The settling run printed settled = 0 at every corner at 1 us, with
        10.8 ps of drift at ff in a band whose gain is 62 MHz/V.
@@ -224,7 +224,7 @@ the run of this tree that covers it.
      - The settling run starts in the calibration's band and its fitted
        oscillator carries the control-node capacitance and DC current
        measured at the corner.
-     - lock_held at every corner, with settled printed (met at tt, ss and ff: settled = 1 after 1.5 us. The fitted oscillator still misses the varactor's slow settling (pending, fitted_oscillator_settling)).
+     - lock_held at every corner, with settled printed (met at tt, ss and ff: settled = 1 after 1.5 us, with the step held near 20 ps around the reference edges and up to 200 ps between them (doc/failures.md, note 49). The fitted oscillator still misses the varactor's slow settling (pending, fitted_oscillator_settling)).
    * - L6
      - Every bench deck was built from Python strings and could not be run
        by hand.
@@ -283,7 +283,7 @@ the run of this tree that covers it.
      - The settling run keeps the reset code (11) and starts in the
        calibration's band; the reset test prints from the logic bench and
        the jitter from the model bench.
-     - The rows themselves (static_phase keeps code 11 in the calibration's band (33.7 and 34.1 ps at tt and ss); logic.reset_unknowns is printed by the logic bench (0); the jitter estimate is not built (pending)).
+     - The rows themselves (static_phase keeps code 11 in the calibration's band (33.1, 32.8 and 20.7 ps at tt, ss and ff, loop bench, schematic, commit 0a8506f); logic.reset_unknowns is printed by the logic bench (0); the jitter estimate is not built (pending)).
    * - L12
      - Every bench silenced BSIM4's model check, which hid the bias block's
        start-up pull-up in a bin whose Pclm is negative at ss.

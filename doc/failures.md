@@ -194,6 +194,10 @@ The first cascoded bias failed dynamic gmin stepping at ss and -40 C in the vco 
 
 fb and fbq in the settling run are tanh functions of the integrated phase, so with a 50 ps largest step about 10 % of fb's edges fall inside one step, and the phase error read from fb's waveform jitters by about 0.5 ps and shifts by about 1 ps. At ss the static phase read 29.2 ps at 50 ps against 34.1 ps at 20 ps, and 30 ps gave settled = 0 at tt (loop bench, schematic). A second reading of the same runs, with fb's edges taken from the phase node that the solver integrates smoothly (not merged), agreed with the waveform reading within 0.023 ps at 20 ps and 0.35 ps at 50 ps, and still gave 29.0 ps at ss, so the shift lies in the transistor detector and pump: at 50 ps their phase error scatters by 0.4 to 0.5 ps rms from cycle to cycle against 0.07 to 0.18 ps at 20 ps, with six co-simulation time reversals at ss, and trtol=1 changed nothing. The settling run keeps its 20 ps step, which makes it the loop bench's longest run (about 1100 s of CPU a corner).
 
+## 49 Settling run held at 20 ps between the edges
+
+The settling run's largest step of 20 ps (note 48) held the step everywhere, so its 79k time points cost about 1100 s of CPU a corner, and the loop bench, which signoff started about 17 minutes into CI, set the end of the run at 55 minutes. Between the reference edges the detector and pump are quiet. A sine of 450 ps period on an isolated 1 nF node, live from 0.8 ns before every reference edge for 2 ns, now keeps the truncation-error control near 20 ps there, and the largest step is 200 ps outside. The run takes about 37k points and 720 to 790 s of CPU, and against the 20 ps run on the same inputs (settling decks by hand, schematic) the static phase moved by -0.5, -1.7 and +2.0 ps at tt, ss and ff and the wander stayed within 1.3 ps. The static phase itself still drifts by 1 to 2 ps over the run's last 300 ns, so the settling run keeps its 1.5 us. A smaller chgtol (1e-16 or 1e-15) with a larger step, or 1 nF sensors on fb, ref, up and dn, brought back as many time points as the 20 ps run over the first 50 ns. The whole loop bench with the window (commit 0a8506f) reads 33.1, 32.8 and 20.7 ps of static phase, 1.19, 0.97 and 1.04 ps of wander and 13.4, 16.9 and 10.5 % of model agreement at tt, ss and ff, and takes 1350 to 1650 s of CPU a corner in place of 2030 to 2450. fb's edges and the output frequency are read from the integrator's phase, which the 200 ps steps sample exactly, and fb's waveform crossings agree with them within 0.2 ps.
+
 ## 50 Supply bench's long runs at a coarser step
 
 The step and flat runs took 300 to 430 s of CPU each at 50 steps a cycle. At 25 steps a cycle the absolute frequency reads 10 to 12 MHz low, as the trapezoidal rule's dispersion predicts (11.7 MHz), but the error is common to both runs and pushing moves by +0.00018, +0.00013 and -0.00027 % at tt, ss and ff (supply long runs by hand at the baseline lock voltages, schematic). The runs now take 25 steps a cycle and run side by side, so the difference stays within 1 % of the 0.05 % limit while the tune runs, whose absolute frequency matters, keep 50. At 17 steps a cycle the truncation-error control took over, the CPU fell only 15 % more and pushing moved by 0.0017 % at tt. A stop 100 ns earlier reads 0.031 % in place of 0.026 % at tt, since the regulator is still settling (note 44), so the runs keep their 750 ns.
