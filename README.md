@@ -85,7 +85,7 @@ The supply bench reads the frequency after the step 250 to 450 ns after it, with
 
 Rows that are not met or not built (jitter, the OpenROAD flow, the layout and the crossing runs) stand on the pending list, signoff/pending, with their reasons.
 
-The whole transistor loop takes about an hour of CPU for 1 us at tt, over the 30 minutes a corner that the sign-off allows, so the loop bench uses the two runs that the specification allows in its place. The settling run keeps the detector, pump, filter, tap string, bias, regulator, clk divider and the logic (in d_cosim) on transistors, with the oscillator and dividers as an ideal phase integrator fitted to the vco bench and scaled to the whole loop's frequency, which a short probe run of the whole transistor loop measures at the corner. The transistor check runs every block on transistors for ten reference cycles from lock, with fb 0.25 ns ahead, counts the output cycles in each feedback period, and reads the pump's net charge in each cycle at its output. The whole transistor loop was also run once at tt for 1.2 us outside CI (`make loop-whole`, doc/whole_loop.md): it locked, with 0.0015 % of frequency error, 2.15 ps of wander and 11.8 ps of static phase error, on the circuits before the pump and oscillator rework.
+The whole transistor loop takes about an hour of CPU for 1 us at tt, over the 30 minutes a corner that the sign-off allows, so the loop bench uses the two runs that the specification allows in its place. The settling run keeps the detector, pump, filter, tap string, bias, regulator, clk divider and the logic (in d_cosim) on transistors, with the oscillator and dividers as an ideal phase integrator fitted to the vco bench and scaled to the whole loop's frequency, which a short probe run of the whole transistor loop measures at the corner. fb's edges and the output frequency are read from the integrator's phase, and the time step is held near 20 ps from 0.8 ns before every reference edge for 2 ns and may grow to 200 ps in between (doc/failures.md, note 49). The transistor check runs every block on transistors for ten reference cycles from lock, with fb 0.25 ns ahead, counts the output cycles in each feedback period, and reads the pump's net charge in each cycle at its output. The whole transistor loop was also run once at tt for 1.2 us outside CI (`make loop-whole`, doc/whole_loop.md): it locked, with 0.0015 % of frequency error, 2.15 ps of wander and 11.8 ps of static phase error, on the circuits before the pump and oscillator rework.
 
 ## 4 Use
 
