@@ -221,3 +221,7 @@ The offset search stepped by a secant through the two points of smallest charge,
 ## 55 Control-node capacitance read over part cycles
 
 The spur bench reads the capacitance at vctrl from the charge that a 20 mV control step draws, averaged over 6 ns windows of the source current. That current carries the oscillation at about 1 mA peak to peak against a charging current of a few microamperes, so a window that ends inside a cycle moved the reading by 15 to 20 % between nearby voltages (895, 912, 896 and 728 fF at 0.950, 0.953, 0.960 and 0.970 V in band 5 at tt, spur decks by hand, schematic). Both windows now run over whole cycles between the oscillator's rising crossings. At ss the bench reads 845 fF, -84.45 dBc and 2.12 ps of static phase (spur bench, schematic, commit b89ed0a) against -84.50 dBc and 2.11 ps before.
+
+## 56 Probe scale carries the trapezoidal rule's dispersion
+
+The settling run's fitted oscillator takes the band sweep scaled by a 26 ns probe of the whole transistor loop, which reads 0.09, 0.11 and 0.15 % below the vco bench at tt, ss and ff. The probe runs at a 10 ps step against the sweep's 5 ps, and the supply bench's runs lost 0.29 % of frequency from 4.35 to 8.7 ps by the trapezoidal rule's dispersion (note 50), so most of that scale is numerical: against the sweep shifted to the point run's regulated plateau, as the model takes it, the probe reads 0.26, 0.31 and 0.28 % low (loop bench, schematic, branch wk-loop-shift). A fit to that shifted sweep alone puts the settling run's lock voltage on the model's (0.729, 0.725 and 0.856 V in place of 0.79, 0.80 and 0.93 V), but model_agreement then reads 16.6, 20.0 and 11.8 % against 13.4, 16.9 and 10.5 %, at the limit at ss, so the scaled fit stays and the cause of the wider gap at the lower lock voltage is open (pending, fitted_oscillator_settling).
