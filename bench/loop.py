@@ -334,31 +334,12 @@ def settle_figures(data, vdd, cycles=measure.CYCLES):
                                     "so the deck's edge offset or ratio differs from the bench's")
 
     # phase error at each reference edge
-    edge_times, errors = measure.phase_errors(ref_edges, fb_edges, time[0], time[-1])
-    if len(edge_times) < cycles + 1:
-        raise measure.WaveformError(f"{len(edge_times)} reference edges with a feedback edge, {cycles + 1} needed")
-    start, stop = edge_times[-cycles - 1], edge_times[-1]
-    if np.count_nonzero(ref_edges > stop) > 1:
-        raise measure.WaveformError(f"feedback edges stop near {fb_edges[-1] * 1e9:.1f} ns while the reference runs on")
-    window = errors[-cycles:]
+    edge_times, errors, start, stop = measure.lock_window(ref_edges, fb_edges, time[0], time[-1], cycles)
 
     # output frequency from the phase advance over the window
     f_out = (np.interp(stop, time, phase) - np.interp(start, time, phase)) / (stop - start)
     power = measure.window_mean(time, data["v(vdd)"] * -data["i(vdd)"], start, stop)
-
-    figures = measure.LoopFigures(
-        freq_error_pct=float(abs(f_out / measure.F_TARGET - 1) * 100),
-        f_out_ghz=float(f_out * 1e-9),
-        wander_ps=float(np.ptp(window) * 1e12),
-        static_phase_ps=float(abs(window.mean()) * 1e12),
-        phase_mean_ps=float(window.mean() * 1e12),
-        power_mw=power * 1e3,
-        window_start_ns=float(start * 1e9),
-        window_stop_ns=float(stop * 1e9),
-        settling=measure.settling(edge_times, errors, cycles),
-        phase_time_ns=edge_times * 1e9,
-        phase_error_ps=errors * 1e12,
-    )
+    figures = measure.window_figures(edge_times, errors, f_out, power, cycles=cycles)
     return figures, gap
 
 

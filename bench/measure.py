@@ -283,15 +283,7 @@ def loop_figures(time, ref, fb, clk_p, clk_n, supply_current, supply,
     # reference to feedback phase
     ref_edges = crossings(time, ref, logic_threshold)
     fb_edges = crossings(time, fb, logic_threshold)
-    edge_times, errors = phase_errors(ref_edges, fb_edges, time[0], time[-1])
-    if len(edge_times) < cycles + 1:
-        raise WaveformError(f"{len(edge_times)} reference edges with a feedback edge, "
-                            f"{cycles + 1} needed")
-    start, stop = edge_times[-cycles - 1], edge_times[-1]
-    if np.count_nonzero(ref_edges > stop) > 1:
-        raise WaveformError(f"feedback edges stop near {fb_edges[-1] * 1e9:.1f} ns "
-                            f"while the reference runs on")
-    window = errors[-cycles:]
+    edge_times, errors, start, stop = lock_window(ref_edges, fb_edges, time[0], time[-1], cycles)
 
     # output frequency
     out_edges = crossings(time, clk_p - clk_n, output_threshold)
@@ -303,6 +295,26 @@ def loop_figures(time, ref, fb, clk_p, clk_n, supply_current, supply,
     # supply power
     power = window_mean(time, supply * -supply_current, start, stop)
 
+    return window_figures(edge_times, errors, f_out, power, f_target, cycles, band_ps, drift_ps)
+
+
+def lock_window(ref_edges, fb_edges, first, last, cycles=CYCLES):
+    """Phase errors at the reference edges, and the window of the last cycles, checked."""
+    edge_times, errors = phase_errors(ref_edges, fb_edges, first, last)
+    if len(edge_times) < cycles + 1:
+        raise WaveformError(f"{len(edge_times)} reference edges with a feedback edge, "
+                            f"{cycles + 1} needed")
+    start, stop = edge_times[-cycles - 1], edge_times[-1]
+    if np.count_nonzero(ref_edges > stop) > 1:
+        raise WaveformError(f"feedback edges stop near {fb_edges[-1] * 1e9:.1f} ns "
+                            f"while the reference runs on")
+    return edge_times, errors, start, stop
+
+
+def window_figures(edge_times, errors, f_out, power, f_target=F_TARGET, cycles=CYCLES,
+                   band_ps=BAND_PS, drift_ps=DRIFT_PS):
+    """LoopFigures from the phase errors, the output frequency and the power over the last cycles."""
+    window = errors[-cycles:]
     return LoopFigures(
         freq_error_pct=float(abs(f_out / f_target - 1) * 100),
         f_out_ghz=float(f_out * 1e-9),
@@ -310,8 +322,8 @@ def loop_figures(time, ref, fb, clk_p, clk_n, supply_current, supply,
         static_phase_ps=float(abs(window.mean()) * 1e12),
         phase_mean_ps=float(window.mean() * 1e12),
         power_mw=power * 1e3,
-        window_start_ns=float(start * 1e9),
-        window_stop_ns=float(stop * 1e9),
+        window_start_ns=float(edge_times[-cycles - 1] * 1e9),
+        window_stop_ns=float(edge_times[-1] * 1e9),
         settling=settling(edge_times, errors, cycles, band_ps, drift_ps),
         phase_time_ns=edge_times * 1e9,
         phase_error_ps=errors * 1e12,
