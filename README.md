@@ -43,17 +43,17 @@ With the parameter AUTO_CAL = 1 the cold start runs from reset. With AUTO_CAL = 
 
 ## 3 Results
 
-The figures below come from the CI run of `signoff run signoff/pll.toml` on a clean clone of commit 8be0f35, one run per bench and corner, on schematics with estimated wire loads (no block is drawn yet). Single-bench runs (`signoff sim`) on commits 2e9e646 (loop, model, spur, supply, pfdcp, logic), d6f52a4 (vco, regulator) and 3000ee5 (div) gave the same figures. Model rows are the C++ loop model fed by block simulations of the same bench at the corner. The loop rows come from the settling run of the loop bench, and the rows marked check from its ten-cycle transistor check.
+The figures below come from the CI run of `signoff run signoff/pll.toml` on a clean clone of commit 17ac21a, one run per bench and corner, on schematics with estimated wire loads (no block is drawn yet). Single-bench runs (`signoff sim`) of the loop bench at tt on the same commit's loop code, and of the loop, pfdcp and spur (ss) benches on commits 0a8506f to cb4cc95, gave the same figures. Model rows are the C++ loop model fed by block simulations of the same bench at the corner. The loop rows come from the settling run of the loop bench, and the rows marked check from its ten-cycle transistor check.
 
 | Row | Limit | tt | ss | ff | Bench, run and view |
 |---|---|---|---|---|---|
-| lock, lock_typical: frequency error | at most 0.01 % | 0.0003 % | 0.0007 % | 0.0004 % | loop, settling run, schematic |
-| lock_held, lock_held_typical: phase wander | at most 10 ps | 0.50 ps | 1.08 ps | 1.15 ps | loop, settling run, schematic |
-| static_phase | at most 80 ps | 33.8 ps | 34.2 ps | 18.8 ps | loop, settling run, schematic |
-| power (tt) | at most 36 mW | 25.1 mW | 18.6 mW | 32.6 mW | loop, check, schematic |
+| lock, lock_typical: frequency error | at most 0.01 % | 0.0002 % | 0.0005 % | 0.0006 % | loop, settling run, schematic |
+| lock_held, lock_held_typical: phase wander | at most 10 ps | 1.19 ps | 0.97 ps | 1.04 ps | loop, settling run, schematic |
+| static_phase | at most 80 ps | 33.1 ps | 32.8 ps | 20.7 ps | loop, settling run, schematic |
+| power (tt) | at most 36 mW | 25.1 mW | 18.7 mW | 32.6 mW | loop, check, schematic |
 | check_divide_min, check_divide_max | 32 | 32, 32 | 32, 32 | 32, 32 | loop, check, schematic |
 | check_wrong_sign (cycles judged) | at most 0 | 0 (8) | 0 (10) | 0 (8) | loop, check, schematic |
-| model_agreement | at most 20 % | 13.2 % | 16.6 % | 10.2 % | loop, model against settling run |
+| model_agreement | at most 20 % | 13.4 % | 16.9 % | 10.5 % | loop, model against settling run |
 | bandwidth after trim | 3 to 5 MHz | 3.59 MHz | 3.77 MHz | 3.47 MHz | model |
 | phase_margin after trim | at least 55 deg | 63.9 deg | 61.9 deg | 65.9 deg | model |
 | cold_start | at most 40 us | 26.6 us | 25.9 us | 30.1 us | model |
@@ -66,13 +66,13 @@ The figures below come from the CI run of `signoff run signoff/pll.toml` on a cl
 | band_overlap | at least 0 MHz | 88.7 MHz | 86.7 MHz | 94.4 MHz | vco, schematic |
 | vco_drift, -40 to 105 C at the search tap | at most 45 MHz | 30.1 MHz | 30.9 MHz | 39.4 MHz | vco, schematic |
 | vco_ctrl_current | at most 1 uA | 0.085 uA | 0.051 uA | 0.066 uA | vco, schematic |
-| vco_startup from the enables | at most 4000 ns | 2545 ns | 2753 ns | 2207 ns | vco, schematic |
+| vco_startup from the enables | at most 4000 ns | 2541 ns | 2754 ns | 2205 ns | vco, schematic |
 | supply_pushing | at most 0.05 % | 0.026 % | 0.018 % | 0.024 % | supply, schematic |
-| supply_vreg_shift | at most 10 mV | 2.37 mV | 3.17 mV | 1.90 mV | supply, schematic |
-| reference_spur (ss) | at most -42 dBc | -89.0 dBc | -84.5 dBc | | spur, schematic (tt from `signoff sim` of the nominal run beside the samples, commit 2e9e646) |
-| static_phase_mismatch, worst of 10 samples (tt) | at most 80 ps | 48.9 ps | | | spur, schematic, 10 mismatch samples |
+| supply_vreg_shift | at most 10 mV | 2.37 mV | 3.17 mV | 1.91 mV | supply, schematic |
+| reference_spur (ss) | at most -42 dBc | -89.7 dBc | -84.5 dBc | | spur, schematic (tt from `signoff sim` of the nominal run beside the samples, commit 17ac21a's bench) |
+| static_phase_mismatch, worst of 10 samples (tt) | at most 80 ps | 48.7 ps | | | spur, schematic, 10 mismatch samples |
 | pump_mismatch, codes 0, 11, 31 over 0.45 to 1.35 V | at most 5 % | 0.16 % | 0.63 % | 0.19 % | pfdcp, schematic |
-| detector_pump_offset | at most 25 ps | 2.0 ps | 6.2 ps | 2.2 ps | pfdcp, schematic |
+| detector_pump_offset | at most 25 ps | 0.9 ps | 6.2 ps | 3.6 ps | pfdcp, schematic |
 | forced_tap_error | at most 10 mV | 2.2 mV | 3.1 mV | 1.3 mV | pfdcp, schematic |
 | divider range, low and high end | 3.5 and 4.6 GHz | divides at both | divides at both | divides at both | div, schematic (bounds: the chain is run at 3.5, 4.0 and 4.6 GHz) |
 | fbq_clearance | at least 1.5 ns | 1.97 ns | 2.00 ns | 1.94 ns | div, schematic |
@@ -99,7 +99,7 @@ and the unit tests, the model's tests, the logic tests and `signoff run` on ever
 
     make test
 
-A CI run takes about 55 minutes on 8 cores (a clean clone of commit 8be0f35 with an empty HOME: 2 minutes of tests, 46 for the benches and 7 for the planted faults), over the 30 minutes that the specification aims at. signoff starts eight runs at a time in the order of the specification's rows, so the loop bench starts after the vco, supply and spur runs, about 17 minutes in, and its settling run, about 1100 s of CPU at a 20 ps step (doc/failures.md, note 48), then sets the end.
+A CI run takes about 28 minutes on 8 cores (a clean clone of commit 17ac21a with an empty HOME: 2 minutes of tests, 24 for the benches and 2 for the planted faults). signoff starts eight runs at a time in the order of the specification's rows, so the loop bench starts after the vco, supply and spur runs, about 9 minutes into the benches, and its three corners, 1100 to 1300 s of CPU each in that run, set the end. The benches took 9,400 s of CPU in all in that run (their cpu_s figures), against 15,500 in the one before (commit 8be0f35), and doc/failures.md (notes 49 to 55) gives what each change moved.
 
 A single block bench runs with `make bench-NAME CORNER=tt` (NAME one of vco, div, pfdcp, regulator, supply, spur, loop, model, logic, tables). Every bench deck is a plain ngspice file in bench/, and `make hand-DECK` runs one with its default parameters at tt in build/hand/. `make loop-whole` runs the whole transistor loop at tt for an hour of CPU, `make loop-behavioural` the behavioural loop that fixed the loop dynamics before the transistor blocks were swapped in, and `make varactor-map` the varactor's Q and Cmax/Cmin against finger size at 4 GHz.
 

@@ -225,3 +225,7 @@ The spur bench reads the capacitance at vctrl from the charge that a 20 mV contr
 ## 56 Probe scale carries the trapezoidal rule's dispersion
 
 The settling run's fitted oscillator takes the band sweep scaled by a 26 ns probe of the whole transistor loop, which reads 0.09, 0.11 and 0.15 % below the vco bench at tt, ss and ff. The probe runs at a 10 ps step against the sweep's 5 ps, and the supply bench's runs lost 0.29 % of frequency from 4.35 to 8.7 ps by the trapezoidal rule's dispersion (note 50), so most of that scale is numerical: against the sweep shifted to the point run's regulated plateau, as the model takes it, the probe reads 0.26, 0.31 and 0.28 % low (loop bench, schematic, branch wk-loop-shift). A fit to that shifted sweep alone puts the settling run's lock voltage on the model's (0.729, 0.725 and 0.856 V in place of 0.79, 0.80 and 0.93 V), but model_agreement then reads 16.6, 20.0 and 11.8 % against 13.4, 16.9 and 10.5 %, at the limit at ss, so the scaled fit stays and the cause of the wider gap at the lower lock voltage is open (pending, fitted_oscillator_settling).
+
+## 57 Loop rows included first did not move the loop bench
+
+The loop bench's own rows were put in a file that pll.toml included ahead of the locked limits, in the hope that signoff would start that bench first. In the CI run on commit 17ac21a signoff still started vco, supply and spur first and the loop bench about 9 minutes into the benches, so the order follows the specification's rows whatever the include order, and the rows went back into pll.toml. The run still ended within 28 minutes (README, section 4).
