@@ -216,7 +216,7 @@ the run of this tree that covers it.
        The band curves are first scaled to the whole transistor loop, which
        a probe run measured 1.07% above the vco bench at tt.
      - The loop bench prints band, vlock_v and start_freq_error_pct at every
-       corner (met: bands 4, 5 and 4 at tt, ss and ff with the lock voltage at 0.79, 0.80 and 0.93 V, the whole loop 0.09, 0.11 and 0.15 % below the vco bench (loop bench, schematic, commit 0a8506f). start_freq_error_pct is now read over the transistor check's first feedback period, before its reference runs free, and gives 0.23, 0.09 and 0.41 %, since the varactor's gate bias is still settling there (fitted_oscillator_settling)).
+       corner (met: bands 4, 5 and 4 at tt, ss and ff with the lock voltage at 0.79, 0.80 and 0.93 V, the whole loop's probe 0.09, 0.11 and 0.15 % below the vco bench, mostly the trapezoidal rule's dispersion at the probe's 10 ps step (doc/failures.md, note 56) (loop bench, schematic, commit 0a8506f and the CI run on 17ac21a). start_freq_error_pct is now read over the transistor check's first feedback period, before its reference runs free, and gives 0.23, 0.09 and 0.41 %, since the varactor's gate bias is still settling there (fitted_oscillator_settling)).
    * - L5
      - The settling run printed settled = 0 at every corner at 1 us, with
        10.8 ps of drift at ff in a band whose gain is 62 MHz/V.
