@@ -9,7 +9,6 @@ import resource
 import shutil
 import subprocess
 import sys
-import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -64,28 +63,6 @@ MAX_RUNS     = 3          # ngspice processes of the bench at once
 # settling run's chain is the longest, so its runs take a free slot first.
 
 URGENT = ("point", "vco_check", "settle")
-
-
-class Slots:
-    def __init__(self, count, run):
-        self.free = count
-        self.waiting = 0
-        self.change = threading.Condition()
-        self.inner = run
-
-    def run(self, name, *arguments, **options):
-        urgent = name in URGENT
-        with self.change:
-            self.waiting += urgent
-            self.change.wait_for(lambda: self.free > 0 and (urgent or self.waiting == 0))
-            self.waiting -= urgent
-            self.free -= 1
-        try:
-            return self.inner(name, *arguments, **options)
-        finally:
-            with self.change:
-                self.free += 1
-                self.change.notify_all()
 
 
 class Stages:
@@ -387,7 +364,7 @@ def main():
     where = spicerun.corner()
     vdd = where["vdd"]
     stages = Stages()
-    spicerun.run = Slots(MAX_RUNS, spicerun.run).run
+    spicerun.run = spicerun.Slots(MAX_RUNS, spicerun.run, URGENT).run
 
     # ---------------------------------------------------------------- oscillator fit
     # The vco bench stands in for the divider and buffer inputs, so its

@@ -4,7 +4,6 @@
 
 import re
 import sys
-import threading
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -166,21 +165,6 @@ def nearest_tap(volts):
     return min(range(8), key=lambda k: (abs(0.40 + k / 7 - volts), -k))
 
 
-# ---------------------------------------------------------------- run slots
-# The offset search is one chain of runs, and the force run is the longest
-# single run, so each takes a lane while the pump, stopped-feedback and tap
-# runs fill in behind them. Every ngspice run holds one of MAX_RUNS slots.
-
-class Slots:
-    def __init__(self, count, run):
-        self.free = threading.BoundedSemaphore(count)
-        self.inner = run
-
-    def run(self, *arguments, **options):
-        with self.free:
-            return self.inner(*arguments, **options)
-
-
 # ---------------------------------------------------------------- runs
 
 def pump_curve(code):
@@ -245,6 +229,10 @@ def force_run(tap):
     return found, seconds
 
 
+# The offset search is one chain of runs, and the force run is the longest
+# single run, so each takes a lane while the pump, stopped-feedback and tap
+# runs fill in behind them. Every ngspice run holds one of MAX_RUNS slots.
+
 def run_all(tap):
     """Every run of the bench, MAX_RUNS at a time, longest lanes first."""
     jobs = {
@@ -268,7 +256,7 @@ def main():
     where = spicerun.corner()
     half = where["vdd"] / 2
     tap = nearest_tap(VCTRL_V)
-    spicerun.run = Slots(MAX_RUNS, spicerun.run).run
+    spicerun.run = spicerun.Slots(MAX_RUNS, spicerun.run).run
     results = run_all(tap)
     cpu = sum(result[-1] for result in results.values())
     for name, result in results.items():

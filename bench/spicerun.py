@@ -7,6 +7,7 @@ import re
 import shutil
 import subprocess
 import sys
+import threading
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -61,6 +62,34 @@ def deck(title, body, stdcells=False, extra=()):
         lines.append(f".include {STDCELLS}")
     lines += [f".include {path}" for path in extra]
     return "\n".join(lines) + "\n" + body.rstrip() + "\n.end\n"
+
+
+# ---------------------------------------------------------------- run slots
+# A bench that runs ngspice from several threads installs Slots over run,
+# so it never holds more than count cores. Runs named in urgent take a free
+# slot ahead of the others.
+
+class Slots:
+    def __init__(self, count, run, urgent=()):
+        self.free = count
+        self.waiting = 0
+        self.urgent = set(urgent)
+        self.change = threading.Condition()
+        self.inner = run
+
+    def run(self, name, *arguments, **options):
+        urgent = name in self.urgent
+        with self.change:
+            self.waiting += urgent
+            self.change.wait_for(lambda: self.free > 0 and (urgent or self.waiting == 0))
+            self.waiting -= urgent
+            self.free -= 1
+        try:
+            return self.inner(name, *arguments, **options)
+        finally:
+            with self.change:
+                self.free += 1
+                self.change.notify_all()
 
 
 # ---------------------------------------------------------------- plain decks

@@ -118,7 +118,7 @@ def test_slots_hold_runs_to_their_count_and_pass_results_back():
             running[0] -= 1
         return name, value
 
-    slots = loop.Slots(2, fake_run)
+    slots = loop.spicerun.Slots(2, fake_run, loop.URGENT)
     with ThreadPoolExecutor(max_workers=6) as pool:
         results = list(pool.map(lambda index: slots.run("settle" if index == 3 else f"band{index:02d}", index), range(6)))
     assert most[0] == 2

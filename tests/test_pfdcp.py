@@ -159,7 +159,7 @@ def test_slots_hold_at_most_count_runs():
             inside[0] -= 1
         return name
 
-    slots = pfdcp.Slots(2, fake_run)
+    slots = pfdcp.spicerun.Slots(2, fake_run)
     threads = [threading.Thread(target=slots.run, args=(f"run{index}",)) for index in range(5)]
     for thread in threads:
         thread.start()
