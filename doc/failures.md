@@ -164,7 +164,7 @@ The model bench read RUSAGE_CHILDREN around each block run in two threads, so a 
 
 ## 41 Pump tables dominated the model bench
 
-Every DC point of the pump falls back to gmin stepping, about 540 Newton iterations a point (model bench's pump deck at tt, schematic), and no solver option tried (itl2, gmin, rshunt, gear, gminsteps, KLU) made it faster. The model bench now measures code 11 and the trimmed code with its two neighbours, found by a trim-only run of the model before any pump table is read. That run first read a missing table, because it ran past the release of force with the detector on, and it now holds the detector off. noopiter, which was not among the options tried, later cut the model bench's pump and tap runs by 15 to 27 % and 22 % at tt with the same digits, and one pump code a deck cut the pfdcp bench's sweep by about 30 %.
+Every DC point of the pump falls back to gmin stepping, about 540 Newton iterations a point (model bench's pump deck at tt, schematic), and no solver option tried (itl2, gmin, rshunt, gear, gminsteps, KLU) made it faster. The model bench now measures code 11 and the trimmed code with its two neighbours, found by a trim-only run of the model before any pump table is read. That run first read a missing table, because it ran past the release of force with the detector on, and it now holds the detector off. noopiter, which was not among the options tried, later cut the model bench's pump and tap runs by 15 to 27 % and 22 % at tt with the same digits, and one pump code a deck cut the pfdcp bench's sweep by about 30 %. One DC sweep of the probe current a tap, in place of separate operating points, saved nothing, since both points still ran dynamic gmin stepping (model vtap deck at tt, schematic).
 
 ## 42 Bandwidth falls after cooling at ss
 
@@ -220,7 +220,7 @@ The offset search stepped by a secant through the two points of smallest charge,
 
 ## 55 Control-node capacitance read over part cycles
 
-The spur bench reads the capacitance at vctrl from the charge that a 20 mV control step draws, averaged over 6 ns windows of the source current. That current carries the oscillation at about 1 mA peak to peak against a charging current of a few microamperes, so a window that ends inside a cycle moved the reading by 15 to 20 % between nearby voltages (895, 912, 896 and 728 fF at 0.950, 0.953, 0.960 and 0.970 V in band 5 at tt, spur decks by hand, schematic). Both windows now run over whole cycles between the oscillator's rising crossings. At ss the bench reads 845 fF, -84.45 dBc and 2.12 ps of static phase (spur bench, schematic, commit b89ed0a) against -84.50 dBc and 2.11 ps before.
+The spur bench reads the capacitance at vctrl from the charge that a 20 mV control step draws, averaged over 6 ns windows of the source current. That current carries the oscillation at about 1 mA peak to peak against a charging current of a few microamperes, so a window that ends inside a cycle moved the reading by 15 to 20 % between nearby voltages (895, 912, 896 and 728 fF at 0.950, 0.953, 0.960 and 0.970 V in band 5 at tt, spur decks by hand, schematic). Both windows now run over whole cycles between the oscillator's rising crossings. At ss the bench reads 845 fF, -84.45 dBc and 2.12 ps of static phase (spur bench, schematic, commit b89ed0a) against -84.50 dBc and 2.11 ps before. The bench's tune and gain runs were not shortened: the tuned frequency still drifts by 0.07 (ss) to 0.19 MHz/ns (tt) at 20 to 40 ns while vreg settles, and 10 mV of lock voltage moves the ss static phase by 0.56 ps (spur decks by hand, schematic).
 
 ## 56 Probe scale carries the trapezoidal rule's dispersion
 
