@@ -64,6 +64,10 @@ MAX_RUNS     = 3          # ngspice processes of the bench at once
 
 URGENT = ("point", "vco_check", "settle")
 
+# The chain up to the end of the settling run also keeps the normal
+# priority against every other bench (spicerun.priority_runs).
+CRITICAL = ("supply", "point", "probe_bench", "vco_check", "settle")
+
 
 class Stages:
     """Wall time from the start and the bench's CPU so far, printed as each stage ends."""
@@ -376,6 +380,7 @@ def main():
     # The search walks down from --band at every corner, so its first three
     # sweeps run side by side. The model's block runs use them too.
     first = [band for band in range(options.band - 2, options.band + 1) if 0 <= band <= 15]
+    spicerun.priority_runs.update(CRITICAL + tuple(f"band{band:02d}" for band in first))
     with ThreadPoolExecutor(max_workers=len(first)) as pool:
         sweeps = {band: pool.submit(vco.band_curve, band, supply) for band in first}
         curves.update({band: job.result()[0] for band, job in sweeps.items()})

@@ -138,6 +138,21 @@ def plain(deck_name, name, values=None, stdcells=False, extra=(), tolerated=()):
     return run(name, set_params(text, values or {}), tolerated=tolerated)
 
 
+# ---------------------------------------------------------------- priority
+# signoff runs eight benches at once on shared cores, and the loop bench's
+# settling chain sets the end of the whole run. Runs named in priority_runs
+# keep the normal priority, and every other run gives way to them.
+
+BACKGROUND_NICE = 10
+priority_runs = set()
+
+
+def command(name, deck_file):
+    """ngspice's command line for one run, lowered in priority unless the run is named in priority_runs."""
+    line = ["ngspice", "-b", deck_file]
+    return line if name in priority_runs else ["nice", "-n", str(BACKGROUND_NICE)] + line
+
+
 def run(name, text, tolerated=()):
     """Run one deck in batch mode and return its printed figures and log.
 
@@ -152,7 +167,7 @@ def run(name, text, tolerated=()):
     log = folder / f"{name}.log"
     # The run's own CPU time comes from wait4 on its process, because the
     # children's total also counts runs that end meanwhile in other threads.
-    process = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, stdout=subprocess.PIPE,
+    process = subprocess.Popen(command(name, path.name), cwd=folder, stdout=subprocess.PIPE,
                                stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
     output = process.stdout.read().decode(errors="replace")
     process.stdout.close()

@@ -45,3 +45,12 @@ def test_numbers_read_with_prefix():
     assert spicerun.spice_number("13p") == pytest.approx(13e-12)
     with pytest.raises(ValueError):
         spicerun.spice_number("nan-ish")
+
+
+def test_runs_give_way_unless_named_for_priority(monkeypatch):
+    monkeypatch.setattr(spicerun, "priority_runs", {"settle"})
+    assert spicerun.command("settle", "settle.spice") == ["ngspice", "-b", "settle.spice"]
+    background = spicerun.command("check", "check.spice")
+    assert background[:3] == ["nice", "-n", str(spicerun.BACKGROUND_NICE)]
+    assert background[3:] == ["ngspice", "-b", "check.spice"]
+    assert spicerun.BACKGROUND_NICE > 0
