@@ -43,7 +43,7 @@ With the parameter AUTO_CAL = 1 the cold start runs from reset. With AUTO_CAL = 
 
 ## 3 Results
 
-The figures below come from the CI run of `signoff run signoff/pll.toml` on a clean clone of commit 17ac21a, one run per bench and corner, on schematics with estimated wire loads (no block is drawn yet). Single-bench runs (`signoff sim`) of the loop bench at tt on the same commit's loop code, and of the loop, pfdcp and spur (ss) benches on commits 0a8506f to cb4cc95, gave the same figures. Model rows are the C++ loop model fed by block simulations of the same bench at the corner. The loop rows come from the settling run of the loop bench, and the rows marked check from its ten-cycle transistor check.
+The figures below come from the CI run of `signoff run signoff/pll.toml` on a clean clone of commit 17ac21a (the runs on commits 31c0c27 and 85583e6 gave the same figures), one run per bench and corner, on schematics with estimated wire loads (no block is drawn yet). Single-bench runs (`signoff sim`) of the loop bench at tt on the same commit's loop code, and of the loop, pfdcp and spur (ss) benches on commits 0a8506f to cb4cc95, gave the same figures. Model rows are the C++ loop model fed by block simulations of the same bench at the corner. The loop rows come from the settling run of the loop bench, and the rows marked check from its ten-cycle transistor check.
 
 | Row | Limit | tt | ss | ff | Bench, run and view |
 |---|---|---|---|---|---|
@@ -99,7 +99,7 @@ and the unit tests, the model's tests, the logic tests and `signoff run` on ever
 
     make test
 
-A CI run takes about 28 minutes on 8 cores (a clean clone of commit 17ac21a with an empty HOME: 2 minutes of tests, 24 for the benches and 2 for the planted faults). signoff starts eight runs at a time in the order of the specification's rows, so the loop bench starts after the vco, supply and spur runs, about 9 minutes into the benches, and its three corners, 1100 to 1300 s of CPU each in that run, set the end. The benches took 9,400 s of CPU in all in that run (their cpu_s figures), against 15,500 in the one before (commit 8be0f35), and doc/failures.md (notes 49 to 55) gives what each change moved.
+A CI run takes 28 to 33 minutes on 8 cores, around the 30 minutes that the specification aims at. Three runs on clean clones with an empty HOME gave the same figures and took 1685 s (commit 17ac21a: 114 s of tests, 1418 s of benches, 133 s of faults), 2004 s (commit 31c0c27: 70, 1694 and 213 s) and 1882 s (commit 85583e6: 99, 1556 and 227 s). signoff starts eight runs at a time in the order of the specification's rows, so the loop bench starts after the vco, supply and spur runs, 9 to 11 minutes into the benches, and its three corners set the end. Since commit 85583e6 every ngspice run except the loop bench's chain up to the end of its settling run runs at nice 10, which cut the loop bench from 1104 to 1226 s of wall time to 884 to 1025 s, but the benches ahead of it ran slower in that run with the same work, so the time varies with the machine's load. The benches took 9,400 to 10,500 s of CPU in all (their cpu_s figures), against 15,500 in the run on commit 8be0f35, and doc/failures.md (notes 49 to 58) gives what each change moved.
 
 A single block bench runs with `make bench-NAME CORNER=tt` (NAME one of vco, div, pfdcp, regulator, supply, spur, loop, model, logic, tables). Every bench deck is a plain ngspice file in bench/, and `make hand-DECK` runs one with its default parameters at tt in build/hand/. `make loop-whole` runs the whole transistor loop at tt for an hour of CPU, `make loop-behavioural` the behavioural loop that fixed the loop dynamics before the transistor blocks were swapped in, and `make varactor-map` the varactor's Q and Cmax/Cmin against finger size at 4 GHz.
 

@@ -229,3 +229,7 @@ The settling run's fitted oscillator takes the band sweep scaled by a 26 ns prob
 ## 57 Loop rows included first did not move the loop bench
 
 The loop bench's own rows were put in a file that pll.toml included ahead of the locked limits, in the hope that signoff would start that bench first. In the CI run on commit 17ac21a signoff still started vco, supply and spur first and the loop bench about 9 minutes into the benches, so the order follows the specification's rows whatever the include order, and the rows went back into pll.toml. The run still ended within 28 minutes (README, section 4).
+
+## 58 CI time varied around 30 minutes
+
+Three CI runs of the same benches on clean clones took 1685, 2004 and 1882 s (commits 17ac21a, 31c0c27 and 85583e6), with identical figures. In the second the loop bench started two minutes earlier than in the first, but its settling runs took about 50 % more CPU time while every other bench ran beside them, and it ended at 33 minutes. Every ngspice run except the loop bench's chain up to the end of its settling run now runs at nice 10, which brought the loop bench from 1104 to 1226 s of wall time down to 884 to 1025 s in the third run. In that run the vco, supply and spur benches ahead of it took 10 to 20 % longer than before for the same CPU work, so the loop bench started later and the run still took 31 minutes. Open: CI is not yet held within 30 minutes (pending, ci_time).
