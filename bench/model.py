@@ -9,6 +9,7 @@ import re
 import resource
 import subprocess
 import sys
+import threading
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -32,8 +33,11 @@ TAP_V          = 0.40 + 3 / 7
 TARGET_HZ      = 4.0e9
 PFD_OFFSETS_PS = (0.0, 20.0)
 DIV_SETTLED    = 10e-9      # s, start of the divider readings; the deck stops at 26 ns
-FAR_CELSIUS    = (-40.0, 105.0)
+TEMPERATURES   = (-40.0, -6.0, 27.0, 66.0, 105.0)
+RAMPS          = ((27.0, -40.0), (27.0, 105.0), (-40.0, 105.0), (105.0, -40.0))
 RAMP_CYCLES    = 12500
+HOLD_CYCLES    = 250
+BANDWIDTH_MHZ  = (3.0, 5.0)
 
 
 # ---------------------------------------------------------------- log tables
@@ -403,18 +407,25 @@ def input_file(path, where, fit, pump_tables, pfd, tap_v, tap_r, start, delay, c
     Path(path).write_text("\n".join(lines) + "\n")
 
 
-# ---------------------------------------------------------------- temperature drift
-# The band that calibration chose is swept again on the same deck at the
-# middle and the far end of the ramp, with stand-in sources from the bias
-# and regulator at that temperature and the plateau shift of the corner.
-# pll_ctrl keeps its band while it runs, and the model refuses any other
-# band off the corner's temperature, so a band tracker in the logic would
-# need its neighbours added here.
+# ---------------------------------------------------------------- temperature ramps
+# Off the corner's temperature the bands are swept on the vco bench's deck
+# with stand-in sources from the bias and regulator at that temperature and
+# the plateau shift of the corner. At a start temperature every band that the
+# calibration visits is swept, found by running the trim until the model no
+# longer refuses a band. Along a ramp only the calibrated band runs, swept at
+# every one of TEMPERATURES inside the ramp. No curve off the corner's
+# temperature is derived.
 
-def drift_temperatures(celsius):
-    """Middle and far end of the ramp from the corner's temperature to the other extreme."""
-    far = max(FAR_CELSIUS, key=lambda end: abs(end - celsius))
-    return (celsius + far) / 2, far
+def ramp_name(start, end):
+    """Figure prefix of a ramp, with m for minus: drift_27_to_m40."""
+    text = lambda celsius: f"m{-celsius:g}" if celsius < 0 else f"{celsius:g}"
+    return f"drift_{text(start)}_to_{text(end)}"
+
+
+def ramp_temperatures(start, end):
+    """The measured temperatures that a ramp passes, ends included."""
+    low, high = sorted((start, end))
+    return [celsius for celsius in TEMPERATURES if low <= celsius <= high]
 
 
 def temperature_file(celsius):
@@ -424,42 +435,102 @@ def temperature_file(celsius):
     return path
 
 
-def drift_bands(band):
-    return [band]
+class TemperatureCurves:
+    """Band curves in Hz off the corner's temperature, swept on demand from two lanes."""
+
+    def __init__(self, shift):
+        self.shift = shift
+        self.curves = {}
+        self.cpu = 0.0
+        self._supplies = {}
+        self._lock = threading.Lock()
+        self._temperature_locks = {celsius: threading.Lock() for celsius in TEMPERATURES}
+
+    def has(self, celsius, band):
+        with self._lock:
+            return band in self.curves.get(celsius, {})
+
+    def snapshot(self):
+        with self._lock:
+            return {celsius: dict(found) for celsius, found in self.curves.items()}
+
+    def supply(self, celsius):
+        with self._temperature_locks[celsius]:
+            if celsius not in self._supplies:
+                supply, seconds = standin_supply([temperature_file(celsius)], f"_{celsius:g}C")
+                self._supplies[celsius] = supply
+                self._add(seconds)
+            return self._supplies[celsius]
+
+    def sweep(self, celsius, band):
+        if self.has(celsius, band):
+            return
+        supply = self.supply(celsius)
+        curve, seconds = band_curve(band, supply, [temperature_file(celsius)], f"_{celsius:g}C")
+        with self._lock:
+            self.curves.setdefault(celsius, {})[band] = [ghz * 1e9 + self.shift for _, ghz in curve]
+            self.cpu += seconds
+
+    def _add(self, seconds):
+        with self._lock:
+            self.cpu += seconds
 
 
-def drift_curves(band, shift):
-    """{celsius: {code: curve in Hz}} of the drift bands, and the CPU seconds."""
-    where = spicerun.corner()
+def missing_band(message):
+    """The band that the model refused for want of a curve, or None for any other failure."""
+    match = re.search(r"band (\d+) has no curve at", message)
+    return int(match.group(1)) if match else None
 
-    def at(celsius):
-        extra, suffix = [temperature_file(celsius)], f"_{celsius:g}C"
-        supply, cpu = standin_supply(extra, suffix)
-        found = {}
-        for code in drift_bands(band):
-            curve, seconds = band_curve(code, supply, extra, suffix)
-            cpu += seconds
-            found[code] = [ghz * 1e9 + shift for _, ghz in curve]
-        return found, cpu
 
-    temperatures = drift_temperatures(where["temp"])
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        runs = list(pool.map(at, temperatures))
-    curves = {celsius: found for celsius, (found, _) in zip(temperatures, runs)}
-    return curves, sum(cpu for _, cpu in runs)
+def search_bands(celsius, curves, trim):
+    """Sweep at celsius every band that the calibration visits; the trim's figures once it runs.
+
+    trim(celsius) returns the trim's figures, or the band that the model
+    refused, after writing the curves known so far.
+    """
+    for _ in range(len(BANDS) + 1):
+        found = trim(celsius)
+        if isinstance(found, dict):
+            return found
+        if curves.has(celsius, found):
+            raise spicerun.SimulationError(f"model refused band {found} at {celsius:g} C, which has a curve")
+        curves.sweep(celsius, found)
+    raise spicerun.SimulationError(f"calibration at {celsius:g} C still refused after every band")
 
 
 def drift_lines(where, curves):
-    """Input lines of the drift curves, in the order of the ramp."""
+    """Input lines of the curves off the corner's temperature, coldest first."""
     line = lambda name, values, unit: f"{name:<22} " + " ".join(f"{v:.7g}" for v in np.atleast_1d(values)) + f"  {unit}"
-    temperatures = list(curves)
-    bands = sorted(curves[temperatures[0]])
+    temperatures = sorted(celsius for celsius, found in curves.items() if found and celsius != where["temp"])
+    if not temperatures:
+        return []
     lines = [f"# band curves off the corner's temperature, schematic block runs of bench model at {where['name']}",
-             line("drift_temperature", temperatures, "C"),
-             line("drift_band", bands, "1")]
+             line("drift_temperature", temperatures, "C")]
     for index, celsius in enumerate(temperatures, 1):
+        bands = sorted(curves[celsius])
+        lines.append(line(f"drift_band_t{index}", bands, "1"))
         lines += [line(f"band_{code:02d}_t{index}", curves[celsius][code], "Hz") for code in bands]
     return lines
+
+
+def lowest(values):
+    """(ramp, value) of the lowest value in {ramp: value}."""
+    if not values:
+        raise ValueError("no values to choose from")
+    if not all(np.isfinite(value) for value in values.values()):
+        raise ValueError(f"a value is not finite: {values}")
+    name = min(values, key=lambda key: values[key])
+    return name, values[name]
+
+
+def worst_bandwidth(values, low=BANDWIDTH_MHZ[0], high=BANDWIDTH_MHZ[1]):
+    """(ramp, value) farthest outside low to high, or nearest an edge when every value is inside."""
+    if not values:
+        raise ValueError("no values to choose from")
+    if not all(np.isfinite(value) for value in values.values()):
+        raise ValueError(f"a value is not finite: {values}")
+    name = min(values, key=lambda key: min(values[key] - low, high - values[key]))
+    return name, values[name]
 
 
 # ---------------------------------------------------------------- model runs
@@ -557,6 +628,121 @@ def step_errors(text):
     return table[:, 1] * 1e-9, table[:, 2] * 1e-12
 
 
+def trim_at(binary, model_input, curves, celsius):
+    """The trim's figures at celsius on the curves known so far, or the band that the model refused."""
+    where = spicerun.corner()
+    path = where["dir"] / f"model_input_trim_{celsius:g}C.txt"
+    path.write_text(Path(model_input).read_text() + "\n".join(drift_lines(where, curves.snapshot())) + "\n")
+    result = subprocess.run([str(binary), "trim", str(path), "--celsius", f"{celsius:g}"],
+                            stdout=subprocess.PIPE, stderr=subprocess.PIPE, stdin=subprocess.DEVNULL)
+    message = result.stderr.decode(errors="replace")
+    if result.returncode == 0:
+        return spicerun.figures(result.stdout.decode())
+    band = missing_band(message)
+    if result.returncode == 1 and band is not None:
+        return band
+    raise spicerun.SimulationError(f"model trim at {celsius:g} C failed: {message}")
+
+
+def ramps(binary, model_input, blocks, figures):
+    """The four temperature ramps: sweeps, calibration at each start, the runs and their worst figures.
+
+    Each ramp calibrates and locks at its start temperature, then runs over
+    RAMP_CYCLES reference cycles (100 us), over 100 times the loop's
+    settling time, so the loop follows the drift quasi-statically.
+    """
+    where = spicerun.corner()
+    corner_c = where["temp"]
+    if corner_c not in TEMPERATURES:
+        raise spicerun.SimulationError(f"the corner's {corner_c:g} C is not one of {TEMPERATURES}")
+    curves = TemperatureCurves(blocks["osc"]["shift"])
+
+    # calibration at every start temperature
+    calibrated = {corner_c: (int(figures["band"]), int(figures["code"]))}
+    others = sorted({start for start, _ in RAMPS} - {corner_c})
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        trims = list(pool.map(lambda celsius: search_bands(
+            celsius, curves, lambda at: trim_at(binary, model_input, curves, at)), others))
+    for celsius, trimmed in zip(others, trims):
+        calibrated[celsius] = (int(trimmed["band"]), int(trimmed["code"]))
+    searched = curves.snapshot()
+
+    # the calibrated band at every temperature of its ramps
+    wanted = sorted({(calibrated[start][0], celsius) for start, end in RAMPS
+                     for celsius in ramp_temperatures(start, end) if celsius != corner_c})
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        list(pool.map(lambda item: curves.sweep(item[1], item[0]), wanted))
+
+    # pump tables of the codes trimmed off the corner's temperature
+    codes = sorted({code for _, code in calibrated.values()} - set(blocks["pump"][0]))
+    pump_cpu = 0.0
+    if codes:
+        (up, down), pump_cpu = pump(codes, lanes=2)
+        blocks["pump"][0].update(up)
+        blocks["pump"][1].update(down)
+        write_input(model_input, blocks)
+
+    for celsius in sorted(calibrated):
+        band, code = calibrated[celsius]
+        print(f"# calibration at {celsius:g} C: band {band}, code {code}")
+    found = curves.snapshot()
+    for celsius in sorted(found):
+        for_search = sorted(searched.get(celsius, {}))
+        print(f"# bands swept at {celsius:g} C: " + " ".join(map(str, sorted(found[celsius])))
+              + f" ({' '.join(map(str, for_search)) or 'none'} for the calibration's search), none derived")
+    ramp_bands = sorted({band for band, _ in calibrated.values()})
+    estimated = [band for band in ramp_bands if band not in blocks["osc"]["swept"]]
+    print(f"# ramp bands at the corner's {corner_c:g} C: " + " ".join(map(str, ramp_bands))
+          + (", of which " + " ".join(map(str, estimated)) + " from the bank's bits" if estimated else ", all swept"))
+    for band in ramp_bands:
+        at_tap = {celsius: np.interp(TAP_V, STEPS_V, found[celsius][band])
+                  for celsius in found if band in found[celsius]}
+        at_tap[corner_c] = np.interp(TAP_V, STEPS_V, blocks["osc"]["curves"][band])
+        print(f"# band {band} at the search tap: " + ", ".join(f"{celsius:g} C {f * 1e-9:.4f} GHz"
+                                                           for celsius, f in sorted(at_tap.items())))
+    spicerun.emit("drift_block_cpu_s", curves.cpu + pump_cpu)
+
+    # the ramps, two at a time
+    drift_input = where["dir"] / "model_input_drift.txt"
+    drift_input.write_text(Path(model_input).read_text() + "\n".join(drift_lines(where, found)) + "\n")
+    run = lambda ramp: run_model(binary, ["drift", str(drift_input), "--from-c", f"{ramp[0]:g}", "--to-c", f"{ramp[1]:g}",
+                                          "--ramp-cycles", str(RAMP_CYCLES), "--hold-cycles", str(HOLD_CYCLES)])
+    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        results = list(pool.map(run, RAMPS))
+    spicerun.emit("drift_model_cpu_s", resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before)
+
+    per_ramp = {}
+    for (start, end), (drifted, text) in zip(RAMPS, results):
+        name = ramp_name(start, end)
+        if drifted.get("drift_locked", 1) and int(drifted.get("drift_band", -1)) != calibrated[start][0]:
+            raise spicerun.SimulationError(f"{name} calibrated band {drifted.get('drift_band')}, "
+                                           f"the trim at {start:g} C band {calibrated[start][0]}")
+        print(f"# {name}: " + " ".join(line.lstrip("# ") for line in text.splitlines() if line.startswith("#")))
+        for key, value in drifted.items():
+            if not key.startswith("drift_"):
+                raise spicerun.SimulationError(f"model drift printed {key}")
+            spicerun.emit(name + key[len("drift"):], value)
+        per_ramp[name] = drifted
+    worst_figures(per_ramp)
+
+
+def worst_figures(per_ramp):
+    """drift_locked, drift_margin_v and drift_pm_deg as the lowest over the ramps, drift_bw_mhz as the worst placed."""
+    locked = {name: found.get("drift_locked", 0) for name, found in per_ramp.items()}
+    name, value = lowest(locked)
+    print(f"# drift_locked from {name}")
+    spicerun.emit("drift_locked", value)
+    for key, choose in (("drift_margin_v", lowest), ("drift_pm_deg", lowest), ("drift_bw_mhz", worst_bandwidth)):
+        missing = [name for name, found in per_ramp.items() if key not in found]
+        if missing:
+            print(f"# {key} not printed: no figure from " + " ".join(missing))
+            continue
+        name, value = choose({name: found[key] for name, found in per_ramp.items()})
+        print(f"# {key} from {name}")
+        spicerun.emit(key, value)
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--rtl", default=os.environ.get("RTL_DIR", str(ROOT / "rtl")), help="pll_ctrl folder")
@@ -604,30 +790,12 @@ def main():
         if f"bw{suffix}_mhz" in shifted:
             spicerun.emit(f"bw{suffix}_code_{label}_mhz", shifted[f"bw{suffix}_mhz"])
 
-    # ---------------------------------------------------------------- temperature drift
-    # Calibrated and locked at the corner's temperature, then ramped to the
-    # other extreme over RAMP_CYCLES reference cycles (100 us), over 100 times
-    # the loop's settling time, so the loop follows the drift quasi-statically.
+    # ---------------------------------------------------------------- temperature ramps
 
     if not figures.get("sequencer"):
         raise spicerun.SimulationError("the drift case needs pll_ctrl's calibration sequencer")
-    band = int(figures["band"])
-    curves, seconds = drift_curves(band, blocks["osc"]["shift"])
-    spicerun.emit("drift_block_cpu_s", seconds)
-    at_tap = {where["temp"]: np.interp(TAP_V, STEPS_V, blocks["osc"]["curves"][band])}
-    at_tap.update({celsius: np.interp(TAP_V, STEPS_V, curves[celsius][band]) for celsius in curves})
-    print(f"# band {band} at the search tap: " + ", ".join(f"{celsius:g} C {f * 1e-9:.4f} GHz"
-                                                       for celsius, f in sorted(at_tap.items())))
-    spicerun.emit("drift_tap_mhz", (max(at_tap.values()) - min(at_tap.values())) * 1e-6)
-
-    drift_input = where["dir"] / "model_input_drift.txt"
-    drift_input.write_text(model_input.read_text() + "\n".join(drift_lines(where, curves)) + "\n")
-    drifted, text = run_model(binary, ["drift", str(drift_input), "--ramp-cycles", str(RAMP_CYCLES)])
-    print("# model: " + " ".join(line.lstrip("# ") for line in text.splitlines() if line.startswith("#")))
-    for name, value in drifted.items():
-        spicerun.emit(name, value)
+    ramps(binary, model_input, blocks, figures)
     spicerun.emit("cpu_s", resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - started)
-
 
 if __name__ == "__main__":
     main()

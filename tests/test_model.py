@@ -227,15 +227,19 @@ def test_gain_check_both_ways(measured, true, passes):
 # ---------------------------------------------------------------- temperature drift
 
 def drift_case(shifts=((66, 10e6), (105, 25e6)), bands=(5, 6, 7)):
-    """The typed-in tt set with the bands around its lock band moved by a known step at each temperature."""
+    """The typed-in tt set with some bands moved by a known step at each temperature.
+
+    bands is one tuple for every temperature, or a tuple for each.
+    """
     text = PARAMETERS.read_text()
     curves = {line.split()[0]: [float(v) for v in line.split()[1:-1]]
               for line in text.splitlines() if line.startswith("band_")}
-    lines = ["temperature 27 C", "drift_temperature " + " ".join(str(c) for c, _ in shifts) + " C",
-             "drift_band " + " ".join(str(b) for b in bands) + " 1"]
-    for index, (_, shift) in enumerate(shifts, 1):
+    per_temperature = bands if isinstance(bands[0], tuple) else [bands] * len(shifts)
+    lines = ["temperature 27 C", "drift_temperature " + " ".join(str(c) for c, _ in shifts) + " C"]
+    for index, ((_, shift), listed) in enumerate(zip(shifts, per_temperature), 1):
+        lines.append(f"drift_band_t{index} " + " ".join(str(b) for b in listed) + " 1")
         lines += [f"band_{b:02d}_t{index} " + " ".join(f"{f + shift:.7g}" for f in curves[f"band_{b:02d}"]) + " Hz"
-                  for b in bands]
+                  for b in listed]
     return text + "\n".join(lines) + "\n"
 
 
@@ -246,7 +250,7 @@ def test_drift_ramp_follows_the_band(binary, tmp_path):
     assert result.returncode == 0, result.stderr.decode()
     figures = spicerun.figures(result.stdout.decode())
     assert figures["drift_locked"] == 1
-    assert figures["drift_to_c"] == 105
+    assert (figures["drift_from_c"], figures["drift_to_c"], figures["drift_end_c"]) == (27, 105, 105)
     assert figures["drift_band"] == 6
 
     # 25 MHz faster at 105 C, so the loop settles where the 27 C curve gives 3.975 GHz
@@ -255,6 +259,59 @@ def test_drift_ramp_follows_the_band(binary, tmp_path):
     assert figures["drift_vctrl_v"] == pytest.approx(np.interp(4e9 - 25e6, bands[6], grid), abs=5e-3)
     assert figures["drift_vctrl_v"] < figures["drift_start_v"]
     assert 3 < figures["drift_bw_mhz"] < 5
+
+
+ALL_BANDS = tuple(range(16))
+
+
+def test_drift_calibrates_at_its_start_temperature(binary, tmp_path):
+    # every band at -40 C, 20 MHz slower; bands 4 to 7 also at 66 and 105 C
+    path = tmp_path / "drift.txt"
+    path.write_text(drift_case(shifts=((-40, -20e6), (66, 10e6), (105, 25e6)),
+                               bands=(ALL_BANDS, (4, 5, 6, 7), (4, 5, 6, 7))))
+    trimmed = spicerun.figures(run(binary, "trim", path, "--celsius", -40).stdout.decode())
+    warm = spicerun.figures(run(binary, "trim", path).stdout.decode())
+    assert trimmed["trim_c"] == -40 and warm["trim_c"] == 27
+    assert trimmed["band"] == warm["band"] - 1
+    result = run(binary, "drift", path, "--from-c", -40, "--to-c", 105, "--ramp-cycles", 2500)
+    assert result.returncode == 0, result.stderr.decode()
+    figures = spicerun.figures(result.stdout.decode())
+    assert (figures["drift_from_c"], figures["drift_to_c"], figures["drift_locked"]) == (-40, 105, 1)
+    band = int(figures["drift_band"])
+    assert band == trimmed["band"]
+
+    # locked where the 27 C curve gives 4.02 GHz, ended where it gives 3.975 GHz
+    grid, bands, _ = logic.read_parameters(PARAMETERS)
+    assert figures["drift_start_v"] == pytest.approx(np.interp(4e9 + 20e6, bands[band], grid), abs=5e-3)
+    assert figures["drift_vctrl_v"] == pytest.approx(np.interp(4e9 - 25e6, bands[band], grid), abs=5e-3)
+    assert figures["drift_vctrl_high_v"] == pytest.approx(figures["drift_start_v"], abs=2e-3)
+
+
+def test_calibration_refuses_a_band_without_a_curve_at_its_temperature(binary, tmp_path):
+    path = tmp_path / "drift.txt"
+    path.write_text(drift_case(shifts=((-40, -20e6), (105, 25e6)), bands=((5, 6, 7), (6,))))
+    for arguments in (("trim", path, "--celsius", -40), ("drift", path, "--from-c", -40, "--to-c", 105)):
+        result = run(binary, *arguments)
+        assert result.returncode == 1
+        assert model.missing_band(result.stderr.decode()) == 8
+
+
+def test_calibration_off_every_measured_temperature_refuses_its_first_band(binary, tmp_path):
+    path = tmp_path / "drift.txt"
+    path.write_text(drift_case())
+    result = run(binary, "trim", path, "--celsius", -40)
+    assert result.returncode == 1
+    assert "has no curve at -40 C" in result.stderr.decode()
+    assert model.missing_band(result.stderr.decode()) is not None
+
+
+def test_drift_does_not_interpolate_across_a_missing_temperature(binary, tmp_path):
+    # band 6 at 105 C but not at 66 C, so the ramp stops on leaving 27 C
+    path = tmp_path / "drift.txt"
+    path.write_text(drift_case(bands=((5, 7), (6,))))
+    result = run(binary, "drift", path, "--to-c", 105, "--ramp-cycles", 2500)
+    assert result.returncode == 1
+    assert "band 6 has no curve at" in result.stderr.decode()
 
 
 def test_drift_beyond_the_band_loses_lock(binary, tmp_path):
@@ -270,7 +327,12 @@ def test_drift_beyond_the_band_loses_lock(binary, tmp_path):
     (lambda text: "\n".join(line for line in text.splitlines() if not line.startswith("band_07_t1")),
      "band_07_t1: missing"),
     (lambda text: text.replace("drift_temperature 66 105 C", "drift_temperature 27.5 105 C"), "differ by 1 C"),
-    (lambda text: text.replace("drift_band 5 6 7 1", "drift_band 5 6 6.5 1"), "whole"),
+    (lambda text: text.replace("drift_band_t1 5 6 7 1", "drift_band_t1 5 6 6.5 1"), "whole"),
+    (lambda text: text.replace("drift_band_t1 5 6 7 1", "drift_band_t1 5 6 6 1"), "given twice"),
+    (lambda text: text.replace("drift_band_t2 5 6 7 1", ""), "drift_band_t2: missing"),
+    (lambda text: text.replace("drift_band_t2 5 6 7 1", "drift_band_t2 5 6 7 1\ndrift_band_t3 6 1"),
+     "more band lists"),
+    (lambda text: text.replace("drift_band_t1 5 6 7 1", "drift_band 5 6 7 1"), "replaced by drift_band_tK"),
     (lambda text: text.replace("drift_temperature 66 105 C", ""), "without drift_temperature"),
     (lambda text: text.replace("temperature 27 C", ""), "temperature: missing"),
 ])
@@ -278,6 +340,21 @@ def test_garbled_drift_input_is_refused(binary, tmp_path, change, message):
     path = tmp_path / "drift.txt"
     path.write_text(change(drift_case()))
     result = run(binary, "drift", path)
+    assert result.returncode == 2
+    assert message in result.stderr.decode()
+
+
+@pytest.mark.parametrize("arguments, message", [
+    (("drift", "--from-c", -40), "outside the measured"),
+    (("drift", "--to-c", 120), "outside the measured"),
+    (("drift", "--from-c", 66, "--to-c", 66.5), "differ by 1 C"),
+    (("trim", "--celsius", 200), "outside -60 to 150 C"),
+    (("drift", "--to-c", "1o5"), "is not a number"),
+])
+def test_ramp_ends_outside_the_curves_are_refused(binary, tmp_path, arguments, message):
+    path = tmp_path / "drift.txt"
+    path.write_text(drift_case())
+    result = run(binary, arguments[0], path, *arguments[1:])
     assert result.returncode == 2
     assert message in result.stderr.decode()
 
@@ -290,9 +367,164 @@ def test_drift_needs_curves_of_the_running_band(binary, tmp_path):
     assert "band 6 has no curve" in result.stderr.decode()
 
 
-@pytest.mark.parametrize("celsius, expected", [(27, (66, 105)), (105, (32.5, -40)), (-40, (32.5, 105))])
-def test_drift_runs_to_the_far_extreme(celsius, expected):
-    assert model.drift_temperatures(celsius) == expected
+# ---------------------------------------------------------------- temperature ramps in the bench
+
+@pytest.mark.parametrize("start, end, name", [
+    (27, -40, "drift_27_to_m40"), (27, 105, "drift_27_to_105"), (-40, 105, "drift_m40_to_105"),
+    (105, -40, "drift_105_to_m40"), (-6.5, 66, "drift_m6.5_to_66"),
+])
+def test_ramp_names(start, end, name):
+    assert model.ramp_name(start, end) == name
+
+
+def test_every_ramp_has_a_distinct_name():
+    assert len({model.ramp_name(*ramp) for ramp in model.RAMPS}) == len(model.RAMPS) == 4
+
+
+@pytest.mark.parametrize("start, end, passed", [
+    (27, -40, [-40, -6, 27]), (27, 105, [27, 66, 105]), (105, -40, list(model.TEMPERATURES)),
+])
+def test_ramp_temperatures(start, end, passed):
+    assert model.ramp_temperatures(start, end) == passed
+
+
+def test_every_start_and_end_is_a_measured_temperature():
+    for start, end in model.RAMPS:
+        assert start in model.TEMPERATURES and end in model.TEMPERATURES
+    assert {-40.0, 27.0, 105.0} <= set(model.TEMPERATURES)
+
+
+@pytest.mark.parametrize("message, band", [
+    ("pllmodel: band 8 has no curve at -40 C\n", 8),
+    ("pllmodel: band 12 has no curve at 105 C\n", 12),
+    ("pllmodel: pump code 6 has no table\n", None),
+    ("", None),
+])
+def test_missing_band_read_from_the_refusal(message, band):
+    assert model.missing_band(message) == band
+
+
+class FakeCurves:
+    def __init__(self):
+        self.swept = []
+
+    def has(self, celsius, band):
+        return (celsius, band) in self.swept
+
+    def sweep(self, celsius, band):
+        self.swept.append((celsius, band))
+
+
+def test_search_sweeps_each_refused_band_once():
+    curves = FakeCurves()
+    path = [8, 4, 6, 5]
+
+    def trim(celsius):
+        missing = [band for band in path if (celsius, band) not in curves.swept]
+        return missing[0] if missing else {"band": 5, "code": 3}
+
+    assert model.search_bands(-40, curves, trim) == {"band": 5, "code": 3}
+    assert curves.swept == [(-40, band) for band in path]
+
+
+def test_search_fails_when_a_swept_band_is_refused_again():
+    curves = FakeCurves()
+    with pytest.raises(spicerun.SimulationError):
+        model.search_bands(105, curves, lambda celsius: 8)
+
+
+def test_search_gives_up_after_every_band():
+    curves = FakeCurves()
+    refused = iter(range(100))
+    with pytest.raises(spicerun.SimulationError):
+        model.search_bands(105, curves, lambda celsius: next(refused))
+    assert len(curves.swept) == len(model.BANDS) + 1
+
+
+def test_drift_lines_read_back_by_the_model(binary, tmp_path):
+    where = {"name": "tt", "temp": 27.0}
+    grid, bands, _ = logic.read_parameters(PARAMETERS)
+    curves = {-40.0: {code: list(np.array(bands[code]) - 20e6) for code in range(16)},
+              105.0: {5: list(np.array(bands[5]) + 25e6)}, 66.0: {5: list(np.array(bands[5]) + 10e6)}, 27.0: {}}
+    lines = model.drift_lines(where, curves)
+    assert [line.split()[:4] for line in lines if line.startswith("drift_temperature")] == [
+        ["drift_temperature", "-40", "66", "105"]]
+    assert any(line.split()[:3] == ["drift_band_t3", "5", "1"] for line in lines)
+    path = tmp_path / "drift.txt"
+    path.write_text("temperature 27 C\n" + PARAMETERS.read_text() + "\n".join(lines) + "\n")
+    result = run(binary, "drift", path, "--from-c", -40, "--to-c", 105, "--ramp-cycles", 2500)
+    assert result.returncode == 0, result.stderr.decode()
+    figures = spicerun.figures(result.stdout.decode())
+    assert figures["drift_band"] == 5
+    assert figures["drift_vctrl_v"] == pytest.approx(np.interp(4e9 - 25e6, bands[5], grid), abs=5e-3)
+
+
+def test_drift_lines_leave_out_the_corner_and_empty_temperatures():
+    where = {"name": "ss", "temp": 105.0}
+    lines = model.drift_lines(where, {105.0: {5: [4e9] * 3}, 66.0: {}, 27.0: {5: [4e9] * 3}})
+    assert [line.split()[1] for line in lines if line.startswith("drift_temperature")] == ["27"]
+    assert model.drift_lines(where, {105.0: {5: [4e9] * 3}}) == []
+
+
+# ---------------------------------------------------------------- worst over the ramps
+
+@pytest.mark.parametrize("values, expected", [
+    ({"a": 0.30, "b": 0.12}, ("b", 0.12)),
+    ({"a": 0.12, "b": 0.30}, ("a", 0.12)),
+    ({"a": 1, "b": 0, "c": 1}, ("b", 0)),
+    ({"a": -0.02, "b": 0.4}, ("a", -0.02)),
+])
+def test_lowest_in_both_orders(values, expected):
+    assert model.lowest(values) == expected
+
+
+@pytest.mark.parametrize("values, expected", [
+    ({"a": 3.6, "b": 3.1}, ("b", 3.1)),
+    ({"a": 3.1, "b": 3.6}, ("a", 3.1)),
+    ({"a": 4.8, "b": 3.3}, ("a", 4.8)),
+    ({"a": 3.3, "b": 4.8}, ("b", 4.8)),
+    ({"a": 2.9, "b": 5.05}, ("a", 2.9)),
+    ({"a": 5.05, "b": 2.9}, ("b", 2.9)),
+    ({"a": 2.95, "b": 5.2}, ("b", 5.2)),
+    ({"a": 4.0, "b": 2.87, "c": 3.38}, ("b", 2.87)),
+])
+def test_worst_bandwidth_in_both_orders(values, expected):
+    assert model.worst_bandwidth(values) == expected
+
+
+@pytest.mark.parametrize("choose", [model.lowest, model.worst_bandwidth])
+def test_worst_refuses_nothing_or_not_a_number(choose):
+    with pytest.raises(ValueError):
+        choose({})
+    with pytest.raises(ValueError):
+        choose({"a": 3.5, "b": float("nan")})
+
+
+def ramp_figures(locked=1, margin=0.3, pm=62.0, bw=3.8):
+    found = {"drift_locked": locked, "drift_margin_v": margin}
+    if locked:
+        found.update(drift_pm_deg=pm, drift_bw_mhz=bw)
+    return found
+
+
+def test_worst_figures_name_the_ramp(capsys):
+    model.worst_figures({"drift_27_to_m40": ramp_figures(margin=0.4, pm=60.0, bw=3.9),
+                         "drift_27_to_105": ramp_figures(margin=0.2, pm=64.0, bw=2.87),
+                         "drift_m40_to_105": ramp_figures(margin=0.3, pm=66.0, bw=4.1)})
+    out = capsys.readouterr().out
+    figures = spicerun.figures(out)
+    assert figures == {"drift_locked": 1, "drift_margin_v": 0.2, "drift_pm_deg": 60.0, "drift_bw_mhz": 2.87}
+    assert "# drift_bw_mhz from drift_27_to_105" in out
+    assert "# drift_pm_deg from drift_27_to_m40" in out
+
+
+def test_worst_figures_leave_out_what_a_lost_ramp_cannot_give(capsys):
+    model.worst_figures({"drift_27_to_m40": ramp_figures(), "drift_105_to_m40": ramp_figures(locked=0, margin=0.1)})
+    out = capsys.readouterr().out
+    figures = spicerun.figures(out)
+    assert figures["drift_locked"] == 0 and figures["drift_margin_v"] == 0.1
+    assert "drift_bw_mhz" not in figures and "drift_pm_deg" not in figures
+    assert "no figure from drift_105_to_m40" in out
 
 
 def test_swept_points_refuse_a_missing_or_moved_point():

@@ -98,11 +98,13 @@ struct LoopParameters {
     }
 
 private:
-    // Optional: curves of a few bands at other temperatures, for the drift ramp.
+    // Optional: curves of some bands at other temperatures, a list of bands for each.
     static void read_drift(const Input &input, Oscillator &osc) {
         if (input.has("temperature")) osc.celsius = input.value("temperature", "C", -60, 150);
+        if (input.has("drift_band"))
+            throw InputError("drift_band: replaced by drift_band_tK, the bands at each drift temperature");
         if (!input.has("drift_temperature")) {
-            if (input.has("drift_band")) throw InputError("drift_band: given without drift_temperature");
+            if (input.has("drift_band_t1")) throw InputError("drift_band_t1: given without drift_temperature");
             return;
         }
         if (!input.has("temperature")) throw InputError("temperature: missing, drift curves need it");
@@ -113,22 +115,21 @@ private:
         for (size_t k = 1; k < all.size(); ++k)
             if (!(all[k] - all[k - 1] >= 1)) throw InputError("drift_temperature: temperatures must differ by 1 C or more");
 
-        for (double band : input.values("drift_band", "1", 0, 15)) {
-            if (band != std::floor(band)) throw InputError("drift_band: band numbers must be whole");
-            if (std::count(osc.drift_bands.begin(), osc.drift_bands.end(), int(band)))
-                throw InputError("drift_band: a band given twice");
-            osc.drift_bands.push_back(int(band));
-        }
         for (size_t t = 0; t < osc.drift_celsius.size(); ++t) {
             osc.drift.emplace_back();
-            for (int band : osc.drift_bands) {
+            std::string list = "drift_band_t" + std::to_string(t + 1);
+            for (double band : input.values(list, "1", 0, 15)) {
+                if (band != std::floor(band)) throw InputError(list + ": band numbers must be whole");
+                if (osc.drift.back().count(int(band))) throw InputError(list + ": a band given twice");
                 char name[32];
-                std::snprintf(name, sizeof name, "band_%02d_t%zu", band, t + 1);
+                std::snprintf(name, sizeof name, "band_%02d_t%zu", int(band), t + 1);
                 auto curve = input.values(name, "Hz", 1e9, 10e9, osc.grid.size());
                 check_rising(name, curve);
-                osc.drift.back().push_back(curve);
+                osc.drift.back()[int(band)] = curve;
             }
         }
+        std::string extra = "drift_band_t" + std::to_string(osc.drift_celsius.size() + 1);
+        if (input.has(extra)) throw InputError(extra + ": more band lists than drift temperatures");
     }
 
     static void check_rising(const std::string &name, const std::vector<double> &values) {

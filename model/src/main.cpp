@@ -22,8 +22,8 @@ const char *USAGE =
     "                 [--write-us T --write-addr A --write-data D] [--start-phase C] [--code-offset K]\n"
     "                 [--no-bandwidth 1]\n"
     "       pllmodel step INPUT --band B --code C --vctrl V [--lead-ps P] [--cycles N]\n"
-    "       pllmodel drift INPUT [--settle-cycles N] [--ramp-cycles N] [--hold-cycles N]\n"
-    "       pllmodel trim INPUT\n";
+    "       pllmodel drift INPUT [--from-c T] [--to-c T] [--settle-cycles N] [--ramp-cycles N] [--hold-cycles N]\n"
+    "       pllmodel trim INPUT [--celsius T]\n";
 
 struct Options {
     std::string mode, input;
@@ -54,6 +54,15 @@ Options parse(int argc, char **argv) {
 
 void emit(const char *name, double value) { std::printf("%s = %.6g\n", name, value); }
 
+// ---------------------------------------------------------------- temperature
+
+void check_temperature(const Oscillator &curves, double celsius, const std::string &what) {
+    auto order = curves.measured();
+    if (!(celsius >= order.front().first && celsius <= order.back().first))
+        throw InputError(what + " " + celsius_text(celsius) + " outside the measured " + celsius_text(order.front().first) +
+                         " to " + celsius_text(order.back().first));
+}
+
 // ---------------------------------------------------------------- band curve changes
 
 void reshape(LoopParameters &p, const Options &options) {
@@ -70,8 +79,8 @@ void reshape(LoopParameters &p, const Options &options) {
     for (auto &curve : osc.bands)
         for (double &f : curve) f += shift;
     for (auto &set : osc.drift)
-        for (auto &curve : set)
-            for (double &f : curve) f += shift;
+        for (auto &entry : set)
+            for (double &f : entry.second) f += shift;
     osc.held = options.get("hold-hz", 0);
     osc.prepare();
 }
@@ -149,15 +158,20 @@ int cold_start(LoopParameters p, const Options &options) {
 // pump carries no current before then and its tables are not read. It is
 // held off after the release too, since the run stops there.
 
-int trim(LoopParameters p) {
+int trim(LoopParameters p, const Options &options) {
     Scenario scenario;
     scenario.detector_held = true;
     VerilatedControl control;
     if (!control.sequencer()) throw InputError("trim: pll_ctrl has no calibration sequencer");
+    // Off the measured temperatures every band is refused when first selected.
+    double celsius = options.get("celsius", p.oscillator.celsius);
+    if (!(celsius >= -60 && celsius <= 150)) throw InputError("trim: --celsius outside -60 to 150 C");
     Loop loop(p, scenario, control);
+    loop.oscillator.set_temperature(celsius);
     while (loop.time < scenario.stop && !loop.out.pfd_en && !loop.out.cal_fail) loop.run_until(loop.time + 50e-9);
     if (!loop.out.pfd_en && !loop.out.cal_fail) throw std::runtime_error("trim: calibration did not end");
     emit("trim_us", loop.time * 1e6);
+    emit("trim_c", celsius);
     emit("cal_fail", loop.out.cal_fail);
     emit("band", loop.out.band);
     emit("code", loop.out.icp_code);
@@ -165,16 +179,20 @@ int trim(LoopParameters p) {
 }
 
 // ---------------------------------------------------------------- temperature drift after lock
-// Cold start and lock at the corner's temperature, then a linear ramp to the
-// drift temperature farthest from it, a hold there, and the loop's figures
-// at the far end. The band curves follow the ramp at every reference edge.
+// Cold start and lock at the start temperature, then a linear ramp to the end
+// temperature, a hold there, and the loop's figures at the end. The band
+// curves follow the ramp at every reference edge.
 
 int temperature_drift(LoopParameters p, const Options &options) {
     Oscillator &curves = p.oscillator;
     if (curves.drift_celsius.empty()) throw InputError("drift: the input has no drift_temperature");
-    double from = curves.celsius;
-    double to = *std::max_element(curves.drift_celsius.begin(), curves.drift_celsius.end(),
-                                  [&](double a, double b) { return std::fabs(a - from) < std::fabs(b - from); });
+    double from = options.get("from-c", curves.celsius);
+    double farthest = *std::max_element(curves.drift_celsius.begin(), curves.drift_celsius.end(),
+                                        [&](double a, double b) { return std::fabs(a - from) < std::fabs(b - from); });
+    double to = options.get("to-c", farthest);
+    check_temperature(curves, from, "drift: --from-c");
+    check_temperature(curves, to, "drift: --to-c");
+    if (!(std::fabs(to - from) >= 1)) throw InputError("drift: --from-c and --to-c must differ by 1 C or more");
     for (const char *name : {"settle-cycles", "ramp-cycles", "hold-cycles"})
         if (options.has(name) && !(options.get(name, 0) >= 1)) throw InputError(std::string("drift: --") + name + " below 1");
     long settle = long(options.get("settle-cycles", 250));
@@ -185,13 +203,17 @@ int temperature_drift(LoopParameters p, const Options &options) {
     VerilatedControl control;
     Loop loop(p, scenario, control);
     if (!control.sequencer()) throw InputError("drift: pll_ctrl has no calibration sequencer");
+    loop.oscillator.set_temperature(from);
     while (loop.time < scenario.stop && loop.lock_time < 0) loop.run_until(loop.time + 1e-6);
+    emit("drift_from_c", from);
+    emit("drift_to_c", to);
     if (loop.lock_time < 0) {
         emit("drift_locked", 0);
         std::printf("# drift: no lock at %g C before the ramp\n", from);
         return 0;
     }
     loop.run_until(loop.time + settle * loop.period());
+    emit("drift_cal_kvco_mhz_per_v", loop.read_register(8));
 
     // ramp, then hold
     double start = loop.time, length = ramp * loop.period();
@@ -201,6 +223,7 @@ int temperature_drift(LoopParameters p, const Options &options) {
     int losses = loop.lock_losses;
     size_t first = loop.ref_rises.size();
     double start_v = loop.filter.vctrl;
+    double start_gain = loop.oscillator.gain(loop.out.band, start_v);
     loop.on_reference = [&](Loop &running) {
         double share = std::clamp((running.time - start) / length, 0.0, 1.0);
         running.oscillator.set_temperature(from + share * (to - from));
@@ -216,14 +239,15 @@ int temperature_drift(LoopParameters p, const Options &options) {
     for (double e : errors) worst = std::max(worst, std::fabs(e));
 
     std::printf("# drift: locked at %g C, ramped to %g C over %ld reference cycles, held %ld; band curves "
-                "interpolated in temperature, other blocks at the corner's temperature\n", from, to, ramp, hold);
+                "interpolated in temperature, other blocks at the corner's temperature (%g C)\n",
+                from, to, ramp, hold, curves.celsius);
     emit("drift_locked", held);
     emit("drift_lock_losses", loop.lock_losses - losses);
-    emit("drift_from_c", from);
-    emit("drift_to_c", loop.oscillator.temperature());
+    emit("drift_end_c", loop.oscillator.temperature());
     emit("drift_band", loop.out.band);
     emit("drift_code", loop.out.icp_code);
     emit("drift_start_v", start_v);
+    emit("drift_start_kvco_mhz_per_v", start_gain * 1e-6);
     emit("drift_vctrl_v", loop.filter.vctrl);
     emit("drift_vctrl_low_v", low);
     emit("drift_vctrl_high_v", high);
@@ -280,7 +304,7 @@ int main(int argc, char **argv) {
         LoopParameters parameters = LoopParameters::from(Input::read(options.input));
         if (options.mode == "coldstart") return cold_start(parameters, options);
         if (options.mode == "drift") return temperature_drift(parameters, options);
-        if (options.mode == "trim") return trim(parameters);
+        if (options.mode == "trim") return trim(parameters, options);
         return phase_step(parameters, options);
     } catch (const InputError &error) {
         std::fprintf(stderr, "pllmodel: %s\n", error.what());

@@ -6,11 +6,19 @@
 
 #include <algorithm>
 #include <cmath>
+#include <cstdio>
+#include <map>
 #include <stdexcept>
 #include <string>
 #include <vector>
 
 // ---------------------------------------------------------------- temperature
+
+inline std::string celsius_text(double celsius) {
+    char text[32];
+    std::snprintf(text, sizeof text, "%g C", celsius);
+    return text;
+}
 
 // Curve at celsius, linear in temperature between the two measured
 // temperatures around it. Temperatures must rise; outside their span fails.
@@ -38,9 +46,10 @@ inline std::vector<double> curve_at_temperature(const std::vector<double> &tempe
 // points, so the tuning gain K = df/dv is continuous. Outside the grid the
 // end slope carries on. The phase, in oscillator cycles, is the integral of f.
 //
-// bands hold every band at the corner's temperature. The drift bands also
-// have curves at the drift temperatures, and away from the corner's
-// temperature only they can run.
+// bands hold every band at the corner's temperature, and drift holds some
+// bands at other temperatures. Between two neighbouring measured
+// temperatures a band runs only when it has curves at both, so a band is
+// never interpolated across a measured temperature that it lacks.
 class Oscillator {
 public:
     std::vector<double> grid;                  // V
@@ -49,10 +58,9 @@ public:
     double phase = 0;                          // cycles
     bool running = false;
 
-    double celsius = 27;                                   // temperature of bands
-    std::vector<double> drift_celsius;                     // other temperatures
-    std::vector<int> drift_bands;
-    std::vector<std::vector<std::vector<double>>> drift;   // [temperature][drift band][point], Hz
+    double celsius = 27;                                     // temperature of bands
+    std::vector<double> drift_celsius;                       // other temperatures
+    std::vector<std::map<int, std::vector<double>>> drift;   // [temperature] band -> curve, Hz
 
     void prepare() {
         active_ = bands;
@@ -62,30 +70,45 @@ public:
         now_ = celsius;
     }
 
-    // Band curves at a temperature on the drift ramp; bands without drift curves become unusable.
+    // Measured temperatures, rising, with the index into drift (-1 for the corner's)
+    std::vector<std::pair<double, int>> measured() const {
+        std::vector<std::pair<double, int>> order{{celsius, -1}};
+        for (size_t k = 0; k < drift_celsius.size(); ++k) order.push_back({drift_celsius[k], int(k)});
+        std::sort(order.begin(), order.end());
+        return order;
+    }
+
+    // Band curves at a temperature; outside the measured span no band runs
     void set_temperature(double at) {
+        const double slack = 1e-9;
         if (at == now_) return;
-        if (at == celsius) {
+        if (std::fabs(at - celsius) <= slack) {
             prepare();
             return;
         }
-        std::vector<std::pair<double, size_t>> order{{celsius, 0}};
-        for (size_t k = 0; k < drift_celsius.size(); ++k) order.push_back({drift_celsius[k], k + 1});
-        std::sort(order.begin(), order.end());
-        std::vector<double> temperatures;
-        for (auto &entry : order) temperatures.push_back(entry.first);
-
+        auto order = measured();
         usable_.assign(bands.size(), false);
-        for (size_t index = 0; index < drift_bands.size(); ++index) {
-            int b = drift_bands[index];
-            std::vector<std::vector<double>> curves;
-            for (auto &entry : order) curves.push_back(entry.second ? drift[entry.second - 1][index] : bands[b]);
-            active_[b] = curve_at_temperature(temperatures, curves, at);
+        now_ = at;
+        if (!(at >= order.front().first - slack && at <= order.back().first + slack)) return;
+        size_t k = 1;
+        while (k + 1 < order.size() && order[k].first < at - slack) ++k;
+        bool exact_low = std::fabs(at - order[k - 1].first) <= slack;
+        bool exact_high = std::fabs(at - order[k].first) <= slack;
+
+        for (size_t b = 0; b < bands.size(); ++b) {
+            const std::vector<double> *low = curve(order[k - 1].second, b);
+            const std::vector<double> *high = curve(order[k].second, b);
+            if (exact_low && low) active_[b] = *low;
+            else if (exact_high && high) active_[b] = *high;
+            else if (!exact_low && !exact_high && low && high)
+                active_[b] = curve_at_temperature({order[k - 1].first, order[k].first}, {*low, *high}, at);
+            else continue;
             slopes_[b] = monotone_slopes(active_[b]);
             usable_[b] = true;
         }
-        now_ = at;
     }
+
+    bool usable(int band) const { return band >= 0 && size_t(band) < usable_.size() && usable_[band]; }
 
     double temperature() const { return now_; }
 
@@ -93,7 +116,7 @@ public:
         if (held > 0) return held;
         int b = std::clamp(band, 0, int(bands.size()) - 1);
         if (!usable_[b])
-            throw std::runtime_error("band " + std::to_string(b) + " has no curve at " + std::to_string(now_) + " C");
+            throw std::runtime_error("band " + std::to_string(b) + " has no curve at " + celsius_text(now_));
         const std::vector<double> &f = active_[b];
         const std::vector<double> &m = slopes_[b];
         if (v <= grid.front()) return f.front() + m.front() * (v - grid.front());
@@ -124,6 +147,13 @@ public:
 
 private:
     std::vector<std::vector<double>> active_, slopes_;
+
+    const std::vector<double> *curve(int index, size_t band) const {
+        if (index < 0) return &bands[band];
+        auto found = drift[index].find(int(band));
+        return found == drift[index].end() ? nullptr : &found->second;
+    }
+
     std::vector<bool> usable_;
     double now_ = 27;
 

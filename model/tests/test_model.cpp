@@ -200,8 +200,7 @@ int main() {
     LoopParameters warm = synthetic();
     warm.oscillator.celsius = 105;
     warm.oscillator.drift_celsius = {-40};
-    warm.oscillator.drift_bands = {6};
-    warm.oscillator.drift = {{{4.3e9 - 55e6, 4.3e9, 4.3e9 + 55e6}}};
+    warm.oscillator.drift = {{{6, {4.3e9 - 55e6, 4.3e9, 4.3e9 + 55e6}}}};
     warm.oscillator.prepare();
     warm.oscillator.set_temperature(32.5);
     near(warm.oscillator.frequency(6, 0.9), 4.15e9, 1, "band 6 at 0.9 V halfway down the ramp, Hz");
@@ -214,6 +213,45 @@ int main() {
     check(unusable, "a band without drift curves cannot run off the corner's temperature");
     warm.oscillator.set_temperature(105);
     near(warm.oscillator.frequency(5, 0.9), 4.04e9, 1, "every band usable back at the corner's temperature, Hz");
+
+    // Corner at 27 C. Band 5 is also given at -40 C, band 6 at -40, 66 and
+    // 105 C, and band 7 at 105 C alone, each 10 MHz a measured step from 27 C.
+    LoopParameters ramps = synthetic();
+    Oscillator &osc = ramps.oscillator;
+    osc.celsius = 27;
+    osc.drift_celsius = {66, -40, 105};
+    auto moved = [&](int band, double step) {
+        std::vector<double> curve = osc.bands[band];
+        for (double &f : curve) f += step;
+        return curve;
+    };
+    osc.drift = {{{6, moved(6, -10e6)}}, {{5, moved(5, 10e6)}, {6, moved(6, 10e6)}}, {{6, moved(6, -20e6)}, {7, moved(7, -20e6)}}};
+    osc.prepare();
+    osc.set_temperature(46.5);
+    near(osc.frequency(6, 0.9), 4e9 - 5e6, 1, "band 6 halfway from 27 to 66 C, Hz");
+    check(osc.usable(6) && !osc.usable(5) && !osc.usable(7), "between 27 and 66 C only band 6 runs");
+    osc.set_temperature(85.5);
+    near(osc.frequency(6, 0.9), 4e9 - 15e6, 1, "band 6 halfway from 66 to 105 C, Hz");
+    check(!osc.usable(7), "band 7 is not interpolated across 66 C, which it lacks");
+    osc.set_temperature(105);
+    check(osc.usable(6) && osc.usable(7) && !osc.usable(5), "at 105 C bands 6 and 7 run");
+    near(osc.frequency(7, 0.9), 3.96e9 - 20e6, 1, "band 7 at 105 C, Hz");
+    osc.set_temperature(-6.5);
+    near(osc.frequency(5, 0.9), 4.04e9 + 5e6, 1, "band 5 halfway from -40 to 27 C, Hz");
+    check(osc.usable(5) && osc.usable(6) && !osc.usable(7), "between -40 and 27 C bands 5 and 6 run");
+    osc.set_temperature(-40);
+    near(osc.frequency(6, 0.9), 4e9 + 10e6, 1, "band 6 at -40 C, Hz");
+    osc.set_temperature(110);
+    check(!osc.usable(6) && !osc.usable(0), "no band runs beyond the measured span");
+    bool beyond = false;
+    try {
+        osc.frequency(6, 0.9);
+    } catch (const std::runtime_error &) {
+        beyond = true;
+    }
+    check(beyond, "band 6 refused at 110 C");
+    osc.set_temperature(27);
+    check(osc.usable(0) && osc.usable(15), "every band runs at the corner's temperature");
 
     // ---------------------------------------------------------------- input file
 
