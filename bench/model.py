@@ -513,6 +513,18 @@ def drift_lines(where, curves):
     return lines
 
 
+def replaced_bands(text, curves):
+    """Input text with the band_NN lines of the given bands at the corner's temperature replaced."""
+    lines = text.splitlines()
+    for band, curve in curves.items():
+        name = f"band_{band:02d}"
+        index = [k for k, line in enumerate(lines) if line.split()[:1] == [name]]
+        if len(index) != 1:
+            raise spicerun.SimulationError(f"model input holds {len(index)} {name} lines")
+        lines[index[0]] = f"{name:<22} " + " ".join(f"{f:.7g}" for f in curve) + "  Hz"
+    return "\n".join(lines) + "\n"
+
+
 def lowest(values):
     """(ramp, value) of the lowest value in {ramp: value}."""
     if not values:
@@ -667,9 +679,14 @@ def ramps(binary, model_input, blocks, figures):
         calibrated[celsius] = (int(trimmed["band"]), int(trimmed["code"]))
     searched = curves.snapshot()
 
-    # the calibrated band at every temperature of its ramps
+    # The calibrated band at every temperature of its ramps. A ramp band that
+    # the corner's curves only estimate from the bank's bits is swept at the
+    # corner's temperature too and replaces the estimate in the ramps' input.
+    ramp_bands = sorted({band for band, _ in calibrated.values()})
+    estimated = [band for band in ramp_bands if band not in blocks["osc"]["swept"]]
     wanted = sorted({(calibrated[start][0], celsius) for start, end in RAMPS
-                     for celsius in ramp_temperatures(start, end) if celsius != corner_c})
+                     for celsius in ramp_temperatures(start, end) if celsius != corner_c}
+                    | {(band, corner_c) for band in estimated})
     with ThreadPoolExecutor(max_workers=2) as pool:
         list(pool.map(lambda item: curves.sweep(item[1], item[0]), wanted))
 
@@ -690,21 +707,22 @@ def ramps(binary, model_input, blocks, figures):
         for_search = sorted(searched.get(celsius, {}))
         print(f"# bands swept at {celsius:g} C: " + " ".join(map(str, sorted(found[celsius])))
               + f" ({' '.join(map(str, for_search)) or 'none'} for the calibration's search), none derived")
-    ramp_bands = sorted({band for band, _ in calibrated.values()})
-    estimated = [band for band in ramp_bands if band not in blocks["osc"]["swept"]]
     print(f"# ramp bands at the corner's {corner_c:g} C: " + " ".join(map(str, ramp_bands))
-          + (", of which " + " ".join(map(str, estimated)) + " from the bank's bits" if estimated else ", all swept"))
+          + (", of which " + " ".join(map(str, estimated)) + " swept again in place of the estimate from the bank's bits"
+             if estimated else ", all swept"))
+    corner_curves = {**blocks["osc"]["curves"], **found.pop(corner_c, {})}
     for band in ramp_bands:
         at_tap = {celsius: np.interp(TAP_V, STEPS_V, found[celsius][band])
                   for celsius in found if band in found[celsius]}
-        at_tap[corner_c] = np.interp(TAP_V, STEPS_V, blocks["osc"]["curves"][band])
+        at_tap[corner_c] = np.interp(TAP_V, STEPS_V, corner_curves[band])
         print(f"# band {band} at the search tap: " + ", ".join(f"{celsius:g} C {f * 1e-9:.4f} GHz"
                                                            for celsius, f in sorted(at_tap.items())))
     spicerun.emit("drift_block_cpu_s", curves.cpu + pump_cpu)
 
     # the ramps, two at a time
     drift_input = where["dir"] / "model_input_drift.txt"
-    drift_input.write_text(Path(model_input).read_text() + "\n".join(drift_lines(where, found)) + "\n")
+    text = replaced_bands(Path(model_input).read_text(), {band: corner_curves[band] for band in estimated})
+    drift_input.write_text(text + "\n".join(drift_lines(where, found)) + "\n")
     run = lambda ramp: run_model(binary, ["drift", str(drift_input), "--from-c", f"{ramp[0]:g}", "--to-c", f"{ramp[1]:g}",
                                           "--ramp-cycles", str(RAMP_CYCLES), "--hold-cycles", str(HOLD_CYCLES)])
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime

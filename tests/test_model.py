@@ -466,6 +466,22 @@ def test_drift_lines_leave_out_the_corner_and_empty_temperatures():
     assert model.drift_lines(where, {105.0: {5: [4e9] * 3}}) == []
 
 
+def test_replaced_bands_change_only_the_given_band():
+    text = PARAMETERS.read_text()
+    changed = model.replaced_bands(text, {5: [4.1e9] * 12})
+    before = [line for line in text.splitlines() if line.strip()]
+    after = [line for line in changed.splitlines() if line.strip()]
+    differ = [new for old, new in zip(before, after) if old != new]
+    assert len(before) == len(after) and len(differ) == 1
+    assert differ[0].split()[0] == "band_05" and float(differ[0].split()[1]) == 4.1e9
+
+
+@pytest.mark.parametrize("text", ["filter_r 20e3 ohm\n", "band_05 1 2 Hz\nband_05 1 2 Hz\n"])
+def test_replaced_bands_refuse_a_missing_or_repeated_band(text):
+    with pytest.raises(spicerun.SimulationError):
+        model.replaced_bands(text, {5: [4e9] * 2})
+
+
 # ---------------------------------------------------------------- worst over the ramps
 
 @pytest.mark.parametrize("values, expected", [

@@ -40,28 +40,28 @@ pfd_skew is the part of the detector's measured offset that the pump tables do n
 
 The pump tables need not cover every code. The bench measures the reset code 11, then the code that the calibration chooses and its two neighbours, because the detector is disabled until the trim ends and no table is read before then. A code without a table stops the run with exit code 1 when the pump is first switched on at it.
 
-Drift curves are optional. They give a few bands at other temperatures, for the drift mode, and are read as below.
+Drift curves are optional. They give bands at other temperatures, for the drift and trim modes, and are read as below.
 
 | Name | Unit | Meaning |
 |---|---|---|
 | drift_temperature | C | temperatures of the drift curves, each at least 1 C from the others and from temperature |
-| drift_band | 1 | bands that have drift curves |
+| drift_band_tK | 1 | bands that have curves at the K-th drift temperature |
 | band_NN_tK | Hz | band NN at the K-th drift temperature, on the band_voltage grid |
 
-Between the measured temperatures every point of a curve is interpolated linearly in temperature. Away from the corner's temperature only the drift bands can run, and the run stops with exit code 1 if the logic selects another.
+Between two neighbouring measured temperatures (temperature and the drift temperatures, in order) every point of a curve is interpolated linearly in temperature. A band runs there only when it has curves at both, and at a measured temperature only when it has a curve there. Outside the measured span no band runs. The run stops with exit code 1 and the message `band NN has no curve at T C` when the logic selects a band that cannot run.
 
 ## 3 Runs
 
 The model is built with `make -C model RTL_DIR=path` (pll_ctrl.sv is taken from that folder, rtl/ by default) into build/pllmodel, with AUTO_CAL = 1 when pll_ctrl has that parameter, and build/pllmodel_preset with AUTO_CAL = 0. `make -C model test` builds and runs the unit tests, which need no Verilator.
 
-The two modes are listed below.
+The modes are listed below.
 
 | Command | Use |
 |---|---|
 | pllmodel coldstart INPUT [options] | from supply up and reset through the logic's calibration to lock, then the phase margin and the -3 dB bandwidth from a 10 ps reference phase step |
 | pllmodel step INPUT --band B --code C --vctrl V [--lead-ps P] [--cycles N] | preset band, code and vctrl with the logic left out, C1 charged to vctrl, fb ahead of the first reference edge (at 4 ns) by P (600 ps by default), and fb minus ref printed at each reference edge as `edge n time_ns error_ps` |
-| pllmodel trim INPUT | cold start until the sequencer releases vctrl, then the band and pump code that it chose |
-| pllmodel drift INPUT [--settle-cycles N] [--ramp-cycles N] [--hold-cycles N] | cold start and lock at the corner's temperature, N settling cycles (250), a linear ramp to the drift temperature farthest away over N reference cycles (12500), a hold of N cycles (250), then the figures below |
+| pllmodel trim INPUT [--celsius T] | cold start at T (the corner's temperature by default) until the sequencer releases vctrl, then the band and pump code that it chose |
+| pllmodel drift INPUT [--from-c T] [--to-c T] [--settle-cycles N] [--ramp-cycles N] [--hold-cycles N] | cold start and lock at the start temperature (the corner's by default), N settling cycles (250), a linear ramp to the end temperature (the drift temperature farthest away by default) over N reference cycles (12500), a hold of N cycles (250), then the figures below |
 
 Cold start takes these options for the logic bench's cases: --shift-hz, --gain-hz-per-v (every band a straight line through its point at tap 3), --hold-hz, --fb-stop-us, --step-ps with --step-us, --reset-us, --write-us with --write-addr and --write-data, --start-phase (oscillator cycles at time zero), --code-offset (the pump runs that many codes from the logic's code), --stop-us and --no-bandwidth.
 
@@ -71,7 +71,7 @@ Without a sequencer in pll_ctrl the cold start runs the loop closed at the prese
 
 The phase margin is taken from the closed form with the trimmed pump current at the lock voltage, the true gain of the band there, C2 with the control node, and a delay of half a reference period plus the divider delay. The bandwidth is the model's own: H(f) is the transform of the differenced response of fb to a 10 ps step of the reference phase over 1000 reference cycles.
 
-The drift mode prints drift_locked (1 when locked at the start of the ramp and never lost through the hold), drift_vctrl_v at the end, drift_margin_v (the smallest distance of vctrl from either end of band_voltage over the ramp and hold), the largest phase error over the ramp, and at the far temperature the true gain, the phase margin and the bandwidth (drift_pm_deg, drift_bw_mhz) by the same methods as above. The pump, filter, detector and dividers keep their values at the corner's temperature.
+The drift mode prints drift_locked (1 when locked at the start of the ramp and never lost through the hold), drift_from_c and drift_to_c, the gain that the logic measured (drift_cal_kvco_mhz_per_v), the band, code, vctrl and true gain at the start of the ramp, drift_vctrl_v at the end, drift_margin_v (the smallest distance of vctrl from either end of band_voltage over the ramp and hold), the largest phase error over the ramp, and at the end temperature the true gain, the phase margin and the bandwidth (drift_pm_deg, drift_bw_mhz) by the same methods as above. The pump, filter, detector and dividers keep their values at the corner's temperature. The start and end temperatures must lie inside the measured span and differ by 1 C or more.
 
 Note that the pump's pulses act as an impulse sampler. The unit test shows the model's bandwidth within 0.1% of the closed form with the divider delay alone, and 7 to 8% under the closed form that adds half a reference period, which the phase margin keeps as a conservative figure.
 
