@@ -260,6 +260,11 @@ def test_drift_ramp_follows_the_band(binary, tmp_path):
     assert figures["drift_vctrl_v"] < figures["drift_start_v"]
     assert 3 < figures["drift_bw_mhz"] < 5
 
+    # the closed form follows the gain from the start to the end of the ramp
+    ratio = figures["drift_kvco_mhz_per_v"] / figures["drift_start_kvco_mhz_per_v"]
+    assert figures["drift_bw_closed_form_mhz"] / figures["drift_start_bw_closed_form_mhz"] == pytest.approx(ratio, rel=0.15)
+    assert (figures["drift_bw_closed_form_mhz"] < figures["drift_start_bw_closed_form_mhz"]) == (ratio < 1)
+
 
 ALL_BANDS = tuple(range(16))
 

@@ -224,6 +224,7 @@ int temperature_drift(LoopParameters p, const Options &options) {
     size_t first = loop.ref_rises.size();
     double start_v = loop.filter.vctrl;
     double start_gain = loop.oscillator.gain(loop.out.band, start_v);
+    LoopGain start_loop = loop_gain(loop);
     loop.on_reference = [&](Loop &running) {
         double share = std::clamp((running.time - start) / length, 0.0, 1.0);
         running.oscillator.set_temperature(from + share * (to - from));
@@ -248,6 +249,7 @@ int temperature_drift(LoopParameters p, const Options &options) {
     emit("drift_code", loop.out.icp_code);
     emit("drift_start_v", start_v);
     emit("drift_start_kvco_mhz_per_v", start_gain * 1e-6);
+    emit("drift_start_bw_closed_form_mhz", bandwidth_3db([&](double f) { return std::abs(start_loop.closed(f)); }) * 1e-6);
     emit("drift_vctrl_v", loop.filter.vctrl);
     emit("drift_vctrl_low_v", low);
     emit("drift_vctrl_high_v", high);
@@ -255,7 +257,9 @@ int temperature_drift(LoopParameters p, const Options &options) {
     emit("drift_phase_max_ps", worst * 1e12);
     emit("drift_kvco_mhz_per_v", loop.oscillator.gain(loop.out.band, loop.filter.vctrl) * 1e-6);
     if (held) {
-        emit("drift_pm_deg", loop_gain(loop).phase_margin());
+        LoopGain end_loop = loop_gain(loop);
+        emit("drift_bw_closed_form_mhz", bandwidth_3db([&](double f) { return std::abs(end_loop.closed(f)); }) * 1e-6);
+        emit("drift_pm_deg", end_loop.phase_margin());
         StepResponse response = step_response(loop, 10e-12, 1000);
         emit("drift_bw_mhz", response.bandwidth() * 1e-6);
     }

@@ -71,7 +71,7 @@ Without a sequencer in pll_ctrl the cold start runs the loop closed at the prese
 
 The phase margin is taken from the closed form with the trimmed pump current at the lock voltage, the true gain of the band there, C2 with the control node, and a delay of half a reference period plus the divider delay. The bandwidth is the model's own: H(f) is the transform of the differenced response of fb to a 10 ps step of the reference phase over 1000 reference cycles.
 
-The drift mode prints drift_locked (1 when locked at the start of the ramp and never lost through the hold), drift_from_c and drift_to_c, the gain that the logic measured (drift_cal_kvco_mhz_per_v), the band, code, vctrl and true gain at the start of the ramp, drift_vctrl_v at the end, drift_margin_v (the smallest distance of vctrl from either end of band_voltage over the ramp and hold), the largest phase error over the ramp, and at the end temperature the true gain, the phase margin and the bandwidth (drift_pm_deg, drift_bw_mhz) by the same methods as above. The pump, filter, detector and dividers keep their values at the corner's temperature. The start and end temperatures must lie inside the measured span and differ by 1 C or more.
+The drift mode prints drift_locked (1 when locked at the start of the ramp and never lost through the hold), drift_from_c and drift_to_c, the gain that the logic measured (drift_cal_kvco_mhz_per_v), the band, code, vctrl, true gain and closed-form bandwidth at the start of the ramp, drift_vctrl_v at the end, drift_margin_v (the smallest distance of vctrl from either end of band_voltage over the ramp and hold), the largest phase error over the ramp, and at the end temperature the true gain, the closed-form bandwidth, the phase margin and the bandwidth (drift_pm_deg, drift_bw_mhz) by the same methods as above. The pump, filter, detector and dividers keep their values at the corner's temperature. The start and end temperatures must lie inside the measured span and differ by 1 C or more.
 
 Note that the pump's pulses act as an impulse sampler. The unit test shows the model's bandwidth within 0.1% of the closed form with the divider delay alone, and 7 to 8% under the closed form that adds half a reference period, which the phase margin keeps as a conservative figure.
 
