@@ -733,7 +733,7 @@ def ramps(binary, model_input, blocks, figures):
     per_ramp = {}
     for (start, end), (drifted, text) in zip(RAMPS, results):
         name = ramp_name(start, end)
-        if drifted.get("drift_locked", 1) and int(drifted.get("drift_band", -1)) != calibrated[start][0]:
+        if "drift_band" in drifted and int(drifted["drift_band"]) != calibrated[start][0]:
             raise spicerun.SimulationError(f"{name} calibrated band {drifted.get('drift_band')}, "
                                            f"the trim at {start:g} C band {calibrated[start][0]}")
         print(f"# {name}: " + " ".join(line.lstrip("# ") for line in text.splitlines() if line.startswith("#")))
@@ -814,6 +814,7 @@ def main():
         raise spicerun.SimulationError("the drift case needs pll_ctrl's calibration sequencer")
     ramps(binary, model_input, blocks, figures)
     spicerun.emit("cpu_s", resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - started)
+
 
 if __name__ == "__main__":
     main()
