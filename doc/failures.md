@@ -236,4 +236,4 @@ Three CI runs of the same benches on clean clones took 1685, 2004 and 1882 s (co
 
 ## 59 Bandwidth below 3 MHz after a ramp from 27 C
 
-The drift rows ramped only from the corner's own temperature, and at ff the oscillator's drift is smallest near 27 C, so no ramp left room temperature. With four ramps at every corner (27 to -40 C, 27 to 105 C, -40 to 105 C and 105 to -40 C, each calibrated at its start, band curves swept at -40, -6, 27, 66 and 105 C), the loop keeps lock everywhere, but the bandwidth at the end of the ramp falls to 2.99 MHz at tt (27 to -40 C) and 2.77 MHz at ff (27 to 105 C) against 3 to 5 MHz (model bench, model on schematic block runs, commit fbb3785). The drift at the search tap is U-shaped at every corner, with its minimum between 27 and 66 C, so either extreme raises the frequency of the band chosen at 27 C. vctrl then falls (0.729 to 0.620 V at tt, 0.740 to 0.461 V at ff), where the gain is lower (161 to 136 and 158 to 135 MHz/V), and pll_ctrl neither re-trims the pump nor changes the band while running. The trim itself leaves the bandwidth low in its window (3.59 and 3.47 MHz after the cold start at tt and ff). The closed form falls by the same 18 % on both ramps, so a trim centred at 3.87 MHz would end near 3.2 MHz (scaled, not run). Open: the rows drift_bandwidth at tt and ff. The row that catches it is drift_bandwidth, now the worst over the four ramps.
+The drift rows ramped only from the corner's own temperature, and at ff the oscillator's drift is smallest near 27 C, so no ramp left room temperature. With four ramps at every corner (27 to -40 C, 27 to 105 C, -40 to 105 C and 105 to -40 C, each calibrated at its start, band curves swept at -40, -6, 27, 66 and 105 C), the loop keeps lock everywhere, but the bandwidth at the end of the ramp falls to 2.99 MHz at tt (27 to -40 C) and 2.77 MHz at ff (27 to 105 C) against 3 to 5 MHz (model bench, model on schematic block runs, commits fbb3785 and 05364d9). The drift at the search tap is U-shaped at every corner, with its minimum between 27 and 66 C, so either extreme raises the frequency of the band chosen at 27 C. vctrl then falls (0.729 to 0.620 V at tt, 0.740 to 0.461 V at ff), where the gain is lower (161 to 136 and 158 to 135 MHz/V), and pll_ctrl neither re-trims the pump nor changes the band while running. The trim itself leaves the bandwidth low in its window (3.59 and 3.47 MHz after the cold start at tt and ff). The closed form falls by the same 18 % on both ramps, so a trim centred at 3.87 MHz would end near 3.2 MHz (scaled, not run). Open: the rows drift_bandwidth at tt and ff. The row that catches it is drift_bandwidth, now the worst over the four ramps.
