@@ -2,12 +2,19 @@
 * capbank.spice        4-bit switched MIM capacitor bank
 * ============================================================================
 * Band code 0 opens every switch and gives the highest frequency. Each unit
-* is a MIM pair with an NMOS switch between the bottom plates. The bottom
-* plates are biased through res_high_po to the inverted bit, so an open
-* switch sits at vdd with its junctions reverse biased and cannot be turned
-* on by the tank swing, and a closed one sits at vss with full Vgs.
+* is a MIM pair with an NMOS switch between the bottom plates, which are
+* biased through res_high_po. A closed switch has its plates at vss and its
+* gate at vdd. An open one has its gate at vss and its plates at vplate,
+* 1.1 V divided from vreg, so that the tank swing of up to 0.72 V a side
+* keeps its junctions reverse biased and its gate within 1.95 V.
 
-.subckt capbank p n b0 b1 b2 b3 vdd vss
+.subckt capbank p n b0 b1 b2 b3 vreg vdd vss
+
+* ---------------------------------------------------------------- plate bias
+* 280 kohm, 5 uA from vreg, 1.10 V at vreg 1.40 V
+XRV1  vreg   vplate vss sky130_fd_pr__res_high_po w=0.35 l=64.6
+XRV2  vplate vss    vss sky130_fd_pr__res_high_po w=0.35 l=236.9
+XCV   vplate vss    sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * ---------------------------------------------------------------- base capacitor
 * centres the band set on 4 GHz
@@ -18,45 +25,54 @@ XCB   p    n    sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6
 XCP0  p    xp0  sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 XCN0  n    xn0  sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 XMS0  xp0  g0   xn0  vss  sky130_fd_pr__nfet_01v8  w=16   l=0.15 nf=4   ad=2.32   as=3.48   pd=17.16   ps=25.74
-XRP0  xp0  bn0  vss  sky130_fd_pr__res_high_po w=0.35 l=40
-XRN0  xn0  bn0  vss  sky130_fd_pr__res_high_po w=0.35 l=40
-* bit driver
+XRP0  xp0  pb0  vss  sky130_fd_pr__res_high_po w=0.35 l=40
+XRN0  xn0  pb0  vss  sky130_fd_pr__res_high_po w=0.35 l=40
+* switch gate driver, full swing
 XMA0  bn0  b0   vdd  vdd  sky130_fd_pr__pfet_01v8  w=1    l=0.15 nf=1   ad=0.29   as=0.29   pd=2.58    ps=2.58
 XMB0  bn0  b0   vss  vss  sky130_fd_pr__nfet_01v8  w=1    l=0.15 nf=1   ad=0.29   as=0.29   pd=2.58    ps=2.58
 XMC0  g0   bn0  vdd  vdd  sky130_fd_pr__pfet_01v8  w=2    l=0.15 nf=1   ad=0.58   as=0.58   pd=4.58    ps=4.58
 XMD0  g0   bn0  vss  vss  sky130_fd_pr__nfet_01v8  w=1    l=0.15 nf=1   ad=0.29   as=0.29   pd=2.58    ps=2.58
+* plate driver from vplate; its gate sits 0.8 V above its source when off
+XME0  pb0  b0   vplate vdd sky130_fd_pr__pfet_01v8 w=1   l=0.15 nf=1   ad=0.29   as=0.29   pd=2.58    ps=2.58
+XMF0  pb0  b0   vss  vss  sky130_fd_pr__nfet_01v8  w=1    l=0.15 nf=1   ad=0.29   as=0.29   pd=2.58    ps=2.58
 
 * ---------------------------------------------------------------- bit 1, 2 units
 XCP1  p    xp1  sky130_fd_pr__cap_mim_m3_1 w=5 l=10
 XCN1  n    xn1  sky130_fd_pr__cap_mim_m3_1 w=5 l=10
 XMS1  xp1  g1   xn1  vss  sky130_fd_pr__nfet_01v8  w=32   l=0.15 nf=8   ad=4.64   as=5.8    pd=34.32   ps=42.9
-XRP1  xp1  bn1  vss  sky130_fd_pr__res_high_po w=0.35 l=40
-XRN1  xn1  bn1  vss  sky130_fd_pr__res_high_po w=0.35 l=40
+XRP1  xp1  pb1  vss  sky130_fd_pr__res_high_po w=0.35 l=40
+XRN1  xn1  pb1  vss  sky130_fd_pr__res_high_po w=0.35 l=40
 XMA1  bn1  b1   vdd  vdd  sky130_fd_pr__pfet_01v8  w=1    l=0.15 nf=1   ad=0.29   as=0.29   pd=2.58    ps=2.58
 XMB1  bn1  b1   vss  vss  sky130_fd_pr__nfet_01v8  w=1    l=0.15 nf=1   ad=0.29   as=0.29   pd=2.58    ps=2.58
 XMC1  g1   bn1  vdd  vdd  sky130_fd_pr__pfet_01v8  w=2    l=0.15 nf=1   ad=0.58   as=0.58   pd=4.58    ps=4.58
 XMD1  g1   bn1  vss  vss  sky130_fd_pr__nfet_01v8  w=1    l=0.15 nf=1   ad=0.29   as=0.29   pd=2.58    ps=2.58
+XME1  pb1  b1   vplate vdd sky130_fd_pr__pfet_01v8 w=1   l=0.15 nf=1   ad=0.29   as=0.29   pd=2.58    ps=2.58
+XMF1  pb1  b1   vss  vss  sky130_fd_pr__nfet_01v8  w=1    l=0.15 nf=1   ad=0.29   as=0.29   pd=2.58    ps=2.58
 
 * ---------------------------------------------------------------- bit 2, 4 units
 XCP2  p    xp2  sky130_fd_pr__cap_mim_m3_1 w=5 l=20
 XCN2  n    xn2  sky130_fd_pr__cap_mim_m3_1 w=5 l=20
 XMS2  xp2  g2   xn2  vss  sky130_fd_pr__nfet_01v8  w=64   l=0.15 nf=16  ad=9.28   as=10.44  pd=68.64   ps=77.22
-XRP2  xp2  bn2  vss  sky130_fd_pr__res_high_po w=0.35 l=40
-XRN2  xn2  bn2  vss  sky130_fd_pr__res_high_po w=0.35 l=40
+XRP2  xp2  pb2  vss  sky130_fd_pr__res_high_po w=0.35 l=40
+XRN2  xn2  pb2  vss  sky130_fd_pr__res_high_po w=0.35 l=40
 XMA2  bn2  b2   vdd  vdd  sky130_fd_pr__pfet_01v8  w=1    l=0.15 nf=1   ad=0.29   as=0.29   pd=2.58    ps=2.58
 XMB2  bn2  b2   vss  vss  sky130_fd_pr__nfet_01v8  w=1    l=0.15 nf=1   ad=0.29   as=0.29   pd=2.58    ps=2.58
 XMC2  g2   bn2  vdd  vdd  sky130_fd_pr__pfet_01v8  w=2    l=0.15 nf=1   ad=0.58   as=0.58   pd=4.58    ps=4.58
 XMD2  g2   bn2  vss  vss  sky130_fd_pr__nfet_01v8  w=1    l=0.15 nf=1   ad=0.29   as=0.29   pd=2.58    ps=2.58
+XME2  pb2  b2   vplate vdd sky130_fd_pr__pfet_01v8 w=1   l=0.15 nf=1   ad=0.29   as=0.29   pd=2.58    ps=2.58
+XMF2  pb2  b2   vss  vss  sky130_fd_pr__nfet_01v8  w=1    l=0.15 nf=1   ad=0.29   as=0.29   pd=2.58    ps=2.58
 
 * ---------------------------------------------------------------- bit 3, 8 units
 XCP3  p    xp3  sky130_fd_pr__cap_mim_m3_1 w=5 l=40
 XCN3  n    xn3  sky130_fd_pr__cap_mim_m3_1 w=5 l=40
 XMS3  xp3  g3   xn3  vss  sky130_fd_pr__nfet_01v8  w=128  l=0.15 nf=32  ad=18.56  as=19.72  pd=137.28  ps=145.86
-XRP3  xp3  bn3  vss  sky130_fd_pr__res_high_po w=0.35 l=40
-XRN3  xn3  bn3  vss  sky130_fd_pr__res_high_po w=0.35 l=40
+XRP3  xp3  pb3  vss  sky130_fd_pr__res_high_po w=0.35 l=40
+XRN3  xn3  pb3  vss  sky130_fd_pr__res_high_po w=0.35 l=40
 XMA3  bn3  b3   vdd  vdd  sky130_fd_pr__pfet_01v8  w=1    l=0.15 nf=1   ad=0.29   as=0.29   pd=2.58    ps=2.58
 XMB3  bn3  b3   vss  vss  sky130_fd_pr__nfet_01v8  w=1    l=0.15 nf=1   ad=0.29   as=0.29   pd=2.58    ps=2.58
 XMC3  g3   bn3  vdd  vdd  sky130_fd_pr__pfet_01v8  w=2    l=0.15 nf=1   ad=0.58   as=0.58   pd=4.58    ps=4.58
 XMD3  g3   bn3  vss  vss  sky130_fd_pr__nfet_01v8  w=1    l=0.15 nf=1   ad=0.29   as=0.29   pd=2.58    ps=2.58
+XME3  pb3  b3   vplate vdd sky130_fd_pr__pfet_01v8 w=1   l=0.15 nf=1   ad=0.29   as=0.29   pd=2.58    ps=2.58
+XMF3  pb3  b3   vss  vss  sky130_fd_pr__nfet_01v8  w=1    l=0.15 nf=1   ad=0.29   as=0.29   pd=2.58    ps=2.58
 
 .ends capbank

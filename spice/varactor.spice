@@ -4,7 +4,7 @@
 * pfet_01v8 fingers are used as MOS capacitors on the n-well, which is ctrl.
 * The gates reach the tank through MIM capacitors, so their bias can sit
 * above the tank common mode and the capacitance falls as ctrl rises. Source
-* and drain are tied to vss so that no finger can invert, which keeps the
+* and drain sit at or near vss so that no finger can invert, which keeps the
 * C-V curve monotonic up to 1.45 V. The three sections have their C-V steps
 * 0.3 to 0.5 V apart to hold the tuning gain within 51 to 208 MHz/V over the
 * control range and the corners.
@@ -15,7 +15,9 @@
 * 280 kohm divider, 5 uA from vreg
 XRD1  vreg  vhigh vss sky130_fd_pr__res_high_po w=0.35 l=64.6
 XRD2  vhigh vlow  vss sky130_fd_pr__res_high_po w=0.35 l=107.7
-XRD3  vlow  vss   vss sky130_fd_pr__res_high_po w=0.35 l=129.2
+XRD3  vlow  vsd   vss sky130_fd_pr__res_high_po w=0.35 l=75.4
+XRD4  vsd   vss   vss sky130_fd_pr__res_high_po w=0.35 l=53.8
+XCSD  vsd   vss   sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * ---------------------------------------------------------------- parasitic estimates
 * RG and RW are the gate and channel resistance of each section. A finger
@@ -27,6 +29,9 @@ XRD3  vlow  vss   vss sky130_fd_pr__res_high_po w=0.35 l=129.2
 * through the 14 kohm bias resistors.
 
 * ---------------------------------------------------------------- section A, gate at 1.40 V
+* Source and drain at vsd, 0.25 V, because the gates swing to 2.08 V at ff,
+* -40 C (band 0, ctrl 1.45 V). vsd stays below the 0.35 V low end of ctrl, so
+* the diffusions stay reverse biased to the well.
 XCAP  p     gap   sky130_fd_pr__cap_mim_m3_1 w=28 l=28
 XCAN  n     gan   sky130_fd_pr__cap_mim_m3_1 w=28 l=28
 XRAP  gap   vreg  vss sky130_fd_pr__res_high_po w=0.35 l=15
@@ -38,8 +43,8 @@ RWAN  wan   ctrl  1.07
 CWAP  wap   vss   79.2f
 CWAN  wan   vss   79.2f
 * 132 fingers
-XVAP  vss   iap   vss wap sky130_fd_pr__pfet_01v8 w=66 l=0.5 nf=132 ad=9.57 as=9.715 pd=104.28 ps=105.86
-XVAN  vss   ian   vss wan sky130_fd_pr__pfet_01v8 w=66 l=0.5 nf=132 ad=9.57 as=9.715 pd=104.28 ps=105.86
+XVAP  vsd   iap   vsd wap sky130_fd_pr__pfet_01v8 w=66 l=0.5 nf=132 ad=9.57 as=9.715 pd=104.28 ps=105.86
+XVAN  vsd   ian   vsd wan sky130_fd_pr__pfet_01v8 w=66 l=0.5 nf=132 ad=9.57 as=9.715 pd=104.28 ps=105.86
 
 * ---------------------------------------------------------------- section B, gate at 1.10 V
 XCBP  p     gbp   sky130_fd_pr__cap_mim_m3_1 w=20 l=22.5
