@@ -9,6 +9,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import spicerun
+import stress
 
 # ---------------------------------------------------------------- settings
 
@@ -272,6 +273,51 @@ def reaches(curve):
     return curve[0][1] <= TARGET_GHZ <= curve[-1][1]
 
 
+# ---------------------------------------------------------------- device stress
+# The swing is largest where the tank capacitance is smallest, but the open
+# switches differ between bands, so both ends of the band set, a band with
+# only bit 3 open, and both ends of the control range are run.
+
+STRESS_BANDS = (0, 7, 15)
+STRESS_CTRL_V = (STEPS_V[0], STEPS_V[-1])
+STRESS_CELLS = (("xvco", "vco", False), ("xvar", "varactor", False), ("xbank", "capbank", False),
+                ("xcml1", "div2_cml", True), ("xout", "outbuf", True))
+
+
+def stress_run(code, volts):
+    """Band, control voltage, peak differential swing and the worst device voltages of one run."""
+    name = f"stress{code:02d}_{round(volts * 100):03d}"
+    figs, folder, seconds = spicerun.plain("vco_stress", name, {"vctrl_v": f"{volts:.4f}", **band_bits(code)})
+    waves = stress.read_raw(folder / "stress.raw")
+    netlist = spicerun.corner()["netlist"].read_text()
+    devices = stress.tank_devices((folder / f"{name}.spice").read_text(), netlist, STRESS_CELLS)
+    voltage, forward = stress.worst(waves, devices)
+    swing = max(abs(p - n) for p, n in zip(waves["outp"], waves["outn"]))
+    (folder / "stress.raw").unlink()
+    return code, volts, swing, voltage, forward, seconds
+
+
+def device_stress(pool):
+    return [pool.submit(stress_run, code, volts) for code in STRESS_BANDS for volts in STRESS_CTRL_V]
+
+
+def report_stress(runs):
+    """Print every stress run and emit the worst figures; the CPU seconds of the runs."""
+    results = [run.result() for run in runs]
+    for code, volts, swing, voltage, forward, _ in results:
+        print(f"# stress band {code:2d} ctrl {volts:.2f} V: swing {swing:.3f} V, "
+              f"{voltage[0]:.3f} V on {voltage[1]} {voltage[2]}, forward {forward[0]:.3f} V on {forward[1]} {forward[2]}")
+    widest = max(results, key=lambda result: result[2])
+    worst = max(results, key=lambda result: result[3][0])
+    leaky = max(results, key=lambda result: result[4][0])
+    print(f"# largest swing {widest[2]:.3f} V in band {widest[0]} at ctrl {widest[1]:.2f} V")
+    print(f"# device stress {worst[3][0]:.3f} V on {worst[3][1]} {worst[3][2]}, band {worst[0]} at ctrl {worst[1]:.2f} V")
+    print(f"# junction forward bias {leaky[4][0]:.3f} V on {leaky[4][1]} {leaky[4][2]}, band {leaky[0]} at ctrl {leaky[1]:.2f} V")
+    spicerun.emit("device_stress_v", worst[3][0])
+    spicerun.emit("junction_forward_v", leaky[4][0])
+    return sum(result[5] for result in results)
+
+
 def main():
     pool = ThreadPoolExecutor(max_workers=MAX_RUNS)
 
@@ -408,10 +454,13 @@ def main():
     spicerun.emit("drift_band", band)
     spicerun.emit("drift_mhz", largest_change(freq for _, freq in drift) * 1e3)
 
+    stress_runs = device_stress(pool)
+
     # ---------------------------------------------------------------- start-up from the enables
 
     rows, seconds = startup.result()
     cpu += seconds + (repeated.result()[1] if repeated else 0)
+    cpu += report_stress(stress_runs)
     pool.shutdown()
     enable = rising_edge(rows, 3, spicerun.corner()["vdd"] / 2)
     kick = max(abs(row[1] - row[2]) for row in rows if row[0] < enable)
