@@ -241,3 +241,7 @@ Run at both ends of the oscillator's and tap string's load, the regulator bench 
 ## 60 Bandwidth below 3 MHz after a ramp from 27 C
 
 The drift rows ramped only from the corner's own temperature, and at ff the oscillator's drift is smallest near 27 C, so no ramp left room temperature. With four ramps at every corner (27 to -40 C, 27 to 105 C, -40 to 105 C and 105 to -40 C, each calibrated at its start, band curves swept at -40, -6, 27, 66 and 105 C), the loop keeps lock everywhere, but the bandwidth at the end of the ramp falls to 2.99 MHz at tt (27 to -40 C) and 2.77 MHz at ff (27 to 105 C) against 3 to 5 MHz (model bench, model on schematic block runs, commits fbb3785 and 05364d9). The drift at the search tap is U-shaped at every corner, with its minimum between 27 and 66 C, so either extreme raises the frequency of the band chosen at 27 C. vctrl then falls (0.729 to 0.620 V at tt, 0.740 to 0.461 V at ff), where the gain is lower (161 to 136 and 158 to 135 MHz/V), and pll_ctrl neither re-trims the pump nor changes the band while running. The trim itself leaves the bandwidth low in its window (3.59 and 3.47 MHz after the cold start at tt and ff). The closed form falls by the same 18 % on both ramps, so a trim centred at 3.87 MHz would end near 3.2 MHz (scaled, not run). Open: the rows drift_bandwidth at tt and ff. The row that catches it is drift_bandwidth, now the worst over the four ramps.
+
+## 61 Tank devices over their 1.8 V rating
+
+At ff, -40 C and 1.89 V each tank node swings from about 0.02 to 1.44 V. The open bank switches had their bottom plates biased at vdd through res_high_po, so their drains rose to 2.51 V with the gate at 0 V (bit 1 in band 4 at ctrl 0.83 V), and to 2.53 V on bit 0 in band 0 at 1.45 V. The gates of the varactor's section A, biased at vreg behind their MIM capacitors, reached 2.01 and 2.08 V in the same runs against source and drain at vss (vco_stress deck by hand with signoff's ff header, cells of commit 3717b7b, schematic). The kit rates its 1.8 V devices to 1.95 V on every terminal pair, and no row read device voltages. The open plates are now biased at vplate, 1.10 V divided from vreg inside capbank, through a plate inverter of their own, while the switch gates keep their full swing from vdd. Section A's source and drain now sit at 0.25 V, divided from vreg, which keeps them below the 0.35 V low end of ctrl, so its C-V curve is unchanged (band sweeps by hand at ss and ff within 0.1 MHz). The vco bench now reads every MOSFET of vco, varactor and capbank and the input devices of the first div2_cml and of outbuf in bands 0, 7 and 15 at ctrl 0.35 and 1.45 V. vco_device_stress reads 1.832, 1.745 and 1.917 V at tt, ss and ff, and vco_junction_forward 0.047, 0.044 and 0.044 V (vco bench, schematic, commit d00b6aa). The worst pair is now a closed switch's gate at vdd against its drain, which dips about 30 mV below vss with the tank's second harmonic. Since the open plates now follow vreg in place of vdd, supply_pushing rose from 0.026, 0.018 and 0.024 % to 0.031, 0.026 and 0.029 % at tt, ss and ff, and supply_vreg_shift reads 2.39, 3.17 and 1.91 mV (supply bench, schematic, cells of commit d00b6aa).
