@@ -10,7 +10,7 @@ pll_ctrl co-simulation smoke test
 
 actrl [d_clk d_rst_n d_good d_fb d_fbq d_win d_addr3 d_addr2 d_addr1 d_addr0
 +      d_wdata7 d_wdata6 d_wdata5 d_wdata4 d_wdata3 d_wdata2 d_wdata1 d_wdata0 d_we]
-+     [d_band3 d_band2 d_band1 d_band0 d_icp4 d_icp3 d_icp2 d_icp1 d_icp0
++     [d_band3 d_band2 d_band1 d_band0 d_icp5 d_icp4 d_icp3 d_icp2 d_icp1 d_icp0
 +      d_tap2 d_tap1 d_tap0 d_force d_pfd_en d_ldo_en d_bias_en d_locked d_cal_fail
 +      d_rdata7 d_rdata6 d_rdata5 d_rdata4 d_rdata3 d_rdata2 d_rdata1 d_rdata0] pll_ctrl_vlog
 
@@ -19,10 +19,10 @@ ain   [clk rst_n good fb fbq win addr3 addr2 addr1 addr0
 +     [d_clk d_rst_n d_good d_fb d_fbq d_win d_addr3 d_addr2 d_addr1 d_addr0
 +      d_wdata7 d_wdata6 d_wdata5 d_wdata4 d_wdata3 d_wdata2 d_wdata1 d_wdata0 d_we] ctrl_in
 
-aout  [d_band3 d_band2 d_band1 d_band0 d_icp4 d_icp3 d_icp2 d_icp1 d_icp0
+aout  [d_band3 d_band2 d_band1 d_band0 d_icp5 d_icp4 d_icp3 d_icp2 d_icp1 d_icp0
 +      d_tap2 d_tap1 d_tap0 d_force d_pfd_en d_ldo_en d_bias_en d_locked d_cal_fail
 +      d_rdata7 d_rdata6 d_rdata5 d_rdata4 d_rdata3 d_rdata2 d_rdata1 d_rdata0]
-+     [band3 band2 band1 band0 icp4 icp3 icp2 icp1 icp0
++     [band3 band2 band1 band0 icp5 icp4 icp3 icp2 icp1 icp0
 +      tap2 tap1 tap0 force pfd_en ldo_en bias_en locked cal_fail
 +      rdata7 rdata6 rdata5 rdata4 rdata3 rdata2 rdata1 rdata0] ctrl_out
 
@@ -91,7 +91,7 @@ let t_locked_ns   = t_locked * 1e9
 let t_dropped_ns  = t_dropped * 1e9
 let t_relocked_ns = t_relocked * 1e9
 let band_code     = (v(band3) gt 0.9) * 8 + (v(band2) gt 0.9) * 4 + (v(band1) gt 0.9) * 2 + (v(band0) gt 0.9)
-let icp_code      = (v(icp4) gt 0.9) * 16 + (v(icp3) gt 0.9) * 8 + (v(icp2) gt 0.9) * 4 + (v(icp1) gt 0.9) * 2 + (v(icp0) gt 0.9)
+let icp_code      = (v(icp5) gt 0.9) * 32 + (v(icp4) gt 0.9) * 16 + (v(icp3) gt 0.9) * 8 + (v(icp2) gt 0.9) * 4 + (v(icp1) gt 0.9) * 2 + (v(icp0) gt 0.9)
 let tap_code      = (v(tap2) gt 0.9) * 4 + (v(tap1) gt 0.9) * 2 + (v(tap0) gt 0.9)
 echo "t_locked_ns = $&t_locked_ns"
 echo "t_dropped_ns = $&t_dropped_ns"
@@ -112,7 +112,7 @@ echo "tap_code = $&tap_final"
 let smoke_pass = (t_locked gt 300n) * (t_locked lt 800n)
 +              * (t_dropped gt 1500n) * (t_dropped lt 1612n)
 +              * (t_relocked gt t_dropped) * (lol_before_clear gt 0.9) * (lol_after_clear lt 0.9)
-+              * (band_final eq 6) * (icp_final eq 11) * (tap_final eq 3)
++              * (band_final eq 6) * (icp_final eq 31) * (tap_final eq 3)
 echo "smoke_pass = $&smoke_pass"
 if smoke_pass eq 0
   quit 1

@@ -497,9 +497,9 @@ def main():
     model_curve = blocks["osc"]["curves"][band]
     model_vlock = float(np.interp(vco.TARGET_GHZ * 1e9, model_curve, vco.STEPS_V))
     edges = len(figures.phase_error_ps)
-    _, text = model.run_model(binary, ["step", str(model_input), "--band", str(band), "--code", "11",
-                                       "--vctrl", f"{model_vlock:.5f}", "--lead-ps", f"{START_LEAD * 1e12:.1f}",
-                                       "--cycles", str(edges)])
+    _, text = model.run_model(binary, ["step", str(model_input), "--band", str(band),
+                                       "--code", str(model.RESET_CODE), "--vctrl", f"{model_vlock:.5f}",
+                                       "--lead-ps", f"{START_LEAD * 1e12:.1f}", "--cycles", str(edges)])
     _, model_errors = model.step_errors(text)
     count = min(edges, len(model_errors))
     difference = np.abs(model_errors[:count] * 1e12 - figures.phase_error_ps[:count])

@@ -22,7 +22,7 @@
 * ---------------------------------------------------------------- PLL
 
 Xpll   ref clk_p clk_n vctrl clk fb fbq win good
-+      band3 band2 band1 band0 icp4 icp3 icp2 icp1 icp0 tap2 tap1 tap0 force
++      band3 band2 band1 band0 icp5 icp4 icp3 icp2 icp1 icp0 tap2 tap1 tap0 force
 +      pfd_en ldo_en bias_en vdd 0 pll
 Cload_p clk_p 0 200f
 Cload_n clk_n 0 200f

@@ -29,6 +29,7 @@ Xdrive_band3   band3_logic   0 0 vdd vdd band3   sky130_fd_sc_hd__buf_2
 Xdrive_band2   band2_logic   0 0 vdd vdd band2   sky130_fd_sc_hd__buf_2
 Xdrive_band1   band1_logic   0 0 vdd vdd band1   sky130_fd_sc_hd__buf_2
 Xdrive_band0   band0_logic   0 0 vdd vdd band0   sky130_fd_sc_hd__buf_2
+Xdrive_icp5    icp5_logic    0 0 vdd vdd icp5    sky130_fd_sc_hd__buf_2
 Xdrive_icp4    icp4_logic    0 0 vdd vdd icp4    sky130_fd_sc_hd__buf_2
 Xdrive_icp3    icp3_logic    0 0 vdd vdd icp3    sky130_fd_sc_hd__buf_2
 Xdrive_icp2    icp2_logic    0 0 vdd vdd icp2    sky130_fd_sc_hd__buf_2
@@ -64,18 +65,18 @@ Vwe     we     0 pwl(0 0 100n 0 100.05n {vdd} 150n {vdd} 150.05n 0)
 
 Alogic [d_clk d_rst_n d_good d_fb d_fbq d_win d_addr3 d_addr2 d_addr1 d_addr0
 +       d_wdata7 d_wdata6 d_wdata5 d_wdata4 d_wdata3 d_wdata2 d_wdata1 d_wdata0 d_we]
-+      [d_band3 d_band2 d_band1 d_band0 d_icp4 d_icp3 d_icp2 d_icp1 d_icp0 d_tap2 d_tap1 d_tap0
++      [d_band3 d_band2 d_band1 d_band0 d_icp5 d_icp4 d_icp3 d_icp2 d_icp1 d_icp0 d_tap2 d_tap1 d_tap0
 +       d_force d_pfd_en d_ldo_en d_bias_en d_locked d_cal_fail
 +       d_rdata7 d_rdata6 d_rdata5 d_rdata4 d_rdata3 d_rdata2 d_rdata1 d_rdata0] logic
 Ain    [clk rst_n good fb fbq win addr3 addr2 addr1 addr0
 +       wdata7 wdata6 wdata5 wdata4 wdata3 wdata2 wdata1 wdata0 we]
 +      [d_clk d_rst_n d_good d_fb d_fbq d_win d_addr3 d_addr2 d_addr1 d_addr0
 +       d_wdata7 d_wdata6 d_wdata5 d_wdata4 d_wdata3 d_wdata2 d_wdata1 d_wdata0 d_we] sense
-Aout   [d_band3 d_band2 d_band1 d_band0 d_icp4 d_icp3 d_icp2 d_icp1 d_icp0 d_tap2 d_tap1 d_tap0
+Aout   [d_band3 d_band2 d_band1 d_band0 d_icp5 d_icp4 d_icp3 d_icp2 d_icp1 d_icp0 d_tap2 d_tap1 d_tap0
 +       d_force d_pfd_en d_ldo_en d_bias_en d_locked d_cal_fail
 +       d_rdata7 d_rdata6 d_rdata5 d_rdata4 d_rdata3 d_rdata2 d_rdata1 d_rdata0]
-+      [band3_logic band2_logic band1_logic band0_logic icp4_logic icp3_logic icp2_logic icp1_logic
-+       icp0_logic tap2_logic tap1_logic tap0_logic force_logic pfd_en_logic ldo_en_logic bias_en_logic
++      [band3_logic band2_logic band1_logic band0_logic icp5_logic icp4_logic icp3_logic icp2_logic
++       icp1_logic icp0_logic tap2_logic tap1_logic tap0_logic force_logic pfd_en_logic ldo_en_logic bias_en_logic
 +       locked cal_fail rdata7 rdata6 rdata5 rdata4 rdata3 rdata2 rdata1 rdata0] drive
 
 .model logic d_cosim simulation="ivlng" sim_args=["pll_ctrl_cosim.vvp"] delay=10p
@@ -83,14 +84,14 @@ Aout   [d_band3 d_band2 d_band1 d_band0 d_icp4 d_icp3 d_icp2 d_icp1 d_icp0 d_tap
 .model drive dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=50p t_fall=50p)
 
 * ---------------------------------------------------------------- start
-* pll_ctrl's reset values (band from the deck, pump code 11, tap 3), and the
+* pll_ctrl's reset values (band from the deck, pump code 31, tap 3), and the
 * preset voltages at the lock point. pfd_en is low at the operating point,
 * which clears both detector flip-flops, and rises when the logic first
 * reports it, about 0.1 ns in. Otherwise the dividers' arbitrary operating
 * point can leave one flip-flop set.
 
 .ic v(band3)={vdd*band3} v(band2)={vdd*band2} v(band1)={vdd*band1} v(band0)={vdd*band0}
-.ic v(icp4)=0 v(icp3)={vdd} v(icp2)=0 v(icp1)={vdd} v(icp0)={vdd}
+.ic v(icp5)=0 v(icp4)={vdd} v(icp3)={vdd} v(icp2)={vdd} v(icp1)={vdd} v(icp0)={vdd}
 .ic v(tap2)=0 v(tap1)={vdd} v(tap0)={vdd}
 .ic v(force)=0 v(pfd_en)=0 v(ldo_en)={vdd} v(bias_en)={vdd}
 .ic v(vctrl)={vlock} v(xpll.xlpf.mid)={vlock}

@@ -58,7 +58,7 @@
 * 4 GHz output.
 
 .subckt pll_settle ref clk_p clk_n vctrl clk fb fbq win good
-+ band3 band2 band1 band0 icp4 icp3 icp2 icp1 icp0 tap2 tap1 tap0 force
++ band3 band2 band1 band0 icp5 icp4 icp3 icp2 icp1 icp0 tap2 tap1 tap0 force
 + pfd_en ldo_en bias_en vdd vss
 
 * transistor blocks, as in pll.spice, with the pump's ammeter as in
@@ -66,7 +66,7 @@
 Xbias  bias_en iref_cp iref_vco vref vcm vdd vss                 bias
 Xldo   vref ldo_en vreg good vdd vss                             ldo
 Xpfd   ref fb pfd_en up upb dn dnb win vdd vss                   pfd
-Xcp    up upb dn dnb icp4 icp3 icp2 icp1 icp0 iref_cp n_cp vdd vss cp
+Xcp    up upb dn dnb icp5 icp4 icp3 icp2 icp1 icp0 iref_cp n_cp vdd vss cp
 Vcheck_cp n_cp vctrl 0
 Xlpf   vctrl vss                                                 lpf
 Xtap   vreg tap2 tap1 tap0 force vctrl vss                       vtap
@@ -105,7 +105,7 @@ Cw_clk   clk   vss 6f
 .ends pll_settle
 
 Xpll   ref clk_p clk_n vctrl clk fb fbq win good
-+      band3 band2 band1 band0 icp4 icp3 icp2 icp1 icp0 tap2 tap1 tap0 force
++      band3 band2 band1 band0 icp5 icp4 icp3 icp2 icp1 icp0 tap2 tap1 tap0 force
 +      pfd_en ldo_en bias_en vdd 0 pll_settle
 
 * ---------------------------------------------------------------- step guide

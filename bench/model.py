@@ -25,8 +25,8 @@ ROOT = spicerun.ROOT
 BANDS          = range(16)
 BASIS_BANDS    = (0, 1, 2, 4, 8)
 ESTIMATE_LIMIT = 10e6       # Hz, a quarter of a band step
-CODES          = range(32)
-RESET_CODE     = 11
+CODES          = range(64)
+RESET_CODE     = 31         # pll_ctrl's ICP_NOMINAL
 PUMP_GRID_V    = [round(0.35 + 0.1 * k, 2) for k in range(12)]
 TAP_V          = 0.40 + 3 / 7
 TARGET_HZ      = 4.0e9
@@ -513,8 +513,8 @@ def measure_blocks(known_bands=None, known_point=None):
     spicerun.emit("filter_c1_pf", c1 * 1e12)
     spicerun.emit("filter_c2_pf", c2 * 1e12)
     spicerun.emit("filter_fit_error_pct", error * 100)
-    spicerun.emit("pump_up_11_ua", np.interp(0.9, PUMP_GRID_V, up[RESET_CODE]) * 1e6)
-    spicerun.emit("pump_down_11_ua", np.interp(0.9, PUMP_GRID_V, down[RESET_CODE]) * 1e6)
+    spicerun.emit(f"pump_up_{RESET_CODE}_ua", np.interp(0.9, PUMP_GRID_V, up[RESET_CODE]) * 1e6)
+    spicerun.emit(f"pump_down_{RESET_CODE}_ua", np.interp(0.9, PUMP_GRID_V, down[RESET_CODE]) * 1e6)
     spicerun.emit("pfd_reset_ps", pfd["reset"] * 1e12)
     spicerun.emit("pfd_offset_ps", pfd["offset"] * 1e12)
     spicerun.emit("pfd_skew_ps", pfd["skew"] * 1e12)

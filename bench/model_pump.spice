@@ -2,7 +2,7 @@
 .include header.spice
 .include cells.spice
 
-.param code=11
+.param code=31
 
 * ---------------------------------------------------------------- bias
 Vdd    vdd  0  {vdd}
@@ -15,12 +15,13 @@ Vup    up   0  0
 Vupb   upb  0  0
 Vdn    dn   0  0
 Vdnb   dnb  0  0
+Vc5    c5   0  {vdd*(floor(code/32) - 2*floor(code/64))}
 Vc4    c4   0  {vdd*(floor(code/16) - 2*floor(code/32))}
 Vc3    c3   0  {vdd*(floor(code/8) - 2*floor(code/16))}
 Vc2    c2   0  {vdd*(floor(code/4) - 2*floor(code/8))}
 Vc1    c1   0  {vdd*(floor(code/2) - 2*floor(code/4))}
 Vc0    c0   0  {vdd*(code - 2*floor(code/2))}
-Xcp    up upb dn dnb c4 c3 c2 c1 c0 iref_cp out vdd 0 cp
+Xcp    up upb dn dnb c5 c4 c3 c2 c1 c0 iref_cp out vdd 0 cp
 Vout   out  0  0.9
 
 * ---------------------------------------------------------------- sweeps
@@ -34,7 +35,7 @@ Vout   out  0  0.9
 op
 let level = v(vdd)
 set level = "$&level"
-let bits = (16*v(c4) + 8*v(c3) + 4*v(c2) + 2*v(c1) + v(c0))/v(vdd)
+let bits = (32*v(c5) + 16*v(c4) + 8*v(c3) + 4*v(c2) + 2*v(c1) + v(c0))/v(vdd)
 echo pump_bits : $&bits >> pump.txt
 
 alter vup dc = $level

@@ -6,7 +6,7 @@ control voltage forced to a tap with the detector off
 .include cells.spice
 
 .param tap=4
-.param code=11
+.param code=31
 .param vstart=0.9
 .param vreg=1.4
 .param vreg_ohm=2
@@ -34,6 +34,7 @@ Xbias  en iref iref_vco vref vcm vdd 0  bias
 VIREF  iref iref_cp 0
 VVCO   iref_vco 0  0.8
 
+VC5    c5   0  {vdd*bit(code, 5)}
 VC4    c4   0  {vdd*bit(code, 4)}
 VC3    c3   0  {vdd*bit(code, 3)}
 VC2    c2   0  {vdd*bit(code, 2)}
@@ -53,7 +54,7 @@ Xfbd   fbs  0 0 vdd vdd fb  sky130_fd_sc_hd__inv_1
 * ---------------------------------------------------------------- detector, pump, filter and taps
 
 Xpfd   ref fb pfden up upb dn dnb win vdd 0  pfd
-Xcp    up upb dn dnb c4 c3 c2 c1 c0 iref_cp vctrl vdd 0  cp
+Xcp    up upb dn dnb c5 c4 c3 c2 c1 c0 iref_cp vctrl vdd 0  cp
 Xlpf   vctrl 0  lpf
 Xtap   vreg t2 t1 t0 force vctrl 0  vtap
 

@@ -6,7 +6,7 @@ detector, pump and filter with fb offset from ref
 .include cells.spice
 
 .param iref=25u
-.param code=11
+.param code=31
 .param vstart=0.9
 .param offset=0
 .param fb_stop=1
@@ -26,6 +26,7 @@ VDD    vdd  0  {vdd}
 VEN    en   0  {vdd}
 IREF   vdd  iref  {iref}
 
+VC5    c5   0  {vdd*bit(code, 5)}
 VC4    c4   0  {vdd*bit(code, 4)}
 VC3    c3   0  {vdd*bit(code, 3)}
 VC2    c2   0  {vdd*bit(code, 2)}
@@ -45,7 +46,7 @@ Xfbg   fbs  fben 0 0 vdd vdd fb  sky130_fd_sc_hd__nand2_1
 * ---------------------------------------------------------------- detector, pump and filter
 
 Xpfd   ref fb en up upb dn dnb win vdd 0  pfd
-Xcp    up upb dn dnb c4 c3 c2 c1 c0 iref out vdd 0  cp
+Xcp    up upb dn dnb c5 c4 c3 c2 c1 c0 iref out vdd 0  cp
 VQ     out vctrl 0
 Xlpf   vctrl 0  lpf
 

@@ -6,7 +6,7 @@ pump up and down currents against the control voltage
 .include cells.spice
 
 .param iref=25u
-.param code=11
+.param code=31
 
 .func bit(value, place) {floor(value/pow(2, place)) - 2*floor(value/pow(2, place + 1))}
 
@@ -14,6 +14,7 @@ pump up and down currents against the control voltage
 
 VDD    vdd  0  {vdd}
 
+VC5    c5   0  {vdd*bit(code, 5)}
 VC4    c4   0  {vdd*bit(code, 4)}
 VC3    c3   0  {vdd*bit(code, 3)}
 VC2    c2   0  {vdd*bit(code, 2)}
@@ -28,8 +29,8 @@ VCTRL  vctrl 0  0.9
 
 IUP    vdd  irup  {iref}
 IDN    vdd  irdn  {iref}
-XUP    vdd 0 0 vdd    c4 c3 c2 c1 c0  irup  oup  vdd 0  cp
-XDN    0 vdd vdd 0    c4 c3 c2 c1 c0  irdn  odn  vdd 0  cp
+XUP    vdd 0 0 vdd    c5 c4 c3 c2 c1 c0  irup  oup  vdd 0  cp
+XDN    0 vdd vdd 0    c5 c4 c3 c2 c1 c0  irdn  odn  vdd 0  cp
 VUP    oup  vctrl  0
 VDN    odn  vctrl  0
 

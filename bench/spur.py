@@ -17,7 +17,7 @@ import supply
 # ---------------------------------------------------------------- settings
 
 REF_HZ         = 125e6
-CODE           = 11          # pump code out of reset, before trim
+CODE           = 31          # pump code out of reset, before trim
 TAP            = 3           # tap code out of reset, force low
 PUMP_A         = 125e-6 + 12.5e-6 * CODE
 
@@ -258,7 +258,7 @@ class Pump:
     def __init__(self, lock_v, c_ctrl, i_ctrl, vdd):
         self.values = {"vlock": f"{lock_v:.5f}", "c_ctrl": f"{c_ctrl:.5g}", "i_ctrl": f"{i_ctrl:.5g}",
                        "cycles": MEASURE_CYCLES, "ref_mhz": REF_HZ / 1e6, "tmax_ps": TMAX_PS,
-                       **{f"icp{bit}": CODE >> bit & 1 for bit in range(5)},
+                       **{f"icp{bit}": CODE >> bit & 1 for bit in range(6)},
                        **{f"tap{bit}": TAP >> bit & 1 for bit in range(3)}}
         self.node_f = c_ctrl + WIRE_F
         self.half = vdd / 2

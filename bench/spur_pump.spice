@@ -9,9 +9,10 @@
 .param vlock=0.9
 .param icp0=1
 .param icp1=1
-.param icp2=0
+.param icp2=1
 .param icp3=1
-.param icp4=0
+.param icp4=1
+.param icp5=0
 .param tap0=1
 .param tap1=1
 .param tap2=0
@@ -62,6 +63,7 @@ Bicp1  c1     vss    V={icp1 * vdd}
 Bicp2  c2     vss    V={icp2 * vdd}
 Bicp3  c3     vss    V={icp3 * vdd}
 Bicp4  c4     vss    V={icp4 * vdd}
+Bicp5  c5     vss    V={icp5 * vdd}
 Btap0  t0     vss    V={tap0 * vdd}
 Btap1  t1     vss    V={tap1 * vdd}
 Btap2  t2     vss    V={tap2 * vdd}
@@ -69,7 +71,7 @@ Vforce force  vss    0
 Ven    en     vss    {vdd}
 
 Xpfd   ref fb en up upb dn dnb win vdd vss                 pfd
-Xcp    up upb dn dnb c4 c3 c2 c1 c0 iref_cp vctrl vdd vss  cp
+Xcp    up upb dn dnb c5 c4 c3 c2 c1 c0 iref_cp vctrl vdd vss  cp
 Vlpf   vctrl  lpfin  0
 Xlpf   lpfin  vss                                          lpf
 Xtap   vreg t2 t1 t0 force vctrl vss                       vtap

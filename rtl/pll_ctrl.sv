@@ -8,11 +8,12 @@ module pll_ctrl #(
     parameter logic [3:0] BAND_PRESET   = 4'd6,
     parameter bit         AUTO_CAL      = 1'b1,
 
-    // Pump trim: target current at the nominal gain, and the DAC
-    parameter int         ICP_TARGET_NA = 260000,
+    // Pump trim: target current at the nominal gain, and the DAC's lower
+    // half (the upper half doubles the step)
+    parameter int         ICP_TARGET_NA = 280000,
     parameter int         KVCO_NOMINAL  = 100,
     parameter int         ICP_BASE_NA   = 125000,
-    parameter int         ICP_STEP_NA   = 12500
+    parameter int         ICP_STEP_NA   = 5000
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -21,7 +22,7 @@ module pll_ctrl #(
     input  logic       fbq,
     input  logic       win,
     output logic [3:0] band,
-    output logic [4:0] icp_code,
+    output logic [5:0] icp_code,
     output logic [2:0] tap,
     output logic       tap_force,
     output logic       pfd_en,
@@ -82,10 +83,28 @@ module pll_ctrl #(
     localparam longint      TRIM_PRODUCT  = longint'(ICP_TARGET_NA) * KVCO_NOMINAL * 16;
     localparam int          TRIM_BITS     = $clog2(TRIM_PRODUCT + 1);
     localparam logic [31:0] TRIM_DIVIDEND = 32'(TRIM_PRODUCT << (32 - TRIM_BITS));
-    localparam logic [15:0] TRIM_STEP     = 16'(ICP_STEP_NA);
-    localparam logic [19:0] TRIM_OFFSET   = 20'(ICP_BASE_NA - ICP_STEP_NA / 2);
-    localparam logic [4:0]  ICP_NOMINAL   =
-        5'((ICP_TARGET_NA - ICP_BASE_NA + ICP_STEP_NA / 2) / ICP_STEP_NA);
+
+    // DAC: codes 0 to 31 give BASE + STEP x code, codes 32 to 63 give
+    // UPPER + 2 STEP x (code - 32), where UPPER = BASE + 32 STEP. Each half
+    // is rounded by an offset of half its own step, and the halves split
+    // midway between codes 31 and 32.
+    localparam int          ICP_UPPER_NA   = ICP_BASE_NA + 32 * ICP_STEP_NA;
+    localparam logic [15:0] TRIM_STEP      = 16'(ICP_STEP_NA);
+    localparam logic [15:0] TRIM_STEP_UP   = 16'(2 * ICP_STEP_NA);
+    localparam logic [19:0] TRIM_OFFSET    = 20'(ICP_BASE_NA - ICP_STEP_NA / 2);
+    localparam logic [19:0] TRIM_OFFSET_UP = 20'(ICP_UPPER_NA - ICP_STEP_NA);
+    localparam logic [19:0] TRIM_SPLIT     = 20'(ICP_UPPER_NA - ICP_STEP_NA / 2);
+
+    function automatic logic [5:0] nearest_code(input int current_na);
+        int code;
+        if (current_na < ICP_BASE_NA - ICP_STEP_NA / 2) code = 0;
+        else if (current_na < ICP_UPPER_NA - ICP_STEP_NA / 2)
+            code = (current_na - (ICP_BASE_NA - ICP_STEP_NA / 2)) / ICP_STEP_NA;
+        else code = 32 + (current_na - (ICP_UPPER_NA - ICP_STEP_NA)) / (2 * ICP_STEP_NA);
+        return (code > 63) ? 6'd63 : 6'(code);
+    endfunction
+
+    localparam logic [5:0]  ICP_NOMINAL    = nearest_code(ICP_TARGET_NA);
 
     // The gain is 7 x (1024 P + 10 M) / 10240 (see the fit below). A sum at
     // or above GAIN_LIMIT gives more than 255 MHz/V and is refused before
@@ -118,6 +137,7 @@ module pll_ctrl #(
     localparam logic [4:0] ST_CODE_WAIT    = 5'd19;
     localparam logic [4:0] ST_RELEASE      = 5'd20;
     localparam logic [4:0] ST_FAIL         = 5'd21;
+    localparam logic [4:0] ST_TRIM_RANGE   = 5'd22;
 
     localparam logic [1:0] PHASE_BAND      = 2'd0;
     localparam logic [1:0] PHASE_NEIGHBOUR = 2'd1;
@@ -408,7 +428,7 @@ module pll_ctrl #(
     // ------------------------------------------------------------------------
 
     logic [3:0] band_write;
-    logic [4:0] icp_write;
+    logic [5:0] icp_write;
     logic       band_override;
     logic       icp_override;
     logic [7:0] lockcnt_reg;
@@ -434,7 +454,7 @@ module pll_ctrl #(
                         icp_override  <= wdata[2];
                     end
                     ADDR_BAND:    band_write  <= wdata[3:0];
-                    ADDR_ICP:     icp_write   <= wdata[4:0];
+                    ADDR_ICP:     icp_write   <= wdata[5:0];
                     ADDR_LOCKCNT: lockcnt_reg <= wdata;
                     default:      ;
                 endcase
@@ -450,7 +470,9 @@ module pll_ctrl #(
     logic [1:0]  phase;
     logic [9:0]  wait_count;
     logic [3:0]  band_seq;
-    logic [4:0]  icp_seq;
+    logic [5:0]  icp_seq;
+    logic        trim_upper;
+    logic [19:0] trim_offset;
     logic [2:0]  tap_seq;
     logic        force_seq;
     logic        pfd_en_reg;
@@ -571,6 +593,8 @@ module pll_ctrl #(
             wait_count     <= 10'd0;
             band_seq       <= BAND_PRESET;
             icp_seq        <= ICP_NOMINAL;
+            trim_upper     <= 1'b0;
+            trim_offset    <= 20'd0;
             tap_seq        <= TAP_SEARCH;
             force_seq      <= 1'b0;
             pfd_en_reg     <= !AUTO_CAL;
@@ -865,22 +889,31 @@ module pll_ctrl #(
                 ST_TRIM_CURRENT:
                     if (divide_done) state <= ST_TRIM_CODE;
 
+                // The half is chosen and registered first, so that the
+                // compare and the subtraction sit in separate cycles.
                 ST_TRIM_CODE:
                     if (divide_quotient[19:0] < TRIM_OFFSET) begin
-                        icp_seq <= 5'd0;
+                        icp_seq <= 6'd0;
                         state   <= ST_RELEASE;
                     end else begin
-                        divide_dividend <= {divide_quotient[19:0] - TRIM_OFFSET, 12'd0};
-                        divide_length   <= 6'd20;
-                        divide_divisor  <= TRIM_STEP;
-                        divide_go       <= 1'b1;
-                        state           <= ST_CODE_WAIT;
+                        trim_upper  <= (divide_quotient[19:0] >= TRIM_SPLIT);
+                        trim_offset <= (divide_quotient[19:0] >= TRIM_SPLIT) ? TRIM_OFFSET_UP : TRIM_OFFSET;
+                        state       <= ST_TRIM_RANGE;
                     end
+
+                ST_TRIM_RANGE: begin
+                    divide_dividend <= {divide_quotient[19:0] - trim_offset, 12'd0};
+                    divide_length   <= 6'd20;
+                    divide_divisor  <= trim_upper ? TRIM_STEP_UP : TRIM_STEP;
+                    divide_go       <= 1'b1;
+                    state           <= ST_CODE_WAIT;
+                end
 
                 ST_CODE_WAIT:
                     if (divide_done) begin
-                        icp_seq <= (divide_quotient > 32'd31) ? 5'd31 : divide_quotient[4:0];
-                        state   <= ST_RELEASE;
+                        if (trim_upper) icp_seq <= (divide_quotient > 32'd31) ? 6'd63 : {1'b1, divide_quotient[4:0]};
+                        else            icp_seq <= (divide_quotient > 32'd31) ? 6'd31 : {1'b0, divide_quotient[4:0]};
+                        state <= ST_RELEASE;
                     end
 
                 // Close the loop
@@ -983,7 +1016,7 @@ module pll_ctrl #(
         case (addr)
             ADDR_CTRL:      rdata = {5'd0, icp_override, band_override, start_request};
             ADDR_BAND:      rdata = {4'd0, band};
-            ADDR_ICP:       rdata = {3'd0, icp_code};
+            ADDR_ICP:       rdata = {2'd0, icp_code};
             ADDR_TAP:       rdata = {tap_force, 4'd0, tap};
             ADDR_LOCKCNT:   rdata = lockcnt_reg;
             ADDR_STATUS:    rdata = {2'd0, fb_active, reg_good_now, !running, cal_fail_reg, lol, locked};

@@ -11,7 +11,7 @@ module pll_ctrl_cosim #(
     parameter bit         AUTO_CAL    = 1'b1
 ) (
     input  logic [18:0] spice_in,
-    output logic [25:0] spice_out
+    output logic [26:0] spice_out
 );
 
     logic       clk;
@@ -24,7 +24,7 @@ module pll_ctrl_cosim #(
     logic [7:0] wdata;
     logic       we;
     logic [3:0] band;
-    logic [4:0] icp_code;
+    logic [5:0] icp_code;
     logic [2:0] tap;
     logic       tap_force;
     logic       pfd_en;

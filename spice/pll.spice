@@ -5,7 +5,7 @@
 * inverter on ref feeds the clk divider, so clk falls 2 ns from every fbq edge.
 
 .subckt pll ref clk_p clk_n vctrl clk fb fbq win good
-+ band3 band2 band1 band0 icp4 icp3 icp2 icp1 icp0 tap2 tap1 tap0 force
++ band3 band2 band1 band0 icp5 icp4 icp3 icp2 icp1 icp0 tap2 tap1 tap0 force
 + pfd_en ldo_en bias_en vdd vss
 
 * ---------------------------------------------------------------- bias and regulator
@@ -14,7 +14,7 @@ Xldo   vref ldo_en vreg good vdd vss                             ldo
 
 * ---------------------------------------------------------------- detector, pump, filter
 Xpfd   ref fb pfd_en up upb dn dnb win vdd vss                   pfd
-Xcp    up upb dn dnb icp4 icp3 icp2 icp1 icp0 iref_cp vctrl vdd vss cp
+Xcp    up upb dn dnb icp5 icp4 icp3 icp2 icp1 icp0 iref_cp vctrl vdd vss cp
 Xlpf   vctrl vss                                                 lpf
 Xtap   vreg tap2 tap1 tap0 force vctrl vss                       vtap
 

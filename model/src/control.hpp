@@ -6,6 +6,8 @@
 
 #include <cstdint>
 
+#include "pump.hpp"
+
 struct ControlInputs {
     bool clk = false, rst_n = false, reg_good = false, fb = false, fbq = false, win = false;
     uint8_t addr = 0, wdata = 0;
@@ -13,7 +15,7 @@ struct ControlInputs {
 };
 
 struct ControlOutputs {
-    int band = 6, icp_code = 11, tap = 3;
+    int band = 6, icp_code = PUMP_RESET_CODE, tap = 3;
     bool tap_force = false, pfd_en = true, ldo_en = true, bias_en = true;
     bool locked = false, cal_fail = false;
     uint8_t rdata = 0;

@@ -54,7 +54,7 @@ struct LoopParameters {
         check_rising("pump_voltage", p.pump.grid);
         // codes the bench did not measure stay empty
         int measured = 0;
-        for (int code = 0; code < 32; ++code) {
+        for (int code = 0; code < PUMP_CODES; ++code) {
             char up[32], down[32];
             std::snprintf(up, sizeof up, "pump_up_%02d", code);
             std::snprintf(down, sizeof down, "pump_down_%02d", code);
@@ -251,7 +251,7 @@ public:
 
     double pump_current(int code) const { return p.pump.mean(code, filter.vctrl); }
 
-    int pump_code() const { return std::clamp(out.icp_code + scenario.code_offset, 0, 31); }
+    int pump_code() const { return std::clamp(out.icp_code + scenario.code_offset, 0, PUMP_CODES - 1); }
 
 private:
     std::priority_queue<Edge, std::vector<Edge>, std::greater<Edge>> events_;

@@ -247,8 +247,9 @@ int phase_step(LoopParameters p, const Options &options) {
     control.held.band = int(options.get("band", 0));
     control.held.icp_code = int(options.get("code", 0));
     control.held.locked = false;
-    if (control.held.band < 0 || control.held.band > 15 || control.held.icp_code < 0 || control.held.icp_code > 31)
-        throw InputError("step: band 0 to 15 and code 0 to 31");
+    if (control.held.band < 0 || control.held.band > 15 || control.held.icp_code < 0 ||
+        control.held.icp_code >= PUMP_CODES)
+        throw InputError("step: band 0 to 15 and code 0 to 63");
 
     // fb rises lead ahead of the first reference rise at 4 ns
     Scenario scenario;

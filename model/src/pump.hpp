@@ -9,6 +9,10 @@
 #include <string>
 #include <vector>
 
+// 6-bit DAC code; the reset code is pll_ctrl's ICP_NOMINAL
+constexpr int PUMP_CODES = 64;
+constexpr int PUMP_RESET_CODE = 31;
+
 // Up and down currents of each code on a vctrl grid, from the held-switch DC
 // run. Beyond the grid the current falls linearly to zero at the rails,
 // where the sources leave saturation. A code without a table cannot run.

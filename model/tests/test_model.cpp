@@ -48,8 +48,8 @@ LoopParameters synthetic(double c1 = 26e-12, double c2 = 0.9e-12) {
     p.c2 = c2;
     p.control_capacitance = {0, 0};
     p.pump.grid = {0.35, 1.45};
-    p.pump.up.assign(32, {260e-6, 260e-6});
-    p.pump.down.assign(32, {260e-6, 260e-6});
+    p.pump.up.assign(PUMP_CODES, {260e-6, 260e-6});
+    p.pump.down.assign(PUMP_CODES, {260e-6, 260e-6});
     p.reset_pulse = 300e-12;
     p.divider_delay = 1.85e-9;
     p.tap_voltage = {0.4, 0.543, 0.686, 0.829, 0.971, 1.114, 1.257, 1.4};
