@@ -26,10 +26,13 @@ PARAMETERS = {corner: ROOT / "model" / "params" / f"{corner}.txt" for corner in 
 LOCK_BUDGET_US = 40.0
 BANDWIDTH_MHZ  = (3.0, 5.0)
 GAINS          = (51e6, 100e6, 208e6)
-PUMP_BASE_A    = 125e-6
-PUMP_STEP_A    = 12.5e-6
-PUMP_TARGET_A  = 260e-6
+PUMP_BASE_A    = 125e-6       # DAC code 0; codes 32 to 63 take twice the step
+PUMP_STEP_A    = 5e-6
+PUMP_CODES     = 64
+PUMP_TARGET_A  = 280e-6
 GAIN_TARGET    = 100.0        # MHz/V
+RESET_CODE     = 31
+STEP_LIMIT     = 0.05         # largest code step over the current, trim range
 SEARCH_TAP     = 3
 BAND_STEPS     = (0.0, 0.25, 0.5, 0.75, 1.0)
 # Gain and search-tap error of the band that the search keeps, chosen so
@@ -114,23 +117,78 @@ def bandwidth_check(figures):
     return []
 
 
+def pump_current(code):
+    """Nominal DAC current of a code, A."""
+    half = PUMP_CODES // 2
+    if code < half:
+        return PUMP_BASE_A + PUMP_STEP_A * code
+    return PUMP_BASE_A + PUMP_STEP_A * half + 2 * PUMP_STEP_A * (code - half)
+
+
 def expected_code(gain_mhz_per_v):
-    """Pump code for the target current, computed as current first."""
+    """Pump code for the target current, computed as current first, and the target, A."""
     target = PUMP_TARGET_A * GAIN_TARGET / gain_mhz_per_v
-    return int(np.clip(round((target - PUMP_BASE_A) / PUMP_STEP_A), 0, 31)), target
+    currents = np.array([pump_current(code) for code in range(PUMP_CODES)])
+    return int(np.argmin(np.abs(currents - target))), target
 
 
 def code_check(figures):
+    """The code's current within half of its own step of the target current."""
     if not figures.get("sequencer"):
         return []
     measured = figures.get("kvco_measured_mhz_per_v")
     if not measured:
         return ["no measured gain"]
     code, target = expected_code(measured)
-    current = PUMP_BASE_A + PUMP_STEP_A * figures["code"]
-    if figures["code"] != code and abs(current - target) > PUMP_STEP_A / 2:
-        return [f"code {figures['code']:.0f} for {measured:.0f} MHz/V, expected {code}"]
+    chosen = int(figures["code"])
+    current = pump_current(chosen)
+    step = pump_current(min(chosen + 1, PUMP_CODES - 1)) - pump_current(max(chosen - 1, 0))
+    step /= (min(chosen + 1, PUMP_CODES - 1) - max(chosen - 1, 0))
+    if chosen != code and abs(current - target) > step / 2 + 1e-12:
+        return [f"code {chosen} for {measured:.0f} MHz/V ({current * 1e6:.1f} uA for {target * 1e6:.1f} uA),"
+                f" expected {code}"]
     return []
+
+
+def pump_tables(path):
+    """Mean of the up and down tables at each measured code, as (grid, {code: [A]})."""
+    if not Path(path).is_file():
+        raise spicerun.SimulationError(f"{path}: no parameter set")
+    values = {}
+    for line in Path(path).read_text().splitlines():
+        fields = line.split("#", 1)[0].split()
+        if fields and fields[0].startswith("pump_"):
+            values[fields[0]] = [float(field) for field in fields[1:-1]]
+    grid = values.get("pump_voltage")
+    if not grid:
+        raise spicerun.SimulationError(f"{path}: no pump_voltage")
+    tables = {}
+    for code in range(PUMP_CODES):
+        up, down = values.get(f"pump_up_{code:02d}"), values.get(f"pump_down_{code:02d}")
+        if up and down:
+            tables[code] = (np.asarray(up) + np.asarray(down)) / 2
+    return grid, tables
+
+
+def step_check(figures, path):
+    """Steps to both neighbours of the trimmed code, from the corner's pump tables at the lock point."""
+    if not figures.get("sequencer"):
+        return []
+    if "vctrl_v" not in figures or "code" not in figures:
+        return ["no code or lock voltage"]
+    grid, tables = pump_tables(path)
+    code, vctrl = int(figures["code"]), figures["vctrl_v"]
+    problems = []
+    for neighbour in (code - 1, code + 1):
+        if not 0 <= neighbour < PUMP_CODES:
+            continue
+        if code not in tables or neighbour not in tables:
+            return [f"no pump table of code {code} or {neighbour}"]
+        current = float(np.interp(vctrl, grid, tables[code]))
+        step = abs(float(np.interp(vctrl, grid, tables[neighbour])) - current) / current
+        if step > STEP_LIMIT:
+            problems.append(f"code {code} to {neighbour}: step {100 * step:.2f} % of the current")
+    return problems
 
 
 def gain_check(figures, tolerance=0.10):
@@ -151,10 +209,19 @@ def cases(model):
         figures = model.run(corner)
         yield f"cold start at {corner}", locked_check(figures) + bandwidth_check(figures), figures
 
+    ends = {}
     for gain in GAINS:
         figures = model.run(gain_hz_per_v=gain)
+        ends[gain] = figures
         yield (f"gain {gain * 1e-6:.0f} MHz/V", locked_check(figures) + bandwidth_check(figures)
                + code_check(figures) + gain_check(figures), figures)
+
+    # The ends of the trim range hold the largest step over the current in
+    # each half of the DAC.
+    problems = []
+    for gain in (min(GAINS), max(GAINS)):
+        problems += [f"{gain * 1e-6:.0f} MHz/V: {problem}" for problem in step_check(ends[gain], PARAMETERS["tt"])]
+    yield "pump step at both ends of the trim range", problems, ends[max(GAINS)]
 
     for fraction in BAND_STEPS:
         figures = model.run(shift_hz=fraction * step)
@@ -196,8 +263,9 @@ def cases(model):
         problems.append("cal_fail not set")
     if figures.get("locked_once"):
         problems.append("locked asserted")
-    if figures.get("band") != 0 or figures.get("code") != 11:
-        problems.append(f"left at band {figures.get('band')} code {figures.get('code')}, expected band 0 code 11")
+    if figures.get("band") != 0 or figures.get("code") != RESET_CODE:
+        problems.append(f"left at band {figures.get('band')} code {figures.get('code')},"
+                        f" expected band 0 code {RESET_CODE}")
     yield "no band reaches 4 GHz", problems, figures
 
     reference = model.run(no_bandwidth=1)

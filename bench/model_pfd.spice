@@ -24,13 +24,14 @@ Xfbd   fbs  0 0 vdd vdd fb  sky130_fd_sc_hd__inv_1
 * ---------------------------------------------------------------- detector, pump and filter
 Xbias  vdd iref_cp iref_vco vref vcm vdd 0 bias
 XMvco  iref_vco iref_vco 0 0 sky130_fd_pr__nfet_01v8 w=8 l=0.3 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
-Vc4    c4   0  0
+Vc5    c5   0  0
+Vc4    c4   0  {vdd}
 Vc3    c3   0  {vdd}
-Vc2    c2   0  0
+Vc2    c2   0  {vdd}
 Vc1    c1   0  {vdd}
 Vc0    c0   0  {vdd}
 Xpfd   ref fb vdd up upb dn dnb win vdd 0 pfd
-Xcp    up upb dn dnb c4 c3 c2 c1 c0 iref_cp out vdd 0 cp
+Xcp    up upb dn dnb c5 c4 c3 c2 c1 c0 iref_cp out vdd 0 cp
 Vq     out  vctrl 0
 Xlpf   vctrl 0 lpf
 * kit flip-flop standing in for the logic's window synchroniser

@@ -18,7 +18,7 @@ module pll_ctrl_reset_tb;
 
     // Calibrating instance
     logic [3:0] band;
-    logic [4:0] icp_code;
+    logic [5:0] icp_code;
     logic [2:0] tap;
     logic       tap_force;
     logic       pfd_en;
@@ -30,7 +30,7 @@ module pll_ctrl_reset_tb;
 
     // Preset instance
     logic [3:0] p_band;
-    logic [4:0] p_icp_code;
+    logic [5:0] p_icp_code;
     logic [2:0] p_tap;
     logic       p_tap_force;
     logic       p_pfd_en;
@@ -75,7 +75,7 @@ module pll_ctrl_reset_tb;
     // Count unknown bits on every output of both instances, reading each
     // register address.
     task automatic count_unknowns(input string phase);
-        logic [65:0] output_bits;
+        logic [67:0] output_bits;
         logic [3:0]  addr_before;
         integer      counted;
 

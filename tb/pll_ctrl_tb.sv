@@ -58,7 +58,7 @@ module pll_ctrl_tb;
     logic [7:0] wdata = 8'd0;
     logic       we    = 1'b0;
     logic [3:0] band;
-    logic [4:0] icp_code;
+    logic [5:0] icp_code;
     logic [2:0] tap;
     logic       tap_force;
     logic       pfd_en;
@@ -97,7 +97,7 @@ module pll_ctrl_tb;
     logic [7:0] p_wdata = 8'd0;
     logic       p_we    = 1'b0;
     logic [3:0] p_band;
-    logic [4:0] p_icp_code;
+    logic [5:0] p_icp_code;
     logic [2:0] p_tap;
     logic       p_tap_force;
     logic       p_pfd_en;
@@ -148,8 +148,8 @@ module pll_ctrl_tb;
     // ------------------------------------------------------------------------
 
     logic        w_rst_n = 1'b1;
-    logic [25:0] w_preset_out;
-    logic [25:0] w_auto_out;
+    logic [26:0] w_preset_out;
+    logic [26:0] w_auto_out;
 
     pll_ctrl_cosim #(.BAND_PRESET(4'd9), .AUTO_CAL(1'b0)) preset_wrapper (
         .spice_in  ({clk, w_rst_n, 1'b0, 1'b0, 1'b0, 1'b0, 4'd2, 8'd0, 1'b0}),
@@ -328,22 +328,35 @@ module pll_ctrl_tb;
     // Trim checks
     // ------------------------------------------------------------------------
 
+    // DAC: 5 uA a code up to code 31, 10 uA a code above
     function automatic real pump_ua(input integer code);
-        return 125.0 + 12.5 * real'(code);
+        return (code < 32) ? 125.0 + 5.0 * real'(code) : 285.0 + 10.0 * real'(code - 32);
     endfunction
 
     function automatic real target_ua(input real gain);
-        return 260.0 * 100.0 / gain;
+        return 280.0 * 100.0 / gain;
     endfunction
 
-    // The code must lie within half a step of the target current of the
-    // measured gain, unless the target is beyond the DAC's range.
+    // The code must lie within half a step, towards the target, of the
+    // target current of the measured gain, unless the target is beyond the
+    // DAC's range.
     function automatic bit code_matches(input integer code, input real gain);
         real target;
         target = target_ua(gain);
         if (target <= pump_ua(0))  return code == 0;
-        if (target >= pump_ua(31)) return code == 31;
-        return (pump_ua(code) - target <= 6.25 + 1e-6) && (target - pump_ua(code) <= 6.25 + 1e-6);
+        if (target >= pump_ua(63)) return code == 63;
+        if (target >= pump_ua(code))
+            return target - pump_ua(code) <= (pump_ua(code + 1) - pump_ua(code)) / 2.0 + 1e-6;
+        return pump_ua(code) - target <= (pump_ua(code) - pump_ua(code - 1)) / 2.0 + 1e-6;
+    endfunction
+
+    // Largest step to a neighbouring code over the code's own current
+    function automatic real step_fraction(input integer code);
+        real up_step;
+        real down_step;
+        up_step   = (code < 63) ? pump_ua(code + 1) - pump_ua(code) : 0.0;
+        down_step = (code > 0)  ? pump_ua(code) - pump_ua(code - 1) : 0.0;
+        return ((up_step > down_step) ? up_step : down_step) / pump_ua(code);
     endfunction
 
     // Cold start with gain, code and time checks against the true gain at
@@ -392,7 +405,7 @@ module pll_ctrl_tb;
     integer     bias_time;
     integer     ldo_time;
     logic [3:0] band_before;
-    logic [4:0] code_before;
+    logic [5:0] code_before;
     real        error_expected;
     real        error_read;
     bit         meter_good;
@@ -406,7 +419,7 @@ module pll_ctrl_tb;
         preset_restart();
         repeat (4) @(posedge clk);
         result("preset: codes out of reset",
-               p_band === 4'd6 && p_icp_code === 5'd11 && p_tap === 3'd3 && p_tap_force === 1'b0
+               p_band === 4'd6 && p_icp_code === 6'd31 && p_tap === 3'd3 && p_tap_force === 1'b0
                && p_pfd_en === 1'b1 && p_ldo_en === 1'b1 && p_bias_en === 1'b1 && p_cal_fail === 1'b0,
                $sformatf("band %0d, code %0d, tap %0d", p_band, p_icp_code, p_tap));
         preset_read(CTRL, value);
@@ -414,7 +427,7 @@ module pll_ctrl_tb;
         preset_read(BAND, value);
         result("preset: BAND reads 6", value === 8'h06, $sformatf("0x%02h", value));
         preset_read(ICP, value);
-        result("preset: ICP reads 11", value === 8'h0b, $sformatf("0x%02h", value));
+        result("preset: ICP reads 31", value === 8'h1f, $sformatf("0x%02h", value));
         preset_read(TAP, value);
         result("preset: TAP reads 3, released", value === 8'h03, $sformatf("0x%02h", value));
         preset_read(LOCKCNT, value);
@@ -432,10 +445,10 @@ module pll_ctrl_tb;
         repeat (4) @(posedge clk);
         #1;
         result("wrapper: BAND_PRESET 9 and AUTO_CAL 0 passed through",
-               w_preset_out === {4'd9, 5'd11, 3'd3, 1'b0, 1'b1, 1'b1, 1'b1, 1'b0, 1'b0, 8'd11},
+               w_preset_out === {4'd9, 6'd31, 3'd3, 1'b0, 1'b1, 1'b1, 1'b1, 1'b0, 1'b0, 8'd31},
                $sformatf("0x%07h", w_preset_out));
         result("wrapper: AUTO_CAL 1 starts with bias only",
-               w_auto_out[25:22] === 4'd9 && w_auto_out[12:10] === 3'b001,
+               w_auto_out[26:23] === 4'd9 && w_auto_out[12:10] === 3'b001,
                $sformatf("0x%07h", w_auto_out));
 
         // ---------------------------------------------------------------- preset lock detector
@@ -653,10 +666,15 @@ module pll_ctrl_tb;
         nominal_curves();
         osc.gain_mhz_v = 51.0;
         cold_start("R2: gain 51 MHz/V");
+        code_before = icp_code;
         osc.gain_mhz_v = 100.0;
         cold_start("R2: gain 100 MHz/V");
         osc.gain_mhz_v = 208.0;
         cold_start("R2: gain 208 MHz/V");
+        result("R2: step at most 5% of the current at both ends of the trim",
+               step_fraction(code_before) <= 0.05 && step_fraction(icp_code) <= 0.05,
+               $sformatf("code %0d %.2f%%, code %0d %.2f%%", code_before, 100.0 * step_fraction(code_before),
+                         icp_code, 100.0 * step_fraction(icp_code)));
 
         // ---------------------------------------------------------------- R5, shifted curves
         // Gain rising from 57 to 193 MHz/V over the tap range
@@ -689,7 +707,7 @@ module pll_ctrl_tb;
         count_locked(2000, count);
         read_register(STATUS, value);
         result("bands all slow: cal_fail, no lock, codes safe",
-               cal_fail && count == 0 && band == 4'd0 && icp_code == 5'd11 && !tap_force && pfd_en
+               cal_fail && count == 0 && band == 4'd0 && icp_code == 6'd31 && !tap_force && pfd_en
                && value[STATUS_BUSY] === 1'b0 && value[STATUS_CAL_FAIL] === 1'b1,
                $sformatf("%.2f us, band %0d, code %0d, STATUS 0x%02h", real'(cycles) * CLK_NS / 1000.0,
                          band, icp_code, value));
@@ -699,7 +717,7 @@ module pll_ctrl_tb;
         run_until_settled(COLD_LIMIT, cycles);
         count_locked(2000, count);
         result("bands all fast: cal_fail, no lock, codes safe",
-               cal_fail && count == 0 && band == 4'd15 && icp_code == 5'd11 && !tap_force && pfd_en,
+               cal_fail && count == 0 && band == 4'd15 && icp_code == 6'd31 && !tap_force && pfd_en,
                $sformatf("%.2f us, band %0d, code %0d", real'(cycles) * CLK_NS / 1000.0, band, icp_code));
 
         // ---------------------------------------------------------------- gain out of range
@@ -711,7 +729,7 @@ module pll_ctrl_tb;
         count_locked(500, count);
         read_register(KVCO, value);
         result("gain 30 MHz/V: cal_fail, nominal code, no lock",
-               cal_fail && count == 0 && icp_code == 5'd11 && !tap_force && pfd_en,
+               cal_fail && count == 0 && icp_code == 6'd31 && !tap_force && pfd_en,
                $sformatf("KVCO %0d, code %0d", value, icp_code));
 
         // ---------------------------------------------------------------- regulator never good
@@ -721,7 +739,7 @@ module pll_ctrl_tb;
         run_until_settled(COLD_LIMIT, cycles);
         count_locked(200, count);
         result("regulator never good: cal_fail after the time-out",
-               cal_fail && count == 0 && band == 4'd6 && icp_code == 5'd11 && !tap_force
+               cal_fail && count == 0 && band == 4'd6 && icp_code == 6'd31 && !tap_force
                && cycles > 500 && cycles < 600,
                $sformatf("%0d cycles, band %0d", cycles, band));
         osc.good_never = 1'b0;
@@ -735,7 +753,7 @@ module pll_ctrl_tb;
         rst_n = 1'b0;
         #1;
         result("reset in the band search: outputs back at reset",
-               !bias_en && !ldo_en && !pfd_en && !tap_force && band == 4'd6 && icp_code == 5'd11,
+               !bias_en && !ldo_en && !pfd_en && !tap_force && band == 4'd6 && icp_code == 6'd31,
                $sformatf("reset in STATE 0x%02h", value));
         repeat (2) @(negedge clk);
         rst_n = 1'b1;
@@ -750,7 +768,7 @@ module pll_ctrl_tb;
         repeat (30) @(posedge clk);
         write_register(LOCKCNT, 8'd64);
         write_register(BAND, 8'd2);
-        write_register(ICP, 8'd3);
+        write_register(ICP, 8'd45);
         repeat (700) @(posedge clk);
         write_register(CTRL, 8'h01);
         run_until_settled(COLD_LIMIT, cycles);
@@ -772,7 +790,7 @@ module pll_ctrl_tb;
         read_register(BAND, value);
         read_register(ICP, readback);
         result("overrides: BAND and ICP take the written codes",
-               band == 4'd2 && icp_code == 5'd3 && value == 8'h02 && readback == 8'h03,
+               band == 4'd2 && icp_code == 6'd45 && value == 8'h02 && readback == 8'h2d,
                $sformatf("band %0d, code %0d", band, icp_code));
         write_register(CTRL, 8'h00);
         result("overrides: released to the calibrated codes",

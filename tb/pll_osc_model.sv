@@ -6,7 +6,7 @@
 
 module pll_osc_model (
     input  logic [3:0] band,
-    input  logic [4:0] icp_code,
+    input  logic [5:0] icp_code,
     input  logic [2:0] tap,
     input  logic       tap_force,
     input  logic       pfd_en,
@@ -39,7 +39,7 @@ module pll_osc_model (
 
     localparam real REF_NS     = 8.0;
     localparam real WIN_NS     = 0.5;
-    localparam real LOOP_GAIN  = 8.0;   // V per feedback cycle at 260 uA
+    localparam real LOOP_GAIN  = 8.0;   // V per feedback cycle at 280 uA
     localparam real ZERO_RATIO = 20.0;
 
     // ------------------------------------------------------------------------
@@ -61,8 +61,8 @@ module pll_osc_model (
         return gain_mhz_v + gain_slope * (volts - 0.9);
     endfunction
 
-    function automatic real pump_ua(input logic [4:0] code);
-        return 125.0 + 12.5 * real'(code);
+    function automatic real pump_ua(input logic [5:0] code);
+        return code[5] ? 285.0 + 10.0 * real'(code[4:0]) : 125.0 + 5.0 * real'(code[4:0]);
     endfunction
 
     // ------------------------------------------------------------------------
@@ -180,7 +180,7 @@ module pll_osc_model (
                     vctrl = vctrl + (tap_volts(tap) - vctrl) * (1.0 - $exp(-REF_NS / force_tau_ns));
                     integral_v = vctrl;
                 end else if (pfd_en) begin
-                    pump = LOOP_GAIN * pump_ua(icp_code) / 260.0;
+                    pump = LOOP_GAIN * pump_ua(icp_code) / 280.0;
                     integral_v = integral_v - pump / ZERO_RATIO * theta;
                     vctrl = integral_v - pump * theta;
                 end

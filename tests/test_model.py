@@ -36,7 +36,7 @@ def run(binary, *arguments):
 
 
 def test_step_mode_starts_at_the_lead(binary):
-    result = run(binary, "step", PARAMETERS, "--band", 6, "--code", 11, "--vctrl", 0.9545, "--cycles", 40)
+    result = run(binary, "step", PARAMETERS, "--band", 6, "--code", model.RESET_CODE, "--vctrl", 0.9545, "--cycles", 40)
     assert result.returncode == 0
     edges = [line.split() for line in result.stdout.decode().splitlines() if line.startswith("edge ")]
     assert len(edges) == 40
@@ -175,7 +175,15 @@ def test_crossings_keep_their_sign():
 
 # ---------------------------------------------------------------- logic bench helpers
 
-@pytest.mark.parametrize("gain, code", [(100, 11), (208, 0), (51, 31), (130, 6)])
+@pytest.mark.parametrize("code, current", [(0, 125e-6), (1, 130e-6), (31, 280e-6), (32, 285e-6), (33, 295e-6),
+                                           (63, 595e-6)])
+def test_pump_current_known_answer(code, current):
+    assert logic.pump_current(code) == pytest.approx(current)
+
+
+# 98.94 and 99.29 MHz/V give 283 and 282 uA, either side of the halves' split at 282.5 uA
+@pytest.mark.parametrize("gain, code", [(100, 31), (208, 2), (51, 58), (130, 18), (98.94, 32), (99.29, 31),
+                                        (300, 0), (30, 63)])
 def test_expected_code_from_the_target_current(gain, code):
     assert logic.expected_code(gain)[0] == code
 
@@ -186,9 +194,38 @@ def test_band_step_of_the_typed_in_set():
 
 
 def test_code_check_catches_a_scaled_code():
-    good = {"sequencer": 1, "kvco_measured_mhz_per_v": 100, "code": 11}
+    good = {"sequencer": 1, "kvco_measured_mhz_per_v": 100, "code": 31}
     assert logic.code_check(good) == []
-    assert logic.code_check(dict(good, code=22))
+    assert logic.code_check(dict(good, code=62))
+    assert logic.code_check(dict(good, code=30))
+    assert logic.code_check(dict(good, kvco_measured_mhz_per_v=51, code=58)) == []
+    assert logic.code_check(dict(good, kvco_measured_mhz_per_v=51, code=57))
+
+
+def pump_set(path, currents):
+    """A parameter file holding only pump tables, flat over vctrl, currents in A by code."""
+    lines = ["pump_voltage  0.35 1.45  V"]
+    for code, current in currents.items():
+        lines += [f"pump_up_{code:02d}  {current} {current}  A", f"pump_down_{code:02d}  {current} {current}  A"]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_step_check_known_steps(tmp_path):
+    path = pump_set(tmp_path / "set.txt", {1: 130e-6, 2: 135e-6, 3: 140e-6})
+    figures = {"sequencer": 1, "code": 2, "vctrl_v": 0.9}
+    assert logic.step_check(figures, path) == []
+    coarse = pump_set(tmp_path / "coarse.txt", {1: 130e-6, 2: 135e-6, 3: 142.5e-6})
+    assert len(logic.step_check(figures, coarse)) == 1
+    assert len(logic.step_check(figures, pump_set(tmp_path / "low.txt", {1: 127.5e-6, 2: 135e-6, 3: 140e-6}))) == 1
+
+
+def test_step_check_needs_tables_and_lock_point(tmp_path):
+    path = pump_set(tmp_path / "set.txt", {1: 130e-6, 2: 135e-6})
+    assert logic.step_check({"sequencer": 1, "code": 2, "vctrl_v": 0.9}, path)
+    assert logic.step_check({"sequencer": 1, "code": 1}, path)
+    with pytest.raises(spicerun.SimulationError):
+        logic.step_check({"sequencer": 1, "code": 1, "vctrl_v": 0.9}, tmp_path / "missing.txt")
 
 
 # ---------------------------------------------------------------- step mode output
