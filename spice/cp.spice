@@ -8,10 +8,10 @@
 * 6-bit code c, mantissa m = c[4:0] and range bit r = c[5]:
 *   r = 0   125 uA + 5 uA x m            codes  0 to 31, 125 to 280 uA
 *   r = 1   285 uA + 10 uA x m           codes 32 to 63, 285 to 595 uA
-* The trim spans 135 to 549 uA (51 to 208 MHz/V). A plain binary step
+* The trim spans 130 to 529 uA (208 to 51 MHz/V). A plain binary step
 * small enough at the bottom, 5 uA, would need 7 bits and 760 uA of full
 * scale to reach the top, past the up source's headroom at 1.71 V. The
-* step doubles in the upper half instead, so it stays at 3.7 % of the
+* step doubles in the upper half instead, so it stays at 3.9 % of the
 * current or less over the trim and the code stays monotonic. Each
 * mantissa leg has a twin that doubles it, switched by its own bit and
 * r in series, so the code needs no logic inside the pump.
