@@ -84,14 +84,14 @@ Aout   [d_band3 d_band2 d_band1 d_band0 d_icp5 d_icp4 d_icp3 d_icp2 d_icp1 d_icp
 .model drive dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=50p t_fall=50p)
 
 * ---------------------------------------------------------------- start
-* pll_ctrl's reset values (band from the deck, pump code 31, tap 3), and the
+* pll_ctrl's reset values (band from the deck, pump code 29, tap 3), and the
 * preset voltages at the lock point. pfd_en is low at the operating point,
 * which clears both detector flip-flops, and rises when the logic first
 * reports it, about 0.1 ns in. Otherwise the dividers' arbitrary operating
 * point can leave one flip-flop set.
 
 .ic v(band3)={vdd*band3} v(band2)={vdd*band2} v(band1)={vdd*band1} v(band0)={vdd*band0}
-.ic v(icp5)=0 v(icp4)={vdd} v(icp3)={vdd} v(icp2)={vdd} v(icp1)={vdd} v(icp0)={vdd}
+.ic v(icp5)=0 v(icp4)={vdd} v(icp3)={vdd} v(icp2)={vdd} v(icp1)=0 v(icp0)={vdd}
 .ic v(tap2)=0 v(tap1)={vdd} v(tap0)={vdd}
 .ic v(force)=0 v(pfd_en)=0 v(ldo_en)={vdd} v(bias_en)={vdd}
 .ic v(vctrl)={vlock} v(xpll.xlpf.mid)={vlock}

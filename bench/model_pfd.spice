@@ -28,7 +28,7 @@ Vc5    c5   0  0
 Vc4    c4   0  {vdd}
 Vc3    c3   0  {vdd}
 Vc2    c2   0  {vdd}
-Vc1    c1   0  {vdd}
+Vc1    c1   0  0
 Vc0    c0   0  {vdd}
 Xpfd   ref fb vdd up upb dn dnb win vdd 0 pfd
 Xcp    up upb dn dnb c5 c4 c3 c2 c1 c0 iref_cp out vdd 0 cp

@@ -2,7 +2,7 @@
 .include header.spice
 .include cells.spice
 
-.param code=31
+.param code=29
 
 * ---------------------------------------------------------------- bias
 Vdd    vdd  0  {vdd}

@@ -6,7 +6,7 @@ control voltage forced to a tap with the detector off
 .include cells.spice
 
 .param tap=4
-.param code=31
+.param code=29
 .param vstart=0.9
 .param vreg=1.4
 .param vreg_ohm=2

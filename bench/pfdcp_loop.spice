@@ -6,7 +6,7 @@ detector, pump and filter with fb offset from ref
 .include cells.spice
 
 .param iref=25u
-.param code=31
+.param code=29
 .param vstart=0.9
 .param offset=0
 .param fb_stop=1

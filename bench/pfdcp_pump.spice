@@ -6,7 +6,7 @@ pump up and down currents against the control voltage
 .include cells.spice
 
 .param iref=25u
-.param code=31
+.param code=29
 
 .func bit(value, place) {floor(value/pow(2, place)) - 2*floor(value/pow(2, place + 1))}
 

@@ -17,7 +17,7 @@ import supply
 # ---------------------------------------------------------------- settings
 
 REF_HZ         = 125e6
-CODE           = 31          # pump code out of reset, before trim
+CODE           = 29          # pump code out of reset, before trim
 TAP            = 3           # tap code out of reset, force low
 PUMP_A         = 125e-6 + 12.5e-6 * CODE
 

@@ -8,7 +8,7 @@
 .param offset_ps=0
 .param vlock=0.9
 .param icp0=1
-.param icp1=1
+.param icp1=0
 .param icp2=1
 .param icp3=1
 .param icp4=1

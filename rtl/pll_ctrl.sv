@@ -10,7 +10,7 @@ module pll_ctrl #(
 
     // Pump trim: target current at the nominal gain, and the DAC's lower
     // half (the upper half doubles the step)
-    parameter int         ICP_TARGET_NA = 280000,
+    parameter int         ICP_TARGET_NA = 270000,
     parameter int         KVCO_NOMINAL  = 100,
     parameter int         ICP_BASE_NA   = 125000,
     parameter int         ICP_STEP_NA   = 5000

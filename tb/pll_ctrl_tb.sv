@@ -334,7 +334,7 @@ module pll_ctrl_tb;
     endfunction
 
     function automatic real target_ua(input real gain);
-        return 280.0 * 100.0 / gain;
+        return 270.0 * 100.0 / gain;
     endfunction
 
     // The code must lie within half a step, towards the target, of the
@@ -419,7 +419,7 @@ module pll_ctrl_tb;
         preset_restart();
         repeat (4) @(posedge clk);
         result("preset: codes out of reset",
-               p_band === 4'd6 && p_icp_code === 6'd31 && p_tap === 3'd3 && p_tap_force === 1'b0
+               p_band === 4'd6 && p_icp_code === 6'd29 && p_tap === 3'd3 && p_tap_force === 1'b0
                && p_pfd_en === 1'b1 && p_ldo_en === 1'b1 && p_bias_en === 1'b1 && p_cal_fail === 1'b0,
                $sformatf("band %0d, code %0d, tap %0d", p_band, p_icp_code, p_tap));
         preset_read(CTRL, value);
@@ -427,7 +427,7 @@ module pll_ctrl_tb;
         preset_read(BAND, value);
         result("preset: BAND reads 6", value === 8'h06, $sformatf("0x%02h", value));
         preset_read(ICP, value);
-        result("preset: ICP reads 31", value === 8'h1f, $sformatf("0x%02h", value));
+        result("preset: ICP reads 29", value === 8'h1d, $sformatf("0x%02h", value));
         preset_read(TAP, value);
         result("preset: TAP reads 3, released", value === 8'h03, $sformatf("0x%02h", value));
         preset_read(LOCKCNT, value);
@@ -445,7 +445,7 @@ module pll_ctrl_tb;
         repeat (4) @(posedge clk);
         #1;
         result("wrapper: BAND_PRESET 9 and AUTO_CAL 0 passed through",
-               w_preset_out === {4'd9, 6'd31, 3'd3, 1'b0, 1'b1, 1'b1, 1'b1, 1'b0, 1'b0, 8'd31},
+               w_preset_out === {4'd9, 6'd29, 3'd3, 1'b0, 1'b1, 1'b1, 1'b1, 1'b0, 1'b0, 8'd29},
                $sformatf("0x%07h", w_preset_out));
         result("wrapper: AUTO_CAL 1 starts with bias only",
                w_auto_out[26:23] === 4'd9 && w_auto_out[12:10] === 3'b001,
@@ -707,7 +707,7 @@ module pll_ctrl_tb;
         count_locked(2000, count);
         read_register(STATUS, value);
         result("bands all slow: cal_fail, no lock, codes safe",
-               cal_fail && count == 0 && band == 4'd0 && icp_code == 6'd31 && !tap_force && pfd_en
+               cal_fail && count == 0 && band == 4'd0 && icp_code == 6'd29 && !tap_force && pfd_en
                && value[STATUS_BUSY] === 1'b0 && value[STATUS_CAL_FAIL] === 1'b1,
                $sformatf("%.2f us, band %0d, code %0d, STATUS 0x%02h", real'(cycles) * CLK_NS / 1000.0,
                          band, icp_code, value));
@@ -717,7 +717,7 @@ module pll_ctrl_tb;
         run_until_settled(COLD_LIMIT, cycles);
         count_locked(2000, count);
         result("bands all fast: cal_fail, no lock, codes safe",
-               cal_fail && count == 0 && band == 4'd15 && icp_code == 6'd31 && !tap_force && pfd_en,
+               cal_fail && count == 0 && band == 4'd15 && icp_code == 6'd29 && !tap_force && pfd_en,
                $sformatf("%.2f us, band %0d, code %0d", real'(cycles) * CLK_NS / 1000.0, band, icp_code));
 
         // ---------------------------------------------------------------- gain out of range
@@ -729,7 +729,7 @@ module pll_ctrl_tb;
         count_locked(500, count);
         read_register(KVCO, value);
         result("gain 30 MHz/V: cal_fail, nominal code, no lock",
-               cal_fail && count == 0 && icp_code == 6'd31 && !tap_force && pfd_en,
+               cal_fail && count == 0 && icp_code == 6'd29 && !tap_force && pfd_en,
                $sformatf("KVCO %0d, code %0d", value, icp_code));
 
         // ---------------------------------------------------------------- regulator never good
@@ -739,7 +739,7 @@ module pll_ctrl_tb;
         run_until_settled(COLD_LIMIT, cycles);
         count_locked(200, count);
         result("regulator never good: cal_fail after the time-out",
-               cal_fail && count == 0 && band == 4'd6 && icp_code == 6'd31 && !tap_force
+               cal_fail && count == 0 && band == 4'd6 && icp_code == 6'd29 && !tap_force
                && cycles > 500 && cycles < 600,
                $sformatf("%0d cycles, band %0d", cycles, band));
         osc.good_never = 1'b0;
@@ -753,7 +753,7 @@ module pll_ctrl_tb;
         rst_n = 1'b0;
         #1;
         result("reset in the band search: outputs back at reset",
-               !bias_en && !ldo_en && !pfd_en && !tap_force && band == 4'd6 && icp_code == 6'd31,
+               !bias_en && !ldo_en && !pfd_en && !tap_force && band == 4'd6 && icp_code == 6'd29,
                $sformatf("reset in STATE 0x%02h", value));
         repeat (2) @(negedge clk);
         rst_n = 1'b1;

@@ -39,7 +39,7 @@ module pll_osc_model (
 
     localparam real REF_NS     = 8.0;
     localparam real WIN_NS     = 0.5;
-    localparam real LOOP_GAIN  = 8.0;   // V per feedback cycle at 280 uA
+    localparam real LOOP_GAIN  = 8.0;   // V per feedback cycle at 270 uA
     localparam real ZERO_RATIO = 20.0;
 
     // ------------------------------------------------------------------------
@@ -180,7 +180,7 @@ module pll_osc_model (
                     vctrl = vctrl + (tap_volts(tap) - vctrl) * (1.0 - $exp(-REF_NS / force_tau_ns));
                     integral_v = vctrl;
                 end else if (pfd_en) begin
-                    pump = LOOP_GAIN * pump_ua(icp_code) / 280.0;
+                    pump = LOOP_GAIN * pump_ua(icp_code) / 270.0;
                     integral_v = integral_v - pump / ZERO_RATIO * theta;
                     vctrl = integral_v - pump * theta;
                 end

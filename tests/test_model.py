@@ -181,8 +181,8 @@ def test_pump_current_known_answer(code, current):
     assert logic.pump_current(code) == pytest.approx(current)
 
 
-# 98.94 and 99.29 MHz/V give 283 and 282 uA, either side of the halves' split at 282.5 uA
-@pytest.mark.parametrize("gain, code", [(100, 31), (208, 2), (51, 58), (130, 18), (98.94, 32), (99.29, 31),
+# 95.41 and 95.74 MHz/V give 283 and 282 uA, either side of the halves' split at 282.5 uA
+@pytest.mark.parametrize("gain, code", [(100, 29), (208, 1), (51, 56), (130, 17), (95.41, 32), (95.74, 31),
                                         (300, 0), (30, 63)])
 def test_expected_code_from_the_target_current(gain, code):
     assert logic.expected_code(gain)[0] == code
@@ -194,12 +194,12 @@ def test_band_step_of_the_typed_in_set():
 
 
 def test_code_check_catches_a_scaled_code():
-    good = {"sequencer": 1, "kvco_measured_mhz_per_v": 100, "code": 31}
+    good = {"sequencer": 1, "kvco_measured_mhz_per_v": 100, "code": 29}
     assert logic.code_check(good) == []
-    assert logic.code_check(dict(good, code=62))
-    assert logic.code_check(dict(good, code=30))
-    assert logic.code_check(dict(good, kvco_measured_mhz_per_v=51, code=58)) == []
-    assert logic.code_check(dict(good, kvco_measured_mhz_per_v=51, code=57))
+    assert logic.code_check(dict(good, code=58))
+    assert logic.code_check(dict(good, code=28))
+    assert logic.code_check(dict(good, kvco_measured_mhz_per_v=51, code=56)) == []
+    assert logic.code_check(dict(good, kvco_measured_mhz_per_v=51, code=55))
 
 
 def pump_set(path, currents):

@@ -188,7 +188,7 @@ def fake_jobs(monkeypatch, failing=None):
 def test_run_all_returns_every_run(monkeypatch):
     fake_jobs(monkeypatch)
     results = pfdcp.run_all(4)
-    assert sorted(results) == ["force", "offset", "pump0", "pump31", "pump63", "stopped", "tap"]
+    assert sorted(results) == ["force", "offset", "pump0", "pump29", "pump63", "stopped", "tap"]
     assert results["pump63"] == ("pump", (63,), 1.5)
     assert results["force"] == ("force", (4,), 1.5)
     assert results["stopped"][1] == ("stopped", 0.0, True)

@@ -11,7 +11,7 @@
 
 // 6-bit DAC code; the reset code is pll_ctrl's ICP_NOMINAL
 constexpr int PUMP_CODES = 64;
-constexpr int PUMP_RESET_CODE = 31;
+constexpr int PUMP_RESET_CODE = 29;
 
 // Up and down currents of each code on a vctrl grid, from the held-switch DC
 // run. Beyond the grid the current falls linearly to zero at the rails,
