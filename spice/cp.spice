@@ -25,42 +25,45 @@ XMref  iref  iref  vss   vss  sky130_fd_pr__nfet_01v8     w=1  l=2    m=10  ad=0
 
 * ---------------------------------------------------------------- down sink
 * Base 50 units, bits 2 to 32 units, range bit 64 units and the twins
-* again 2 to 32. Each unit has its own w=1 switch, so every leg drops the
-* same few mV. The steering pair is w=10 to drop about 0.1 V at 595 uA and
-* leave the sinks headroom at vctrl 0.45 V.
+* again 2 to 32. Each unit has its own switch, so every leg drops the same
+* few mV. The switches are the kit's narrowest, w=0.42, because their
+* drains load nn and that charge sets the lock offset: w=1 gave -15.9 ps
+* at tt (pfdcp bench, schematic, commit 6a36862), w=0.42 about -3.8 ps
+* (pfdcp_loop deck by hand, tt, schematic). The steering pair is w=10 to drop about 0.1 V at
+* 595 uA and leave the sinks headroom at vctrl 0.45 V.
 
 XSdno  out   dn    nn    vss  sky130_fd_pr__nfet_01v8     w=10 l=0.15      ad=2.9 as=2.9 pd=20.58 ps=20.58
 XSdnd  dummy dnb   nn    vss  sky130_fd_pr__nfet_01v8     w=10 l=0.15      ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 XMd    db    iref  vss   vss  sky130_fd_pr__nfet_01v8     w=1  l=2    m=50  ad=0.29 as=0.29 pd=2.58 ps=2.58
-XSd    nn    vdd   db    vss  sky130_fd_pr__nfet_01v8     w=1  l=0.15 m=50  ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSd    nn    vdd   db    vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 m=50  ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMd0   d0    iref  vss   vss  sky130_fd_pr__nfet_01v8     w=1  l=2    m=2   ad=0.29 as=0.29 pd=2.58 ps=2.58
-XSd0   nn    icp0  d0    vss  sky130_fd_pr__nfet_01v8     w=1  l=0.15 m=2   ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSd0   nn    icp0  d0    vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 m=2   ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMd1   d1    iref  vss   vss  sky130_fd_pr__nfet_01v8     w=1  l=2    m=4   ad=0.29 as=0.29 pd=2.58 ps=2.58
-XSd1   nn    icp1  d1    vss  sky130_fd_pr__nfet_01v8     w=1  l=0.15 m=4   ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSd1   nn    icp1  d1    vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 m=4   ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMd2   d2    iref  vss   vss  sky130_fd_pr__nfet_01v8     w=1  l=2    m=8   ad=0.29 as=0.29 pd=2.58 ps=2.58
-XSd2   nn    icp2  d2    vss  sky130_fd_pr__nfet_01v8     w=1  l=0.15 m=8   ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSd2   nn    icp2  d2    vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 m=8   ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMd3   d3    iref  vss   vss  sky130_fd_pr__nfet_01v8     w=1  l=2    m=16  ad=0.29 as=0.29 pd=2.58 ps=2.58
-XSd3   nn    icp3  d3    vss  sky130_fd_pr__nfet_01v8     w=1  l=0.15 m=16  ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSd3   nn    icp3  d3    vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 m=16  ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMd4   d4    iref  vss   vss  sky130_fd_pr__nfet_01v8     w=1  l=2    m=32  ad=0.29 as=0.29 pd=2.58 ps=2.58
-XSd4   nn    icp4  d4    vss  sky130_fd_pr__nfet_01v8     w=1  l=0.15 m=32  ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSd4   nn    icp4  d4    vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 m=32  ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMd5   d5    iref  vss   vss  sky130_fd_pr__nfet_01v8     w=1  l=2    m=64  ad=0.29 as=0.29 pd=2.58 ps=2.58
-XSd5   nn    icp5  d5    vss  sky130_fd_pr__nfet_01v8     w=1  l=0.15 m=64  ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSd5   nn    icp5  d5    vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 m=64  ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMde0  de0   iref  vss   vss  sky130_fd_pr__nfet_01v8     w=1  l=2    m=2   ad=0.29 as=0.29 pd=2.58 ps=2.58
-XTde0  dx0   icp5  de0   vss  sky130_fd_pr__nfet_01v8     w=1  l=0.15 m=2   ad=0.29 as=0.29 pd=2.58 ps=2.58
-XSde0  nn    icp0  dx0   vss  sky130_fd_pr__nfet_01v8     w=1  l=0.15 m=2   ad=0.29 as=0.29 pd=2.58 ps=2.58
+XTde0  dx0   icp5  de0   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 m=2   ad=0.122 as=0.122 pd=1.42 ps=1.42
+XSde0  nn    icp0  dx0   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 m=2   ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMde1  de1   iref  vss   vss  sky130_fd_pr__nfet_01v8     w=1  l=2    m=4   ad=0.29 as=0.29 pd=2.58 ps=2.58
-XTde1  dx1   icp5  de1   vss  sky130_fd_pr__nfet_01v8     w=1  l=0.15 m=4   ad=0.29 as=0.29 pd=2.58 ps=2.58
-XSde1  nn    icp1  dx1   vss  sky130_fd_pr__nfet_01v8     w=1  l=0.15 m=4   ad=0.29 as=0.29 pd=2.58 ps=2.58
+XTde1  dx1   icp5  de1   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 m=4   ad=0.122 as=0.122 pd=1.42 ps=1.42
+XSde1  nn    icp1  dx1   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 m=4   ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMde2  de2   iref  vss   vss  sky130_fd_pr__nfet_01v8     w=1  l=2    m=8   ad=0.29 as=0.29 pd=2.58 ps=2.58
-XTde2  dx2   icp5  de2   vss  sky130_fd_pr__nfet_01v8     w=1  l=0.15 m=8   ad=0.29 as=0.29 pd=2.58 ps=2.58
-XSde2  nn    icp2  dx2   vss  sky130_fd_pr__nfet_01v8     w=1  l=0.15 m=8   ad=0.29 as=0.29 pd=2.58 ps=2.58
+XTde2  dx2   icp5  de2   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 m=8   ad=0.122 as=0.122 pd=1.42 ps=1.42
+XSde2  nn    icp2  dx2   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 m=8   ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMde3  de3   iref  vss   vss  sky130_fd_pr__nfet_01v8     w=1  l=2    m=16  ad=0.29 as=0.29 pd=2.58 ps=2.58
-XTde3  dx3   icp5  de3   vss  sky130_fd_pr__nfet_01v8     w=1  l=0.15 m=16  ad=0.29 as=0.29 pd=2.58 ps=2.58
-XSde3  nn    icp3  dx3   vss  sky130_fd_pr__nfet_01v8     w=1  l=0.15 m=16  ad=0.29 as=0.29 pd=2.58 ps=2.58
+XTde3  dx3   icp5  de3   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 m=16  ad=0.122 as=0.122 pd=1.42 ps=1.42
+XSde3  nn    icp3  dx3   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 m=16  ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMde4  de4   iref  vss   vss  sky130_fd_pr__nfet_01v8     w=1  l=2    m=32  ad=0.29 as=0.29 pd=2.58 ps=2.58
-XTde4  dx4   icp5  de4   vss  sky130_fd_pr__nfet_01v8     w=1  l=0.15 m=32  ad=0.29 as=0.29 pd=2.58 ps=2.58
-XSde4  nn    icp4  dx4   vss  sky130_fd_pr__nfet_01v8     w=1  l=0.15 m=32  ad=0.29 as=0.29 pd=2.58 ps=2.58
+XTde4  dx4   icp5  de4   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 m=32  ad=0.122 as=0.122 pd=1.42 ps=1.42
+XSde4  nn    icp4  dx4   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 m=32  ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * ---------------------------------------------------------------- up source
 * Regular PMOS at l=1, about 6.5 uA/um at Vsg 1.4 V at ss (pfet_01v8 table),
@@ -82,34 +85,34 @@ XSrp   rep   vss   pr    vdd  sky130_fd_pr__pfet_01v8     w=10 l=0.15      ad=2.
 XSrn   rep   vdd   nr    vss  sky130_fd_pr__nfet_01v8     w=5  l=0.15      ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 XMh    hb    iref  vss   vss  sky130_fd_pr__nfet_01v8     w=1  l=2    m=25  ad=0.29 as=0.29 pd=2.58 ps=2.58
-XSh    nr    vdd   hb    vss  sky130_fd_pr__nfet_01v8     w=1  l=0.15 m=25  ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSh    nr    vdd   hb    vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 m=25  ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMh0   h0    iref  vss   vss  sky130_fd_pr__nfet_01v8     w=1  l=2    m=1   ad=0.29 as=0.29 pd=2.58 ps=2.58
-XSh0   nr    icp0  h0    vss  sky130_fd_pr__nfet_01v8     w=1  l=0.15 m=1   ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSh0   nr    icp0  h0    vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 m=1   ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMh1   h1    iref  vss   vss  sky130_fd_pr__nfet_01v8     w=1  l=2    m=2   ad=0.29 as=0.29 pd=2.58 ps=2.58
-XSh1   nr    icp1  h1    vss  sky130_fd_pr__nfet_01v8     w=1  l=0.15 m=2   ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSh1   nr    icp1  h1    vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 m=2   ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMh2   h2    iref  vss   vss  sky130_fd_pr__nfet_01v8     w=1  l=2    m=4   ad=0.29 as=0.29 pd=2.58 ps=2.58
-XSh2   nr    icp2  h2    vss  sky130_fd_pr__nfet_01v8     w=1  l=0.15 m=4   ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSh2   nr    icp2  h2    vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 m=4   ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMh3   h3    iref  vss   vss  sky130_fd_pr__nfet_01v8     w=1  l=2    m=8   ad=0.29 as=0.29 pd=2.58 ps=2.58
-XSh3   nr    icp3  h3    vss  sky130_fd_pr__nfet_01v8     w=1  l=0.15 m=8   ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSh3   nr    icp3  h3    vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 m=8   ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMh4   h4    iref  vss   vss  sky130_fd_pr__nfet_01v8     w=1  l=2    m=16  ad=0.29 as=0.29 pd=2.58 ps=2.58
-XSh4   nr    icp4  h4    vss  sky130_fd_pr__nfet_01v8     w=1  l=0.15 m=16  ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSh4   nr    icp4  h4    vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 m=16  ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMh5   h5    iref  vss   vss  sky130_fd_pr__nfet_01v8     w=1  l=2    m=32  ad=0.29 as=0.29 pd=2.58 ps=2.58
-XSh5   nr    icp5  h5    vss  sky130_fd_pr__nfet_01v8     w=1  l=0.15 m=32  ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSh5   nr    icp5  h5    vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 m=32  ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMhe0  he0   iref  vss   vss  sky130_fd_pr__nfet_01v8     w=1  l=2    m=1   ad=0.29 as=0.29 pd=2.58 ps=2.58
-XThe0  hx0   icp5  he0   vss  sky130_fd_pr__nfet_01v8     w=1  l=0.15 m=1   ad=0.29 as=0.29 pd=2.58 ps=2.58
-XShe0  nr    icp0  hx0   vss  sky130_fd_pr__nfet_01v8     w=1  l=0.15 m=1   ad=0.29 as=0.29 pd=2.58 ps=2.58
+XThe0  hx0   icp5  he0   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 m=1   ad=0.122 as=0.122 pd=1.42 ps=1.42
+XShe0  nr    icp0  hx0   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 m=1   ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMhe1  he1   iref  vss   vss  sky130_fd_pr__nfet_01v8     w=1  l=2    m=2   ad=0.29 as=0.29 pd=2.58 ps=2.58
-XThe1  hx1   icp5  he1   vss  sky130_fd_pr__nfet_01v8     w=1  l=0.15 m=2   ad=0.29 as=0.29 pd=2.58 ps=2.58
-XShe1  nr    icp1  hx1   vss  sky130_fd_pr__nfet_01v8     w=1  l=0.15 m=2   ad=0.29 as=0.29 pd=2.58 ps=2.58
+XThe1  hx1   icp5  he1   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 m=2   ad=0.122 as=0.122 pd=1.42 ps=1.42
+XShe1  nr    icp1  hx1   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 m=2   ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMhe2  he2   iref  vss   vss  sky130_fd_pr__nfet_01v8     w=1  l=2    m=4   ad=0.29 as=0.29 pd=2.58 ps=2.58
-XThe2  hx2   icp5  he2   vss  sky130_fd_pr__nfet_01v8     w=1  l=0.15 m=4   ad=0.29 as=0.29 pd=2.58 ps=2.58
-XShe2  nr    icp2  hx2   vss  sky130_fd_pr__nfet_01v8     w=1  l=0.15 m=4   ad=0.29 as=0.29 pd=2.58 ps=2.58
+XThe2  hx2   icp5  he2   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 m=4   ad=0.122 as=0.122 pd=1.42 ps=1.42
+XShe2  nr    icp2  hx2   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 m=4   ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMhe3  he3   iref  vss   vss  sky130_fd_pr__nfet_01v8     w=1  l=2    m=8   ad=0.29 as=0.29 pd=2.58 ps=2.58
-XThe3  hx3   icp5  he3   vss  sky130_fd_pr__nfet_01v8     w=1  l=0.15 m=8   ad=0.29 as=0.29 pd=2.58 ps=2.58
-XShe3  nr    icp3  hx3   vss  sky130_fd_pr__nfet_01v8     w=1  l=0.15 m=8   ad=0.29 as=0.29 pd=2.58 ps=2.58
+XThe3  hx3   icp5  he3   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 m=8   ad=0.122 as=0.122 pd=1.42 ps=1.42
+XShe3  nr    icp3  hx3   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 m=8   ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMhe4  he4   iref  vss   vss  sky130_fd_pr__nfet_01v8     w=1  l=2    m=16  ad=0.29 as=0.29 pd=2.58 ps=2.58
-XThe4  hx4   icp5  he4   vss  sky130_fd_pr__nfet_01v8     w=1  l=0.15 m=16  ad=0.29 as=0.29 pd=2.58 ps=2.58
-XShe4  nr    icp4  hx4   vss  sky130_fd_pr__nfet_01v8     w=1  l=0.15 m=16  ad=0.29 as=0.29 pd=2.58 ps=2.58
+XThe4  hx4   icp5  he4   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 m=16  ad=0.122 as=0.122 pd=1.42 ps=1.42
+XShe4  nr    icp4  hx4   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 m=16  ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * ---------------------------------------------------------------- replica amplifier
 * Symmetrical OTA with both input pairs, so that it works from 0.45 to

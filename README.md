@@ -19,11 +19,11 @@ ref --> [ pfd ] -------> [ cp ] -----+----------> [ vco, varactor, capbank ] ---
 
 Every leaf block is one hand-written SPICE subcircuit in spice/, and spice/pll.spice wires them. The ports follow the plan, with three additions: pfd has an enable (en), so that the pump is idle while vctrl is forced during calibration; vco takes its tail reference current (iref) from the bias block; and the varactor takes vreg, from which its gate bias is divided. capbank has its own vdd for the switch drivers.
 
-The pump is a current-steering pump whose up source is held to its down sink by a replica loop, with a 5-bit DAC of 125 uA + 12.5 uA x code (code 11 at reset). The filter is 19.5 kOhm in series with 36 pF, with 0.1 pF of MIM beside the oscillator's own 0.54 to 1.06 pF at vctrl. The oscillator's tail reference falls with temperature, which holds its drift at a fixed control voltage to 30 to 39 MHz over -40 to 105 C, and the bias block's cascoded mirrors keep that reference nearly independent of the supply.
+The pump is a current-steering pump whose up source is held to its down sink by a replica loop. Its 6-bit DAC gives 125 uA + 5 uA x code for codes 0 to 31 and 285 uA + 10 uA x (code - 32) for codes 32 to 63, so the current runs from 125 to 595 uA and a step is at most 3.9 % of the current over the trim's range of 130 to 529 uA. The doubled step in the upper half keeps the full scale within the up source's headroom at 1.71 V, where a binary DAC with the 5 uA step would need 7 bits and 760 uA. Each mantissa leg has a twin that the range bit switches in series with the leg's own bit, so the pump decodes the code without logic gates. The filter is 19.5 kOhm in series with 36 pF, with 0.1 pF of MIM beside the oscillator's own 0.54 to 1.06 pF at vctrl. The oscillator's tail reference falls with temperature, which holds its drift at a fixed control voltage to 30 to 39 MHz over -40 to 105 C, and the bias block's cascoded mirrors keep that reference nearly independent of the supply.
 
 ## 2 Operation
 
-After reset, pll_ctrl enables the bias, then the regulator, and waits for the synchronised good flag. It then forces vctrl to tap 3 of the tap string (0.829 V), searches the band in four binary steps on the sign of the frequency error and keeps the better of the found band and its neighbour. The frequency meter reads the Gray steps of fb and fbq sampled on clk, whose direction gives the sign of the error and whose rate gives its size. The forced tap is then stepped towards the lock point, the gain K is taken as the slope of a quadratic fit at the interpolated lock voltage, and the pump current is set to 260 uA x (100 MHz/V) / K before the code is rounded. Last, the force is released, the detector is enabled, and lock is declared after LOCKCNT clk cycles in which win stays low and the sampled fbq does not change. After lock, a change of the sampled fbq, a stopped fb, or win in four clk cycles running clears locked and sets the loss-of-lock flag, and the loop relocks. A single win pulse, as from a 300 ps phase step, is ridden through. When no band or tap pair brackets 4 GHz, or the gain lies outside 51 to 208 MHz/V, cal_fail is set and the loop is closed on the nearest band with code 11.
+After reset, pll_ctrl enables the bias, then the regulator, and waits for the synchronised good flag. It then forces vctrl to tap 3 of the tap string (0.829 V), searches the band in four binary steps on the sign of the frequency error and keeps the better of the found band and its neighbour. The frequency meter reads the Gray steps of fb and fbq sampled on clk, whose direction gives the sign of the error and whose rate gives its size. The forced tap is then stepped towards the lock point, the gain K is taken as the slope of a quadratic fit at the interpolated lock voltage, and the target current is set to 270 uA x (100 MHz/V) / K. The code is the one whose DAC current lies nearest the target, clamped to 0 and 63, and is found by a second division in the half of the DAC that holds the target. The 270 uA places the trimmed bandwidth at tt at the geometric centre of the 3 to 5 MHz window, 3.87 MHz (model bench, tt). Last, the force is released, the detector is enabled, and lock is declared after LOCKCNT clk cycles in which win stays low and the sampled fbq does not change. After lock, a change of the sampled fbq, a stopped fb, or win in four clk cycles running clears locked and sets the loss-of-lock flag, and the loop relocks. A single win pulse, as from a 300 ps phase step, is ridden through. When no band or tap pair brackets 4 GHz, or the gain lies outside 51 to 208 MHz/V, cal_fail is set and the loop is closed on the nearest band with code 29 (270 uA), the code nearest the target at 100 MHz/V.
 
 The register port (addr[3:0], wdata[7:0], we, rdata[7:0]) is synchronous to clk. The registers are listed below.
 
@@ -31,7 +31,7 @@ The register port (addr[3:0], wdata[7:0], we, rdata[7:0]) is synchronous to clk.
 |---|---|---|---|---|---|
 | 0 | CTRL | 0 start, 1 band override, 2 pump-code override | rw | 0x00 | bit 0 starts a calibration and reads 1 until the sequencer takes it; a start while busy is ignored |
 | 1 | BAND | 3:0 | rw | BAND_PRESET | written: override value; read: band in use |
-| 2 | ICP | 4:0 | rw | 11 | written: override value; read: code in use |
+| 2 | ICP | 5:0 | rw | 29 | written: override value; read: code in use |
 | 3 | TAP | 7 force, 2:0 tap | r | 0x03 | tap in use |
 | 4 | LOCKCNT | 7:0 | rw | 128 | clean clk cycles before lock |
 | 5 | STATUS | 0 locked, 1 loss of lock, 2 cal_fail, 3 busy, 4 reg_good, 5 fb active | r, bit 1 cleared by writing 1 | 0x08 (AUTO_CAL = 1) | |

@@ -38,7 +38,7 @@ The quantities are listed below with the block run of bench model that gives the
 
 pfd_skew is the part of the detector's measured offset that the pump tables do not already give through the up and down mismatch.
 
-The pump tables need not cover every code. The bench measures the reset code 11, then the code that the calibration chooses and its two neighbours, because the detector is disabled until the trim ends and no table is read before then. A code without a table stops the run with exit code 1 when the pump is first switched on at it.
+The pump tables need not cover every code. The bench measures the reset code 29, then the code that the calibration chooses and its two neighbours, because the detector is disabled until the trim ends and no table is read before then. A code without a table stops the run with exit code 1 when the pump is first switched on at it.
 
 Drift curves are optional. They give a few bands at other temperatures, for the drift mode, and are read as below.
 
