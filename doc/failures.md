@@ -233,3 +233,11 @@ The loop bench's own rows were put in a file that pll.toml included ahead of the
 ## 58 CI time varied around 30 minutes
 
 Three CI runs of the same benches on clean clones took 1685, 2004 and 1882 s (commits 17ac21a, 31c0c27 and 85583e6), with identical figures. In the second the loop bench started two minutes earlier than in the first, but its settling runs took about 50 % more CPU time while every other bench ran beside them, and it ended at 33 minutes. Every ngspice run except the loop bench's chain up to the end of its settling run now runs at nice 10, which brought the loop bench from 1104 to 1226 s of wall time down to 884 to 1025 s in the third run. In that run the vco, supply and spur benches ahead of it took 10 to 20 % longer than before for the same CPU work, so the loop bench started later and the run still took 31 minutes. Open: CI is not yet held within 30 minutes (pending, ci_time).
+
+## 59 Pump trim on a coarse step at the low end of its DAC
+
+The gain at the lock point is 153 to 162 MHz/V at tt, ss and ff (model bench, schematic block runs), so a trim of 260 uA x (100 MHz/V) / K on the 5-bit DAC of 125 uA + 12.5 uA x code landed on codes 3 and 4, where one step is 7.8 % of the current (3.26 and 3.87 MHz one code either side of the trim at tt), and a gain above 208 MHz/V clamped at code 0. The trimmed bandwidth also sat low in its window (3.59, 3.77 and 3.47 MHz at tt, ss and ff against the geometric centre of 3 to 5 MHz, 3.87 MHz). The DAC's step had been chosen for the nominal gain, not for the ends of the trim range. The pump now has a 6-bit DAC with 5 uA a code up to code 31 and 10 uA a code above (125 to 595 uA), so a step is at most 3.9 % of the current over the trim's 130 to 529 uA, and the target is 270 uA at 100 MHz/V, which places the trimmed bandwidth at tt at 3.88 MHz with 3.75 and 4.00 MHz one code either side (model bench, tt, model on schematic block runs, commit 6a36862). The logic bench's case on the step at both ends of the trim range, and the bw_code_below and bw_code_above figures of the model bench, would have caught it.
+
+## 60 Code switches of the wider DAC set a lock offset
+
+The first 6-bit DAC gave every 2.5 uA unit of the down sink its own w=1 switch, 300 in all against 82 before, and the lock offset moved from 0.94 to -15.9 ps at tt and from 6.2 to -13.8 ps at ss (pfdcp bench, schematic, commit 6a36862). The switches' drains load the node under the steering pair, and the charge that this node trades with vctrl at each down edge grows with its capacitance: at offset zero the detector and pump netted 7.1 fC over three cycles with w=1, 2.4 fC with w=0.5 and 1.7 fC with w=0.42, while narrower steering switches or a smaller up source moved it by under 0.8 fC (pfdcp_loop deck by hand, tt, schematic). The switches are now w=0.42, the kit's narrowest, and the offset reads 3.6 ps at tt and 0.09 ps at ss (pfdcp bench, schematic, commit 0f84e9b). detector_pump_offset caught it.
