@@ -387,6 +387,14 @@ def test_model_runs_on_the_codes_it_was_given(binary, tmp_path):
     assert "pump code 6 has no table" in result.stderr.decode()
 
 
+def test_step_mode_takes_every_code_of_the_dac(binary):
+    top = run(binary, "step", PARAMETERS, "--band", 6, "--code", 63, "--vctrl", 0.9545, "--cycles", 4)
+    assert top.returncode == 0, top.stderr.decode()
+    beyond = run(binary, "step", PARAMETERS, "--band", 6, "--code", 64, "--vctrl", 0.9545, "--cycles", 4)
+    assert beyond.returncode == 2
+    assert "code 0 to 63" in beyond.stderr.decode()
+
+
 def test_model_refuses_half_a_pump_code(binary, tmp_path):
     text = "\n".join(line for line in PARAMETERS.read_text().splitlines() if not line.startswith("pump_down_07"))
     path = tmp_path / "input.txt"

@@ -236,7 +236,7 @@ Three CI runs of the same benches on clean clones took 1685, 2004 and 1882 s (co
 
 ## 59 Pump trim on a coarse step at the low end of its DAC
 
-The gain at the lock point is 153 to 162 MHz/V at tt, ss and ff (model bench, schematic block runs), so a trim of 260 uA x (100 MHz/V) / K on the 5-bit DAC of 125 uA + 12.5 uA x code landed on codes 3 and 4, where one step is 7.8 % of the current (3.26 and 3.87 MHz one code either side of the trim at tt), and a gain above 208 MHz/V clamped at code 0. The trimmed bandwidth also sat low in its window (3.59, 3.77 and 3.47 MHz at tt, ss and ff against the geometric centre of 3 to 5 MHz, 3.87 MHz). The DAC's step had been chosen for the nominal gain, not for the ends of the trim range. The pump now has a 6-bit DAC with 5 uA a code up to code 31 and 10 uA a code above (125 to 595 uA), so a step is at most 3.9 % of the current over the trim's 130 to 529 uA, and the target is 270 uA at 100 MHz/V, which places the trimmed bandwidth at tt at 3.88 MHz with 3.75 and 4.00 MHz one code either side (model bench, tt, model on schematic block runs, commit 6a36862). The logic bench's case on the step at both ends of the trim range, and the bw_code_below and bw_code_above figures of the model bench, would have caught it.
+The gain at the lock point is 153 to 162 MHz/V at tt, ss and ff (model bench, schematic block runs), so a trim of 260 uA x (100 MHz/V) / K on the 5-bit DAC of 125 uA + 12.5 uA x code landed on codes 3 and 4, where one step is 7.8 % of the current (3.26 and 3.87 MHz one code either side of the trim at tt), and a gain above 208 MHz/V clamped at code 0. The trimmed bandwidth also sat low in its window (3.59, 3.77 and 3.47 MHz at tt, ss and ff against the geometric centre of 3 to 5 MHz, 3.87 MHz). The DAC's step had been chosen for the nominal gain, not for the ends of the trim range. The pump now has a 6-bit DAC with 5 uA a code up to code 31 and 10 uA a code above (125 to 595 uA), so a step is at most 3.9 % of the current over the trim's 130 to 529 uA, and the target is 270 uA at 100 MHz/V, which places the trimmed bandwidth at tt at 3.88 MHz with 3.75 and 4.00 MHz one code either side (model bench, tt, model on schematic block runs, commit 89aa128). The logic bench's case on the step at both ends of the trim range, and the bw_code_below and bw_code_above figures of the model bench, would have caught it.
 
 ## 60 Code switches of the wider DAC set a lock offset
 
