@@ -374,17 +374,17 @@ def test_pump_refuses_a_wrong_code_or_short_row(monkeypatch, log):
 
 
 def test_model_runs_on_the_codes_it_was_given(binary, tmp_path):
-    kept = ("pump_up_05", "pump_down_05", "pump_up_11", "pump_down_11")
+    kept = ("pump_up_13", "pump_down_13", "pump_up_29", "pump_down_29")
     text = "\n".join(line for line in PARAMETERS.read_text().splitlines()
                      if not line.startswith("pump_") or line.startswith(kept + ("pump_voltage",)))
     path = tmp_path / "input.txt"
     path.write_text(text + "\n")
     trimmed = spicerun.figures(run(binary, "trim", path).stdout.decode())
-    assert trimmed["code"] == 5
+    assert trimmed["code"] == 13
     assert run(binary, "coldstart", path, "--no-bandwidth", 1).returncode == 0
     result = run(binary, "coldstart", path, "--code-offset", 1, "--no-bandwidth", 1)
     assert result.returncode == 1
-    assert "pump code 6 has no table" in result.stderr.decode()
+    assert "pump code 14 has no table" in result.stderr.decode()
 
 
 def test_step_mode_takes_every_code_of_the_dac(binary):
