@@ -472,7 +472,7 @@ module pll_ctrl #(
     logic [3:0]  band_seq;
     logic [5:0]  icp_seq;
     logic        trim_upper;
-    logic [19:0] trim_offset;
+    logic [19:0] trim_excess;
     logic [2:0]  tap_seq;
     logic        force_seq;
     logic        pfd_en_reg;
@@ -594,7 +594,7 @@ module pll_ctrl #(
             band_seq       <= BAND_PRESET;
             icp_seq        <= ICP_NOMINAL;
             trim_upper     <= 1'b0;
-            trim_offset    <= 20'd0;
+            trim_excess    <= 20'd0;
             tap_seq        <= TAP_SEARCH;
             force_seq      <= 1'b0;
             pfd_en_reg     <= !AUTO_CAL;
@@ -889,20 +889,22 @@ module pll_ctrl #(
                 ST_TRIM_CURRENT:
                     if (divide_done) state <= ST_TRIM_CODE;
 
-                // The half is chosen and registered first, so that the
-                // compare and the subtraction sit in separate cycles.
+                // The current above the half's offset is registered first,
+                // so that the compare and subtraction stay out of the
+                // dividend's load.
                 ST_TRIM_CODE:
                     if (divide_quotient[19:0] < TRIM_OFFSET) begin
                         icp_seq <= 6'd0;
                         state   <= ST_RELEASE;
                     end else begin
                         trim_upper  <= (divide_quotient[19:0] >= TRIM_SPLIT);
-                        trim_offset <= (divide_quotient[19:0] >= TRIM_SPLIT) ? TRIM_OFFSET_UP : TRIM_OFFSET;
+                        trim_excess <= (divide_quotient[19:0] >= TRIM_SPLIT) ? divide_quotient[19:0] - TRIM_OFFSET_UP
+                                                                             : divide_quotient[19:0] - TRIM_OFFSET;
                         state       <= ST_TRIM_RANGE;
                     end
 
                 ST_TRIM_RANGE: begin
-                    divide_dividend <= {divide_quotient[19:0] - trim_offset, 12'd0};
+                    divide_dividend <= {trim_excess, 12'd0};
                     divide_length   <= 6'd20;
                     divide_divisor  <= trim_upper ? TRIM_STEP_UP : TRIM_STEP;
                     divide_go       <= 1'b1;
