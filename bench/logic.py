@@ -31,6 +31,7 @@ PUMP_STEP_A    = 5e-6
 PUMP_CODES     = 64
 PUMP_TARGET_A  = 270e-6
 GAIN_TARGET    = 100.0        # MHz/V
+GAIN_READ_UNIT = 1.0          # MHz/V, KVCO's resolution
 RESET_CODE     = 29
 STEP_LIMIT     = 0.05         # largest code step over the current, trim range
 SEARCH_TAP     = 3
@@ -133,20 +134,30 @@ def expected_code(gain_mhz_per_v):
 
 
 def code_check(figures):
-    """The code's current within half of its own step of the target current."""
+    """The code's current within half a step, towards the target, of the target current.
+
+    KVCO reads the gain rounded to 1 MHz/V while the trim divides by it in
+    1/16 MHz/V, so the target may lie anywhere between those of the reading
+    plus and minus half a unit.
+    """
     if not figures.get("sequencer"):
         return []
     measured = figures.get("kvco_measured_mhz_per_v")
     if not measured:
         return ["no measured gain"]
-    code, target = expected_code(measured)
+    low = PUMP_TARGET_A * GAIN_TARGET / (measured + GAIN_READ_UNIT / 2)
+    high = PUMP_TARGET_A * GAIN_TARGET / max(measured - GAIN_READ_UNIT / 2, 1e-9)
     chosen = int(figures["code"])
     current = pump_current(chosen)
-    step = pump_current(min(chosen + 1, PUMP_CODES - 1)) - pump_current(max(chosen - 1, 0))
-    step /= (min(chosen + 1, PUMP_CODES - 1) - max(chosen - 1, 0))
-    if chosen != code and abs(current - target) > step / 2 + 1e-12:
-        return [f"code {chosen} for {measured:.0f} MHz/V ({current * 1e6:.1f} uA for {target * 1e6:.1f} uA),"
-                f" expected {code}"]
+    if current < low and chosen < PUMP_CODES - 1:
+        miss = low - current - (pump_current(chosen + 1) - current) / 2
+    elif current > high and chosen > 0:
+        miss = current - high - (current - pump_current(chosen - 1)) / 2
+    else:
+        miss = 0.0
+    if miss > 1e-12:
+        return [f"code {chosen} for {measured:.0f} MHz/V ({current * 1e6:.1f} uA for {low * 1e6:.1f} to"
+                f" {high * 1e6:.1f} uA), expected {expected_code(measured)[0]}"]
     return []
 
 

@@ -199,7 +199,11 @@ def test_code_check_catches_a_scaled_code():
     assert logic.code_check(dict(good, code=58))
     assert logic.code_check(dict(good, code=28))
     assert logic.code_check(dict(good, kvco_measured_mhz_per_v=51, code=56)) == []
+    assert logic.code_check(dict(good, kvco_measured_mhz_per_v=51, code=57)) == []   # 50.5 MHz/V reads 51
     assert logic.code_check(dict(good, kvco_measured_mhz_per_v=51, code=55))
+    assert logic.code_check(dict(good, kvco_measured_mhz_per_v=51, code=58))
+    assert logic.code_check(dict(good, kvco_measured_mhz_per_v=208, code=1)) == []
+    assert logic.code_check(dict(good, kvco_measured_mhz_per_v=208, code=3))
 
 
 def pump_set(path, currents):
