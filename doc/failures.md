@@ -245,3 +245,11 @@ The drift rows ramped only from the corner's own temperature, and at ff the osci
 ## 61 Tank devices over their 1.8 V rating
 
 At ff, -40 C and 1.89 V each tank node swings from about 0.02 to 1.44 V. The open bank switches had their bottom plates biased at vdd through res_high_po, so their drains rose to 2.51 V with the gate at 0 V (bit 1 in band 4 at ctrl 0.83 V), and to 2.53 V on bit 0 in band 0 at 1.45 V. The gates of the varactor's section A, biased at vreg behind their MIM capacitors, reached 2.01 and 2.08 V in the same runs against source and drain at vss (vco_stress deck by hand with signoff's ff header, cells of commit 3717b7b, schematic). The kit rates its 1.8 V devices to 1.95 V on every terminal pair, and no row read device voltages. The open plates are now biased at vplate, 1.10 V divided from vreg inside capbank, through a plate inverter of their own, while the switch gates keep their full swing from vdd. Section A's source and drain now sit at 0.25 V, divided from vreg, which keeps them below the 0.35 V low end of ctrl, so its C-V curve is unchanged (band sweeps by hand at ss and ff within 0.1 MHz). The vco bench now reads every MOSFET of vco, varactor and capbank and the input devices of the first div2_cml and of outbuf in bands 0, 7 and 15 at ctrl 0.35 and 1.45 V. vco_device_stress reads 1.832, 1.745 and 1.917 V at tt, ss and ff, and vco_junction_forward 0.047, 0.044 and 0.044 V (vco bench, schematic, commit d00b6aa). The worst pair is now a closed switch's gate at vdd against its drain, which dips about 30 mV below vss with the tank's second harmonic. Since the open plates now follow vreg in place of vdd, supply_pushing rose from 0.026, 0.018 and 0.024 % to 0.031, 0.026 and 0.029 % at tt, ss and ff, and supply_vreg_shift reads 2.39, 3.17 and 1.91 mV (supply bench, schematic, cells of commit d00b6aa).
+
+## 62 Pump trim on a coarse step at the low end of its DAC
+
+The gain at the lock point is 153 to 162 MHz/V at tt, ss and ff (model bench, schematic block runs), so a trim of 260 uA x (100 MHz/V) / K on the 5-bit DAC of 125 uA + 12.5 uA x code landed on codes 3 and 4, where one step is 7.8 % of the current (3.26 and 3.87 MHz one code either side of the trim at tt), and a gain above 208 MHz/V clamped at code 0. The trimmed bandwidth also sat low in its window (3.59, 3.77 and 3.47 MHz at tt, ss and ff against the geometric centre of 3 to 5 MHz, 3.87 MHz). The DAC's step had been chosen for the nominal gain, not for the ends of the trim range. The pump now has a 6-bit DAC with 5 uA a code up to code 31 and 10 uA a code above (125 to 595 uA), so a step is at most 3.9 % of the current over the trim's 130 to 529 uA, and the target is 270 uA at 100 MHz/V, which places the trimmed bandwidth at tt at 3.88 MHz with 3.75 and 4.00 MHz one code either side (model bench, tt, model on schematic block runs, commit 89aa128). The logic bench's case on the step at both ends of the trim range, and the bw_code_below and bw_code_above figures of the model bench, would have caught it.
+
+## 63 Code switches of the wider DAC set a lock offset
+
+The first 6-bit DAC gave every 2.5 uA unit of the down sink its own w=1 switch, 300 in all against 82 before, and the lock offset moved from 0.94 to -15.9 ps at tt and from 6.2 to -13.8 ps at ss (pfdcp bench, schematic, commit 6a36862). The switches' drains load the node under the steering pair, and the charge that this node trades with vctrl at each down edge grows with its capacitance: at offset zero the detector and pump netted 7.1 fC over three cycles with w=1, 2.4 fC with w=0.5 and 1.7 fC with w=0.42, while narrower steering switches or a smaller up source moved it by under 0.8 fC (pfdcp_loop deck by hand, tt, schematic). The switches are now w=0.42, the kit's narrowest, and the offset reads 3.6 ps at tt and 0.09 ps at ss (pfdcp bench, schematic, commit 0f84e9b). detector_pump_offset caught it.
