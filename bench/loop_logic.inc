@@ -19,6 +19,12 @@ Rarm   armed 0    1g
 Bref   ref_source 0 V={time < copy_until ? (v(armed) > 0.2 ? v(fb) : 0) : v(ref_pulse)}
 Rref   ref_source ref 50
 
+* The detector is held off until the copy starts, because a start-up edge
+* of fb before it has no reference edge to clear it. The settling run's
+* pulse train needs no copy, so the gate is open there from the start.
+Bgate  gate_source 0 V={time >= copy_until || v(armed) > 0.2 ? vdd : 0}
+Rgate  gate_source detector_gate 1k
+
 * ---------------------------------------------------------------- control logic
 * Each control output leaves the logic through a kit buffer, as in the
 * synthesised block. d_cosim holds its outputs low until the logic first
@@ -39,7 +45,7 @@ Xdrive_tap2    tap2_logic    0 0 vdd vdd tap2    sky130_fd_sc_hd__buf_2
 Xdrive_tap1    tap1_logic    0 0 vdd vdd tap1    sky130_fd_sc_hd__buf_2
 Xdrive_tap0    tap0_logic    0 0 vdd vdd tap0    sky130_fd_sc_hd__buf_2
 Xdrive_force   force_logic   0 0 vdd vdd force   sky130_fd_sc_hd__buf_2
-Xdrive_pfd_en  pfd_en_logic  0 0 vdd vdd pfd_en  sky130_fd_sc_hd__buf_2
+Xdrive_pfd_en  pfd_en_logic  detector_gate 0 0 vdd vdd pfd_en  sky130_fd_sc_hd__and2_2
 Xdrive_ldo_en  ldo_en_logic  0 0 vdd vdd ldo_en  sky130_fd_sc_hd__buf_2
 Xdrive_bias_en bias_en_logic 0 0 vdd vdd bias_en sky130_fd_sc_hd__buf_2
 
@@ -86,8 +92,9 @@ Aout   [d_band3 d_band2 d_band1 d_band0 d_icp5 d_icp4 d_icp3 d_icp2 d_icp1 d_icp
 * ---------------------------------------------------------------- start
 * pll_ctrl's reset values (band from the deck, pump code 29, tap 3), and the
 * preset voltages at the lock point. pfd_en is low at the operating point,
-* which clears both detector flip-flops, and rises when the logic first
-* reports it, about 0.1 ns in. Otherwise the dividers' arbitrary operating
+* which clears both detector flip-flops. It rises when the logic first
+* reports it, about 0.1 ns in, or in the probe and check runs when the
+* reference copy starts. Otherwise the dividers' arbitrary operating
 * point can leave one flip-flop set.
 
 .ic v(band3)={vdd*band3} v(band2)={vdd*band2} v(band1)={vdd*band1} v(band0)={vdd*band0}
