@@ -33,7 +33,6 @@ KICK         = 0.01       # differential tank kick, V
 SAVED        = ("v(ref) v(fb) v(clk_p) v(clk_n) i(vdd) v(vdd) v(vctrl) v(xpll.xlpf.mid) v(locked) v(win) "
                 "i(v.xpll.vcheck_cp) v(armed)").split()
 ARMED        = 0.2        # level of the armed node at which the copy starts, as in the deck
-STOP         = 1.5e-6
 STEP         = 10e-12
 SETTLE_STEP  = 20e-12     # .tran step
 SETTLE_LIMIT = 200e-12    # largest time step between the guided windows around the reference edges
@@ -56,6 +55,20 @@ SETTLE_SAVED = ["v(ref)", "v(fb)", "i(vdd)", "v(vdd)", "v(vctrl)", "v(locked)"]
 PHASE        = "v(xpll.phase)"
 MAX_RUNS     = 3          # ngspice processes of the bench at once
 
+# ---------------------------------------------------------------- settling run's stop
+# After the phase step the filter zero's closed-loop pole leaves a tail of
+# about the start error times 1 / (2 pi bandwidth R C1), decaying with R C1.
+# The stop puts that tail's drift across the settling test's window at
+# DRIFT_AIM, taking the specification's lowest bandwidth for the largest tail.
+# A run that ends unsettled is run again, longer, up to SETTLE_RUNS runs and
+# STOP_CAP of simulated time; the bench then fails.
+
+BANDWIDTH_LEAST = 3e6     # Hz
+DRIFT_AIM       = 1.25e-12
+STOP_LEAST      = 1e-6
+STOP_CAP        = 4e-6
+SETTLE_RUNS     = 2
+
 # ---------------------------------------------------------------- run slots
 # The model's block runs, the settling run and the transistor check go on
 # side by side. Every ngspice run of the bench, the block runs included,
@@ -66,7 +79,7 @@ URGENT = ("point", "vco_check", "settle")
 
 # The chain up to the end of the settling run also keeps the normal
 # priority against every other bench (spicerun.priority_runs).
-CRITICAL = ("supply", "point", "probe_bench", "vco_check", "settle")
+CRITICAL = ("supply", "point", "probe_bench", "vco_check", "lpf", "settle")
 
 
 class Stages:
@@ -324,6 +337,41 @@ def settle_figures(data, vdd, cycles=measure.CYCLES):
     return figures, gap
 
 
+def settle_stop(lead, tau, cycles=measure.CYCLES):
+    """First stop of the settling run for a start error lead (either sign) and the filter zero's R C1 of tau."""
+    if not (np.isfinite(lead) and np.isfinite(tau) and tau > 0):
+        raise ValueError(f"no settling stop for a start error of {lead} s and a zero of {tau} s")
+    window = (cycles - 1) * REF_PERIOD
+    tail = abs(lead) / (2 * np.pi * BANDWIDTH_LEAST * tau)
+    drift = tail * window / tau
+    stop = window / 2 + tau * np.log(drift / DRIFT_AIM) if drift > DRIFT_AIM else 0.0
+    return float(min(max(stop, STOP_LEAST), STOP_CAP))
+
+
+def next_stop(settling, stop, runs, tau):
+    """Stop of the next settling run, or None once settled or when the cap or the run count is reached.
+
+    The tail left at the last stop drifted by settling.drift_ps, and the run
+    is lengthened by the zero's time to bring that to DRIFT_AIM, or by at
+    least tau ln 2 where the spread and not the drift failed.
+    """
+    if not (np.isfinite(settling.drift_ps) and np.isfinite(tau) and tau > 0):
+        raise ValueError(f"no next stop from a drift of {settling.drift_ps} ps and a zero of {tau} s")
+    if settling.settled or runs >= SETTLE_RUNS or stop >= STOP_CAP:
+        return None
+    ratio = max(abs(settling.drift_ps) * 1e-12 / DRIFT_AIM, 2.0)
+    return float(min(stop + tau * np.log(ratio), STOP_CAP))
+
+
+def require_settled(settling, stop, runs):
+    """Raise unless the settling run ended settled, so that no unsettled figure is printed."""
+    if not settling.settled:
+        raise spicerun.SimulationError(
+            f"settling run unsettled after {runs} runs, the last to {stop * 1e6:.3f} us: "
+            f"spread {settling.spread_ps:.2f} ps of {settling.band_ps:g}, drift {settling.drift_ps:+.2f} ps "
+            f"of {settling.drift_limit_ps:g}; no settling figure is printed")
+
+
 def calibration_band(start, supply, curves, scale=1.0, tries=6):
     """The band that the calibration keeps at this corner.
 
@@ -360,10 +408,14 @@ def calibration_band(start, supply, curves, scale=1.0, tries=6):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--band", type=int, required=True, help="band code the search starts from")
-    parser.add_argument("--stop", type=float, default=STOP, help="end of the settling run, s")
+    parser.add_argument("--lead", type=float, default=START_LEAD,
+                        help="feedback ahead of the reference at the settling run's first edge, s (negative: behind)")
+    parser.add_argument("--stop", type=float, help="first stop of the settling run, s, in place of the rule's")
     parser.add_argument("--whole", type=float, help="run the whole transistor loop for this long, s, "
                         "in place of the settling run and the check")
     options = parser.parse_args()
+    if options.lead == 0:
+        parser.error("--lead must be nonzero, since the model comparison is a share of the start error")
 
     where = spicerun.corner()
     vdd = where["vdd"]
@@ -431,7 +483,13 @@ def main():
     # settling run; the model's block runs. The block runs reuse the
     # calibration's run folders, so they start only now.
     fb_first = START_PHASE / (vco.interpolate(curve, vlock) * 1e9)
-    ref_delay = fb_first + START_LEAD - REF_EDGE / 2
+    ref_delay = fb_first + options.lead - REF_EDGE / 2
+    if ref_delay <= 0:
+        raise spicerun.SimulationError(f"a lead of {options.lead * 1e9:.3f} ns puts the first reference edge before 0")
+
+    # the filter zero at this corner, for the settling run's stop
+    (resistance, c1, _, _), _ = model.loop_filter()
+    tau = resistance * c1
 
     # In the band of the bench probe, its edges time the check: they lie
     # within about 0.1 % of 20 ns (20 ps) of the check's own at vlock, well
@@ -452,9 +510,20 @@ def main():
         print(f"# oscillator fit: vco bench band {bench_band} at {bench_lock:.4f} V, whole loop "
               f"{(scale - 1) * 1e2:+.2f} % from the bench, band {band} at {vlock:.4f} V, "
               f"{c_ctrl * 1e15:.0f} fF and {i_ctrl * 1e9:.0f} nA into vctrl")
-        _, run_folder, _ = settling_run(logic, band, vlock, curve, c_ctrl, i_ctrl, ref_delay, options.stop)
-        stages.mark("settle", children_cpu())
-        return run_folder
+        stop = options.stop or settle_stop(options.lead, tau)
+        runs, seconds = 0, 0.0
+        while True:
+            _, run_folder, spent = settling_run(logic, band, vlock, curve, c_ctrl, i_ctrl, ref_delay, stop)
+            runs, seconds = runs + 1, seconds + spent
+            data = read_settle(run_folder)
+            figures, gap = settle_figures(data, vdd)
+            stages.mark(f"settle {runs}", children_cpu())
+            longer = next_stop(figures.settling, stop, runs, tau)
+            if longer is None:
+                return run_folder, data, figures, gap, stop, runs, seconds
+            print(f"# settling run unsettled at {stop * 1e6:.3f} us (spread {figures.settling.spread_ps:.2f} ps, "
+                  f"drift {figures.settling.drift_ps:+.2f} ps), run again to {longer * 1e6:.3f} us")
+            stop = longer
 
     def blocks_chain():
         blocks = model.measure_blocks(known_bands=dict(curves), known_point=bench_point)
@@ -465,19 +534,23 @@ def main():
         check_job = pool.submit(check_chain)
         settle_job = pool.submit(settle_chain)
         blocks_job = pool.submit(blocks_chain)
-        run_folder = settle_job.result()
+        run_folder, data, figures, gap, stop, runs, settle_cpu = settle_job.result()
         blocks = blocks_job.result()
         start_ghz, check_data, copy_until = check_job.result()
     spicerun.emit("start_freq_error_pct", abs(start_ghz / vco.TARGET_GHZ - 1) * 1e2)
 
     # ---------------------------------------------------------------- settling run
-    data = read_settle(run_folder)
-    figures, gap = settle_figures(data, vdd)
     print("# settling run: transistor detector, pump, filter, taps, bias, regulator and clk divider;")
     print("# oscillator and dividers fitted to the vco bench and the probe run at this corner;")
     print("# fb's edges and the output frequency read from the oscillator's phase")
+    print(f"# start error {options.lead * 1e9:+.3f} ns (fb ahead), filter zero {tau * 1e6:.3f} us")
+    spicerun.emit("settled", int(figures.settling.settled))
+    spicerun.emit("settle_stop_us", stop * 1e6)
+    spicerun.emit("settle_runs", runs)
+    spicerun.emit("settle_cpu_s", settle_cpu)
+    require_settled(figures.settling, stop, runs)
     for name, value in figures.scalars().items():
-        if name != "power_mw":
+        if name not in ("power_mw", "settled"):
             spicerun.emit(name, value)
     spicerun.emit("fb_edge_gap_ps", gap * 1e12)
     spicerun.emit("initial_phase_ps", abs(figures.phase_error_ps[0]))
@@ -498,13 +571,13 @@ def main():
     model_vlock = float(np.interp(vco.TARGET_GHZ * 1e9, model_curve, vco.STEPS_V))
     edges = len(figures.phase_error_ps)
     _, text = model.run_model(binary, ["step", str(model_input), "--band", str(band), "--code", "11",
-                                       "--vctrl", f"{model_vlock:.5f}", "--lead-ps", f"{START_LEAD * 1e12:.1f}",
+                                       "--vctrl", f"{model_vlock:.5f}", "--lead-ps", f"{options.lead * 1e12:.1f}",
                                        "--cycles", str(edges)])
     _, model_errors = model.step_errors(text)
     count = min(edges, len(model_errors))
     difference = np.abs(model_errors[:count] * 1e12 - figures.phase_error_ps[:count])
     print(f"# model against the settling run over {count} reference edges, model lock at {model_vlock:.4f} V")
-    spicerun.emit("step_error_pct", float(np.max(difference)) / (START_LEAD * 1e12) * 100)
+    spicerun.emit("step_error_pct", float(np.max(difference)) / abs(options.lead * 1e12) * 100)
     spicerun.emit("step_error_edge", int(np.argmax(difference)))
     stages.mark("model", children_cpu())
 

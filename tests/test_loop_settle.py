@@ -142,3 +142,99 @@ def test_missing_or_garbled_phase_file_fails(tmp_path):
     write(tmp_path / "phase.txt", [loop.PHASE], data, rows=slice(1, None))
     with pytest.raises(measure.WaveformError):
         loop.read_settle(tmp_path)
+
+
+# ---------------------------------------------------------------- stop rule
+
+TAU = 0.702e-6     # 19.5 kOhm times 36 pF
+
+
+def settling(settled, drift_ps, spread_ps=3.0):
+    return measure.Settling(settled, spread_ps, drift_ps, 1000.0 if settled else None,
+                            measure.BAND_PS, measure.DRIFT_PS)
+
+
+def expected_stop(lead, tau):
+    """Tail of lead / (2 pi 3 MHz tau) whose drift over 152 ns falls to 1.25 ps at the window's centre."""
+    drift = abs(lead) / (2 * np.pi * 3e6 * tau) * 152e-9 / tau
+    return 76e-9 + tau * np.log(drift / 1.25e-12)
+
+
+@pytest.mark.parametrize("lead", [0.6e-9, -0.6e-9])
+def test_stop_of_the_bench_start_either_sign(lead):
+    assert loop.settle_stop(lead, TAU) == pytest.approx(1.5229e-6, rel=1e-4)
+    assert loop.settle_stop(lead, TAU) == pytest.approx(expected_stop(lead, TAU), rel=1e-9)
+
+
+@pytest.mark.parametrize("lead", [1.2e-9, -1.2e-9])
+def test_twice_the_start_error_adds_tau_ln_2(lead):
+    assert loop.settle_stop(lead, TAU) - loop.settle_stop(0.6e-9, TAU) == pytest.approx(TAU * np.log(2), rel=1e-9)
+
+
+@pytest.mark.parametrize("tau", [0.53e-6, 0.89e-6, 1.2e-6])
+def test_stop_follows_the_zero(tau):
+    assert loop.settle_stop(0.6e-9, tau) == pytest.approx(expected_stop(0.6e-9, tau), rel=1e-9)
+
+
+def test_stop_held_between_floor_and_cap():
+    assert loop.settle_stop(1e-12, TAU) == loop.STOP_LEAST
+    assert loop.settle_stop(10e-9, 1.8e-6) == loop.STOP_CAP
+
+
+@pytest.mark.parametrize("lead, tau", [(0.6e-9, 0.0), (0.6e-9, -TAU), (float("nan"), TAU), (0.6e-9, None)])
+def test_stop_without_a_zero_or_error_fails(lead, tau):
+    with pytest.raises((ValueError, TypeError)):
+        loop.settle_stop(lead, tau)
+
+
+# ---------------------------------------------------------------- run again or stop
+
+def test_settled_run_ends():
+    assert loop.next_stop(settling(True, 0.4), 1.5e-6, 1, TAU) is None
+
+
+@pytest.mark.parametrize("drift", [5.0, -5.0])
+def test_unsettled_run_lengthened_by_its_drift(drift):
+    assert loop.next_stop(settling(False, drift), 1.5e-6, 1, TAU) == pytest.approx(1.5e-6 + TAU * np.log(4), rel=1e-9)
+
+
+def test_spread_failure_lengthens_by_tau_ln_2():
+    longer = loop.next_stop(settling(False, 0.3, spread_ps=14.0), 1.5e-6, 1, TAU)
+    assert longer == pytest.approx(1.5e-6 + TAU * np.log(2), rel=1e-9)
+
+
+def test_no_run_past_the_cap_or_count():
+    assert loop.next_stop(settling(False, 40.0), 3.5e-6, 1, TAU) == loop.STOP_CAP
+    assert loop.next_stop(settling(False, 40.0), loop.STOP_CAP, 1, TAU) is None
+    assert loop.next_stop(settling(False, 5.0), 1.5e-6, loop.SETTLE_RUNS, TAU) is None
+
+
+@pytest.mark.parametrize("drift, tau", [(float("nan"), TAU), (5.0, 0.0)])
+def test_next_stop_from_garbled_input_fails(drift, tau):
+    with pytest.raises(ValueError):
+        loop.next_stop(settling(False, drift), 1.5e-6, 1, tau)
+
+
+# ---------------------------------------------------------------- unsettled figures refused
+
+def test_unsettled_run_refused():
+    with pytest.raises(loop.spicerun.SimulationError, match="unsettled"):
+        loop.require_settled(settling(False, 2.6), 4e-6, 2)
+    loop.require_settled(settling(True, 0.4), 1.5e-6, 1)
+
+
+def test_settling_read_from_a_record_decides_the_next_run():
+    # a ramp of 15 ppm drifts by 15e-6 * 152 ns = 2.28 ps across the window
+    figures, _ = loop.settle_figures(record(), VDD)
+    assert not figures.settling.settled
+    assert abs(figures.settling.drift_ps) == pytest.approx(2.28, rel=1e-3)
+    longer = loop.next_stop(figures.settling, 1.5e-6, 1, TAU)
+    assert longer == pytest.approx(1.5e-6 + TAU * np.log(2), rel=1e-9)
+    steeper, _ = loop.settle_figures(record(offset=4 * OFFSET), VDD)
+    longer = loop.next_stop(steeper.settling, 1.5e-6, 1, TAU)
+    assert longer == pytest.approx(1.5e-6 + TAU * np.log(4 * 2.28 / 1.25), rel=1e-3)
+    with pytest.raises(loop.spicerun.SimulationError):
+        loop.require_settled(figures.settling, 1.5e-6, 1)
+    still, _ = loop.settle_figures(record(offset=1e-6), VDD)
+    assert still.settling.settled
+    assert loop.next_stop(still.settling, 1.5e-6, 1, TAU) is None
