@@ -233,3 +233,7 @@ The loop bench's own rows were put in a file that pll.toml included ahead of the
 ## 58 CI time varied around 30 minutes
 
 Three CI runs of the same benches on clean clones took 1685, 2004 and 1882 s (commits 17ac21a, 31c0c27 and 85583e6), with identical figures. In the second the loop bench started two minutes earlier than in the first, but its settling runs took about 50 % more CPU time while every other bench ran beside them, and it ended at 33 minutes. Every ngspice run except the loop bench's chain up to the end of its settling run now runs at nice 10, which brought the loop bench from 1104 to 1226 s of wall time down to 884 to 1025 s in the third run. In that run the vco, supply and spur benches ahead of it took 10 to 20 % longer than before for the same CPU work, so the loop bench started later and the run still took 31 minutes. Open: CI is not yet held within 30 minutes (pending, ci_time).
+
+## 59 Settling run stopped at a fixed time
+
+The settling run stopped at 1.5 us whatever its start, and printed its figures whether or not it had settled. Started with fb 1.2 ns behind the reference, twice the bench's start error and of the other sign, the loop bench at tt ended with settled = 0 and still printed 47.7 ps of static phase and 2.57 ps of wander, against 33.1 and 1.19 ps from the bench's own 0.6 ns lead. The tail is the closed-loop pole near the filter zero (R times C1, 0.703 us at tt), which keeps about 1/(2 pi f_bw R C1) of the start error. The stop now follows from the start error and the corner's R and C1, taken from the model's filter fit, so that the tail drifts by 1.25 ps across the settling test's 20 cycles at the specification's lowest bandwidth of 3 MHz, and is never below 1 us. A run that ends unsettled is run once more, longer by R C1 times the log of its drift over 1.25 ps (at least ln 2) and at most to 4 us, and a second unsettled run fails the bench with settled printed and no settling figure. The start error is the bench's --lead option. At tt (loop bench, schematic, commit 096b874) the bench's own start stops at 1.523 us and settles in one run with a drift of -0.62 ps, with the figures unchanged (33.1 ps, 1.19 ps, 13.4 % of model agreement), and a lead of -1.2 ns stops at 2.010 us and settles in one run with a drift of +0.33 ps, 42.9 ps of static phase, 0.61 ps of wander and 11.6 % of model agreement. The two static phases still differ by 9.7 ps because the settling test admits a tail of up to its 2 ps drift times R C1 over the window (about 9 ps at tt), and in the lagging run the mean error still moved from -45.1 to -42.9 ps between 1.7 and 2.0 us. The row settled, at every corner, now catches an unsettled run.
