@@ -54,6 +54,9 @@ EDGE_AGREE   = 10e-12     # largest gap between an fb edge read from the phase a
 SETTLE_SAVED = ["v(ref)", "v(fb)", "i(vdd)", "v(vdd)", "v(vctrl)", "v(locked)"]
 PHASE        = "v(xpll.phase)"
 MAX_RUNS     = 3          # ngspice processes of the bench at once
+SETTLED_STEP = 10e-12     # long oscillator run; only ratios within it are read
+SETTLED_STOP = 1.2e-6
+SETTLED_TAIL = 200e-9     # last stretch of the long run, taken as settled
 
 # ---------------------------------------------------------------- settling run's stop
 # After the phase step the filter zero's closed-loop pole leaves a tail of
@@ -75,11 +78,11 @@ SETTLE_RUNS     = 2
 # takes one of MAX_RUNS slots, so the bench never holds more cores. The
 # settling run's chain is the longest, so its runs take a free slot first.
 
-URGENT = ("point", "vco_check", "settle")
+URGENT = ("oscillator_settled", "point", "vco_check", "settle")
 
 # The chain up to the end of the settling run also keeps the normal
 # priority against every other bench (spicerun.priority_runs).
-CRITICAL = ("supply", "point", "probe_bench", "vco_check", "lpf", "settle")
+CRITICAL = ("supply", "oscillator_settled", "point", "probe_bench", "vco_check", "lpf", "settle")
 
 
 class Stages:
@@ -175,6 +178,38 @@ def control_capacitance(capacitance, vlock):
     """Capacitance at vctrl, interpolated at vlock between the two ends of the range."""
     (v_low, c_low), (v_high, c_high) = sorted(capacitance.items())
     return c_low + (c_high - c_low) * (vlock - v_low) / (v_high - v_low)
+
+
+def oscillator_values(band, vlock):
+    return vco.band_bits(band) | {"lock_v": f"{vlock:.5f}", "step": f"{SETTLED_STEP:.6g}", "stop": f"{SETTLED_STOP:.6g}"}
+
+
+def oscillator_settled(band, vlock):
+    """Time and output of the oscillator at vlock out to SETTLED_STOP, with the bias and regulator started with it."""
+    _, folder, seconds = spicerun.plain("loop_oscillator", "oscillator_settled", oscillator_values(band, vlock))
+    data = measure.read_wrdata(folder / "oscillator.txt", ["out"], min_rows=3)
+    return data["time"], data["out"], seconds
+
+
+def settled_shift(time, out, early, tail=SETTLED_TAIL):
+    """Frequency over the last tail of the run against that over the early window, and the change across the tail.
+
+    The change compares the tail's two halves, as a share of the frequency.
+    """
+    edges = measure.crossings(time, out, 0.0)
+
+    def frequency(start, stop):
+        window = edges[(edges >= start) & (edges <= stop)]
+        if len(window) < 3:
+            raise measure.WaveformError(f"{len(window)} output cycles from {start * 1e9:.1f} to {stop * 1e9:.1f} ns")
+        return (len(window) - 1) / (window[-1] - window[0])
+
+    end = time[-1]
+    if early[1] > end - tail or not 0 <= early[0] < early[1]:
+        raise measure.WaveformError(f"early window {early} does not lie ahead of the last {tail * 1e9:.0f} ns")
+    late = frequency(end - tail, end)
+    change = frequency(end - tail / 2, end) / frequency(end - tail, end - tail / 2) - 1
+    return late / frequency(*early), change
 
 
 def control_current(band, vlock):
@@ -438,6 +473,13 @@ def main():
         curves.update({band: job.result()[0] for band, job in sweeps.items()})
     bench_band, bench_curve, _ = calibration_band(options.band, supply, curves)
     bench_lock = vco.lock_voltage(bench_curve)
+
+    # The varactor's gate bias, the bias and the regulator move the
+    # frequency for about a microsecond after start-up, past the sweeps'
+    # plateau and the probe. A long run at the bench's lock voltage, beside
+    # the point run and the probe, shifts the fit to its settled frequency.
+    settled_pool = ThreadPoolExecutor(max_workers=1)
+    settled_job = settled_pool.submit(oscillator_settled, bench_band, bench_lock)
     tank_cm, capacitance, rows = oscillator_point(bench_band, bench_lock)
     bench_point = (bench_band, bench_lock, rows, capacitance)
     folder = spicerun.run_folder("logic")
@@ -445,16 +487,22 @@ def main():
     stages.mark("calibration", children_cpu())
 
     # The varactor's DC current is measured at the bench's lock voltage
-    # beside the probe. In the same band the probe's scale moves vlock by
-    # only 20 to 40 mV, so that current and the point run's capacitances
-    # stand for vlock too.
+    # beside the probe, and stands for vlock too. The probe's scale and the
+    # settled shift move vlock by about 0.1 V in the same band, and the
+    # point run's capacitances are interpolated there.
     with ThreadPoolExecutor(max_workers=1) as pool:
         current_job = pool.submit(control_current, bench_band, bench_lock)
         bench_edges, probe_ghz, probe_v, _, _ = probe(logic, vdd, bench_band, bench_lock, tank_cm, "probe_bench")
-        scale = probe_ghz / vco.interpolate(bench_curve, probe_v)
         stages.mark("probe_bench", children_cpu())
         i_ctrl, _ = current_job.result()
         stages.mark("vco_check", children_cpu())
+    time_points, out, _ = settled_job.result()
+    settled_pool.shutdown()
+    shift, creep = settled_shift(time_points, out, (bench_edges[-2], bench_edges[-1]))
+    scale = probe_ghz / vco.interpolate(bench_curve, probe_v) * shift
+    stages.mark("oscillator_settled", children_cpu())
+    spicerun.emit("settled_shift_pct", (shift - 1) * 1e2)
+    spicerun.emit("settled_creep_pct", abs(creep) * 1e2)
 
     band, curve, _ = calibration_band(bench_band, supply, curves, scale)
     vlock = vco.lock_voltage(curve)
@@ -508,7 +556,7 @@ def main():
 
     def settle_chain():
         print(f"# oscillator fit: vco bench band {bench_band} at {bench_lock:.4f} V, whole loop "
-              f"{(scale - 1) * 1e2:+.2f} % from the bench, band {band} at {vlock:.4f} V, "
+              f"{(scale - 1) * 1e2:+.2f} % from the bench when settled, band {band} at {vlock:.4f} V, "
               f"{c_ctrl * 1e15:.0f} fF and {i_ctrl * 1e9:.0f} nA into vctrl")
         stop = options.stop or settle_stop(options.lead, tau)
         runs, seconds = 0, 0.0

@@ -238,3 +238,62 @@ def test_settling_read_from_a_record_decides_the_next_run():
     still, _ = loop.settle_figures(record(offset=1e-6), VDD)
     assert still.settling.settled
     assert loop.next_stop(still.settling, 1.5e-6, 1, TAU) is None
+
+
+# ---------------------------------------------------------------- settled oscillator
+
+EARLY = (17.4e-9, 25.4e-9)
+
+
+def oscillator(early_ghz, late_ghz, change=0.0, stop=1.2e-6, grid=10e-12):
+    """Output of an oscillator at early_ghz that moves to late_ghz at 100 ns, then ramps by change over the last 200 ns."""
+    time = np.arange(0.0, stop, grid)
+    frequency = np.where(time < 100e-9, early_ghz, late_ghz) * 1e9
+    ramp = np.clip((time - (stop - 200e-9)) / 200e-9, 0, 1)
+    frequency = frequency * (1 + change * ramp)
+    phase = np.concatenate(([0.0], np.cumsum((frequency[1:] + frequency[:-1]) / 2 * grid)))
+    return time, np.sin(2 * np.pi * phase + 0.3)
+
+
+@pytest.mark.parametrize("early, late", [(4.0, 3.983), (3.983, 4.0)])
+def test_settled_shift_known_answer_both_ways(early, late):
+    time, out = oscillator(early, late)
+    shift, creep = loop.settled_shift(time, out, EARLY)
+    assert shift == pytest.approx(late / early, abs=2e-6)
+    assert abs(creep) < 2e-6
+
+
+@pytest.mark.parametrize("change", [4e-4, -4e-4])
+def test_creep_across_the_tail_keeps_its_sign(change):
+    time, out = oscillator(4.0, 3.983, change)
+    _, creep = loop.settled_shift(time, out, EARLY)
+    # the halves' means lie at a quarter and three quarters of the ramp
+    assert creep == pytest.approx(change / 2, rel=0.02)
+
+
+def test_early_window_inside_the_tail_fails():
+    time, out = oscillator(4.0, 3.983)
+    with pytest.raises(measure.WaveformError):
+        loop.settled_shift(time, out, (1.05e-6, 1.06e-6))
+    with pytest.raises(measure.WaveformError):
+        loop.settled_shift(time, out, (25.4e-9, 17.4e-9))
+
+
+def test_stopped_oscillator_fails():
+    time, out = oscillator(4.0, 3.983)
+    out[time > 1.0e-6] = 0.5
+    with pytest.raises(measure.WaveformError):
+        loop.settled_shift(time, out, EARLY)
+
+
+def test_short_record_fails():
+    time, out = oscillator(4.0, 3.983, stop=150e-9)
+    with pytest.raises(measure.WaveformError):
+        loop.settled_shift(time, out, EARLY)
+
+
+def test_long_oscillator_deck_takes_its_values():
+    deck = (Path(loop.ROOT) / "bench/loop_oscillator.spice").read_text()
+    text = loop.spicerun.set_params(deck, loop.oscillator_values(5, 0.9))
+    assert ".param bit0=1" in text and ".param bit2=1" in text and ".param bit1=0" in text
+    assert ".param lock_v=0.90000" in text and ".param stop=1.2e-06" in text
