@@ -38,6 +38,7 @@ SETTLE_STEP  = 20e-12     # .tran step
 SETTLE_LIMIT = 200e-12    # largest time step between the guided windows around the reference edges
 CHECK_CYCLES = 10
 CHECK_LEAD   = 0.25e-9    # feedback ahead of the reference in the transistor check
+PROBE_REUSE  = 0.04       # V
 DEAD_BAND    = 20e-12     # least phase error whose correction is judged
 RATIO        = 32
 
@@ -539,11 +540,14 @@ def main():
     (resistance, c1, _, _), _ = model.loop_filter()
     tau = resistance * c1
 
-    # In the band of the bench probe, its edges time the check: they lie
-    # within about 0.1 % of 20 ns (20 ps) of the check's own at vlock, well
-    # inside CHECK_LEAD, so no second probe is run.
+    # Within PROBE_REUSE of the bench probe's vctrl in its band, its edges
+    # time the check, lying within about 0.1 % of 20 ns (20 ps) of the
+    # check's own, well inside CHECK_LEAD. The settled shift moves vlock by
+    # about 0.1 V, which raised the check's largest phase error from 263 to
+    # 347 ps (loop bench, tt, schematic, commit fb25706), so a second probe
+    # at vlock then times the check.
     def check_chain():
-        if band == bench_band:
+        if band == bench_band and abs(vlock - bench_lock) <= PROBE_REUSE:
             fb_edges, copy_from = bench_edges, PROBE_COPY
         else:
             fb_edges, _, _, copy_from, _ = probe(logic, vdd, band, vlock, tank_cm, "probe_lock")
