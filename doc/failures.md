@@ -237,3 +237,7 @@ Three CI runs of the same benches on clean clones took 1685, 2004 and 1882 s (co
 ## 59 Settling run stopped at a fixed time
 
 The settling run stopped at 1.5 us whatever its start, and printed its figures whether or not it had settled. Started with fb 1.2 ns behind the reference, twice the bench's start error and of the other sign, the loop bench at tt ended with settled = 0 and still printed 47.7 ps of static phase and 2.57 ps of wander, against 33.1 and 1.19 ps from the bench's own 0.6 ns lead. The tail is the closed-loop pole near the filter zero (R times C1, 0.703 us at tt), which keeps about 1/(2 pi f_bw R C1) of the start error. The stop now follows from the start error and the corner's R and C1, taken from the model's filter fit, so that the tail drifts by 1.25 ps across the settling test's 20 cycles at the specification's lowest bandwidth of 3 MHz, and is never below 1 us. A run that ends unsettled is run once more, longer by R C1 times the log of its drift over 1.25 ps (at least ln 2) and at most to 4 us, and a second unsettled run fails the bench with settled printed and no settling figure. The start error is the bench's --lead option. At tt (loop bench, schematic, commit 096b874) the bench's own start stops at 1.523 us and settles in one run with a drift of -0.62 ps, with the figures unchanged (33.1 ps, 1.19 ps, 13.4 % of model agreement), and a lead of -1.2 ns stops at 2.010 us and settles in one run with a drift of +0.33 ps, 42.9 ps of static phase, 0.61 ps of wander and 11.6 % of model agreement. The two static phases still differ by 9.7 ps because the settling test admits a tail of up to its 2 ps drift times R C1 over the window (about 9 ps at tt), and in the lagging run the mean error still moved from -45.1 to -42.9 ps between 1.7 and 2.0 us. The row settled, at every corner, now catches an unsettled run.
+
+## 60 Fitted oscillator read before its frequency settled
+
+The settling run's oscillator was fitted to band sweeps read 8 to 12 ns into each run and scaled by the 26 ns probe, while the frequency keeps moving for about a microsecond after start-up (note 38). A run of the oscillator with the transistor bias and regulator at tt, band 4 and 0.7936 V (loop_oscillator deck by hand at a 10 ps step, schematic) read 3.9996 GHz over the probe's window (17 to 25 ns), 4.0038 GHz at 50 to 60 ns, 3.9939 GHz at 200 ns, 3.9843 GHz at 600 ns and 3.9826 GHz from 1.1 to 1.2 us, 0.42 % below the probe's window and still falling by 0.09 MHz per 100 ns. The loop bench now runs that deck to 1.2 us at the bench's lock voltage beside the point run and the probe, and multiplies the probe's scale by the ratio of the frequency over the last 200 ns to that over the probe's window. Only a ratio within one run is read, so the 10 ps step's dispersion cancels. The ratio is -0.39, -0.17 and -0.38 % at tt, ss and ff, the settling run's lock voltage moves from 0.794 to 0.891 V at tt (the whole transistor loop ended at 0.907 V in note 38) and from 0.80 to 0.84 V at ss, and ff moves from band 4 at 0.93 V to band 3 at 0.80 V. model_agreement reads 11.6, 16.5 and 6.9 % at tt, ss and ff against 13.4, 16.9 and 10.5 % before (loop bench, schematic, tt on commit fb25706, ss and ff on commit c9db8b5). The shift moves vlock by about 0.1 V from the bench probe's, which raised the transistor check's largest phase error from 263 to 347 ps at tt, so the check is now timed by a probe at vlock whenever vlock lies more than 40 mV from the bench probe's. The long run adds 69 to 109 s of wall time ahead of the settling run. The probe's scale still carries the trapezoidal rule's dispersion at its 10 ps step (note 56), and the slow start itself is not fixed at its cause.
