@@ -240,4 +240,4 @@ The settling run stopped at 1.5 us whatever its start, and printed its figures w
 
 ## 60 Fitted oscillator read before its frequency settled
 
-The settling run's oscillator was fitted to band sweeps read 8 to 12 ns into each run and scaled by the 26 ns probe, while the frequency keeps moving for about a microsecond after start-up (note 38). A run of the oscillator with the transistor bias and regulator at tt, band 4 and 0.7936 V (loop_oscillator deck by hand at a 10 ps step, schematic) read 3.9996 GHz over the probe's window (17 to 25 ns), 4.0038 GHz at 50 to 60 ns, 3.9939 GHz at 200 ns, 3.9843 GHz at 600 ns and 3.9826 GHz from 1.1 to 1.2 us, 0.42 % below the probe's window and still falling by 0.09 MHz per 100 ns. The loop bench now runs that deck to 1.2 us at the bench's lock voltage beside the point run and the probe, and multiplies the probe's scale by the ratio of the frequency over the last 200 ns to that over the probe's window. Only a ratio within one run is read, so the 10 ps step's dispersion cancels. The ratio is -0.39, -0.17 and -0.38 % at tt, ss and ff, the settling run's lock voltage moves from 0.794 to 0.891 V at tt (the whole transistor loop ended at 0.907 V in note 38) and from 0.80 to 0.84 V at ss, and ff moves from band 4 at 0.93 V to band 3 at 0.80 V. model_agreement reads 11.6, 16.5 and 6.9 % at tt, ss and ff against 13.4, 16.9 and 10.5 % before (loop bench, schematic, tt on commit fb25706, ss and ff on commit c9db8b5). The shift moves vlock by about 0.1 V from the bench probe's, which raised the transistor check's largest phase error from 263 to 347 ps at tt, so the check is now timed by a probe at vlock whenever vlock lies more than 40 mV from the bench probe's. The long run adds 69 to 109 s of wall time ahead of the settling run. The probe's scale still carries the trapezoidal rule's dispersion at its 10 ps step (note 56), and the slow start itself is not fixed at its cause.
+The settling run's oscillator was fitted to band sweeps read 8 to 12 ns into each run and scaled by the 26 ns probe, while the frequency keeps moving for about a microsecond after start-up (note 38). A run of the oscillator with the transistor bias and regulator at tt, band 4 and 0.7936 V (loop_oscillator deck by hand at a 10 ps step, schematic) read 3.9996 GHz over the probe's window (17 to 25 ns), 4.0038 GHz at 50 to 60 ns, 3.9939 GHz at 200 ns, 3.9843 GHz at 600 ns and 3.9826 GHz from 1.1 to 1.2 us, 0.42 % below the probe's window and still falling by 0.09 MHz per 100 ns. The loop bench now runs that deck to 1.2 us at the bench's lock voltage beside the point run and the probe, and multiplies the probe's scale by the ratio of the frequency over the last 200 ns to that over the probe's window. Only a ratio within one run is read, so the 10 ps step's dispersion cancels. The ratio is -0.39, -0.17 and -0.38 % at tt, ss and ff, the settling run's lock voltage moves from 0.794 to 0.891 V at tt (the whole transistor loop ended at 0.907 V in note 38) and from 0.80 to 0.84 V at ss, and ff moves from band 4 at 0.93 V to band 3 at 0.80 V. model_agreement reads 11.6, 16.5 and 6.9 % at tt, ss and ff against 13.4, 16.9 and 10.5 % before (loop bench, schematic, commit c9db8b5). The shift moves vlock by about 0.1 V from the bench probe's, which raised the transistor check's largest phase error from 263 to 347 ps at tt (commit fb25706), so the check is now timed by a probe at vlock whenever vlock lies more than 40 mV from the bench probe's, which brings it to 290 ps. The long run adds 69 to 109 s of wall time ahead of the settling run. The probe's scale still carries the trapezoidal rule's dispersion at its 10 ps step (note 56), and the slow start itself is not fixed at its cause.
