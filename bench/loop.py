@@ -33,12 +33,12 @@ KICK         = 0.01       # differential tank kick, V
 SAVED        = ("v(ref) v(fb) v(clk_p) v(clk_n) i(vdd) v(vdd) v(vctrl) v(xpll.xlpf.mid) v(locked) v(win) "
                 "i(v.xpll.vcheck_cp) v(armed)").split()
 ARMED        = 0.2        # level of the armed node at which the copy starts, as in the deck
-STOP         = 1.5e-6
 STEP         = 10e-12
 SETTLE_STEP  = 20e-12     # .tran step
 SETTLE_LIMIT = 200e-12    # largest time step between the guided windows around the reference edges
 CHECK_CYCLES = 10
 CHECK_LEAD   = 0.25e-9    # feedback ahead of the reference in the transistor check
+PROBE_REUSE  = 0.04       # V
 DEAD_BAND    = 20e-12     # least phase error whose correction is judged
 RATIO        = 32
 
@@ -55,6 +55,23 @@ EDGE_AGREE   = 10e-12     # largest gap between an fb edge read from the phase a
 SETTLE_SAVED = ["v(ref)", "v(fb)", "i(vdd)", "v(vdd)", "v(vctrl)", "v(locked)"]
 PHASE        = "v(xpll.phase)"
 MAX_RUNS     = 3          # ngspice processes of the bench at once
+SETTLED_STEP = 10e-12     # long oscillator run; only ratios within it are read
+SETTLED_STOP = 1.2e-6
+SETTLED_TAIL = 200e-9     # last stretch of the long run, taken as settled
+
+# ---------------------------------------------------------------- settling run's stop
+# After the phase step the filter zero's closed-loop pole leaves a tail of
+# about the start error times 1 / (2 pi bandwidth R C1), decaying with R C1.
+# The stop puts that tail's drift across the settling test's window at
+# DRIFT_AIM, taking the specification's lowest bandwidth for the largest tail.
+# A run that ends unsettled is run again, longer, up to SETTLE_RUNS runs and
+# STOP_CAP of simulated time; the bench then fails.
+
+BANDWIDTH_LEAST = 3e6     # Hz
+DRIFT_AIM       = 1.25e-12
+STOP_LEAST      = 1e-6
+STOP_CAP        = 4e-6
+SETTLE_RUNS     = 2
 
 # ---------------------------------------------------------------- run slots
 # The model's block runs, the settling run and the transistor check go on
@@ -62,11 +79,11 @@ MAX_RUNS     = 3          # ngspice processes of the bench at once
 # takes one of MAX_RUNS slots, so the bench never holds more cores. The
 # settling run's chain is the longest, so its runs take a free slot first.
 
-URGENT = ("point", "vco_check", "settle")
+URGENT = ("oscillator_settled", "point", "vco_check", "settle")
 
 # The chain up to the end of the settling run also keeps the normal
 # priority against every other bench (spicerun.priority_runs).
-CRITICAL = ("supply", "point", "probe_bench", "vco_check", "settle")
+CRITICAL = ("supply", "oscillator_settled", "point", "probe_bench", "vco_check", "lpf", "settle")
 
 
 class Stages:
@@ -162,6 +179,38 @@ def control_capacitance(capacitance, vlock):
     """Capacitance at vctrl, interpolated at vlock between the two ends of the range."""
     (v_low, c_low), (v_high, c_high) = sorted(capacitance.items())
     return c_low + (c_high - c_low) * (vlock - v_low) / (v_high - v_low)
+
+
+def oscillator_values(band, vlock):
+    return vco.band_bits(band) | {"lock_v": f"{vlock:.5f}", "step": f"{SETTLED_STEP:.6g}", "stop": f"{SETTLED_STOP:.6g}"}
+
+
+def oscillator_settled(band, vlock):
+    """Time and output of the oscillator at vlock out to SETTLED_STOP, with the bias and regulator started with it."""
+    _, folder, seconds = spicerun.plain("loop_oscillator", "oscillator_settled", oscillator_values(band, vlock))
+    data = measure.read_wrdata(folder / "oscillator.txt", ["out"], min_rows=3)
+    return data["time"], data["out"], seconds
+
+
+def settled_shift(time, out, early, tail=SETTLED_TAIL):
+    """Frequency over the last tail of the run against that over the early window, and the change across the tail.
+
+    The change compares the tail's two halves, as a share of the frequency.
+    """
+    edges = measure.crossings(time, out, 0.0)
+
+    def frequency(start, stop):
+        window = edges[(edges >= start) & (edges <= stop)]
+        if len(window) < 3:
+            raise measure.WaveformError(f"{len(window)} output cycles from {start * 1e9:.1f} to {stop * 1e9:.1f} ns")
+        return (len(window) - 1) / (window[-1] - window[0])
+
+    end = time[-1]
+    if early[1] > end - tail or not 0 <= early[0] < early[1]:
+        raise measure.WaveformError(f"early window {early} does not lie ahead of the last {tail * 1e9:.0f} ns")
+    late = frequency(end - tail, end)
+    change = frequency(end - tail / 2, end) / frequency(end - tail, end - tail / 2) - 1
+    return late / frequency(*early), change
 
 
 def control_current(band, vlock):
@@ -324,6 +373,41 @@ def settle_figures(data, vdd, cycles=measure.CYCLES):
     return figures, gap
 
 
+def settle_stop(lead, tau, cycles=measure.CYCLES):
+    """First stop of the settling run for a start error lead (either sign) and the filter zero's R C1 of tau."""
+    if not (np.isfinite(lead) and np.isfinite(tau) and tau > 0):
+        raise ValueError(f"no settling stop for a start error of {lead} s and a zero of {tau} s")
+    window = (cycles - 1) * REF_PERIOD
+    tail = abs(lead) / (2 * np.pi * BANDWIDTH_LEAST * tau)
+    drift = tail * window / tau
+    stop = window / 2 + tau * np.log(drift / DRIFT_AIM) if drift > DRIFT_AIM else 0.0
+    return float(min(max(stop, STOP_LEAST), STOP_CAP))
+
+
+def next_stop(settling, stop, runs, tau):
+    """Stop of the next settling run, or None once settled or when the cap or the run count is reached.
+
+    The tail left at the last stop drifted by settling.drift_ps, and the run
+    is lengthened by the zero's time to bring that to DRIFT_AIM, or by at
+    least tau ln 2 where the spread and not the drift failed.
+    """
+    if not (np.isfinite(settling.drift_ps) and np.isfinite(tau) and tau > 0):
+        raise ValueError(f"no next stop from a drift of {settling.drift_ps} ps and a zero of {tau} s")
+    if settling.settled or runs >= SETTLE_RUNS or stop >= STOP_CAP:
+        return None
+    ratio = max(abs(settling.drift_ps) * 1e-12 / DRIFT_AIM, 2.0)
+    return float(min(stop + tau * np.log(ratio), STOP_CAP))
+
+
+def require_settled(settling, stop, runs):
+    """Raise unless the settling run ended settled, so that no unsettled figure is printed."""
+    if not settling.settled:
+        raise spicerun.SimulationError(
+            f"settling run unsettled after {runs} runs, the last to {stop * 1e6:.3f} us: "
+            f"spread {settling.spread_ps:.2f} ps of {settling.band_ps:g}, drift {settling.drift_ps:+.2f} ps "
+            f"of {settling.drift_limit_ps:g}; no settling figure is printed")
+
+
 def calibration_band(start, supply, curves, scale=1.0, tries=6):
     """The band that the calibration keeps at this corner.
 
@@ -360,10 +444,14 @@ def calibration_band(start, supply, curves, scale=1.0, tries=6):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--band", type=int, required=True, help="band code the search starts from")
-    parser.add_argument("--stop", type=float, default=STOP, help="end of the settling run, s")
+    parser.add_argument("--lead", type=float, default=START_LEAD,
+                        help="feedback ahead of the reference at the settling run's first edge, s (negative: behind)")
+    parser.add_argument("--stop", type=float, help="first stop of the settling run, s, in place of the rule's")
     parser.add_argument("--whole", type=float, help="run the whole transistor loop for this long, s, "
                         "in place of the settling run and the check")
     options = parser.parse_args()
+    if options.lead == 0:
+        parser.error("--lead must be nonzero, since the model comparison is a share of the start error")
 
     where = spicerun.corner()
     vdd = where["vdd"]
@@ -386,6 +474,13 @@ def main():
         curves.update({band: job.result()[0] for band, job in sweeps.items()})
     bench_band, bench_curve, _ = calibration_band(options.band, supply, curves)
     bench_lock = vco.lock_voltage(bench_curve)
+
+    # The varactor's gate bias, the bias and the regulator move the
+    # frequency for about a microsecond after start-up, past the sweeps'
+    # plateau and the probe. A long run at the bench's lock voltage, beside
+    # the point run and the probe, shifts the fit to its settled frequency.
+    settled_pool = ThreadPoolExecutor(max_workers=1)
+    settled_job = settled_pool.submit(oscillator_settled, bench_band, bench_lock)
     tank_cm, capacitance, rows = oscillator_point(bench_band, bench_lock)
     bench_point = (bench_band, bench_lock, rows, capacitance)
     folder = spicerun.run_folder("logic")
@@ -393,16 +488,22 @@ def main():
     stages.mark("calibration", children_cpu())
 
     # The varactor's DC current is measured at the bench's lock voltage
-    # beside the probe. In the same band the probe's scale moves vlock by
-    # only 20 to 40 mV, so that current and the point run's capacitances
-    # stand for vlock too.
+    # beside the probe, and stands for vlock too. The probe's scale and the
+    # settled shift move vlock by about 0.1 V in the same band, and the
+    # point run's capacitances are interpolated there.
     with ThreadPoolExecutor(max_workers=1) as pool:
         current_job = pool.submit(control_current, bench_band, bench_lock)
         bench_edges, probe_ghz, probe_v, _, _ = probe(logic, vdd, bench_band, bench_lock, tank_cm, "probe_bench")
-        scale = probe_ghz / vco.interpolate(bench_curve, probe_v)
         stages.mark("probe_bench", children_cpu())
         i_ctrl, _ = current_job.result()
         stages.mark("vco_check", children_cpu())
+    time_points, out, _ = settled_job.result()
+    settled_pool.shutdown()
+    shift, creep = settled_shift(time_points, out, (bench_edges[-2], bench_edges[-1]))
+    scale = probe_ghz / vco.interpolate(bench_curve, probe_v) * shift
+    stages.mark("oscillator_settled", children_cpu())
+    spicerun.emit("settled_shift_pct", (shift - 1) * 1e2)
+    spicerun.emit("settled_creep_pct", abs(creep) * 1e2)
 
     band, curve, _ = calibration_band(bench_band, supply, curves, scale)
     vlock = vco.lock_voltage(curve)
@@ -431,13 +532,22 @@ def main():
     # settling run; the model's block runs. The block runs reuse the
     # calibration's run folders, so they start only now.
     fb_first = START_PHASE / (vco.interpolate(curve, vlock) * 1e9)
-    ref_delay = fb_first + START_LEAD - REF_EDGE / 2
+    ref_delay = fb_first + options.lead - REF_EDGE / 2
+    if ref_delay <= 0:
+        raise spicerun.SimulationError(f"a lead of {options.lead * 1e9:.3f} ns puts the first reference edge before 0")
 
-    # In the band of the bench probe, its edges time the check: they lie
-    # within about 0.1 % of 20 ns (20 ps) of the check's own at vlock, well
-    # inside CHECK_LEAD, so no second probe is run.
+    # the filter zero at this corner, for the settling run's stop
+    (resistance, c1, _, _), _ = model.loop_filter()
+    tau = resistance * c1
+
+    # Within PROBE_REUSE of the bench probe's vctrl in its band, its edges
+    # time the check, lying within about 0.1 % of 20 ns (20 ps) of the
+    # check's own, well inside CHECK_LEAD. The settled shift moves vlock by
+    # about 0.1 V, which raised the check's largest phase error from 263 to
+    # 347 ps (loop bench, tt, schematic, commit fb25706), so a second probe
+    # at vlock then times the check.
     def check_chain():
-        if band == bench_band:
+        if band == bench_band and abs(vlock - bench_lock) <= PROBE_REUSE:
             fb_edges, copy_from = bench_edges, PROBE_COPY
         else:
             fb_edges, _, _, copy_from, _ = probe(logic, vdd, band, vlock, tank_cm, "probe_lock")
@@ -450,11 +560,22 @@ def main():
 
     def settle_chain():
         print(f"# oscillator fit: vco bench band {bench_band} at {bench_lock:.4f} V, whole loop "
-              f"{(scale - 1) * 1e2:+.2f} % from the bench, band {band} at {vlock:.4f} V, "
+              f"{(scale - 1) * 1e2:+.2f} % from the bench when settled, band {band} at {vlock:.4f} V, "
               f"{c_ctrl * 1e15:.0f} fF and {i_ctrl * 1e9:.0f} nA into vctrl")
-        _, run_folder, _ = settling_run(logic, band, vlock, curve, c_ctrl, i_ctrl, ref_delay, options.stop)
-        stages.mark("settle", children_cpu())
-        return run_folder
+        stop = options.stop or settle_stop(options.lead, tau)
+        runs, seconds = 0, 0.0
+        while True:
+            _, run_folder, spent = settling_run(logic, band, vlock, curve, c_ctrl, i_ctrl, ref_delay, stop)
+            runs, seconds = runs + 1, seconds + spent
+            data = read_settle(run_folder)
+            figures, gap = settle_figures(data, vdd)
+            stages.mark(f"settle {runs}", children_cpu())
+            longer = next_stop(figures.settling, stop, runs, tau)
+            if longer is None:
+                return run_folder, data, figures, gap, stop, runs, seconds
+            print(f"# settling run unsettled at {stop * 1e6:.3f} us (spread {figures.settling.spread_ps:.2f} ps, "
+                  f"drift {figures.settling.drift_ps:+.2f} ps), run again to {longer * 1e6:.3f} us")
+            stop = longer
 
     def blocks_chain():
         blocks = model.measure_blocks(known_bands=dict(curves), known_point=bench_point)
@@ -465,19 +586,23 @@ def main():
         check_job = pool.submit(check_chain)
         settle_job = pool.submit(settle_chain)
         blocks_job = pool.submit(blocks_chain)
-        run_folder = settle_job.result()
+        run_folder, data, figures, gap, stop, runs, settle_cpu = settle_job.result()
         blocks = blocks_job.result()
         start_ghz, check_data, copy_until = check_job.result()
     spicerun.emit("start_freq_error_pct", abs(start_ghz / vco.TARGET_GHZ - 1) * 1e2)
 
     # ---------------------------------------------------------------- settling run
-    data = read_settle(run_folder)
-    figures, gap = settle_figures(data, vdd)
     print("# settling run: transistor detector, pump, filter, taps, bias, regulator and clk divider;")
     print("# oscillator and dividers fitted to the vco bench and the probe run at this corner;")
     print("# fb's edges and the output frequency read from the oscillator's phase")
+    print(f"# start error {options.lead * 1e9:+.3f} ns (fb ahead), filter zero {tau * 1e6:.3f} us")
+    spicerun.emit("settled", int(figures.settling.settled))
+    spicerun.emit("settle_stop_us", stop * 1e6)
+    spicerun.emit("settle_runs", runs)
+    spicerun.emit("settle_cpu_s", settle_cpu)
+    require_settled(figures.settling, stop, runs)
     for name, value in figures.scalars().items():
-        if name != "power_mw":
+        if name not in ("power_mw", "settled"):
             spicerun.emit(name, value)
     spicerun.emit("fb_edge_gap_ps", gap * 1e12)
     spicerun.emit("initial_phase_ps", abs(figures.phase_error_ps[0]))
@@ -499,12 +624,12 @@ def main():
     edges = len(figures.phase_error_ps)
     _, text = model.run_model(binary, ["step", str(model_input), "--band", str(band),
                                        "--code", str(model.RESET_CODE), "--vctrl", f"{model_vlock:.5f}",
-                                       "--lead-ps", f"{START_LEAD * 1e12:.1f}", "--cycles", str(edges)])
+                                       "--lead-ps", f"{options.lead * 1e12:.1f}", "--cycles", str(edges)])
     _, model_errors = model.step_errors(text)
     count = min(edges, len(model_errors))
     difference = np.abs(model_errors[:count] * 1e12 - figures.phase_error_ps[:count])
     print(f"# model against the settling run over {count} reference edges, model lock at {model_vlock:.4f} V")
-    spicerun.emit("step_error_pct", float(np.max(difference)) / (START_LEAD * 1e12) * 100)
+    spicerun.emit("step_error_pct", float(np.max(difference)) / abs(options.lead * 1e12) * 100)
     spicerun.emit("step_error_edge", int(np.argmax(difference)))
     stages.mark("model", children_cpu())
 
