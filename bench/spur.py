@@ -211,6 +211,13 @@ def lock_point(control, first_v, first_hz, target=supply.TARGET_HZ, gain_guess=G
             if abs(lock_v - low - span / 2) * pair_gain <= close_hz:
                 return lock_v, pair_gain, (c_low + c_high) / 2
 
+        # A first run that lands on the search tap replaces its point, so the
+        # secant has one point; a run a span towards the target pairs it.
+        if len(points) < 2:
+            (only_v, (only_hz, _)), = points.items()
+            volts = only_v + math.copysign(span, target - only_hz)
+            continue
+
         # secant estimate, then the next run
         (v0, (f0, _)), (v1, (f1, _)) = sorted(points.items(), key=lambda point: abs(point[1][0] - target))[:2]
         if f1 == f0:

@@ -334,6 +334,16 @@ def test_lock_point_near_the_guess_takes_two_runs():
     assert len(control.calls) == 2
 
 
+def test_lock_point_whose_first_run_lands_on_the_tap():
+    # 3.99625 GHz at the tap puts the first run back on the tap (spur bench, ss sample 1)
+    lock_v = round(supply.TAP_V, 5) + spur.GAIN_SPAN_V / 2
+    control = Control(lock_v, spur.GAIN_GUESS)
+    volts, slope, _ = spur.lock_point(control, supply.TAP_V, control.frequency(supply.TAP_V))
+    assert control.calls[0] == pytest.approx(supply.TAP_V, abs=1e-5)
+    assert volts == pytest.approx(lock_v, abs=1e-6)
+    assert slope == pytest.approx(spur.GAIN_GUESS, rel=1e-6)
+
+
 def test_lock_point_of_a_bent_curve():
     # a chord 50 mV long misses a parabola by bend (span / 2)^2 at most
     control = Control(0.6, 120e6, bend=200e6)
