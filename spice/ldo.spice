@@ -16,9 +16,9 @@ XRSS ssr ss vss sky130_fd_pr__res_xhigh_po w=0.35 l=34
 XCSS ss vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 XMSD ss   enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* Once good is asserted, a weak switch shorts XRSS so ss settles in about
-* 0.2 us instead of following the slow exponential tail of the ramp.
-XMSS vref good ss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* Once good is asserted, XMSS shorts XRSS so ss reaches vref within about
+* 10 ns instead of following the slow exponential tail of the ramp.
+XMSS vref good ss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ---------------------------------------------------------------- error amplifier
 * Tail sinks copy the bias reference diode (w 4, l 2 at 10 uA) with their
@@ -34,9 +34,12 @@ XMA4 ea ma  vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=5   l=2    nf=1 ad=1.45  as=
 XMAD ea enb vss   vss sky130_fd_pr__nfet_01v8     w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58  ps=1.58
 
 * The output node of the regulator integrates (current load), so ea gets
-* a zero near 1 MHz to leave one integrator at the 3 to 5 MHz crossover.
+* a zero to leave one integrator at the 3 to 5 MHz crossover. The zero sits
+* near 4 MHz (16 kohm, 2.5 pF). At 1 MHz it left a closed-loop pole near
+* 160 ns, which held vreg off its final value for about a microsecond
+* after a load change or the end of the soft start.
 XRZ ea ez vss sky130_fd_pr__res_high_po w=0.35 l=17.3
-XCZ ez vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70
+XCZ ez vss sky130_fd_pr__cap_mim_m3_1 w=35 l=35
 
 * ---------------------------------------------------------------- pass device
 * The pass device mirrors XMD (50:1) and XMD hangs from vdd, so the pass
