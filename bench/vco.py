@@ -9,6 +9,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import spicerun
+import vco_settle
 
 # ---------------------------------------------------------------- settings
 
@@ -367,6 +368,7 @@ def main():
     locked = {"lock_v": f"{lock_v:.4f}", **band_bits(preset)}
     check_run = pool.submit(spicerun.plain, "vco_check", "check", locked)
     gain_run = pool.submit(spicerun.plain, "vco_gain", "gain", locked)
+    settle_job = pool.submit(vco_settle.settle_run, preset, lock_v)
 
     figs, folder, seconds = check_run.result()
     cpu += seconds
@@ -419,6 +421,17 @@ def main():
     spicerun.emit("kick_mv", kick * 1e3)
     spicerun.emit("startup_ns", delay * 1e9)
     spicerun.emit("startup_swing_v", amplitude)
+
+    # ---------------------------------------------------------------- settling after good and a ctrl step
+
+    times, before, after, seconds = settle_job.result()
+    cpu += seconds
+    spicerun.emit("settle_good_ns", times["good"] * 1e9)
+    spicerun.emit("settle_step_ns", times["step"] * 1e9)
+    spicerun.emit("settle_ns", vco_settle.worst(times)[1] * 1e9)
+    spicerun.emit("settle_step_mhz", (after - before) / 1e6)
+    spicerun.emit("settle_cpu_s", seconds)
+
     spicerun.emit("cpu_s", cpu)
 
 

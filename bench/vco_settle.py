@@ -17,9 +17,8 @@ BAND_HZ       = 0.5e6
 WINDOW_CYCLES = 20
 FINAL_CYCLES  = 400
 STEP_V        = 0.05
-STEP_AT       = 4.2e-6
 
-COLUMNS = ["v(outp)", "v(outn)", "v(good)"]
+COLUMNS = ["v(outp)", "v(outn)", "v(good)", "v(vctrl)"]
 
 
 # ---------------------------------------------------------------- measurement
@@ -78,19 +77,18 @@ def worst(settling):
 
 # ---------------------------------------------------------------- run
 
-def settle_run(code, lock_v, step_at=STEP_AT):
-    """Settling after good and after the ctrl step of the vco_settle deck, in s, with CPU time."""
-    values = {"lock_v": f"{lock_v:.4f}", "step_v": f"{STEP_V:g}", "step_at": f"{step_at:.4g}",
+def settle_run(code, lock_v):
+    """Settling after good and after the ctrl step of the vco_settle deck, in s, the final frequencies and CPU time."""
+    values = {"lock_v": f"{lock_v:.4f}", "step_v": f"{STEP_V:g}",
               **{f"bit{bit}": code >> bit & 1 for bit in range(4)}}
     figs, folder, seconds = spicerun.plain("vco_settle", "settle", values, stdcells=True)
     waves = measure.read_wrdata(folder / "settle.txt", COLUMNS, min_rows=1000)
     time = waves["time"]
     edges = measure.crossings(time, waves["v(outp)"] - waves["v(outn)"], 0.0)
     good = measure.crossings(time, waves["v(good)"], spicerun.corner()["vdd"] / 2)
-    if len(good) != 1:
-        raise spicerun.SimulationError(f"good rose {len(good)} times")
-    if not good[0] < step_at < time[-1]:
-        raise spicerun.SimulationError(f"good at {good[0]:.4g} s is not ahead of the step at {step_at:.4g} s")
-    after_good, before = settling_time(edges, good[0], step_at)
-    after_step, after = settling_time(edges, step_at, time[-1])
+    step = measure.crossings(waves["time"], waves["v(vctrl)"], lock_v + STEP_V / 2)
+    if len(good) != 1 or len(step) != 1:
+        raise spicerun.SimulationError(f"good rose {len(good)} times and ctrl stepped {len(step)} times")
+    after_good, before = settling_time(edges, good[0], step[0])
+    after_step, after = settling_time(edges, step[0], time[-1])
     return {"good": after_good, "step": after_step}, before, after, seconds

@@ -11,15 +11,16 @@ vco settling after good and after a ctrl step
 .param bit2=1
 .param bit3=0
 .param step_v=0.05
-.param step_at=4.2e-6
-.param stop_after=0.9e-6
+.param step_after=0.6
+.param stop=3.1u
 
 * ---------------------------------------------------------------- enables
-* Kit buffers drive en of the bias block at 10 ns and of the regulator
-* 0.9 us later, as in the start-up deck.
+* The bias block is enabled from the operating point and the regulator at
+* 10 ns, through kit buffers. In the start-up deck the bias has settled
+* well before the regulator's enable 0.9 us after its own.
 vdd    vdd   0  {vdd}
-vbias  bias_in 0 pwl(0 0 10n 0 10.1n {vdd})
-vldo   ldo_in  0 pwl(0 0 910n 0 910.1n {vdd})
+vbias  bias_in 0 {vdd}
+vldo   ldo_in  0 pwl(0 0 10n 0 10.1n {vdd})
 Xbufb  bias_in vss vss vdd vdd bias_en sky130_fd_sc_hd__buf_2
 Xbufl  ldo_in  vss vss vdd vdd ldo_en  sky130_fd_sc_hd__buf_2
 
@@ -40,24 +41,35 @@ vss    vss   0  0
 * ---------------------------------------------------------------- kick
 ikick  outp outn pulse(0 8u 5n 10p 10p 80p 50n)
 
-* ---------------------------------------------------------------- band and control
+* ---------------------------------------------------------------- band
 vb0    b0    0  {vdd*bit0}
 vb1    b1    0  {vdd*bit1}
 vb2    b2    0  {vdd*bit2}
 vb3    b3    0  {vdd*bit3}
+
+* ---------------------------------------------------------------- time since good
+* since rises at 1 V/us from good, so the ctrl step keeps its distance
+* from good at every corner. The run stops at a fixed time, because a stop
+* on since ended the run with a non-convergence message.
+Bsince 0 since I = 1u * (1 + tanh((v(good) - {vdd/2}) / 0.05)) / 2
+Csince since 0 1p
+Rsince since 0 1e12
+
+* ---------------------------------------------------------------- control
+Bctrl  vctrl 0 V = {lock_v} + {step_v} * (1 + tanh((v(since) - {step_after}) / 0.5m)) / 2
 rctrl  vctrl ctrl 100
-vctrl  vctrl 0  pwl(0 {lock_v} {step_at} {lock_v} {step_at + 1n} {lock_v + step_v})
 
 * ---------------------------------------------------------------- transient
-* The quiet tank before vreg rises runs at the 100 ps largest step, the
-* running tank near 14 ps on its own truncation error.
+* The step is held at 10 ps, because the truncation-error control moved it
+* around 14 ps by about 20 % and the trapezoidal rule's dispersion with it,
+* which moved the frequency in 5 ns windows by up to 3.6 MHz.
 .options method=trap
-.tran 20p {step_at + stop_after} 0 100p
+.tran 10p {stop} 0 10p
 .control
 set wr_singlescale
 set wr_vecnames
-save v(outp) v(outn) v(good)
+save v(outp) v(outn) v(good) v(vctrl)
 run
-wrdata settle.txt v(outp) v(outn) v(good)
+wrdata settle.txt v(outp) v(outn) v(good) v(vctrl)
 .endc
 .end
