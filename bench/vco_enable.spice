@@ -55,7 +55,7 @@ vb3    b3    0  {vdd*bit3}
 
 * ---------------------------------------------------------------- transient
 * The tank's own truncation error holds the step near 14 ps once it runs, so
-* tmax only paces the quiet tank, which lasts until vreg rises near 2.1 us.
+* tmax only paces the quiet tank, which lasts until vreg rises near 1.9 us.
 * Against 20 ps, 100 ps moved startup_ns by at most 4.2 ns and startup_swing_v
 * by at most 0.17 % over tt, ss and ff.
 .options method=trap

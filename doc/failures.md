@@ -233,3 +233,13 @@ The loop bench's own rows were put in a file that pll.toml included ahead of the
 ## 58 CI time varied around 30 minutes
 
 Three CI runs of the same benches on clean clones took 1685, 2004 and 1882 s (commits 17ac21a, 31c0c27 and 85583e6), with identical figures. In the second the loop bench started two minutes earlier than in the first, but its settling runs took about 50 % more CPU time while every other bench ran beside them, and it ended at 33 minutes. Every ngspice run except the loop bench's chain up to the end of its settling run now runs at nice 10, which brought the loop bench from 1104 to 1226 s of wall time down to 884 to 1025 s in the third run. In that run the vco, supply and spur benches ahead of it took 10 to 20 % longer than before for the same CPU work, so the loop bench started later and the run still took 31 minutes. Open: CI is not yet held within 30 minutes (pending, ci_time).
+
+## 59 Regulator's slow pole held the oscillator for a microsecond after good
+
+In a start-up run from the enables at tt (the start-up deck with probes on the bias, regulator and varactor nodes, band 4 at 0.79 V, by hand, schematic, commit 3717b7b), good rose at 2.84 us and the frequency then fell by 29 MHz over the next microsecond (3985.8 MHz in the window at 2.80 to 2.90 us, 3956.6 MHz at 3.90 to 4.00 us). vreg rose by 69 mV over the same time (1.333 to 1.402 V) with a time constant near 200 ns, and the frequency followed it at about 0.55 MHz per mV. The soft-start node ss was 20 mV short of vref at good and took about 115 ns to close the gap through the weak bypass switch. The same run from the operating point with both blocks enabled, as the whole transistor loop starts, gave a vreg that rose from 1.378 to 1.403 V and a frequency that fell by 16.7 MHz over about 1 us, while vref stayed within 0.2 mV and iref_vco within 0.5 %, so no node of the bias block moved. The error amplifier's zero (16 kOhm with 9.8 pF on ea) sat near 1 MHz, which left a closed-loop pole near 160 ns. The zero capacitor is now 2.45 pF, which puts the zero near 4 MHz and turns the two poles into a damped pair near 50 ns, and the bypass switch is w 1, l 0.15. A zero capacitor of 4.9 pF left vreg 1 mV short about 350 ns after the start (same run from the operating point). From the operating point vreg now comes within 0.5 mV of its final value in 175 ns, and from the enables good rises at 2.57 us and vreg stays within 0.3 mV of its final value from 210 ns after good (hand runs at tt, schematic, commit c2dd453). regulator_step reads 4.66, 7.84 and 3.89 mV at tt, ss and ff (regulator bench, schematic, commit c2dd453) against 4.9, 8.4 and 4.1 mV before. The new row vco_settle catches the case.
+
+Two smaller effects remain. At the regulator's enable the soft start draws up to 3 uA from vref, which dips by 24 mV and takes iref_vco down by 5 % for about 2 us (start-up run above), well before vreg rises, so the oscillator does not see it. After a ctrl step, about 0.57 MHz of the 7.8 MHz step follows with a time constant near 90 ns, as the varactor's gate bias through its divider and 14 kOhm resistors settles (settling deck by hand at tt, schematic).
+
+## 60 Frequency read in short windows carried the step control's scatter
+
+The settling figure compares the frequency in windows of 20 cycles (5 ns) with a 0.5 MHz band. At the start-up deck's settings the truncation-error control held the running tank's step at 14.3 ps with a scatter of 2.6 ps rms, and the trapezoidal rule's dispersion, about 1 % of the frequency at that step, moved with it, so the settled frequency in 5 ns windows scattered by 0.69 MHz rms and 3.6 MHz peak to peak (start-up run of note 59 after the fix, tt, schematic). With the step held at 10 ps the scatter is 0.07 MHz rms and 0.36 MHz peak to peak (settling deck by hand, tt, schematic). trtol = 1 with the 100 ps largest step took longer than the fixed 10 ps step and was stopped. A correction of each step for the trapezoidal rule's phase error halved the scatter only. The settling deck therefore runs at a fixed 10 ps step from the start, including the quiet tank before vreg rises, which is why it is the vco bench's longest run.
