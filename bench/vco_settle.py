@@ -15,7 +15,7 @@ import spicerun
 
 BAND_HZ       = 0.5e6
 WINDOW_CYCLES = 20
-FINAL_CYCLES  = 400
+FINAL_CYCLES  = 800
 STEP_V        = 0.05
 
 COLUMNS = ["v(outp)", "v(outn)", "v(good)", "v(vctrl)"]

@@ -242,4 +242,4 @@ Two smaller effects remain. At the regulator's enable the soft start draws up to
 
 ## 60 Frequency read in short windows carried the step control's scatter
 
-The settling figure compares the frequency in windows of 20 cycles (5 ns) with a 0.5 MHz band. At the start-up deck's settings the truncation-error control held the running tank's step at 14.3 ps with a scatter of 2.6 ps rms, and the trapezoidal rule's dispersion, about 1 % of the frequency at that step, moved with it, so the settled frequency in 5 ns windows scattered by 0.69 MHz rms and 3.6 MHz peak to peak (start-up run of note 59 after the fix, tt, schematic). With the step held at 10 ps the scatter is 0.07 MHz rms and 0.36 MHz peak to peak (settling deck by hand, tt, schematic). trtol = 1 with the 100 ps largest step took longer than the fixed 10 ps step and was stopped. A correction of each step for the trapezoidal rule's phase error halved the scatter only. The settling deck therefore runs at a fixed 10 ps step from the start, including the quiet tank before vreg rises, which is why it is the vco bench's longest run.
+The settling figure compares the frequency in windows of 20 cycles (5 ns) with a 0.5 MHz band. At the start-up deck's settings the truncation-error control held the running tank's step at 14.3 ps with a scatter of 2.6 ps rms, and the trapezoidal rule's dispersion, about 1 % of the frequency at that step, moved with it, so the settled frequency in 5 ns windows scattered by 0.69 MHz rms and 3.6 MHz peak to peak (start-up run of note 59 after the fix, tt, schematic). With the step held at 10 ps the scatter is 0.07 MHz rms and 0.36 MHz peak to peak (settling deck by hand, tt, schematic). trtol = 1 with the 100 ps largest step took longer than the fixed 10 ps step and was stopped. A correction of each step for the trapezoidal rule's phase error halved the scatter only. The settling deck therefore runs at a fixed 10 ps step from the start, including the quiet tank before vreg rises, which is why it is the vco bench's longest run. At ff about a third of the steps still fall below 10 ps, and the halves of the last 400 cycles before the ctrl step differed by 0.15 MHz against the 0.1 MHz that the measurement allows, so the first ff run of the row failed as unsettled (vco bench, ff, schematic, commit abab010) although the frequency stayed within 0.3 MHz of its final value from about 200 ns after good. The final value is now read over 800 cycles, which gives 176 and 86 ns on the same ff run and leaves the tt figures of the hand run unchanged (210.6 ns after good).
