@@ -236,7 +236,7 @@ Three CI runs of the same benches on clean clones took 1685, 2004 and 1882 s (co
 
 ## 59 Regulator's slow pole held the oscillator for a microsecond after good
 
-In a start-up run from the enables at tt (the start-up deck with probes on the bias, regulator and varactor nodes, band 4 at 0.79 V, by hand, schematic, commit 3717b7b), good rose at 2.84 us and the frequency then fell by 29 MHz over the next microsecond (3985.8 MHz in the window at 2.80 to 2.90 us, 3956.6 MHz at 3.90 to 4.00 us). vreg rose by 69 mV over the same time (1.333 to 1.402 V) with a time constant near 200 ns, and the frequency followed it at about 0.55 MHz per mV. The soft-start node ss was 20 mV short of vref at good and took about 115 ns to close the gap through the weak bypass switch. The same run from the operating point with both blocks enabled, as the whole transistor loop starts, gave a vreg that rose from 1.378 to 1.403 V and a frequency that fell by 16.7 MHz over about 1 us, while vref stayed within 0.2 mV and iref_vco within 0.5 %, so no node of the bias block moved. The error amplifier's zero (16 kOhm with 9.8 pF on ea) sat near 1 MHz, which left a closed-loop pole near 160 ns. The zero capacitor is now 2.45 pF, which puts the zero near 4 MHz and turns the two poles into a damped pair near 50 ns, and the bypass switch is w 1, l 0.15. A zero capacitor of 4.9 pF left vreg 1 mV short about 350 ns after the start (same run from the operating point). From the operating point vreg now comes within 0.5 mV of its final value in 175 ns, and from the enables good rises at 2.57 us and vreg stays within 0.3 mV of its final value from 210 ns after good (hand runs at tt, schematic, commit c2dd453). regulator_step reads 4.66, 7.84 and 3.89 mV at tt, ss and ff (regulator bench, schematic, commit c2dd453) against 4.9, 8.4 and 4.1 mV before. supply_pushing reads 0.0165 % and supply_vreg_shift 1.62 mV at tt (supply bench, schematic, commit 029b432) against 0.026 % and 2.37 mV, since the bench's window no longer lies within a slow mode of the regulator (note 44). The new row vco_settle catches the case. It reads 205.9, 180.7 and 175.6 ns at tt, ss and ff, each the settling after good, against 35.2, 0.0 and 85.5 ns after the ctrl step (vco bench, schematic, tt on the deck of commit 0b14454 with a later ctrl step and stop, ss on commit 0b14454, ff on commit 029b432).
+In a start-up run from the enables at tt (the start-up deck with probes on the bias, regulator and varactor nodes, band 4 at 0.79 V, by hand, schematic, commit 3717b7b), good rose at 2.84 us and the frequency then fell by 29 MHz over the next microsecond (3985.8 MHz in the window at 2.80 to 2.90 us, 3956.6 MHz at 3.90 to 4.00 us). vreg rose by 69 mV over the same time (1.333 to 1.402 V) with a time constant near 200 ns, and the frequency followed it at about 0.55 MHz per mV. The soft-start node ss was 20 mV short of vref at good and took about 115 ns to close the gap through the weak bypass switch. The same run from the operating point with both blocks enabled, as the whole transistor loop starts, gave a vreg that rose from 1.378 to 1.403 V and a frequency that fell by 16.7 MHz over about 1 us, while vref stayed within 0.2 mV and iref_vco within 0.5 %, so no node of the bias block moved. The error amplifier's zero (16 kOhm with 9.8 pF on ea) sat near 1 MHz, which left a closed-loop pole near 160 ns. The zero capacitor is now 2.45 pF, which puts the zero near 4 MHz and turns the two poles into a damped pair near 50 ns, and the bypass switch is w 1, l 0.15. A zero capacitor of 4.9 pF left vreg 1 mV short about 350 ns after the start (same run from the operating point). From the operating point vreg now comes within 0.5 mV of its final value in 175 ns, and from the enables good rises at 2.57 us and vreg stays within 0.3 mV of its final value from 210 ns after good (hand runs at tt, schematic, commit c2dd453). regulator_step reads 4.66, 7.84 and 3.89 mV at tt, ss and ff (regulator bench, schematic, commit c2dd453) against 4.9, 8.4 and 4.1 mV before. supply_pushing reads 0.0165, 0.0108 and 0.0173 % and supply_vreg_shift 1.62, 1.79 and 1.52 mV at tt, ss and ff (supply bench, schematic, commits 029b432 and later with the same circuits) against 0.026, 0.018 and 0.024 % and 2.37, 3.17 and 1.91 mV, since the bench's window no longer lies within a slow mode of the regulator (note 44). The new row vco_settle catches the case. It reads 205.9, 180.7 and 175.6 ns at tt, ss and ff, each the settling after good, against 35.2, 0.0 and 85.5 ns after the ctrl step (vco bench, schematic, tt on the deck of commit 0b14454 with a later ctrl step and stop, ss on commit 0b14454, ff on commit 029b432).
 
 Two smaller effects remain. At the regulator's enable the soft start draws up to 3 uA from vref, which dips by 24 mV and takes iref_vco down by 5 % for about 2 us (start-up run above), well before vreg rises, so the oscillator does not see it. After a ctrl step, about 0.57 MHz of the 7.8 MHz step follows with a time constant near 90 ns, as the varactor's gate bias through its divider and 14 kOhm resistors settles (settling deck by hand at tt, schematic).
 
