@@ -261,3 +261,13 @@ The settling run stopped at 1.5 us whatever its start, and printed its figures w
 ## 65 Fitted oscillator read before its frequency settled
 
 The settling run's oscillator was fitted to band sweeps read 8 to 12 ns into each run and scaled by the 26 ns probe, while the frequency keeps moving for about a microsecond after start-up (note 38). A run of the oscillator with the transistor bias and regulator at tt, band 4 and 0.7936 V (loop_oscillator deck by hand at a 10 ps step, schematic) read 3.9996 GHz over the probe's window (17 to 25 ns), 4.0038 GHz at 50 to 60 ns, 3.9939 GHz at 200 ns, 3.9843 GHz at 600 ns and 3.9826 GHz from 1.1 to 1.2 us, 0.42 % below the probe's window and still falling by 0.09 MHz per 100 ns. The loop bench now runs that deck to 1.2 us at the bench's lock voltage beside the point run and the probe, and multiplies the probe's scale by the ratio of the frequency over the last 200 ns to that over the probe's window. Only a ratio within one run is read, so the 10 ps step's dispersion cancels. The ratio is -0.39, -0.17 and -0.38 % at tt, ss and ff, the settling run's lock voltage moves from 0.794 to 0.891 V at tt (the whole transistor loop ended at 0.907 V in note 38) and from 0.80 to 0.84 V at ss, and ff moves from band 4 at 0.93 V to band 3 at 0.80 V. model_agreement reads 11.6, 16.5 and 6.9 % at tt, ss and ff against 13.4, 16.9 and 10.5 % before (loop bench, schematic, commit c9db8b5). The shift moves vlock by about 0.1 V from the bench probe's, which raised the transistor check's largest phase error from 263 to 347 ps at tt (commit fb25706), so the check is now timed by a probe at vlock whenever vlock lies more than 40 mV from the bench probe's, which brings it to 290 ps. The long run adds 69 to 109 s of wall time ahead of the settling run. The probe's scale still carries the trapezoidal rule's dispersion at its 10 ps step (note 56), and the slow start itself is not fixed at its cause.
+
+## 66 Regulator's slow pole held the oscillator for a microsecond after good
+
+In a start-up run from the enables at tt (the start-up deck with probes on the bias, regulator and varactor nodes, band 4 at 0.79 V, by hand, schematic, commit 3717b7b), good rose at 2.84 us and the frequency then fell by 29 MHz over the next microsecond (3985.8 MHz in the window at 2.80 to 2.90 us, 3956.6 MHz at 3.90 to 4.00 us). vreg rose by 69 mV over the same time (1.333 to 1.402 V) with a time constant near 200 ns, and the frequency followed it at about 0.55 MHz per mV. The soft-start node ss was 20 mV short of vref at good and took about 115 ns to close the gap through the weak bypass switch. The same run from the operating point with both blocks enabled, as the whole transistor loop starts, gave a vreg that rose from 1.378 to 1.403 V and a frequency that fell by 16.7 MHz over about 1 us, while vref stayed within 0.2 mV and iref_vco within 0.5 %, so no node of the bias block moved. The error amplifier's zero (16 kOhm with 9.8 pF on ea) sat near 1 MHz, which left a closed-loop pole near 160 ns. The zero capacitor is now 2.45 pF, which puts the zero near 4 MHz and turns the two poles into a damped pair near 50 ns, and the bypass switch is w 1, l 0.15. A zero capacitor of 4.9 pF left vreg 1 mV short about 350 ns after the start (same run from the operating point). From the operating point vreg now comes within 0.5 mV of its final value in 175 ns, and from the enables good rises at 2.57 us and vreg stays within 0.3 mV of its final value from 210 ns after good (hand runs at tt, schematic, commit c2dd453). regulator_step reads 4.66, 7.84 and 3.89 mV at tt, ss and ff (regulator bench, schematic, commit c2dd453) against 4.9, 8.4 and 4.1 mV before. supply_pushing reads 0.0165, 0.0108 and 0.0173 % and supply_vreg_shift 1.62, 1.79 and 1.52 mV at tt, ss and ff (supply bench, schematic, commits 029b432 and later with the same circuits) against 0.026, 0.018 and 0.024 % and 2.37, 3.17 and 1.91 mV, since the bench's window no longer lies within a slow mode of the regulator (note 44). The new row vco_settle catches the case. It reads 205.9, 180.7 and 175.6 ns at tt, ss and ff, each the settling after good, against 35.2, 0.0 and 85.5 ns after the ctrl step (vco bench, schematic, tt on the deck of commit 0b14454 with a later ctrl step and stop, ss on commit 0b14454, ff on commit 029b432).
+
+Two smaller effects remain. At the regulator's enable the soft start draws up to 3 uA from vref, which dips by 24 mV and takes iref_vco down by 5 % for about 2 us (start-up run above), well before vreg rises, so the oscillator does not see it. After a ctrl step, about 0.57 MHz of the 7.8 MHz step follows with a time constant near 90 ns, as the varactor's gate bias through its divider and 14 kOhm resistors settles (settling deck by hand at tt, schematic).
+
+## 67 Frequency read in short windows carried the step control's scatter
+
+The settling figure compares the frequency in windows of 20 cycles (5 ns) with a 0.5 MHz band. At the start-up deck's settings the truncation-error control held the running tank's step at 14.3 ps with a scatter of 2.6 ps rms, and the trapezoidal rule's dispersion, about 1 % of the frequency at that step, moved with it, so the settled frequency in 5 ns windows scattered by 0.69 MHz rms and 3.6 MHz peak to peak (start-up run of note 59 after the fix, tt, schematic). With the step held at 10 ps the scatter is 0.07 MHz rms and 0.36 MHz peak to peak (settling deck by hand, tt, schematic). trtol = 1 with the 100 ps largest step took longer than the fixed 10 ps step and was stopped. A correction of each step for the trapezoidal rule's phase error halved the scatter only. The settling deck therefore runs at a fixed 10 ps step from the start, including the quiet tank before vreg rises, which is why it is the vco bench's longest run. At ff about a third of the steps still fall below 10 ps, and the halves of the last 400 cycles before the ctrl step differed by 0.15 MHz against the 0.1 MHz that the measurement allows, so the first ff run of the row failed as unsettled (vco bench, ff, schematic, commit abab010) although the frequency stayed within 0.3 MHz of its final value from about 200 ns after good. The final value is now read over 800 cycles, which gives 176 and 86 ns on the same ff run and leaves the tt figures of the hand run unchanged (210.6 ns after good).
