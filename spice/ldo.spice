@@ -45,7 +45,9 @@ XCZ ez vss sky130_fd_pr__cap_mim_m3_1 w=35 l=35
 * The pass device mirrors XMD (50:1) and XMD hangs from vdd, so the pass
 * gate follows vdd steps without help from the loop.
 XM3 pg ea s3  vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
-XR3 s3 vss vss sky130_fd_pr__res_high_po w=0.35 l=3.6
+* About 1.7 kohm of degeneration. Twice that held ea within 0.21 V of the
+* supply at 4.5 mA and 1.71 V, where the amplifier's load left saturation.
+XR3 s3 vss vss sky130_fd_pr__res_high_po w=0.35 l=1.8
 XMD pg pg vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.5 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
 
 * L 0.5 for ro (about 1.7 kohm at 3.5 mA), Vds sat 0.22 V at ss
