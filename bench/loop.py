@@ -46,9 +46,6 @@ RATIO        = 32
 # time run back by a few fs. Such runs go on, and the count is printed.
 REVERSAL     = r"time reversal \([^)]*\) in Icarus Shim VPI"
 
-# An operating point may fall back from dynamic to true gmin stepping; a
-# failure of the whole operating point still stops the run.
-GMIN_STEP    = r"^Warning: Dynamic gmin stepping failed$"
 START_PHASE  = RATIO / 4 - 0.5  # oscillator cycles before fb's first rising edge
 FB_OFFSET    = 0.0        # output cycles from a multiple of RATIO to fb's rising edge, as Bfb is written
 EDGE_AGREE   = 10e-12     # largest gap between an fb edge read from the phase and from fb's waveform
@@ -130,7 +127,7 @@ def run_deck(deck_name, name, logic, values):
     shutil.copyfile(logic, folder / logic.name)
     extra = [probe_top.write(folder / "pll_probed.spice")] if deck_name == "loop" else []
     return spicerun.plain(deck_name, name, values, stdcells=True, extra=extra,
-                          tolerated=[REVERSAL, GMIN_STEP])
+                          tolerated=[REVERSAL, spicerun.GMIN_FALLBACK])
 
 
 def whole_loop(name, logic, band, vlock, tank_cm, stop, copy_from, ref_delay=0.0, copy_until=None):

@@ -55,7 +55,7 @@ def table(log, prefix):
     return found
 
 
-def plain(deck, name, values=None, stdcells=True, table_file=None):
+def plain(deck, name, values=None, stdcells=True, table_file=None, tolerated=()):
     """Run a plain deck; log is the text of table_file when the deck writes one, else ngspice's log.
 
     Tables go to a file of their own because ngspice's warnings on stderr
@@ -63,7 +63,7 @@ def plain(deck, name, values=None, stdcells=True, table_file=None):
     """
     if table_file:
         (spicerun.run_folder(name) / table_file).unlink(missing_ok=True)
-    figures, folder, seconds = spicerun.plain(deck, name, values, stdcells=stdcells)
+    figures, folder, seconds = spicerun.plain(deck, name, values, stdcells=stdcells, tolerated=tolerated)
     path = folder / (table_file or f"{name}.log")
     if not path.exists():
         raise spicerun.SimulationError(f"{name}: {path.name} was not written")
@@ -178,7 +178,9 @@ def detector(pump_up, pump_down):
 # ---------------------------------------------------------------- taps
 
 def taps():
-    figures, log, _, seconds = plain("model_vtap", "vtap", table_file="vtap.txt")
+    figures, log, folder, seconds = plain("model_vtap", "vtap", table_file="vtap.txt", tolerated=(spicerun.GMIN_FALLBACK,))
+    if fallbacks := spicerun.gmin_fallbacks(folder, "vtap"):
+        print(f"# vtap: {fallbacks} operating points by true gmin stepping")
     rows = table(log, "tap_")
     voltage, resistance = [], []
     for tap in range(8):

@@ -36,10 +36,6 @@ STOP_TMAX_PS    = 50        # win's level only, see pfdcp_loop.spice
 STOP_CHGTOL     = 1e-16
 MAX_RUNS        = 2         # ngspice processes of the bench at once
 
-# A pump point may fall back from dynamic to true gmin stepping; a failure
-# of the whole point still stops the run. The fallbacks are counted.
-GMIN_STEP       = r"^Warning: Dynamic gmin stepping failed$"
-
 PERIOD_NS = 1e3 / REF_MHZ
 START_NS  = 1.0
 
@@ -170,10 +166,9 @@ def nearest_tap(volts):
 def pump_curve(code):
     name = f"pump{code}"
     _, folder, seconds = spicerun.plain("pfdcp_pump", name, {"code": code, "iref": f"{IREF_UA}u"},
-                                        tolerated=(GMIN_STEP,))
+                                        tolerated=(spicerun.GMIN_FALLBACK,))
     volts, vectors = read_sweep(folder / "pump.txt", ["up_ua", "dn_ua"])
-    log = (folder / f"{name}.log").read_text()
-    fallbacks = len(re.findall(GMIN_STEP, log, re.MULTILINE))
+    fallbacks = spicerun.gmin_fallbacks(folder, name)
     return (volts, vectors["up_ua"], vectors["dn_ua"]), fallbacks, seconds
 
 

@@ -22,6 +22,17 @@ set ngbehavior=hsa
 NUMBER = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_.]*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?[a-zA-Z]*)(?:\s|$)")
 
 
+# An operating point may fall back from dynamic to true gmin stepping, which
+# still converges; a failure of the whole operating point still stops the
+# run. Benches that allow it count the fallbacks and print them.
+GMIN_FALLBACK = r"^Warning: Dynamic gmin stepping failed$"
+
+
+def gmin_fallbacks(folder, name):
+    """How many operating points of a run fell back to true gmin stepping."""
+    return len(re.findall(GMIN_FALLBACK, (folder / f"{name}.log").read_text(errors="replace"), re.MULTILINE))
+
+
 class SimulationError(RuntimeError):
     pass
 

@@ -2,6 +2,7 @@
 # test_spicerun.py        checks of the deck parameter setter
 # ============================================================================
 
+import re
 import sys
 from pathlib import Path
 
@@ -54,3 +55,33 @@ def test_runs_give_way_unless_named_for_priority(monkeypatch):
     assert background[:3] == ["nice", "-n", str(spicerun.BACKGROUND_NICE)]
     assert background[3:] == ["ngspice", "-b", "check.spice"]
     assert spicerun.BACKGROUND_NICE > 0
+
+
+# ---------------------------------------------------------------- gmin fallbacks
+
+LOG = """Note: Starting dynamic gmin stepping
+Warning: Dynamic gmin stepping failed
+Note: Starting true gmin stepping
+Note: True gmin stepping completed
+Note: Starting dynamic gmin stepping
+Note: Dynamic gmin stepping completed
+Note: Starting dynamic gmin stepping
+Warning: Dynamic gmin stepping failed
+Note: Starting true gmin stepping
+Warning: True gmin stepping failed
+"""
+
+
+def test_gmin_fallbacks_counted(tmp_path):
+    (tmp_path / "vtap.log").write_text(LOG)
+    assert spicerun.gmin_fallbacks(tmp_path, "vtap") == 2
+
+
+def test_gmin_fallback_tolerated_but_not_a_true_gmin_failure():
+    tolerated = [line for line in LOG.splitlines() if re.search(spicerun.GMIN_FALLBACK, line)]
+    assert tolerated == ["Warning: Dynamic gmin stepping failed"] * 2
+
+
+def test_gmin_fallbacks_of_a_missing_log_fail(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        spicerun.gmin_fallbacks(tmp_path, "vtap")

@@ -279,3 +279,7 @@ On the merged tank and pump the loop bench's probe at tt stopped with win high (
 ## 69 Spur lock search lost its only point
 
 One mismatch sample of the spur bench at ss stopped with an unpacking error (spur bench, ss, sample 1, schematic, commit aae9190). The band's frequency at the search tap was 3.99625 GHz, exactly 150 MHz/V times half the 50 mV span below 4 GHz, so the first control run landed on the search tap itself and replaced its point, and the secant step found one point where it needs two. With one point the search now runs a span towards the target, which completes a pair, and a unit test holds that case.
+
+## 70 Operating points of the stand-in decks fell back to true gmin stepping
+
+The CI run on commit bb149d6 stopped the model bench at tt and ss and the loop bench at ss, each on one operating point whose dynamic gmin stepping failed and whose true gmin stepping then converged: the stand-in supply deck at -40 C (model bench, tt) and the tap deck (model and loop benches, ss), both of which hold the bias block and the regulator. The same tap deck at ss, run by hand, converged by dynamic gmin stepping with XR3 back at l 3.6, and again with the bypass switch XMSS back at w 0.5, l 2, and fell back only with both changes in, so the fallback follows the solver's path rather than a fault of the circuit (tap deck by hand, ss, schematic, cells of commit bb149d6). The loop and pfdcp benches already accepted this fallback (note 21). The stand-in supply and tap decks now accept it too, count it and print the count, and an operating point that fails true gmin stepping as well still stops the run.
