@@ -41,7 +41,9 @@ run that covers it, with its state in this tree.
        code = round((260 uA x 100 / K - 125 uA) / 12.5 uA), clamped to 0..31.
      - Logic bench cases at 51, 100 and 208 MHz/V, each checking the code
        against the target current within half a step and the bandwidth
-       within 3 to 5 MHz (met in the logic bench around the model).
+       within 3 to 5 MHz (met in the logic bench around the model; since
+       M1 the target is 270 uA x 100 / K and the code is the nearest of the
+       6-bit DAC's currents, and the same cases hold).
    * - R3
      - The varactor alone puts 0.34 to 0.46 pF on vctrl, so C2 is 0.45 to
        0.55 pF rather than 0.35 pF and the phase margin at ff falls to 54 to
@@ -224,7 +226,7 @@ the run of this tree that covers it.
      - The settling run starts in the calibration's band and its fitted
        oscillator carries the control-node capacitance and DC current
        measured at the corner.
-     - lock_held at every corner, with settled printed (met at tt, ss and ff: settled = 1 after 1.5 us, with the step held near 20 ps around the reference edges and up to 200 ps between them (doc/failures.md, note 49). The fitted oscillator still misses the varactor's slow settling (pending, fitted_oscillator_settling)).
+     - lock_held at every corner, with settled printed (met at tt, ss and ff: settled = 1 after 1.5 us (the stop now follows from the start error, see M4), with the step held near 20 ps around the reference edges and up to 200 ps between them (doc/failures.md, note 49). The fitted oscillator still misses the varactor's slow settling (pending, fitted_oscillator_settling)).
    * - L6
      - Every bench deck was built from Python strings and could not be run
        by hand.
@@ -253,14 +255,15 @@ the run of this tree that covers it.
        drift_lock, drift_vctrl_margin, drift_bandwidth and
        drift_phase_margin; model bench on commit 2e9e646). pll_ctrl does
        not re-centre the band while running, so the ff margin of 0.23 MHz
-       is the one to watch).
+       is the one to watch. The ramps now run four ways at every corner,
+       see M1).
    * - L8
      - At ss the pump's up and down currents differ by 6.9% at code 11,
        13.6% at code 20 and 23% at code 31 near 1.3 V.
      - high
      - The pump meets 5% at its lowest, nominal and highest codes over 0.45
        to 1.35 V at every corner.
-     - The row pump_mismatch at three codes (met: 0.16, 0.63 and 0.19 % at tt, ss and ff over codes 0, 11 and 31 and 0.45 to 1.35 V (pfdcp bench, schematic), with a replica loop on the up source).
+     - The row pump_mismatch at three codes (met: 0.16, 0.63 and 0.19 % at tt, ss and ff over codes 0, 11 and 31 and 0.45 to 1.35 V (pfdcp bench, schematic), with a replica loop on the up source. With the 6-bit DAC of M1 the row reads codes 0, 29 and 63: 0.14, 0.49 and 0.22 % (CI run on commit cba6aab)).
    * - L9
      - No row read the transistor check, so a deck option could break the
        transistor loop with every row green.
@@ -283,7 +286,7 @@ the run of this tree that covers it.
      - The settling run keeps the reset code (11) and starts in the
        calibration's band; the reset test prints from the logic bench and
        the jitter from the model bench.
-     - The rows themselves (static_phase keeps code 11 in the calibration's band (33.1, 32.8 and 20.7 ps at tt, ss and ff, loop bench, schematic, commit 0a8506f); logic.reset_unknowns is printed by the logic bench (0); the jitter estimate is not built (pending)).
+     - The rows themselves (static_phase keeps the reset code (11, and 29 since the 6-bit DAC of M1) in the calibration's band (33.1, 32.8 and 20.7 ps at tt, ss and ff, loop bench, schematic, commit 0a8506f); logic.reset_unknowns is printed by the logic bench (0); the jitter estimate is not built (pending)).
    * - L12
      - Every bench silenced BSIM4's model check, which hid the bias block's
        start-up pull-up in a bin whose Pclm is negative at ss.
@@ -292,3 +295,72 @@ the run of this tree that covers it.
        the detector's window delay uses clkdlybuf4s50 where the kit's
        dlygate4sd3 fails the check at ss.
      - Every bench at tt, ss and ff without the option (met: the loop, vco, pfdcp, div, model, supply and spur benches ran at tt and ss and the vco bench at ff without the option; BSIM4 still warns (not fatal) of negative Eta0 and Pdibl2 in short NMOS bins at ff, the kit's standard cells among them).
+
+4 Findings after the calibration, the model and the corners
+-----------------------------------------------------------
+
+The design with its calibration, model and corner rows was read again against
+the specification and the plan, and each case below was worked through with
+short runs of the project's own decks and model. The state column names the
+run of this tree that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and state
+   * - M1
+     - Calibrated at 27 C at ff and warmed to 105 C with band and code
+       frozen, vctrl fell from 0.758 to 0.483 V, where the gain is 137
+       against 155 MHz/V, and the bandwidth fell to 2.87 MHz. The drift rows
+       ramped only from the corner's own temperature, the trim sat on codes 3
+       and 4 of a DAC whose step there is 7.8 % of the current, and the
+       trimmed bandwidth sat low in its window (3.47 to 3.77 MHz).
+     - high
+     - A 6-bit pump DAC whose upper half doubles the step (125 to 595 uA, at
+       most 3.9 % a step over the trim's 130 to 529 uA), a target of 270 uA
+       at 100 MHz/V that centres the trimmed bandwidth at tt on 3.87 MHz, and
+       four ramps at every corner (27 C to -40 C and to 105 C, and between
+       the extremes), each calibrated at its start with band curves swept at
+       -40, -6, 27, 66 and 105 C. A re-trim while running was not needed.
+     - The bandwidth, phase_margin and drift rows, each drift row the worst
+       over the four ramps (met at tt, ss and ff: bandwidth after trim 3.86, 3.76 and 3.62 MHz with 64.7, 62.4 and 66.3 deg, and at the end of the worst ramp 3.38 MHz (tt, -40 to 105 C), 3.76 MHz (ss, 27 to -40 C) and 3.11 MHz (ff, 27 to 105 C), lock kept in every ramp and vctrl at least 0.16 V inside the band's range (model bench on schematic block runs, CI run on commit cba6aab). The ff ramp keeps 0.11 MHz of margin, and pll_ctrl neither re-trims nor changes the band while running).
+   * - M2
+     - At ff and -40 C the open bank switches, whose plates were biased at
+       vdd, saw 2.51 to 2.53 V from gate to drain, and the gates of the
+       varactor's section A reached 2.01 to 2.08 V against source and drain
+       at vss, over the 1.95 V for which the kit models its 1.8 V devices.
+     - high
+     - The open plates are biased at 1.10 V divided from vreg, and section
+       A's source and drain sit at 0.25 V divided from vreg, below the low
+       end of ctrl.
+     - vco_device_stress (at most 1.95 V) and vco_junction_forward (at most
+       0.3 V) over every MOSFET of vco, varactor and capbank and the input
+       devices of the first div2_cml and of outbuf, bands 0, 7 and 15 at
+       ctrl 0.35 and 1.45 V (met: 1.832, 1.745 and 1.918 V, and 0.044, 0.041 and 0.045 V of forward bias, at tt, ss and ff (vco bench, schematic, CI run on commit cba6aab). The worst pair is a closed switch's gate at vdd against its drain, 33 mV under the rating at ff).
+   * - M3
+     - After good the oscillator kept falling by 29 MHz over about a
+       microsecond at tt, while the calibration reads the frequency within
+       768 ns of each tap change, and the whole transistor loop locked 0.18 V
+       away from the fitted oscillator's lock point.
+     - medium
+     - The cause was the regulator's error amplifier, whose zero near 1 MHz
+       left a closed-loop pole near 160 ns (doc/failures.md, note 66). The
+       zero is now near 4 MHz, and the settling run's fitted oscillator is
+       scaled to the frequency read 1.2 us after start-up (note 65).
+     - vco_settle, the longer of the times after good and after a 50 mV
+       ctrl step until the frequency stays within 0.5 MHz of its final
+       value, at most 400 ns (met: 131, 226 and 120 ns at tt, ss and ff, each the settling after good (vco bench, schematic, CI run on commit cba6aab); fitted_oscillator_settling has left the pending list, and model_agreement reads 14.7, 17.2 and 8.9 %).
+   * - M4
+     - The settling run stopped at 1.5 us whatever its start. Started with fb
+       1.2 ns behind the reference at tt it ended unsettled and still
+       reported 47.7 ps of static phase.
+     - medium
+     - The stop follows from the start error and the corner's R times C1, an
+       unsettled run is run once more up to 4 us, and a second unsettled run
+       fails the bench with no settling figure printed.
+     - The row settled at every corner (met: settled = 1 at tt, ss and ff in one run each, stopped at 1.52, 1.47 and 1.46 us (loop bench, schematic, CI run on commit cba6aab). Started with fb 1.2 ns behind the reference at tt it stopped at 2.01 us and settled in one run (loop bench, schematic, commit 096b874)).

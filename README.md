@@ -43,49 +43,56 @@ With the parameter AUTO_CAL = 1 the cold start runs from reset. With AUTO_CAL = 
 
 ## 3 Results
 
-The figures below come from the CI run of `signoff run signoff/pll.toml` on a clean clone of commit 17ac21a (the runs on commits 31c0c27 and 85583e6 gave the same figures), one run per bench and corner, on schematics with estimated wire loads (no block is drawn yet). Single-bench runs (`signoff sim`) of the loop bench at tt on the same commit's loop code, and of the loop, pfdcp and spur (ss) benches on commits 0a8506f to cb4cc95, gave the same figures. Model rows are the C++ loop model fed by block simulations of the same bench at the corner. The loop rows come from the settling run of the loop bench, and the rows marked check from its ten-cycle transistor check.
+The figures below come from the CI run of `signoff run signoff/pll.toml` on a clean clone of commit cba6aab with an empty HOME, one run per bench and corner, on schematics with estimated wire loads (no block is drawn yet). Model rows are the C++ loop model fed by block simulations of the same bench at the corner. The loop rows come from the settling run of the loop bench, and the rows marked check from its ten-cycle transistor check. The drift rows give the worst of four temperature ramps at each process corner (27 to -40 C, 27 to 105 C, -40 to 105 C and 105 to -40 C), each calibrated at its start temperature and then ramped with band and pump code frozen.
 
 | Row | Limit | tt | ss | ff | Bench, run and view |
 |---|---|---|---|---|---|
-| lock, lock_typical: frequency error | at most 0.01 % | 0.0002 % | 0.0005 % | 0.0006 % | loop, settling run, schematic |
-| lock_held, lock_held_typical: phase wander | at most 10 ps | 1.19 ps | 0.97 ps | 1.04 ps | loop, settling run, schematic |
-| static_phase | at most 80 ps | 33.1 ps | 32.8 ps | 20.7 ps | loop, settling run, schematic |
-| power (tt) | at most 36 mW | 25.1 mW | 18.7 mW | 32.6 mW | loop, check, schematic |
+| lock, lock_typical: frequency error | at most 0.01 % | 0.0005 % | 0.0004 % | 0.0006 % | loop, settling run, schematic |
+| lock_held, lock_held_typical: phase wander | at most 10 ps | 1.00 ps | 0.91 ps | 1.17 ps | loop, settling run, schematic |
+| static_phase | at most 80 ps | 37.7 ps | 40.8 ps | 25.4 ps | loop, settling run, schematic |
+| settled, the settling run's last 20 cycles | at least 1 | 1 | 1 | 1 | loop, settling run, schematic |
+| power (tt) | at most 36 mW | 24.8 mW |  |  | loop, check, schematic |
 | check_divide_min, check_divide_max | 32 | 32, 32 | 32, 32 | 32, 32 | loop, check, schematic |
-| check_wrong_sign (cycles judged) | at most 0 | 0 (8) | 0 (10) | 0 (8) | loop, check, schematic |
-| model_agreement | at most 20 % | 13.4 % | 16.9 % | 10.5 % | loop, model against settling run |
-| bandwidth after trim | 3 to 5 MHz | 3.59 MHz | 3.77 MHz | 3.47 MHz | model |
-| phase_margin after trim | at least 55 deg | 63.9 deg | 61.9 deg | 65.9 deg | model |
-| cold_start | at most 40 us | 26.6 us | 25.9 us | 30.1 us | model |
-| drift_lock, lock kept over the temperature ramp | 1 | 1 | 1 | 1 | model, 27 to 105 C at tt, 105 to -40 C at ss, -40 to 105 C at ff |
-| drift_bandwidth at the end of the ramp | 3 to 5 MHz | 3.13 MHz | 3.76 MHz | 3.23 MHz | model, same ramp |
-| drift_phase_margin at the end of the ramp | at least 55 deg | 64.9 deg | 62.7 deg | 66.0 deg | model, same ramp |
-| drift_vctrl_margin to the band's range | at least 0 V | 0.22 V | 0.37 V | 0.34 V | model, same ramp |
-| band_low | at most 3.90 GHz | 3.571 GHz | 3.569 GHz | 3.594 GHz | vco, schematic |
-| band_high | at least 4.10 GHz | 4.287 GHz | 4.343 GHz | 4.248 GHz | vco, schematic |
-| band_overlap | at least 0 MHz | 88.7 MHz | 86.7 MHz | 94.4 MHz | vco, schematic |
-| vco_drift, -40 to 105 C at the search tap | at most 45 MHz | 30.1 MHz | 30.9 MHz | 39.4 MHz | vco, schematic |
-| vco_ctrl_current | at most 1 uA | 0.085 uA | 0.051 uA | 0.066 uA | vco, schematic |
-| vco_startup from the enables | at most 4000 ns | 2541 ns | 2754 ns | 2205 ns | vco, schematic |
-| supply_pushing | at most 0.05 % | 0.026 % | 0.018 % | 0.024 % | supply, schematic |
-| supply_vreg_shift | at most 10 mV | 2.37 mV | 3.17 mV | 1.91 mV | supply, schematic |
-| reference_spur (ss) | at most -42 dBc | -89.7 dBc | -84.5 dBc | | spur, schematic (tt from `signoff sim` of the nominal run beside the samples, commit 17ac21a's bench) |
-| static_phase_mismatch, worst of 10 samples (tt) | at most 80 ps | 48.7 ps | | | spur, schematic, 10 mismatch samples |
-| pump_mismatch, codes 0, 11, 31 over 0.45 to 1.35 V | at most 5 % | 0.16 % | 0.63 % | 0.19 % | pfdcp, schematic |
-| detector_pump_offset | at most 25 ps | 0.9 ps | 6.2 ps | 3.6 ps | pfdcp, schematic |
+| check_wrong_sign | at most 0 | 0 | 0 | 0 | loop, check, schematic |
+| model_agreement | at most 20 % | 14.7 % | 17.2 % | 8.9 % | loop, model against settling run |
+| bandwidth after trim | 3 to 5 MHz | 3.86 MHz | 3.76 MHz | 3.62 MHz | model |
+| phase_margin after trim | at least 55 deg | 64.7 deg | 62.4 deg | 66.3 deg | model |
+| cold_start | at most 40 us | 27.1 us | 26.0 us | 26.2 us | model |
+| drift_lock, lock kept over four ramps | 1 | 1 | 1 | 1 | model, worst of four ramps |
+| drift_bandwidth at the end of a ramp | 3 to 5 MHz | 3.38 MHz | 3.76 MHz | 3.11 MHz | model, worst of four ramps |
+| drift_phase_margin at the end of a ramp | at least 55 deg | 64.7 deg | 61.4 deg | 65.5 deg | model, worst of four ramps |
+| drift_vctrl_margin to the band's range | at least 0 V | 0.27 V | 0.41 V | 0.16 V | model, worst of four ramps |
+| band_low | at most 3.90 GHz | 3.570 GHz | 3.569 GHz | 3.593 GHz | vco, schematic |
+| band_high | at least 4.10 GHz | 4.276 GHz | 4.332 GHz | 4.237 GHz | vco, schematic |
+| band_overlap | at least 0 MHz | 88.8 MHz | 87.1 MHz | 94.5 MHz | vco, schematic |
+| vco_drift, -40 to 105 C at the search tap | at most 45 MHz | 29.2 MHz | 30.8 MHz | 40.7 MHz | vco, schematic |
+| vco_ctrl_current | at most 1 uA | 0.104 uA | 0.011 uA | 0.050 uA | vco, schematic |
+| vco_startup from the enables | at most 4000 ns | 2160 ns | 2295 ns | 1703 ns | vco, schematic |
+| vco_settle after good or a 50 mV ctrl step | at most 400 ns | 131 ns | 226 ns | 120 ns | vco, schematic |
+| vco_device_stress, largest terminal-pair voltage | at most 1.95 V | 1.832 V | 1.745 V | 1.918 V | vco, schematic |
+| vco_junction_forward | at most 0.3 V | 0.044 V | 0.041 V | 0.045 V | vco, schematic |
+| supply_pushing | at most 0.05 % | 0.0194 % | 0.0179 % | 0.0222 % | supply, schematic |
+| supply_vreg_shift | at most 10 mV | 1.46 mV | 1.55 mV | 1.44 mV | supply, schematic |
+| reference_spur (ss) | at most -42 dBc |  | -82.7 dBc |  | spur, schematic |
+| pump_mismatch, codes 0, 29, 63 over 0.45 to 1.35 V | at most 5 % | 0.14 % | 0.49 % | 0.22 % | pfdcp, schematic |
+| detector_pump_offset | at most 25 ps | 3.6 ps | 0.1 ps | 6.3 ps | pfdcp, schematic |
 | forced_tap_error | at most 10 mV | 2.2 mV | 3.1 mV | 1.3 mV | pfdcp, schematic |
-| divider range, low and high end | 3.5 and 4.6 GHz | divides at both | divides at both | divides at both | div, schematic (bounds: the chain is run at 3.5, 4.0 and 4.6 GHz) |
 | fbq_clearance | at least 1.5 ns | 1.97 ns | 2.00 ns | 1.94 ns | div, schematic |
-| regulator_output at 3.5 mA | 1.33 to 1.47 V | 1.40 V | 1.40 V | 1.41 V | regulator, schematic |
-| regulator_step | at most 10 mV | 4.9 mV | 8.4 mV | 4.1 mV | regulator, schematic |
-| logic_bench failures (cases) | at most 0 | 0 (27) | | | logic, model around the Verilated pll_ctrl |
-| logic_reset unknown outputs | at most 0 | 0 | | | logic, Icarus reset test |
+| regulator_output at 3.0 mA | 1.33 to 1.47 V | 1.409 V | 1.406 V | 1.418 V | regulator, schematic |
+| regulator_output at 4.5 mA | 1.33 to 1.47 V | 1.405 V | 1.401 V | 1.415 V | regulator, schematic |
+| regulator_step at 3.0 mA | at most 10 mV | 3.7 mV | 4.8 mV | 3.4 mV | regulator, schematic |
+| regulator_step at 4.5 mA | at most 10 mV | 4.7 mV | 7.8 mV | 4.0 mV | regulator, schematic |
+| logic_bench failures (cases) | at most 0 | 0 (28) |  |  | logic, model around the Verilated pll_ctrl |
+| logic_reset unknown outputs | at most 0 | 0 |  |  | logic, Icarus reset test |
+| static_phase_mismatch, worst of 10 samples (tt) | at most 80 ps | 68.8 ps | | | spur, schematic, 10 mismatch samples |
 
-The supply bench reads the frequency after the step 250 to 450 ns after it, within a slow mode of the regulator of about 300 ns, so its pushing figure lies above the settled one (doc/failures.md, note 44). The oscillator core draws 3.56, 2.85 and 4.07 mA at tt, ss and ff (vco bench), over the plan's 3 mA.
+The worst ramp is -40 to 105 C at tt (3.38 MHz), 27 to -40 C at ss (3.76 MHz) and 27 to 105 C at ff (3.11 MHz), where vctrl falls from 0.79 to 0.51 V and the gain from 158 to 138 MHz/V. The drift at a fixed control voltage is U-shaped with its minimum between 27 and 66 C, so a band chosen at 27 C moves up in frequency towards either extreme. pll_ctrl neither re-trims the pump nor changes the band while running, and the ff ramp keeps 0.11 MHz of margin to 3 MHz.
 
-Rows that are not met or not built (jitter, the OpenROAD flow, the layout and the crossing runs) stand on the pending list, signoff/pending, with their reasons.
+The regulator's load is the oscillator core and the tap string. The core draws 3.58, 2.86 and 4.09 mA at tt, ss and ff (core_ma of the vco bench in the same CI run, read at the regulator's output, so the varactor's and the bank's bias dividers are included), and the tap string 0.202, 0.171 and 0.243 mA at 1.40 V (tap deck by hand at each corner, schematic). The load is therefore 3.78, 3.03 and 4.34 mA, inside the 3.0 to 4.5 mA at which the regulator rows run at every corner. The oscillator core draws more than the plan's 3 mA, the price of its temperature-compensated tail.
 
-The whole transistor loop takes about an hour of CPU for 1 us at tt, over the 30 minutes a corner that the sign-off allows, so the loop bench uses the two runs that the specification allows in its place. The settling run keeps the detector, pump, filter, tap string, bias, regulator, clk divider and the logic (in d_cosim) on transistors, with the oscillator and dividers as an ideal phase integrator fitted to the vco bench and scaled to the whole loop's frequency, which a short probe run of the whole transistor loop measures at the corner. fb's edges and the output frequency are read from the integrator's phase, and the time step is held near 20 ps from 0.8 ns before every reference edge for 2 ns and may grow to 200 ps in between (doc/failures.md, note 49). The transistor check runs every block on transistors for ten reference cycles from lock, with fb 0.25 ns ahead, counts the output cycles in each feedback period, and reads the pump's net charge in each cycle at its output. The whole transistor loop was also run once at tt for 1.2 us outside CI (`make loop-whole`, doc/whole_loop.md): it locked, with 0.0015 % of frequency error, 2.15 ps of wander and 11.8 ps of static phase error, on the circuits before the pump and oscillator rework.
+Rows that are not met or not built (jitter and the OpenROAD flow) and the parts not built (the layout, the crossing runs and the datasheet) stand on the pending list, signoff/pending, with their reasons.
+
+The whole transistor loop takes about an hour of CPU for 1 us at tt, over the 30 minutes a corner that the sign-off allows, so the loop bench uses the two runs that the specification allows in its place. The settling run keeps the detector, pump, filter, tap string, bias, regulator, clk divider and the logic (in d_cosim) on transistors, with the oscillator and dividers as an ideal phase integrator. The integrator is fitted to the vco bench, scaled to the whole loop's frequency by a short probe run of the whole transistor loop, and scaled again by the oscillator's own settled frequency, read 1.2 us after start-up in a run of the oscillator with its bias and regulator on transistors (doc/failures.md, note 65). fb's edges and the output frequency are read from the integrator's phase, and the time step is held near 20 ps from 0.8 ns before every reference edge for 2 ns and may grow to 200 ps in between (note 49). The run stops where the filter zero's tail, started from the bench's phase error, drifts by at most 1.25 ps over the 20 cycles that the settling test reads (1.46 to 1.52 us here). A run that ends unsettled is run once more, up to 4 us, and a second unsettled run fails the bench with no figure printed (note 64). The transistor check runs every block on transistors for ten reference cycles from lock, with fb 0.25 ns ahead, counts the output cycles in each feedback period, and reads the pump's net charge in each cycle at its output. The whole transistor loop was also run once at tt for 1.2 us outside CI (`make loop-whole`, doc/whole_loop.md): it locked, with 0.0015 % of frequency error, 2.15 ps of wander and 11.8 ps of static phase error, on the circuits before the pump and oscillator rework and before the tank's bias, the regulator's zero and the 6-bit pump.
 
 ## 4 Use
 
@@ -99,7 +106,7 @@ and the unit tests, the model's tests, the logic tests and `signoff run` on ever
 
     make test
 
-A CI run takes 28 to 33 minutes on 8 cores, around the 30 minutes that the specification aims at. Three runs on clean clones with an empty HOME gave the same figures and took 1685 s (commit 17ac21a: 114 s of tests, 1418 s of benches, 133 s of faults), 2004 s (commit 31c0c27: 70, 1694 and 213 s) and 1882 s (commit 85583e6: 99, 1556 and 227 s). signoff starts eight runs at a time in the order of the specification's rows, so the loop bench starts after the vco, supply and spur runs, 9 to 11 minutes into the benches, and its three corners set the end. Since commit 85583e6 every ngspice run except the loop bench's chain up to the end of its settling run runs at nice 10, which cut the loop bench from 1104 to 1226 s of wall time to 884 to 1025 s, but the benches ahead of it ran slower in that run with the same work, so the time varies with the machine's load. The benches took 9,400 to 10,500 s of CPU in all (their cpu_s figures), against 15,500 in the run on commit 8be0f35, and doc/failures.md (notes 49 to 58) gives what each change moved.
+A CI run took 2589 s (43 minutes) on 8 cores on a clean clone of commit cba6aab with an empty HOME, over the 30 minutes that the specification aims at: about 110 s of tests, 2171 s of benches and 306 s of faults. The three runs before this design's tank, pump, regulator and ramp rows took 28 to 33 minutes. The vco bench now holds the settling run at a fixed 10 ps step (doc/failures.md, note 67) and six stress runs, and took 1540 to 1910 s of CPU a corner against 475 to 670 s before, the model bench sweeps the calibrated bands at five temperatures for its four ramps, and the loop bench runs the oscillator to 1.2 us beside its probe. signoff starts eight runs at a time in the order of the specification's rows, so the loop bench starts behind the vco, supply and spur runs, and every ngspice run except the loop bench's chain up to the end of its settling run runs at nice 10 (note 58). The measured time stands on the pending list as ci_time.
 
 A single block bench runs with `make bench-NAME CORNER=tt` (NAME one of vco, div, pfdcp, regulator, supply, spur, loop, model, logic, tables). Every bench deck is a plain ngspice file in bench/, and `make hand-DECK` runs one with its default parameters at tt in build/hand/. `make loop-whole` runs the whole transistor loop at tt for an hour of CPU, `make loop-behavioural` the behavioural loop that fixed the loop dynamics before the transistor blocks were swapped in, and `make varactor-map` the varactor's Q and Cmax/Cmin against finger size at 4 GHz.
 
