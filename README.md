@@ -88,6 +88,8 @@ The figures below come from the CI run of `signoff run signoff/pll.toml` on a cl
 
 The worst ramp is -40 to 105 C at tt (3.38 MHz), 27 to -40 C at ss (3.76 MHz) and 27 to 105 C at ff (3.11 MHz), where vctrl falls from 0.79 to 0.51 V and the gain from 158 to 138 MHz/V. The drift at a fixed control voltage is U-shaped with its minimum between 27 and 66 C, so a band chosen at 27 C moves up in frequency towards either extreme. pll_ctrl neither re-trims the pump nor changes the band while running, and the ff ramp keeps 0.11 MHz of margin to 3 MHz.
 
+The worst of the ten mismatch samples of static phase rose from 48.7 ps (CI run on commit 17ac21a) to 68.8 ps with the 6-bit pump, whose unit devices are w 1 in place of w 2 and whose code switches are the kit's narrowest. No run has separated the two, and the row keeps 11 ps of margin.
+
 The regulator's load is the oscillator core and the tap string. The core draws 3.58, 2.86 and 4.09 mA at tt, ss and ff (core_ma of the vco bench in the same CI run, read at the regulator's output, so the varactor's and the bank's bias dividers are included), and the tap string 0.202, 0.171 and 0.243 mA at 1.40 V (tap deck by hand at each corner, schematic). The load is therefore 3.78, 3.03 and 4.34 mA, inside the 3.0 to 4.5 mA at which the regulator rows run at every corner. The oscillator core draws more than the plan's 3 mA, the price of its temperature-compensated tail.
 
 Rows that are not met or not built (jitter and the OpenROAD flow) and the parts not built (the layout, the crossing runs and the datasheet) stand on the pending list, signoff/pending, with their reasons.
