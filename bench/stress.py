@@ -9,7 +9,7 @@ import spicerun
 
 FET = re.compile(r"^sky130_fd_pr__([np])fet_", re.IGNORECASE)
 MIM = re.compile(r"^sky130_fd_pr__cap_mim_", re.IGNORECASE)
-PAIRS = (("g", "s"), ("g", "d"), ("d", "s"))
+PAIRS = (("g", "s"), ("g", "d"), ("d", "s"), ("g", "b"))
 TERMINALS = ("d", "g", "s", "b")
 
 

@@ -338,8 +338,8 @@ run of this tree that covers it.
      - The open plates are biased at 1.10 V divided from vreg, and section
        A's source and drain sit at 0.25 V divided from vreg, below the low
        end of ctrl.
-     - vco_device_stress (at most 1.95 V) and vco_junction_forward (at most
-       0.3 V) over every MOSFET of vco, varactor and capbank and the input
+     - vco_device_stress (|Vgs|, |Vgd|, |Vds| and |Vgb|, at most 1.95 V) and
+       vco_junction_forward (at most 0.3 V) over every MOSFET of vco, varactor and capbank and the input
        devices of the first div2_cml and of outbuf, bands 0, 7 and 15 at
        ctrl 0.35 and 1.45 V (met: 1.832, 1.745 and 1.918 V, and 0.044, 0.041 and 0.045 V of forward bias, at tt, ss and ff (vco bench, schematic, CI run on commit cba6aab). The worst pair is a closed switch's gate at vdd against its drain, 33 mV under the rating at ff).
    * - M3

@@ -72,6 +72,15 @@ def test_drain_to_source_in_antiphase():
     assert voltage[2] == "ds"
 
 
+def test_gate_to_well_of_a_varactor_finger():
+    # source and drain lifted to 0.25 V, the well at ctrl 0.1 V lower, so the oxide sees most across gate and well
+    data = waves(gate=sine(1.4, 0.65), diffusion=sine(0.25, 0.0), well=sine(0.15, 0.0))
+    device = stress.Device("xv", "p", {"d": "diffusion", "g": "gate", "s": "diffusion", "b": "well"})
+    voltage, _ = stress.worst(data, [device])
+    assert voltage[0] == pytest.approx(1.9, abs=2e-3)
+    assert voltage[1:] == ("xv", "gb")
+
+
 def test_pmos_diffusion_above_its_well():
     data = waves(drain=sine(0.7, 0.75), well=sine(1.35, 0.0), gate=sine(0.7, -0.75))
     device = stress.Device("xp", "p", {"d": "drain", "g": "gate", "s": "well", "b": "well"})

@@ -86,7 +86,7 @@ The figures below come from the CI run of `signoff run signoff/pll.toml` on a cl
 | logic_reset unknown outputs | at most 0 | 0 |  |  | logic, Icarus reset test |
 | static_phase_mismatch, worst of 10 samples (tt) | at most 80 ps | 68.8 ps | | | spur, schematic, 10 mismatch samples |
 
-The worst ramp is -40 to 105 C at tt (3.38 MHz), 27 to -40 C at ss (3.76 MHz) and 27 to 105 C at ff (3.11 MHz), where vctrl falls from 0.79 to 0.51 V and the gain from 158 to 138 MHz/V. The drift at a fixed control voltage is U-shaped with its minimum between 27 and 66 C, so a band chosen at 27 C moves up in frequency towards either extreme. pll_ctrl neither re-trims the pump nor changes the band while running, and the ff ramp keeps 0.11 MHz of margin to 3 MHz.
+The worst ramp is -40 to 105 C at tt (3.38 MHz), 27 to -40 C at ss (3.76 MHz) and 27 to 105 C at ff (3.11 MHz), where vctrl falls from 0.79 to 0.51 V and the gain from 158 to 138 MHz/V. The drift at a fixed control voltage is U-shaped with its minimum between 27 and 66 C, so a band chosen at 27 C moves up in frequency towards either extreme. pll_ctrl neither re-trims the pump nor changes the band while running, and the ff ramp keeps 0.11 MHz of margin to 3 MHz. Along a ramp only the band curves follow the temperature: the pump, filter, detector, tap string and dividers keep their figures at the corner's temperature, so the drift rows leave out their temperature coefficients.
 
 The worst of the ten mismatch samples of static phase rose from 48.7 ps (CI run on commit 17ac21a) to 68.8 ps with the 6-bit pump, whose unit devices are w 1 in place of w 2 and whose code switches are the kit's narrowest. No run has separated the two, and the row keeps 11 ps of margin.
 

@@ -244,7 +244,7 @@ The drift rows ramped only from the corner's own temperature, and at ff the osci
 
 ## 61 Tank devices over their 1.8 V rating
 
-At ff, -40 C and 1.89 V each tank node swings from about 0.02 to 1.44 V. The open bank switches had their bottom plates biased at vdd through res_high_po, so their drains rose to 2.51 V with the gate at 0 V (bit 1 in band 4 at ctrl 0.83 V), and to 2.53 V on bit 0 in band 0 at 1.45 V. The gates of the varactor's section A, biased at vreg behind their MIM capacitors, reached 2.01 and 2.08 V in the same runs against source and drain at vss (vco_stress deck by hand with signoff's ff header, cells of commit 3717b7b, schematic). The kit rates its 1.8 V devices to 1.95 V on every terminal pair, and no row read device voltages. The open plates are now biased at vplate, 1.10 V divided from vreg inside capbank, through a plate inverter of their own, while the switch gates keep their full swing from vdd. Section A's source and drain now sit at 0.25 V, divided from vreg, which keeps them below the 0.35 V low end of ctrl, so its C-V curve is unchanged (band sweeps by hand at ss and ff within 0.1 MHz). The vco bench now reads every MOSFET of vco, varactor and capbank and the input devices of the first div2_cml and of outbuf in bands 0, 7 and 15 at ctrl 0.35 and 1.45 V. vco_device_stress reads 1.832, 1.745 and 1.917 V at tt, ss and ff, and vco_junction_forward 0.047, 0.044 and 0.044 V (vco bench, schematic, commit d00b6aa). The worst pair is now a closed switch's gate at vdd against its drain, which dips about 30 mV below vss with the tank's second harmonic. Since the open plates now follow vreg in place of vdd, supply_pushing rose from 0.026, 0.018 and 0.024 % to 0.031, 0.026 and 0.029 % at tt, ss and ff, and supply_vreg_shift reads 2.39, 3.17 and 1.91 mV (supply bench, schematic, cells of commit d00b6aa).
+At ff, -40 C and 1.89 V each tank node swings from about 0.02 to 1.44 V. The open bank switches had their bottom plates biased at vdd through res_high_po, so their drains rose to 2.51 V with the gate at 0 V (bit 1 in band 4 at ctrl 0.83 V), and to 2.53 V on bit 0 in band 0 at 1.45 V. The gates of the varactor's section A, biased at vreg behind their MIM capacitors, reached 2.01 and 2.08 V in the same runs against source and drain at vss (vco_stress deck by hand with signoff's ff header, cells of commit 3717b7b, schematic). The kit rates its 1.8 V devices to 1.95 V on every terminal pair, and no row read device voltages. The open plates are now biased at vplate, 1.10 V divided from vreg inside capbank, through a plate inverter of their own, while the switch gates keep their full swing from vdd. Section A's source and drain now sit at 0.25 V, divided from vreg, which keeps them below the 0.35 V low end of ctrl, so its C-V curve is unchanged (band sweeps by hand at ss and ff within 0.1 MHz). The vco bench now reads every MOSFET of vco, varactor and capbank and the input devices of the first div2_cml and of outbuf in bands 0, 7 and 15 at ctrl 0.35 and 1.45 V. vco_device_stress reads 1.832, 1.745 and 1.917 V at tt, ss and ff, and vco_junction_forward 0.047, 0.044 and 0.044 V (vco bench, schematic, commit d00b6aa). The worst pair is now a closed switch's gate at vdd against its drain, which dips about 30 mV below vss with the tank's second harmonic. Since the open plates now follow vreg in place of vdd, The measurement judges gate to body as well, which the varactor's fingers (body at ctrl) and the closed switches (gate at vdd, body at vss) need: run again on the stress decks of the CI run on commit cba6aab (tt, ss and ff, by hand, schematic), the largest |Vgb| is 1.818, 1.721 and 1.913 V, each on a closed bank switch, and the row's figures are unchanged. supply_pushing rose from 0.026, 0.018 and 0.024 % to 0.031, 0.026 and 0.029 % at tt, ss and ff, and supply_vreg_shift reads 2.39, 3.17 and 1.91 mV (supply bench, schematic, cells of commit d00b6aa).
 
 ## 62 Pump trim on a coarse step at the low end of its DAC
 
