@@ -55,6 +55,7 @@ MAX_RUNS     = 3          # ngspice processes of the bench at once
 SETTLED_STEP = 10e-12     # long oscillator run; only ratios within it are read
 SETTLED_STOP = 1.2e-6
 SETTLED_TAIL = 200e-9     # last stretch of the long run, taken as settled
+SETTLED_BAND = 0.5e6 / 4e9  # largest change across it, the vco_settle band
 
 # ---------------------------------------------------------------- settling run's stop
 # After the phase step the filter zero's closed-loop pole leaves a tail of
@@ -208,6 +209,13 @@ def settled_shift(time, out, early, tail=SETTLED_TAIL):
     late = frequency(end - tail, end)
     change = frequency(end - tail / 2, end) / frequency(end - tail, end - tail / 2) - 1
     return late / frequency(*early), change
+
+
+def require_settled_oscillator(change, band=SETTLED_BAND):
+    """Raise unless the long run's frequency held within band across its tail, so the fit is taken after settling."""
+    if not abs(change) <= band:
+        raise spicerun.SimulationError(f"oscillator still moving by {change * 1e2:+.4f} % across the last "
+                                       f"{SETTLED_TAIL * 1e9:.0f} ns of its {SETTLED_STOP * 1e6:g} us run")
 
 
 def control_current(band, vlock):
@@ -501,6 +509,7 @@ def main():
     stages.mark("oscillator_settled", children_cpu())
     spicerun.emit("settled_shift_pct", (shift - 1) * 1e2)
     spicerun.emit("settled_creep_pct", abs(creep) * 1e2)
+    require_settled_oscillator(creep)
 
     band, curve, _ = calibration_band(bench_band, supply, curves, scale)
     vlock = vco.lock_voltage(curve)

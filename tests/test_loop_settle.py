@@ -297,3 +297,14 @@ def test_long_oscillator_deck_takes_its_values():
     text = loop.spicerun.set_params(deck, loop.oscillator_values(5, 0.9))
     assert ".param bit0=1" in text and ".param bit2=1" in text and ".param bit1=0" in text
     assert ".param lock_v=0.90000" in text and ".param stop=1.2e-06" in text
+
+
+@pytest.mark.parametrize("change", [1e-4, -1e-4])
+def test_settled_oscillator_within_band_passes_both_ways(change):
+    loop.require_settled_oscillator(change)
+
+
+@pytest.mark.parametrize("change", [2e-4, -2e-4, float("nan")])
+def test_oscillator_still_moving_fails(change):
+    with pytest.raises(loop.spicerun.SimulationError, match="still moving"):
+        loop.require_settled_oscillator(change)
