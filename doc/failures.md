@@ -283,3 +283,7 @@ One mismatch sample of the spur bench at ss stopped with an unpacking error (spu
 ## 70 Operating points of the stand-in decks fell back to true gmin stepping
 
 The CI run on commit bb149d6 stopped the model bench at tt and ss and the loop bench at ss, each on one operating point whose dynamic gmin stepping failed and whose true gmin stepping then converged: the stand-in supply deck at -40 C (model bench, tt) and the tap deck (model and loop benches, ss), both of which hold the bias block and the regulator. The same tap deck at ss, run by hand, converged by dynamic gmin stepping with XR3 back at l 3.6, and again with the bypass switch XMSS back at w 0.5, l 2, and fell back only with both changes in, so the fallback follows the solver's path rather than a fault of the circuit (tap deck by hand, ss, schematic, cells of commit bb149d6). The loop and pfdcp benches already accepted this fallback (note 21). The stand-in supply and tap decks now accept it too, count it and print the count, and an operating point that fails true gmin stepping as well still stops the run.
+
+## 71 vco bench past its time-out in CI
+
+The CI run on a clean clone of commit 6246bbc stopped the vco bench at ff after its 40 minutes of wall time, so every vco row had no value at ff. In the CI run on commit cba6aab the same bench took 1906 s of CPU at ff (cpu_s) and finished, but its settling run at a fixed 10 ps step (note 67) and its six stress runs had brought it from 475 to 670 s of CPU a corner to 1540 to 1910 s, and under CI's load of eight benches at once its wall time now crosses 40 minutes. The bench's time-out is now 60 minutes, as the supply and spur benches have. The CI run that follows this commit is the first to run with it.
