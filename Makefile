@@ -9,7 +9,7 @@ CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER   ?= tt
 
-.PHONY: all loop loop-behavioural loop-whole varactor-map test unit logic signoff pending bench-% hand-% clean
+.PHONY: all loop loop-behavioural loop-whole varactor-map test unit logic signoff pending crossings crossing-% bench-% hand-% clean
 
 all: test
 
@@ -105,6 +105,25 @@ signoff:
 pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
+
+# ---------------------------------------------------------------- crossings
+# The blocks' short benches at the four crossings of the specification's
+# ranges, outside CI, two benches at a time for each crossing and the
+# crossings side by side. Each crossing's table and values land in
+# build/crossings/NAME/spec and are recorded in doc/crossings.md.
+
+CROSSINGS        := slow_cold fast_hot_low slow_fast_rc fast_slow_rc
+CROSSING_BENCHES := vco div pfdcp regulator supply model
+
+crossings:
+	mkdir -p build/crossings
+	git rev-parse HEAD > build/crossings/commit
+	$(MAKE) -k -j 4 $(addprefix crossing-,$(CROSSINGS))
+
+crossing-%:
+	mkdir -p build/crossings
+	$(SIGNOFF) sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $* -j 2 \
+	    --out build/crossings/$* > build/crossings/$*.log 2>&1
 
 clean:
 	rm -rf build model/build
