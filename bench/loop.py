@@ -128,7 +128,7 @@ def run_deck(deck_name, name, logic, values):
     shutil.copyfile(logic, folder / logic.name)
     extra = [probe_top.write(folder / "pll_probed.spice")] if deck_name == "loop" else []
     return spicerun.plain(deck_name, name, values, stdcells=True, extra=extra,
-                          tolerated=[REVERSAL, spicerun.GMIN_FALLBACK])
+                          tolerated=[REVERSAL])
 
 
 def whole_loop(name, logic, band, vlock, tank_cm, stop, copy_from, ref_delay=0.0, copy_until=None):

@@ -178,9 +178,7 @@ def detector(pump_up, pump_down):
 # ---------------------------------------------------------------- taps
 
 def taps():
-    figures, log, folder, seconds = plain("model_vtap", "vtap", table_file="vtap.txt", tolerated=(spicerun.GMIN_FALLBACK,))
-    if fallbacks := spicerun.gmin_fallbacks(folder, "vtap"):
-        print(f"# vtap: {fallbacks} operating points by true gmin stepping")
+    figures, log, folder, seconds = plain("model_vtap", "vtap", table_file="vtap.txt")
     rows = table(log, "tap_")
     voltage, resistance = [], []
     for tap in range(8):

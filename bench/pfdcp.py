@@ -2,7 +2,6 @@
 # pfdcp.py        detector, pump, loop filter and tap string bench
 # ============================================================================
 
-import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -165,11 +164,9 @@ def nearest_tap(volts):
 
 def pump_curve(code):
     name = f"pump{code}"
-    _, folder, seconds = spicerun.plain("pfdcp_pump", name, {"code": code, "iref": f"{IREF_UA}u"},
-                                        tolerated=(spicerun.GMIN_FALLBACK,))
+    _, folder, seconds = spicerun.plain("pfdcp_pump", name, {"code": code, "iref": f"{IREF_UA}u"})
     volts, vectors = read_sweep(folder / "pump.txt", ["up_ua", "dn_ua"])
-    fallbacks = spicerun.gmin_fallbacks(folder, name)
-    return (volts, vectors["up_ua"], vectors["dn_ua"]), fallbacks, seconds
+    return (volts, vectors["up_ua"], vectors["dn_ua"]), seconds
 
 
 def loop_run(name, offset_ps, stop=False):
@@ -259,10 +256,6 @@ def main():
 
     # pump currents
     curves = {code: results[f"pump{code}"][0] for code in CODES.values()}
-    for code in CODES.values():
-        fallbacks = results[f"pump{code}"][1]
-        if fallbacks:
-            print(f"# pump code {code}: {fallbacks} sweep points fell back to true gmin stepping")
     worst, worst_code, worst_volts, each = worst_mismatch(curves)
     for code in CODES.values():
         volts, up, dn = curves[code]

@@ -22,15 +22,25 @@ set ngbehavior=hsa
 NUMBER = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_.]*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?[a-zA-Z]*)(?:\s|$)")
 
 
-# An operating point may fall back from dynamic to true gmin stepping, which
-# still converges; a failure of the whole operating point still stops the
-# run. Benches that allow it count the fallbacks and print them.
-GMIN_FALLBACK = r"^Warning: Dynamic gmin stepping failed$"
+# An operating point may fall back from Newton to gmin stepping, source
+# stepping and last to ngspice's transient operating point, and still
+# converge. A failed method is excused when a later method of the same log
+# reports success; the run prints how many were, and an operating point that
+# no method reaches still stops it.
+OP_STEP_FAILED = re.compile(r"^Warning: (?:Dynamic gmin|True gmin|gmin|source) stepping failed$", re.IGNORECASE)
+OP_RECOVERED = re.compile(r"^Note: (?:.*stepping completed|Transient op finished successfully)$", re.IGNORECASE)
 
 
-def gmin_fallbacks(folder, name):
-    """How many operating points of a run fell back to true gmin stepping."""
-    return len(re.findall(GMIN_FALLBACK, (folder / f"{name}.log").read_text(errors="replace"), re.MULTILINE))
+def recovered_op_steps(lines):
+    """Indices of the failed stepping methods that a later method of the log recovered."""
+    excused, pending = [], []
+    for index, line in enumerate(lines):
+        if OP_STEP_FAILED.match(line.strip()):
+            pending.append(index)
+        elif OP_RECOVERED.match(line.strip()):
+            excused += pending
+            pending = []
+    return excused
 
 
 class SimulationError(RuntimeError):
@@ -186,13 +196,19 @@ def run(name, text, tolerated=()):
     process.returncode = os.waitstatus_to_exitcode(status)
     log.write_text(output)
     seconds = usage.ru_utime
-    problems = [line for line in output.splitlines()
+    lines = output.splitlines()
+    recovered = set(recovered_op_steps(lines))
+    problems = [line for index, line in enumerate(lines)
                 if re.search(r"\berror\b|failed|not available|no such vector|singular|timestep too small",
                              line, re.IGNORECASE)
+                and index not in recovered
                 and not any(re.search(pattern, line) for pattern in tolerated)]
     if process.returncode != 0 or problems:
         raise SimulationError(f"{name}: ngspice failed ({process.returncode}): "
                               + "; ".join(problems[:3]) + f"; see {log}")
+    if recovered:
+        print(f"# {name}: {len(recovered)} failed stepping methods before the operating point converged")
+        sys.stdout.flush()
     return figures(output), folder, seconds
 
 

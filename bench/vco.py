@@ -199,9 +199,7 @@ def plateau_cycles(rows):
 def standin_supply(extra=(), suffix=""):
     """Stand-in source values at the operating point of the bias and regulator blocks."""
     name = "supply" + suffix
-    figs, folder, seconds = spicerun.plain("vco_supply", name, extra=extra, tolerated=(spicerun.GMIN_FALLBACK,))
-    if fallbacks := spicerun.gmin_fallbacks(folder, name):
-        print(f"# {name}: {fallbacks} operating points by true gmin stepping")
+    figs, folder, seconds = spicerun.plain("vco_supply", name, extra=extra)
     return {"vreg_v": f"{figs['vreg_dc']:.5f}", "iref_a": f"{figs['iref_vco']:.5g}"}, seconds
 
 

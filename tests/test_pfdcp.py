@@ -2,7 +2,6 @@
 # test_pfdcp.py        checks of the pump and detector measurements
 # ============================================================================
 
-import re
 import sys
 import threading
 from pathlib import Path
@@ -200,29 +199,25 @@ def test_run_all_fails_when_one_run_fails(monkeypatch):
         pfdcp.run_all(4)
 
 
-def fake_pump_run(monkeypatch, tmp_path, text, log):
-    def plain(deck, name, values, tolerated=()):
+def fake_pump_run(monkeypatch, tmp_path, text):
+    def plain(deck, name, values):
         assert deck == "pfdcp_pump" and values["code"] == 31
-        assert any(re.search(pattern, "Warning: Dynamic gmin stepping failed") for pattern in tolerated)
         (tmp_path / "pump.txt").write_text(text)
-        (tmp_path / f"{name}.log").write_text(log)
         return {}, tmp_path, 2.0
     monkeypatch.setattr(pfdcp.spicerun, "plain", plain)
 
 
-def test_pump_curve_reads_currents_and_counts_fallbacks(monkeypatch, tmp_path):
+def test_pump_curve_reads_currents(monkeypatch, tmp_path):
     text = "v-sweep up_ua dn_ua\n0.45 508.0 509.0\n0.9 509.0 509.5\n1.35 507.0 510.0\n"
-    log = ("Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\n"
-           "Note: True gmin stepping completed\nNote: Dynamic gmin stepping completed\n")
-    fake_pump_run(monkeypatch, tmp_path, text, log)
-    (volts, up, dn), fallbacks, seconds = pfdcp.pump_curve(31)
+    fake_pump_run(monkeypatch, tmp_path, text)
+    (volts, up, dn), seconds = pfdcp.pump_curve(31)
     assert list(volts) == [0.45, 0.9, 1.35]
     assert (up[2], dn[2]) == (507.0, 510.0)
-    assert (fallbacks, seconds) == (1, 2.0)
+    assert seconds == 2.0
 
 
 def test_pump_curve_refuses_a_swapped_column(monkeypatch, tmp_path):
-    fake_pump_run(monkeypatch, tmp_path, "v-sweep up_ua high_dn_ua\n0.45 508 509\n0.9 509 509\n", "")
+    fake_pump_run(monkeypatch, tmp_path, "v-sweep up_ua high_dn_ua\n0.45 508 509\n0.9 509 509\n")
     with pytest.raises(pfdcp.MeasureError):
         pfdcp.pump_curve(31)
 

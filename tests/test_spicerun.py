@@ -57,7 +57,7 @@ def test_runs_give_way_unless_named_for_priority(monkeypatch):
     assert spicerun.BACKGROUND_NICE > 0
 
 
-# ---------------------------------------------------------------- gmin fallbacks
+# ---------------------------------------------------------------- operating-point fallbacks
 
 LOG = """Note: Starting dynamic gmin stepping
 Warning: Dynamic gmin stepping failed
@@ -71,17 +71,55 @@ Note: Starting true gmin stepping
 Warning: True gmin stepping failed
 """
 
+# the stress deck's operating point at ss, -40 C and 1.71 V
+RECOVERED = """Note: Starting dynamic gmin stepping
+Warning: Dynamic gmin stepping failed
+Note: Starting true gmin stepping
+Warning: True gmin stepping failed
+Note: Starting source stepping
+Warning: source stepping failed
+Note: Transient op started
+Note: Transient op finished successfully
+swing = 1.25
+"""
 
-def test_gmin_fallbacks_counted(tmp_path):
-    (tmp_path / "vtap.log").write_text(LOG)
-    assert spicerun.gmin_fallbacks(tmp_path, "vtap") == 2
+UNRECOVERED = RECOVERED.replace("Note: Transient op finished successfully", "Warning: Transient op failed")
 
 
-def test_gmin_fallback_tolerated_but_not_a_true_gmin_failure():
-    tolerated = [line for line in LOG.splitlines() if re.search(spicerun.GMIN_FALLBACK, line)]
-    assert tolerated == ["Warning: Dynamic gmin stepping failed"] * 2
+def test_failed_methods_excused_only_by_a_later_success():
+    assert spicerun.recovered_op_steps(LOG.splitlines()) == [1]
+    assert spicerun.recovered_op_steps(RECOVERED.splitlines()) == [1, 3, 5]
+    assert spicerun.recovered_op_steps(UNRECOVERED.splitlines()) == []
+    assert spicerun.recovered_op_steps([]) == []
 
 
-def test_gmin_fallbacks_of_a_missing_log_fail(tmp_path):
-    with pytest.raises(FileNotFoundError):
-        spicerun.gmin_fallbacks(tmp_path, "vtap")
+@pytest.fixture
+def fake_ngspice(tmp_path, monkeypatch):
+    """run() on a stand-in ngspice that prints a given log."""
+    for key, value in {"SIGNOFF_HEADER": "h.spice", "SIGNOFF_NETLIST": "c.spice", "SIGNOFF_DIR": str(tmp_path),
+                       "SIGNOFF_VDD": "1.71", "SIGNOFF_TEMP": "-40"}.items():
+        monkeypatch.setenv(key, value)
+
+    def use(text):
+        (tmp_path / "printed.log").write_text(text)
+        monkeypatch.setattr(spicerun, "command", lambda name, deck: ["cat", str(tmp_path / "printed.log")])
+    return use
+
+
+def test_recovered_operating_point_runs_and_is_counted(fake_ngspice, capsys):
+    fake_ngspice(RECOVERED)
+    figures, _, _ = spicerun.run("stress", "* deck\n")
+    assert figures == {"swing": 1.25}
+    assert "stress: 3 failed stepping methods" in capsys.readouterr().out
+
+
+def test_operating_point_that_no_method_reaches_fails(fake_ngspice):
+    fake_ngspice(UNRECOVERED)
+    with pytest.raises(spicerun.SimulationError, match="source stepping failed"):
+        spicerun.run("stress", "* deck\n")
+
+
+def test_failure_after_the_last_success_fails(fake_ngspice):
+    fake_ngspice(LOG)
+    with pytest.raises(spicerun.SimulationError, match="True gmin stepping failed"):
+        spicerun.run("vtap", "* deck\n")
