@@ -110,7 +110,8 @@ pending:
 # The blocks' short benches at the four crossings of the specification's
 # ranges, outside CI, two benches at a time for each crossing and the
 # crossings side by side. Each crossing's table and values land in
-# build/crossings/NAME/spec and are recorded in doc/crossings.md.
+# build/crossings/NAME/spec, and build/crossings/figures.md gathers the
+# rows of all four for doc/crossings.md.
 
 CROSSINGS        := slow_cold fast_hot_low slow_fast_rc fast_slow_rc
 CROSSING_BENCHES := vco div pfdcp regulator supply model
@@ -118,7 +119,8 @@ CROSSING_BENCHES := vco div pfdcp regulator supply model
 crossings:
 	mkdir -p build/crossings
 	git rev-parse HEAD > build/crossings/commit
-	$(MAKE) -k -j 4 $(addprefix crossing-,$(CROSSINGS))
+	status=0; $(MAKE) -k -j 4 $(addprefix crossing-,$(CROSSINGS)) || status=$$?; \
+	$(PYTHON) crossings/table.py build/crossings $(CROSSINGS) > build/crossings/figures.md && exit $$status
 
 crossing-%:
 	mkdir -p build/crossings
