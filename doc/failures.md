@@ -287,3 +287,7 @@ The CI run on commit bb149d6 stopped the model bench at tt and ss and the loop b
 ## 71 vco bench past its time-out in CI
 
 The CI run on a clean clone of commit 6246bbc stopped the vco bench at ff after its 40 minutes of wall time, so every vco row had no value at ff. In the CI run on commit cba6aab the same bench took 1906 s of CPU at ff (cpu_s) and finished, but its settling run at a fixed 10 ps step (note 67) and its six stress runs had brought it from 475 to 670 s of CPU a corner to 1540 to 1910 s, and under CI's load of eight benches at once its wall time now crosses 40 minutes. The bench's time-out is now 60 minutes, as the supply and spur benches have. The CI run that follows this commit is the first to run with it.
+
+## 72 Operating points at slow and cold reached only by ngspice's last method
+
+At the crossing slow_cold (ss, 1.71 V, -40 C, res and cap high) the vco bench stopped on its stress run in band 0 at ctrl 1.45 V, and the model bench on its divider deck (make crossings on commit f7485a8, schematic). In both logs every stepping method failed in turn, dynamic and true gmin stepping and source stepping in the stress deck, source stepping alone in the divider deck, which turns gmin stepping off, and ngspice's transient operating point then converged. The operating point that it reached was the expected one (in the stress run vref 0.770 V, vreg 1.431 V, good high and the start-up node kick at 0.02 V), and both transients ran to their end. The runs had refused every failed method, because only a few decks accepted the fallback from dynamic to true gmin stepping (note 70). A failed method is now excused in every run when a later method of the same log reports success, the run prints how many failed, and an operating point that no method reaches still stops the run. Unit tests hold the slow_cold chain, a chain whose transient operating point fails and a failure after the last success. The crossing runs (make crossings) would have caught the case, and the tests now hold it.
