@@ -35,12 +35,12 @@ XMAD ea enb vss   vss sky130_fd_pr__nfet_01v8     w=0.5 l=0.15 nf=1 ad=0.145 as=
 
 * The output node of the regulator integrates (current load), so ea gets
 * a zero to leave one integrator at the 3 to 5 MHz crossover. The zero sits
-* near 4 MHz (11 kohm, 3.9 pF). At 1 MHz it left a closed-loop pole near
+* near 3 MHz (11 kohm, 4.6 pF). At 1 MHz it left a closed-loop pole near
 * 160 ns, which held vreg off its final value for about a microsecond
 * after a load change or the end of the soft start. XRZ scales inversely
 * with the driver's transconductance to hold the crossover.
 XRZ ea ez vss sky130_fd_pr__res_high_po w=0.35 l=10.4
-XCZ ez vss sky130_fd_pr__cap_mim_m3_1 w=44 l=44
+XCZ ez vss sky130_fd_pr__cap_mim_m3_1 w=48 l=48
 
 * ---------------------------------------------------------------- pass device
 * The pass device mirrors XMD (50:1) and XMD hangs from vdd, so the pass
