@@ -39,16 +39,19 @@ XMAD ea enb vss   vss sky130_fd_pr__nfet_01v8     w=0.5 l=0.15 nf=1 ad=0.145 as=
 * 160 ns, which held vreg off its final value for about a microsecond
 * after a load change or the end of the soft start. XRZ scales inversely
 * with the driver's transconductance to hold the crossover.
-XRZ ea ez vss sky130_fd_pr__res_high_po w=0.35 l=10.4
+XRZ ea ez vss sky130_fd_pr__res_high_po w=0.35 l=10.6
 XCZ ez vss sky130_fd_pr__cap_mim_m3_1 w=48 l=48
 
 * ---------------------------------------------------------------- pass device
 * The pass device mirrors XMD (50:1) and XMD hangs from vdd, so the pass
 * gate follows vdd steps without help from the loop.
 XM3 pg ea s3  vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
-* About 1.4 kohm of degeneration, set by headroom. At ss, 1.71 V and -40 C
+* About 1.3 kohm of degeneration, set by headroom. At ss, 1.71 V and -40 C
 * the pass gate sits at 0.39 V, and twice this left XM3 in triode there.
-XR3 s3 vss vss sky130_fd_pr__res_high_po w=0.69 l=1.6
+* Two narrow legs rather than one w 0.69: with the wider leg the operating
+* point fell back to true gmin stepping at -40 C.
+XR3A s3 vss vss sky130_fd_pr__res_high_po w=0.35 l=1.7
+XR3B s3 vss vss sky130_fd_pr__res_high_po w=0.35 l=1.7
 XMD pg pg vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.5 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
 
 * L 0.5 for ro (about 1.7 kohm at 3.5 mA), Vds sat 0.22 V at ss
