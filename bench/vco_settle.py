@@ -17,6 +17,10 @@ BAND_HZ       = 0.5e6
 WINDOW_CYCLES = 20
 FINAL_CYCLES  = 800
 STEP_V        = 0.05
+STOP_S        = 3.1e-6
+STEP_AFTER_S  = 0.6e-6
+AFTER_STEP_S  = 0.3e-6
+RERUN_AFTER_S = 0.6e-6
 
 COLUMNS = ["v(outp)", "v(outn)", "v(good)", "v(vctrl)"]
 
@@ -77,18 +81,47 @@ def worst(settling):
 
 # ---------------------------------------------------------------- run
 
+def longer_stop(good, step, end):
+    """None when the run holds AFTER_STEP_S after its ctrl step, else a stop RERUN_AFTER_S past the step, to 0.1 us.
+
+    The ctrl step follows good by STEP_AFTER_S, and good rises later at slow
+    and cold points (2.46 us at ss, -40 C and 1.71 V against a 3.1 us stop),
+    so a run can end before the step has settled.
+    """
+    if len(good) != 1:
+        raise spicerun.SimulationError(f"good rose {len(good)} times before {end:.4g} s")
+    if len(step) == 1 and end - step[0] >= AFTER_STEP_S:
+        return None
+    if len(step) > 1:
+        raise spicerun.SimulationError(f"ctrl stepped {len(step)} times")
+    return np.ceil((good[0] + STEP_AFTER_S + RERUN_AFTER_S) / 0.1e-6 - 1e-6) * 0.1e-6
+
+
 def settle_run(code, lock_v):
-    """Settling after good and after the ctrl step of the vco_settle deck, in s, the final frequencies and CPU time."""
-    values = {"lock_v": f"{lock_v:.4f}", "step_v": f"{STEP_V:g}",
+    """Settling after good and after the ctrl step of the vco_settle deck, in s, the final frequencies and CPU time.
+
+    A run whose ctrl step came too near its end is run once more with the
+    stop that longer_stop gives.
+    """
+    values = {"lock_v": f"{lock_v:.4f}", "step_v": f"{STEP_V:g}", "step_after": f"{STEP_AFTER_S * 1e6:g}",
               **{f"bit{bit}": code >> bit & 1 for bit in range(4)}}
-    figs, folder, seconds = spicerun.plain("vco_settle", "settle", values, stdcells=True)
-    waves = measure.read_wrdata(folder / "settle.txt", COLUMNS, min_rows=1000)
-    time = waves["time"]
-    edges = measure.crossings(time, waves["v(outp)"] - waves["v(outn)"], 0.0)
-    good = measure.crossings(time, waves["v(good)"], spicerun.corner()["vdd"] / 2)
-    step = measure.crossings(waves["time"], waves["v(vctrl)"], lock_v + STEP_V / 2)
-    if len(good) != 1 or len(step) != 1:
-        raise spicerun.SimulationError(f"good rose {len(good)} times and ctrl stepped {len(step)} times")
+    cpu = 0.0
+    stop = STOP_S
+    for attempt in range(2):
+        figs, folder, seconds = spicerun.plain("vco_settle", "settle", {**values, "stop": f"{stop * 1e6:.4g}u"},
+                                               stdcells=True)
+        cpu += seconds
+        waves = measure.read_wrdata(folder / "settle.txt", COLUMNS, min_rows=1000)
+        time = waves["time"]
+        edges = measure.crossings(time, waves["v(outp)"] - waves["v(outn)"], 0.0)
+        good = measure.crossings(time, waves["v(good)"], spicerun.corner()["vdd"] / 2)
+        step = measure.crossings(time, waves["v(vctrl)"], lock_v + STEP_V / 2)
+        stop = longer_stop(good, step, time[-1])
+        if stop is None:
+            break
+        if attempt:
+            raise spicerun.SimulationError(f"ctrl step still within {AFTER_STEP_S:.2g} s of the end after a rerun")
+        print(f"# settle: good at {good[0] * 1e6:.3f} us, run again to {stop * 1e6:.2f} us")
     after_good, before = settling_time(edges, good[0], step[0])
     after_step, after = settling_time(edges, step[0], time[-1])
-    return {"good": after_good, "step": after_step}, before, after, seconds
+    return {"good": after_good, "step": after_step}, before, after, cpu

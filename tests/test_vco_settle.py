@@ -95,3 +95,23 @@ def test_worst_of_a_missing_time_fails():
         vco_settle.worst({"good": 120e-9, "step": None})
     with pytest.raises(spicerun.SimulationError):
         vco_settle.worst({})
+
+
+# ---------------------------------------------------------------- stop after the ctrl step
+
+def test_run_with_room_after_the_step_needs_no_rerun():
+    assert vco_settle.longer_stop([2.18e-6], [2.78e-6], 3.1e-6) is None
+    assert vco_settle.longer_stop([1.63e-6], [2.23e-6], 3.1e-6) is None
+
+
+def test_late_good_gives_a_stop_past_the_step():
+    # slow_cold: good at 2.465 us, the step at 3.065 us, the run ending at 3.1 us
+    assert vco_settle.longer_stop([2.465e-6], [3.065e-6], 3.1e-6) == pytest.approx(3.7e-6)
+    assert vco_settle.longer_stop([2.9e-6], [], 3.1e-6) == pytest.approx(4.1e-6)
+
+
+def test_no_good_or_two_steps_fail():
+    with pytest.raises(spicerun.SimulationError, match="good rose 0 times"):
+        vco_settle.longer_stop([], [], 3.1e-6)
+    with pytest.raises(spicerun.SimulationError, match="stepped 2 times"):
+        vco_settle.longer_stop([1.6e-6], [2.2e-6, 2.9e-6], 3.1e-6)
