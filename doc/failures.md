@@ -295,3 +295,7 @@ At the crossing slow_cold (ss, 1.71 V, -40 C, res and cap high) the vco bench st
 ## 73 Regulator driver out of headroom at ss and -40 C
 
 At the slow_cold crossing (ss, 1.71 V, -40 C, res and cap high) the regulator bench read a step peak of 17.47 mV at 4.5 mA against 10 mV, with 4.78 mV at 3.0 mA (regulator bench, slow_cold, schematic, commit f7485a8). The pass device's threshold is 1.12 V there against 0.88 V at ss and 105 C, so the pass gate sits at 0.39 V, while XR3 drops 0.30 V under the driver XM3. XM3 was left with 0.09 V across it against a saturation voltage of 0.15 V (operating point by hand, slow_cold, 4.5 mA, schematic). In triode XM3 no longer holds its current as the supply steps, so the pass gate followed the 50 mV step by only 46.7 mV and the pass device passed 0.22 mA of extra current into the output until the loop caught up. Halving XR3 once more leaves XM3 with 0.25 V across it against 0.13 V at the same point. This also raises the driver's transconductance, by an estimated 1.6 times from the operating points, so the zero resistor XRZ is scaled down by the same ratio, and XCZ raised to 48 um square, which moves the zero from about 4 to about 3 MHz. The lower zero damps the loop better, and vreg now settles within 0.5 mV of its final value 228 and 172 ns after good at tt with 3.0 and 4.5 mA, against 284 and 216 ns before (step deck by hand at tt, schematic, current-sink load). XR3 is two w 0.35 legs in parallel, since a single w 0.69 leg and several nearby lengths of XR3 and XRZ made the operating point fall back to true gmin stepping at -40 C (regulator_dc deck by hand at tt and slow_cold, schematic), which the regulator bench counted as a failure before note 72. The quiescent current is unchanged (99.7 and 132.2 uA at tt). The regulator bench now reads step peaks of 3.82 and 4.58 mV at tt, 4.85 and 7.04 mV at ss, 3.54 and 3.99 mV at ff, 4.70 and 6.60 mV at slow_cold, 4.92 and 7.19 mV at fast_hot_low and 3.61 and 4.15 mV at fast_slow_rc, at 3.0 and 4.5 mA (regulator bench, schematic, commit a261148). At slow_fast_rc it still reads 17.48 and 26.88 mV with vreg at 1.546 V, because vref reads 0.832 V there and the pass device has no headroom left. The new row regulator_step_4ma5_cold runs the regulator bench at -40 C at every corner, so ss holds the slow_cold case, and it would have caught this.
+
+## 74 Oscillator settling run ended before its ctrl step settled at slow and cold
+
+At slow_cold the vco bench stopped on its settling run with the frequency still moving by 0.126 MHz over the last 800 cycles (vco bench, slow_cold, schematic, commit 30b1c0d with the transient operating point of note 72 accepted). good rose at 2.465 us there, against 1.63 us at tt and 2.18 us at ss in the CI run on commit cba6aab, and the ctrl step follows good by 0.6 us, so it came at 3.065 us, 35 ns before the deck's fixed stop at 3.1 us. The run had measured the step itself rather than the settling after it. The settling script now runs the deck once more when its ctrl step comes within 0.3 us of the end, with a stop 0.6 us past the step, rounded up to 0.1 us (3.7 us at slow_cold), and fails when the rerun still ends too early. The standard corners keep their single run. The crossing runs caught the case, and unit tests hold the slow_cold timing and the failures.
