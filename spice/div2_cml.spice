@@ -21,8 +21,8 @@ XMB   nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.25 nf=3 ad=1.16 as=1.1
 * ---------------------------------------------------------------- master latch, tracks while inp is high
 * XRM2 is made 1 % longer than XRM1 on purpose. A perfectly symmetric divider
 * stays at its balanced operating point in simulation and never starts.
-XRM1  vdd  outq  vss  sky130_fd_pr__res_high_po w=2.85 l=4.0   $ 600 ohm, 0.5 V swing
-XRM2  vdd  outqb vss  sky130_fd_pr__res_high_po w=2.85 l=4.05  $ 1 % long, see below
+XRM1  vdd  outq  vss  sky130_fd_pr__res_high_po w=2.85 l=5.0   $ 710 ohm, 0.6 V swing at tt
+XRM2  vdd  outqb vss  sky130_fd_pr__res_high_po w=2.85 l=5.05  $ 1 % long, see below
 XMT1  tailm nbias vss vss sky130_fd_pr__nfet_01v8 w=54 l=0.25 nf=27 ad=8.12 as=8.12 pd=64.12 ps=64.12   $ 9x mirror, 0.85 mA
 XMC1  trackm clkp tailm vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=6 ad=1.74 as=2.32 pd=13.74 ps=18.32
 XMC2  holdm  clkn tailm vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=6 ad=1.74 as=2.32 pd=13.74 ps=18.32
@@ -32,8 +32,8 @@ XML1  outqb outq  holdm  vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=4 ad=1.16
 XML2  outq  outqb holdm  vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
 
 * ---------------------------------------------------------------- slave latch, tracks while inn is high
-XRS1  vdd  outi  vss  sky130_fd_pr__res_high_po w=2.85 l=4.0
-XRS2  vdd  outib vss  sky130_fd_pr__res_high_po w=2.85 l=4.0
+XRS1  vdd  outi  vss  sky130_fd_pr__res_high_po w=2.85 l=5.0
+XRS2  vdd  outib vss  sky130_fd_pr__res_high_po w=2.85 l=5.0
 XMT2  tails nbias vss vss sky130_fd_pr__nfet_01v8 w=54 l=0.25 nf=27 ad=8.12 as=8.12 pd=64.12 ps=64.12
 XMC3  tracks clkn tails vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=6 ad=1.74 as=2.32 pd=13.74 ps=18.32
 XMC4  holds  clkp tails vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=6 ad=1.74 as=2.32 pd=13.74 ps=18.32
