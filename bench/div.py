@@ -29,6 +29,11 @@ REF_EDGE_PS     = 80
 PHASE_CYCLES    = 3         # reference cycles of the run that finds fb's phase
 LOCK_START      = 2         # reference cycles before the lock checks
 LOCK_CLK_CYCLES = 2
+MARGIN_LOW      = 0.25      # clock amplitude search, fraction of the first stage's swing
+MARGIN_HIGH     = 2.0
+MARGIN_STEPS    = 5
+STAGE_SETTLE    = 4         # output cycles of the second stage before its check
+STAGE_CHECK     = 4
 
 # Every stage holds its period within 0.75 output cycles of the start, and
 # fb's phase, the clearance and the lag repeat to within 1 ps from the
@@ -102,6 +107,48 @@ def range_end(divides_at, inside, outside, steps=BISECT_STEPS):
     return inside, False
 
 
+def stage_swing(waves, start):
+    """Peak amplitude on each side of the first stage's output, and its common mode."""
+    time = column(waves, "time")
+    keep = time >= start
+    plus = column(waves, "v(d2)")[keep]
+    minus = column(waves, "v(d2b)")[keep]
+    if len(plus) < 2:
+        raise MeasureError("no first-stage output in the checked window")
+    difference = plus - minus
+    return (difference.max() - difference.min()) / 4, float(np.mean(plus + minus) / 2)
+
+
+def stage_divides(waves, clock, start, vdd):
+    """True when the converter after the second stage toggles at half its clock."""
+    time = column(waves, "time")
+    out = column(waves, "v(d4c)")[time >= start]
+    if not periods_ok(time, column(waves, "v(d4c)"), 2 / clock, start, 0.05, vdd / 2):
+        return False
+    return bool(out.min() < 0.2 * vdd and out.max() > 0.8 * vdd)
+
+
+def clock_margin(divides_at, low=MARGIN_LOW, high=MARGIN_HIGH, steps=MARGIN_STEPS):
+    """Swing the first stage gives over the least that the second stage needs.
+
+    divides_at takes the clock amplitude as a fraction of the first stage's
+    swing. Returns the margin and whether it is only a bound, which it is
+    when the stage divides at low (margin at least 1/low) or fails at high
+    (margin below 1/high).
+    """
+    if divides_at(low):
+        return 1 / low, True
+    if not divides_at(high):
+        return 1 / high, True
+    for _ in range(steps):
+        middle = round(float(np.sqrt(low * high)), 4)
+        if divides_at(middle):
+            high = middle
+        else:
+            low = middle
+    return 1 / high, False
+
+
 # ---------------------------------------------------------------- lock timing
 
 def fb_delay(waves, period, edge, half):
@@ -163,8 +210,11 @@ class Bench:
         tails = [key for key in waves if key.startswith("@m.x1.xmt")]
         if len(tails) != 2:
             raise MeasureError(f"{name}: {len(tails)} tail currents in the waves, 2 expected")
+        swing, common = stage_swing(waves, start)
         result = {
             "ok": divides(waves, freq, start, self.vdd),
+            "swing": swing,
+            "common": common,
             "supply_ma": -1e3 * average(time, column(waves, "i(vdd)"), start),
             "tail_ua": 1e6 * sum(average(time, waves[key], start) for key in tails),
         }
@@ -174,6 +224,17 @@ class Bench:
 
     def divides_at(self, ghz):
         return self.chain_run(ghz)["ok"]
+
+    def stage_run(self, ghz, amplitude, common):
+        clock = ghz * 1e9 / 2
+        stop = (STAGE_SETTLE + STAGE_CHECK) * 2 / clock
+        name = f"stage_{ghz * 1000:.0f}mhz_{amplitude * 1000:.0f}mv"
+        values = {"freq": f"{clock:.6g}", "amp": f"{amplitude:.4g}", "stage_cm": f"{common:.4g}",
+                  "vcm_v": VCM, "stop": f"{stop:.4g}", "tmax": f"{1 / (STEPS_A_CYCLE * clock):.4g}"}
+        _, folder, seconds = spicerun.plain("div_stage", name, values)
+        self.cpu += seconds
+        waves = measure.read_wrdata(folder / "waves.txt")
+        return stage_divides(waves, clock, STAGE_SETTLE * 2 / clock, self.vdd)
 
     def lock_run(self, name, delay, cycles):
         period = 1e-6 / REF_MHZ
@@ -192,6 +253,11 @@ def main():
     review = bench.chain_run(REVIEW_GHZ)
     spicerun.emit("cml_tail_ua", review["tail_ua"])
     spicerun.emit("div_ma", review["supply_ma"])
+    spicerun.emit("cml_swing_mv", 1e3 * review["swing"])
+    margin, margin_bound = clock_margin(
+        lambda fraction: bench.stage_run(REVIEW_GHZ, fraction * review["swing"], review["common"]))
+    spicerun.emit("cml_clock_margin", margin)
+    spicerun.emit("cml_clock_margin_bound", int(margin_bound))
     if not review["ok"]:
         raise MeasureError(f"the chain does not divide at {REVIEW_GHZ} GHz")
     fmin, fmin_bound = range_end(bench.divides_at, REVIEW_GHZ, RANGE_LOW_GHZ)

@@ -43,7 +43,7 @@ CFBQ  fbq  0    10f
 .control
 set wr_singlescale
 set wr_vecnames
-save v(d4c) v(d8) v(d16) v(fb) i(vdd) @m.x1.xmt1.msky130_fd_pr__nfet_01v8[id] @m.x1.xmt2.msky130_fd_pr__nfet_01v8[id]
+save v(d2) v(d2b) v(d4c) v(d8) v(d16) v(fb) i(vdd) @m.x1.xmt1.msky130_fd_pr__nfet_01v8[id] @m.x1.xmt2.msky130_fd_pr__nfet_01v8[id]
 run
-wrdata waves.txt v(d4c) v(d8) v(d16) v(fb) i(vdd) @m.x1.xmt1.msky130_fd_pr__nfet_01v8[id] @m.x1.xmt2.msky130_fd_pr__nfet_01v8[id]
+wrdata waves.txt v(d2) v(d2b) v(d4c) v(d8) v(d16) v(fb) i(vdd) @m.x1.xmt1.msky130_fd_pr__nfet_01v8[id] @m.x1.xmt2.msky130_fd_pr__nfet_01v8[id]
 .endc

@@ -144,3 +144,83 @@ def test_fb_delay_wraps_into_one_period():
     waves = lock_waves(2e-9)
     delay = div.fb_delay(waves, 8e-9, 80e-12, HALF)
     assert delay == pytest.approx(1.002e-9 - 40e-12, abs=2e-12)
+
+
+# ---------------------------------------------------------------- first-stage swing and clock margin
+
+def swing_waves(plus_peak, minus_peak, common=1.45, freq=2e9, periods=6):
+    time = np.arange(0, periods / freq, STEP)
+    phase = 2 * np.pi * freq * time
+    return {"time": time, "v(d2)": common + plus_peak * np.sin(phase),
+            "v(d2b)": common - minus_peak * np.sin(phase)}
+
+
+def test_stage_swing_known_sine():
+    swing, common = div.stage_swing(swing_waves(0.3, 0.3), 1e-9)
+    assert swing == pytest.approx(0.3, rel=1e-3)
+    assert common == pytest.approx(1.45, abs=1e-3)
+
+
+def test_stage_swing_averages_unequal_sides_in_either_order():
+    assert div.stage_swing(swing_waves(0.2, 0.4), 1e-9)[0] == pytest.approx(0.3, rel=1e-3)
+    assert div.stage_swing(swing_waves(0.4, 0.2), 1e-9)[0] == pytest.approx(0.3, rel=1e-3)
+
+
+def test_stage_swing_needs_both_outputs_and_samples():
+    waves = swing_waves(0.3, 0.3)
+    del waves["v(d2b)"]
+    with pytest.raises(div.MeasureError):
+        div.stage_swing(waves, 1e-9)
+    with pytest.raises(div.MeasureError):
+        div.stage_swing(swing_waves(0.3, 0.3), 1e-6)
+
+
+def stage_waves(clock, ratio, low=0.0, high=VDD, cycles=12):
+    time = np.arange(0, cycles / clock, STEP)
+    wave = square(time, ratio / clock)
+    return {"time": time, "v(d4c)": low + (high - low) * wave / VDD}
+
+
+def test_stage_divides_by_two_only():
+    clock = 2e9
+    start = 4 / clock
+    assert div.stage_divides(stage_waves(clock, 2), clock, start, VDD)
+    assert not div.stage_divides(stage_waves(clock, 1), clock, start, VDD)
+    assert not div.stage_divides(stage_waves(clock, 4), clock, start, VDD)
+
+
+def test_stage_divides_needs_full_swing_and_its_node():
+    clock = 2e9
+    assert not div.stage_divides(stage_waves(clock, 2, low=0.6, high=1.2), clock, 2e-9, VDD)
+    with pytest.raises(div.MeasureError):
+        div.stage_divides({"time": np.arange(0, 6e-9, STEP)}, clock, 2e-9, VDD)
+
+
+def threshold(needed, asked):
+    def divides_at(fraction):
+        asked.append(fraction)
+        return fraction >= needed
+    return divides_at
+
+
+def test_clock_margin_finds_known_threshold():
+    asked = []
+    margin, bound = div.clock_margin(threshold(0.5, asked))
+    assert not bound
+    assert margin == pytest.approx(2.0, rel=0.07)
+    assert margin <= 2.0
+    assert asked[:2] == [0.25, 2.0]
+    assert len(asked) == 2 + div.MARGIN_STEPS
+
+
+def test_clock_margin_orders_two_designs():
+    weak, _ = div.clock_margin(threshold(0.9, []))
+    strong, _ = div.clock_margin(threshold(0.45, []))
+    assert weak == pytest.approx(1 / 0.9, rel=0.07)
+    assert strong == pytest.approx(1 / 0.45, rel=0.07)
+    assert strong > 1.8 * weak
+
+
+def test_clock_margin_bounds():
+    assert div.clock_margin(threshold(0.1, [])) == (4.0, True)
+    assert div.clock_margin(threshold(3.0, [])) == (0.5, True)
