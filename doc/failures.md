@@ -290,4 +290,4 @@ The CI run on a clean clone of commit 6246bbc stopped the vco bench at ff after 
 
 ## 72 Second CML stage stuck at slow devices with low resistors
 
-At the crossing of ss devices, 1.71 V and 105 C with the resistors and capacitors at their low corner, the divider chain did not divide at 4.0 GHz (div bench, slow_fast_rc, schematic, commit f7485a8). The first div2_cml divided, but the second sat at its balanced point, with its outputs moving by 50 mV and the converter's output stuck low (div_chain deck by hand at that crossing, schematic, cells of commit f7485a8). The 600 ohm loads fall to about 510 ohm at the low resistor corner. The first stage's swing then shrinks to 0.46 V peak to peak on each side, and the latches' gain shrinks with the load, so the clock that reaches the second stage through its coupling capacitors no longer steers enough of the tail current to start it. With the same devices, supply and temperature but high resistors (the ss corner) the chain divided, so the resistor corner moves the failure rather than temperature or supply. The div bench now prints cml_clock_margin, the first stage's output swing at 4.0 GHz over the least sine amplitude at which the second stage alone still divides its 2.0 GHz clock. On the old loads it read 1.33 at ss and 0.65 at slow_fast_rc (div bench, schematic, old div2_cml with the bench of commit 6494472). The loads are now 710 ohm (l 5.0), with the tail current unchanged. The margin then reads 2.38, 2.09 and 2.23 at tt, ss and ff and 1.16 at slow_fast_rc, and the chain divides from 3.5 to 4.6 GHz there, with fbq_clearance 2.00 ns and fbq_lag 2.07 ns (div bench, schematic, commit 6494472). The row cml_clock_margin, at least 2 at every corner, would have caught it at ss.
+At the crossing of ss devices, 1.71 V and 105 C with the resistors and capacitors at their low corner, the divider chain did not divide at 4.0 GHz (div bench, slow_fast_rc, schematic, commit f7485a8). The first div2_cml divided, but the second sat at its balanced point, with its outputs moving by 50 mV and the converter's output stuck low (div_chain deck by hand at that crossing, schematic, cells of commit f7485a8). The 600 ohm loads fall to about 510 ohm at the low resistor corner. The first stage's swing then shrinks to 0.46 V peak to peak on each side, and the latches' gain shrinks with the load, so the clock that reaches the second stage through its coupling capacitors no longer steers enough of the tail current to start it. With the same devices, supply and temperature but high resistors (the ss corner) the chain divided, so the resistor corner moves the failure rather than temperature or supply. The div bench now prints cml_clock_margin, the first stage's output swing at 4.0 GHz over the least sine amplitude at which the second stage alone still divides its 2.0 GHz clock. On the old loads it read 1.33 at ss and 0.65 at slow_fast_rc (div bench, schematic, old div2_cml with the bench of commit 6494472). The loads are now 710 ohm (l 5.0), with the tail current unchanged. The margin then reads 2.38, 2.09 and 2.23 at tt, ss and ff and 1.16 at slow_fast_rc, and the chain divides from 3.5 to 4.6 GHz there, with fbq_clearance 2.00 ns and fbq_lag 2.07 ns (div bench, schematic, commit 6494472). At the crossings slow_cold and fast_hot_low it reads 3.08 and 1.24 (div bench, schematic, commit 6fabf79), so the margin is smallest where low resistors meet 105 C, whichever the devices. The row cml_clock_margin, at least 2 at every corner, would have caught it at ss.
