@@ -31,9 +31,9 @@ LOCK_START      = 2         # reference cycles before the lock checks
 LOCK_CLK_CYCLES = 2
 MARGIN_LOW      = 0.25      # clock amplitude search, fraction of the first stage's swing
 MARGIN_HIGH     = 2.0
-MARGIN_STEPS    = 5
-STAGE_SETTLE    = 4         # output cycles of the second stage before its check
-STAGE_CHECK     = 4
+MARGIN_RATIO    = 2 ** (1 / 8)
+STAGE_SETTLE    = 8         # output cycles of the second stage before its check
+STAGE_CHECK     = 16
 
 # Every stage holds its period within 0.75 output cycles of the start, and
 # fb's phase, the clearance and the lag repeat to within 1 ps from the
@@ -128,25 +128,25 @@ def stage_divides(waves, clock, start, vdd):
     return bool(out.min() < 0.2 * vdd and out.max() > 0.8 * vdd)
 
 
-def clock_margin(divides_at, low=MARGIN_LOW, high=MARGIN_HIGH, steps=MARGIN_STEPS):
+def clock_margin(divides_at, low=MARGIN_LOW, high=MARGIN_HIGH, ratio=MARGIN_RATIO):
     """Swing the first stage gives over the least that the second stage needs.
 
     divides_at takes the clock amplitude as a fraction of the first stage's
     swing. Returns the margin and whether it is only a bound, which it is
-    when the stage divides at low (margin at least 1/low) or fails at high
-    (margin below 1/high).
+    when the stage divides down to low (margin at least 1/low) or fails at
+    high (margin below 1/high).
     """
-    if divides_at(low):
-        return 1 / low, True
-    if not divides_at(high):
+    # Walk down from high and stop at the first failure. Near its threshold
+    # the stage can pull towards its own oscillation and divide again over a
+    # narrower band below a failing one, which a bisection would count.
+    count = round(np.log(high / low) / np.log(ratio))
+    fractions = [round(high / ratio ** step, 4) for step in range(count + 1)]
+    if not divides_at(fractions[0]):
         return 1 / high, True
-    for _ in range(steps):
-        middle = round(float(np.sqrt(low * high)), 4)
-        if divides_at(middle):
-            high = middle
-        else:
-            low = middle
-    return 1 / high, False
+    for above, fraction in zip(fractions, fractions[1:]):
+        if not divides_at(fraction):
+            return 1 / above, False
+    return 1 / fractions[-1], True
 
 
 # ---------------------------------------------------------------- lock timing

@@ -207,20 +207,41 @@ def test_clock_margin_finds_known_threshold():
     asked = []
     margin, bound = div.clock_margin(threshold(0.5, asked))
     assert not bound
-    assert margin == pytest.approx(2.0, rel=0.07)
-    assert margin <= 2.0
-    assert asked[:2] == [0.25, 2.0]
-    assert len(asked) == 2 + div.MARGIN_STEPS
+    assert margin == pytest.approx(2.0, rel=1e-3)
+    assert asked[0] == 2.0
+    assert asked == sorted(asked, reverse=True)
+    assert asked[-1] < 0.5
+
+
+def test_clock_margin_reads_below_the_threshold_by_one_step_at_most():
+    margin, _ = div.clock_margin(threshold(0.7, []))
+    assert 1 / (0.7 * div.MARGIN_RATIO) < margin <= 1 / 0.7
 
 
 def test_clock_margin_orders_two_designs():
     weak, _ = div.clock_margin(threshold(0.9, []))
     strong, _ = div.clock_margin(threshold(0.45, []))
-    assert weak == pytest.approx(1 / 0.9, rel=0.07)
-    assert strong == pytest.approx(1 / 0.45, rel=0.07)
+    assert weak == pytest.approx(1 / 0.9, rel=0.1)
+    assert strong == pytest.approx(1 / 0.45, rel=0.1)
     assert strong > 1.8 * weak
+
+
+def test_clock_margin_ignores_a_dividing_band_below_a_failure():
+    def divides_at(fraction):
+        return fraction >= 0.8 or 0.3 <= fraction < 0.45
+    margin, bound = div.clock_margin(divides_at)
+    assert not bound
+    assert margin == pytest.approx(1 / 0.8, rel=0.1)
+    assert margin <= 1 / 0.8
 
 
 def test_clock_margin_bounds():
     assert div.clock_margin(threshold(0.1, [])) == (4.0, True)
     assert div.clock_margin(threshold(3.0, [])) == (0.5, True)
+
+
+def test_clock_margin_stops_on_a_failed_run():
+    def divides_at(fraction):
+        raise div.MeasureError("no vector v(d4c)")
+    with pytest.raises(div.MeasureError):
+        div.clock_margin(divides_at)
