@@ -26,10 +26,10 @@ XRM2  vdd  outqb vss  sky130_fd_pr__res_high_po w=2.85 l=5.05  $ 1 % long, see b
 XMT1  tailm nbias vss vss sky130_fd_pr__nfet_01v8 w=54 l=0.25 nf=27 ad=8.12 as=8.12 pd=64.12 ps=64.12   $ 9x mirror, 0.85 mA
 XMC1  trackm clkp tailm vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=6 ad=1.74 as=2.32 pd=13.74 ps=18.32
 XMC2  holdm  clkn tailm vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=6 ad=1.74 as=2.32 pd=13.74 ps=18.32
-XMD1  outqb outib trackm vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
-XMD2  outq  outi  trackm vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
-XML1  outqb outq  holdm  vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
-XML2  outq  outqb holdm  vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
+XMD1  outqb outib trackm vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9   $ wide for latch gain with low loads at 105 C
+XMD2  outq  outi  trackm vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9
+XML1  outqb outq  holdm  vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9   $ as wide as the data pair
+XML2  outq  outqb holdm  vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9
 
 * ---------------------------------------------------------------- slave latch, tracks while inn is high
 XRS1  vdd  outi  vss  sky130_fd_pr__res_high_po w=2.85 l=5.0
@@ -37,9 +37,9 @@ XRS2  vdd  outib vss  sky130_fd_pr__res_high_po w=2.85 l=5.0
 XMT2  tails nbias vss vss sky130_fd_pr__nfet_01v8 w=54 l=0.25 nf=27 ad=8.12 as=8.12 pd=64.12 ps=64.12
 XMC3  tracks clkn tails vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=6 ad=1.74 as=2.32 pd=13.74 ps=18.32
 XMC4  holds  clkp tails vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=6 ad=1.74 as=2.32 pd=13.74 ps=18.32
-XMD3  outib outq  tracks vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
-XMD4  outi  outqb tracks vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
-XML3  outib outi  holds  vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
-XML4  outi  outib holds  vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
+XMD3  outib outq  tracks vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9
+XMD4  outi  outqb tracks vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9
+XML3  outib outi  holds  vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9
+XML4  outi  outib holds  vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9
 
 .ends div2_cml
