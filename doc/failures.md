@@ -291,3 +291,22 @@ The CI run on a clean clone of commit 6246bbc stopped the vco bench at ff after 
 ## 72 Second CML stage stuck at slow devices with low resistors
 
 At the crossing of ss devices, 1.71 V and 105 C with the resistors and capacitors at their low corner, the divider chain did not divide at 4.0 GHz (div bench, slow_fast_rc, schematic, commit f7485a8). The first div2_cml divided, but the second sat at its balanced point, with its outputs moving by 50 mV and the converter's output stuck low (div_chain deck by hand at that crossing, schematic, cells of commit f7485a8). The 600 ohm loads fall to about 510 ohm at the low resistor corner. The first stage's swing then shrinks to 0.46 V peak to peak on each side, and the latches' gain shrinks with the load, so the clock that reaches the second stage through its coupling capacitors no longer steers enough of the tail current to start it. With the same devices, supply and temperature but high resistors (the ss corner) the chain divided, so the resistor corner moves the failure rather than temperature or supply. The div bench now prints cml_clock_margin, the first stage's output swing at 4.0 GHz over the least sine amplitude at which the second stage alone still divides its 2.0 GHz clock. On the old loads it read 1.33 at ss and 0.65 at slow_fast_rc (div bench, schematic, old div2_cml with the bench of commit 6494472). The loads are now 710 ohm (l 5.0), with the tail current unchanged. The margin then reads 2.38, 2.09 and 2.23 at tt, ss and ff and 1.16 at slow_fast_rc, and the chain divides from 3.5 to 4.6 GHz there, with fbq_clearance 2.00 ns and fbq_lag 2.07 ns (div bench, schematic, commit 6494472). At the crossings slow_cold and fast_hot_low it reads 3.08 and 1.24 (div bench, schematic, commit 6fabf79), so the margin is smallest where low resistors meet 105 C, whichever the devices. The row cml_clock_margin, at least 2 at every corner, would have caught it at ss.
+
+## 73 Second CML stage's clock margin below 1.5 with low resistors at 105 C
+
+With the 710 ohm loads of note 72, cml_clock_margin read 1.16 at slow_fast_rc and 1.24 at fast_hot_low, against 2.1 to 3.5 at the other five points (div bench, schematic, commits 6494472 and 6fabf79). The least clock that the second stage divided was about 0.21 V at both hot, low-resistor points and 0.13 V at tt, while the first stage's swing fell only from 305 to 251 mV, so the second stage's sensitivity rather than the first stage's swing set the margin. Hand runs of the stage deck (schematic, cells of commit e4f848f with each change) gave the least clock for each change. The first four rows come from a bisection over 8 ns runs, the last two from a 0.02 V grid over 24 ns runs.
+
+| Change to div2_cml                          | slow_fast_rc | tt      |
+|---------------------------------------------|--------------|---------|
+| none                                        | 0.210 V      | 0.128 V |
+| tail bias resistor l 8 to 6 (more current)  | 0.214 V      | 0.136 V |
+| loads l 5.0 to 6.0 (852 ohm)                | 0.169 V      | 0.109 V |
+| loads l 5.0 to 7.0 (994 ohm)                | 0.144 V      | 0.072 V |
+| data and latch pairs w 8 to 12              | 0.12 to 0.16 V | 0.09 V |
+| data and latch pairs w 8 to 16              | 0.10 V       | 0.06 V  |
+
+More tail current does not help, because the short lvt pairs already run at a high overdrive and their gm hardly rises with current, while the lower loads at the low resistor corner and the lower mobility at 105 C take the latches' loop gain close to one. Wider data and latch pairs raise gm at the same current and leave the swing, the supply current and the output levels where they were, so they were chosen over longer loads.
+
+The attempt with 12 um pairs read 4 (a bound) at slow_fast_rc on the bench (div bench, schematic, cells of that attempt on commit e4f848f) although a hand sweep showed the stage failing at 0.14 V and dividing again at 0.12 V. Near its threshold the stage pulls towards its own oscillation, and the bisection over a 4 cycle check then landed on a dividing band below a failing one. The bench now runs the stage for 8 settling and 16 checked output cycles and steps the clock down from twice the swing in steps of 2^(1/8), taking the last amplitude before the first failure, and a unit test holds a dividing band below a failure. With the same 12 um pairs the hand sweep gave about 0.16 V, a margin near 1.67 at slow_fast_rc.
+
+The data and latch pairs are now 16 um wide (commit e47cdf3). The first stage's input network and clock pair are unchanged. The rows cml_clock_margin (every corner) and cml_clock_margin_hot_low (at 1.71 V and 105 C, which is fast_hot_low at ff) both ask for at least 1.5 and would have caught it at fast_hot_low. Slow devices with low resistors stay a crossing that no row reaches.
