@@ -309,4 +309,4 @@ More tail current does not help, because the short lvt pairs already run at a hi
 
 The attempt with 12 um pairs read 4 (a bound) at slow_fast_rc on the bench (div bench, schematic, cells of that attempt on commit e4f848f) although a hand sweep showed the stage failing at 0.14 V and dividing again at 0.12 V. Near its threshold the stage pulls towards its own oscillation, and the bisection over a 4 cycle check then landed on a dividing band below a failing one. The bench now runs the stage for 8 settling and 16 checked output cycles and steps the clock down from twice the swing in steps of 2^(1/8), taking the last amplitude before the first failure, and a unit test holds a dividing band below a failure. With the same 12 um pairs the hand sweep gave about 0.16 V, a margin near 1.67 at slow_fast_rc.
 
-The data and latch pairs are now 16 um wide (commit e47cdf3). The first stage's input network and clock pair are unchanged. The rows cml_clock_margin (every corner) and cml_clock_margin_hot_low (at 1.71 V and 105 C, which is fast_hot_low at ff) both ask for at least 1.5 and would have caught it at fast_hot_low. Slow devices with low resistors stay a crossing that no row reaches.
+The data and latch pairs are now 16 um wide (commit e47cdf3). The first stage's input network and clock pair are unchanged. The margin then reads 3.67, 3.36 and 3.67 at tt, ss and ff, 2.83 at tt with 1.71 V and 105 C, and at least 4 (a bound), 2.18, 2.18 and at least 4 at slow_cold, fast_hot_low, slow_fast_rc and fast_slow_rc (div bench, schematic, cells of commit e47cdf3). The chain divides from 3.5 to 4.6 GHz at every one of these points, fbq_clearance stays within 1.94 to 2.08 ns and fbq_lag within 2.04 to 2.08 ns, and div_ma is unchanged at 3.78 mA at tt. The rows cml_clock_margin (every corner) and cml_clock_margin_hot_low (at 1.71 V and 105 C, which is fast_hot_low at ff) both ask for at least 1.5 and would have caught it at fast_hot_low. Slow devices with low resistors stay a crossing that no row reaches.
