@@ -25,8 +25,8 @@ Xbuf   enin vss vss vdd vdd en  sky130_fd_sc_hd__buf_2
 * ============================================================================
 * bias with the regulator, the pump input and the oscillator tail as loads
 * ============================================================================
-Xbias  en iref_cp iref vref vcm vdd vss    bias
-Xldo   vref vdd vreg good vdd vss          ldo
+Xbias  en iref_cp iref vref vbn vcm vdd vss    bias
+Xldo   vref vbn vdd vreg good vdd vss          ldo
 XMcp   iref_cp iref_cp vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xcoil  outp outn ct vss                    coil
 Xvco   outp outn iref vreg vss             vco

@@ -17,8 +17,8 @@ loop oscillator settled at the lock voltage
 * As in the vco bench's lock check, both started at time zero as the loop
 * starts them, since their settling moves the frequency for about 1 us.
 vdd    vdd   0  {vdd}
-Xbias  vdd iref_cp iref vref vcm vdd vss   bias
-Xldo   vref vdd vreg good vdd vss          ldo
+Xbias  vdd iref_cp iref vref vbn vcm vdd vss   bias
+Xldo   vref vbn vdd vreg good vdd vss          ldo
 XMcp   iref_cp iref_cp vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ---------------------------------------------------------------- tank and loads

@@ -63,8 +63,8 @@
 
 * transistor blocks, as in pll.spice, with the pump's ammeter as in
 * probe_top.py
-Xbias  bias_en iref_cp iref_vco vref vcm vdd vss                 bias
-Xldo   vref ldo_en vreg good vdd vss                             ldo
+Xbias  bias_en iref_cp iref_vco vref vbn vcm vdd vss                 bias
+Xldo   vref vbn ldo_en vreg good vdd vss                             ldo
 Xpfd   ref fb pfd_en up upb dn dnb win vdd vss                   pfd
 Xcp    up upb dn dnb icp5 icp4 icp3 icp2 icp1 icp0 iref_cp n_cp vdd vss cp
 Vcheck_cp n_cp vctrl 0

@@ -17,7 +17,7 @@ RSP   sp   inp  100
 RSN   sn   inn  100
 
 * ---------------------------------------------------------------- chain
-Xbias ben iref_cp iref_vco vref vcm vdd 0 bias
+Xbias ben iref_cp iref_vco vref vbn vcm vdd 0 bias
 XMcp  iref_cp iref_cp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMvco iref_vco iref_vco 0 0 sky130_fd_pr__nfet_01v8 w=8 l=0.3 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
 X1    inp  inn  vcm  d2  d2b  d2q  d2qb  vdd 0 div2_cml

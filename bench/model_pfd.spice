@@ -22,7 +22,7 @@ Xrefd  refs 0 0 vdd vdd ref sky130_fd_sc_hd__inv_1
 Xfbd   fbs  0 0 vdd vdd fb  sky130_fd_sc_hd__inv_1
 
 * ---------------------------------------------------------------- detector, pump and filter
-Xbias  vdd iref_cp iref_vco vref vcm vdd 0 bias
+Xbias  vdd iref_cp iref_vco vref vbn vcm vdd 0 bias
 XMvco  iref_vco iref_vco 0 0 sky130_fd_pr__nfet_01v8 w=8 l=0.3 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
 Vc5    c5   0  0
 Vc4    c4   0  {vdd}

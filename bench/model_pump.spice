@@ -6,7 +6,7 @@
 
 * ---------------------------------------------------------------- bias
 Vdd    vdd  0  {vdd}
-Xbias  vdd iref_cp iref_vco vref vcm vdd 0 bias
+Xbias  vdd iref_cp iref_vco vref vbn vcm vdd 0 bias
 * oscillator's reference diode as the bias block's second load
 XMvco  iref_vco iref_vco 0 0 sky130_fd_pr__nfet_01v8 w=8 l=0.3 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
 

@@ -6,10 +6,10 @@
 
 * ---------------------------------------------------------------- regulator
 Vdd    vdd  0  {vdd}
-Xbias  vdd iref_cp iref_vco vref vcm vdd 0 bias
+Xbias  vdd iref_cp iref_vco vref vbn vcm vdd 0 bias
 XMcp   iref_cp iref_cp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMvco  iref_vco iref_vco 0 0 sky130_fd_pr__nfet_01v8 w=8 l=0.3 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
-Xldo   vref vdd vreg good vdd 0 ldo
+Xldo   vref vbn vdd vreg good vdd 0 ldo
 * oscillator core as its mean supply current
 Iload  vreg 0 {load}
 

@@ -30,7 +30,7 @@ VFOR   force 0  {vdd}
 VREGS  vregs 0  {vreg}
 RREG   vregs vreg {vreg_ohm}
 
-Xbias  en iref iref_vco vref vcm vdd 0  bias
+Xbias  en iref iref_vco vref vbn vcm vdd 0  bias
 VIREF  iref iref_cp 0
 VVCO   iref_vco 0  0.8
 

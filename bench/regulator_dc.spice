@@ -17,8 +17,8 @@ Vben   ben       0         {supply_v}
 Vlen   len       0         {supply_v}
 Vbs    vdd       vdd_bias  0
 Vls    vdd       vdd_ldo   0
-Xbias  ben icp ivco vref vcm vdd_bias vss   bias
-Xldo   vref len vreg good vdd_ldo vss       ldo
+Xbias  ben icp ivco vref vbn vcm vdd_bias vss   bias
+Xldo   vref vbn len vreg good vdd_ldo vss       ldo
 
 * pump and oscillator reference diodes
 XDCP   icp_d  icp_d  vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -19,7 +19,7 @@ Vss    vss       0         0
 Vdd    vdd       0         {vdd}
 Vob    vdd       vdd_buf   0
 Vben   ben       0         {vdd}
-Xbias  ben icp ivco vref vcm vdd vss   bias
+Xbias  ben icp ivco vref vbn vcm vdd vss   bias
 
 * pump and oscillator reference diodes
 XDCP   icp_d  icp_d  vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58

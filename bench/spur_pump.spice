@@ -29,8 +29,8 @@
 * ============================================================================
 Vss    vss    0      0
 Vdd    vdd    0      {vdd}
-Xbias  vdd iref_cp iref_vco vref vcm vdd vss   bias
-Xldo   vref vdd vreg good vdd vss             ldo
+Xbias  vdd iref_cp iref_vco vref vbn vcm vdd vss   bias
+Xldo   vref vbn vdd vreg good vdd vss             ldo
 
 * oscillator's tail reference diode and its core current on vreg
 XMvco  iref_vco iref_vco vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.3 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74

@@ -27,8 +27,8 @@ Vdd    vdd    0      pwl(0 {vdd} {step_ns*1e-9} {vdd} {(step_ns + edge_ns)*1e-9}
 * ============================================================================
 * bias and regulator, enabled from the start
 * ============================================================================
-Xbias  vdd iref_cp iref vref vcm vdd vss   bias
-Xldo   vref vdd vreg good vdd vss          ldo
+Xbias  vdd iref_cp iref vref vbn vcm vdd vss   bias
+Xldo   vref vbn vdd vreg good vdd vss          ldo
 * pump reference diode
 XMcp   iref_cp iref_cp vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 

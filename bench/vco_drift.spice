@@ -15,8 +15,8 @@ vco temperature drift at a fixed control voltage
 * Both blocks enabled. The pump's input diode is stood in for by an NMOS
 * diode on iref_cp, and vprobe measures the vreg current.
 vdd    vdd   0  {vdd}
-Xbias  vdd iref_cp iref vref vcm vdd vss   bias
-Xldo   vref vdd vreg0 good vdd vss         ldo
+Xbias  vdd iref_cp iref vref vbn vcm vdd vss   bias
+Xldo   vref vbn vdd vreg0 good vdd vss         ldo
 vprobe vreg0 vreg 0
 XMcp   iref_cp iref_cp vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 

@@ -25,8 +25,8 @@ Xbufb  bias_in vss vss vdd vdd bias_en sky130_fd_sc_hd__buf_2
 Xbufl  ldo_in  vss vss vdd vdd ldo_en  sky130_fd_sc_hd__buf_2
 
 * ---------------------------------------------------------------- bias and regulator
-Xbias  bias_en iref_cp iref vref vcm vdd vss  bias
-Xldo   vref ldo_en vreg good vdd vss          ldo
+Xbias  bias_en iref_cp iref vref vbn vcm vdd vss  bias
+Xldo   vref vbn ldo_en vreg good vdd vss          ldo
 XMcp   iref_cp iref_cp vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ---------------------------------------------------------------- tank and loads

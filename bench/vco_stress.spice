@@ -18,8 +18,8 @@ vco device stress
 * diode on iref_cp.
 vdd    vdd   0  {vdd}
 vss    vss   0  0
-Xbias  vdd iref_cp iref vref vcm vdd vss   bias
-Xldo   vref vdd vreg good vdd vss          ldo
+Xbias  vdd iref_cp iref vref vbn vcm vdd vss   bias
+Xldo   vref vbn vdd vreg good vdd vss          ldo
 XMcp   iref_cp iref_cp vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ---------------------------------------------------------------- tank

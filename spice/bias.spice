@@ -1,8 +1,8 @@
 * ============================================================================
-* bias.spice        constant-gm bias, reference and common mode
+* bias.spice        constant-gm bias, bandgap reference and common mode
 * ============================================================================
 
-.subckt bias en iref_cp iref_vco vref vcm vdd vss
+.subckt bias en iref_cp iref_vco vref vbn vcm vdd vss
 
 * ---------------------------------------------------------------- enable
 XMEP enb en vdd vdd sky130_fd_pr__pfet_01v8 w=1   l=0.15 nf=1 ad=0.29  as=0.29  pd=2.58 ps=2.58
@@ -46,13 +46,68 @@ XMSD kick enb  vss vss sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 nf=1 ad=0.145  as=0
 XMOP pb   en   vdd vdd sky130_fd_pr__pfet_01v8 w=1    l=0.15 nf=1 ad=0.29   as=0.29   pd=2.58 ps=2.58
 XMON nb   enb  vss vss sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 nf=1 ad=0.145  as=0.145  pd=1.58 ps=1.58
 
-* ---------------------------------------------------------------- reference
-* vref is the Vgs of a copy of M1 at 10 uA. The regulator mirrors it by
-* placing its own w 4, l 2 sinks on vref.
-XM5  a5   pb   vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2 nf=2 ad=1.45 as=2.9  pd=10.58 ps=21.16
-XMC5 vref pc   a5  vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=4 ad=2.9  as=4.35 pd=21.16 ps=31.74
-XMR vref vref vss vss sky130_fd_pr__nfet_01v8     w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58  ps=8.58
-XCR vref vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+* ---------------------------------------------------------------- tail bias
+* vbn is the gate line of a copy of M1 at 10 uA. The regulator's tail
+* sinks sit on it with their own w 4, l 2 devices.
+XM5  a5  pb  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2 nf=2 ad=1.45 as=2.9  pd=10.58 ps=21.16
+XMC5 vbn pc  a5  vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=4 ad=2.9  as=4.35 pd=21.16 ps=31.74
+XMR  vbn vbn vss vss sky130_fd_pr__nfet_01v8     w=4  l=2 nf=1 ad=1.16 as=1.16 pd=8.58  ps=8.58
+XCR  vbn vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+
+* ---------------------------------------------------------------- bandgap
+* Current mode, so vref sits at 0.757 V and not at 1.2 V. Each core branch
+* carries VBE/R1 plus dVBE/R0, the output branch twice that into R2, and
+* every resistor is res_high_po, so only their ratios set vref.
+
+* 1 to 8 PNP, W 0.68 for the higher VBE, about 0.65 V at 105 C, that the
+* NMOS input pair of the amplifier needs
+XQ1  vss vss ga  sky130_fd_pr__pnp_05v5_W0p68L0p68
+XQ2a vss vss qb  sky130_fd_pr__pnp_05v5_W0p68L0p68
+XQ2b vss vss qb  sky130_fd_pr__pnp_05v5_W0p68L0p68
+XQ2c vss vss qb  sky130_fd_pr__pnp_05v5_W0p68L0p68
+XQ2d vss vss qb  sky130_fd_pr__pnp_05v5_W0p68L0p68
+XQ2e vss vss qb  sky130_fd_pr__pnp_05v5_W0p68L0p68
+XQ2f vss vss qb  sky130_fd_pr__pnp_05v5_W0p68L0p68
+XQ2g vss vss qb  sky130_fd_pr__pnp_05v5_W0p68L0p68
+XQ2h vss vss qb  sky130_fd_pr__pnp_05v5_W0p68L0p68
+
+* R0 sets the PTAT part, about 3 uA
+XR0  gb  qb  vss sky130_fd_pr__res_high_po w=0.35 l=22
+* R1 sets the VBE part, its ratio to R0 sets the slope
+XR1a ga  r1a vss sky130_fd_pr__res_high_po w=0.35 l=80.8
+XR1b r1a vss vss sky130_fd_pr__res_high_po w=0.35 l=80.8
+XR1c gb  r1c vss sky130_fd_pr__res_high_po w=0.35 l=80.8
+XR1d r1c vss vss sky130_fd_pr__res_high_po w=0.35 l=80.8
+* R2 sets vref
+XR2  vref vss vss sky130_fd_pr__res_high_po w=0.35 l=51.3
+XCV  vref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+
+* sources, cascoded from pc as the beta multiplier's mirrors
+XMB1 b1  pg  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8  l=2 nf=2 ad=1.16 as=2.32 pd=8.58  ps=17.16
+XMB2 b2  pg  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8  l=2 nf=2 ad=1.16 as=2.32 pd=8.58  ps=17.16
+XMB3 b3  pg  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+XMK1 ga  pc  b1  vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+XMK2 gb  pc  b2  vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+XMK3 vref pc b3  vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=8 ad=4.64 as=5.8  pd=34.32 ps=42.9
+
+* amplifier, 10 uA tail from the beta multiplier; wide LVT inputs keep the
+* tail in saturation with the inputs at 0.65 V
+XMGT gt   nb  vss vss sky130_fd_pr__nfet_01v8     w=4  l=2 nf=1 ad=1.16 as=1.16 pd=8.58  ps=8.58
+XMG1 og   gb  gt  vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=4 ad=2.9  as=4.35 pd=21.16 ps=31.74
+XMG2 pg   ga  gt  vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=4 ad=2.9  as=4.35 pd=21.16 ps=31.74
+XMG3 og   og  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5  l=2 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMG4 pg   og  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5  l=2 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMGD pg   en  vdd vdd sky130_fd_pr__pfet_01v8     w=1  l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCG  pg   vdd sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+
+* start-up
+* kickg stays high until vref passes a threshold, and pulls pg down
+* meanwhile, so the amplifier's inputs leave the off region.
+XMSP3 kickg1 enb vdd    vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8  nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMSP4 kickg  enb kickg1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8  nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMSN2 kickg vref vss    vss sky130_fd_pr__nfet_01v8 w=1    l=1  nf=1 ad=0.29   as=0.29   pd=2.58 ps=2.58
+XMSD2 kickg enb  vss    vss sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMSG  pg   kickg vss    vss sky130_fd_pr__nfet_01v8 w=0.42 l=2  nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * ---------------------------------------------------------------- vref over resistor
 * amplifier, 10 uA tail, LVT inputs for tail headroom at 0.76 V

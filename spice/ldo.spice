@@ -2,7 +2,7 @@
 * ldo.spice        1.4 V oscillator regulator with soft start
 * ============================================================================
 
-.subckt ldo vref en vreg good vdd vss
+.subckt ldo vref vbn en vreg good vdd vss
 
 * ---------------------------------------------------------------- enable
 XMEP enb en vdd vdd sky130_fd_pr__pfet_01v8 w=1   l=0.15 nf=1 ad=0.29  as=0.29  pd=2.58 ps=2.58
@@ -23,7 +23,7 @@ XMSS vref good ss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd
 * ---------------------------------------------------------------- error amplifier
 * Tail sinks copy the bias reference diode (w 4, l 2 at 10 uA) with their
 * gates on vref, so bias must be enabled first.
-XMT1 tail1 vref tsw vss sky130_fd_pr__nfet_01v8 w=8 l=2    nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XMT1 tail1 vbn  tsw vss sky130_fd_pr__nfet_01v8 w=8 l=2    nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 XMT2 tsw   en   vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * LVT pair at 10 uA a side, gm about 0.15 mS
@@ -67,7 +67,7 @@ XCMOS vss vreg vss vss sky130_fd_pr__nfet_01v8 w=20 l=4 nf=1 m=560 ad=5.8 as=5.8
 XCMIM vreg vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 
 * ---------------------------------------------------------------- good comparator
-XMT3 tail2 vref tsw   vss sky130_fd_pr__nfet_01v8     w=4   l=2    nf=1 ad=1.16  as=1.16  pd=8.58  ps=8.58
+XMT3 tail2 vbn  tsw   vss sky130_fd_pr__nfet_01v8     w=4   l=2    nf=1 ad=1.16  as=1.16  pd=8.58  ps=8.58
 XMC1 mc    gt   tail2 vss sky130_fd_pr__nfet_01v8_lvt w=10  l=1    nf=2 ad=1.45  as=2.9   pd=10.58 ps=21.16
 XMC2 cmp   vref tail2 vss sky130_fd_pr__nfet_01v8_lvt w=10  l=1    nf=2 ad=1.45  as=2.9   pd=10.58 ps=21.16
 XMC3 mc    mc   vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=5   l=2    nf=1 ad=1.45  as=1.45  pd=10.58 ps=10.58

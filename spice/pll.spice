@@ -9,8 +9,8 @@
 + pfd_en ldo_en bias_en vdd vss
 
 * ---------------------------------------------------------------- bias and regulator
-Xbias  bias_en iref_cp iref_vco vref vcm vdd vss                 bias
-Xldo   vref ldo_en vreg good vdd vss                             ldo
+Xbias  bias_en iref_cp iref_vco vref vbn vcm vdd vss                 bias
+Xldo   vref vbn ldo_en vreg good vdd vss                             ldo
 
 * ---------------------------------------------------------------- detector, pump, filter
 Xpfd   ref fb pfd_en up upb dn dnb win vdd vss                   pfd
