@@ -72,23 +72,23 @@ XQ2g vss vss qb  sky130_fd_pr__pnp_05v5_W0p68L0p68
 XQ2h vss vss qb  sky130_fd_pr__pnp_05v5_W0p68L0p68
 
 * R0 sets the PTAT part, about 3 uA
-XR0  gb  qb  vss sky130_fd_pr__res_high_po w=0.35 l=22
+XR0  gb  qb  vss sky130_fd_pr__res_high_po w=0.35 l=23.3
 * R1 sets the VBE part, its ratio to R0 sets the slope
 XR1a ga  r1a vss sky130_fd_pr__res_high_po w=0.35 l=80.8
 XR1b r1a vss vss sky130_fd_pr__res_high_po w=0.35 l=80.8
 XR1c gb  r1c vss sky130_fd_pr__res_high_po w=0.35 l=80.8
 XR1d r1c vss vss sky130_fd_pr__res_high_po w=0.35 l=80.8
 * R2 sets vref
-XR2  vref vss vss sky130_fd_pr__res_high_po w=0.35 l=51.3
+XR2  vref vss vss sky130_fd_pr__res_high_po w=0.35 l=16.83
 XCV  vref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * sources, cascoded from pc as the beta multiplier's mirrors
 XMB1 b1  pg  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8  l=2 nf=2 ad=1.16 as=2.32 pd=8.58  ps=17.16
 XMB2 b2  pg  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8  l=2 nf=2 ad=1.16 as=2.32 pd=8.58  ps=17.16
-XMB3 b3  pg  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+XMB3 b3  pg  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=2 nf=12 ad=6.96 as=8.12 pd=51.48 ps=60.06
 XMK1 ga  pc  b1  vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 XMK2 gb  pc  b2  vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
-XMK3 vref pc b3  vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=8 ad=4.64 as=5.8  pd=34.32 ps=42.9
+XMK3 vref pc b3  vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=1 nf=24 ad=13.92 as=15.08 pd=102.96 ps=111.54
 
 * amplifier, 10 uA tail from the beta multiplier; wide LVT inputs keep the
 * tail in saturation with the inputs at 0.65 V
@@ -107,7 +107,7 @@ XMSP3 kickg1 enb vdd    vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8  nf=1 ad=0.1218 a
 XMSP4 kickg  enb kickg1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8  nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMSN2 kickg vref vss    vss sky130_fd_pr__nfet_01v8 w=1    l=1  nf=1 ad=0.29   as=0.29   pd=2.58 ps=2.58
 XMSD2 kickg enb  vss    vss sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMSG  pg   kickg vss    vss sky130_fd_pr__nfet_01v8 w=0.42 l=2  nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMSG  pg   kickg vss    vss sky130_fd_pr__nfet_01v8 w=0.42 l=8  nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * ---------------------------------------------------------------- vref over resistor
 * amplifier, 10 uA tail, LVT inputs for tail headroom at 0.76 V
@@ -137,8 +137,8 @@ XMCP iref_cp  pd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2 nf=2 ad=1.45 as=2.
 * is in triode at the cold end, so its current falls less than iref_vco.
 * With the beta multiplier cascoded and XMD tracking vdd, a 50 mV supply
 * step moves iref_vco by at most 0.02 % (0.12 % at ff and 105 C).
-XMVC iref_vco pd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=64.64 l=2 nf=16 ad=9.373 as=10.54 pd=69.28 ps=77.94
-XMVS iref_vco nb vss vss sky130_fd_pr__nfet_01v8     w=30.9 l=2 nf=4 ad=4.481 as=6.721 pd=32.06 ps=48.09
+XMVC iref_vco pd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=2 nf=10 ad=7.25 as=8.7   pd=52.9  ps=63.48
+XMVS iref_vco nb vss vss sky130_fd_pr__nfet_01v8     w=20 l=2 nf=4  ad=2.9  as=4.35  pd=21.16 ps=31.74
 
 * common mode, 25 uA into a resistor of the same kind as XRCP
 XMCM vcm pd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
