@@ -86,9 +86,9 @@ XCV  vref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XMB1 b1  pg  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8  l=2 nf=2 ad=1.16 as=2.32 pd=8.58  ps=17.16
 XMB2 b2  pg  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8  l=2 nf=2 ad=1.16 as=2.32 pd=8.58  ps=17.16
 XMB3 b3  pg  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=2 nf=12 ad=6.96 as=8.12 pd=51.48 ps=60.06
-XMK1 ga  pc  b1  vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
-XMK2 gb  pc  b2  vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
-XMK3 vref pc b3  vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=1 nf=24 ad=13.92 as=15.08 pd=102.96 ps=111.54
+XMK1 ga  pc  b1  vdd sky130_fd_pr__pfet_01v8_lvt w=4  l=1 nf=1 ad=1.16 as=1.16 pd=8.58  ps=8.58
+XMK2 gb  pc  b2  vdd sky130_fd_pr__pfet_01v8_lvt w=4  l=1 nf=1 ad=1.16 as=1.16 pd=8.58  ps=8.58
+XMK3 vref pc b3  vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=1 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32
 
 * amplifier, 10 uA tail from the beta multiplier; wide LVT inputs keep the
 * tail in saturation with the inputs at 0.65 V
