@@ -107,7 +107,7 @@ XMSP3 kickg1 enb vdd    vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8  nf=1 ad=0.1218 a
 XMSP4 kickg  enb kickg1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8  nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMSN2 kickg vref vss    vss sky130_fd_pr__nfet_01v8 w=1    l=1  nf=1 ad=0.29   as=0.29   pd=2.58 ps=2.58
 XMSD2 kickg enb  vss    vss sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMSG  pg   kickg vss    vss sky130_fd_pr__nfet_01v8 w=0.42 l=8  nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMSG  pg   kickg vss    vss sky130_fd_pr__nfet_01v8 w=0.42 l=4  nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * ---------------------------------------------------------------- vref over resistor
 * amplifier, 10 uA tail, LVT inputs for tail headroom at 0.76 V
