@@ -287,3 +287,19 @@ The CI run on commit bb149d6 stopped the model bench at tt and ss and the loop b
 ## 71 vco bench past its time-out in CI
 
 The CI run on a clean clone of commit 6246bbc stopped the vco bench at ff after its 40 minutes of wall time, so every vco row had no value at ff. In the CI run on commit cba6aab the same bench took 1906 s of CPU at ff (cpu_s) and finished, but its settling run at a fixed 10 ps step (note 67) and its six stress runs had brought it from 475 to 670 s of CPU a corner to 1540 to 1910 s, and under CI's load of eight benches at once its wall time now crosses 40 minutes. The bench's time-out is now 60 minutes, as the supply and spur benches have. The CI run that follows this commit is the first to run with it.
+
+## 72 Regulator reference followed the resistor corner
+
+At the crossing slow_fast_rc (ss, 1.71 V, 105 C, resistors and capacitors low) the regulator bench read vreg 1.543 V at 3.0 mA and 1.536 V at 4.5 mA against 1.33 to 1.47 V, and step peaks of 16.6 and 26.7 mV against 10 mV, since the pass device kept only 0.17 V across it. At fast_slow_rc (ff, 1.89 V, -40 C, resistors and capacitors high) vreg read 1.343 to 1.349 V (regulator bench, make crossings on commit f7485a8, schematic). vref was the Vgs of a copy of the beta multiplier's diode, whose current goes roughly as 1/R squared, so vref read 0.832 and 0.725 V at the two crossings while process and temperature cancelled at tt, ss and ff. vref now comes from a current-mode bandgap on the kit's vertical PNP (1 to 8, W 0.68), in which each branch carries VBE/R1 plus dVBE/R0 and the output branch six times that into R2, all res_high_po, so only resistor ratios set it. The amplifier's tail is biased from the beta multiplier and the regulator's tail sinks take the old diode's gate line, now the bias port vbn. The regulator bench reads vreg 1.387 to 1.421 V at 3.0 and 4.5 mA over tt, ss, ff, the four crossings and the runs at 1.71 and 1.89 V and -40 and 105 C at tt, ss and ff, with step peaks of 2.9 to 7.2 mV except 17.2 mV at ss, -40 C, 1.71 V and 4.5 mA, which the crossing run had shown before at 17.5 mV (regulator bench, schematic, cells of commit 99a4620). vref reads 0.749 to 0.764 V over the same runs. The two crossings that pair a process with the opposite resistor corner cannot be held by a row. The rows regulator_output_3ma0_extremes, regulator_output_4ma5_extremes and reference_voltage hold the supply and temperature ends at every process corner.
+
+## 73 Oscillator drift rose once vreg held still
+
+With the bandgap in place and the tail reference unchanged, the drift at the search tap over -40 to 105 C read 35.0, 48.2 and 54.3 MHz at tt, ss and ff and 72.3 MHz at slow_fast_rc against 45 MHz (vco_drift deck by hand at each corner's band, schematic, cells of commit 85b2437), and with the V/R current still taken from the old diode's voltage it read 47.2 MHz at ss and 63.4 MHz at slow_fast_rc (same deck, schematic, cells of that commit with XMA2 on vbn). The old reference had moved vreg by 6 to 43 mV over temperature in a way that the tail reference's shaping had been tuned against, and the frequency moves by about 0.7 MHz per mV of vreg. Runs of the same deck with an ideal tail current of 30 to 120 uA at six corners gave the current each temperature needs, and a fit of the two mirror ratios to them set the tail reference at 5.0 times the V/R current less 5.0 times the beta multiplier's current, with the V/R current now taken from the bandgap. A small negative slope of vref (0.760 to 0.749 V from -40 to 105 C at tt) takes up the rest. The drift now reads 26.0, 31.8 and 37.2 MHz at tt, ss and ff and 31.8, 35.7, 38.3 and 25.4 MHz at slow_cold, fast_hot_low, slow_fast_rc and fast_slow_rc (vco_drift deck by hand, schematic, cells of commit 99a4620). iref_vco at tt falls from 85 to 55 uA over the range, against 99 to 56 uA before. vco_drift catches it at the three corners.
+
+## 74 Bias start-up held by the cascode line at ss and -40 C
+
+The first bandgap had wide cascodes on pc, the beta multiplier's cascode line, which tripled its gate load. At ss, -40 C and 1.71 V the beta multiplier then came up only after about 7 us, so the regulator bench's step run still had vreg at 0 V at the supply step and good rose at 8.9 us (regulator bench at slow_cold, schematic, commit 07a96c1). The cascodes are now w 4 and w 24, and the start-up from the enables gives good at 2.68 us, as before the bandgap (step deck by hand at slow_cold, schematic, cells of commit 99a4620). regulator_step_3ma0_extremes at ss, -40 C and 1.71 V would have caught it.
+
+## 75 Operating points of bias and regulator fall back from dynamic gmin stepping
+
+The regulator's dc run and the vco_drift deck stop on a fallback to true gmin stepping, and the combination of the bias block and the regulator meets one in about 3 to 6 % of operating points over the corners, supplies and temperatures, with the old reference as with the bandgap (op runs by hand of the regulator_dc circuit at 7 corners, 3 supplies and 5 temperatures, schematic). With the bias block alone none fell back. Removing the regulator's soft-start bypass switch XMSS, whose gate is the good flag, brought the count to 0 of 105 in the same runs, so the switch inside the regulator's own loop is the likely cause. With the bandgap's start-up pull-down at l 4 every operating point of the regulator bench at tt, ss, ff and the four crossings, of its runs at 1.71 and 1.89 V and -40 and 105 C at tt, ss and ff, and of the vco_drift deck at the seven corners converges on dynamic gmin stepping (schematic, cells of commit 99a4620). Open: the fragility itself stays in the regulator.
