@@ -294,7 +294,7 @@ At the crossing slow_cold (ss, 1.71 V, -40 C, res and cap high) the vco bench st
 
 ## 73 Regulator driver out of headroom at ss and -40 C
 
-At the slow_cold crossing (ss, 1.71 V, -40 C, res and cap high) the regulator bench read a step peak of 17.47 mV at 4.5 mA against 10 mV, with 4.78 mV at 3.0 mA (regulator bench, slow_cold, schematic, commit f7485a8). The pass device's threshold is 1.12 V there against 0.88 V at ss and 105 C, so the pass gate sits at 0.39 V, while XR3 drops 0.30 V under the driver XM3. XM3 was left with 0.09 V across it against a saturation voltage of 0.15 V (operating point by hand, slow_cold, 4.5 mA, schematic). In triode XM3 no longer holds its current as the supply steps, so the pass gate followed the 50 mV step by only 46.7 mV and the pass device passed 0.22 mA of extra current into the output until the loop caught up. Halving XR3 once more leaves XM3 with 0.25 V across it against 0.13 V at the same point. This also raises the driver's transconductance, by an estimated 1.6 times from the operating points, so the zero resistor XRZ is scaled down by the same ratio, and XCZ raised to 48 um square, which moves the zero from about 4 to about 3 MHz. The lower zero damps the loop better, and vreg now settles within 0.5 mV of its final value 228 and 172 ns after good at tt with 3.0 and 4.5 mA, against 284 and 216 ns before (step deck by hand at tt, schematic, current-sink load). XR3 is two w 0.35 legs in parallel, since a single w 0.69 leg and several nearby lengths of XR3 and XRZ made the operating point fall back to true gmin stepping at -40 C (regulator_dc deck by hand at tt and slow_cold, schematic), which the regulator bench counted as a failure before note 72. The quiescent current is unchanged (99.7 and 132.2 uA at tt). The regulator bench now reads step peaks of 3.82 and 4.58 mV at tt, 4.85 and 7.04 mV at ss, 3.54 and 3.99 mV at ff, 4.70 and 6.60 mV at slow_cold, 4.92 and 7.19 mV at fast_hot_low and 3.61 and 4.15 mV at fast_slow_rc, at 3.0 and 4.5 mA (regulator bench, schematic, commit a261148). At slow_fast_rc it still reads 17.48 and 26.88 mV with vreg at 1.546 V, because vref reads 0.832 V there and the pass device has no headroom left. The new row regulator_step_4ma5_cold runs the regulator bench at -40 C at every corner, so ss holds the slow_cold case, and it would have caught this.
+At the slow_cold crossing (ss, 1.71 V, -40 C, res and cap high) the regulator bench read a step peak of 17.47 mV at 4.5 mA against 10 mV, with 4.78 mV at 3.0 mA (regulator bench, slow_cold, schematic, commit f7485a8). The pass device's threshold is 1.12 V there against 0.88 V at ss and 105 C, so the pass gate sits at 0.39 V, while XR3 drops 0.30 V under the driver XM3. XM3 was left with 0.09 V across it against a saturation voltage of 0.15 V (operating point by hand, slow_cold, 4.5 mA, schematic). In triode XM3 no longer holds its current as the supply steps, so the pass gate followed the 50 mV step by only 46.7 mV and the pass device passed 0.22 mA of extra current into the output until the loop caught up. Halving XR3 once more leaves XM3 with 0.25 V across it against 0.13 V at the same point. This also raises the driver's transconductance, by an estimated 1.6 times from the operating points, so the zero resistor XRZ is scaled down by the same ratio, and XCZ raised to 48 um square, which moves the zero from about 4 to about 3 MHz. The lower zero damps the loop better, and vreg now settles within 0.5 mV of its final value 228 and 172 ns after good at tt with 3.0 and 4.5 mA, against 284 and 216 ns before (step deck by hand at tt, schematic, current-sink load). XR3 is two w 0.35 legs in parallel, since a single w 0.69 leg and several nearby lengths of XR3 and XRZ made the operating point fall back to true gmin stepping at -40 C (regulator_dc deck by hand at tt and slow_cold, schematic), which the regulator bench counted as a failure before note 72. The quiescent current is unchanged (99.7 and 132.2 uA at tt). The regulator bench now reads step peaks of 3.82 and 4.58 mV at tt, 4.85 and 7.04 mV at ss, 3.54 and 3.99 mV at ff, 4.70 and 6.60 mV at slow_cold, 4.92 and 7.19 mV at fast_hot_low and 3.61 and 4.15 mV at fast_slow_rc, at 3.0 and 4.5 mA (regulator bench, schematic, commit a261148). At slow_fast_rc it still reads 17.48 and 26.88 mV with vreg at 1.546 V, because vref reads 0.832 V there and the pass device has no headroom left. The row regulator_step_4ma5_extremes runs the regulator bench at 1.71 and 1.89 V and at -40 and 105 C at every corner, so ss at 1.71 V and -40 C holds the slow_cold case, and it would have caught this.
 
 ## 74 Oscillator settling run ended before its ctrl step settled at slow and cold
 
@@ -322,3 +322,19 @@ More tail current does not help, because the short lvt pairs already run at a hi
 The attempt with 12 um pairs read 4 (a bound) at slow_fast_rc on the bench (div bench, schematic, cells of that attempt on commit e4f848f) although a hand sweep showed the stage failing at 0.14 V and dividing again at 0.12 V. Near its threshold the stage pulls towards its own oscillation, and the bisection over a 4 cycle check then landed on a dividing band below a failing one. The bench now runs the stage for 8 settling and 16 checked output cycles and steps the clock down from twice the swing in steps of 2^(1/8), taking the last amplitude before the first failure, and a unit test holds a dividing band below a failure. With the same 12 um pairs the hand sweep gave about 0.16 V, a margin near 1.67 at slow_fast_rc.
 
 The data and latch pairs are now 16 um wide (commit e47cdf3). The first stage's input network and clock pair are unchanged. The margin then reads 3.67, 3.36 and 3.67 at tt, ss and ff, 2.83 at tt with 1.71 V and 105 C, and at least 4 (a bound), 2.18, 2.18 and at least 4 at slow_cold, fast_hot_low, slow_fast_rc and fast_slow_rc (div bench, schematic, cells of commit e47cdf3). The chain divides from 3.5 to 4.6 GHz at every one of these points, fbq_clearance stays within 1.94 to 2.08 ns and fbq_lag within 2.04 to 2.08 ns, and div_ma is unchanged at 3.78 mA at tt. The rows cml_clock_margin (every corner) and cml_clock_margin_hot_low (at 1.71 V and 105 C, which is fast_hot_low at ff) both ask for at least 1.5 and would have caught it at fast_hot_low. Slow devices with low resistors stay a crossing that no row reaches.
+
+## 77 Regulator reference followed the resistor corner
+
+At the crossing slow_fast_rc (ss, 1.71 V, 105 C, resistors and capacitors low) the regulator bench read vreg 1.543 V at 3.0 mA and 1.536 V at 4.5 mA against 1.33 to 1.47 V, and step peaks of 16.6 and 26.7 mV against 10 mV, since the pass device kept only 0.17 V across it. At fast_slow_rc (ff, 1.89 V, -40 C, resistors and capacitors high) vreg read 1.343 to 1.349 V (regulator bench, make crossings on commit f7485a8, schematic). vref was the Vgs of a copy of the beta multiplier's diode, whose current goes roughly as 1/R squared, so vref read 0.832 and 0.725 V at the two crossings while process and temperature cancelled at tt, ss and ff. vref now comes from a current-mode bandgap on the kit's vertical PNP (1 to 8, W 0.68), in which each branch carries VBE/R1 plus dVBE/R0 and the output branch six times that into R2, all res_high_po, so only resistor ratios set it. The amplifier's tail is biased from the beta multiplier and the regulator's tail sinks take the old diode's gate line, now the bias port vbn. The regulator bench reads vreg 1.387 to 1.421 V at 3.0 and 4.5 mA over tt, ss, ff, the four crossings and the runs at 1.71 and 1.89 V and -40 and 105 C at tt, ss and ff, with step peaks of 2.9 to 7.2 mV except 17.2 mV at ss, -40 C, 1.71 V and 4.5 mA, which the crossing run had shown before at 17.5 mV (regulator bench, schematic, cells of commit 99a4620). vref reads 0.749 to 0.764 V over the same runs. The two crossings that pair a process with the opposite resistor corner cannot be held by a row. The rows regulator_output_3ma0_extremes, regulator_output_4ma5_extremes and reference_voltage hold the supply and temperature ends at every process corner.
+
+## 78 Oscillator drift rose once vreg held still
+
+With the bandgap in place and the tail reference unchanged, the drift at the search tap over -40 to 105 C read 35.0, 48.2 and 54.3 MHz at tt, ss and ff and 72.3 MHz at slow_fast_rc against 45 MHz (vco_drift deck by hand at each corner's band, schematic, cells of commit 85b2437), and with the V/R current still taken from the old diode's voltage it read 47.2 MHz at ss and 63.4 MHz at slow_fast_rc (same deck, schematic, cells of that commit with XMA2 on vbn). The old reference had moved vreg by 6 to 43 mV over temperature in a way that the tail reference's shaping had been tuned against, and the frequency moves by about 0.7 MHz per mV of vreg. Runs of the same deck with an ideal tail current of 30 to 120 uA at six corners gave the current each temperature needs, and a fit of the two mirror ratios to them set the tail reference at 5.0 times the V/R current less 5.0 times the beta multiplier's current, with the V/R current now taken from the bandgap. A small negative slope of vref (0.760 to 0.749 V from -40 to 105 C at tt) takes up the rest. The drift now reads 26.0, 31.8 and 37.2 MHz at tt, ss and ff and 31.8, 35.7, 38.3 and 25.4 MHz at slow_cold, fast_hot_low, slow_fast_rc and fast_slow_rc (vco_drift deck by hand, schematic, cells of commit 99a4620). iref_vco at tt falls from 85 to 55 uA over the range, against 99 to 56 uA before. vco_drift catches it at the three corners.
+
+## 79 Bias start-up held by the cascode line at ss and -40 C
+
+The first bandgap had wide cascodes on pc, the beta multiplier's cascode line, which tripled its gate load. At ss, -40 C and 1.71 V the beta multiplier then came up only after about 7 us, so the regulator bench's step run still had vreg at 0 V at the supply step and good rose at 8.9 us (regulator bench at slow_cold, schematic, commit 07a96c1). The cascodes are now w 4 and w 24, and the start-up from the enables gives good at 2.68 us, as before the bandgap (step deck by hand at slow_cold, schematic, cells of commit 99a4620). regulator_step_3ma0_extremes at ss, -40 C and 1.71 V would have caught it.
+
+## 80 Operating points of bias and regulator fall back from dynamic gmin stepping
+
+The regulator's dc run and the vco_drift deck stop on a fallback to true gmin stepping, and the combination of the bias block and the regulator meets one in about 3 to 6 % of operating points over the corners, supplies and temperatures, with the old reference as with the bandgap (op runs by hand of the regulator_dc circuit at 7 corners, 3 supplies and 5 temperatures, schematic). With the bias block alone none fell back. Removing the regulator's soft-start bypass switch XMSS, whose gate is the good flag, brought the count to 0 of 105 in the same runs, so the switch inside the regulator's own loop is the likely cause. With the bandgap's start-up pull-down at l 4 every operating point of the regulator bench at tt, ss, ff and the four crossings, of its runs at 1.71 and 1.89 V and -40 and 105 C at tt, ss and ff, and of the vco_drift deck at the seven corners converges on dynamic gmin stepping (schematic, cells of commit 99a4620). Open: the fragility itself stays in the regulator.
