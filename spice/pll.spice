@@ -64,6 +64,7 @@ Cw_fbq   fbq   vss 6f
 Cw_clk   clk   vss 6f
 Cw_vcm   vcm   vss 10f
 Cw_vref  vref  vss 4f
+Cw_vbn   vbn   vss 4f
 Cw_icp   iref_cp  vss 4f
 Cw_ivco  iref_vco vss 6f
 Cw_good  good  vss 4f

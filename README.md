@@ -17,9 +17,9 @@ ref --> [ pfd ] -------> [ cp ] -----+----------> [ vco, varactor, capbank ] ---
 [ bias ] ---> [ ldo ] ---> vreg 1.4 V to the vco            ref inverted ---> [ div2_tspc ] ---> clk 62.5 MHz
 ```
 
-Every leaf block is one hand-written SPICE subcircuit in spice/, and spice/pll.spice wires them. The ports follow the plan, with three additions: pfd has an enable (en), so that the pump is idle while vctrl is forced during calibration; vco takes its tail reference current (iref) from the bias block; and the varactor takes vreg, from which its gate bias is divided. capbank has its own vdd for the switch drivers, and takes vreg too, from which the 1.10 V bias of its open bottom plates is divided.
+Every leaf block is one hand-written SPICE subcircuit in spice/, and spice/pll.spice wires them. The ports follow the plan, with four additions: pfd has an enable (en), so that the pump is idle while vctrl is forced during calibration; vco takes its tail reference current (iref) from the bias block; the varactor takes vreg, from which its gate bias is divided; and bias gives ldo the gate line of its 10 uA NMOS mirror (vbn) beside the reference vref. capbank has its own vdd for the switch drivers, and takes vreg too, from which the 1.10 V bias of its open bottom plates is divided.
 
-The pump is a current-steering pump whose up source is held to its down sink by a replica loop. Its 6-bit DAC gives 125 uA + 5 uA x code for codes 0 to 31 and 285 uA + 10 uA x (code - 32) for codes 32 to 63, so the current runs from 125 to 595 uA and a step is at most 3.9 % of the nominal current over the trim's range of 130 to 529 uA (208 to 51 MHz/V). The doubled step in the upper half keeps the full scale within the up source's headroom at 1.71 V, where a binary DAC with the 5 uA step would need 7 bits and 760 uA. Each mantissa leg has a twin that the range bit switches in series with the leg's own bit, so the pump decodes the code without logic gates. The filter is 19.5 kOhm in series with 36 pF, with 0.1 pF of MIM beside the oscillator's own 0.54 to 1.06 pF at vctrl. Every MOSFET of the tank stays within the 1.95 V for which the kit models its 1.8 V devices: the open bank switches sit with their plates at 1.10 V rather than vdd, and the varactor's section A, whose gates are biased at vreg, has its source and drain at 0.25 V rather than vss. The regulator's error amplifier has its zero near 4 MHz, so vreg, and with it the oscillator, settles within about 200 ns of the good flag. The oscillator's tail reference falls with temperature, which holds its drift at a fixed control voltage to 30 to 39 MHz over -40 to 105 C, and the bias block's cascoded mirrors keep that reference nearly independent of the supply.
+The pump is a current-steering pump whose up source is held to its down sink by a replica loop. Its 6-bit DAC gives 125 uA + 5 uA x code for codes 0 to 31 and 285 uA + 10 uA x (code - 32) for codes 32 to 63, so the current runs from 125 to 595 uA and a step is at most 3.9 % of the nominal current over the trim's range of 130 to 529 uA (208 to 51 MHz/V). The doubled step in the upper half keeps the full scale within the up source's headroom at 1.71 V, where a binary DAC with the 5 uA step would need 7 bits and 760 uA. Each mantissa leg has a twin that the range bit switches in series with the leg's own bit, so the pump decodes the code without logic gates. The filter is 19.5 kOhm in series with 36 pF, with 0.1 pF of MIM beside the oscillator's own 0.54 to 1.06 pF at vctrl. Every MOSFET of the tank stays within the 1.95 V for which the kit models its 1.8 V devices: the open bank switches sit with their plates at 1.10 V rather than vdd, and the varactor's section A, whose gates are biased at vreg, has its source and drain at 0.25 V rather than vss. The regulator scales vref, 0.757 V from a current-mode bandgap on the kit's vertical PNP, by 1.846, so vreg depends on resistor ratios and not on the resistor corner. Its error amplifier has its zero near 3 MHz, so vreg, and with it the oscillator, settles within about 250 ns of the good flag. The oscillator's tail reference falls with temperature, which holds its drift at a fixed control voltage to 30 to 39 MHz over -40 to 105 C, and the bias block's cascoded mirrors keep that reference nearly independent of the supply.
 
 ## 2 Operation
 

@@ -339,6 +339,6 @@ The first bandgap had wide cascodes on pc, the beta multiplier's cascode line, w
 
 The regulator's dc run and the vco_drift deck stop on a fallback to true gmin stepping, and the combination of the bias block and the regulator meets one in about 3 to 6 % of operating points over the corners, supplies and temperatures, with the old reference as with the bandgap (op runs by hand of the regulator_dc circuit at 7 corners, 3 supplies and 5 temperatures, schematic). With the bias block alone none fell back. Removing the regulator's soft-start bypass switch XMSS, whose gate is the good flag, brought the count to 0 of 105 in the same runs, so the switch inside the regulator's own loop is the likely cause. With the bandgap's start-up pull-down at l 4 every operating point of the regulator bench at tt, ss, ff and the four crossings, of its runs at 1.71 and 1.89 V and -40 and 105 C at tt, ss and ff, and of the vco_drift deck at the seven corners converges on dynamic gmin stepping (schematic, cells of commit 99a4620). Open: the fragility itself stays in the regulator.
 
-## 76 Oscillator still moving after good with the bandgap reference
+## 81 Oscillator still moving after good with the bandgap reference
 
-The vco bench at tt stopped in its settling run, since the frequency came within 0.5 MHz of its final value only 0.30 us after good, while the ctrl step follows good by 0.6 us, so the settled stretch was too short to count (vco bench, tt, schematic, commit 0afa3b4). At slow_fast_rc the same run settled in 266 ns. In a run of the bias block and the regulator alone at tt (by hand, schematic, same cells), good connects the soft-start capacitor to vref, which dips by 12 mV and recovers with a time constant near 80 ns, set by R2 and the capacitance on vref, and vreg and iref_vco follow it (vreg 1.4019 V 135 ns after good, 1.4065 V after 435 ns). The Vgs reference it replaces had a source resistance several times lower. Open: a lower source resistance at vref, for example a larger output branch with a smaller R2, is the fix to try. A first try with twice the output current and a 0.2 pF vref capacitor moved operating points at ss, -40 C and in the tt drift deck back onto true gmin stepping (note 75), so it is not in. vco_settle catches it.
+The vco bench at tt stopped in its settling run, since the frequency came within 0.5 MHz of its final value only 0.30 us after good, while the ctrl step follows good by 0.6 us, so the settled stretch was too short to count (vco bench, tt, schematic, commit 0afa3b4). At slow_fast_rc the same run settled in 266 ns. In a run of the bias block and the regulator alone at tt (by hand, schematic, same cells), good connects the soft-start capacitor to vref, which dips by 12 mV and recovers with a time constant near 80 ns, set by R2 and the capacitance on vref, and vreg and iref_vco follow it (vreg 1.4019 V 135 ns after good, 1.4065 V after 435 ns). The Vgs reference it replaces had a source resistance several times lower. Open: a lower source resistance at vref, for example a larger output branch with a smaller R2, is the fix to try. A first try with twice the output current and a 0.2 pF vref capacitor moved operating points at ss, -40 C and in the tt drift deck back onto true gmin stepping (note 80), so it is not in. vco_settle catches it.
