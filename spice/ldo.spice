@@ -9,19 +9,20 @@ XMEP enb en vdd vdd sky130_fd_pr__pfet_01v8 w=1   l=0.15 nf=1 ad=0.29  as=0.29  
 XMEN enb en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * ---------------------------------------------------------------- soft start
-* vref through 2.5 Mohm into 0.2 pF, tau about 0.5 us. The small capacitor
-* keeps the charge that ss draws from vref, through R2 of the bandgap, to
-* about a tenth of what a 2 pF node took. XMSE opens the path while en is
-* low so the discharged ss node does not load vref.
+* vref through 1 Mohm into 0.5 pF, tau about 0.5 us. When good closes XMSS,
+* ss draws its last 60 to 80 mV from vref, which sits on R2 of the bandgap,
+* so the capacitor is a quarter of the earlier 2 pF. Less than about 0.5 pF
+* let supply steps through the error amplifier onto ss. XMSE opens the path
+* while en is low so the discharged ss node does not load vref.
 XMSE vref en  ssr vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XRSS ssr ss vss sky130_fd_pr__res_xhigh_po w=0.35 l=340
-XCSS ss vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XRSS ssr ss vss sky130_fd_pr__res_xhigh_po w=0.35 l=136
+XCSS ss vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 XMSD ss   enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* Once good is asserted, XMSS closes the rest of the gap between ss and vref
-* in about 50 ns. A short switch snapped the small ss node across at once,
-* and vreg overshot by about 100 mV (step deck by hand at tt, schematic).
-XMSS vref good ss vss sky130_fd_pr__nfet_01v8 w=0.42 l=6 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* XMSS shorts XRSS once good is asserted. At l 1 it closes the gap over about
+* 20 ns, since a short switch snapped ss across and vreg overshot by about
+* 90 mV (step deck by hand at tt, schematic).
+XMSS vref good ss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * ---------------------------------------------------------------- error amplifier
 * Tail sinks copy the bias reference diode (w 4, l 2 at 10 uA) with their
