@@ -341,4 +341,20 @@ The regulator's dc run and the vco_drift deck stop on a fallback to true gmin st
 
 ## 81 Oscillator still moving after good with the bandgap reference
 
-The vco bench at tt stopped in its settling run, since the frequency came within 0.5 MHz of its final value only 0.30 us after good, while the ctrl step follows good by 0.6 us, so the settled stretch was too short to count (vco bench, tt, schematic, commit 0afa3b4). At slow_fast_rc the same run settled in 266 ns. In a run of the bias block and the regulator alone at tt (by hand, schematic, same cells), good connects the soft-start capacitor to vref, which dips by 12 mV and recovers with a time constant near 80 ns, set by R2 and the capacitance on vref, and vreg and iref_vco follow it (vreg 1.4019 V 135 ns after good, 1.4065 V after 435 ns). The Vgs reference it replaces had a source resistance several times lower. Open: a lower source resistance at vref, for example a larger output branch with a smaller R2, is the fix to try. A first try with twice the output current and a 0.2 pF vref capacitor moved operating points at ss, -40 C and in the tt drift deck back onto true gmin stepping (note 80), so it is not in. vco_settle catches it.
+The vco bench at tt stopped in its settling run, since the frequency came within 0.5 MHz of its final value only 0.30 us after good, while the ctrl step follows good by 0.6 us, so the settled stretch was too short to count (vco bench, tt, schematic, commit 0afa3b4). At slow_fast_rc the same run settled in 266 ns.
+
+The soft-start node ss charged from vref through 250 kOhm into 2 pF, and vref now sits on R2 of the bandgap, about 19 kOhm, where the Vgs reference it replaced had a source resistance several times lower. The regulator's error amplifier stays off until ss passes about 0.62 V, then vreg catches up within about 150 ns and good rises with ss still 60 to 80 mV below vref. Closing XMSS then pulled that charge out of vref, which fell by 42 mV and recovered with a time constant near 80 ns (R2 with the capacitance on vref), and vreg and iref_vco followed it. In a run of the bias block and the regulator alone from the enables at tt (regulator_step circuit at 3.5 mA by hand, schematic, cells of commit 8deffc2), vreg stayed more than 0.5 mV from its final value until 348 ns after good.
+
+Three attempts were made. Twice the bandgap's output current with a 0.2 pF vref capacitor moved operating points at ss, -40 C and in the tt drift deck onto true gmin stepping (note 80), so it is not in. A 0.2 pF ss node charged through 2.5 MOhm left vref within 1.1 mV at good, but with the w 1, l 0.15 switch vreg overshot by 104 mV, and with XMSS at w 0.42, l 6 the supply step peak at tt, -40 C, 1.71 V and 4.5 mA rose from 6.32 to 9.64 mV (step deck by hand, tt, schematic), since the supply reaches ss through the error amplifier once ss is small and weakly held. Sweeps of the node between 0.2 and 1 pF and of XMSS between l 0.15 and l 15 in the same two decks gave the choice below.
+
+The fix puts ss on 0.5 pF (XCSS 16 um square) charged through 1 MOhm (XRSS l 136), so the soft start keeps its 0.5 us time constant, and XMSS at w 0.42, l 1 closes the gap over about 20 ns. The table below compares the hand runs before and after (schematic, regulator of commit 8deffc2 and of commit 93c5f05, the ss and ff runs on the kit's ss and ff sections at the temperature and supply given). The frequency error is estimated as 0.7 MHz per mV of vreg.
+
+| Run                                   | vref dip after good | vreg peak after good | vreg within 0.5 mV | estimated 0.5 MHz settling |
+|---------------------------------------|---------------------|----------------------|--------------------|----------------------------|
+| tt, 27 C, 1.8 V, before               | 42.1 mV             | 28.6 mV              | 348 ns             | 356 ns                     |
+| tt, 27 C, 1.8 V, after                | 8.9 mV              | 50.7 mV              | 242 ns             | 204 ns                     |
+| ss, 105 C, 1.71 V, before             | 41.9 mV             | 1.7 mV               | 404 ns             | 390 ns                     |
+| ss, 105 C, 1.71 V, after              | 8.3 mV              | 15.1 mV              | 272 ns             | 238 ns                     |
+| ff, -40 C, 1.89 V, after              | 8.4 mV              | 84.2 mV              | 243 ns             | 187 ns                     |
+
+What remains after good is the regulator's own settling (note 73). The regulator bench meets every row at tt, ss and ff with its runs at 1.71 and 1.89 V and -40 and 105 C (regulator bench, schematic, commit 93c5f05). The step peaks read 4.10 and 4.91 mV at tt, 4.86 and 6.79 mV at ss and 4.37 and 4.85 mV at ff at 3.0 and 4.5 mA, and the worst extreme is 7.22 mV (ss, -40 C, 1.71 V, 4.5 mA). vreg reads 1.393 to 1.424 V and vref 0.7487 to 0.7644 V, with vref unchanged from before since the bandgap was not touched. At the four crossings vreg reads 1.397 to 1.419 V, vref 0.750 to 0.764 V and the step peaks 4.61 to 7.22 mV (regulator bench on the crossings configuration, same commit). The vco bench was not run on this commit, so vco_settle, vco_startup, vco_drift and the supply rows have no new figure. The drift should be unchanged, since vref's slope and iref_vco did not move. vco_settle catches the case.
