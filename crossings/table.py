@@ -7,7 +7,8 @@ import sys
 from pathlib import Path
 
 ROW = re.compile(r"^row (?P<name>\w+), (?P<status>[^:]+?)(?: \(stretch\))?: (?P<rest>.*)$")
-FIGURE = re.compile(r"^(?P<value>[-+0-9.eE]+)(?: (?P<unit>\S+))? \((?P<limit>[^)]*)\) at (?P<where>\S+)$")
+FIGURE = re.compile(r"^(?P<value>[-+0-9.eE]+)(?: (?P<unit>\S+))? \((?P<limit>[^)]*)\) at (?P<where>\S+)"
+                    r"(?P<point>(?: \w+=[-+0-9.eE]+)*)(?:; (?P<count>\d+) values from \S+ to \S+)?$")
 
 
 class RecordError(RuntimeError):
@@ -31,6 +32,10 @@ def read_log(path, crossing):
         if not figure or figure["where"] != crossing:
             raise RecordError(f"{path}: unread figure: {line}")
         value = f"{float(figure['value']):.4g}" + (f" {figure['unit']}" if figure["unit"] else "")
+        if figure["point"]:
+            value += f" at{figure['point']}"
+        if figure["count"]:
+            value += f", worst of {figure['count']}"
         word = status.split()[0]
         if word not in ("met", "missed"):
             raise RecordError(f"{path}: unknown status {status!r}")

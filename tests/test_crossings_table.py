@@ -19,6 +19,8 @@ Not a sign-off.
 HOT = """row band_low, met on the schematic: 3.62734 GHz (at most 3.9) at hot
 row regulator_step_4ma5, met on the schematic: 7.307 mV (at most 10) at hot
 row jitter_stretch, met on the schematic (stretch): 1.1 ps (at most 1.2) at hot
+row reference_voltage, met on the schematic: 0.7499 V (at least 0.738, at most 0.776) at hot temp=105 vdd=1.71; 4 values from 0.7499 to 0.7572
+row cml_clock_margin_hot_low, met on the schematic: 2.181 (at least 1.5) at hot temp=105 vdd=1.71
 """
 
 
@@ -35,6 +37,9 @@ def test_rows_and_statuses_in_crossing_order(tmp_path):
     assert "| regulator_step_4ma5 | at most 10 | **17.47 mV, missed** | 7.307 mV |" in lines
     assert "| win_in_lock | at most 0 | 0 | not run |" in lines
     assert "| jitter_stretch | at most 1.2 | not run | 1.1 ps |" in lines
+    assert ("| reference_voltage | at least 0.738, at most 0.776 | not run | "
+            "0.7499 V at temp=105 vdd=1.71, worst of 4 |") in lines
+    assert "| cml_clock_margin_hot_low | at least 1.5 | not run | 2.181 at temp=105 vdd=1.71 |" in lines
 
 
 def test_swapped_crossing_order_swaps_columns(tmp_path):
