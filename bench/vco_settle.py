@@ -17,8 +17,8 @@ BAND_HZ       = 0.5e6
 WINDOW_CYCLES = 20
 FINAL_CYCLES  = 800
 STEP_V        = 0.05
-STOP_S        = 3.1e-6
-STEP_AFTER_S  = 0.6e-6
+STOP_S        = 3.5e-6
+STEP_AFTER_S  = 0.9e-6
 AFTER_STEP_S  = 0.3e-6
 RERUN_AFTER_S = 0.6e-6
 
@@ -85,8 +85,8 @@ def longer_stop(good, step, end):
     """None when the run holds AFTER_STEP_S after its ctrl step, else a stop RERUN_AFTER_S past the step, to 0.1 us.
 
     The ctrl step follows good by STEP_AFTER_S, and good rises later at slow
-    and cold points (2.46 us at ss, -40 C and 1.71 V against a 3.1 us stop),
-    so a run can end before the step has settled.
+    and cold points (2.46 us at ss, -40 C and 1.71 V), so a run can end
+    before the step has settled.
     """
     if len(good) != 1:
         raise spicerun.SimulationError(f"good rose {len(good)} times before {end:.4g} s")

@@ -11,8 +11,8 @@ vco settling after good and after a ctrl step
 .param bit2=1
 .param bit3=0
 .param step_v=0.05
-.param step_after=0.6
-.param stop=3.1u
+.param step_after=0.9
+.param stop=3.5u
 
 * ---------------------------------------------------------------- enables
 * The bias block is enabled from the operating point and the regulator at
@@ -49,7 +49,8 @@ vb3    b3    0  {vdd*bit3}
 
 * ---------------------------------------------------------------- time since good
 * since rises at 1 V/us from good, so the ctrl step keeps its distance
-* from good at every corner. The run stops at a fixed time, because a stop
+* from good at every corner. The step comes 0.9 us after good, because at ff
+* the tail reference creeps for about 0.6 us after good as vref recovers. The run stops at a fixed time, because a stop
 * on since ended the run with a non-convergence message. Where good rises
 * too late for that time, the script runs the deck again with a later stop.
 Bsince 0 since I = 1u * (1 + tanh((v(good) - {vdd/2}) / 0.05)) / 2

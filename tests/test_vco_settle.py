@@ -105,9 +105,9 @@ def test_run_with_room_after_the_step_needs_no_rerun():
 
 
 def test_late_good_gives_a_stop_past_the_step():
-    # slow_cold: good at 2.465 us, the step at 3.065 us, the run ending at 3.1 us
-    assert vco_settle.longer_stop([2.465e-6], [3.065e-6], 3.1e-6) == pytest.approx(3.7e-6)
-    assert vco_settle.longer_stop([2.9e-6], [], 3.1e-6) == pytest.approx(4.1e-6)
+    # slow_cold: good at 2.465 us, the step at 3.365 us, the run ending at 3.5 us
+    assert vco_settle.longer_stop([2.465e-6], [3.365e-6], 3.5e-6) == pytest.approx(4.0e-6)
+    assert vco_settle.longer_stop([2.7e-6], [], 3.5e-6) == pytest.approx(4.2e-6)
 
 
 def test_no_good_or_two_steps_fail():

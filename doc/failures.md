@@ -298,7 +298,7 @@ At the slow_cold crossing (ss, 1.71 V, -40 C, res and cap high) the regulator be
 
 ## 74 Oscillator settling run ended before its ctrl step settled at slow and cold
 
-At slow_cold the vco bench stopped on its settling run with the frequency still moving by 0.126 MHz over the last 800 cycles (vco bench, slow_cold, schematic, commit a6daac2). good rose at 2.465 us there, against 1.63 us at tt and 2.18 us at ss in the CI run on commit cba6aab, and the ctrl step follows good by 0.6 us, so it came at 3.065 us, 35 ns before the deck's fixed stop at 3.1 us. The run had measured the step itself rather than the settling after it. The settling script now runs the deck once more when its ctrl step comes within 0.3 us of the end, with a stop 0.6 us past the step, rounded up to 0.1 us (3.7 us at slow_cold), and fails when the rerun still ends too early. The standard corners keep their single run. The crossing runs caught the case, and unit tests hold the slow_cold timing and the failures.
+At slow_cold the vco bench stopped on its settling run with the frequency still moving by 0.126 MHz over the last 800 cycles (vco bench, slow_cold, schematic, commit a6daac2). good rose at 2.465 us there, against 1.63 us at tt and 2.18 us at ss in the CI run on commit cba6aab, and the ctrl step follows good by 0.6 us, so it came at 3.065 us, 35 ns before the deck's fixed stop at 3.1 us. The run had measured the step itself rather than the settling after it. The settling script now runs the deck once more when its ctrl step comes within 0.3 us of the end, with a stop 0.6 us past the step, rounded up to 0.1 us, and fails when the rerun still ends too early. With the step 0.9 us after good and the first stop at 3.5 us (note 81), slow_cold's rerun stops at 4.0 us. The standard corners keep their single run. The crossing runs caught the case, and unit tests hold the slow_cold timing and the failures.
 
 ## 75 Second CML stage stuck at slow devices with low resistors
 
