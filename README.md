@@ -92,7 +92,7 @@ The worst of the ten mismatch samples of static phase rose from 48.7 ps (CI run 
 
 The regulator's load is the oscillator core and the tap string. The core draws 3.58, 2.86 and 4.09 mA at tt, ss and ff (core_ma of the vco bench in the same CI run, read at the regulator's output, so the varactor's and the bank's bias dividers are included), and the tap string 0.202, 0.171 and 0.243 mA at 1.40 V (tap deck by hand at each corner, schematic). The load is therefore 3.78, 3.03 and 4.34 mA, inside the 3.0 to 4.5 mA at which the regulator rows run at every corner. The oscillator core draws more than the plan's 3 mA, the price of its temperature-compensated tail.
 
-Rows that are not met or not built (jitter and the OpenROAD flow) and the parts not built (the layout, the crossing runs and the datasheet) stand on the pending list, signoff/pending, with their reasons.
+Rows that are not met or not built (jitter and the OpenROAD flow) and the parts not built (the layout and the datasheet) stand on the pending list, signoff/pending, with their reasons. The crossings that pair a process with the opposite resistor and capacitor corner, which no row can reach, stand there too (crossing_passives), with figures from doc/crossings.md.
 
 The whole transistor loop takes about an hour of CPU for 1 us at tt, over the 30 minutes a corner that the sign-off allows, so the loop bench uses the two runs that the specification allows in its place. The settling run keeps the detector, pump, filter, tap string, bias, regulator, clk divider and the logic (in d_cosim) on transistors, with the oscillator and dividers as an ideal phase integrator. The integrator is fitted to the vco bench, scaled to the whole loop's frequency by a short probe run of the whole transistor loop, and scaled again by the oscillator's own settled frequency, read 1.2 us after start-up in a run of the oscillator with its bias and regulator on transistors (doc/failures.md, note 65). fb's edges and the output frequency are read from the integrator's phase, and the time step is held near 20 ps from 0.8 ns before every reference edge for 2 ns and may grow to 200 ps in between (note 49). The run stops where the filter zero's tail, started from the bench's phase error, drifts by at most 1.25 ps over the 20 cycles that the settling test reads (1.46 to 1.52 us here). A run that ends unsettled is run once more, up to 4 us, and a second unsettled run fails the bench with no figure printed (note 64). The transistor check runs every block on transistors for ten reference cycles from lock, with fb 0.25 ns ahead, counts the output cycles in each feedback period, and reads the pump's net charge in each cycle at its output. The whole transistor loop was also run once at tt for 1.2 us outside CI (`make loop-whole`, doc/whole_loop.md): it locked, with 0.0015 % of frequency error, 2.15 ps of wander and 11.8 ps of static phase error, on the circuits before the pump and oscillator rework and before the tank's bias, the regulator's zero and the 6-bit pump.
 
