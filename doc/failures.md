@@ -360,3 +360,7 @@ The fix puts ss on 0.5 pF (XCSS 16 um square) charged through 1 MOhm (XRSS l 136
 What remains after good is the regulator's own settling (note 73). The regulator bench meets every row at tt, ss and ff with its runs at 1.71 and 1.89 V and -40 and 105 C (regulator bench, schematic, commit 93c5f05). The step peaks read 4.10 and 4.91 mV at tt, 4.86 and 6.79 mV at ss and 4.37 and 4.85 mV at ff at 3.0 and 4.5 mA, and the worst extreme is 7.22 mV (ss, -40 C, 1.71 V, 4.5 mA). vreg reads 1.393 to 1.424 V and vref 0.7487 to 0.7644 V, with vref unchanged from before since the bandgap was not touched. At the four crossings vreg reads 1.397 to 1.419 V, vref 0.750 to 0.764 V and the step peaks 4.61 to 7.22 mV (regulator bench on the crossings configuration, same commit). The vco bench was not run on this commit, so vco_settle, vco_startup, vco_drift and the supply rows have no new figure. The drift should be unchanged, since vref's slope and iref_vco did not move. vco_settle catches the case.
 
 With the fix in, the vco bench met vco_settle at tt and ss (100 and 171 ns, each the settling after good) but stopped in its settling run at ff, where the two halves of the last 800 cycles before the ctrl step differed by 0.106 MHz against the 0.1 MHz that the measurement allows (vco bench, tt, ss and ff, schematic, commit 2c3ba70). At ff good rose at 0.97 us, and the frequency crept down by 1.3 MHz from 130 to 580 ns after good and then held (settling run of that bench, read in windows of 100 cycles). In the regulator's step circuit at ff by hand (schematic, same cells) vref recovered by 1.7 mV and iref_vco by 0.35 uA over the same stretch, and the oscillator falls by about 4 MHz per uA of tail current, so the creep is the tail reference following vref's recovery through the V/R current, which the tail reference takes five times. The ctrl step came 0.6 us after good, inside the creep. It now comes 0.9 us after good and the run stops at 3.5 us, so the final frequency before the step is read after the creep, and the creep counts in the settling time wherever it exceeds the 0.5 MHz band. The same settling deck at ff by hand then gave 332 ns after good and 30 ns after the step (schematic, cells of commit 2c3ba70, settling script of commit 8981672). The creep leaves ff 68 ns inside vco_settle's 400 ns, and a vref with a lower source resistance would shorten it.
+
+## 82 Bandwidth after a ramp to -40 C below 3 MHz with the refitted tail reference
+
+In the CI run on commit b98a76f drift_bandwidth read 2.745 MHz at tt, from the ramp 27 to -40 C, and 2.882 MHz at ss, from the ramp 105 to -40 C, against 3 to 5 MHz, and 3.390 MHz at ff (model bench on schematic block runs). At tt the loop calibrated at 27 C with vctrl at 0.707 V and a gain of 154 MHz/V, and at -40 C it held 4 GHz with vctrl at 0.572 V, where the band's gain is 115 MHz/V. At ss vctrl fell from 0.697 to 0.637 V and the gain from 162 to 128 MHz/V. The CI run on commit cba6aab, before the bandgap, had its worst ramps at 3.38 (tt), 3.76 (ss) and 3.11 MHz (ff). The tail reference was refitted to the bandgap's V/R current so that vco_drift, the spread of the frequency at a fixed control voltage over -40 to 105 C, stays under 45 MHz (note 78), and it reads 29.1, 34.7 and 37.0 MHz at tt, ss and ff in the same CI run. The fit held the spread but raised the frequency at -40 C against 27 C, so a loop calibrated at 27 C moves down into the varactor's low-gain region when it cools. The refit would have to hold the frequency at -40 C near that at the calibration temperature, not only the spread, and drift_bandwidth catches the case. No mend has been tried yet, and the row stands on the pending list with these figures.

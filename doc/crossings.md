@@ -1,0 +1,76 @@
+# Crossings of the specification's ranges
+
+The three sign-off corners pair slow devices with a hot die, a low supply and high resistors and capacitors (ss), and fast devices with a cold die, a high supply and low resistors and capacitors (ff). The specification's ranges (1.71 to 1.89 V, -40 to 105 C, the kit's process and resistor and capacitor corners, coil Q 10 to 12) also allow the crossings below, at which every block's short bench is run once outside CI. crossings/crossings.toml includes signoff/pll.toml and adds the crossings as corners, so the locked limits file stays unchanged and CI, which runs only signoff/*.toml, does not run them. `make crossings` runs the vco, div, pfdcp, regulator, supply and model benches at each crossing with `signoff sim`, which compares every figure that a row holds with that row's limit, and crossings/table.py gathers the four logs into one table (build/crossings/figures.md). The model bench calibrates and locks on the crossing's own block runs, so its bandwidth, phase margin, cold start and drift rows are those of the crossing.
+
+## 1 Crossings
+
+The four crossings are listed below.
+
+| Crossing | Process | Supply | Temperature | Resistors and capacitors | Coil Q |
+|---|---|---|---|---|---|
+| slow_cold | ss | 1.71 V | -40 C | high | 10 |
+| fast_hot_low | ff | 1.71 V | 105 C | low | 12 |
+| slow_fast_rc | ss | 1.71 V | 105 C | low | 10 |
+| fast_slow_rc | ff | 1.89 V | -40 C | high | 12 |
+
+slow_cold and fast_hot_low differ from the ss and ff corners only in supply and temperature, so a row's `at` key can hold them at every corner (ss with at = {temp = -40} is slow_cold, ff with at = {vdd = 1.71, temp = 105} is fast_hot_low). slow_fast_rc and fast_slow_rc pair a process with the opposite resistor and capacitor corner, which no row can reach, so their cases stand on the pending list with their figures (crossing_passives).
+
+## 2 First run
+
+The first run was made on commit f7485a8, with the reference and regulator, dividers and benches as they stood after the three-corner sign-off. fast_hot_low and fast_slow_rc met every row that their benches print. slow_cold and slow_fast_rc did not, as listed below. The jitter rows are not measured at any point, because the jitter estimate is not built yet (signoff/pending).
+
+| Crossing | Row or run | Figure | Cause | Fix, and failure note |
+|---|---|---|---|---|
+| slow_cold | every vco row | stress run stopped | every stepping method failed and ngspice's transient operating point converged on the expected point, which the runs refused | a failed method is excused when a later one converges, and the run prints the count (note 72) |
+| slow_cold | every model row | divider deck stopped | the same, in the divider deck | the same (note 72) |
+| slow_cold | regulator_step_4ma5 | 17.47 mV, limit 10 mV | the regulator's driver XM3 ran in triode, with 0.09 V across it, because the pass gate sits lowest at -40 C | driver degeneration halved again, zero moved to about 3 MHz (note 73) |
+| slow_fast_rc | regulator_output_3ma0, _4ma5 | 1.543, 1.536 V, limits 1.33 to 1.47 V | vref was the Vgs of the beta multiplier's diode, whose current goes as 1/R squared, so the low resistor corner raised it to 0.832 V | a current-mode bandgap on the kit's vertical PNP sets vref from resistor ratios, and the regulator's tails take the old diode's line, vbn (notes 77 to 79) |
+| slow_fast_rc | regulator_step_3ma0, _4ma5 | 16.57, 26.73 mV, limit 10 mV | vreg at 1.54 V left the pass device 0.17 V at 1.71 V | the bandgap above |
+| slow_fast_rc | vco_drift | 46.73 MHz, limit 45 MHz | the tail reference's temperature shaping was tuned against the old vref's own drift, which the resistor corner moved | the tail reference refitted to the bandgap's V/R current, with a small negative slope of vref (note 78) |
+| slow_fast_rc | every div row, every model row | chain does not divide at 4.0 GHz | the second div2_cml did not start, because its latches lost gain with low-resistor loads at 105 C | loads 710 ohm and data and latch pairs 16 um wide (notes 75 and 76) |
+
+fast_slow_rc kept vreg only 13 to 19 mV inside the low limit (1.349 V at 4.5 mA), from the same cause as slow_fast_rc, and fast_hot_low's detector and pump offset read 23.6 ps against 25 ps.
+
+The rows of the first run are listed below, as crossings/table.py wrote them from the run's logs (schematic, model rows on the crossing's block runs).
+
+| Row | Limit | slow_cold | fast_hot_low | slow_fast_rc | fast_slow_rc |
+|---|---|---|---|---|---|
+| band_low | at most 3.9 | not measured | 3.627 GHz | 3.7 GHz | 3.473 GHz |
+| band_high | at least 4.1 | not measured | 4.228 GHz | 4.322 GHz | 4.249 GHz |
+| band_overlap | at least 0 | not measured | 87.01 MHz | 95.08 MHz | 79.74 MHz |
+| supply_pushing | at most 0.05 | 0.03511 % | 0.003977 % | 0.008169 % | 0.02116 % |
+| bandwidth | at least 3, at most 5 | not measured | 3.713 MHz | not measured | 3.742 MHz |
+| phase_margin | at least 55 | not measured | 65.77 deg | not measured | 64.26 deg |
+| cold_start | at most 40 | not measured | 26.04 us | not measured | 26.42 us |
+| jitter |  | not measured | not measured | not measured | not measured |
+| jitter_stretch |  | not measured | not measured | not measured | not measured |
+| divider_range_low | at most 3.5 | 3.5 GHz | 3.5 GHz | not measured | 3.5 GHz |
+| divider_range_high | at least 4.6 | 4.6 GHz | 4.6 GHz | not measured | 4.6 GHz |
+| fbq_clearance | at least 1.5 | 2.084 ns | 1.967 ns | not measured | 1.938 ns |
+| fbq_lag | at least 1.5, at most 2.5 | 2.079 ns | 2.047 ns | not measured | 2.042 ns |
+| forced_tap_error | at most 10 | 3.148 mV | 0.5486 mV | 1.808 mV | 2.415 mV |
+| win_stopped_feedback | at least 1 | 1 | 1 | 1 | 1 |
+| win_in_lock | at most 0 | 0 | 0 | 0 | 0 |
+| pump_mismatch | at most 5 | 0.3237 % | 0.5063 % | 0.4905 % | 0.2207 % |
+| detector_pump_offset | at most 25 | 15.05 ps | 23.59 ps | 0.2322 ps | 4.047 ps |
+| regulator_output_3ma0 | at least 1.33, at most 1.47 | 1.426 V | 1.43 V | **1.543 V, missed** | 1.353 V |
+| regulator_output_4ma5 | at least 1.33, at most 1.47 | 1.421 V | 1.426 V | **1.536 V, missed** | 1.349 V |
+| regulator_step_3ma0 | at most 10 | 4.782 mV | 4.798 mV | **16.57 mV, missed** | 3.53 mV |
+| regulator_step_4ma5 | at most 10 | **17.47 mV, missed** | 7.307 mV | **26.73 mV, missed** | 4.258 mV |
+| vco_ctrl_current | at most 1 | not measured | 0.05106 uA | 0.01414 uA | 0.1586 uA |
+| vco_startup | at most 4000 | not measured | 1537 ns | 1585 ns | 2535 ns |
+| vco_startup_kick | at most 1 | not measured | 0.5577 mV | 0.5708 mV | 0.6448 mV |
+| vco_drift | at most 45 | not measured | 38.57 MHz | **46.73 MHz, missed** | 36.76 MHz |
+| vco_device_stress | at most 1.95 | not measured | 1.758 V | 1.866 V | 1.919 V |
+| vco_junction_forward | at most 0.3 | not measured | 0.03859 V | 0.03974 V | 0.04664 V |
+| vco_settle | at most 400 | not measured | 150.8 ns | 220.7 ns | 215.9 ns |
+| drift_lock | at least 1 | not measured | 1 | not measured | 1 |
+| drift_vctrl_margin | at least 0 | not measured | 0.2128 V | not measured | 0.2631 V |
+| drift_phase_margin | at least 55 | not measured | 65.43 deg | not measured | 62.5 deg |
+| drift_bandwidth | at least 3, at most 5 | not measured | 3.343 MHz | not measured | 3.381 MHz |
+| supply_vreg_shift | at most 10 | 1.755 mV | 1.658 mV | 2.866 mV | 1.477 mV |
+
+## 3 Second run
+
+The second run was made on commit 51dd807, with the bandgap reference, the regulator's driver, the CML dividers' wider pairs and the run wrapper's operating-point rule in. Every row that the benches printed was met at all four crossings, with the regulator within 1.380 to 1.430 V and its step peaks at most 7.0 mV, and the dividers' clock margin at least 2.18. The vco bench completed at fast_hot_low and slow_fast_rc, where vco_drift read 35.5 and 38.2 MHz against 46.7 MHz before at slow_fast_rc. It stopped in its settling run at slow_cold and fast_slow_rc, where the frequency was still moving by 0.41 and 0.20 MHz over the last 800 cycles before the ctrl step. Closing the soft-start switch at good drew the soft-start capacitor's charge from the bandgap's output, whose source resistance is several times that of the old reference, and vref dipped by about 42 mV (doc/failures.md, note 81). The soft-start capacitor is now a quarter the size behind a resistor four times longer, and the dip is about 8 mV. At ff the oscillator's tail reference, which follows vref through the V/R current, still creeps by about 1.3 MHz over 0.6 us after good, so the settling run now steps ctrl 0.9 us after good, where the final frequency before the step is read after the creep.
+
