@@ -364,3 +364,86 @@ run of this tree that covers it.
        unsettled run is run once more up to 4 us, and a second unsettled run
        fails the bench with no settling figure printed.
      - The row settled at every corner (met: settled = 1 at tt, ss and ff in one run each, stopped at 1.52, 1.47 and 1.46 us (loop bench, schematic, CI run on commit cba6aab). Started with fb 1.2 ns behind the reference at tt it stopped at 2.01 us and settled in one run (loop bench, schematic, commit 096b874)).
+
+5 Findings at the crossings
+---------------------------
+
+The blocks' short benches were run at the four crossings of the
+specification's ranges that the three corners do not hold (slow and cold,
+fast and hot at low supply, and each process with the opposite resistor and
+capacitor corner), with ``make crossings`` outside CI. doc/crossings.md holds
+the runs. Each case below was found there, and the state column names the row
+or test that now holds it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and state
+   * - X1
+     - The regulator's reference was the Vgs of the beta multiplier's diode,
+       whose current goes as 1/R squared. At ss with low resistors (1.71 V,
+       105 C) vref read 0.832 V and vreg 1.543 V against 1.33 to 1.47 V, and
+       the pass device was left 0.17 V, so the supply step peaked at 26.7 mV.
+       At ff with high resistors vreg sat 13 mV inside its low limit.
+     - high
+     - The plan's Vgs-based reference is replaced by a current-mode bandgap on
+       the kit's vertical PNP, whose output depends on resistor ratios only.
+       vref stays near 0.757 V, so the regulator's divider is unchanged, and
+       the regulator's tails take the old diode's line from a new bias port,
+       vbn. The V/R current, and with it iref_cp, iref_vco and vcm, follows
+       the bandgap, and the oscillator's tail shaping is refitted to it.
+     - reference_voltage and the regulator rows at 1.71 and 1.89 V and -40
+       and 105 C at every corner (met: vref 0.749 to 0.764 V and vreg 1.393 to 1.424 V over tt, ss and ff and their four points each, CI run on commit b98a76f; vreg 1.380 to 1.430 V and vref 0.740 to 0.768 V over the four crossings and their points, make crossings on commit 273780c; regulator bench, schematic). The crossings with the opposite
+       resistor corner cannot be held by a row and stand on the pending list
+       as crossing_passives with their figures.
+   * - X2
+     - At ss, 1.71 V and -40 C the regulator's driver ran in triode at 4.5 mA,
+       and the supply step peaked at 17.5 mV against 10 mV.
+     - medium
+     - The driver's degeneration is halved again and the amplifier's zero
+       moved to about 3 MHz.
+     - regulator_step_4ma5_extremes (met: at most 6.8, 7.2 and 6.4 mV at tt, ss and ff over the eight points, CI run on commit b98a76f, and 7.5 mV over the crossings, make crossings on commit 273780c; regulator bench, schematic).
+   * - X3
+     - At ss with low resistors at 105 C the second div2_cml did not start,
+       so the chain did not divide at 4 GHz.
+     - high
+     - Loads of 710 ohm and data and latch pairs 16 um wide. The div bench
+       prints the second stage's clock margin.
+     - cml_clock_margin, at least 1.5 at every corner, and
+       cml_clock_margin_hot_low at 1.71 V and 105 C (met: 3.67, 3.36 and 3.67 at tt, ss and ff and 2.83, 3.36 and 2.18 at 1.71 V and 105 C, CI run on commit b98a76f; 2.18 at slow_fast_rc, make crossings on commit 273780c; div bench, schematic).
+   * - X4
+     - With the bandgap in, closing the soft-start switch at good drew the
+       soft-start capacitor's charge from vref, which dipped by 42 mV and
+       held the oscillator off its frequency for about 300 ns after good.
+     - medium
+     - A soft-start capacitor a quarter the size behind a resistor four
+       times longer, and a softer bypass switch.
+     - vco_settle (met: 100, 145 and 332 ns at tt, ss and ff, CI run on commit b98a76f, vco bench, schematic. At ff the tail reference still creeps by about 1.3 MHz for 0.6 us after good as vref recovers, so the ctrl step now comes 0.9 us after good).
+   * - X5
+     - At ss and -40 C good rose at 2.465 us, so the vco bench's settling
+       run ended 35 ns after its ctrl step, and operating points of two decks
+       converged only by ngspice's transient operating point, which the runs
+       refused.
+     - low
+     - The settling run is run again with a later stop when its ctrl step
+       comes too near the end, and a failed stepping method is excused when
+       a later one converges, with the count printed.
+     - Unit tests of the settling script and of the run wrapper, and the
+       crossing runs (the tests pass in the CI run on commit b98a76f).
+   * - X6
+     - The tail reference, refitted to the bandgap's V/R current to hold the
+       spread of the frequency over temperature under 45 MHz, left the
+       frequency at -40 C above that at 27 C. A loop calibrated at 27 C and
+       cooled to -40 C at tt moved vctrl from 0.71 to 0.57 V, where the gain
+       is 115 against 154 MHz/V.
+     - high
+     - None yet. The refit must hold the frequency at -40 C near that at the
+       calibration temperature as well as the spread.
+     - drift_bandwidth (missed: 2.74 and 2.88 MHz at tt and ss against 3 MHz,
+       3.39 MHz at ff, model bench on schematic block runs, CI run on commit
+       b98a76f); on the pending list with these figures.
