@@ -80,8 +80,9 @@ XR1a ga  r1a vss sky130_fd_pr__res_high_po w=0.35 l=80.8
 XR1b r1a vss vss sky130_fd_pr__res_high_po w=0.35 l=80.8
 XR1c gb  r1c vss sky130_fd_pr__res_high_po w=0.35 l=80.8
 XR1d r1c vss vss sky130_fd_pr__res_high_po w=0.35 l=80.8
-* vref 0.757 V at 27 C, so the regulator's divider keeps its ratio. R2 is
-* low so that the soft start's load dips vref by only about 40 mV.
+* vref 0.757 V at 27 C, so the regulator's divider keeps its ratio. R2,
+* about 19 kohm, is vref's source resistance, so the regulator's soft-start
+* capacitor is kept small.
 XR2  vref vss vss sky130_fd_pr__res_high_po w=0.35 l=16.83
 XCV  vref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 

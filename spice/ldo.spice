@@ -25,8 +25,8 @@ XMSD ss   enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.14
 XMSS vref good ss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * ---------------------------------------------------------------- error amplifier
-* Tail sinks copy the bias reference diode (w 4, l 2 at 10 uA) with their
-* gates on vref, so bias must be enabled first.
+* Tail sinks copy the bias block's diode (w 4, l 2 at 10 uA) with their
+* gates on vbn, so bias must be enabled first.
 XMT1 tail1 vbn  tsw vss sky130_fd_pr__nfet_01v8 w=8 l=2    nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 XMT2 tsw   en   vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
