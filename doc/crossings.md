@@ -74,3 +74,67 @@ The rows of the first run are listed below, as crossings/table.py wrote them fro
 
 The second run was made on commit 51dd807, with the bandgap reference, the regulator's driver, the CML dividers' wider pairs and the run wrapper's operating-point rule in. Every row that the benches printed was met at all four crossings, with the regulator within 1.380 to 1.430 V and its step peaks at most 7.0 mV, and the dividers' clock margin at least 2.18. The vco bench completed at fast_hot_low and slow_fast_rc, where vco_drift read 35.5 and 38.2 MHz against 46.7 MHz before at slow_fast_rc. It stopped in its settling run at slow_cold and fast_slow_rc, where the frequency was still moving by 0.41 and 0.20 MHz over the last 800 cycles before the ctrl step. Closing the soft-start switch at good drew the soft-start capacitor's charge from the bandgap's output, whose source resistance is several times that of the old reference, and vref dipped by about 42 mV (doc/failures.md, note 81). The soft-start capacitor is now a quarter the size behind a resistor four times longer, and the dip is about 8 mV. At ff the oscillator's tail reference, which follows vref through the V/R current, still creeps by about 1.3 MHz over 0.6 us after good, so the settling run now steps ctrl 0.9 us after good, where the final frequency before the step is read after the creep.
 
+## 4 Final run
+
+The final run holds the circuits of commit 273780c. `make crossings` on that commit ran the div, pfdcp, regulator, supply and model benches, and its vco runs were stopped once the settling run's timing changed, so the vco bench was run again at each crossing with `signoff sim crossings/crossings.toml vco` on commit b98a76f, whose circuits are the same. Every row that the benches print was met at all four crossings. vco_settle reads 332.6 ns at slow_cold, whose good rises last, and 135.8 to 180.8 ns at the other three, vco_drift 25.2 to 38.2 MHz, and the largest device stress 1.921 V at fast_slow_rc. The regulator holds vreg within 1.380 to 1.430 V and vref within 0.740 to 0.768 V over the crossings and the supply and temperature points of its rows, and the second CML stage's clock margin is at least 2.18. The jitter rows are not measured, as in the first run.
+
+The rows of the final run are listed below, as crossings/table.py wrote them from the two runs' logs (schematic, model rows on the crossing's block runs). A row with an at key runs at its own supply and temperature at each crossing, and its cell names the point that signoff reports.
+
+| Row | Limit | slow_cold | fast_hot_low | slow_fast_rc | fast_slow_rc |
+|---|---|---|---|---|---|
+| band_low | at most 3.9 | 3.578 GHz | 3.634 GHz | 3.743 GHz | 3.479 GHz |
+| band_high | at least 4.1 | 4.398 GHz | 4.237 GHz | 4.395 GHz | 4.226 GHz |
+| band_overlap | at least 0 | 82.87 MHz | 86.83 MHz | 102.7 MHz | 71.21 MHz |
+| supply_pushing | at most 0.05 | 0.02869 % | 0.004452 % | 0.009811 % | 0.01665 % |
+| bandwidth | at least 3, at most 5 | 3.763 MHz | 3.525 MHz | 3.907 MHz | 3.759 MHz |
+| phase_margin | at least 55 | 62.97 deg | 67.2 deg | 64.96 deg | 63.53 deg |
+| cold_start | at most 40 | 26.98 us | 25.75 us | 25.19 us | 27.19 us |
+| jitter |  | not measured | not measured | not measured | not measured |
+| jitter_stretch |  | not measured | not measured | not measured | not measured |
+| divider_range_low | at most 3.5 | 3.5 GHz | 3.5 GHz | 3.5 GHz | 3.5 GHz |
+| divider_range_high | at least 4.6 | 4.6 GHz | 4.6 GHz | 4.6 GHz | 4.6 GHz |
+| fbq_clearance | at least 1.5 | 2.084 ns | 1.967 ns | 2.004 ns | 1.938 ns |
+| fbq_lag | at least 1.5, at most 2.5 | 2.079 ns | 2.047 ns | 2.066 ns | 2.042 ns |
+| cml_clock_margin | at least 1.5 | 4 | 2.181 | 2.181 | 4 |
+| cml_clock_margin_hot_low | at least 1.5 | 3.364 at temp=105 vdd=1.71 | 2.181 at temp=105 vdd=1.71 | 2.181 at temp=105 vdd=1.71 | 3.085 at temp=105 vdd=1.71 |
+| forced_tap_error | at most 10 | 3.148 mV | 0.5486 mV | 1.808 mV | 2.415 mV |
+| win_stopped_feedback | at least 1 | 1 | 1 | 1 | 1 |
+| win_in_lock | at most 0 | 0 | 0 | 0 | 0 |
+| pump_mismatch | at most 5 | 0.3237 % | 0.5063 % | 0.4905 % | 0.2207 % |
+| detector_pump_offset | at most 25 | 15.05 ps | 23.59 ps | 0.2322 ps | 4.047 ps |
+| regulator_output_3ma0 | at least 1.33, at most 1.47 | 1.419 V | 1.4 V | 1.41 V | 1.407 V |
+| regulator_output_4ma5 | at least 1.33, at most 1.47 | 1.416 V | 1.397 V | 1.408 V | 1.405 V |
+| regulator_step_3ma0 | at most 10 | 5.492 mV | 4.608 mV | 4.927 mV | 5.244 mV |
+| regulator_step_4ma5 | at most 10 | 7.223 mV | 6.177 mV | 6.843 mV | 5.788 mV |
+| regulator_output_3ma0_extremes | at least 1.33, at most 1.47 | 1.424 V at temp=-40 vdd=1.89, worst of 4 | 1.415 V at temp=-40 vdd=1.89, worst of 4 | 1.43 V at temp=-40 vdd=1.89, worst of 4 | 1.383 V at temp=105 vdd=1.71, worst of 4 |
+| regulator_output_4ma5_extremes | at least 1.33, at most 1.47 | 1.422 V at temp=-40 vdd=1.89, worst of 4 | 1.413 V at temp=-40 vdd=1.89, worst of 4 | 1.428 V at temp=-40 vdd=1.89, worst of 4 | 1.38 V at temp=105 vdd=1.71, worst of 4 |
+| regulator_step_3ma0_extremes | at most 10 | 5.492 mV at temp=-40 vdd=1.71, worst of 4 | 5.245 mV at temp=-40 vdd=1.71, worst of 4 | 4.927 mV at temp=105 vdd=1.71, worst of 4 | 6.164 mV at temp=-40 vdd=1.71, worst of 4 |
+| regulator_step_4ma5_extremes | at most 10 | 7.223 mV at temp=-40 vdd=1.71, worst of 4 | 6.377 mV at temp=-40 vdd=1.71, worst of 4 | 6.843 mV at temp=105 vdd=1.71, worst of 4 | 7.532 mV at temp=-40 vdd=1.71, worst of 4 |
+| reference_voltage | at least 0.738, at most 0.776 | 0.7644 V at temp=-40 vdd=1.89, worst of 4 | 0.7499 V at temp=105 vdd=1.71, worst of 4 | 0.7678 V at temp=-40 vdd=1.71, worst of 4 | 0.7402 V at temp=105 vdd=1.71, worst of 4 |
+| vco_ctrl_current | at most 1 | 0.5572 uA | 0.01381 uA | 0.003517 uA | 0.09338 uA |
+| vco_startup | at most 4000 | 2620 ns | 1652 ns | 1747 ns | 2421 ns |
+| vco_startup_kick | at most 1 | 0.5739 mV | 0.5447 mV | 0.5419 mV | 0.6459 mV |
+| vco_drift | at most 45 | 34.73 MHz | 35.49 MHz | 38.23 MHz | 25.21 MHz |
+| vco_device_stress | at most 1.95 | 1.743 V | 1.739 V | 1.739 V | 1.921 V |
+| vco_junction_forward | at most 0.3 | 0.04604 V | 0.03818 V | 0.03579 V | 0.0433 V |
+| vco_settle | at most 400 | 332.6 ns | 135.8 ns | 135.6 ns | 180.8 ns |
+| drift_lock | at least 1 | 1 | 1 | 1 | 1 |
+| drift_vctrl_margin | at least 0 | 0.4216 V | 0.1528 V | 0.338 V | 0.4588 V |
+| drift_phase_margin | at least 55 | 62.2 deg | 67.06 deg | 63.98 deg | 62.66 deg |
+| drift_bandwidth | at least 3, at most 5 | 4.251 MHz | 3.338 MHz | 3.602 MHz | 3.753 MHz |
+| supply_vreg_shift | at most 10 | 1.506 mV | 1.436 mV | 1.465 mV | 1.476 mV |
+
+## 5 Rows that hold the cases
+
+Each case that a crossing showed is held in CI as listed below, except where a process meets the opposite resistor and capacitor corner.
+
+| Case | Crossing | Held by |
+|---|---|---|
+| vref following the resistor corner | slow_fast_rc, fast_slow_rc | reference_voltage and the regulator rows at 1.71 and 1.89 V and -40 and 105 C at every corner; the two crossings themselves stand on the pending list as crossing_passives |
+| regulator driver in triode at 4.5 mA | slow_cold | regulator_step_4ma5_extremes, whose ss point at 1.71 V and -40 C is slow_cold |
+| second CML stage not starting | slow_fast_rc, fast_hot_low | cml_clock_margin at every corner, and cml_clock_margin_hot_low, whose ff point at 1.71 V and 105 C is fast_hot_low |
+| vref dip and tail creep after good | slow_cold, fast_slow_rc, and ff | vco_settle at every corner |
+| settling run ending before its ctrl step settled | slow_cold | unit tests of the settling script |
+| operating points reached only by the transient operating point | slow_cold | unit tests of the run wrapper |
+
+The regulator rows with their at points run the regulator bench at 12 more points and the clock-margin row runs the div bench at 3 more, which adds about 3 and 5 minutes of CPU to CI.
