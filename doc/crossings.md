@@ -138,3 +138,7 @@ Each case that a crossing showed is held in CI as listed below, except where a p
 | operating points reached only by the transient operating point | slow_cold | unit tests of the run wrapper |
 
 The regulator rows with their at points run the regulator bench at 12 more points and the clock-margin row runs the div bench at 3 more, which adds about 3 and 5 minutes of CPU to CI.
+
+## 6 Open
+
+The mends moved one row at the standard corners. With the tail reference refitted to the bandgap, drift_bandwidth reads 2.745 MHz at tt and 2.882 MHz at ss against its 3 MHz minimum, and 3.390 MHz at ff (model bench on schematic block runs, CI run on commit b98a76f), while it holds at every crossing in the final run. The row stands on the pending list with these figures (doc/failures.md, note 82), and the crossings must be run again once it is mended.
