@@ -19,7 +19,7 @@ ref --> [ pfd ] -------> [ cp ] -----+----------> [ vco, varactor, capbank ] ---
 
 Every leaf block is one hand-written SPICE subcircuit in spice/, and spice/pll.spice wires them. The ports follow the plan, with four additions: pfd has an enable (en), so that the pump is idle while vctrl is forced during calibration; vco takes its tail reference current (iref) from the bias block; the varactor takes vreg, from which its gate bias is divided; and bias gives ldo the gate line of its 10 uA NMOS mirror (vbn) beside the reference vref. capbank has its own vdd for the switch drivers, and takes vreg too, from which the 1.10 V bias of its open bottom plates is divided.
 
-The pump is a current-steering pump whose up source is held to its down sink by a replica loop. Its 6-bit DAC gives 125 uA + 5 uA x code for codes 0 to 31 and 285 uA + 10 uA x (code - 32) for codes 32 to 63, so the current runs from 125 to 595 uA and a step is at most 3.9 % of the nominal current over the trim's range of 130 to 529 uA (208 to 51 MHz/V). The doubled step in the upper half keeps the full scale within the up source's headroom at 1.71 V, where a binary DAC with the 5 uA step would need 7 bits and 760 uA. Each mantissa leg has a twin that the range bit switches in series with the leg's own bit, so the pump decodes the code without logic gates. The filter is 19.5 kOhm in series with 36 pF, with 0.1 pF of MIM beside the oscillator's own 0.54 to 1.06 pF at vctrl. Every MOSFET of the tank stays within the 1.95 V for which the kit models its 1.8 V devices: the open bank switches sit with their plates at 1.10 V rather than vdd, and the varactor's section A, whose gates are biased at vreg, has its source and drain at 0.25 V rather than vss. The regulator scales vref, 0.757 V from a current-mode bandgap on the kit's vertical PNP, by 1.846, so vreg depends on resistor ratios and not on the resistor corner. Its error amplifier has its zero near 3 MHz, so vreg, and with it the oscillator, settles within about 250 ns of the good flag. The oscillator's tail reference falls with temperature, which holds its drift at a fixed control voltage to 29 to 37 MHz over -40 to 105 C at tt, ss and ff, and the bias block's cascoded mirrors keep that reference nearly independent of the supply.
+The pump is a current-steering pump whose up source is held to its down sink by a replica loop. Its 6-bit DAC gives 125 uA + 5 uA x code for codes 0 to 31 and 285 uA + 10 uA x (code - 32) for codes 32 to 63, so the current runs from 125 to 595 uA and a step is at most 3.9 % of the nominal current over the trim's range of 130 to 529 uA (208 to 51 MHz/V). The doubled step in the upper half keeps the full scale within the up source's headroom at 1.71 V, where a binary DAC with the 5 uA step would need 7 bits and 760 uA. Each mantissa leg has a twin that the range bit switches in series with the leg's own bit, so the pump decodes the code without logic gates. The filter is 19.5 kOhm in series with 36 pF, with 0.1 pF of MIM beside the oscillator's own 0.54 to 1.06 pF at vctrl. Every MOSFET of the tank stays within the 1.95 V for which the kit models its 1.8 V devices: the open bank switches sit with their plates at 1.10 V rather than vdd, and the varactor's section A, whose gates are biased at vreg, has its source and drain at 0.25 V rather than vss. The regulator scales vref, 0.757 V from a current-mode bandgap on the kit's vertical PNP, by 1.846, so vreg depends on resistor ratios and not on the resistor corner. Its error amplifier has its zero near 3 MHz, and vreg comes within 0.5 mV of its final value 242 to 272 ns after the good flag at tt, ss and ff (bias block and regulator by hand, schematic, doc/failures.md, note 81). The oscillator then reads vco_settle's 100, 145 and 332 ns (table below), since at ff its tail reference creeps for about 0.6 us after good as vref recovers. The oscillator's tail reference falls with temperature, which holds its drift at a fixed control voltage to 29 to 37 MHz over -40 to 105 C at tt, ss and ff (vco bench, schematic, CI run on commit b98a76f), and the bias block's cascoded mirrors keep that reference nearly independent of the supply.
 
 ## 2 Operation
 
@@ -91,7 +91,7 @@ The figures below come from the CI run of `signoff run signoff/pll.toml` on a cl
 | logic_reset unknown outputs | at most 0 | 0 |  |  | logic, Icarus reset test |
 | static_phase_mismatch, worst of 10 samples (tt) | at most 80 ps | 62.2 ps | | | spur, schematic, 10 mismatch samples |
 
-drift_bandwidth is missed at tt and ss in this run and stands on the pending list (doc/failures.md, note 82). The worst ramp is 27 to -40 C at tt (2.74 MHz), where vctrl falls from 0.71 to 0.57 V and the gain from 154 to 115 MHz/V, 105 to -40 C at ss (2.88 MHz) and -40 to 105 C at ff (3.39 MHz). The oscillator's tail reference was refitted to the bandgap's V/R current, which holds the spread of the frequency over temperature but leaves the frequency at -40 C higher than at 27 C, so a loop calibrated warm moves into the varactor's low-gain region as it cools. pll_ctrl neither re-trims the pump nor changes the band while running. Along a ramp only the band curves follow the temperature: the pump, filter, detector, tap string and dividers keep their figures at the corner's temperature, so the drift rows leave out their temperature coefficients. cold_start at ff reads 38.3 us against 40 us, up from 26.2 us in the run on commit cba6aab, and no run has yet separated the cause.
+drift_bandwidth is missed at tt and ss in this run and stands on the pending list (doc/failures.md, note 82). The worst ramp is 27 to -40 C at tt (2.74 MHz), where vctrl falls from 0.71 to 0.57 V and the gain from 154 to 115 MHz/V, 105 to -40 C at ss (2.88 MHz) and -40 to 105 C at ff (3.39 MHz). The oscillator's tail reference was refitted to the bandgap's V/R current, which holds the spread of the frequency over temperature but leaves the frequency at -40 C higher than at 27 C, so a loop calibrated warm moves into the varactor's low-gain region as it cools. pll_ctrl neither re-trims the pump nor changes the band while running. Along a ramp only the band curves follow the temperature: the pump, filter, detector, tap string and dividers keep their figures at the corner's temperature, so the drift rows leave out their temperature coefficients. cold_start at ff reads 38.3 us against 40 us (model), up from 26.2 us in the CI run on commit cba6aab, and no run has yet separated the cause.
 
 The worst of the ten mismatch samples of static phase rose from 48.7 ps (CI run on commit 17ac21a) to 68.8 ps (CI run on commit cba6aab) with the 6-bit pump, whose unit devices are w 1 in place of w 2 and whose code switches are the kit's narrowest, and reads 62.2 ps in this run.
 
