@@ -34,7 +34,7 @@ GAIN_TARGET    = 100.0        # MHz/V
 GAIN_READ_UNIT = 1.0          # MHz/V, KVCO's resolution
 RESET_CODE     = 29
 STEP_LIMIT     = 0.05         # largest code step over the current, trim range
-SEARCH_TAP     = 3
+SEARCH_TAP     = 4
 BAND_STEPS     = (0.0, 0.25, 0.5, 0.75, 1.0)
 # Gain and search-tap error of the band that the search keeps, chosen so
 # that the near tap reads 3 to 15 MHz on the far tap's side.

@@ -29,7 +29,7 @@ ESTIMATE_LIMIT = 10e6       # Hz, a quarter of a band step
 CODES          = range(64)
 RESET_CODE     = 29         # pll_ctrl's ICP_NOMINAL
 PUMP_GRID_V    = [round(0.35 + 0.1 * k, 2) for k in range(12)]
-TAP_V          = 0.40 + 3 / 7
+TAP_V          = 0.40 + 4 / 7     # pll_ctrl's search tap
 TARGET_HZ      = 4.0e9
 PFD_OFFSETS_PS = (0.0, 20.0)
 DIV_SETTLED    = 10e-9      # s, start of the divider readings; the deck stops at 26 ns
@@ -602,7 +602,7 @@ def measure_blocks(known_bands=None, known_point=None):
     spicerun.emit("pfd_offset_ps", pfd["offset"] * 1e12)
     spicerun.emit("pfd_skew_ps", pfd["skew"] * 1e12)
     spicerun.emit("window_delay_ps", pfd["window"] * 1e12)
-    spicerun.emit("tap3_v", blocks["tap_v"][3])
+    spicerun.emit("search_tap_v", blocks["tap_v"][4])
     spicerun.emit("tap_resistance_kohm", max(blocks["tap_r"]) * 1e-3)
     spicerun.emit("regulator_start_us", blocks["start"] * 1e6)
     spicerun.emit("vreg_v", vreg_end)

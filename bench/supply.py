@@ -17,7 +17,7 @@ import spicerun
 # ---------------------------------------------------------------- settings
 
 TARGET_HZ      = 4.0e9
-TAP_V          = 0.40 + 3 / 7
+TAP_V          = 0.40 + 4 / 7     # pll_ctrl's search tap
 BAND_BITS      = 4
 BAND_START     = 5           # in the bracketing pair at tt and at ss
 BAND_STEP_HZ   = 42e6        # first guess of one band step near 4 GHz

@@ -9,7 +9,7 @@
 .param band1=1
 .param band2=1
 .param band3=0
-.param vctrl_v=0.8286
+.param vctrl_v=0.9714
 .param step_v=0.05
 .param step_ns=300
 .param edge_ns=1

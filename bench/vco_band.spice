@@ -45,7 +45,7 @@ vctrl  vctrl 0  0.9
 .options method=trap
 .control
 let index = 0
-foreach volts 0.35 0.40 0.60 0.70 0.828571 0.90 1.00 1.10 1.20 1.30 1.40 1.45
+foreach volts 0.35 0.40 0.60 0.70 0.80 0.90 0.971429 1.10 1.20 1.30 1.40 1.45
   alter vctrl dc = $volts
   tran 5p 6n 0 5p
   meas tran first when v(outp)=v(outn) rise=1 td=3.8n

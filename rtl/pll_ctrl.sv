@@ -51,7 +51,12 @@ module pll_ctrl #(
     localparam logic [3:0] ADDR_KVCO      = 4'h8;
     localparam logic [3:0] ADDR_STATE     = 4'h9;
 
-    localparam logic [2:0] TAP_SEARCH     = 3'd3;
+    // The search tap sits at 0.97 V, in the upper half of the flat part of
+    // the varactor's gain (0.7 to 1.1 V at 27 C). The oscillator's drift at
+    // a fixed control voltage is U-shaped with its minimum between 27 and
+    // 66 C, so a loop calibrated near room temperature moves vctrl down
+    // when it warms or cools, and at -40 C the gain falls below 0.7 V.
+    localparam logic [2:0] TAP_SEARCH     = 3'd4;
     localparam logic [7:0] LOCKCNT_RESET  = 8'd128;
 
     // ------------------------------------------------------------------------
@@ -304,7 +309,11 @@ module pll_ctrl #(
     // A window ends at WINDOW_CYCLES once two net steps are seen, or else at
     // the first such step up to WINDOW_MAX, which resolves errors near 1 MHz
     // at the taps next to the lock point. A quick window, used where only
-    // the sign matters, also ends at three net steps.
+    // the sign matters, also ends at three net steps, and at WINDOW_CYCLES
+    // in any case: fewer than two steps there (an error below about 8 MHz)
+    // read as zero, which the band search takes as not above the target.
+    // The band pair that it ends on then still holds that band, and the
+    // neighbour compare measures it with a full window.
     assign meter_enough = ($signed(meter_steps) >= 11'sd2) || ($signed(meter_steps) <= -11'sd2);
     assign meter_plenty = ($signed(meter_steps) >= 11'sd3) || ($signed(meter_steps) <= -11'sd3);
 
@@ -342,7 +351,7 @@ module pll_ctrl #(
                     end
                     meter_seen <= 1'b1;
                 end
-                if ((meter_time >= 10'(WINDOW_CYCLES) && meter_enough) ||
+                if ((meter_time >= 10'(WINDOW_CYCLES) && (meter_enough || meter_quick)) ||
                     (meter_quick && meter_plenty) || meter_time == 10'(WINDOW_MAX)) begin
                     meter_running <= 1'b0;
                     meter_done    <= 1'b1;
@@ -789,7 +798,7 @@ module pll_ctrl #(
                         // The chosen band's error at the search tap starts
                         // the tap search.
                         tap_error[TAP_SEARCH[1:0]] <= error_now;
-                        tap_valid   <= 8'b0000_1000;
+                        tap_valid   <= 8'd1 << TAP_SEARCH;
                         search_down <= ($signed(error_now) > 16'sd0);
                         tap_seq     <= ($signed(error_now) > 16'sd0) ? TAP_SEARCH - 3'd1 : TAP_SEARCH + 3'd1;
                         phase       <= PHASE_SEARCH;

@@ -419,7 +419,7 @@ module pll_ctrl_tb;
         preset_restart();
         repeat (4) @(posedge clk);
         result("preset: codes out of reset",
-               p_band === 4'd6 && p_icp_code === 6'd29 && p_tap === 3'd3 && p_tap_force === 1'b0
+               p_band === 4'd6 && p_icp_code === 6'd29 && p_tap === 3'd4 && p_tap_force === 1'b0
                && p_pfd_en === 1'b1 && p_ldo_en === 1'b1 && p_bias_en === 1'b1 && p_cal_fail === 1'b0,
                $sformatf("band %0d, code %0d, tap %0d", p_band, p_icp_code, p_tap));
         preset_read(CTRL, value);
@@ -429,7 +429,7 @@ module pll_ctrl_tb;
         preset_read(ICP, value);
         result("preset: ICP reads 29", value === 8'h1d, $sformatf("0x%02h", value));
         preset_read(TAP, value);
-        result("preset: TAP reads 3, released", value === 8'h03, $sformatf("0x%02h", value));
+        result("preset: TAP reads 4, released", value === 8'h04, $sformatf("0x%02h", value));
         preset_read(LOCKCNT, value);
         result("preset: LOCKCNT reset 128", value === 8'h80, $sformatf("0x%02h", value));
         preset_read(STATE, value);
@@ -445,7 +445,7 @@ module pll_ctrl_tb;
         repeat (4) @(posedge clk);
         #1;
         result("wrapper: BAND_PRESET 9 and AUTO_CAL 0 passed through",
-               w_preset_out === {4'd9, 6'd29, 3'd3, 1'b0, 1'b1, 1'b1, 1'b1, 1'b0, 1'b0, 8'd29},
+               w_preset_out === {4'd9, 6'd29, 3'd4, 1'b0, 1'b1, 1'b1, 1'b1, 1'b0, 1'b0, 8'd29},
                $sformatf("0x%07h", w_preset_out));
         result("wrapper: AUTO_CAL 1 starts with bias only",
                w_auto_out[26:23] === 4'd9 && w_auto_out[12:10] === 3'b001,
@@ -619,7 +619,7 @@ module pll_ctrl_tb;
                  good_ns / 1000.0, band_ns / 1000.0, taps_ns / 1000.0, release_ns / 1000.0, lock_ns / 1000.0);
         read_register(STATUS, value);
         read_register(STATE, readback);
-        result("nominal curves: band 7, released, status", band == 4'd7 && !tap_force && pfd_en
+        result("nominal curves: band 8, released, status", band == 4'd8 && !tap_force && pfd_en
                && value[3:0] === 4'b0001 && readback === 8'h00,
                $sformatf("band %0d, STATUS 0x%02h, STATE 0x%02h", band, value, readback));
         read_register(KVCO, value);
@@ -759,7 +759,7 @@ module pll_ctrl_tb;
         rst_n = 1'b1;
         run_until_settled(COLD_LIMIT, cycles);
         result("reset in the band search: calibrates again",
-               locked && band == 4'd7 && !cal_fail,
+               locked && band == 4'd8 && !cal_fail,
                $sformatf("%.2f us, band %0d", real'(cycles) * CLK_NS / 1000.0, band));
 
         // ---------------------------------------------------------------- writes during calibration
@@ -777,7 +777,7 @@ module pll_ctrl_tb;
         read_register(LOCKCNT, value);
         read_register(STATUS, readback);
         result("writes during calibration: result kept",
-               locked && band == 4'd7 && code_matches(icp_code, real'(dut.kvco_fine) / 16.0)
+               locked && band == 4'd8 && code_matches(icp_code, real'(dut.kvco_fine) / 16.0)
                && dut.kvco_fine >= 12'd1520 && dut.kvco_fine <= 12'd1680
                && value == 8'd64 && readback[STATUS_BUSY] === 1'b0,
                $sformatf("band %0d, code %0d, gain %.1f MHz/V, LOCKCNT %0d", band, icp_code,

@@ -311,9 +311,10 @@ ALL_BANDS = tuple(range(16))
 
 
 def test_drift_calibrates_at_its_start_temperature(binary, tmp_path):
-    # every band at -40 C, 20 MHz slower; bands 4 to 7 also at 66 and 105 C
+    # every band at -40 C, 30 MHz slower, which moves the search's band by
+    # one; bands 4 to 7 also at 66 and 105 C
     path = tmp_path / "drift.txt"
-    path.write_text(drift_case(shifts=((-40, -20e6), (66, 10e6), (105, 25e6)),
+    path.write_text(drift_case(shifts=((-40, -30e6), (66, 10e6), (105, 25e6)),
                                bands=(ALL_BANDS, (4, 5, 6, 7), (4, 5, 6, 7))))
     trimmed = spicerun.figures(run(binary, "trim", path, "--celsius", -40).stdout.decode())
     warm = spicerun.figures(run(binary, "trim", path).stdout.decode())
@@ -326,9 +327,9 @@ def test_drift_calibrates_at_its_start_temperature(binary, tmp_path):
     band = int(figures["drift_band"])
     assert band == trimmed["band"]
 
-    # locked where the 27 C curve gives 4.02 GHz, ended where it gives 3.975 GHz
+    # locked where the 27 C curve gives 4.03 GHz, ended where it gives 3.975 GHz
     grid, bands, _ = logic.read_parameters(PARAMETERS)
-    assert figures["drift_start_v"] == pytest.approx(np.interp(4e9 + 20e6, bands[band], grid), abs=5e-3)
+    assert figures["drift_start_v"] == pytest.approx(np.interp(4e9 + 30e6, bands[band], grid), abs=5e-3)
     assert figures["drift_vctrl_v"] == pytest.approx(np.interp(4e9 - 25e6, bands[band], grid), abs=5e-3)
     assert figures["drift_vctrl_high_v"] == pytest.approx(figures["drift_start_v"], abs=2e-3)
 
@@ -490,7 +491,7 @@ def test_search_gives_up_after_every_band():
 def test_drift_lines_read_back_by_the_model(binary, tmp_path):
     where = {"name": "tt", "temp": 27.0}
     grid, bands, _ = logic.read_parameters(PARAMETERS)
-    curves = {-40.0: {code: list(np.array(bands[code]) - 20e6) for code in range(16)},
+    curves = {-40.0: {code: list(np.array(bands[code]) - 30e6) for code in range(16)},
               105.0: {5: list(np.array(bands[5]) + 25e6)}, 66.0: {5: list(np.array(bands[5]) + 10e6)}, 27.0: {}}
     lines = model.drift_lines(where, curves)
     assert [line.split()[:4] for line in lines if line.startswith("drift_temperature")] == [
@@ -667,8 +668,11 @@ UNITS_F = (25e-15, 52e-15, 101e-15, 207e-15)
 
 
 def bank_curve(code, base_f=0.55e-12, bend=0.0):
-    """f against STEPS_V of a 1.5 nH tank whose bank adds UNITS_F per bit, with a term beyond superposition."""
-    varactor = 0.62e-12 - 0.3e-12 * np.asarray(vco.STEPS_V)
+    """f against STEPS_V of a 1.5 nH tank whose bank adds UNITS_F per bit, with a term beyond superposition.
+
+    The varactor holds 0.371 pF at the search tap and falls by 0.3 pF/V.
+    """
+    varactor = 0.3714e-12 - 0.3e-12 * (np.asarray(vco.STEPS_V) - vco.TAP_V)
     units = sum(unit for bit, unit in enumerate(UNITS_F) if code >> bit & 1)
     capacitance = base_f + varactor + units + bend * code ** 2
     return list(1 / (2 * np.pi * np.sqrt(1.5e-9 * capacitance)))
