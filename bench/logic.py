@@ -39,6 +39,11 @@ BAND_STEPS     = (0.0, 0.25, 0.5, 0.75, 1.0)
 # Gain and search-tap error of the band that the search keeps, chosen so
 # that the near tap reads 3 to 15 MHz on the far tap's side.
 NEAR_CASES     = ((60e6, 15e6), (100e6, 18e6))
+# A band that the binary search tries in its first three steps (6), at
+# these search-tap errors, near zero, where a window sees the fewest steps
+# and runs longest, at every typed-in corner.
+ON_TAP_BAND    = 6
+ON_TAP_HZ      = (0.0, 3e6, -3e6)
 START_PHASES   = (0, 8, 16, 24)
 HELD_HZ        = (3.990e9, 4.002e9)
 HELD_US        = 30
@@ -85,12 +90,13 @@ def band_step(path):
     return float(np.mean(-np.diff(at_tap)))
 
 
-def shift_for(path, gain, error):
-    """Shift that leaves the band nearest 4 GHz at the search tap error Hz high on straight curves."""
+def shift_for(path, error, band=None):
+    """Shift that leaves a band (the one nearest 4 GHz if None) at the search tap error Hz high on straight curves."""
     grid, bands, taps = read_parameters(path)
     at_tap = np.array([np.interp(taps[SEARCH_TAP], grid, curve) for curve in bands])
-    nearest = int(np.argmin(np.abs(at_tap - 4e9)))
-    return 4e9 + error - at_tap[nearest]
+    if band is None:
+        band = int(np.argmin(np.abs(at_tap - 4e9)))
+    return 4e9 + error - at_tap[band]
 
 
 # ---------------------------------------------------------------- checks
@@ -238,8 +244,14 @@ def cases(model):
         figures = model.run(shift_hz=fraction * step)
         yield f"band curves shifted by {fraction:.2f} of a band step", locked_check(figures), figures
 
+    for corner in PARAMETERS:
+        for error in ON_TAP_HZ:
+            figures = model.run(corner, shift_hz=shift_for(PARAMETERS[corner], error, ON_TAP_BAND))
+            yield (f"band {ON_TAP_BAND} {error * 1e-6:+.0f} MHz from 4 GHz at the search tap, {corner}",
+                   locked_check(figures), figures)
+
     for gain, error in NEAR_CASES:
-        shift = shift_for(PARAMETERS["tt"], gain, error)
+        shift = shift_for(PARAMETERS["tt"], error)
         for phase in START_PHASES:
             figures = model.run(gain_hz_per_v=gain, shift_hz=shift, start_phase=phase)
             yield (f"near tap on the far tap's side, {gain * 1e-6:.0f} MHz/V, start phase {phase}/32",

@@ -70,9 +70,9 @@ run that covers it, with its state in this tree.
        the secant gain is 98 MHz/V where the loop locks at 142 MHz/V, or the
        lock point is out of the curve's reach.
      - high
-     - The search runs at the middle tap and compares the neighbouring band.
-       Every band reaches 0.6 of a step either side of that tap, and K is
-       the slope of a quadratic fit at the interpolated lock voltage.
+     - The search runs at tap 4 (0.97 V) and compares the neighbouring
+       band. Every band reaches 0.6 of a step either side of that tap, and
+       K is the slope of a quadratic fit at the interpolated lock voltage.
      - The vco bench prints each band's reach from the search tap (at least
        47.6 MHz against 0.6 of a step), and the logic bench shifts the band
        curves across a full step (met).

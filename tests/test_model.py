@@ -253,7 +253,7 @@ def test_step_errors_refuse_missing_or_garbled_edges(text, error):
 
 def test_shift_for_puts_the_nearest_band_at_the_error():
     grid, bands, taps = logic.read_parameters(PARAMETERS)
-    shift = logic.shift_for(PARAMETERS, 100e6, 18e6)
+    shift = logic.shift_for(PARAMETERS, 18e6)
     at_tap = sorted(np.interp(taps[logic.SEARCH_TAP], grid, curve) + shift for curve in bands)
     nearest = min(at_tap, key=lambda f: abs(f - 4e9))
     assert nearest - 4e9 == pytest.approx(18e6, abs=1e3)

@@ -23,7 +23,7 @@ The pump is a current-steering pump whose up source is held to its down sink by 
 
 ## 2 Operation
 
-After reset, pll_ctrl enables the bias, then the regulator, and waits for the synchronised good flag. It then forces vctrl to tap 3 of the tap string (0.829 V), searches the band in four binary steps on the sign of the frequency error and keeps the better of the found band and its neighbour. The frequency meter reads the Gray steps of fb and fbq sampled on clk, whose direction gives the sign of the error and whose rate gives its size. The forced tap is then stepped towards the lock point, the gain K is taken as the slope of a quadratic fit at the interpolated lock voltage, and the target current is set to 270 uA x (100 MHz/V) / K. The code is the one whose DAC current lies nearest the target, clamped to 0 and 63, and is found by a second division in the half of the DAC that holds the target. The 270 uA places the trimmed bandwidth at tt at the geometric centre of the 3 to 5 MHz window, 3.87 MHz: the model bench gives 3.88 MHz at code 10, with 3.75 and 4.00 MHz one code either side (tt, model on schematic block runs, commit 89aa128). Last, the force is released, the detector is enabled, and lock is declared after LOCKCNT clk cycles in which win stays low and the sampled fbq does not change. After lock, a change of the sampled fbq, a stopped fb, or win in four clk cycles running clears locked and sets the loss-of-lock flag, and the loop relocks. A single win pulse, as from a 300 ps phase step, is ridden through. When no band or tap pair brackets 4 GHz, or the gain lies outside 51 to 208 MHz/V, cal_fail is set and the loop is closed on the nearest band with code 29 (270 uA), the code nearest the target at 100 MHz/V.
+After reset, pll_ctrl enables the bias, then the regulator, and waits for the synchronised good flag. It then forces vctrl to tap 4 of the tap string (0.971 V), the upper half of the flat part of the varactor's gain, since the oscillator's drift after a calibration near room temperature moves vctrl down at either temperature extreme (doc/failures.md, note 82). It searches the band in four binary steps on the sign of the frequency error and keeps the better of the found band and its neighbour. The frequency meter reads the Gray steps of fb and fbq sampled on clk, whose direction gives the sign of the error and whose rate gives its size. The forced tap is then stepped towards the lock point, the gain K is taken as the slope of a quadratic fit at the interpolated lock voltage, and the target current is set to 270 uA x (100 MHz/V) / K. The code is the one whose DAC current lies nearest the target, clamped to 0 and 63, and is found by a second division in the half of the DAC that holds the target. The 270 uA places the trimmed bandwidth at tt at the geometric centre of the 3 to 5 MHz window, 3.87 MHz: the model bench gives 3.88 MHz at code 10, with 3.75 and 4.00 MHz one code either side (tt, model on schematic block runs, commit 89aa128). Last, the force is released, the detector is enabled, and lock is declared after LOCKCNT clk cycles in which win stays low and the sampled fbq does not change. After lock, a change of the sampled fbq, a stopped fb, or win in four clk cycles running clears locked and sets the loss-of-lock flag, and the loop relocks. A single win pulse, as from a 300 ps phase step, is ridden through. When no band or tap pair brackets 4 GHz, or the gain lies outside 51 to 208 MHz/V, cal_fail is set and the loop is closed on the nearest band with code 29 (270 uA), the code nearest the target at 100 MHz/V.
 
 The register port (addr[3:0], wdata[7:0], we, rdata[7:0]) is synchronous to clk. The registers are listed below.
 
