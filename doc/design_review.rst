@@ -442,8 +442,15 @@ or test that now holds it.
        cooled to -40 C at tt moved vctrl from 0.71 to 0.57 V, where the gain
        is 115 against 154 MHz/V.
      - high
-     - None yet. The refit must hold the frequency at -40 C near that at the
-       calibration temperature as well as the spread.
-     - drift_bandwidth (missed: 2.74 and 2.88 MHz at tt and ss against 3 MHz,
-       3.39 MHz at ff, model bench on schematic block runs, CI run on commit
-       b98a76f); on the pending list with these figures.
+     - The frequency at a fixed control voltage is lowest between 27 and
+       66 C, so the drift after a calibration near room temperature moves
+       vctrl down at either extreme. pll_ctrl now searches the band at tap 4
+       (0.97 V) in place of tap 3 (0.83 V), so the lock point starts in the
+       upper half of the flat part of the gain (doc/failures.md, note 82).
+       The binary search's quick windows end at 128 cycles, which keeps the
+       cold start clear of its limit when the lock point lies on that tap
+       (note 83).
+     - drift_bandwidth (met: every ramp ends within 3.37 to 4.73 MHz, worst
+       4.73 MHz at tt, 3.39 MHz at ss and 3.37 MHz at ff, model bench at tt,
+       ss and ff on schematic block runs, commit 63b04f9), and the logic
+       bench's cases with a band on the search tap.

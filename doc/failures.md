@@ -363,4 +363,14 @@ With the fix in, the vco bench met vco_settle at tt and ss (100 and 171 ns, each
 
 ## 82 Bandwidth after a ramp to -40 C below 3 MHz with the refitted tail reference
 
-In the CI run on commit b98a76f drift_bandwidth read 2.745 MHz at tt, from the ramp 27 to -40 C, and 2.882 MHz at ss, from the ramp 105 to -40 C, against 3 to 5 MHz, and 3.390 MHz at ff (model bench on schematic block runs). At tt the loop calibrated at 27 C with vctrl at 0.707 V and a gain of 154 MHz/V, and at -40 C it held 4 GHz with vctrl at 0.572 V, where the band's gain is 115 MHz/V. At ss vctrl fell from 0.697 to 0.637 V and the gain from 162 to 128 MHz/V. The CI run on commit cba6aab, before the bandgap, had its worst ramps at 3.38 (tt), 3.76 (ss) and 3.11 MHz (ff). The tail reference was refitted to the bandgap's V/R current so that vco_drift, the spread of the frequency at a fixed control voltage over -40 to 105 C, stays under 45 MHz (note 78), and it reads 29.1, 34.7 and 37.0 MHz at tt, ss and ff in the same CI run. The fit held the spread but raised the frequency at -40 C against 27 C, so a loop calibrated at 27 C moves down into the varactor's low-gain region when it cools. The refit would have to hold the frequency at -40 C near that at the calibration temperature, not only the spread, and drift_bandwidth catches the case. No mend has been tried yet, and the row stands on the pending list with these figures.
+In the CI run on commit b98a76f drift_bandwidth read 2.745 MHz at tt, from the ramp 27 to -40 C, and 2.882 MHz at ss, from the ramp 105 to -40 C, against 3 to 5 MHz, and 3.390 MHz at ff (model bench on schematic block runs). At tt the loop calibrated at 27 C with vctrl at 0.707 V and a gain of 154 MHz/V, and at -40 C it held 4 GHz with vctrl at 0.572 V, where the band's gain is 115 MHz/V. At ss vctrl fell from 0.697 to 0.637 V and the gain from 162 to 128 MHz/V. The CI run on commit cba6aab, before the bandgap, had its worst ramps at 3.38 (tt), 3.76 (ss) and 3.11 MHz (ff). The tail reference was refitted to the bandgap's V/R current so that vco_drift, the spread of the frequency at a fixed control voltage over -40 to 105 C, stays under 45 MHz (note 78), and it reads 29.1, 34.7 and 37.0 MHz at tt, ss and ff in the same CI run. The fit held the spread but raised the frequency at -40 C against 27 C, so a loop calibrated at 27 C moves down into the varactor's low-gain region when it cools. The refit would have to hold the frequency at -40 C near that at the calibration temperature, not only the spread, and drift_bandwidth catches the case.
+
+The shape behind it is the oscillator's, not the refit's alone. At a fixed control voltage the frequency is lowest between 27 and 66 C and rises towards either end: band 6 at the search tap reads 4.0060, 3.9951, 3.9886, 3.9894 and 4.0018 GHz at -40, -6, 27, 66 and 105 C at ss (model bench at ss, schematic block runs, commit 63b04f9). A loop calibrated near room temperature therefore moves vctrl down whichever way the temperature goes, and of the twelve ramps in the CI run on b98a76f, nine moved vctrl down. The varactor's gain in the tt band curves of that run is flat, 150 to 171 MHz/V, from about 0.7 to 1.1 V at -40 and 27 C, but at -40 C it falls to about 104 MHz/V between 0.4 and 0.6 V, and at 105 C it falls above 1.0 V (125 MHz/V from 1.1 to 1.2 V). pll_ctrl searched the band at tap 3 (0.83 V), so the lock point after calibration lay anywhere within half a band step of 0.83 V, about 0.70 to 0.96 V, and the drift then carried it below 0.6 V at -40 C.
+
+Fix: pll_ctrl searches at tap 4 (0.97 V), so the lock point after calibration lies between about 0.85 and 1.1 V, and a drift of up to 0.26 V down ends in the flat part. The taps are 1/7 V apart, so no tap lies nearer the middle of the flat part. The benches that follow the calibration's choice (vco, model, supply, spur, loop and logic) take the new tap. In the model bench every ramp now ends between 3.37 and 4.73 MHz: the worst are 4.728 MHz at tt (105 to -40 C, band 6 calibrated at 1.084 V with 129 MHz/V, ending at 1.109 V with 154 MHz/V), 3.392 MHz at ss (-40 to 105 C) and 3.370 MHz at ff (-40 to 105 C), with lock kept in every ramp and vctrl at least 0.21 V inside its range (model bench at tt, ss and ff, schematic block runs, commit 63b04f9). The upper edge at tt keeps 0.27 MHz of margin, because the gain at 105 C falls above 1.0 V, where the 105 C calibration lands, and rises again at -40 C. On the same commit the vco bench at tt reads vco_drift 28.5 MHz at the new tap, and each band reaches at least 51.1 MHz above and 65.3 MHz below its value at the tap, against a band step of at most 46.6 MHz; the supply, spur and loop benches at tt meet every row (schematic). drift_bandwidth catches the case.
+
+## 83 Cold start near its limit when the lock point lies on the search tap
+
+With the search moved to tap 4 and the meter unchanged, cold_start at ss read 39.0 us against 40 us (model bench at ss, schematic block runs, on the uncommitted tree of that move). At ss band 6 locks at 0.960 V, within about 1 MHz of 4 GHz at the tap's 0.968 V, so each window in band 6 saw fewer than two net steps and ran to the 512-cycle limit, 8.2 us. Model runs of the same input stopped every microsecond show band 6 measured from about 5 to 12 us, as the binary search's third trial, and again from 16 to 24 us in the neighbour compare. The binary search needs only the sign, and an error below two steps in 128 cycles, about 8 MHz, is far inside a 40 MHz band step. Quick windows, used in the binary search's first three steps, now end at 128 cycles whatever they have seen. Fewer than two steps read as zero, which the search takes as not above the target, so the band pair that it ends on still holds that band, and the neighbour compare measures it with a full window. cold_start at ss reads 33.1 us, with tt and ff unchanged at 29.4 and 25.0 us (model bench at tt, ss and ff, schematic block runs, commit 63b04f9), and the logic testbench (make logic) passes its 163 cases. The lock point on the search tap still costs one full window, in the neighbour compare, whose error feeds the gain fit.
+
+The logic bench now puts band 6, a trial of the binary search's first three steps, 0 and 3 MHz either side of 4 GHz at the search tap with each typed-in parameter set. With the change these cases lock in 27.8 to 33.8 us; built from the logic without it they read 28.2 to 39.9 us (model runs of the same cases by hand, typed-in tt, ss and ff sets), so the 40 us budget alone would not have failed the old logic, and the cases hold the margin that the change bought. The CI run on commit b98a76f, with the search at tap 3, read cold_start 38.3 us at ff; that case was not traced.
