@@ -124,7 +124,39 @@ The rows of the final run are listed below, as crossings/table.py wrote them fro
 | drift_bandwidth | at least 3, at most 5 | 4.251 MHz | 3.338 MHz | 3.602 MHz | 3.753 MHz |
 | supply_vreg_shift | at most 10 | 1.506 mV | 1.436 mV | 1.465 mV | 1.476 mV |
 
-## 5 Rows that hold the cases
+## 5 Run after the search tap moved
+
+The mends of sections 2 to 4 moved one row at the standard corners. With the tail reference refitted to the bandgap, drift_bandwidth read 2.745 MHz at tt and 2.882 MHz at ss against its 3 MHz minimum (model bench on schematic block runs, CI run on commit b98a76f), while it held at every crossing in the final run. The frequency at a fixed control voltage is lowest between 27 and 66 C, so a loop calibrated near room temperature moves vctrl down at either extreme, and the search at tap 3 (0.83 V) could leave the lock point low enough for that drift to carry it below 0.6 V, where the varactor's gain falls at -40 C. pll_ctrl now searches the band at tap 4 (0.97 V), and the binary search's quick windows end at 128 cycles, which keeps the cold start clear of its limit when a lock point lies on that tap (doc/failures.md, notes 82 and 83).
+
+The move changes the band and lock point that the vco, supply and model benches take, so `make crossings CROSSING_BENCHES="vco supply model"` ran those three benches again at all four crossings on commit 63b04f9. The div, pfdcp and regulator benches were not run again: their circuits and decks are those of the final run, and none of them reads the search tap. Every row that the three benches print was met at all four crossings, and the jitter rows are not measured. drift_bandwidth reads 3.248 to 4.380 MHz, against 3.338 to 4.251 MHz in the final run, cold_start 25.24 to 27.64 us, vco_drift at the new tap 25.67 to 37.43 MHz and vco_settle 135.7 to 333.2 ns. The smallest drift_vctrl_margin is 0.131 V, at fast_slow_rc.
+
+The rows of this run are listed below, as crossings/table.py wrote them from the run's logs (schematic, model rows on the crossing's block runs).
+
+| Row | Limit | slow_cold | fast_hot_low | slow_fast_rc | fast_slow_rc |
+|---|---|---|---|---|---|
+| band_low | at most 3.9 | 3.578 GHz | 3.634 GHz | 3.743 GHz | 3.479 GHz |
+| band_high | at least 4.1 | 4.398 GHz | 4.237 GHz | 4.395 GHz | 4.226 GHz |
+| band_overlap | at least 0 | 82.87 MHz | 86.83 MHz | 102.7 MHz | 71.21 MHz |
+| supply_pushing | at most 0.05 | 0.03101 % | 0.00577 % | 0.009791 % | 0.01661 % |
+| bandwidth | at least 3, at most 5 | 3.757 MHz | 3.546 MHz | 3.873 MHz | 3.766 MHz |
+| phase_margin | at least 55 | 63.76 deg | 67.93 deg | 65.87 deg | 63.56 deg |
+| cold_start | at most 40 | 25.43 us | 27.64 us | 25.24 us | 25.67 us |
+| jitter |  | not measured | not measured | not measured | not measured |
+| jitter_stretch |  | not measured | not measured | not measured | not measured |
+| vco_ctrl_current | at most 1 | 0.473 uA | 0.01348 uA | 0.07081 uA | 0.0933 uA |
+| vco_startup | at most 4000 | 2619 ns | 1652 ns | 1747 ns | 2424 ns |
+| vco_startup_kick | at most 1 | 0.5577 mV | 0.5447 mV | 0.5303 mV | 0.6459 mV |
+| vco_drift | at most 45 | 32.55 MHz | 35.35 MHz | 37.43 MHz | 25.67 MHz |
+| vco_device_stress | at most 1.95 | 1.743 V | 1.739 V | 1.739 V | 1.921 V |
+| vco_junction_forward | at most 0.3 | 0.04604 V | 0.03818 V | 0.03579 V | 0.0433 V |
+| vco_settle | at most 400 | 333.2 ns | 140.9 ns | 135.7 ns | 180.8 ns |
+| drift_lock | at least 1 | 1 | 1 | 1 | 1 |
+| drift_vctrl_margin | at least 0 | 0.2827 V | 0.2263 V | 0.3395 V | 0.1309 V |
+| drift_phase_margin | at least 55 | 61.16 deg | 66.9 deg | 65.67 deg | 62.01 deg |
+| drift_bandwidth | at least 3, at most 5 | 3.248 MHz | 3.381 MHz | 3.517 MHz | 4.38 MHz |
+| supply_vreg_shift | at most 10 | 1.505 mV | 1.436 mV | 1.466 mV | 1.475 mV |
+
+## 6 Rows that hold the cases
 
 Each case that a crossing showed is held in CI as listed below, except where a process meets the opposite resistor and capacitor corner.
 
@@ -136,9 +168,11 @@ Each case that a crossing showed is held in CI as listed below, except where a p
 | vref dip and tail creep after good | slow_cold, fast_slow_rc, and ff | vco_settle at every corner |
 | settling run ending before its ctrl step settled | slow_cold | unit tests of the settling script |
 | operating points reached only by the transient operating point | slow_cold | unit tests of the run wrapper |
+| lock point carried into the varactor's low-gain region by the drift after calibration | tt and ss, after the mends | drift_bandwidth at every corner, the worst over four ramps |
+| cold start lengthened by a lock point on the search tap | ss, after the search tap moved | the logic bench's cases with band 6 on the search tap at every typed-in corner, and cold_start at every corner |
 
 The regulator rows with their at points run the regulator bench at 12 more points and the clock-margin row runs the div bench at 3 more, which adds about 3 and 5 minutes of CPU to CI.
 
-## 6 Open
+## 7 Open
 
-The mends moved one row at the standard corners. With the tail reference refitted to the bandgap, drift_bandwidth reads 2.745 MHz at tt and 2.882 MHz at ss against its 3 MHz minimum, and 3.390 MHz at ff (model bench on schematic block runs, CI run on commit b98a76f), while it holds at every crossing in the final run. The row stands on the pending list with these figures (doc/failures.md, note 82), and the crossings must be run again once it is mended.
+No row that the benches print is missed at a crossing. slow_fast_rc and fast_slow_rc, which pair a process with the opposite resistor and capacitor corner, stand on the pending list as crossing_passives, with their figures from the runs above.
