@@ -17,7 +17,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import spicerun
-from vco import STEPS_V, band_curve, control_capacitance, plateau_cycles, standin_supply
+from vco import STEPS_V, TAP_V, band_curve, control_capacitance, plateau_cycles, standin_supply
 
 ROOT = spicerun.ROOT
 
@@ -29,7 +29,6 @@ ESTIMATE_LIMIT = 10e6       # Hz, a quarter of a band step
 CODES          = range(64)
 RESET_CODE     = 29         # pll_ctrl's ICP_NOMINAL
 PUMP_GRID_V    = [round(0.35 + 0.1 * k, 2) for k in range(12)]
-TAP_V          = 0.40 + 4 / 7     # pll_ctrl's search tap
 TARGET_HZ      = 4.0e9
 PFD_OFFSETS_PS = (0.0, 20.0)
 DIV_SETTLED    = 10e-9      # s, start of the divider readings; the deck stops at 26 ns
