@@ -112,7 +112,7 @@ echo "tap_code = $&tap_final"
 let smoke_pass = (t_locked gt 300n) * (t_locked lt 800n)
 +              * (t_dropped gt 1500n) * (t_dropped lt 1612n)
 +              * (t_relocked gt t_dropped) * (lol_before_clear gt 0.9) * (lol_after_clear lt 0.9)
-+              * (band_final eq 6) * (icp_final eq 29) * (tap_final eq 3)
++              * (band_final eq 6) * (icp_final eq 29) * (tap_final eq 4)
 echo "smoke_pass = $&smoke_pass"
 if smoke_pass eq 0
   quit 1

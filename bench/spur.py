@@ -18,7 +18,7 @@ import supply
 
 REF_HZ         = 125e6
 CODE           = 29          # pump code out of reset, before trim
-TAP            = 3           # tap code out of reset, force low
+TAP            = 4           # tap code out of reset (the search tap), force low
 PUMP_A         = 125e-6 + 12.5e-6 * CODE
 
 GAIN_GUESS     = 150e6       # Hz/V, first step of the lock search

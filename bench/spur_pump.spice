@@ -13,9 +13,9 @@
 .param icp3=1
 .param icp4=1
 .param icp5=0
-.param tap0=1
-.param tap1=1
-.param tap2=0
+.param tap0=0
+.param tap1=0
+.param tap2=1
 .param c_ctrl=0.81p
 .param i_ctrl=13n
 .param ref_mhz=125

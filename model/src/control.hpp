@@ -15,7 +15,7 @@ struct ControlInputs {
 };
 
 struct ControlOutputs {
-    int band = 6, icp_code = PUMP_RESET_CODE, tap = 3;
+    int band = 6, icp_code = PUMP_RESET_CODE, tap = 4;
     bool tap_force = false, pfd_en = true, ldo_en = true, bias_en = true;
     bool locked = false, cal_fail = false;
     uint8_t rdata = 0;

@@ -32,7 +32,7 @@ The register port (addr[3:0], wdata[7:0], we, rdata[7:0]) is synchronous to clk.
 | 0 | CTRL | 0 start, 1 band override, 2 pump-code override | rw | 0x00 | bit 0 starts a calibration and reads 1 until the sequencer takes it; a start while busy is ignored |
 | 1 | BAND | 3:0 | rw | BAND_PRESET | written: override value; read: band in use |
 | 2 | ICP | 5:0 | rw | 29 | written: override value; read: code in use |
-| 3 | TAP | 7 force, 2:0 tap | r | 0x03 | tap in use |
+| 3 | TAP | 7 force, 2:0 tap | r | 0x04 | tap in use |
 | 4 | LOCKCNT | 7:0 | rw | 128 | clean clk cycles before lock |
 | 5 | STATUS | 0 locked, 1 loss of lock, 2 cal_fail, 3 busy, 4 reg_good, 5 fb active | r, bit 1 cleared by writing 1 | 0x08 (AUTO_CAL = 1) | |
 | 6, 7 | FERR_LOW, FERR_HIGH | signed 16 bits | r | 0 | last frequency error at the oscillator, 1 MHz a count |
