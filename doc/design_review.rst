@@ -328,7 +328,7 @@ run of this tree that covers it.
        the extremes), each calibrated at its start with band curves swept at
        -40, -6, 27, 66 and 105 C. A re-trim while running was not needed.
      - The bandwidth, phase_margin and drift rows, each drift row the worst
-       over the four ramps (met at tt, ss and ff: bandwidth after trim 3.86, 3.76 and 3.62 MHz with 64.7, 62.4 and 66.3 deg, and at the end of the worst ramp 3.38 MHz (tt, -40 to 105 C), 3.76 MHz (ss, 27 to -40 C) and 3.11 MHz (ff, 27 to 105 C), lock kept in every ramp and vctrl at least 0.16 V inside the band's range (model bench on schematic block runs, CI run on commit cba6aab). The ff ramp keeps 0.11 MHz of margin, and pll_ctrl neither re-trims nor changes the band while running).
+       over the four ramps (met at tt, ss and ff: bandwidth after trim 3.74, 4.00 and 3.67 MHz with 65.8, 64.7 and 65.5 deg, and at the end of the worst ramp 4.73 MHz (tt, 105 to -40 C), 3.39 MHz (ss, -40 to 105 C) and 3.37 MHz (ff, -40 to 105 C), lock kept in every ramp and vctrl at least 0.21 V inside the band's range (model bench on schematic block runs, CI run on commit 4ffc0b5, with the band search at tap 4, see X6). The tt ramp keeps 0.27 MHz of margin to 5 MHz, and pll_ctrl neither re-trims nor changes the band while running).
    * - M2
      - At ff and -40 C the open bank switches, whose plates were biased at
        vdd, saw 2.51 to 2.53 V from gate to drain, and the gates of the
@@ -452,5 +452,7 @@ or test that now holds it.
        (note 83).
      - drift_bandwidth (met: every ramp ends within 3.37 to 4.73 MHz, worst
        4.73 MHz at tt, 3.39 MHz at ss and 3.37 MHz at ff, model bench at tt,
-       ss and ff on schematic block runs, commit 63b04f9), and the logic
-       bench's cases with a band on the search tap.
+       ss and ff on schematic block runs, commit 63b04f9, and the same in
+       the CI run on commit 4ffc0b5; 3.25 to 4.38 MHz at the four crossings,
+       make crossings on commit 63b04f9), and the logic bench's cases with a
+       band on the search tap (met, CI run on commit 4ffc0b5).

@@ -19,7 +19,7 @@ ref --> [ pfd ] -------> [ cp ] -----+----------> [ vco, varactor, capbank ] ---
 
 Every leaf block is one hand-written SPICE subcircuit in spice/, and spice/pll.spice wires them. The ports follow the plan, with four additions: pfd has an enable (en), so that the pump is idle while vctrl is forced during calibration; vco takes its tail reference current (iref) from the bias block; the varactor takes vreg, from which its gate bias is divided; and bias gives ldo the gate line of its 10 uA NMOS mirror (vbn) beside the reference vref. capbank has its own vdd for the switch drivers, and takes vreg too, from which the 1.10 V bias of its open bottom plates is divided.
 
-The pump is a current-steering pump whose up source is held to its down sink by a replica loop. Its 6-bit DAC gives 125 uA + 5 uA x code for codes 0 to 31 and 285 uA + 10 uA x (code - 32) for codes 32 to 63, so the current runs from 125 to 595 uA and a step is at most 3.9 % of the nominal current over the trim's range of 130 to 529 uA (208 to 51 MHz/V). The doubled step in the upper half keeps the full scale within the up source's headroom at 1.71 V, where a binary DAC with the 5 uA step would need 7 bits and 760 uA. Each mantissa leg has a twin that the range bit switches in series with the leg's own bit, so the pump decodes the code without logic gates. The filter is 19.5 kOhm in series with 36 pF, with 0.1 pF of MIM beside the oscillator's own 0.54 to 1.06 pF at vctrl. Every MOSFET of the tank stays within the 1.95 V for which the kit models its 1.8 V devices: the open bank switches sit with their plates at 1.10 V rather than vdd, and the varactor's section A, whose gates are biased at vreg, has its source and drain at 0.25 V rather than vss. The regulator scales vref, 0.757 V from a current-mode bandgap on the kit's vertical PNP, by 1.846, so vreg depends on resistor ratios and not on the resistor corner. Its error amplifier has its zero near 3 MHz, and vreg comes within 0.5 mV of its final value 242 to 272 ns after the good flag at tt, ss and ff (bias block and regulator by hand, schematic, doc/failures.md, note 81). The oscillator then reads vco_settle's 100, 145 and 332 ns (table below), since at ff its tail reference creeps for about 0.6 us after good as vref recovers. The oscillator's tail reference falls with temperature, which holds its drift at a fixed control voltage to 29 to 37 MHz over -40 to 105 C at tt, ss and ff (vco bench, schematic, CI run on commit b98a76f), and the bias block's cascoded mirrors keep that reference nearly independent of the supply.
+The pump is a current-steering pump whose up source is held to its down sink by a replica loop. Its 6-bit DAC gives 125 uA + 5 uA x code for codes 0 to 31 and 285 uA + 10 uA x (code - 32) for codes 32 to 63, so the current runs from 125 to 595 uA and a step is at most 3.9 % of the nominal current over the trim's range of 130 to 529 uA (208 to 51 MHz/V). The doubled step in the upper half keeps the full scale within the up source's headroom at 1.71 V, where a binary DAC with the 5 uA step would need 7 bits and 760 uA. Each mantissa leg has a twin that the range bit switches in series with the leg's own bit, so the pump decodes the code without logic gates. The filter is 19.5 kOhm in series with 36 pF, with 0.1 pF of MIM beside the oscillator's own 0.54 to 1.06 pF at vctrl. Every MOSFET of the tank stays within the 1.95 V for which the kit models its 1.8 V devices: the open bank switches sit with their plates at 1.10 V rather than vdd, and the varactor's section A, whose gates are biased at vreg, has its source and drain at 0.25 V rather than vss. The regulator scales vref, 0.757 V from a current-mode bandgap on the kit's vertical PNP, by 1.846, so vreg depends on resistor ratios and not on the resistor corner. Its error amplifier has its zero near 3 MHz, and vreg comes within 0.5 mV of its final value 242 to 272 ns after the good flag at tt, ss and ff (bias block and regulator by hand, schematic, doc/failures.md, note 81). The oscillator then reads vco_settle's 100, 171 and 332 ns (table below), since at ff its tail reference creeps for about 0.6 us after good as vref recovers. The oscillator's tail reference falls with temperature, which holds its drift at a fixed control voltage, at the search tap, to 28.5 to 36.8 MHz over -40 to 105 C at tt, ss and ff (vco bench, schematic, CI run on commit 4ffc0b5), and the bias block's cascoded mirrors keep that reference nearly independent of the supply.
 
 ## 2 Operation
 
@@ -43,36 +43,36 @@ With the parameter AUTO_CAL = 1 the cold start runs from reset. With AUTO_CAL = 
 
 ## 3 Results
 
-The figures below come from the CI run of `signoff run signoff/pll.toml` on a clean clone of commit b98a76f with an empty HOME, one run per bench and corner, on schematics with estimated wire loads (no block is drawn yet). Model rows are the C++ loop model fed by block simulations of the same bench at the corner. The loop rows come from the settling run of the loop bench, and the rows marked check from its ten-cycle transistor check. The drift rows give the worst of four temperature ramps at each process corner (27 to -40 C, 27 to 105 C, -40 to 105 C and 105 to -40 C), each calibrated at its start temperature and then ramped with band and pump code frozen.
+The figures below come from the CI run of `signoff run signoff/pll.toml` on a clean clone of commit 4ffc0b5 with an empty HOME, one run per bench and corner, on schematics with estimated wire loads (no block is drawn yet). Model rows are the C++ loop model fed by block simulations of the same bench at the corner. The loop rows come from the settling run of the loop bench, and the rows marked check from its ten-cycle transistor check. The drift rows give the worst of four temperature ramps at each process corner (27 to -40 C, 27 to 105 C, -40 to 105 C and 105 to -40 C), each calibrated at its start temperature and then ramped with band and pump code frozen.
 
 | Row | Limit | tt | ss | ff | Bench, run and view |
 |---|---|---|---|---|---|
-| lock, lock_typical: frequency error | at most 0.01 % | 0.0006 % | 0.0006 % | 0.0006 % | loop, settling run, schematic |
-| lock_held, lock_held_typical: phase wander | at most 10 ps | 0.69 ps | 1.30 ps | 1.25 ps | loop, settling run, schematic |
-| static_phase | at most 80 ps | 39.3 ps | 44.0 ps | 23.8 ps | loop, settling run, schematic |
+| lock, lock_typical: frequency error | at most 0.01 % | 0.0002 % | 0.0002 % | 0.0004 % | loop, settling run, schematic |
+| lock_held, lock_held_typical: phase wander | at most 10 ps | 1.18 ps | 0.87 ps | 1.03 ps | loop, settling run, schematic |
+| static_phase | at most 80 ps | 38.5 ps | 43.4 ps | 23.9 ps | loop, settling run, schematic |
 | settled, the settling run's last 20 cycles | at least 1 | 1 | 1 | 1 | loop, settling run, schematic |
 | power (tt) | at most 36 mW | 24.5 mW |  |  | loop, check, schematic |
 | check_divide_min, check_divide_max | 32 | 32, 32 | 32, 32 | 32, 32 | loop, check, schematic |
 | check_wrong_sign | at most 0 | 0 | 0 | 0 | loop, check, schematic |
-| model_agreement | at most 20 % | 14.0 % | 16.1 % | 12.5 % | loop, model against settling run |
-| bandwidth after trim | 3 to 5 MHz | 3.77 MHz | 4.00 MHz | 3.58 MHz | model |
-| phase_margin after trim | at least 55 deg | 63.4 deg | 61.7 deg | 65.1 deg | model |
-| cold_start | at most 40 us | 27.7 us | 31.4 us | 38.3 us | model |
+| model_agreement | at most 20 % | 10.8 % | 15.4 % | 12.7 % | loop, model against settling run |
+| bandwidth after trim | 3 to 5 MHz | 3.74 MHz | 4.00 MHz | 3.67 MHz | model |
+| phase_margin after trim | at least 55 deg | 65.8 deg | 64.7 deg | 65.5 deg | model |
+| cold_start | at most 40 us | 29.4 us | 33.1 us | 25.0 us | model |
 | drift_lock, lock kept over four ramps | 1 | 1 | 1 | 1 | model, worst of four ramps |
-| drift_bandwidth at the end of a ramp | 3 to 5 MHz | 2.74 MHz | 2.88 MHz | 3.39 MHz | model, worst of four ramps |
-| drift_phase_margin at the end of a ramp | at least 55 deg | 62.6 deg | 61.2 deg | 64.6 deg | model, worst of four ramps |
-| drift_vctrl_margin to the band's range | at least 0 V | 0.22 V | 0.29 V | 0.28 V | model, worst of four ramps |
+| drift_bandwidth at the end of a ramp | 3 to 5 MHz | 4.73 MHz | 3.39 MHz | 3.37 MHz | model, worst of four ramps |
+| drift_phase_margin at the end of a ramp | at least 55 deg | 63.6 deg | 63.5 deg | 64.5 deg | model, worst of four ramps |
+| drift_vctrl_margin to the band's range | at least 0 V | 0.21 V | 0.41 V | 0.28 V | model, worst of four ramps |
 | band_low | at most 3.90 GHz | 3.584 GHz | 3.575 GHz | 3.605 GHz | vco, schematic |
 | band_high | at least 4.10 GHz | 4.285 GHz | 4.343 GHz | 4.248 GHz | vco, schematic |
 | band_overlap | at least 0 MHz | 86.9 MHz | 87.9 MHz | 92.9 MHz | vco, schematic |
-| vco_drift, -40 to 105 C at the search tap | at most 45 MHz | 29.1 MHz | 34.7 MHz | 37.0 MHz | vco, schematic |
-| vco_ctrl_current | at most 1 uA | 0.080 uA | 0.031 uA | 0.063 uA | vco, schematic |
-| vco_startup from the enables | at most 4000 ns | 2038 ns | 2237 ns | 1832 ns | vco, schematic |
-| vco_settle after good or a 50 mV ctrl step | at most 400 ns | 100 ns | 145 ns | 332 ns | vco, schematic |
+| vco_drift, -40 to 105 C at the search tap | at most 45 MHz | 28.5 MHz | 32.6 MHz | 36.8 MHz | vco, schematic |
+| vco_ctrl_current | at most 1 uA | 0.088 uA | 0.008 uA | 0.063 uA | vco, schematic |
+| vco_startup from the enables | at most 4000 ns | 2035 ns | 2245 ns | 1832 ns | vco, schematic |
+| vco_settle after good or a 50 mV ctrl step | at most 400 ns | 100 ns | 171 ns | 332 ns | vco, schematic |
 | vco_device_stress, largest terminal-pair voltage | at most 1.95 V | 1.832 V | 1.744 V | 1.918 V | vco, schematic |
 | vco_junction_forward | at most 0.3 V | 0.043 V | 0.041 V | 0.044 V | vco, schematic |
-| supply_pushing | at most 0.05 % | 0.0165 % | 0.0195 % | 0.0186 % | supply, schematic |
-| supply_vreg_shift | at most 10 mV | 1.33 mV | 1.38 mV | 1.35 mV | supply, schematic |
+| supply_pushing | at most 0.05 % | 0.0167 % | 0.0194 % | 0.0198 % | supply, schematic |
+| supply_vreg_shift | at most 10 mV | 1.32 mV | 1.38 mV | 1.35 mV | supply, schematic |
 | reference_spur (ss) | at most -42 dBc |  | -78.4 dBc |  | spur, schematic |
 | pump_mismatch, codes 0, 29, 63 over 0.45 to 1.35 V | at most 5 % | 0.14 % | 0.49 % | 0.22 % | pfdcp, schematic |
 | detector_pump_offset | at most 25 ps | 3.6 ps | 0.1 ps | 6.3 ps | pfdcp, schematic |
@@ -87,7 +87,7 @@ The figures below come from the CI run of `signoff run signoff/pll.toml` on a cl
 | reference_voltage at 1.71 and 1.89 V, -40 and 105 C | 0.738 to 0.776 V | 0.749 to 0.760 V | 0.750 to 0.764 V | 0.750 to 0.757 V | regulator, schematic, 4 points a corner |
 | cml_clock_margin | at least 1.5 | 3.67 | 3.36 | 3.67 | div, schematic |
 | cml_clock_margin_hot_low at 1.71 V and 105 C | at least 1.5 | 2.83 | 3.36 | 2.18 | div, schematic |
-| logic_bench failures (cases) | at most 0 | 0 (28) |  |  | logic, model around the Verilated pll_ctrl |
+| logic_bench failures (cases) | at most 0 | 0 (37) |  |  | logic, model around the Verilated pll_ctrl |
 | logic_reset unknown outputs | at most 0 | 0 |  |  | logic, Icarus reset test |
 | static_phase_mismatch, worst of 10 samples (tt) | at most 80 ps | 62.2 ps | | | spur, schematic, 10 mismatch samples |
 
@@ -113,7 +113,7 @@ and the unit tests, the model's tests, the logic tests and `signoff run` on ever
 
     make test
 
-A CI run took 2487 s (41.5 minutes) on 8 cores on a clean clone of commit b98a76f with an empty HOME, over the 30 minutes that the specification aims at: about 110 s of tests, 2048 s of benches and 323 s of faults. The vco bench holds the settling run at a fixed 10 ps step (doc/failures.md, note 67) and six stress runs, the model bench sweeps the calibrated bands at five temperatures for its four ramps, and the loop bench runs the oscillator to 1.2 us beside its probe. signoff starts eight runs at a time in the order of the specification's rows, and every ngspice run except the loop bench's chain up to the end of its settling run runs at nice 10 (note 58). The measured time stands on the pending list as ci_time.
+A CI run took 2119 s (35.3 minutes) on 8 cores on a clean clone of commit 4ffc0b5 with an empty HOME, over the 30 minutes that the specification aims at: 1790 s of benches, 255 s of faults and about 74 s of set-up, tests and logic. The run on commit b98a76f took 2487 s (41.5 minutes); the benches between the two runs changed only in the search tap and the logic bench's cases, and the cause of the difference was not traced. The vco bench holds the settling run at a fixed 10 ps step (doc/failures.md, note 67) and six stress runs, the model bench sweeps the calibrated bands at five temperatures for its four ramps, and the loop bench runs the oscillator to 1.2 us beside its probe. signoff starts eight runs at a time in the order of the specification's rows, and every ngspice run except the loop bench's chain up to the end of its settling run runs at nice 10 (note 58). The measured time stands on the pending list as ci_time.
 
 The blocks' short benches (vco, div, pfdcp, regulator, supply and model) run at the four crossings of the specification's ranges with
 
