@@ -50,9 +50,10 @@ vb3    b3    0  {vdd*bit3}
 * ---------------------------------------------------------------- time since good
 * since rises at 1 V/us from good, so the ctrl step keeps its distance
 * from good at every corner. The step comes 0.9 us after good, because at ff
-* the tail reference creeps for about 0.6 us after good as vref recovers. The run stops at a fixed time, because a stop
-* on since ended the run with a non-convergence message. Where good rises
-* too late for that time, the script runs the deck again with a later stop.
+* the tail reference creeps for about 0.6 us after good as vref recovers.
+* The run stops at a fixed time, because a stop on since ended the run with
+* a non-convergence message. Where good rises too late for that time, the
+* script runs the deck again with a later stop.
 Bsince 0 since I = 1u * (1 + tanh((v(good) - {vdd/2}) / 0.05)) / 2
 Csince since 0 1p
 Rsince since 0 1e12

@@ -371,6 +371,6 @@ Fix: pll_ctrl searches at tap 4 (0.97 V), so the lock point after calibration li
 
 ## 83 Cold start near its limit when the lock point lies on the search tap
 
-With the search moved to tap 4 and the meter unchanged, cold_start at ss read 39.0 us against 40 us (model bench at ss, schematic block runs, on the uncommitted tree of that move). At ss band 6 locks at 0.960 V, within about 1 MHz of 4 GHz at the tap's 0.968 V, so each window in band 6 saw fewer than two net steps and ran to the 512-cycle limit, 8.2 us. Model runs of the same input stopped every microsecond show band 6 measured from about 5 to 12 us, as the binary search's third trial, and again from 16 to 24 us in the neighbour compare. The binary search needs only the sign, and an error below two steps in 128 cycles, about 8 MHz, is far inside a 40 MHz band step. Quick windows, used in the binary search's first three steps, now end at 128 cycles whatever they have seen. Fewer than two steps read as zero, which the search takes as not above the target, so the band pair that it ends on still holds that band, and the neighbour compare measures it with a full window. cold_start at ss reads 33.1 us, with tt and ff unchanged at 29.4 and 25.0 us (model bench at tt, ss and ff, schematic block runs, commit 63b04f9), and the logic testbench (make logic) passes its 163 cases. The lock point on the search tap still costs one full window, in the neighbour compare, whose error feeds the gain fit.
+With the search moved to tap 4 and the meter unchanged, cold_start at ss read 39.0 us against 40 us (model bench at ss, schematic block runs, on the uncommitted tree of that move). At ss band 6 locks at 0.960 V, within about 1 MHz of 4 GHz at the tap's 0.968 V, so each window in band 6 saw fewer than two net steps and ran to the 512-cycle limit, 8.2 us. Model runs of the same input stopped every microsecond show band 6 measured from about 5 to 12 us, as the binary search's third trial, and again from 16 to 24 us in the neighbour compare. The binary search needs only the sign, and an error below two steps in 128 cycles, about 8 MHz, is far inside a 40 MHz band step. Quick windows, used in the binary search's first three steps, now end at 128 cycles whatever they have seen. Fewer than two steps read as zero, which the search takes as not above the target, so the band pair that it ends on still holds that band, and the neighbour compare measures it with a full window. cold_start at ss reads 33.1 us, with tt and ff unchanged at 29.4 and 25.0 us (model bench at tt, ss and ff, schematic block runs, commit 63b04f9), and the logic testbench (make logic) passes its 163 cases (CI run on commit 4ffc0b5). The lock point on the search tap still costs one full window, in the neighbour compare, whose error feeds the gain fit.
 
 The logic bench now puts band 6, a trial of the binary search's first three steps, 0 and 3 MHz either side of 4 GHz at the search tap with each typed-in parameter set. With the change these cases lock in 27.8 to 33.8 us; built from the logic without it they read 28.2 to 39.9 us (model runs of the same cases by hand, typed-in tt, ss and ff sets), so the 40 us budget alone would not have failed the old logic, and the cases hold the margin that the change bought. The CI run on commit b98a76f, with the search at tap 3, read cold_start 38.3 us at ff; that case was not traced.
