@@ -29,7 +29,7 @@ Xbias  en iref_cp iref vref vbn vcm vdd vss    bias
 Xldo   vref vbn vdd vreg good vdd vss          ldo
 XMcp   iref_cp iref_cp vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xcoil  outp outn ct vss                    coil
-Xvco   outp outn iref vreg vss             vco
+Xvco   outp outn iref good vreg vss             vco
 * a low resistor across the tank keeps the core from oscillating
 Xdamp  outp outn vss  sky130_fd_pr__res_high_po w=1 l=0.5
 

@@ -19,12 +19,13 @@ vdd    vdd   0  {vdd}
 vreg0  vreg0 0  {vreg_v}
 vprobe vreg0 vreg 0
 iref   0     iref {iref_a}
+vgood  good  0  {vdd}
 
 * ---------------------------------------------------------------- tank and loads
 * Cloadp and Cloadn stand in for the input networks of the first div2_cml
 * (33 fF a side) and the outbuf (26 fF differential), with 8 fF of wire.
 Xcoil  outp outn ct vss                 coil
-Xvco   outp outn iref vreg vss          vco
+Xvco   outp outn iref good vreg vss          vco
 Xvar   outp outn ctrl vreg vss          varactor
 Xbank  outp outn b0 b1 b2 b3 vreg vdd vss    capbank
 Cloadp outp vss 93f

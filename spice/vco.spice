@@ -2,7 +2,7 @@
 * vco.spice        complementary LC oscillator core
 * ============================================================================
 
-.subckt vco outp outn iref vreg vss
+.subckt vco outp outn iref good vreg vss
 
 * ---------------------------------------------------------------- tail mirror
 * iref in, 1:60 to the tail. Only about 0.2 V is left under the NMOS pair
@@ -10,7 +10,20 @@
 * triode, and the core draws less than the mirrored current (about 3.6 mA
 * from 79 uA at tt, 27 C).
 XMD   iref iref vss  vss  sky130_fd_pr__nfet_01v8     w=8   l=0.3  nf=4   ad=1.16 as=1.74  pd=9.16  ps=13.74
-XMT   tail iref vss  vss  sky130_fd_pr__nfet_01v8     w=480 l=0.3  nf=240 ad=69.6 as=70.18 pd=549.6 ps=554.18
+XMT   tail tg   vss  vss  sky130_fd_pr__nfet_01v8     w=480 l=0.3  nf=240 ad=69.6 as=70.18 pd=549.6 ps=554.18
+
+* ---------------------------------------------------------------- tail filter
+* The oscillator moves about 2.3 MHz per uA of iref, so the gate line is
+* filtered at about 8 kHz (1 Mohm, 20 pF and the tail's own gate). The
+* noise of iref and of XMD reaches the tail about 130 times weaker at
+* 1 MHz, and that of XRF about 1 nV/rtHz. XMB bypasses XRF until good is
+* asserted, so the tail follows iref through the start-up, and good opens
+* it. LVT, because its gate sits at vreg while tg is near 0.7 V.
+XIP   goodb good vreg vreg sky130_fd_pr__pfet_01v8    w=1   l=0.15 nf=1   ad=0.29 as=0.29  pd=2.58  ps=2.58
+XIN   goodb good vss  vss  sky130_fd_pr__nfet_01v8    w=0.5 l=0.15 nf=1   ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMB   iref goodb tg  vss  sky130_fd_pr__nfet_01v8_lvt w=2   l=0.15 nf=1   ad=0.58 as=0.58  pd=4.58  ps=4.58
+XRF   iref tg   vss       sky130_fd_pr__res_xhigh_po  w=0.35 l=175
+XCF   tg   vss            sky130_fd_pr__cap_mim_m3_1  w=100 l=100
 
 * ---------------------------------------------------------------- cross-coupled pairs
 * LVT on both pairs, because the standard devices need about 1.6 V of
