@@ -190,8 +190,8 @@ def taps():
 # ---------------------------------------------------------------- regulator start
 
 def regulator():
-    ldo_on = 1e-6
-    figures, _, _, seconds = plain("model_ldo", "ldo", {"ldo_on": "1u"})
+    ldo_on = 0.1e-6 + 512e-9
+    figures, _, _, seconds = plain("model_ldo", "ldo", {"ldo_on": f"{ldo_on * 1e6:.3f}u"})
     return figures["tgood"] - ldo_on, figures["vreg_end"], seconds
 
 

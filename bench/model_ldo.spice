@@ -3,11 +3,12 @@
 .include cells.spice
 
 .param bias_on=0.1u
-.param ldo_on=1u
+.param ldo_on=0.612u
 .param stop=5u
 .param load=400
 
 * ---------------------------------------------------------------- supply and enables
+* ldo_en follows bias_en by 512 ns (32 clk cycles), as pll_ctrl raises it.
 Vdd    vdd  0  {vdd}
 Vben   ben  0  pwl(0 0 {bias_on} 0 {bias_on+10n} {vdd})
 Vlen   len  0  pwl(0 0 {ldo_on} 0 {ldo_on+10n} {vdd})
