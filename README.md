@@ -91,7 +91,7 @@ The figures below come from the CI run of `signoff run signoff/pll.toml` on a cl
 | logic_reset unknown outputs | at most 0 | 0 |  |  | logic, Icarus reset test |
 | static_phase_mismatch, worst of 10 samples (tt) | at most 80 ps | 62.2 ps | | | spur, schematic, 10 mismatch samples |
 
-drift_bandwidth is missed at tt and ss in this run and stands on the pending list (doc/failures.md, note 82). The worst ramp is 27 to -40 C at tt (2.74 MHz), where vctrl falls from 0.71 to 0.57 V and the gain from 154 to 115 MHz/V, 105 to -40 C at ss (2.88 MHz) and -40 to 105 C at ff (3.39 MHz). The oscillator's tail reference was refitted to the bandgap's V/R current, which holds the spread of the frequency over temperature but leaves the frequency at -40 C higher than at 27 C, so a loop calibrated warm moves into the varactor's low-gain region as it cools. pll_ctrl neither re-trims the pump nor changes the band while running. Along a ramp only the band curves follow the temperature: the pump, filter, detector, tap string and dividers keep their figures at the corner's temperature, so the drift rows leave out their temperature coefficients. cold_start at ff reads 38.3 us against 40 us (model), up from 26.2 us in the CI run on commit cba6aab, and no run has yet separated the cause.
+The drift rows are met at every corner in this run. The worst ramp for drift_bandwidth is 105 to -40 C at tt (4.73 MHz), with 0.27 MHz left to the 5 MHz limit. At a fixed control voltage the oscillator's frequency is lowest between 27 and 66 C, so a loop calibrated near room temperature moves vctrl down whichever way the temperature goes, and pll_ctrl searches the band at tap 4 so that the lock point starts high enough on the varactor's flat gain (doc/failures.md, note 82). pll_ctrl neither re-trims the pump nor changes the band while running. Along a ramp only the band curves follow the temperature: the pump, filter, detector, tap string and dividers keep their figures at the corner's temperature, so the drift rows leave out their temperature coefficients. cold_start reads 29.4, 33.1 and 25.0 us at tt, ss and ff; the CI run on commit b98a76f, with the search at tap 3 and without the quick windows of note 83, read 38.3 us at ff, and that case was not traced.
 
 The worst of the ten mismatch samples of static phase rose from 48.7 ps (CI run on commit 17ac21a) to 68.8 ps (CI run on commit cba6aab) with the 6-bit pump, whose unit devices are w 1 in place of w 2 and whose code switches are the kit's narrowest, and reads 62.2 ps in this run.
 
