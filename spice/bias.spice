@@ -113,11 +113,15 @@ XCG  pg   vdd sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 * meanwhile, so the amplifier's inputs leave the off region. XMSG at l 4
 * keeps every operating point of the regulator and drift decks on dynamic
 * gmin stepping, where l 8 or a source on ga did not.
+* XMSL limits the pull to about 5 uA from nb. Pulled straight to vss, pg
+* sat at 0 V until the cascode line pc came down, and vref then overshot
+* to 1.43 V at ss, 1.71 V and -40 C, after ldo_en.
 XMSP3 kickg1 enb vdd    vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8  nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMSP4 kickg  enb kickg1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8  nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMSN2 kickg vref vss    vss sky130_fd_pr__nfet_01v8 w=1    l=1  nf=1 ad=0.29   as=0.29   pd=2.58 ps=2.58
 XMSD2 kickg enb  vss    vss sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMSG  pg   kickg vss    vss sky130_fd_pr__nfet_01v8 w=0.42 l=4  nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMSG  pg   kickg ksg    vss sky130_fd_pr__nfet_01v8 w=0.42 l=4  nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMSL  ksg  nb    vss    vss sky130_fd_pr__nfet_01v8 w=2    l=2  nf=1 ad=0.58   as=0.58   pd=4.58 ps=4.58
 
 * ---------------------------------------------------------------- vref over resistor
 * The V/R current takes the bandgap's vref, so iref_cp, iref_vco and vcm
