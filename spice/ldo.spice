@@ -1,5 +1,5 @@
 * ============================================================================
-* ldo.spice        1.4 V oscillator regulator with soft start
+* ldo.spice        1.4 V oscillator regulator with filtered reference
 * ============================================================================
 
 .subckt ldo vref vbn en vreg good vdd vss
@@ -8,43 +8,69 @@
 XMEP enb en vdd vdd sky130_fd_pr__pfet_01v8 w=1   l=0.15 nf=1 ad=0.29  as=0.29  pd=2.58 ps=2.58
 XMEN enb en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* ---------------------------------------------------------------- soft start
-* vref through 1 Mohm into 0.5 pF, tau about 0.5 us. When good closes XMSS,
-* ss draws its last 60 to 80 mV from vref, which sits on R2 of the bandgap,
-* so the capacitor is a quarter of the earlier 2 pF. Less than about 0.5 pF
-* let supply steps through the error amplifier onto ss. XMSE opens the path
-* while en is low so the discharged ss node does not load vref.
-XMSE vref en  ssr vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XRSS ssr ss vss sky130_fd_pr__res_xhigh_po w=0.35 l=136
-XCSS ss vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
-XMSD ss   enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* ---------------------------------------------------------------- reference filter and soft start
+* After good, vref reaches ss only through XRF, 8 Mohm into XCF,
+* a corner near 6 kHz, so the bandgap's noise at 1 MHz is divided by about
+* 170. Before good ss charges through XRSL, about 60 kohm, and once gr
+* rises at 95% of vreg also through XRS, about 11 kohm, which settles ss
+* and vref before good. Switches:
+*   XMSE closes while en is high, so a discharged ss does not load vref.
+*   XMSR closes when gr rises and adds the fast path.
+*   XMSF is closed until good and opens at good. ss has settled by then,
+*        so no charge moves and vref is not pulled.
+*   XMSD pulls rs2 and, through XMSF, ss low while en is low.
+* XMSF sits at the ss end of the soft-start path with XMSD behind it, so
+* once it opens the only leak on ss is its own junction at zero Vds.
+* LVT switches, because vref at 0.76 V leaves an 01v8 NMOS with almost no
+* overdrive at ss, 1.71 V and -40 C.
+XMSE vref en    rs1 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XRF  rs1  ss    vss sky130_fd_pr__res_xhigh_po w=0.35 l=1088
+XRSL rs1  rs2   vss sky130_fd_pr__res_xhigh_po w=0.35 l=8
+XRS  rs1  rs3   vss sky130_fd_pr__res_high_po  w=0.35 l=10
+XMSR rs3  gr    rs2 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMSF rs2  goodb ss  vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMSD rs2  enb   vss vss sky130_fd_pr__nfet_01v8     w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XCF  ss   vss   sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 
-* XMSS shorts XRSS once good is asserted. At l 1 it closes the gap over about
-* 20 ns, since a short switch snapped ss across and vreg overshot by about
-* 90 mV (step deck by hand at tt, schematic).
-XMSS vref good ss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* ---------------------------------------------------------------- error amplifier tail
+* 40 uA, four times the 10 uA that XMTN copies from the bias block's diode.
+* The tail's gate line ptf is filtered at about 200 kHz (XRPT, 1 Mohm, into
+* XCPT and the gate of XMT1), because the bias chain's noise otherwise
+* leaks into ea through the imbalance between ma and ea (13 nV/rtHz at
+* vreg at ss). XMPB shorts XRPT until good so the tail starts within about
+* 0.1 us of en, and opens at good with ptf already at pt. Its channel
+* charge alone moved ptf by 1.6 mV and the pair's offset by 3 mV with the
+* oscillator as the load, so the half-size XMPX, closed by good, takes it
+* back.
+XMTN pt    vbn   tsw vss sky130_fd_pr__nfet_01v8     w=4 l=2    nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMT2 tsw   en    vss vss sky130_fd_pr__nfet_01v8     w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMTP pt    pt    vdd vdd sky130_fd_pr__pfet_01v8     w=4 l=2    nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMTD pt    en    vdd vdd sky130_fd_pr__pfet_01v8     w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XRPT pt    ptf   vss sky130_fd_pr__res_xhigh_po w=0.35 l=136
+XMPB pt    goodb ptf vss sky130_fd_pr__nfet_01v8_lvt w=1   l=0.15 nf=1 ad=0.29  as=0.29  pd=2.58 ps=2.58
+XMPX ptf   good  ptf vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XCPT ptf   vdd   sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+XMT1 tail1 ptf   vdd vdd sky130_fd_pr__pfet_01v8     w=16 l=2   nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 
 * ---------------------------------------------------------------- error amplifier
-* Tail sinks copy the bias block's diode (w 4, l 2 at 10 uA) with their
-* gates on vbn, so bias must be enabled first.
-XMT1 tail1 vbn  tsw vss sky130_fd_pr__nfet_01v8 w=8 l=2    nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-XMT2 tsw   en   vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
-* LVT pair at 10 uA a side, gm about 0.15 mS
-XMA1 ma ss  tail1 vss sky130_fd_pr__nfet_01v8_lvt w=10  l=1    nf=2 ad=1.45  as=2.9   pd=10.58 ps=21.16
-XMA2 ea fb  tail1 vss sky130_fd_pr__nfet_01v8_lvt w=10  l=1    nf=2 ad=1.45  as=2.9   pd=10.58 ps=21.16
-XMA3 ma ma  vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=5   l=2    nf=1 ad=1.45  as=1.45  pd=10.58 ps=10.58
-XMA4 ea ma  vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=5   l=2    nf=1 ad=1.45  as=1.45  pd=10.58 ps=10.58
-XMAD ea enb vss   vss sky130_fd_pr__nfet_01v8     w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58  ps=1.58
+* PMOS pair, so the loop follows ss from 0 V and vreg rises with the soft
+* start. An NMOS pair stayed off until ss passed about 0.6 V and then
+* slammed vreg to 1.53 V. Wide LVT devices at 20 uA a side for gm, body on
+* the tail for headroom at ss, -40 C and 1.71 V.
+XMA1 ma ss  tail1 tail1 sky130_fd_pr__pfet_01v8_lvt w=80 l=1 nf=16 ad=11.6 as=12.325 pd=90.32 ps=95.98
+XMA2 ea fb  tail1 tail1 sky130_fd_pr__pfet_01v8_lvt w=80 l=1 nf=16 ad=11.6 as=12.325 pd=90.32 ps=95.98
+* l 3 LVT mirror, low gm for its noise, ma within 60 mV of ea at tt
+XMA3 ma ma  vss   vss   sky130_fd_pr__nfet_01v8_lvt w=2  l=3 nf=1  ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMA4 ea ma  vss   vss   sky130_fd_pr__nfet_01v8_lvt w=2  l=3 nf=1  ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMAD ea enb vss   vss   sky130_fd_pr__nfet_01v8     w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * The output node of the regulator integrates (current load), so ea gets
-* a zero to leave one integrator at the 3 to 5 MHz crossover. The zero sits
-* near 3 MHz (11 kohm, 4.6 pF). At 1 MHz it left a closed-loop pole near
-* 160 ns, which held vreg off its final value for about a microsecond
-* after a load change or the end of the soft start. XRZ scales inversely
-* with the driver's transconductance to hold the crossover.
-XRZ ea ez vss sky130_fd_pr__res_high_po w=0.35 l=10.6
-XCZ ez vss sky130_fd_pr__cap_mim_m3_1 w=48 l=48
+* a zero near 3 MHz (6.1 kohm, 8.2 pF) to leave one integrator at the
+* crossover. XRZ is scaled down from 10.6 um for the wider pair and XCFB,
+* which leaves the crossover after good at 7.9 to 12.1 MHz with 48 to 61
+* deg of phase margin over tt, ss and ff at 3.0 and 4.5 mA.
+XRZ ea ez vss sky130_fd_pr__res_high_po w=0.35 l=5.6
+XCZ ez vss sky130_fd_pr__cap_mim_m3_1 w=64 l=64
 
 * ---------------------------------------------------------------- pass device
 * The pass device mirrors XMD (50:1) and XMD hangs from vdd, so the pass
@@ -69,8 +95,27 @@ XRA vreg gt  vss sky130_fd_pr__res_high_po w=0.35 l=59.3
 XRB gt   fb  vss sky130_fd_pr__res_high_po w=0.35 l=3.3
 XRC fb   vss vss sky130_fd_pr__res_high_po w=0.35 l=74
 
+* XCFB, 16 pF, takes fb to vreg above about 150 kHz, so the pair's noise
+* reaches vreg with a gain near 1 rather than 1.85, and shunts the
+* divider's own noise (44 nV/rtHz at vreg without it).
+* Alone it leaves a pole near 150 kHz in the path from ss to vreg, and
+* the soft start left vreg 2 to 5 mV short at good, settling over several
+* microseconds. Until good XCB therefore completes a capacitive divider
+* with the same ratio as the resistors, so fb follows vreg at every
+* frequency and XCFB charges with the ramp. XMBS is closed until good and
+* opens at good, when XCB keeps fb's voltage and no charge moves. XCB is
+* sized on the start-up runs at tt, ss and ff, with the pair's gate in its
+* share. A 1% error in it leaves about 1.7 mV at good.
+XCFB vreg fb sky130_fd_pr__cap_mim_m3_1 w=90 l=90
+XMBS fb  goodb cb vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XCB  cb  vss sky130_fd_pr__cap_mim_m3_1 w=83.3 l=83.3
+* keeps cb at fb's voltage after good, for the operating point and a later
+* fall of good
+XRCB cb  fb  vss sky130_fd_pr__res_xhigh_po w=0.35 l=272
+
 * ---------------------------------------------------------------- decoupling
-* MOS capacitance, about 350 pF, with 20 pF MIM above it for the 4 GHz ripple
+* MOS capacitance, about 350 pF, with 20 pF MIM above it for the 4 GHz ripple.
+* XCFB, XCB, XCZ and XCF also sit above the MOS capacitance.
 XCMOS vss vreg vss vss sky130_fd_pr__nfet_01v8 w=20 l=4 nf=1 m=560 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XCMIM vreg vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 
@@ -82,12 +127,33 @@ XMC3 mc    mc   vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=5   l=2    nf=1 ad=1.45 
 XMC4 cmp   mc   vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=5   l=2    nf=1 ad=1.45  as=1.45  pd=10.58 ps=10.58
 XMCD cmp   enb  vss   vss sky130_fd_pr__nfet_01v8     w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58  ps=1.58
 
-* good = cmp and en
+* gr = cmp and en
 XMI1 cmpb cmp  vdd vdd sky130_fd_pr__pfet_01v8 w=1   l=0.15 nf=1 ad=0.29  as=0.29  pd=2.58 ps=2.58
 XMI2 cmpb cmp  vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMG1 gn   cmpb vdd vdd sky130_fd_pr__pfet_01v8 w=2   l=0.15 nf=1 ad=0.58  as=0.58  pd=4.58 ps=4.58
-XMG2 good enb  gn  vdd sky130_fd_pr__pfet_01v8 w=2   l=0.15 nf=1 ad=0.58  as=0.58  pd=4.58 ps=4.58
-XMG3 good cmpb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMG4 good enb  vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMG2 gr   enb  gn  vdd sky130_fd_pr__pfet_01v8 w=2   l=0.15 nf=1 ad=0.58  as=0.58  pd=4.58 ps=4.58
+XMG3 gr   cmpb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMG4 gr   enb  vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMR1 grb  gr   vdd vdd sky130_fd_pr__pfet_01v8 w=1   l=0.15 nf=1 ad=0.29  as=0.29  pd=2.58 ps=2.58
+XMR2 grb  gr   vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* ---------------------------------------------------------------- good delay
+* good follows gr by 0.7 to 1.4 us (ff to ss), so ss, vref and the charge
+* on XCFB have settled when the switches above open, and falls with gr at
+* once. XRD, 3.5 Mohm, into XCD; XMDD empties XCD when gr falls.
+XRD  gr   dl   vss sky130_fd_pr__res_xhigh_po w=0.35 l=480
+XCD  dl   vss  sky130_fd_pr__cap_mim_m3_1 w=17 l=17
+XMDD dl   grb  vss vss sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 nf=1 ad=0.145  as=0.145  pd=1.58 ps=1.58
+* long devices, so the slow edge on dl draws little current
+XMB1 dlb  dl   vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1    nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMB2 dlb  dl   vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2    nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* good = gr and dl
+XMH1 hn   dlb  vdd vdd sky130_fd_pr__pfet_01v8 w=2   l=0.15 nf=1 ad=0.58  as=0.58  pd=4.58 ps=4.58
+XMH2 good grb  hn  vdd sky130_fd_pr__pfet_01v8 w=2   l=0.15 nf=1 ad=0.58  as=0.58  pd=4.58 ps=4.58
+XMH3 good dlb  vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMH4 good grb  vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMK1 goodb good vdd vdd sky130_fd_pr__pfet_01v8 w=1  l=0.15 nf=1 ad=0.29  as=0.29  pd=2.58 ps=2.58
+XMK2 goodb good vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 .ends ldo
