@@ -9,7 +9,7 @@
 .param step_v=0.05
 .param edge_ns=1
 .param bias_en_us=0.1
-.param ldo_en_us=1.0
+.param ldo_gap_ns=512
 .param step_us=5.0
 .param stop_us=9.0
 .param tmax_ns=2
@@ -20,7 +20,8 @@
 Vss    vss       0         0
 Vdd    vdd       0         pwl(0 {vdd} {step_us*1e-6} {vdd} {step_us*1e-6 + edge_ns*1e-9} {vdd + step_v})
 Vben   ben       0         pwl(0 0 {bias_en_us*1e-6} 0 {bias_en_us*1e-6 + 10e-9} {vdd})
-Vlen   len       0         pwl(0 0 {ldo_en_us*1e-6} 0 {ldo_en_us*1e-6 + 10e-9} {vdd})
+* ldo_en follows bias_en by 512 ns (32 clk cycles), as pll_ctrl raises it.
+Vlen   len       0         pwl(0 0 {bias_en_us*1e-6 + ldo_gap_ns*1e-9} 0 {bias_en_us*1e-6 + ldo_gap_ns*1e-9 + 10e-9} {vdd})
 Vbs    vdd       vdd_bias  0
 Vls    vdd       vdd_ldo   0
 Xbias  ben icp ivco vref vbn vcm vdd_bias vss   bias
@@ -45,3 +46,12 @@ Bload  vreg   vss    I = {load_ma*1e-3} * (1 - exp(-max(v(vreg), 0) / 0.1))
 .meas tran vreg_hi  max v(vreg) from={step_us*1e-6} to={stop_us*1e-6}
 .meas tran vreg_lo  min v(vreg) from={step_us*1e-6} to={stop_us*1e-6}
 .meas tran vreg_end avg v(vreg) from={stop_us*1e-6 - 200e-9} to={stop_us*1e-6}
+
+* vreg and good from the enables to the step, for the peak before good and
+* the settling after it
+.control
+run
+set wr_singlescale
+set wr_vecnames
+wrdata start.txt v(vreg) v(good)
+.endc
