@@ -59,9 +59,10 @@ XMT1 tail1 ptf   vdd vdd sky130_fd_pr__pfet_01v8     w=16 l=2   nf=4 ad=2.32 as=
 * the tail for headroom at ss, -40 C and 1.71 V.
 XMA1 ma ss  tail1 tail1 sky130_fd_pr__pfet_01v8_lvt w=80 l=1 nf=16 ad=11.6 as=12.325 pd=90.32 ps=95.98
 XMA2 ea fb  tail1 tail1 sky130_fd_pr__pfet_01v8_lvt w=80 l=1 nf=16 ad=11.6 as=12.325 pd=90.32 ps=95.98
-* l 3 LVT mirror, low gm for its noise, ma within 60 mV of ea at tt
-XMA3 ma ma  vss   vss   sky130_fd_pr__nfet_01v8_lvt w=2  l=3 nf=1  ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMA4 ea ma  vss   vss   sky130_fd_pr__nfet_01v8_lvt w=2  l=3 nf=1  ad=0.58 as=0.58 pd=4.58 ps=4.58
+* l 3 LVT mirror, low gm for its noise. At w 2 ma reached 1.05 V at ff and
+* 105 C, 0.09 V under tail1, and the pair's offset moved vreg to 1.50 V.
+XMA3 ma ma  vss   vss   sky130_fd_pr__nfet_01v8_lvt w=4  l=3 nf=1  ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMA4 ea ma  vss   vss   sky130_fd_pr__nfet_01v8_lvt w=4  l=3 nf=1  ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMAD ea enb vss   vss   sky130_fd_pr__nfet_01v8     w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * The output node of the regulator integrates (current load), so ea gets
