@@ -68,7 +68,7 @@ XMAD ea enb vss   vss   sky130_fd_pr__nfet_01v8     w=0.5 l=0.15 nf=1 ad=0.145 a
 * The output node of the regulator integrates (current load), so ea gets
 * a zero near 3 MHz (6.1 kohm, 8.2 pF) to leave one integrator at the
 * crossover. XRZ is scaled down from 10.6 um for the wider pair and XCFB,
-* which leaves the crossover after good at 7.9 to 12.1 MHz with 48 to 61
+* which leaves the crossover after good at 8.4 to 12.2 MHz with 48 to 59
 * deg of phase margin over tt, ss and ff at 3.0 and 4.5 mA.
 XRZ ea ez vss sky130_fd_pr__res_high_po w=0.35 l=5.6
 XCZ ez vss sky130_fd_pr__cap_mim_m3_1 w=64 l=64
