@@ -374,3 +374,28 @@ Fix: pll_ctrl searches at tap 4 (0.97 V), so the lock point after calibration li
 With the search moved to tap 4 and the meter unchanged, cold_start at ss read 39.0 us against 40 us (model bench at ss, schematic block runs, on the uncommitted tree of that move). At ss band 6 locks at 0.960 V, within about 1 MHz of 4 GHz at the tap's 0.968 V, so each window in band 6 saw fewer than two net steps and ran to the 512-cycle limit, 8.2 us. Model runs of the same input stopped every microsecond show band 6 measured from about 5 to 12 us, as the binary search's third trial, and again from 16 to 24 us in the neighbour compare. The binary search needs only the sign, and an error below two steps in 128 cycles, about 8 MHz, is far inside a 40 MHz band step. Quick windows, used in the binary search's first three steps, now end at 128 cycles whatever they have seen. Fewer than two steps read as zero, which the search takes as not above the target, so the band pair that it ends on still holds that band, and the neighbour compare measures it with a full window. cold_start at ss reads 33.1 us, with tt and ff unchanged at 29.4 and 25.0 us (model bench at tt, ss and ff, schematic block runs, commit 63b04f9), and the logic testbench (make logic) passes its 163 cases (CI run on commit 4ffc0b5). The lock point on the search tap still costs one full window, in the neighbour compare, whose error feeds the gain fit.
 
 The logic bench now puts band 6, a trial of the binary search's first three steps, 0 and 3 MHz either side of 4 GHz at the search tap with each typed-in parameter set. With the change these cases lock in 27.8 to 33.8 us; built from the logic without it they read 28.2 to 39.9 us (model runs of the same cases by hand, typed-in tt, ss and ff sets), so the 40 us budget alone would not have failed the old logic, and the cases hold the margin that the change bought. The CI run on commit b98a76f, with the search at tap 3, read cold_start 38.3 us at ff; that case was not traced.
+
+## 84 The bandgap's noise on vreg after good
+
+With good asserted, vreg carried 444 nV/rtHz at 1 MHz (.noise of bias and ldo at tt, 3.5 mA load, default solver, schematic). XMSS shorted the soft-start resistor at good, so the bandgap's noise reached the error amplifier unfiltered and was scaled by 1.846. The largest contributors were the bandgap's XMB2 (232 nV), R0 (174 nV) and amplifier pair (157 nV each), then XMSS, the feedback divider (33 and 32 nV) and the error pair (26 nV each). With the oscillator's pushing on vreg, about 281 MHz/V at tt, that is 125 Hz/rtHz of frequency noise against a budget of 10 Hz/rtHz. No row read a noise density, and the supply rows are DC steps.
+
+The reference now reaches the amplifier after good only through 8 Mohm into 3.2 pF, a corner near 6 kHz. Before good the filter node charges through about 60 kohm, and through 11 kohm more once the 95 % comparator (gr) fires, so it has settled when good opens both paths and vref is not pulled. The amplifier has a PMOS input pair at 40 uA, a 16 pF feedforward capacitor across the divider and a tail whose gate line is filtered after good. Three attempts are recorded below (vreg noise at 1 and 4 MHz in nV/rtHz, regulator bench, schematic).
+
+| Attempt | tt | ss | ff | Outcome |
+|---|---|---|---|---|
+| Filtered reference, feedforward capacitor, NMOS pair w 40 at 40 uA | 16.8 / 19.7 | 20.0 / 23.8 | 14.4 / 15.9 | vreg 2 to 300 mV short at good and still moving microseconds later, 1.53 V overshoot |
+| PMOS pair, switched bottom capacitor, two-phase soft start, good delayed | 20.0 / 22.9 | 31.6 / 32.5 | 17.0 / 18.4 | the bias chain's noise reached ea through the tail at ss |
+| The second with the tail's gate line filtered after good | 18.7 / 22.6 | 21.4 / 25.8 | 16.5 / 18.6 | kept |
+
+At tt the largest contributors at 1 MHz are now the error pair (8.3 and 7.7 nV), its mirror (8.4 and 7.9 nV) and the divider (4.8 and 4.7 nV), and each bandgap device adds under 1 nV. The rows regulator_noise_1mhz and regulator_noise_4mhz hold vreg's noise at every corner and at the regulator's at points, and fm_noise_vreg holds its product with the oscillator's pushing.
+
+## 85 Start-up faults of the quiet regulator
+
+Four faults were met on the way to the filtered regulator (regulator bench and hand start decks, schematic, branch commits 83ac6cb to bf5e4e5).
+
+- With ldo_en 512 ns after bias_en, as pll_ctrl raises it, the bandgap's start-up pull held pg at 0 V at slow_cold until the cascode line came down at about 0.75 us, so vref reached 1.43 V after ldo_en (1.44 V at ff). The pull now goes through a 5 uA sink on nb, and vref peaks at 0.764 V. vreg_peak_v at slow_cold would have shown it.
+- A feedforward capacitor from vreg to fb, which filters the divider at 1 MHz, leaves a mode of about 1 us in the path from the reference to vreg, and the soft start excited it. Until good a switched 14 pF capacitor on fb now makes the capacitive ratio equal to the resistive one. The regulator's settling figures after good show it.
+- An NMOS input pair stayed off until the reference passed about 0.6 V and then drove vreg to 1.53 V. The pair is PMOS. vreg_peak_v catches it.
+- With a w 2 mirror the pair was in triode at ff and 105 C, and vreg read 1.49 to 1.50 V. The mirror is w 4. regulator_output_3ma0_extremes and regulator_output_4ma5_extremes caught it.
+
+The start-up relies on the switched capacitor matching the divider's ratio: in hand runs a 1 % error in its size leaves about 1.7 mV at good. No mismatch samples were run on it.
