@@ -10,6 +10,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import spicerun
 import stress
+import vco_lines
 import vco_settle
 
 # ---------------------------------------------------------------- settings
@@ -416,6 +417,7 @@ def main():
     check_run = pool.submit(spicerun.plain, "vco_check", "check", locked)
     gain_run = pool.submit(spicerun.plain, "vco_gain", "gain", locked)
     settle_job = pool.submit(vco_settle.settle_run, preset, lock_v)
+    lines_job = pool.submit(vco_lines.lines_run, preset, lock_v, sum(row[3] for row in whole) / len(whole))
 
     figs, folder, seconds = check_run.result()
     cpu += seconds
@@ -481,6 +483,10 @@ def main():
     spicerun.emit("settle_ns", vco_settle.worst(times)[1] * 1e9)
     spicerun.emit("settle_step_mhz", (after - before) / 1e6)
     spicerun.emit("settle_cpu_s", seconds)
+
+    # ---------------------------------------------------------------- frequency noise of the lines
+
+    cpu += vco_lines.report(lines_job.result())
 
     spicerun.emit("cpu_s", cpu)
 
