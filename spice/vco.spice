@@ -13,16 +13,20 @@ XMD   iref iref vss  vss  sky130_fd_pr__nfet_01v8     w=8   l=0.3  nf=4   ad=1.1
 XMT   tail tg   vss  vss  sky130_fd_pr__nfet_01v8     w=480 l=0.3  nf=240 ad=69.6 as=70.18 pd=549.6 ps=554.18
 
 * ---------------------------------------------------------------- tail filter
-* The oscillator moves about 2.3 MHz per uA of iref, so the gate line is
-* filtered at about 8 kHz (1 Mohm, 20 pF and the tail's own gate). The
-* noise of iref and of XMD reaches the tail about 130 times weaker at
-* 1 MHz, and that of XRF about 1 nV/rtHz. XMB bypasses XRF until good is
-* asserted, so the tail follows iref through the start-up, and good opens
-* it. LVT, because its gate sits at vreg while tg is near 0.7 V.
-XIP   goodb good vreg vreg sky130_fd_pr__pfet_01v8    w=1   l=0.15 nf=1   ad=0.29 as=0.29  pd=2.58  ps=2.58
-XIN   goodb good vss  vss  sky130_fd_pr__nfet_01v8    w=0.5 l=0.15 nf=1   ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMB   iref goodb tg  vss  sky130_fd_pr__nfet_01v8_lvt w=2   l=0.15 nf=1   ad=0.58 as=0.58  pd=4.58  ps=4.58
-XRF   iref tg   vss       sky130_fd_pr__res_xhigh_po  w=0.35 l=175
+* The oscillator moves about 2.3 MHz per uA of iref. XMB bypasses XRF until
+* good is asserted, so the tail follows iref through the start-up. It is a
+* PMOS with its gate on good and its well on iref, so it conducts from the
+* bias enable on. An NMOS switch driven from vreg conducted only for the
+* last 40 ns before good, which left tg at 0.37 V and the oscillator
+* stopped.
+* XRF is about 5 kohm, far below the 1 Mohm that the noise of iref needs
+* (8 kHz with XCF). In the transient benches the tail's gate takes a net
+* 50 nA to 1 uA from the trapezoidal rule at 0.5 to 10 ps steps while the
+* tail swings at 8 GHz, and through 1 Mohm tg drifted by 3.7 mV/us after
+* good, which moved the frequency by 8.6 MHz/us. Through 5 kohm the offset
+* is about 0.4 mV and settles in about 130 ns.
+XMB   tg   good iref iref sky130_fd_pr__pfet_01v8_lvt w=2   l=0.35 nf=1   ad=0.58 as=0.58  pd=4.58  ps=4.58
+XRF   iref tg   vss       sky130_fd_pr__res_xhigh_po  w=0.35 l=0.875
 XCF   tg   vss            sky130_fd_pr__cap_mim_m3_1  w=100 l=100
 
 * ---------------------------------------------------------------- cross-coupled pairs
