@@ -16,7 +16,7 @@ import spicerun
 
 OFFSETS_HZ    = (1e6, 4e6)
 WINDOW_CYCLES = 200
-FIRST_S       = 120e-9
+FIRST_S       = 200e-9
 WINDOW_S      = 52e-9
 RISE_S        = 1e-9
 SETTLED_SHARE = 0.05
@@ -24,11 +24,11 @@ SETTLED_HZ    = 10e3
 
 # Lines in the order in which the push deck steps them, with the step and
 # the wait after it. The waits hold each window's mean within about 1 % of
-# the settled step at tt, where the varactor's gates settle through their
-# bias resistors with time constants near 25 ns.
+# the settled step at tt and ss, where the varactor's gates settle through
+# their bias resistors with time constants of 25 to 35 ns.
 LINES = [
     # name        step      wait
-    ("vreg",      5e-3,     70e-9),
+    ("vreg",      5e-3,     100e-9),
     ("tail",      2e-3,     50e-9),
     ("gates_a",   10e-3,    100e-9),
     ("vhigh",     10e-3,    60e-9),

@@ -10,7 +10,7 @@ vco line sensitivity
 .param bit1=1
 .param bit2=1
 .param bit3=0
-.param stop=1305n
+.param stop=1415n
 .param rise=1n
 
 * ---------------------------------------------------------------- operating point
@@ -30,17 +30,17 @@ vco line sensitivity
 * ---------------------------------------------------------------- steps
 * Each line steps once, in turn, and stays there, so the change from one
 * frequency window to the next belongs to that line alone.
-.param at_vreg=172n
-.param at_tail=295n
-.param at_gates_a=398n
-.param at_vhigh=551n
-.param at_vlow=664n
-.param at_vsd=767n
-.param at_vplate=850n
-.param at_pb0=923n
-.param at_pb1=1006n
-.param at_pb2=1089n
-.param at_pb3=1192n
+.param at_vreg=252n
+.param at_tail=405n
+.param at_gates_a=508n
+.param at_vhigh=661n
+.param at_vlow=774n
+.param at_vsd=877n
+.param at_vplate=960n
+.param at_pb0=1033n
+.param at_pb1=1116n
+.param at_pb2=1199n
+.param at_pb3=1302n
 .param step_vreg=5m
 .param step_tail=2m
 .param step_gates_a=10m
