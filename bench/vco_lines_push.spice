@@ -56,8 +56,8 @@ vco line sensitivity
 * ---------------------------------------------------------------- pinned lines
 * Every line into the oscillator sits on an ideal source. va feeds section
 * A's gate resistors, and with vplate held the bank's own vreg pin moves
-* nothing. Good is asserted, so the tail filter is in and iref reaches tg
-* only through its 1 Mohm.
+* nothing. Good is asserted, so XMB is open and iref reaches tg only
+* through XRF.
 vdd    vdd          0  {vdd}
 vgood  good         0  {vdd}
 iref   0            iref {iref_a}
