@@ -399,3 +399,17 @@ Four faults were met on the way to the filtered regulator (regulator bench and h
 - With a w 2 mirror the pair was in triode at ff and 105 C, and vreg read 1.49 to 1.50 V. The mirror is w 4. regulator_output_3ma0_extremes and regulator_output_4ma5_extremes caught it.
 
 The start-up relies on the switched capacitor matching the divider's ratio: in hand runs a 1 % error in its size leaves about 1.7 mV at good. No mismatch samples were run on it.
+
+## 86 Oscillator stopped at start-up behind the tail filter's bypass
+
+The first tail filter (1 Mohm and 20 pF on the tail's gate line) was bypassed by an NMOS gated from an inverter on vreg. The vco bench at tt stopped in its start-up run: the tank never started, and vreg rose to 1.63 V with no load (schematic, branch commit a3cfeec). The switch conducted only for the last 40 ns before good, so tg reached 0.37 V of its 0.79 V and the tail stayed nearly off. XMB is now an LVT PMOS gated by good with its well on iref, so it conducts from the bias enable on. vco_startup reads 2039, 2726 and 1832 ns at tt, ss and ff (vco bench, schematic, branch commit d91985e), and the vco bench now fails a start-up run whose tank never starts.
+
+## 87 Tail filter drifting in the transient benches
+
+With the bypass mended, the settling run failed: after good the frequency fell by 8.6 MHz/us while tg drifted by 3.7 mV/us. The cause is the trapezoidal rule and not the circuit. It leaves the wide tail device's gate a net DC current while its drain swings at 8 GHz, about 1 uA at 10 ps steps, 250 nA at 5 ps and 30 nA at 0.2 ps with tg pinned (hand runs at tt, schematic). Through 1 Mohm that is a large offset with a time constant of about 20 us. XRF was cut to about 5 kohm, where the offset is about 0.4 mV and settles in about 130 ns, and the filter then does little at 1 MHz. vco_settle caught it. fm_noise_tail reads 111.9, 205.3 and 48.2 Hz/rtHz at tt, ss and ff with 5 kohm (vco bench, schematic, branch commit d91985e), against 0.94 Hz/rtHz with 1 Mohm (hand run at tt); a 30 kohm filter was estimated at about 29 Hz/rtHz from the noise deck and not run, since its offset would break vco_settle. These are the three recorded attempts of the tail line.
+
+## 88 Tank bias through section A's gates
+
+Section A's gates are biased from vreg through XRAP and XRAN, so with the regulator before note 84 they carried vreg's full noise and fm_noise_tank_bias read 42.9, 58.2 and 33.9 Hz/rtHz at tt, ss and ff (vco bench, schematic, branch commit d91985e). Three attempts in the varactor's bias network were run at tt and reverted: XRAP and XRAN at about 350 kohm reached about 9.7 Hz/rtHz but moved the lock point from 0.991 to 1.026 V and failed vco_settle; at about 56 kohm the figure was about 36 Hz/rtHz and vco_settle rose from 95 to 327 ns; 2 pF on vhigh and vlow brought vhigh to 7.7 Hz/rtHz but left section A at 43 Hz/rtHz and failed vco_settle. A filter in the varactor's bias network cannot both cut 1 MHz and settle by good without a bypass, and the varactor has no good pin. The line's noise is vreg's, so the quiet regulator of note 84 is the fix at the cause.
+
+In the same runs the push run's first window at ss was still moving 42 kHz between its halves and read the vreg pushing at -93.5 MHz/V instead of -78.6 MHz/V. Its own settling check stopped the bench, and the reference window now starts at 200 ns and the vreg window 100 ns after its step.
