@@ -4,6 +4,7 @@
 # ============================================================================
 
 import math
+import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -40,7 +41,7 @@ BEFORE_NS      = (150, 298)
 AFTER_NS       = (550, 749.5)
 STEPS_A_CYCLE  = 50
 LONG_STEPS     = 25          # pushing within 0.0003 % of its 50-step reading at every corner
-MAX_RUNS       = 2           # ngspice processes of the bench at once
+MAX_RUNS       = int(os.environ.get("SUPPLY_MAX_RUNS", 2))   # ngspice processes at once; 1 on a shared machine
 
 DECK = "supply_oscillator"
 
