@@ -45,6 +45,15 @@ MAX_RUNS       = int(os.environ.get("SUPPLY_MAX_RUNS", 2))   # ngspice processes
 
 DECK = "supply_oscillator"
 
+# The spur bench's cells hold neither div2_cml nor outbuf, so its runs keep
+# the capacitors that stood in for their input networks.
+LOADS_TITLE   = "* tank loads, as the top level wires them"
+STANDIN_LOADS = """\
+* div2_cml input 33 fF a side, outbuf 26 fF differential, 8 fF of wire
+Cloadp outp   vss    93f
+Cloadn outn   vss    93f
+"""
+
 
 # ---------------------------------------------------------------- frequency
 
@@ -91,25 +100,49 @@ def band_values(code):
     return {f"band{bit}": code >> bit & 1 for bit in range(BAND_BITS)}
 
 
+def standin_loads(text):
+    """The oscillator deck with its tank loads section replaced by the stand-ins."""
+    lines = text.splitlines(keepends=True)
+    titles = [index for index, line in enumerate(lines) if line.strip() == LOADS_TITLE]
+    if len(titles) != 1:
+        raise spicerun.SimulationError(f"{len(titles)} sections titled '{LOADS_TITLE}' in the deck, 1 needed")
+    start = titles[0] + 2
+    if start > len(lines) or not lines[titles[0] + 1].startswith("* ===="):
+        raise spicerun.SimulationError("no rule under the tank loads title")
+    stop = next((index for index in range(start, len(lines)) if lines[index].startswith("* ====")), None)
+    if stop is None:
+        raise spicerun.SimulationError("no section after the tank loads")
+    return "".join(lines[:start]) + STANDIN_LOADS + "\n" + "".join(lines[stop:])
+
+
 def oscillator_run(name, code, vctrl, step_v=0.0, stop_ns=TUNE_STOP_NS, step_ns=None, ctrl_step_v=0.0,
-                   steps=STEPS_A_CYCLE):
+                   steps=STEPS_A_CYCLE, top_loads=False):
     """One run of the oscillator deck; returns the waveform and the CPU time.
 
     Without step_ns the supply step and the control step fall after the end.
+    With top_loads the tank drives the first two div2_cml stages and outbuf
+    as the top level wires them, else the 93 fF stand-ins.
     """
     after_end = 2 * stop_ns
     values = {**band_values(code), "vctrl_v": f"{vctrl:.5f}", "step_v": step_v,
               "step_ns": step_ns if step_ns is not None else after_end, "edge_ns": EDGE_NS,
               "stop_ns": stop_ns, "tmax_ps": f"{1e12 / (TARGET_HZ * 1.15) / steps:.3f}",
               "ctrl_step_v": ctrl_step_v, "ctrl_step_ns": CTRL_STEP_NS if ctrl_step_v else after_end}
-    _, folder, seconds = spicerun.plain(DECK, name, values)
+    text = (spicerun.ROOT / "bench" / f"{DECK}.spice").read_text()
+    if not top_loads:
+        text = standin_loads(text)
+    where = spicerun.corner()
+    folder = spicerun.run_folder(name)
+    (folder / "header.spice").write_text(f"* corner {where['name']}\n.include {where['header']}\n")
+    (folder / "cells.spice").write_text(f"* cells\n.include {where['netlist']}\n")
+    _, folder, seconds = spicerun.run(name, spicerun.set_params(text, values))
     waves = measure.read_wrdata(folder / "oscillator.txt", ["vdiff", "v(vreg)", "v(vdd)", "i(vctrl)"],
                                 min_rows=100)
     return waves, seconds
 
 
-def tuned_frequency(name, code, vctrl):
-    waves, seconds = oscillator_run(name, code, vctrl)
+def tuned_frequency(name, code, vctrl, top_loads=False):
+    waves, seconds = oscillator_run(name, code, vctrl, top_loads=top_loads)
     start, stop = (edge * 1e-9 for edge in TUNE_WINDOW_NS)
     return cycle_frequency(waves["time"], waves["vdiff"], start, stop), seconds
 
@@ -157,8 +190,9 @@ def control_run(name, code, vctrl, ctrl_step_v):
 class Tuner:
     """Oscillator frequency at a band and control voltage, each point run once."""
 
-    def __init__(self, prefix):
+    def __init__(self, prefix, top_loads=False):
         self.prefix = prefix
+        self.top_loads = top_loads
         self.points = {}
         self.seconds = 0.0
 
@@ -166,7 +200,7 @@ class Tuner:
         key = (code, round(vctrl, 5))
         if key not in self.points:
             name = f"{self.prefix}_b{code:02d}_{round(vctrl * 1e4):05d}"
-            self.points[key], seconds = tuned_frequency(name, code, vctrl)
+            self.points[key], seconds = tuned_frequency(name, code, vctrl, self.top_loads)
             self.seconds += seconds
             print(f"# band {code:2d} at {vctrl:.4f} V: {self.points[key] / 1e9:.5f} GHz")
         return self.points[key]
@@ -265,7 +299,7 @@ def lock_point(tuner, code, tap_v=TAP_V):
 
 def main():
     spicerun.corner()
-    tuner = Tuner("tune")
+    tuner = Tuner("tune", top_loads=True)
 
     band = search_band(tuner)
     lock_v, lock_hz = lock_point(tuner, band)
@@ -281,7 +315,7 @@ def main():
     # shift, but f_before_ghz and f_after_ghz read 10 to 12 MHz below 50 steps.
     with ThreadPoolExecutor(max_workers=MAX_RUNS) as pool:
         runs = [pool.submit(oscillator_run, name, band, lock_v, step_v=volts, stop_ns=STOP_NS, step_ns=STEP_NS,
-                            steps=LONG_STEPS)
+                            steps=LONG_STEPS, top_loads=True)
                 for name, volts in (("step", STEP_V), ("flat", 0.0))]
         (step, step_seconds), (flat, flat_seconds) = (run.result() for run in runs)
     before = [edge * 1e-9 for edge in BEFORE_NS]

@@ -36,13 +36,9 @@ XMcp   iref_cp iref_cp vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0
 * oscillator, bank, varactor and coil
 * ============================================================================
 Xcoil  outp outn ct vss                    coil
-Xvco   outp outn iref good vreg vss             vco
+Xvco   outp outn iref good vreg vss        vco
 Xvar   outp outn ctrl vreg vss             varactor
 Xbank  outp outn b0 b1 b2 b3 vreg vdd vss  capbank
-
-* input networks of the first div2_cml and of outbuf, with wire
-Cloadp outp   vss    93f
-Cloadn outn   vss    93f
 
 * band bits from the 1.8 V supply, as the logic drives them
 Bb0    b0     vss    V={band0 * v(vdd)}
@@ -58,6 +54,41 @@ Rctrl  vsrc   ctrl   100
 
 * tank kick, so that the oscillator starts within a few ns
 Ikick  outp   outn   pulse(0 2m 20p 10p 10p 100p 1)
+
+* ============================================================================
+* tank loads, as the top level wires them
+* ============================================================================
+* The tails of both div2_cml stages and of outbuf hang from vdd through
+* resistors, so their input loading follows the supply step. supply.py puts
+* 93 fF stand-ins in place of this section for the spur bench, whose cells
+* hold neither block.
+Xcml1  outp outn vcm d2i d2ib d2q d2qb vdd vss   div2_cml
+Xcml2  d2i d2ib vcm d4i d4ib d4q d4qb vdd vss    div2_cml
+Xout   outp outn vcm clk_p clk_n vdd vss         outbuf
+
+* cml2cmos input, 8.2 fF a side at 1 GHz (AC at tt)
+Cconvp   d4i      vss  8.2f
+Cconvn   d4ib     vss  8.2f
+
+* outbuf load
+Cclkp    clk_p    vss  200f
+Cclkn    clk_n    vss  200f
+
+* wire estimates of the top level
+Cw_outp  outp     vss  8f
+Cw_outn  outn     vss  8f
+Cw_d2i   d2i      vss  3f
+Cw_d2ib  d2ib     vss  3f
+Cw_d4i   d4i      vss  3f
+Cw_d4ib  d4ib     vss  3f
+Cw_vcm   vcm      vss  10f
+Cw_clkp  clk_p    vss  10f
+Cw_clkn  clk_n    vss  10f
+Cw_vref  vref     vss  4f
+Cw_vbn   vbn      vss  4f
+Cw_icp   iref_cp  vss  4f
+Cw_ivco  iref     vss  6f
+Cw_good  good     vss  4f
 
 * ============================================================================
 * analysis

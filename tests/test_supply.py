@@ -182,3 +182,55 @@ def test_lock_at_the_usual_gain_takes_one_run():
     volts, hz, _ = supply.solve_lock(curve, supply.TAP_V, curve(supply.TAP_V))
     assert len(runs) == 2
     assert abs(hz - 4e9) <= supply.LOCK_CLOSE_HZ
+
+
+# ---------------------------------------------------------------- tank loads
+
+ROOT = Path(__file__).resolve().parent.parent
+DECK_TEXT = (ROOT / "bench" / f"{supply.DECK}.spice").read_text()
+
+
+def element_lines(text):
+    """Element lines by lower-case name, with their fields, continuation lines ignored."""
+    found = {}
+    for line in text.splitlines():
+        fields = line.split()
+        if fields and fields[0][0].lower() in "xc":
+            found[fields[0].lower()] = [field.lower() for field in fields[1:]]
+    return found
+
+
+def test_loads_wired_as_the_top_level():
+    top = element_lines((ROOT / "spice" / "pll.spice").read_text())
+    deck = element_lines(DECK_TEXT)
+    for name in ("xcml1", "xcml2", "xout"):
+        assert deck[name] == top[name]
+    for net in ("outp", "outn", "d2i", "d2ib", "d4i", "d4ib", "vcm", "clk_p", "clk_n"):
+        wires = [fields[2] for name, fields in top.items() if name.startswith("cw_") and fields[0] == net]
+        assert [fields[2] for name, fields in deck.items()
+                if name.startswith("cw_") and fields[0] == net] == wires, net
+    assert deck["cclkp"] == ["clk_p", "vss", "200f"]
+    assert deck["cclkn"] == ["clk_n", "vss", "200f"]
+    assert "cloadp" not in deck and "cloadn" not in deck
+
+
+def test_standin_loads_replace_the_section():
+    text = supply.standin_loads(DECK_TEXT)
+    deck = element_lines(text)
+    assert deck["cloadp"] == ["outp", "vss", "93f"]
+    assert deck["cloadn"] == ["outn", "vss", "93f"]
+    assert not any(name.startswith(("xcml", "xout", "cw_", "cclk", "cconv")) for name in deck)
+    assert not any(fields[-1] in ("div2_cml", "outbuf") for fields in deck.values())
+    assert text.split("* tank loads")[0] == DECK_TEXT.split("* tank loads")[0]
+    assert text.split(".options")[1] == DECK_TEXT.split(".options")[1]
+
+
+@pytest.mark.parametrize("change", [
+    lambda text: text.replace(supply.LOADS_TITLE, "* loads"),
+    lambda text: text.replace(supply.LOADS_TITLE, supply.LOADS_TITLE + "\n* " + "=" * 76 + "\n" + supply.LOADS_TITLE),
+    lambda text: text.split(supply.LOADS_TITLE)[0] + supply.LOADS_TITLE + "\nXcml1 outp outn vcm div2_cml\n",
+    lambda text: text.split(supply.LOADS_TITLE)[0] + supply.LOADS_TITLE,
+])
+def test_standin_loads_of_a_garbled_deck_fail(change):
+    with pytest.raises(supply.spicerun.SimulationError):
+        supply.standin_loads(change(DECK_TEXT))
