@@ -20,7 +20,7 @@ import spicerun
 TARGET_HZ      = 4.0e9
 TAP_V          = 0.40 + 4 / 7     # pll_ctrl's search tap
 BAND_BITS      = 4
-BAND_START     = 5           # in the bracketing pair at tt and at ss
+BAND_START     = 5           # bracketing pair 5, 6 at tt and 6, 7 at ss
 BAND_STEP_HZ   = 42e6        # first guess of one band step near 4 GHz
 BAND_RUNS      = 8
 GAIN_GUESS     = 150e6       # Hz/V, near the 153 and 159 MHz/V about lock at tt and ss
@@ -40,7 +40,6 @@ STOP_NS        = 750         # windows 100 ns earlier read 0.031 % in place of 0
 BEFORE_NS      = (150, 298)
 AFTER_NS       = (550, 749.5)
 STEPS_A_CYCLE  = 50
-LONG_STEPS     = 25          # pushing within 0.0003 % of its 50-step reading at every corner
 MAX_RUNS       = int(os.environ.get("SUPPLY_MAX_RUNS", 2))   # ngspice processes at once; 1 on a shared machine
 
 DECK = "supply_oscillator"
@@ -311,11 +310,11 @@ def main():
     # the oscillator starts, which moves the frequency by a few MHz over the
     # run. A second run without the step follows the same start exactly, so
     # the frequency that the step changes is read from it at the same instants.
-    # Both runs take the same coarser step. Its frequency error cancels in the
-    # shift, but f_before_ghz and f_after_ghz read 10 to 12 MHz below 50 steps.
+    # Both runs keep 50 steps a cycle. With the dividers on the tank, 25 steps
+    # read the shift 0.007 % low at ff.
     with ThreadPoolExecutor(max_workers=MAX_RUNS) as pool:
         runs = [pool.submit(oscillator_run, name, band, lock_v, step_v=volts, stop_ns=STOP_NS, step_ns=STEP_NS,
-                            steps=LONG_STEPS, top_loads=True)
+                            top_loads=True)
                 for name, volts in (("step", STEP_V), ("flat", 0.0))]
         (step, step_seconds), (flat, flat_seconds) = (run.result() for run in runs)
     before = [edge * 1e-9 for edge in BEFORE_NS]
