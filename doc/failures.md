@@ -413,3 +413,11 @@ With the bypass mended, the settling run failed: after good the frequency fell b
 Section A's gates are biased from vreg through XRAP and XRAN, so with the regulator before note 84 they carried vreg's full noise and fm_noise_tank_bias read 42.9, 58.2 and 33.9 Hz/rtHz at tt, ss and ff (vco bench, schematic, branch commit d91985e). Three attempts in the varactor's bias network were run at tt and reverted: XRAP and XRAN at about 350 kohm reached about 9.7 Hz/rtHz but moved the lock point from 0.991 to 1.026 V and failed vco_settle; at about 56 kohm the figure was about 36 Hz/rtHz and vco_settle rose from 95 to 327 ns; 2 pF on vhigh and vlow brought vhigh to 7.7 Hz/rtHz but left section A at 43 Hz/rtHz and failed vco_settle. A filter in the varactor's bias network cannot both cut 1 MHz and settle by good without a bypass, and the varactor has no good pin. The line's noise is vreg's, so the quiet regulator of note 84 is the fix at the cause.
 
 In the same runs the push run's first window at ss was still moving 42 kHz between its halves and read the vreg pushing at -93.5 MHz/V instead of -78.6 MHz/V. Its own settling check stopped the bench, and the reference window now starts at 200 ns and the vreg window 100 ns after its step.
+
+## 89 Supply bench on stand-in loads
+
+The supply bench stood 93 fF capacitors in for the first div2_cml and outbuf. That left out the second div2_cml, and the supply dependence of all three tails, which hang from vdd through resistors. With the loads wired as in the top level (both div2_cml stages, outbuf into 200 fF a side, the top level's wire estimates, one vdd for every block), the tank at the search tap runs 18.9 MHz higher at tt, and the bench picks band 6 at tt (band 5 before) and band 5 at ff (band 4 before). supply_pushing reads 0.0245, 0.0238 and 0.0312 % at tt, ss and ff, against 0.0199, 0.0229 and 0.0229 % on the stand-ins (supply bench, schematic, branch commits 5b9f66a and ddafabd). At 25 steps a cycle the step and flat runs no longer cancel their dispersion with the loads in place (0.0242 against 0.0312 % at 50 steps at ff), so the runs are back at 50 steps, and at ff the reading still moves by up to 0.007 % with the step; that was not traced. A test ties the deck's loads to the top level's wiring. The vco decks and the spur bench keep the 93 fF stand-ins, which put the tank about 19 MHz low, and the model's band curves carry that offset.
+
+## 90 Control current read during the regulator's recovery at slow_cold
+
+vco_ctrl_current read 0.557 uA at the slow_cold crossing, ten times the other corners. In the check deck every block is on from the operating point. At slow_cold the kicked oscillation pulls vreg from 1.422 to 1.297 V at 42 ns, good falls from 28 to 105 ns, and vreg comes back within 2 mV only at 285 ns, against 143 and 169 ns at tt and ss. Section A's gates are biased from vreg, so the current into ctrl follows C dvreg/dt while vreg recovers: fitted over 100 to 400 ns, C is 0.59 pF at 0.86 V and 0.49 pF at 1.02 V, the oscillator's capacitance at vctrl. Over 200 whole cycles the mean current falls from 0.450 uA at 100 ns to 0.070, 0.014 and 0.0033 uA at 220, 320 and 420 ns and stays within 2 nA from 620 ns to 2 us (vco_check deck by hand at slow_cold, band 6 at 0.86 V, schematic). With no oscillation the operating point gives 9 to 11 pA. No junction leaks or is forward biased; the figure was a measurement fault. The check run now reads the current from 500 ns.
