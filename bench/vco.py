@@ -23,7 +23,8 @@ RAMP = [(12.1, 0.2), (15, 0.2), (43, 1.6)]
 RAMP_SLOPE = 0.05e9
 TARGET_GHZ = 4.0
 REFERENCE_C = 27
-CTRL_WINDOW = (100e-9, 200)
+CTRL_WINDOW = (500e-9, 200)
+VREG_DRIFT_V = 0.1e-3
 SETTLED_WINDOW = 50e-9
 START_FRACTION = 0.9
 MAX_RUNS = 2
@@ -119,6 +120,19 @@ def cycle_mean(rows, column, start, cycles):
     points.append((stop, value_at(rows, column, stop)))
     area = sum((b[0] - a[0]) * (a[1] + b[1]) / 2 for a, b in zip(points, points[1:]))
     return area / (stop - begin)
+
+
+def settled_cycle_mean(rows, column, start, cycles, guard, drift=VREG_DRIFT_V):
+    """cycle_mean of column, failing when the guard column's means over the two halves of the cycles differ by more than drift."""
+    half = cycles // 2
+    times = crossings(rows, start, rows[-1][0])
+    if len(times) < cycles + 1:
+        raise spicerun.SimulationError(f"{len(times) - 1} whole cycles after {start}, {cycles} needed")
+    first = cycle_mean(rows, guard, start, half)
+    second = cycle_mean(rows, guard, (times[half - 1] + times[half]) / 2, cycles - half)
+    if abs(second - first) > drift:
+        raise spicerun.SimulationError(f"guard column moved {abs(second - first):.3g} between the halves of the window")
+    return cycle_mean(rows, column, start, cycles)
 
 
 def half_cycle_peaks(rows):
@@ -426,8 +440,8 @@ def main():
     spicerun.emit("cvctrl_low_ff", capacitance[STEPS_V[0]] * 1e15)
     spicerun.emit("cvctrl_high_ff", capacitance[STEPS_V[-1]] * 1e15)
 
-    checked = read(folder / "check.txt", 3)
-    spicerun.emit("ctrl_current_ua", abs(cycle_mean(checked, 3, *CTRL_WINDOW)) * 1e6)
+    checked = read(folder / "check.txt", 4)
+    spicerun.emit("ctrl_current_ua", abs(settled_cycle_mean(checked, 3, *CTRL_WINDOW, guard=4)) * 1e6)
 
     # ---------------------------------------------------------------- start-up gain
     # Loop gain at start-up is the pair conductance over the tank conductance,

@@ -41,17 +41,19 @@ vb3    b3    0  {vdd*bit3}
 vctrl  vctrl 0  {lock_v}
 
 * ---------------------------------------------------------------- transient
-* 12 cycles from 8 ns give the frequency. The run goes on to 155 ns, so that
-* the ctrl current can be averaged over 200 cycles from 100 ns, after the
-* varactor's gate bias (about 22 ns through its bias resistors) has settled.
+* 12 cycles from 8 ns give the frequency. The run goes on to 560 ns, so that
+* the ctrl current is averaged over 200 cycles from 500 ns. The kick pulls
+* vreg down, and section A's gates follow vreg, so until vreg has recovered
+* (about 285 ns at slow_cold) ctrl carries the displacement current of the
+* varactor's capacitance. The bench fails the figure if vreg still moves.
 .options method=trap
-.tran 5p 155n 0 5p
+.tran 5p 560n 0 5p
 .control
 run
 meas tran first when v(outp)=v(outn) rise=1 td=8n
 meas tran last when v(outp)=v(outn) rise=13 td=8n
 let f_check = 12/(last - first)
 echo f_check = $&f_check
-wrdata check.txt v(outp) v(outn) i(vctrl)
+wrdata check.txt v(outp) v(outn) i(vctrl) v(vreg)
 .endc
 .end

@@ -52,6 +52,23 @@ def test_cycle_mean_needs_every_cycle():
         vco.cycle_mean(rows, 3, 10e-9, 200)
 
 
+def guarded(stop, supply):
+    rows = tank(stop, lambda time: 1.0, lambda time: 5e-9)
+    return [row + [supply(row[0])] for row in rows]
+
+
+def test_settled_cycle_mean_reads_a_steady_supply():
+    rows = guarded(70e-9, lambda time: 1.4 + 1e-4 * math.sin(2 * math.pi * FREQ * time))
+    assert vco.settled_cycle_mean(rows, 3, 10e-9, 200, guard=4) == pytest.approx(5e-9, rel=0.02)
+
+
+@pytest.mark.parametrize("slope", [1e4, -1e4])
+def test_settled_cycle_mean_fails_while_the_supply_moves(slope):
+    rows = guarded(70e-9, lambda time: 1.4 + slope * time)
+    with pytest.raises(spicerun.SimulationError):
+        vco.settled_cycle_mean(rows, 3, 10e-9, 200, guard=4)
+
+
 # ---------------------------------------------------------------- start-up
 
 def test_startup_time_of_a_known_envelope():
