@@ -17,7 +17,9 @@ XMEN enb en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 
 *   XMSE closes while en is high, so a discharged ss does not load vref.
 *   XMSR closes when gr rises and adds the fast path.
 *   XMSF is closed until good and opens at good. ss has settled by then,
-*        so no charge moves and vref is not pulled.
+*        so no charge moves and vref is not pulled. Its channel charge
+*        alone took ss down by 0.2 to 0.3 mV, so the half-size XMSX,
+*        closed by good, takes it back.
 *   XMSD pulls rs2 and, through XMSF, ss low while en is low.
 * XMSF sits at the ss end of the soft-start path with XMSD behind it, so
 * once it opens the only leak on ss is its own junction at zero Vds.
@@ -29,6 +31,7 @@ XRSL rs1  rs2   vss sky130_fd_pr__res_xhigh_po w=0.35 l=8
 XRS  rs1  rs3   vss sky130_fd_pr__res_high_po  w=0.35 l=10
 XMSR rs3  gr    rs2 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMSF rs2  goodb ss  vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMSX ss   good  ss  vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMSD rs2  enb   vss vss sky130_fd_pr__nfet_01v8     w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XCF  ss   vss   sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 
@@ -76,7 +79,10 @@ XCZ ez vss sky130_fd_pr__cap_mim_m3_1 w=64 l=64
 * ---------------------------------------------------------------- pass device
 * The pass device mirrors XMD (50:1) and XMD hangs from vdd, so the pass
 * gate follows vdd steps without help from the loop.
-XM3 pg ea s3  vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
+* LVT, so ea sits about 0.12 V lower. With the 01v8 device ea came within
+* 0.13 V of tail1 at ff, 105 C and 1.71 V, the pair's ea side went into
+* triode and the DC loop gain fell to 27 dB.
+XM3 pg ea s3  vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.5 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
 * About 1.3 kohm of degeneration, set by headroom. At ss, 1.71 V and -40 C
 * the pass gate sits at 0.39 V, and twice this left XM3 in triode there.
 * Two narrow legs rather than one w 0.69: with the wider leg the operating
@@ -91,25 +97,38 @@ XCFF vdd pg sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 XMPD pg   en vdd vdd sky130_fd_pr__pfet_01v8 w=1    l=0.15 nf=1   ad=0.29 as=0.29  pd=2.58 ps=2.58
 
 * ---------------------------------------------------------------- feedback divider
-* 10 uA, fb at 0.54 vreg, gt at fb / 0.95 for the good comparator
-XRA vreg gt  vss sky130_fd_pr__res_high_po w=0.35 l=59.3
-XRB gt   fb  vss sky130_fd_pr__res_high_po w=0.35 l=3.3
-XRC fb   vss vss sky130_fd_pr__res_high_po w=0.35 l=74
+* 30 uA, fb at 0.54 vreg, gt at fb / 0.95 for the good comparator.
+* Three equal legs in parallel keep the ratio of the single legs. With
+* XCFB the upper resistance sets a closed-loop pole (XRA and XRB times
+* XCFB), and at 10 uA that pole, near 1 us, held the start-up's leftover
+* charge on XCFB for 0.3 to 0.9 us after good at 105 C. At 30 uA it is
+* near 0.35 us, for about 4 nV/rtHz more at 1 MHz.
+XRA1 vreg gt  vss sky130_fd_pr__res_high_po w=0.35 l=59.3
+XRA2 vreg gt  vss sky130_fd_pr__res_high_po w=0.35 l=59.3
+XRA3 vreg gt  vss sky130_fd_pr__res_high_po w=0.35 l=59.3
+XRB1 gt   fb  vss sky130_fd_pr__res_high_po w=0.35 l=3.3
+XRB2 gt   fb  vss sky130_fd_pr__res_high_po w=0.35 l=3.3
+XRB3 gt   fb  vss sky130_fd_pr__res_high_po w=0.35 l=3.3
+XRC1 fb   vss vss sky130_fd_pr__res_high_po w=0.35 l=74
+XRC2 fb   vss vss sky130_fd_pr__res_high_po w=0.35 l=74
+XRC3 fb   vss vss sky130_fd_pr__res_high_po w=0.35 l=74
 
-* XCFB, 16 pF, takes fb to vreg above about 150 kHz, so the pair's noise
-* reaches vreg with a gain near 1 rather than 1.85, and shunts the
-* divider's own noise (44 nV/rtHz at vreg without it).
-* Alone it leaves a pole near 150 kHz in the path from ss to vreg, and
+* XCFB, 16 pF, takes fb to vreg above about 450 kHz, so the pair's noise
+* reaches vreg at 4 MHz with a gain near 1 rather than 1.85, and shunts
+* the divider's own noise.
+* Alone it leaves a pole near 450 kHz in the path from ss to vreg, and
 * the soft start left vreg 2 to 5 mV short at good, settling over several
 * microseconds. Until good XCB therefore completes a capacitive divider
 * with the same ratio as the resistors, so fb follows vreg at every
 * frequency and XCFB charges with the ramp. XMBS is closed until good and
 * opens at good, when XCB keeps fb's voltage and no charge moves. XCB is
 * sized on the start-up runs at tt, ss and ff, with the pair's gate in its
-* share. A 1% error in it leaves about 1.7 mV at good.
+* share, and a 2% error in its area leaves about 0.4 mV at good. The
+* half-size XMBX, closed by good, takes back XMBS's channel charge on fb.
 XCFB vreg fb sky130_fd_pr__cap_mim_m3_1 w=90 l=90
 XMBS fb  goodb cb vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XCB  cb  vss sky130_fd_pr__cap_mim_m3_1 w=83.3 l=83.3
+XMBX fb  good  fb vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XCB  cb  vss sky130_fd_pr__cap_mim_m3_1 w=82.9 l=82.9
 * keeps cb at fb's voltage after good, for the operating point and a later
 * fall of good
 XRCB cb  fb  vss sky130_fd_pr__res_xhigh_po w=0.35 l=272
