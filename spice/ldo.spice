@@ -19,7 +19,7 @@ XMEN enb en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 
 *   XMSF is closed until good and opens at good. ss has settled by then,
 *        so no charge moves and vref is not pulled. Its channel charge
 *        alone took ss down by 0.2 to 0.3 mV, so the half-size XMSX,
-*        closed by good, takes it back.
+*        closed as XMSF opens, takes it back.
 *   XMSD pulls rs2 and, through XMSF, ss low while en is low.
 * XMSF sits at the ss end of the soft-start path with XMSD behind it, so
 * once it opens the only leak on ss is its own junction at zero Vds.
@@ -30,8 +30,8 @@ XRF  rs1  ss    vss sky130_fd_pr__res_xhigh_po w=0.35 l=1088
 XRSL rs1  rs2   vss sky130_fd_pr__res_xhigh_po w=0.35 l=8
 XRS  rs1  rs3   vss sky130_fd_pr__res_high_po  w=0.35 l=10
 XMSR rs3  gr    rs2 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMSF rs2  goodb ss  vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMSX ss   good  ss  vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMSF rs2  start  ss  vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMSX ss   startb ss  vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMSD rs2  enb   vss vss sky130_fd_pr__nfet_01v8     w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XCF  ss   vss   sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 
@@ -43,15 +43,15 @@ XCF  ss   vss   sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 * vreg at ss). XMPB shorts XRPT until good so the tail starts within about
 * 0.1 us of en, and opens at good with ptf already at pt. Its channel
 * charge alone moved ptf by 1.6 mV and the pair's offset by 3 mV with the
-* oscillator as the load, so the half-size XMPX, closed by good, takes it
-* back.
+* oscillator as the load, so the half-size XMPX, closed as XMPB opens,
+* takes it back.
 XMTN pt    vbn   tsw vss sky130_fd_pr__nfet_01v8     w=4 l=2    nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMT2 tsw   en    vss vss sky130_fd_pr__nfet_01v8     w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMTP pt    pt    vdd vdd sky130_fd_pr__pfet_01v8     w=4 l=2    nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMTD pt    en    vdd vdd sky130_fd_pr__pfet_01v8     w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XRPT pt    ptf   vss sky130_fd_pr__res_xhigh_po w=0.35 l=136
-XMPB pt    goodb ptf vss sky130_fd_pr__nfet_01v8_lvt w=1   l=0.15 nf=1 ad=0.29  as=0.29  pd=2.58 ps=2.58
-XMPX ptf   good  ptf vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMPB pt    start ptf vss sky130_fd_pr__nfet_01v8_lvt w=1   l=0.15 nf=1 ad=0.29  as=0.29  pd=2.58 ps=2.58
+XMPX ptf   startb ptf vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XCPT ptf   vdd   sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 XMT1 tail1 ptf   vdd vdd sky130_fd_pr__pfet_01v8     w=16 l=2   nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 
@@ -124,13 +124,12 @@ XRC3 fb   vss vss sky130_fd_pr__res_high_po w=0.35 l=74
 * opens at good, when XCB keeps fb's voltage and no charge moves. XCB is
 * sized on the start-up runs at tt, ss and ff, with the pair's gate in its
 * share, and a 2% error in its area leaves about 0.4 mV at good. The
-* half-size XMBX, closed by good, takes back XMBS's channel charge on fb.
+* half-size XMBX, closed as XMBS opens, takes back XMBS's channel charge on fb.
 XCFB vreg fb sky130_fd_pr__cap_mim_m3_1 w=90 l=90
-XMBS fb  goodb cb vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMBX fb  good  fb vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMBS fb  start cb vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMBX fb  startb fb vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XCB  cb  vss sky130_fd_pr__cap_mim_m3_1 w=82.9 l=82.9
-* keeps cb at fb's voltage after good, for the operating point and a later
-* fall of good
+* keeps cb at fb's voltage after good, for the operating point
 XRCB cb  fb  vss sky130_fd_pr__res_xhigh_po w=0.35 l=272
 
 * ---------------------------------------------------------------- decoupling
@@ -173,7 +172,24 @@ XMH1 hn   dlb  vdd vdd sky130_fd_pr__pfet_01v8 w=2   l=0.15 nf=1 ad=0.58  as=0.5
 XMH2 good grb  hn  vdd sky130_fd_pr__pfet_01v8 w=2   l=0.15 nf=1 ad=0.58  as=0.58  pd=4.58 ps=4.58
 XMH3 good dlb  vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMH4 good grb  vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMK1 goodb good vdd vdd sky130_fd_pr__pfet_01v8 w=1  l=0.15 nf=1 ad=0.29  as=0.29  pd=2.58 ps=2.58
-XMK2 goodb good vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* ---------------------------------------------------------------- start-up latch
+* start is high from en until good first rises, and holds the switches
+* that open at good closed. Only en falling raises it again, so a later
+* fall of good leaves ss filtered. With the switches on good, ss fell on
+* its 8 Mohm under gmin stepping, vreg and good fell with it, XMSF closed
+* and ss came back, so the operating point fell back from dynamic gmin
+* stepping at 20 to 25 of 30 corner, supply and load points, and at ss,
+* -40 C and 1.71 V to ngspice's transient operating point, which stopped
+* with ss 1.7 mV above vref. Latched, all 30 converge on the first method.
+* start = not (good or startb), startb = not (enb or start)
+XML1 ln1    good   vdd vdd sky130_fd_pr__pfet_01v8 w=2   l=0.15 nf=1 ad=0.58  as=0.58  pd=4.58 ps=4.58
+XML2 start  startb ln1 vdd sky130_fd_pr__pfet_01v8 w=2   l=0.15 nf=1 ad=0.58  as=0.58  pd=4.58 ps=4.58
+XML3 start  good   vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XML4 start  startb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XML5 ln2    enb    vdd vdd sky130_fd_pr__pfet_01v8 w=2   l=0.15 nf=1 ad=0.58  as=0.58  pd=4.58 ps=4.58
+XML6 startb start  ln2 vdd sky130_fd_pr__pfet_01v8 w=2   l=0.15 nf=1 ad=0.58  as=0.58  pd=4.58 ps=4.58
+XML7 startb enb    vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XML8 startb start  vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 .ends ldo
