@@ -18,7 +18,7 @@ XMEN enb en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 
 *   XMSR closes when gr rises and adds the fast path.
 *   XMSF is closed until good and opens at good. ss has settled by then,
 *        so no charge moves and vref is not pulled. Its channel charge
-*        alone took ss down by 0.2 to 0.3 mV, so the half-size XMSX,
+*        alone took ss down by about 0.2 mV, so the half-size XMSX,
 *        closed as XMSF opens, takes it back.
 *   XMSD pulls rs2 and, through XMSF, ss low while en is low.
 * XMSF sits at the ss end of the soft-start path with XMSD behind it, so
@@ -80,8 +80,8 @@ XCZ ez vss sky130_fd_pr__cap_mim_m3_1 w=64 l=64
 * The pass device mirrors XMD (50:1) and XMD hangs from vdd, so the pass
 * gate follows vdd steps without help from the loop.
 * LVT, so ea sits about 0.12 V lower. With the 01v8 device ea came within
-* 0.13 V of tail1 at ff, 105 C and 1.71 V, the pair's ea side went into
-* triode and the DC loop gain fell to 27 dB.
+* 0.18 V of tail1 at ff, 105 C, 1.71 V and 4.5 mA, the pair's ea side
+* neared triode and the DC loop gain fell to 32 dB.
 XM3 pg ea s3  vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.5 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
 * About 1.3 kohm of degeneration, set by headroom. At ss, 1.71 V and -40 C
 * the pass gate sits at 0.39 V, and twice this left XM3 in triode there.
