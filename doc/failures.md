@@ -421,3 +421,11 @@ The supply bench stood 93 fF capacitors in for the first div2_cml and outbuf. Th
 ## 90 Control current read during the regulator's recovery at slow_cold
 
 vco_ctrl_current read 0.557 uA at the slow_cold crossing, ten times the other corners. In the check deck every block is on from the operating point. At slow_cold the kicked oscillation pulls vreg from 1.422 to 1.297 V at 42 ns, good falls from 28 to 105 ns, and vreg comes back within 2 mV only at 285 ns, against 143 and 169 ns at tt and ss. Section A's gates are biased from vreg, so the current into ctrl follows C dvreg/dt while vreg recovers: fitted over 100 to 400 ns, C is 0.59 pF at 0.86 V and 0.49 pF at 1.02 V, the oscillator's capacitance at vctrl. Over 200 whole cycles the mean current falls from 0.450 uA at 100 ns to 0.070, 0.014 and 0.0033 uA at 220, 320 and 420 ns and stays within 2 nA from 620 ns to 2 us (vco_check deck by hand at slow_cold, band 6 at 0.86 V, schematic). With no oscillation the operating point gives 9 to 11 pA. No junction leaks or is forward biased; the figure was a measurement fault. The check run now reads the current from 500 ns.
+
+## 91 Regulator settling after good at 105 C
+
+At 105 C vreg took 258 to 671 ns at tt and 435 to 896 ns at ff after good to come within 0.5 mV of its final value, against 250 ns (regulator bench at the at points, schematic, commit bf5e4e5). With the feedforward capacitor XCFB across the divider, XRA and XRB times XCFB set a closed-loop pole near 1 us, which held the soft start's leftover charge on XCFB, 0.7 to 1.7 mV of vreg at good at 105 C. The leftover changes sign with temperature, because the switched capacitor matched the resistive ratio only to about 0.2 %. XMSF's channel charge at good added about 0.4 mV, and at ff, 105 C and 1.71 V the pair's ea side neared triode and the DC loop gain was 32 dB. The divider now runs at 30 uA in three equal legs, which puts the pole near 0.35 us, XM3 is LVT (DC loop gain 41.5 to 60.4 dB), half-size dummies take back the charge of XMSF and XMBS, and XCB is re-centred. The settling rows read 0 ns at tt, ss, ff, every at point and slow_cold (regulator bench, schematic, branch commit 79d47cb), at a cost of about 4 nV/rtHz at 1 MHz (25.9 nV/rtHz at worst) and 20 uA. regulator_settle_3ma0_extremes and regulator_settle_4ma5_extremes caught it. In a hand run of bench/bias_start.spice at tt with the oscillator as the load, vreg is 5.0 mV low at good while the core's current ramps and comes within 0.5 mV 463 ns after good; vco_settle holds the oscillator's own settling.
+
+## 92 Regulator operating points through the switches on good
+
+Dynamic gmin stepping failed in 43 of 60 operating points of the regulator bench, and at ss, -40 C, 1.71 V and 4.5 mA with the 30 uA divider every method failed and ngspice's transient operating point stopped with ss 1.7 mV above vref. Under gmin stepping ss falls on its 8 Mohm, vreg and good fall, XMSF closes and ss comes back, so the solver had no consistent path. A latch set by good and reset by en now holds XMSF, XMBS and XMPB open after good, so a later fall of good no longer reconnects the fast soft-start path; en low still resets every switch. Two of 60 operating points now fall back, both to true gmin stepping (regulator bench, schematic, branch commit 79d47cb).
