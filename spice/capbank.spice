@@ -7,14 +7,21 @@
 * gate at vdd. An open one has its gate at vss and its plates at vplate,
 * 1.1 V divided from vreg, so that the tank swing of up to 0.72 V a side
 * keeps its junctions reverse biased and its gate within 1.95 V.
+*
+* A unit that opens must have its plates on the way up before its gate
+* falls, or the gate's edge and the channel charge pull them about 0.6 V
+* below vss. The gate pull-down is therefore long and takes about 30 ns,
+* while an LVT plate driver lifts the plates from the reservoir on vplate.
 
 .subckt capbank p n b0 b1 b2 b3 vreg vdd vss
 
 * ---------------------------------------------------------------- plate bias
-* 280 kohm, 5 uA from vreg, 1.10 V at vreg 1.40 V
-XRV1  vreg   vplate vss sky130_fd_pr__res_high_po w=0.35 l=64.6
-XRV2  vplate vss    vss sky130_fd_pr__res_high_po w=0.35 l=236.9
-XCV   vplate vss    sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+* 15 kohm, 93 uA from vreg, 1.10 V at vreg 1.40 V. Bit 3 takes about 1 pC
+* from vplate when it opens. XCV holds the sag near 35 mV, and the divider's
+* 2.6 kohm recharges it in about 50 ns.
+XRV1  vreg   vplate vss sky130_fd_pr__res_high_po w=0.35 l=2.31
+XRV2  vplate vss    vss sky130_fd_pr__res_high_po w=0.35 l=10.92
+XCV   vplate vss    sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 
 * ---------------------------------------------------------------- base capacitor
 * centres the band set on 4 GHz
@@ -27,13 +34,13 @@ XCN0  n    xn0  sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 XMS0  xp0  g0   xn0  vss  sky130_fd_pr__nfet_01v8  w=16   l=0.15 nf=4   ad=2.32   as=3.48   pd=17.16   ps=25.74
 XRP0  xp0  pb0  vss  sky130_fd_pr__res_high_po w=0.35 l=40
 XRN0  xn0  pb0  vss  sky130_fd_pr__res_high_po w=0.35 l=40
-* switch gate driver, full swing
+* switch gate driver, full swing; pull-down length in proportion to the switch
 XMA0  bn0  b0   vdd  vdd  sky130_fd_pr__pfet_01v8  w=1    l=0.15 nf=1   ad=0.29   as=0.29   pd=2.58    ps=2.58
 XMB0  bn0  b0   vss  vss  sky130_fd_pr__nfet_01v8  w=1    l=0.15 nf=1   ad=0.29   as=0.29   pd=2.58    ps=2.58
 XMC0  g0   bn0  vdd  vdd  sky130_fd_pr__pfet_01v8  w=2    l=0.15 nf=1   ad=0.58   as=0.58   pd=4.58    ps=4.58
-XMD0  g0   bn0  vss  vss  sky130_fd_pr__nfet_01v8  w=1    l=0.15 nf=1   ad=0.29   as=0.29   pd=2.58    ps=2.58
-* plate driver from vplate; its gate sits 0.8 V above its source when off
-XME0  pb0  b0   vplate vdd sky130_fd_pr__pfet_01v8 w=1   l=0.15 nf=1   ad=0.29   as=0.29   pd=2.58    ps=2.58
+XMD0  g0   bn0  vss  vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.65 nf=1   ad=0.1218 as=0.1218 pd=1.42    ps=1.42
+* plate driver from vplate; its gate sits 0.7 V above its source when off
+XME0  pb0  b0   vplate vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1   ad=0.58   as=0.58   pd=4.58    ps=4.58
 XMF0  pb0  b0   vss  vss  sky130_fd_pr__nfet_01v8  w=1    l=0.15 nf=1   ad=0.29   as=0.29   pd=2.58    ps=2.58
 
 * ---------------------------------------------------------------- bit 1, 2 units
@@ -45,8 +52,8 @@ XRN1  xn1  pb1  vss  sky130_fd_pr__res_high_po w=0.35 l=40
 XMA1  bn1  b1   vdd  vdd  sky130_fd_pr__pfet_01v8  w=1    l=0.15 nf=1   ad=0.29   as=0.29   pd=2.58    ps=2.58
 XMB1  bn1  b1   vss  vss  sky130_fd_pr__nfet_01v8  w=1    l=0.15 nf=1   ad=0.29   as=0.29   pd=2.58    ps=2.58
 XMC1  g1   bn1  vdd  vdd  sky130_fd_pr__pfet_01v8  w=2    l=0.15 nf=1   ad=0.58   as=0.58   pd=4.58    ps=4.58
-XMD1  g1   bn1  vss  vss  sky130_fd_pr__nfet_01v8  w=1    l=0.15 nf=1   ad=0.29   as=0.29   pd=2.58    ps=2.58
-XME1  pb1  b1   vplate vdd sky130_fd_pr__pfet_01v8 w=1   l=0.15 nf=1   ad=0.29   as=0.29   pd=2.58    ps=2.58
+XMD1  g1   bn1  vss  vss  sky130_fd_pr__nfet_01v8  w=0.42 l=1.25 nf=1   ad=0.1218 as=0.1218 pd=1.42    ps=1.42
+XME1  pb1  b1   vplate vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1   ad=0.58   as=0.58   pd=4.58    ps=4.58
 XMF1  pb1  b1   vss  vss  sky130_fd_pr__nfet_01v8  w=1    l=0.15 nf=1   ad=0.29   as=0.29   pd=2.58    ps=2.58
 
 * ---------------------------------------------------------------- bit 2, 4 units
@@ -58,8 +65,8 @@ XRN2  xn2  pb2  vss  sky130_fd_pr__res_high_po w=0.35 l=40
 XMA2  bn2  b2   vdd  vdd  sky130_fd_pr__pfet_01v8  w=1    l=0.15 nf=1   ad=0.29   as=0.29   pd=2.58    ps=2.58
 XMB2  bn2  b2   vss  vss  sky130_fd_pr__nfet_01v8  w=1    l=0.15 nf=1   ad=0.29   as=0.29   pd=2.58    ps=2.58
 XMC2  g2   bn2  vdd  vdd  sky130_fd_pr__pfet_01v8  w=2    l=0.15 nf=1   ad=0.58   as=0.58   pd=4.58    ps=4.58
-XMD2  g2   bn2  vss  vss  sky130_fd_pr__nfet_01v8  w=1    l=0.15 nf=1   ad=0.29   as=0.29   pd=2.58    ps=2.58
-XME2  pb2  b2   vplate vdd sky130_fd_pr__pfet_01v8 w=1   l=0.15 nf=1   ad=0.29   as=0.29   pd=2.58    ps=2.58
+XMD2  g2   bn2  vss  vss  sky130_fd_pr__nfet_01v8  w=0.42 l=2.5  nf=1   ad=0.1218 as=0.1218 pd=1.42    ps=1.42
+XME2  pb2  b2   vplate vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1   ad=0.58   as=0.58   pd=4.58    ps=4.58
 XMF2  pb2  b2   vss  vss  sky130_fd_pr__nfet_01v8  w=1    l=0.15 nf=1   ad=0.29   as=0.29   pd=2.58    ps=2.58
 
 * ---------------------------------------------------------------- bit 3, 8 units
@@ -71,8 +78,8 @@ XRN3  xn3  pb3  vss  sky130_fd_pr__res_high_po w=0.35 l=40
 XMA3  bn3  b3   vdd  vdd  sky130_fd_pr__pfet_01v8  w=1    l=0.15 nf=1   ad=0.29   as=0.29   pd=2.58    ps=2.58
 XMB3  bn3  b3   vss  vss  sky130_fd_pr__nfet_01v8  w=1    l=0.15 nf=1   ad=0.29   as=0.29   pd=2.58    ps=2.58
 XMC3  g3   bn3  vdd  vdd  sky130_fd_pr__pfet_01v8  w=2    l=0.15 nf=1   ad=0.58   as=0.58   pd=4.58    ps=4.58
-XMD3  g3   bn3  vss  vss  sky130_fd_pr__nfet_01v8  w=1    l=0.15 nf=1   ad=0.29   as=0.29   pd=2.58    ps=2.58
-XME3  pb3  b3   vplate vdd sky130_fd_pr__pfet_01v8 w=1   l=0.15 nf=1   ad=0.29   as=0.29   pd=2.58    ps=2.58
+XMD3  g3   bn3  vss  vss  sky130_fd_pr__nfet_01v8  w=0.42 l=5    nf=1   ad=0.1218 as=0.1218 pd=1.42    ps=1.42
+XME3  pb3  b3   vplate vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1   ad=0.58   as=0.58   pd=4.58    ps=4.58
 XMF3  pb3  b3   vss  vss  sky130_fd_pr__nfet_01v8  w=1    l=0.15 nf=1   ad=0.29   as=0.29   pd=2.58    ps=2.58
 
 .ends capbank
