@@ -416,6 +416,7 @@ def main():
     check_run = pool.submit(spicerun.plain, "vco_check", "check", locked)
     gain_run = pool.submit(spicerun.plain, "vco_gain", "gain", locked)
     settle_job = pool.submit(vco_settle.settle_run, preset, lock_v)
+    change_jobs = [pool.submit(vco_settle.band_change_run, TAP_V, changed) for changed in (True, False)]
 
     figs, folder, seconds = check_run.result()
     cpu += seconds
@@ -471,6 +472,20 @@ def main():
     spicerun.emit("kick_mv", kick * 1e3)
     spicerun.emit("startup_ns", delay * 1e9)
     spicerun.emit("startup_swing_v", amplitude)
+
+    # ---------------------------------------------------------------- band change
+    # The band search's first move and back, at the search tap.
+
+    change, reference = (job.result() for job in change_jobs)
+    seconds = change["cpu"] + reference["cpu"]
+    cpu += seconds
+    times, forward = vco_settle.band_change(change, reference)
+    for name, value in times.items():
+        print(f"# band change {name}: {value * 1e9:.1f} ns")
+    print(f"# band change forward bias {forward[0]:.3f} V on {forward[1]} {forward[2]}")
+    spicerun.emit("band_settle_ns", vco_settle.worst(times)[1] * 1e9)
+    spicerun.emit("band_change_forward_v", forward[0])
+    spicerun.emit("band_change_cpu_s", seconds)
 
     # ---------------------------------------------------------------- settling after good and a ctrl step
 

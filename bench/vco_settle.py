@@ -10,6 +10,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure
 import spicerun
+import stress
 
 # ---------------------------------------------------------------- settings
 
@@ -23,6 +24,10 @@ AFTER_STEP_S  = 0.3e-6
 RERUN_AFTER_S = 0.6e-6
 
 COLUMNS = ["v(outp)", "v(outn)", "v(good)", "v(vctrl)"]
+
+CHANGE_BANDS   = (8, 4)
+CHANGE_COLUMNS = ["v(outp)", "v(outn)", "v(b0)", "v(b1)", "v(b2)", "v(b3)"]
+BANK           = ("xbank", "capbank")
 
 
 # ---------------------------------------------------------------- measurement
@@ -125,3 +130,102 @@ def settle_run(code, lock_v):
     after_good, before = settling_time(edges, good[0], step[0])
     after_step, after = settling_time(edges, step[0], time[-1])
     return {"good": after_good, "step": after_step}, before, after, cpu
+
+
+# ---------------------------------------------------------------- band change
+# The band change deck runs twice from the same operating point, once with
+# the change and once in the first band throughout. The tail gate line of
+# the oscillator creeps by a few mV a microsecond in these runs, which moves
+# the frequency by up to 1 MHz in 100 ns, so the reference run's drift is
+# taken out of the changed run before the settling is read.
+
+def drift_removed(edges, reference, start, stop):
+    """Rising edges of a run between start and stop with the reference run's drift from its mean frequency taken out."""
+    edges = np.asarray(edges, dtype=float)
+    reference = np.asarray(reference, dtype=float)
+    reference = reference[(reference >= start) & (reference <= stop)]
+    if len(reference) < 2 or reference[0] - start > 1e-9 or stop - reference[-1] > 1e-9:
+        raise spicerun.SimulationError(f"reference run does not cover {start:.4g} to {stop:.4g} s")
+    edges = edges[(edges >= reference[0]) & (edges <= reference[-1])]
+    if len(edges) < 2:
+        raise spicerun.SimulationError(f"{len(edges)} edges from {start:.4g} to {stop:.4g} s")
+    mean = (len(reference) - 1) / (reference[-1] - reference[0])
+    drift = np.interp(edges, reference, np.arange(len(reference))) - mean * (edges - reference[0])
+    phase = np.arange(len(edges)) - drift
+    if np.any(np.diff(phase) <= 0):
+        raise spicerun.SimulationError("corrected phase does not rise")
+    whole = np.arange(np.ceil(phase[0]), np.floor(phase[-1]) + 1)
+    return np.interp(whole, phase, edges)
+
+
+def change_times(time, bits, level):
+    """Times at which the band changes: the first bit crossing level in each group of crossings within 1 ns."""
+    crossed = sorted(np.concatenate([measure.crossings(time, wave, level, rising) for wave in bits
+                                     for rising in (True, False)]))
+    return [now for before, now in zip([-np.inf] + crossed, crossed) if now - before > 1e-9]
+
+
+def band_settling(edges, reference, changes, end, names):
+    """Settling time and final frequency after each band change, by name; a change runs to the next or to end."""
+    if len(changes) != len(names):
+        raise spicerun.SimulationError(f"{len(changes)} band changes, {len(names)} expected")
+    stops = list(changes[1:]) + [end]
+    return {name: settling_time(drift_removed(edges, reference, start, stop), start, stop)
+            for name, start, stop in zip(names, changes, stops)}
+
+
+def junction_forward(devices, lows, highs):
+    """Largest forward bias of a source or drain junction from each node's lowest and highest voltage.
+
+    The bias is the body's highest over the diffusion's lowest for an NMOS
+    and the diffusion's highest over the well's lowest for a PMOS. It is
+    exact where the bodies are supplies, as in the bank, and an upper bound
+    elsewhere. Nodes are named without their instance prefix.
+    """
+    def voltage(table, node):
+        key = node.split(".")[-1]
+        if key not in table:
+            raise spicerun.SimulationError(f"no voltage range for node {node}")
+        return table[key]
+
+    if not devices:
+        raise spicerun.SimulationError("no device judged")
+    found = None
+    for device in devices:
+        for junction in ("s", "d"):
+            if device.kind == "n":
+                value = voltage(highs, device.nodes["b"]) - voltage(lows, device.nodes[junction])
+            else:
+                value = voltage(highs, device.nodes[junction]) - voltage(lows, device.nodes["b"])
+            if found is None or value > found[0]:
+                found = (value, device.name, f"{junction}b")
+    return found
+
+
+def band_change_run(lock_v, changed):
+    """One run of the band change deck: edges, band change times, forward bias of the bank and CPU time."""
+    first, second = CHANGE_BANDS if changed else (CHANGE_BANDS[0],) * 2
+    values = {"lock_v": f"{lock_v:.4f}", **{f"from{bit}": first >> bit & 1 for bit in range(4)},
+              **{f"to{bit}": second >> bit & 1 for bit in range(4)}}
+    name = "change" if changed else "unchanged"
+    figs, folder, seconds = spicerun.plain("vco_band_change", name, values, stdcells=True)
+    waves = measure.read_wrdata(folder / "change.txt", CHANGE_COLUMNS, min_rows=1000)
+    time = waves["time"]
+    edges = measure.crossings(time, waves["v(outp)"] - waves["v(outn)"], 0.0)
+    changes = change_times(time, [waves[f"v(b{bit})"] for bit in range(4)], spicerun.corner()["vdd"] / 2)
+
+    ports, devices = stress.devices(spicerun.corner()["netlist"].read_text(), BANK[1])
+    placed = stress.placed((folder / f"{name}.spice").read_text(), ports, devices, BANK[0])
+    lows = {key[len("low_"):]: value for key, value in figs.items() if key.startswith("low_")}
+    highs = {key[len("high_"):]: value for key, value in figs.items() if key.startswith("high_")}
+    forward = junction_forward(placed, lows, highs)
+    return {"edges": edges, "changes": changes, "end": time[-1], "forward": forward, "cpu": seconds}
+
+
+def band_change(change, reference):
+    """Settling after the change to the second band and back, in s, by name, and the change run's forward bias."""
+    if reference["changes"]:
+        raise spicerun.SimulationError(f"reference run changed band at {reference['changes']}")
+    names = [f"{CHANGE_BANDS[0]} to {CHANGE_BANDS[1]}", f"{CHANGE_BANDS[1]} to {CHANGE_BANDS[0]}"]
+    settled = band_settling(change["edges"], reference["edges"], change["changes"], change["end"], names)
+    return {name: value[0] for name, value in settled.items()}, change["forward"]

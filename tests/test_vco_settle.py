@@ -11,6 +11,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "bench"))
 import spicerun  # noqa: E402
+import stress  # noqa: E402
 import vco_settle  # noqa: E402
 
 FREQ = 4e9
@@ -115,3 +116,103 @@ def test_no_good_or_two_steps_fail():
         vco_settle.longer_stop([], [], 3.1e-6)
     with pytest.raises(spicerun.SimulationError, match="stepped 2 times"):
         vco_settle.longer_stop([1.6e-6], [2.2e-6, 2.9e-6], 3.1e-6)
+
+
+# ---------------------------------------------------------------- band change
+
+def creep(time):
+    return -2e12 * time
+
+
+def test_band_change_settles_at_its_known_time_under_the_reference_drift():
+    change = edges(lambda time: creep(time) + (exponential(-6e6, 40e-9, 300e-9)(time) if time >= 300e-9 else 0.0),
+                   0, 900e-9)
+    reference = edges(creep, 0, 900e-9)
+    corrected = vco_settle.drift_removed(change, reference, 300e-9, 900e-9)
+    settle, final = vco_settle.settling_time(corrected, 300e-9, 900e-9)
+    assert settle == pytest.approx(40e-9 * math.log(6e6 / 0.5e6), abs=6e-9)
+    with pytest.raises(spicerun.SimulationError, match="still moving"):
+        vco_settle.settling_time(change, 300e-9, 900e-9)
+
+
+def test_drift_removal_keeps_a_steady_run():
+    steady = edges(lambda time: 0.0, 0, 400e-9)
+    corrected = vco_settle.drift_removed(steady, steady, 0, 400e-9)
+    _, freqs = vco_settle.window_frequencies(corrected, 20)
+    assert freqs == pytest.approx(FREQ, abs=0.01e6)
+
+
+def test_drift_removal_without_a_covering_reference_fails():
+    run = edges(lambda time: 0.0, 0, 400e-9)
+    with pytest.raises(spicerun.SimulationError, match="does not cover"):
+        vco_settle.drift_removed(run, [], 0, 400e-9)
+    with pytest.raises(spicerun.SimulationError, match="does not cover"):
+        vco_settle.drift_removed(run, edges(lambda time: 0.0, 0, 200e-9), 0, 400e-9)
+
+
+def test_band_settling_in_both_orders():
+    def two_changes(first, second):
+        def offset(time):
+            if time < 300e-9:
+                return 0.0
+            if time < 900e-9:
+                return 40e6 + exponential(-8e6, first, 300e-9)(time)
+            return exponential(8e6, second, 900e-9)(time)
+        return edges(offset, 0, 1500e-9)
+
+    reference = edges(lambda time: 0.0, 0, 1500e-9)
+    names = ["8 to 4", "4 to 8"]
+    for first, second, slow in ((60e-9, 30e-9, "8 to 4"), (30e-9, 60e-9, "4 to 8")):
+        settled = vco_settle.band_settling(two_changes(first, second), reference, [300e-9, 900e-9], 1500e-9, names)
+        times = {name: value[0] for name, value in settled.items()}
+        assert vco_settle.worst(times)[0] == slow
+        assert times[slow] == pytest.approx(60e-9 * math.log(8e6 / 0.5e6), abs=6e-9)
+        assert settled["8 to 4"][1] - settled["4 to 8"][1] == pytest.approx(40e6, abs=0.1e6)
+
+
+def test_band_settling_with_a_missing_change_fails():
+    reference = edges(lambda time: 0.0, 0, 1500e-9)
+    with pytest.raises(spicerun.SimulationError, match="1 band changes"):
+        vco_settle.band_settling(reference, reference, [300e-9], 1500e-9, ["8 to 4", "4 to 8"])
+
+
+def test_change_times_group_the_bits():
+    time = np.linspace(0, 2e-6, 20001)
+    falling = np.where((time > 0.3e-6) & (time < 0.9e-6), 0.0, 1.8)
+    rising = np.where((time > 0.3002e-6) & (time < 0.9001e-6), 1.8, 0.0)
+    assert vco_settle.change_times(time, [falling, rising, np.zeros_like(time)], 0.9) == \
+        pytest.approx([0.30005e-6, 0.89995e-6], abs=1e-10)
+    assert vco_settle.change_times(time, [np.zeros_like(time)], 0.9) == []
+
+
+# ---------------------------------------------------------------- junction forward bias
+
+def device(name, kind, drain, source, body):
+    return stress.Device(name, kind, {"d": drain, "g": "gate", "s": source, "b": body})
+
+
+def test_forward_bias_of_both_kinds():
+    devices = [device("xbank.xms3", "n", "xbank.xp3", "xbank.xn3", "vss"),
+               device("xbank.xme3", "p", "xbank.pb3", "xbank.vplate", "vdd")]
+    lows = {"xp3": -0.42, "xn3": -0.1, "vss": 0.0, "pb3": 0.0, "vplate": 1.0, "vdd": 1.8}
+    highs = {"xp3": 1.7, "xn3": 1.7, "vss": 0.0, "pb3": 1.95, "vplate": 1.1, "vdd": 1.8}
+    assert vco_settle.junction_forward(devices, lows, highs) == (pytest.approx(0.42), "xbank.xms3", "db")
+    assert vco_settle.junction_forward(devices[::-1], lows, highs)[1] == "xbank.xms3"
+    highs["pb3"] = 2.4
+    assert vco_settle.junction_forward(devices, lows, highs) == (pytest.approx(0.6), "xbank.xme3", "db")
+    assert vco_settle.junction_forward(devices[::-1], lows, highs)[0] == pytest.approx(0.6)
+
+
+def test_reverse_bias_reads_negative():
+    devices = [device("xbank.xms0", "n", "xbank.xp0", "xbank.xn0", "vss")]
+    lows = {"xp0": 0.5, "xn0": 0.6, "vss": 0.0}
+    highs = {"xp0": 1.7, "xn0": 1.7, "vss": 0.0}
+    assert vco_settle.junction_forward(devices, lows, highs)[0] == pytest.approx(-0.5)
+
+
+def test_forward_bias_with_a_missing_node_fails():
+    devices = [device("xbank.xms3", "n", "xbank.xp3", "xbank.xn3", "vss")]
+    with pytest.raises(spicerun.SimulationError, match="xbank.xn3"):
+        vco_settle.junction_forward(devices, {"xp3": 0.0, "vss": 0.0}, {"xp3": 1.0, "xn3": 1.0, "vss": 0.0})
+    with pytest.raises(spicerun.SimulationError):
+        vco_settle.junction_forward([], {}, {})
