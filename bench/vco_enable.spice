@@ -14,10 +14,10 @@ vco start-up from the enables
 
 * ---------------------------------------------------------------- enables
 * Kit buffers drive en of the bias block at 10 ns and of the regulator
-* 0.9 us later, as the logic's own output buffers would.
+* 512 ns later, 32 clk cycles, as pll_ctrl raises them.
 vdd    vdd   0  {vdd}
 vbias  bias_in 0 pwl(0 0 10n 0 10.1n {vdd})
-vldo   ldo_in  0 pwl(0 0 910n 0 910.1n {vdd})
+vldo   ldo_in  0 pwl(0 0 522n 0 522.1n {vdd})
 Xbufb  bias_in vss vss vdd vdd bias_en sky130_fd_sc_hd__buf_2
 Xbufl  ldo_in  vss vss vdd vdd ldo_en  sky130_fd_sc_hd__buf_2
 
@@ -55,7 +55,7 @@ vb3    b3    0  {vdd*bit3}
 
 * ---------------------------------------------------------------- transient
 * The tank's own truncation error holds the step near 14 ps once it runs, so
-* tmax only paces the quiet tank, which lasts until vreg rises near 1.9 us.
+* tmax only paces the quiet tank, which lasts until vreg rises.
 * Against 20 ps, 100 ps moved startup_ns by at most 4.2 ns and startup_swing_v
 * by at most 0.17 % over tt, ss and ff.
 .options method=trap

@@ -15,12 +15,12 @@ vco settling after good and after a ctrl step
 .param stop=3.5u
 
 * ---------------------------------------------------------------- enables
-* The bias block is enabled from the operating point and the regulator at
-* 10 ns, through kit buffers. In the start-up deck the bias has settled
-* well before the regulator's enable 0.9 us after its own.
+* Kit buffers drive en of the bias block at 10 ns and of the regulator
+* 512 ns later, as pll_ctrl raises them. At ss and -40 C the bias block
+* comes up only after the regulator's enable.
 vdd    vdd   0  {vdd}
-vbias  bias_in 0 {vdd}
-vldo   ldo_in  0 pwl(0 0 10n 0 10.1n {vdd})
+vbias  bias_in 0 pwl(0 0 10n 0 10.1n {vdd})
+vldo   ldo_in  0 pwl(0 0 522n 0 522.1n {vdd})
 Xbufb  bias_in vss vss vdd vdd bias_en sky130_fd_sc_hd__buf_2
 Xbufl  ldo_in  vss vss vdd vdd ldo_en  sky130_fd_sc_hd__buf_2
 
@@ -63,11 +63,12 @@ Bctrl  vctrl 0 V = {lock_v} + {step_v} * (1 + tanh((v(since) - {step_after}) / 0
 rctrl  vctrl ctrl 100
 
 * ---------------------------------------------------------------- transient
-* The step is held at 10 ps, because the truncation-error control moved it
-* around 14 ps by about 20 % and the trapezoidal rule's dispersion with it,
-* which moved the frequency in 5 ns windows by up to 3.6 MHz.
+* The step is held at 5 ps, 50 steps a cycle, because the truncation-error
+* control moved it around 14 ps by about 20 % and the trapezoidal rule's
+* dispersion with it, which moved the frequency in 5 ns windows by up to
+* 3.6 MHz.
 .options method=trap
-.tran 10p {stop} 0 10p
+.tran 5p {stop} 0 5p
 .control
 set wr_singlescale
 set wr_vecnames
