@@ -460,19 +460,6 @@ def main():
 
     stress_runs = device_stress(pool)
 
-    # ---------------------------------------------------------------- start-up from the enables
-
-    rows, seconds = startup.result()
-    cpu += seconds + (repeated.result()[1] if repeated else 0)
-    cpu += report_stress(stress_runs)
-    pool.shutdown()
-    enable = rising_edge(rows, 3, spicerun.corner()["vdd"] / 2)
-    kick = max(abs(row[1] - row[2]) for row in rows if row[0] < enable)
-    delay, amplitude = startup_time(rows, enable)
-    spicerun.emit("kick_mv", kick * 1e3)
-    spicerun.emit("startup_ns", delay * 1e9)
-    spicerun.emit("startup_swing_v", amplitude)
-
     # ---------------------------------------------------------------- band change
     # The band search's first move and back, at the search tap.
 
@@ -486,6 +473,23 @@ def main():
     spicerun.emit("band_settle_ns", vco_settle.worst(times)[1] * 1e9)
     spicerun.emit("band_change_forward_v", forward[0])
     spicerun.emit("band_change_cpu_s", seconds)
+
+    # ---------------------------------------------------------------- start-up from the enables
+
+    rows, seconds = startup.result()
+    cpu += seconds + (repeated.result()[1] if repeated else 0)
+    cpu += report_stress(stress_runs)
+    pool.shutdown()
+    enable = rising_edge(rows, 3, spicerun.corner()["vdd"] / 2)
+    kick = max(abs(row[1] - row[2]) for row in rows if row[0] < enable)
+    delay, amplitude = startup_time(rows, enable)
+    spicerun.emit("kick_mv", kick * 1e3)
+    spicerun.emit("startup_swing_v", amplitude)
+    # A tank that never starts ends at the kicks' size, which the fraction
+    # would count as reached at once.
+    if amplitude < 0.1:
+        raise spicerun.SimulationError(f"start-up run ends at {amplitude * 1e3:.3g} mV, the oscillator did not start")
+    spicerun.emit("startup_ns", delay * 1e9)
 
     # ---------------------------------------------------------------- settling after good and a ctrl step
 
