@@ -416,7 +416,7 @@ def main():
     check_run = pool.submit(spicerun.plain, "vco_check", "check", locked)
     gain_run = pool.submit(spicerun.plain, "vco_gain", "gain", locked)
     settle_job = pool.submit(vco_settle.settle_run, preset, lock_v)
-    change_jobs = [pool.submit(vco_settle.band_change_run, TAP_V, changed) for changed in (True, False)]
+    change_jobs = [pool.submit(vco_settle.band_change_run, TAP_V, *bands) for bands in vco_settle.CHANGE_RUNS]
 
     figs, folder, seconds = check_run.result()
     cpu += seconds
@@ -460,26 +460,15 @@ def main():
 
     stress_runs = device_stress(pool)
 
-    # ---------------------------------------------------------------- band change
-    # The band search's first move and back, at the search tap.
-
-    change, reference = (job.result() for job in change_jobs)
-    seconds = change["cpu"] + reference["cpu"]
-    cpu += seconds
-    times, forward = vco_settle.band_change(change, reference)
-    for name, value in times.items():
-        print(f"# band change {name}: {value * 1e9:.1f} ns")
-    print(f"# band change forward bias {forward[0]:.3f} V on {forward[1]} {forward[2]}")
-    spicerun.emit("band_settle_ns", vco_settle.worst(times)[1] * 1e9)
-    spicerun.emit("band_change_forward_v", forward[0])
-    spicerun.emit("band_change_cpu_s", seconds)
-
     # ---------------------------------------------------------------- start-up from the enables
+    # A failed start-up, band change or settling run leaves the other figures
+    # printed, and the bench fails at its end.
 
     rows, seconds = startup.result()
     cpu += seconds + (repeated.result()[1] if repeated else 0)
     cpu += report_stress(stress_runs)
     pool.shutdown()
+    failed = []
     enable = rising_edge(rows, 3, spicerun.corner()["vdd"] / 2)
     kick = max(abs(row[1] - row[2]) for row in rows if row[0] < enable)
     delay, amplitude = startup_time(rows, enable)
@@ -488,21 +477,43 @@ def main():
     # A tank that never starts ends at the kicks' size, which the fraction
     # would count as reached at once.
     if amplitude < 0.1:
-        raise spicerun.SimulationError(f"start-up run ends at {amplitude * 1e3:.3g} mV, the oscillator did not start")
-    spicerun.emit("startup_ns", delay * 1e9)
+        failed.append(f"start-up run ends at {amplitude * 1e3:.3g} mV, the oscillator did not start")
+    else:
+        spicerun.emit("startup_ns", delay * 1e9)
+
+    # ---------------------------------------------------------------- band change
+    # The band search's first move and back, at the search tap.
+
+    runs = [job.result() for job in change_jobs]
+    seconds = sum(run["cpu"] for run in runs)
+    cpu += seconds
+    spicerun.emit("band_change_cpu_s", seconds)
+    try:
+        times, forward = vco_settle.band_change(runs)
+        for name, value in times.items():
+            print(f"# band change {name}: {value * 1e9:.1f} ns")
+        print(f"# band change forward bias {forward[0]:.3f} V on {forward[1]} {forward[2]}")
+        spicerun.emit("band_settle_ns", vco_settle.worst(times)[1] * 1e9)
+        spicerun.emit("band_change_forward_v", forward[0])
+    except spicerun.SimulationError as error:
+        failed.append(f"band change: {error}")
 
     # ---------------------------------------------------------------- settling after good and a ctrl step
 
-    times, before, after, seconds = settle_job.result()
-    cpu += seconds
-    spicerun.emit("settle_good_ns", times["good"] * 1e9)
-    spicerun.emit("settle_step_ns", times["step"] * 1e9)
-    spicerun.emit("settle_ns", vco_settle.worst(times)[1] * 1e9)
-    spicerun.emit("settle_step_mhz", (after - before) / 1e6)
-    spicerun.emit("settle_cpu_s", seconds)
+    try:
+        times, before, after, seconds = settle_job.result()
+        cpu += seconds
+        spicerun.emit("settle_good_ns", times["good"] * 1e9)
+        spicerun.emit("settle_step_ns", times["step"] * 1e9)
+        spicerun.emit("settle_ns", vco_settle.worst(times)[1] * 1e9)
+        spicerun.emit("settle_step_mhz", (after - before) / 1e6)
+        spicerun.emit("settle_cpu_s", seconds)
+    except spicerun.SimulationError as error:
+        failed.append(f"settling: {error}")
 
     spicerun.emit("cpu_s", cpu)
-
+    if failed:
+        raise spicerun.SimulationError("; ".join(failed))
 
 if __name__ == "__main__":
     main()

@@ -133,11 +133,12 @@ def settle_run(code, lock_v):
 
 
 # ---------------------------------------------------------------- band change
-# The band change deck runs twice from the same operating point, once with
-# the change and once in the first band throughout. The tail gate line of
-# the oscillator creeps by a few mV a microsecond in these runs, which moves
-# the frequency by up to 1 MHz in 100 ns, so the reference run's drift is
-# taken out of the changed run before the settling is read.
+# The band change deck runs from one operating point with the change and
+# held in each of the two bands. The tail gate line of the oscillator creeps
+# by a few mV a microsecond in these runs, at a rate that depends on the
+# band, which moves the frequency by up to 1 MHz in 100 ns. The drift of the
+# run held in the band that a change leads to is taken out of the changed run
+# before the settling is read.
 
 def drift_removed(edges, reference, start, stop):
     """Rising edges of a run between start and stop with the reference run's drift from its mean frequency taken out."""
@@ -165,13 +166,17 @@ def change_times(time, bits, level):
     return [now for before, now in zip([-np.inf] + crossed, crossed) if now - before > 1e-9]
 
 
-def band_settling(edges, reference, changes, end, names):
-    """Settling time and final frequency after each band change, by name; a change runs to the next or to end."""
-    if len(changes) != len(names):
-        raise spicerun.SimulationError(f"{len(changes)} band changes, {len(names)} expected")
+def band_settling(edges, references, changes, end, names):
+    """Settling time and final frequency after each band change, by name, each against its own reference run's edges.
+
+    A change runs to the next one or to end.
+    """
+    if len(changes) != len(names) or len(references) != len(names):
+        raise spicerun.SimulationError(f"{len(changes)} band changes and {len(references)} reference runs, "
+                                       f"{len(names)} expected")
     stops = list(changes[1:]) + [end]
     return {name: settling_time(drift_removed(edges, reference, start, stop), start, stop)
-            for name, start, stop in zip(names, changes, stops)}
+            for name, reference, start, stop in zip(names, references, changes, stops)}
 
 
 def junction_forward(devices, lows, highs):
@@ -202,12 +207,11 @@ def junction_forward(devices, lows, highs):
     return found
 
 
-def band_change_run(lock_v, changed):
-    """One run of the band change deck: edges, band change times, forward bias of the bank and CPU time."""
-    first, second = CHANGE_BANDS if changed else (CHANGE_BANDS[0],) * 2
+def band_change_run(lock_v, first, second):
+    """One run of the band change deck from band first to second and back: edges, changes, forward bias and CPU time."""
     values = {"lock_v": f"{lock_v:.4f}", **{f"from{bit}": first >> bit & 1 for bit in range(4)},
               **{f"to{bit}": second >> bit & 1 for bit in range(4)}}
-    name = "change" if changed else "unchanged"
+    name = f"change{first:02d}" if first == second else f"change{first:02d}_{second:02d}"
     figs, folder, seconds = spicerun.plain("vco_band_change", name, values, stdcells=True)
     waves = measure.read_wrdata(folder / "change.txt", CHANGE_COLUMNS, min_rows=1000)
     time = waves["time"]
@@ -219,13 +223,25 @@ def band_change_run(lock_v, changed):
     lows = {key[len("low_"):]: value for key, value in figs.items() if key.startswith("low_")}
     highs = {key[len("high_"):]: value for key, value in figs.items() if key.startswith("high_")}
     forward = junction_forward(placed, lows, highs)
-    return {"edges": edges, "changes": changes, "end": time[-1], "forward": forward, "cpu": seconds}
+    return {"bands": (first, second), "edges": edges, "changes": changes, "end": time[-1], "forward": forward,
+            "cpu": seconds}
 
 
-def band_change(change, reference):
-    """Settling after the change to the second band and back, in s, by name, and the change run's forward bias."""
-    if reference["changes"]:
-        raise spicerun.SimulationError(f"reference run changed band at {reference['changes']}")
-    names = [f"{CHANGE_BANDS[0]} to {CHANGE_BANDS[1]}", f"{CHANGE_BANDS[1]} to {CHANGE_BANDS[0]}"]
-    settled = band_settling(change["edges"], reference["edges"], change["changes"], change["end"], names)
+CHANGE_RUNS = (CHANGE_BANDS, (CHANGE_BANDS[1],) * 2, (CHANGE_BANDS[0],) * 2)
+
+
+def band_change(runs):
+    """Settling after the change to the second band and back, in s, by name, and the changed run's forward bias.
+
+    runs are the results of band_change_run for each pair of CHANGE_RUNS, in that order.
+    """
+    if [run["bands"] for run in runs] != list(CHANGE_RUNS):
+        raise spicerun.SimulationError(f"band change runs {[run['bands'] for run in runs]}, not {CHANGE_RUNS}")
+    change, *held = runs
+    for run in held:
+        if run["changes"]:
+            raise spicerun.SimulationError(f"run held in band {run['bands'][0]} changed band at {run['changes']}")
+    first, second = CHANGE_BANDS
+    names = [f"{first} to {second}", f"{second} to {first}"]
+    settled = band_settling(change["edges"], [run["edges"] for run in held], change["changes"], change["end"], names)
     return {name: value[0] for name, value in settled.items()}, change["forward"]

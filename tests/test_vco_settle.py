@@ -163,17 +163,47 @@ def test_band_settling_in_both_orders():
     reference = edges(lambda time: 0.0, 0, 1500e-9)
     names = ["8 to 4", "4 to 8"]
     for first, second, slow in ((60e-9, 30e-9, "8 to 4"), (30e-9, 60e-9, "4 to 8")):
-        settled = vco_settle.band_settling(two_changes(first, second), reference, [300e-9, 900e-9], 1500e-9, names)
+        settled = vco_settle.band_settling(two_changes(first, second), [reference, reference], [300e-9, 900e-9],
+                                           1500e-9, names)
         times = {name: value[0] for name, value in settled.items()}
         assert vco_settle.worst(times)[0] == slow
         assert times[slow] == pytest.approx(60e-9 * math.log(8e6 / 0.5e6), abs=6e-9)
         assert settled["8 to 4"][1] - settled["4 to 8"][1] == pytest.approx(40e6, abs=0.1e6)
 
 
-def test_band_settling_with_a_missing_change_fails():
+def test_band_settling_with_a_missing_change_or_reference_fails():
     reference = edges(lambda time: 0.0, 0, 1500e-9)
+    names = ["8 to 4", "4 to 8"]
     with pytest.raises(spicerun.SimulationError, match="1 band changes"):
-        vco_settle.band_settling(reference, reference, [300e-9], 1500e-9, ["8 to 4", "4 to 8"])
+        vco_settle.band_settling(reference, [reference, reference], [300e-9], 1500e-9, names)
+    with pytest.raises(spicerun.SimulationError, match="1 reference runs"):
+        vco_settle.band_settling(reference, [reference], [300e-9, 900e-9], 1500e-9, names)
+
+
+def test_each_change_takes_the_drift_of_its_own_band():
+    def changed(time):
+        if 300e-9 <= time < 900e-9:
+            return 40e6 - 1e12 * time
+        return -2e12 * time
+
+    runs = [edges(changed, 0, 1500e-9), edges(lambda time: -1e12 * time, 0, 1500e-9),
+            edges(lambda time: -2e12 * time, 0, 1500e-9)]
+    names = ["8 to 4", "4 to 8"]
+    settled = vco_settle.band_settling(runs[0], runs[1:], [300e-9, 900e-9], 1500e-9, names)
+    assert max(value[0] for value in settled.values()) < 6e-9
+    with pytest.raises(spicerun.SimulationError, match="still moving"):
+        vco_settle.band_settling(runs[0], runs[:0:-1], [300e-9, 900e-9], 1500e-9, names)
+
+
+def result(bands, changes):
+    return {"bands": bands, "edges": [], "changes": changes, "end": 1.5e-6, "forward": (0.1, "x", "db"), "cpu": 1.0}
+
+
+def test_band_change_runs_out_of_order_or_changing_fail():
+    with pytest.raises(spicerun.SimulationError, match="not"):
+        vco_settle.band_change([result((8, 4), [0.3e-6, 0.9e-6]), result((8, 8), []), result((4, 4), [])])
+    with pytest.raises(spicerun.SimulationError, match="held in band 4 changed"):
+        vco_settle.band_change([result((8, 4), [0.3e-6, 0.9e-6]), result((4, 4), [0.3e-6]), result((8, 8), [])])
 
 
 def test_change_times_group_the_bits():
