@@ -471,15 +471,17 @@ def main():
     failed = []
     enable = rising_edge(rows, 3, spicerun.corner()["vdd"] / 2)
     kick = max(abs(row[1] - row[2]) for row in rows if row[0] < enable)
-    delay, amplitude = startup_time(rows, enable)
     spicerun.emit("kick_mv", kick * 1e3)
-    spicerun.emit("startup_swing_v", amplitude)
-    # A tank that never starts ends at the kicks' size, which the fraction
-    # would count as reached at once.
-    if amplitude < 0.1:
-        failed.append(f"start-up run ends at {amplitude * 1e3:.3g} mV, the oscillator did not start")
-    else:
+    try:
+        delay, amplitude = startup_time(rows, enable)
+        spicerun.emit("startup_swing_v", amplitude)
+        # A tank that never starts ends at the kicks' size, which the
+        # fraction would count as reached at once.
+        if amplitude < 0.1:
+            raise spicerun.SimulationError(f"run ends at {amplitude * 1e3:.3g} mV, the oscillator did not start")
         spicerun.emit("startup_ns", delay * 1e9)
+    except spicerun.SimulationError as error:
+        failed.append(f"start-up: {error}")
 
     # ---------------------------------------------------------------- band change
     # The band search's first move and back, at the search tap.

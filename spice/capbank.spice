@@ -10,7 +10,7 @@
 *
 * A unit that opens must have its plates on the way up before its gate
 * falls, or the gate's edge and the channel charge pull them about 0.6 V
-* below vss. The gate pull-down is therefore long and takes about 30 ns,
+* below vss. The gate pull-down is therefore long and takes about 50 ns,
 * while an LVT plate driver lifts the plates from the reservoir on vplate.
 
 .subckt capbank p n b0 b1 b2 b3 vreg vdd vss
@@ -38,7 +38,7 @@ XRN0  xn0  pb0  vss  sky130_fd_pr__res_high_po w=0.35 l=40
 XMA0  bn0  b0   vdd  vdd  sky130_fd_pr__pfet_01v8  w=1    l=0.15 nf=1   ad=0.29   as=0.29   pd=2.58    ps=2.58
 XMB0  bn0  b0   vss  vss  sky130_fd_pr__nfet_01v8  w=1    l=0.15 nf=1   ad=0.29   as=0.29   pd=2.58    ps=2.58
 XMC0  g0   bn0  vdd  vdd  sky130_fd_pr__pfet_01v8  w=2    l=0.15 nf=1   ad=0.58   as=0.58   pd=4.58    ps=4.58
-XMD0  g0   bn0  vss  vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.65 nf=1   ad=0.1218 as=0.1218 pd=1.42    ps=1.42
+XMD0  g0   bn0  vss  vss  sky130_fd_pr__nfet_01v8  w=0.42 l=1    nf=1   ad=0.1218 as=0.1218 pd=1.42    ps=1.42
 * plate driver from vplate; its gate sits 0.7 V above its source when off
 XME0  pb0  b0   vplate vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1   ad=0.58   as=0.58   pd=4.58    ps=4.58
 XMF0  pb0  b0   vss  vss  sky130_fd_pr__nfet_01v8  w=1    l=0.15 nf=1   ad=0.29   as=0.29   pd=2.58    ps=2.58
@@ -52,7 +52,7 @@ XRN1  xn1  pb1  vss  sky130_fd_pr__res_high_po w=0.35 l=40
 XMA1  bn1  b1   vdd  vdd  sky130_fd_pr__pfet_01v8  w=1    l=0.15 nf=1   ad=0.29   as=0.29   pd=2.58    ps=2.58
 XMB1  bn1  b1   vss  vss  sky130_fd_pr__nfet_01v8  w=1    l=0.15 nf=1   ad=0.29   as=0.29   pd=2.58    ps=2.58
 XMC1  g1   bn1  vdd  vdd  sky130_fd_pr__pfet_01v8  w=2    l=0.15 nf=1   ad=0.58   as=0.58   pd=4.58    ps=4.58
-XMD1  g1   bn1  vss  vss  sky130_fd_pr__nfet_01v8  w=0.42 l=1.25 nf=1   ad=0.1218 as=0.1218 pd=1.42    ps=1.42
+XMD1  g1   bn1  vss  vss  sky130_fd_pr__nfet_01v8  w=0.42 l=2    nf=1   ad=0.1218 as=0.1218 pd=1.42    ps=1.42
 XME1  pb1  b1   vplate vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1   ad=0.58   as=0.58   pd=4.58    ps=4.58
 XMF1  pb1  b1   vss  vss  sky130_fd_pr__nfet_01v8  w=1    l=0.15 nf=1   ad=0.29   as=0.29   pd=2.58    ps=2.58
 
@@ -65,7 +65,7 @@ XRN2  xn2  pb2  vss  sky130_fd_pr__res_high_po w=0.35 l=40
 XMA2  bn2  b2   vdd  vdd  sky130_fd_pr__pfet_01v8  w=1    l=0.15 nf=1   ad=0.29   as=0.29   pd=2.58    ps=2.58
 XMB2  bn2  b2   vss  vss  sky130_fd_pr__nfet_01v8  w=1    l=0.15 nf=1   ad=0.29   as=0.29   pd=2.58    ps=2.58
 XMC2  g2   bn2  vdd  vdd  sky130_fd_pr__pfet_01v8  w=2    l=0.15 nf=1   ad=0.58   as=0.58   pd=4.58    ps=4.58
-XMD2  g2   bn2  vss  vss  sky130_fd_pr__nfet_01v8  w=0.42 l=2.5  nf=1   ad=0.1218 as=0.1218 pd=1.42    ps=1.42
+XMD2  g2   bn2  vss  vss  sky130_fd_pr__nfet_01v8  w=0.42 l=4    nf=1   ad=0.1218 as=0.1218 pd=1.42    ps=1.42
 XME2  pb2  b2   vplate vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1   ad=0.58   as=0.58   pd=4.58    ps=4.58
 XMF2  pb2  b2   vss  vss  sky130_fd_pr__nfet_01v8  w=1    l=0.15 nf=1   ad=0.29   as=0.29   pd=2.58    ps=2.58
 
@@ -78,7 +78,7 @@ XRN3  xn3  pb3  vss  sky130_fd_pr__res_high_po w=0.35 l=40
 XMA3  bn3  b3   vdd  vdd  sky130_fd_pr__pfet_01v8  w=1    l=0.15 nf=1   ad=0.29   as=0.29   pd=2.58    ps=2.58
 XMB3  bn3  b3   vss  vss  sky130_fd_pr__nfet_01v8  w=1    l=0.15 nf=1   ad=0.29   as=0.29   pd=2.58    ps=2.58
 XMC3  g3   bn3  vdd  vdd  sky130_fd_pr__pfet_01v8  w=2    l=0.15 nf=1   ad=0.58   as=0.58   pd=4.58    ps=4.58
-XMD3  g3   bn3  vss  vss  sky130_fd_pr__nfet_01v8  w=0.42 l=5    nf=1   ad=0.1218 as=0.1218 pd=1.42    ps=1.42
+XMD3  g3   bn3  vss  vss  sky130_fd_pr__nfet_01v8  w=0.42 l=8    nf=1   ad=0.1218 as=0.1218 pd=1.42    ps=1.42
 XME3  pb3  b3   vplate vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1   ad=0.58   as=0.58   pd=4.58    ps=4.58
 XMF3  pb3  b3   vss  vss  sky130_fd_pr__nfet_01v8  w=1    l=0.15 nf=1   ad=0.29   as=0.29   pd=2.58    ps=2.58
 
