@@ -14,12 +14,23 @@ import measure
 import spicerun
 import supply
 
+# ---------------------------------------------------------------- pump DAC
+
+def dac_current(code):
+    """Nominal pump current at a code of the 6-bit DAC, in A."""
+    if isinstance(code, bool) or not isinstance(code, int) or not 0 <= code <= 63:
+        raise ValueError(f"pump code must be an integer from 0 to 63, got {code!r}")
+    if code < 32:
+        return 125e-6 + 5e-6 * code
+    return 285e-6 + 10e-6 * (code - 32)
+
+
 # ---------------------------------------------------------------- settings
 
 REF_HZ         = 125e6
 CODE           = 29          # pump code out of reset, before trim
 TAP            = 4           # tap code out of reset (the search tap), force low
-PUMP_A         = 125e-6 + 12.5e-6 * CODE
+PUMP_A         = dac_current(CODE)
 
 GAIN_GUESS     = 150e6       # Hz/V, first step of the lock search
 GAIN_SPAN_V    = 0.05
@@ -42,9 +53,11 @@ TONE_POINTS    = 512         # samples a reference cycle for the tone
 # leakage only falls at -40 C.
 VARACTOR_NA = {"tt": 13.0, "ss": 32.0, "ff": 13.0}
 
-# Net charge a ps of offset over the pump current, for the first secant
-# step. Taken from the pump runs of the ss corner and the tt samples, where
-# the pump current at the corner differs from its nominal value.
+# Net charge a ps of offset over PUMP_A, for the first secant step. Taken
+# from the pump runs of the ss corner and the tt samples, where the pump
+# current at the corner differs from its nominal value. The tt figure was
+# fitted at code 11 of the 5-bit pump (262.5 uA), and the first two runs of
+# the 30 tt samples at code 29 read 1.06 on average against 270 uA.
 FIRST_SLOPE = {"tt": 1.05, "ss": 0.87}
 
 DECK = "spur_pump"
@@ -164,6 +177,11 @@ def spur_dbc(gain_hz_per_v, amplitude_v, ref_hz=REF_HZ):
         raise ValueError(f"gain, amplitude and reference must be positive "
                          f"({gain_hz_per_v}, {amplitude_v}, {ref_hz})")
     return 20 * math.log10(gain_hz_per_v * amplitude_v / (2 * ref_hz))
+
+
+def first_slope(corner):
+    """Expected charge a ps of offset at the corner, in C, for the first secant step."""
+    return PUMP_A * 1e-12 * FIRST_SLOPE.get(corner, 1.0)
 
 
 def static_phase(ref_edges, fb_edges, cycles):
@@ -318,7 +336,7 @@ def main():
     lock_v, gain, c_ctrl = lock_point(oscillator.control, supply.TAP_V, found[band])
 
     pump = Pump(lock_v, c_ctrl, i_ctrl, where["vdd"])
-    offset, _ = zero_charge_offset(pump.run, PUMP_A * 1e-12 * FIRST_SLOPE.get(where["name"], 1.0))
+    offset, _ = zero_charge_offset(pump.run, first_slope(where["name"]))
     phase, amplitude, residual = pump.at(offset)
 
     spicerun.emit("band", band)

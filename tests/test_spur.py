@@ -123,7 +123,7 @@ def test_charge_with_too_few_edges_fails():
 
 # ---------------------------------------------------------------- zero-charge offset
 
-SLOPE = 0.26e-15             # C a ps, the pump's 262.5 uA
+SLOPE = 0.26e-15             # C a ps, a pump of 260 uA
 
 
 @pytest.mark.parametrize("root", [3.7, -12.3, 0.05, 64.0])
@@ -185,6 +185,38 @@ def test_offset_search_stops_once_a_run_lands_close(slope, runs):
     offset, points = spur.zero_charge_offset(lambda x: slope * (x - 50.0), SLOPE)
     assert offset == pytest.approx(50.0, abs=0.01)
     assert len(points) == runs
+
+
+# ---------------------------------------------------------------- first step
+
+@pytest.mark.parametrize("code, amperes", [(0, 125e-6), (29, 270e-6), (31, 280e-6), (32, 285e-6), (63, 595e-6)])
+def test_dac_current_in_both_halves(code, amperes):
+    assert spur.dac_current(code) == pytest.approx(amperes, rel=1e-12)
+
+
+@pytest.mark.parametrize("code", [-1, 64, 29.0, "29", None, True])
+def test_dac_current_of_a_bad_code_fails(code):
+    with pytest.raises(ValueError):
+        spur.dac_current(code)
+
+
+def test_first_slope_from_the_reset_code():
+    assert spur.PUMP_A == pytest.approx(270e-6, rel=1e-12)
+    assert spur.first_slope("tt") == pytest.approx(1.05 * 270e-18, rel=1e-9)
+    assert spur.first_slope("ss") == pytest.approx(0.87 * 270e-18, rel=1e-9)
+    assert spur.first_slope("ff") == pytest.approx(270e-18, rel=1e-9)
+
+
+@pytest.mark.parametrize("root", [-57.4, 56.3])
+def test_first_step_lands_close_to_the_zero(root):
+    # a tt sample's charge rises 1.06 x 270 uA a ps; the 5-bit guess of
+    # 487.5 uA stopped the first step halfway and took a third run
+    def charge(x):
+        return 1.06 * 270e-18 * (x - root)
+    offset, points = spur.zero_charge_offset(charge, spur.first_slope("tt"))
+    assert len(points) == 2
+    assert abs(points[1][0] - root) < spur.CLOSE_PS
+    assert offset == pytest.approx(root, abs=0.01)
 
 
 # ---------------------------------------------------------------- figures at the zero
