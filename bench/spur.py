@@ -4,6 +4,7 @@
 # ============================================================================
 
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -61,6 +62,11 @@ VARACTOR_NA = {"tt": 13.0, "ss": 32.0, "ff": 13.0}
 FIRST_SLOPE = {"tt": 1.05, "ss": 0.87}
 
 DECK = "spur_pump"
+
+# A mismatch sample can leave the bias block's operating point singular at
+# the first Newton step, which gmin stepping then converges. The warning is
+# let through only when a converged operating point follows it.
+SINGULAR = r"Warning: singular matrix"
 
 
 # ---------------------------------------------------------------- measurement
@@ -184,6 +190,23 @@ def first_slope(corner):
     return PUMP_A * 1e-12 * FIRST_SLOPE.get(corner, 1.0)
 
 
+def singular_recovered(lines):
+    """Singular-matrix warnings of a log that a converged operating point follows.
+
+    Raises SimulationError for a warning with no convergence note after it.
+    """
+    recovered, pending = 0, 0
+    for line in lines:
+        line = line.strip()
+        if re.match(SINGULAR, line, re.IGNORECASE):
+            pending += 1
+        elif spicerun.OP_RECOVERED.match(line):
+            recovered, pending = recovered + pending, 0
+    if pending:
+        raise spicerun.SimulationError(f"{pending} singular matrix warnings with no converged operating point after them")
+    return recovered
+
+
 def static_phase(ref_edges, fb_edges, cycles):
     """Mean of fb minus ref over the last cycles, in s."""
     times, errors = measure.phase_errors(ref_edges, fb_edges)
@@ -293,8 +316,10 @@ class Pump:
     def run(self, offset_ps):
         name = f"pump{len(self.runs) + 1:02d}"
         _, folder, seconds = spicerun.plain(DECK, name, {**self.values, "offset_ps": f"{offset_ps:.4f}"},
-                                            stdcells=True)
+                                            stdcells=True, tolerated=(SINGULAR,))
         self.seconds += seconds
+        if singular_recovered((folder / f"{name}.log").read_text().splitlines()):
+            print(f"# {name}: singular matrix before gmin stepping converged the operating point")
         waves = measure.read_wrdata(folder / "pump.txt", ["v(ref)", "v(fb)", "v(vctrl)", "i(vlpf)"], min_rows=100)
         time = waves["time"]
         ref_edges = measure.crossings(time, waves["v(ref)"], self.half)

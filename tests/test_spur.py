@@ -11,6 +11,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "bench"))
 import measure  # noqa: E402
+import spicerun  # noqa: E402
 import spur  # noqa: E402
 import supply  # noqa: E402
 
@@ -256,6 +257,35 @@ def test_tone_phasor_follows_the_phase():
     phasor = spur.tone_phasor(time, signal, 125e6, start, 4)
     assert abs(phasor) == pytest.approx(7e-3, rel=0.01)
     assert np.angle(phasor) == pytest.approx(-0.6, abs=0.01)
+
+
+# ---------------------------------------------------------------- operating point
+
+SAMPLE_4_LOG = """Warning: redefinition of .subckt sky130_fd_sc_hd__inv_1, ignored
+Warning: singular matrix:  check node q.xbias.xq2f.qsky130_fd_pr__pnp_05v5_w0p68l0p68#emitter
+
+Note: Starting dynamic gmin stepping
+Note: Dynamic gmin stepping completed
+
+Note: Compatibility modes selected: hs a
+Note: Simulation executed from .control section
+""".splitlines()
+
+
+def test_singular_matrix_that_gmin_stepping_recovers():
+    assert spur.singular_recovered(SAMPLE_4_LOG) == 1
+    assert spur.singular_recovered(SAMPLE_4_LOG[:2] + SAMPLE_4_LOG[1:]) == 2
+    assert spur.singular_recovered([line for line in SAMPLE_4_LOG if "singular" not in line]) == 0
+
+
+def test_singular_matrix_without_a_converged_point_fails():
+    unrecovered = [line for line in SAMPLE_4_LOG if "completed" not in line]
+    with pytest.raises(spicerun.SimulationError, match="singular"):
+        spur.singular_recovered(unrecovered)
+    # a convergence note ahead of the warning does not cover it
+    reordered = [SAMPLE_4_LOG[4], SAMPLE_4_LOG[1], SAMPLE_4_LOG[3]]
+    with pytest.raises(spicerun.SimulationError):
+        spur.singular_recovered(reordered)
 
 
 # ---------------------------------------------------------------- band search
