@@ -456,3 +456,81 @@ or test that now holds it.
        the CI run on commit 4ffc0b5; 3.25 to 4.38 MHz at the four crossings,
        make crossings on commit 63b04f9), and the logic bench's cases with a
        band on the search tap (met, CI run on commit 4ffc0b5).
+
+6 Findings after the crossings
+------------------------------
+
+The design after the crossings was reviewed again on the lines that feed the
+oscillator, the detector and pump's spread over mismatch, the start-up as
+pll_ctrl makes it and the band change. Each case below was shown with a
+failing case, and the state column names the row that now holds it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and state
+   * - N1
+     - With good asserted, vreg carried 435 nV/rtHz at 1 MHz, because XMSS
+       shorted the soft-start resistor at good and the bandgap's noise reached
+       the regulator unfiltered. The oscillator moves about 281 MHz/V with
+       vreg at its core and 2.3 MHz/uA with iref_vco, so vreg gave about
+       125 Hz/rtHz and the tail about 130 Hz/rtHz of frequency noise at
+       1 MHz, against 10 Hz/rtHz for each line. No row read a noise density.
+     - critical
+     - The reference reaches the regulator after good only through 8 Mohm
+       into 3.2 pF, and the regulator has a PMOS pair, a feedforward
+       capacitor and a 30 uA divider (doc/failures.md, notes 84, 85, 91 and
+       92). The tail's gate line has a filter bypassed until good, whose
+       resistor the simulator's charge error at the tail holds to about
+       5 kohm (note 87). Section A's gates follow vreg, so the quiet
+       regulator is also the tank bias's fix (note 88).
+     - fm_noise_vreg, fm_noise_tail and fm_noise_tank_bias (vco bench) and
+       regulator_noise_1mhz, regulator_noise_4mhz and their _extremes rows
+       (regulator bench); state in the table below.
+   * - N2
+     - Ten mismatch samples of the spur bench at tt gave a signed static
+       phase with a mean of -14 ps and a spread of 37 ps, so mean and three
+       sigma spanned -124 to +96 ps. The row held only because each of ten
+       samples did.
+     - high
+     - The pump's kit devices carry mult beside m, so the kit draws an
+       array's mismatch for its whole area, and the detector's flip-flops
+       are the project's own at four times the kit cell's widths (note 93).
+     - static_phase_mismatch (mean and three sigma of 30 samples) and
+       static_phase_mismatch_worst; state in the table below.
+   * - N3
+     - pll_ctrl raises ldo_en 512 ns after bias_en, while the vco, regulator
+       and model decks waited 0.9 us. At slow_cold the bias came up after
+       ldo_en and vref overshot before good.
+     - medium
+     - Every deck that starts bias and regulator takes the 512 ns gap, and
+       the bandgap's start-up pull goes through a 5 uA sink (note 85).
+     - regulator_start_peak and regulator_start_peak_extremes (at most
+       1.47 V), vco_startup and vco_settle on the logic's gap.
+   * - N4
+     - A change from band 8 to 4 drove the opening bit-3 plates to -0.66 V
+       for about 100 ns, and the frequency was still 0.85 MHz off when the
+       band settle ended.
+     - low
+     - The plates are lifted before the switch's gate falls, and the plate
+       bias comes from 20 pF behind 15 kohm (note 94).
+     - band_settle (at most 192 ns, half the band settle) and
+       band_change_forward (at most 0.3 V).
+   * - N5
+     - The supply bench loaded the tank with 93 fF stand-ins,
+       vco_ctrl_current read 0.557 uA at slow_cold unexplained, two README
+       paragraphs contradicted its table, and the spur bench seeded its
+       search with the 5-bit DAC's current.
+     - low
+     - The supply bench carries both div2_cml stages, outbuf into 200 fF and
+       the wire estimates (note 89). The control current was the varactor's
+       displacement current while vreg recovered, and the check now reads
+       it from 500 ns with vreg steady (note 90). The README and the seed
+       were corrected.
+     - supply_pushing and supply_vreg_shift on the real loads,
+       vco_ctrl_current with its vreg guard, and the spur bench's tests.

@@ -429,3 +429,23 @@ At 105 C vreg took 258 to 671 ns at tt and 435 to 896 ns at ff after good to com
 ## 92 Regulator operating points through the switches on good
 
 Dynamic gmin stepping failed in 43 of 60 operating points of the regulator bench, and at ss, -40 C, 1.71 V and 4.5 mA with the 30 uA divider every method failed and ngspice's transient operating point stopped with ss 1.7 mV above vref. Under gmin stepping ss falls on its 8 Mohm, vreg and good fall, XMSF closes and ss comes back, so the solver had no consistent path. A latch set by good and reset by en now holds XMSF, XMBS and XMPB open after good, so a later fall of good no longer reconnects the fast soft-start path; en low still resets every switch. Two of 60 operating points now fall back, both to true gmin stepping (regulator bench, schematic, branch commit 79d47cb).
+
+## 93 Static phase spread over mismatch
+
+The spur bench's 30 mismatch samples at tt gave a signed static phase with a mean of -5.4 ps and a sigma of 31.0 ps, so mean and three sigma spanned -98.4 to +87.7 ps against +-80 ps, with the worst sample at 62.2 ps (spur bench at tt, 30 samples, schematic, commit c509996). The table gives each group's sigma with the whole mismatch applied to that group alone on the same seeds (a device is taken out with mult=1e12, so every device keeps its own draw); a group that cannot move the phase reads 0.8 ps, the floor of the method, and the groups' deviations add up to the whole with a correlation of 0.99.
+
+| Group | As written | With mult | Final |
+|---|---|---|---|
+| detector | 17.75 ps | 17.75 ps | 5.00 ps |
+| up source and its replica | 16.12 ps | 4.38 ps | 3.52 ps |
+| replica sink units | 9.83 ps | 2.44 ps | 2.54 ps |
+| down sink units | 9.36 ps | 1.65 ps | 1.83 ps |
+| steering pairs | 3.74 ps | 3.74 ps | 3.68 ps |
+| dummy follower | 2.94 ps | 2.15 ps | 2.41 ps |
+| replica amplifier | 1.04 ps | 1.07 ps | not run |
+| code switches | 0.83 ps | 0.82 ps | not run |
+| measured total | 31.0 ps | 21.1 ps | 7.6 ps |
+
+The kit draws one threshold offset an instance, with its sigma scaled by 1/sqrt(l w mult), and m= copies the device without setting mult, so each of the pump's m= arrays carried a single unit's offset, about sqrt(50) times too much for the base sink (40 instances at tt: 2.19 % for a unit, 3.12 % with m=50, 0.39 % with m=50 and mult=50). Every kit device with m= in the pump now carries the same mult, which brought the spread to 21.1 ps, and the kit's two flip-flops then set 86 % of the variance (down 13.2 ps, up 11.9 ps). The detector now has its own flip-flops of the kit cell's topology at four times its widths, and the output drivers and reset gate were resized to bring the nominal offset back from +41.6 ps. The 30 samples read a mean of -5.3 ps and a sigma of 7.55 ps, -28.0 to +17.3 ps, with the worst sample at 20.4 ps (spur bench at tt, 30 samples, schematic, branch commit f232c55). detector_pump_offset reads 0.36, 0.20 and 16.4 ps at tt, ss and ff (6.3 ps at ff before), the detector, pump and amplifier draw about 61 uA more, and the reference spur at ss rose from -78.4 to -68.1 dBc (pfdcp and spur benches, schematic). This was one sizing attempt after the correction of the netlist. static_phase_mismatch and static_phase_mismatch_worst hold the case; no row checks that a kit device's m and mult agree.
+
+With the new draws one sample's bias block met a singular matrix at the first Newton step before gmin stepping converged, and the spur bench now accepts that warning when the log shows the operating point converged, and prints it. The first secant step of the zero-charge search now comes from the 6-bit DAC's 270 uA at code 29 in place of the 5-bit formula's 487.5 uA, which had left 26 of 30 samples needing a third pump run; all 30 now need two.
