@@ -25,8 +25,11 @@ XMT   tail tg   vss  vss  sky130_fd_pr__nfet_01v8     w=480 l=0.3  nf=240 ad=69.
 * tail swings at 8 GHz, and through 1 Mohm tg drifted by 3.7 mV/us after
 * good, which moved the frequency by 8.6 MHz/us. Through 5 kohm the offset
 * is about 0.4 mV and settles in about 130 ns.
+* XRF is high_po, whose resistance is linear. The voltage coefficient of
+* xhigh_po makes its resistance fall to zero near 20 V, and with no DC path
+* but XRF the operating point put tg at -30 kV and the tail off.
 XMB   tg   good iref iref sky130_fd_pr__pfet_01v8_lvt w=2   l=0.35 nf=1   ad=0.58 as=0.58  pd=4.58  ps=4.58
-XRF   iref tg   vss       sky130_fd_pr__res_xhigh_po  w=0.35 l=0.875
+XRF   iref tg   vss       sky130_fd_pr__res_high_po   w=0.35 l=5.4
 XCF   tg   vss            sky130_fd_pr__cap_mim_m3_1  w=100 l=100
 
 * ---------------------------------------------------------------- cross-coupled pairs
