@@ -449,3 +449,11 @@ The spur bench's 30 mismatch samples at tt gave a signed static phase with a mea
 The kit draws one threshold offset an instance, with its sigma scaled by 1/sqrt(l w mult), and m= copies the device without setting mult, so each of the pump's m= arrays carried a single unit's offset, about sqrt(50) times too much for the base sink (40 instances at tt: 2.19 % for a unit, 3.12 % with m=50, 0.39 % with m=50 and mult=50). Every kit device with m= in the pump now carries the same mult, which brought the spread to 21.1 ps, and the kit's two flip-flops then set 86 % of the variance (down 13.2 ps, up 11.9 ps). The detector now has its own flip-flops of the kit cell's topology at four times its widths, and the output drivers and reset gate were resized to bring the nominal offset back from +41.6 ps. The 30 samples read a mean of -5.3 ps and a sigma of 7.55 ps, -28.0 to +17.3 ps, with the worst sample at 20.4 ps (spur bench at tt, 30 samples, schematic, branch commit f232c55). detector_pump_offset reads 0.36, 0.20 and 16.4 ps at tt, ss and ff (6.3 ps at ff before), the detector, pump and amplifier draw about 61 uA more, and the reference spur at ss rose from -78.4 to -68.1 dBc (pfdcp and spur benches, schematic). This was one sizing attempt after the correction of the netlist. static_phase_mismatch and static_phase_mismatch_worst hold the case; no row checks that a kit device's m and mult agree.
 
 With the new draws one sample's bias block met a singular matrix at the first Newton step before gmin stepping converged, and the spur bench now accepts that warning when the log shows the operating point converged, and prints it. The first secant step of the zero-charge search now comes from the 6-bit DAC's 270 uA at code 29 in place of the 5-bit formula's 487.5 uA, which had left 26 of 30 samples needing a third pump run; all 30 now need two.
+
+## 94 Bank plates kicked below ground at a band change
+
+A change from band 8 to 4 drove the opening bit-3 plates to -0.63 V, and the frequency took 398 ns to come within 0.5 MHz of its final value (band change deck by hand at tt, schematic). The switch's gate fell in about 1 ns, the plates followed the tank's swing through the MIM capacitors, and the plate bias came back only through its w 1 driver, about 3 uA, while vplate sagged from 1.104 to 0.911 V behind 280 kohm. The plate driver XME is now an LVT device of w 2, the gate pull-downs are long devices (l 8, 4, 2 and 1 from bit 3 to bit 0) so a switch opens over tens of ns while its plates are held, and vplate comes from a 15 kohm divider (about 93 uA from vreg) with 20 pF on the node. Attempts, with band_settle and band_change_forward at tt and ff (vco bench, schematic): 46 uA and 10 pF with the LVT driver and the long pull-downs gave 171 and 67 ns and 0.167 V; 93 uA and 20 pF gave 166 and 67 ns; pull-downs of half that length gave 151 and 72 ns but 0.335 V of forward bias at ff, and were taken back. The final figures were 166, 169 and 142 ns at tt, ss and ff with 0.162, 0.144 and 0.188 V of forward bias (vco bench on branch commits before the merge, schematic). The tail left after the change is vreg's 4 to 6 mV overshoot as the bank's current steps. band_settle (at most 192 ns, half of pll_ctrl's 384 ns) and band_change_forward (at most 0.3 V) hold the case.
+
+## 95 False operating point on the tail filter
+
+The CI run on a clean clone of commit 7f491e9 failed the vco bench at tt and ss: in the start-up run the tank sat at its common mode with the tail off, and the settling run read nothing useful. The operating point had put tg, the tail's filtered gate, at -30.45 kV. XRF was an xhigh_po resistor of l 0.875, whose model scales its body resistance by 1 - bp2 + bp2 sqrt(1 + (bq2 |V| Efac)^2) with bp2 = -0.1228, so the resistance passes through zero near 20 V across so short a resistor. Before good, tg has no DC path but XRF and the bypass XMB, which is off while iref is low, so Newton found the false solution at some corners and not at others (ff started). XRF is now a high_po resistor of the same value (w 0.35, l 5.4, about 6.2 kohm), whose model has no such term, and the start-up deck oscillates at tt from 0.8 us (hand run of the generated enable deck, schematic). vco_startup caught it; the bench now stops when its start-up run fails.
