@@ -156,7 +156,33 @@ The rows of this run are listed below, as crossings/table.py wrote them from the
 | drift_bandwidth | at least 3, at most 5 | 3.248 MHz | 3.381 MHz | 3.517 MHz | 4.38 MHz |
 | supply_vreg_shift | at most 10 | 1.505 mV | 1.436 mV | 1.466 mV | 1.475 mV |
 
-## 6 Rows that hold the cases
+## 6 Run on the quiet regulator
+
+The regulator after the design review's findings on the lines into the oscillator has a filtered reference, a PMOS input pair, a feedforward capacitor and a 30 uA divider, and its decks start the bias and the regulator 512 ns apart as pll_ctrl does (doc/failures.md, notes 84, 85, 91 and 92). `make crossings CROSSING_BENCHES=regulator` ran the regulator bench at all four crossings on commit b80463a. Every row that it prints was met at every crossing and at the supply and temperature points of its rows: vreg within 1.368 to 1.430 V, step peaks at most 3.9 mV, noise at most 26.6 nV/rtHz at 1 and 4 MHz, a start-up peak of at most 1.430 V and 0 ns of settling after good. The rows are listed below, as crossings/table.py wrote them from the run's logs (schematic).
+
+| Row | Limit | slow_cold | fast_hot_low | slow_fast_rc | fast_slow_rc |
+|---|---|---|---|---|---|
+| regulator_output_3ma0 | at least 1.33, at most 1.47 | 1.419 V | 1.407 V | 1.419 V | 1.398 V |
+| regulator_output_4ma5 | at least 1.33, at most 1.47 | 1.416 V | 1.402 V | 1.415 V | 1.394 V |
+| regulator_step_3ma0 | at most 10 | 2.261 mV | 2.305 mV | 2.573 mV | 1.5 mV |
+| regulator_step_4ma5 | at most 10 | 3.337 mV | 3.419 mV | 3.894 mV | 1.844 mV |
+| regulator_output_3ma0_extremes | at least 1.33, at most 1.47 | 1.42 V at temp=-40 vdd=1.89, worst of 4 | 1.41 V at temp=-40 vdd=1.89, worst of 4 | 1.43 V at temp=-40 vdd=1.89, worst of 4 | 1.379 V at temp=105 vdd=1.71, worst of 4 |
+| regulator_output_4ma5_extremes | at least 1.33, at most 1.47 | 1.417 V at temp=-40 vdd=1.89, worst of 4 | 1.407 V at temp=-40 vdd=1.89, worst of 4 | 1.427 V at temp=-40 vdd=1.89, worst of 4 | 1.368 V at temp=105 vdd=1.71, worst of 4 |
+| regulator_step_3ma0_extremes | at most 10 | 2.263 mV at temp=105 vdd=1.71, worst of 4 | 2.305 mV at temp=105 vdd=1.71, worst of 4 | 2.573 mV at temp=105 vdd=1.71, worst of 4 | 2.197 mV at temp=105 vdd=1.71, worst of 4 |
+| regulator_step_4ma5_extremes | at most 10 | 3.428 mV at temp=105 vdd=1.71, worst of 4 | 3.419 mV at temp=105 vdd=1.71, worst of 4 | 3.894 mV at temp=105 vdd=1.71, worst of 4 | 3.242 mV at temp=105 vdd=1.71, worst of 4 |
+| reference_voltage | at least 0.738, at most 0.776 | 0.7644 V at temp=-40 vdd=1.89, worst of 4 | 0.7499 V at temp=105 vdd=1.71, worst of 4 | 0.7678 V at temp=-40 vdd=1.71, worst of 4 | 0.7402 V at temp=105 vdd=1.71, worst of 4 |
+| regulator_noise_1mhz | at most 35 | 19.5 nV | 25.94 nV | 24.67 nV | 20.63 nV |
+| regulator_noise_4mhz | at most 35 | 19.34 nV | 22.8 nV | 20.71 nV | 21.03 nV |
+| regulator_noise_1mhz_extremes | at most 35 | 23.93 nV at temp=105 vdd=1.71, worst of 4 | 25.94 nV at temp=105 vdd=1.71, worst of 4 | 24.67 nV at temp=105 vdd=1.71, worst of 4 | 25.69 nV at temp=105 vdd=1.71, worst of 4 |
+| regulator_noise_4mhz_extremes | at most 35 | 24.01 nV at temp=105 vdd=1.71, worst of 4 | 22.8 nV at temp=105 vdd=1.71, worst of 4 | 20.71 nV at temp=105 vdd=1.71, worst of 4 | 26.6 nV at temp=105 vdd=1.89, worst of 4 |
+| regulator_start_peak | at most 1.47 | 1.42 V | 1.408 V | 1.419 V | 1.398 V |
+| regulator_start_peak_extremes | at most 1.47 | 1.42 V at temp=-40 vdd=1.89, worst of 4 | 1.41 V at temp=105 vdd=1.89, worst of 4 | 1.43 V at temp=-40 vdd=1.89, worst of 4 | 1.398 V at temp=-40 vdd=1.89, worst of 4 |
+| regulator_settle_3ma0 | at most 250 | 0 ns | 0 ns | 0 ns | 0 ns |
+| regulator_settle_4ma5 | at most 250 | 0 ns | 0 ns | 0 ns | 0 ns |
+| regulator_settle_3ma0_extremes | at most 250 | 0 ns at temp=-40 vdd=1.71, worst of 4 | 0 ns at temp=-40 vdd=1.71, worst of 4 | 0 ns at temp=-40 vdd=1.71, worst of 4 | 0 ns at temp=-40 vdd=1.71, worst of 4 |
+| regulator_settle_4ma5_extremes | at most 250 | 0 ns at temp=-40 vdd=1.71, worst of 4 | 0 ns at temp=-40 vdd=1.71, worst of 4 | 0 ns at temp=-40 vdd=1.71, worst of 4 | 0 ns at temp=-40 vdd=1.71, worst of 4 |
+
+## 7 Rows that hold the cases
 
 Each case that a crossing showed is held in CI as listed below, except where a process meets the opposite resistor and capacitor corner.
 
@@ -173,6 +199,6 @@ Each case that a crossing showed is held in CI as listed below, except where a p
 
 The regulator rows with their at points run the regulator bench at 12 more points and the clock-margin row runs the div bench at 3 more, which adds about 3 and 5 minutes of CPU to CI.
 
-## 7 Open
+## 8 Open
 
 No row that the benches print is missed at a crossing. slow_fast_rc and fast_slow_rc, which pair a process with the opposite resistor and capacitor corner, stand on the pending list as crossing_passives, with their figures from the runs above.
