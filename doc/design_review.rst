@@ -485,10 +485,12 @@ failing case, and the state column names the row that now holds it.
      - The reference reaches the regulator after good only through 8 Mohm
        into 3.2 pF, and the regulator has a PMOS pair, a feedforward
        capacitor and a 30 uA divider (doc/failures.md, notes 84, 85, 91 and
-       92). The tail's gate line has a filter bypassed until good, whose
-       resistor the simulator's charge error at the tail holds to about
-       5 kohm (note 87). Section A's gates follow vreg, so the quiet
-       regulator is also the tank bias's fix (note 88).
+       92). The tail's gate line has a 300 kohm and 40 pF filter bypassed
+       until good, with 20 pF on the tail node, which holds the tail still
+       against the simulator's charge error, and a resistor from vreg into
+       the mirror's diode, which holds vco_drift at ff (notes 87 and 95).
+       Section A's gates follow vreg, so the quiet regulator is also the
+       tank bias's fix (note 88).
      - fm_noise_vreg, fm_noise_tail and fm_noise_tank_bias (vco bench) and
        regulator_noise_1mhz, regulator_noise_4mhz and their _extremes rows
        (regulator bench); state in the table below.

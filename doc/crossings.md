@@ -201,4 +201,4 @@ The regulator rows with their at points run the regulator bench at 12 more point
 
 ## 8 Open
 
-No row that the benches print is missed at a crossing. slow_fast_rc and fast_slow_rc, which pair a process with the opposite resistor and capacitor corner, stand on the pending list as crossing_passives, with their figures from the runs above.
+No row that the benches print was missed at a crossing in the runs above. The vco, supply and model benches have not been run at the crossings since the tail filter, the bank's plate bias and the quiet regulator went in, nor the pfdcp bench since the detector got its own flip-flops, so their figures above are those of the earlier circuits and the case stands on the pending list (crossings_quiet_lines). slow_fast_rc and fast_slow_rc, which pair a process with the opposite resistor and capacitor corner, stand on the pending list as crossing_passives, with their figures from the runs above.

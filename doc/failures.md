@@ -408,6 +408,8 @@ The first tail filter (1 Mohm and 20 pF on the tail's gate line) was bypassed by
 
 With the bypass mended, the settling run failed: after good the frequency fell by 8.6 MHz/us while tg drifted by 3.7 mV/us. The cause is the trapezoidal rule and not the circuit. It leaves the wide tail device's gate a net DC current while its drain swings at 8 GHz, about 1 uA at 10 ps steps, 250 nA at 5 ps and 30 nA at 0.2 ps with tg pinned (hand runs at tt, schematic). Through 1 Mohm that is a large offset with a time constant of about 20 us. XRF was cut to about 5 kohm, where the offset is about 0.4 mV and settles in about 130 ns, and the filter then does little at 1 MHz. vco_settle caught it. fm_noise_tail reads 111.9, 205.3 and 48.2 Hz/rtHz at tt, ss and ff with 5 kohm (vco bench, schematic, branch commit d91985e), against 0.94 Hz/rtHz with 1 Mohm (hand run at tt); a 30 kohm filter was estimated at about 29 Hz/rtHz from the noise deck and not run, since its offset would break vco_settle. These are the three recorded attempts of the tail line.
 
+A fourth attempt met the row. A 20 pF MIM capacitor XCT on the tail node holds the tail still at twice the oscillation frequency, which cut the simulator's net gate current from 112 nA to about 6 nA at 5 ps steps (tt, tg pinned), so XRF could rise to about 300 kohm (six high_po segments) with 40 pF on tg, a corner near 13 kHz. Any capacitor on the tail node raised the frequency at 105 C by about 25 MHz at ff, and vco_drift read 48 to 54 MHz there for every size from 1 to 100 pF (drift deck by hand, band 4). An 80 kohm high_po resistor XRV from vreg into the mirror's diode adds a current that rises with temperature, since the diode's voltage and the resistance both fall, and the mirror ratio went from 1:60 to 1:55 to keep the tail current at tt and 27 C. XMB grew from w 2 to w 16, because at w 2 it could not charge XCF before good at ff, and the frequency crept down by 30 MHz/us after good. fm_noise_tail reads 2.91, 3.10 and 2.48 Hz/rtHz at tt, ss and ff, vco_drift 14.8, 27.8 and 37.1 MHz, and vco_settle 15.2, 0.05 and 5.2 ns (vco bench, schematic, the netlist of branch commit f5c14a2, run at ss before that commit and at tt and ff on it). XRV adds about 12.5 uA/V of vreg to iref, which the filter takes out above 13 kHz.
+
 ## 88 Tank bias through section A's gates
 
 Section A's gates are biased from vreg through XRAP and XRAN, so with the regulator before note 84 they carried vreg's full noise and fm_noise_tank_bias read 42.9, 58.2 and 33.9 Hz/rtHz at tt, ss and ff (vco bench, schematic, branch commit d91985e). Three attempts in the varactor's bias network were run at tt and reverted: XRAP and XRAN at about 350 kohm reached about 9.7 Hz/rtHz but moved the lock point from 0.991 to 1.026 V and failed vco_settle; at about 56 kohm the figure was about 36 Hz/rtHz and vco_settle rose from 95 to 327 ns; 2 pF on vhigh and vlow brought vhigh to 7.7 Hz/rtHz but left section A at 43 Hz/rtHz and failed vco_settle. A filter in the varactor's bias network cannot both cut 1 MHz and settle by good without a bypass, and the varactor has no good pin. The line's noise is vreg's, so the quiet regulator of note 84 is the fix at the cause.
