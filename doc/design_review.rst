@@ -536,3 +536,101 @@ failing case, and the state column names the row that now holds it.
        were corrected.
      - supply_pushing and supply_vreg_shift on the real loads,
        vco_ctrl_current with its vreg guard, and the spur bench's tests.
+
+The rows that hold N1 to N5 read as below in the CI run on a clean clone of
+commit 3072d4d (schematic, vco, regulator, spur and supply benches).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 14 14 14 14
+
+   * - Row
+     - Limit
+     - tt
+     - ss
+     - ff
+     - State
+   * - fm_noise_vreg
+     - 10 Hz/rtHz
+     - 5.04
+     - 1.68
+     - 8.89
+     - met
+   * - fm_noise_tail
+     - 10 Hz/rtHz
+     - 2.91
+     - 3.10
+     - 2.48
+     - met
+   * - fm_noise_tank_bias
+     - 10 Hz/rtHz
+     - 2.45
+     - 3.03
+     - 1.95
+     - met
+   * - regulator_noise_1mhz and _4mhz with _extremes
+     - 35 nV/rtHz
+     - 24.6
+     - 24.0
+     - 25.9
+     - met
+   * - static_phase_mismatch, mean less and plus three sigma of 30 samples
+     - -80 to 80 ps
+     - -34.6 to 22.1
+     -
+     -
+     - met
+   * - static_phase_mismatch_worst
+     - 80 ps
+     - 27.2
+     -
+     -
+     - met
+   * - regulator_start_peak with _extremes
+     - 1.47 V
+     - 1.413
+     - 1.420
+     - 1.410
+     - met
+   * - vco_startup
+     - 4000 ns
+     - 1239
+     - 1624
+     - 976
+     - met
+   * - vco_settle
+     - 400 ns
+     - 15.2
+     - 0.05
+     - 5.2
+     - met
+   * - band_settle
+     - 192 ns
+     - 110.8
+     - 107.1
+     - 106.4
+     - met
+   * - band_change_forward
+     - 0.3 V
+     - 0.163
+     - 0.139
+     - 0.196
+     - met
+   * - supply_pushing
+     - 0.05 %
+     - 0.0130
+     - 0.0168
+     - 0.0122
+     - met
+   * - vco_ctrl_current
+     - 1 uA
+     - 0.257
+     - 0.141
+     - 0.170
+     - met
+
+cold_start reads 25.9, 27.1 and 26.6 us in the same run (model bench). The
+regulator rows were also run at the four crossings on commit b80463a and met
+(doc/crossings.md, section 6). The vco, supply, model and pfdcp benches have
+not been run at the crossings on these circuits, which stands on the pending
+list.

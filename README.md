@@ -19,7 +19,7 @@ ref --> [ pfd ] -------> [ cp ] -----+----------> [ vco, varactor, capbank ] ---
 
 Every leaf block is one hand-written SPICE subcircuit in spice/, and spice/pll.spice wires them. The ports follow the plan, with four additions: pfd has an enable (en), so that the pump is idle while vctrl is forced during calibration; vco takes its tail reference current (iref) from the bias block; the varactor takes vreg, from which its gate bias is divided; and bias gives ldo the gate line of its 10 uA NMOS mirror (vbn) beside the reference vref. capbank has its own vdd for the switch drivers, and takes vreg too, from which the 1.10 V bias of its open bottom plates is divided.
 
-The pump is a current-steering pump whose up source is held to its down sink by a replica loop. Its 6-bit DAC gives 125 uA + 5 uA x code for codes 0 to 31 and 285 uA + 10 uA x (code - 32) for codes 32 to 63, so the current runs from 125 to 595 uA and a step is at most 3.9 % of the nominal current over the trim's range of 130 to 529 uA (208 to 51 MHz/V). The doubled step in the upper half keeps the full scale within the up source's headroom at 1.71 V, where a binary DAC with the 5 uA step would need 7 bits and 760 uA. Each mantissa leg has a twin that the range bit switches in series with the leg's own bit, so the pump decodes the code without logic gates. The filter is 19.5 kOhm in series with 36 pF, with 0.1 pF of MIM beside the oscillator's own 0.54 to 1.06 pF at vctrl. Every MOSFET of the tank stays within the 1.95 V for which the kit models its 1.8 V devices: the open bank switches sit with their plates at 1.10 V rather than vdd, and the varactor's section A, whose gates are biased at vreg, has its source and drain at 0.25 V rather than vss. The regulator scales vref, 0.757 V from a current-mode bandgap on the kit's vertical PNP, by 1.846, so vreg depends on resistor ratios and not on the resistor corner. Its error amplifier has its zero near 3 MHz, and vreg comes within 0.5 mV of its final value 242 to 272 ns after the good flag at tt, ss and ff (bias block and regulator by hand, schematic, doc/failures.md, note 81). The oscillator then reads vco_settle's 100, 171 and 332 ns (table below), since at ff its tail reference creeps for about 0.6 us after good as vref recovers. The oscillator's tail reference falls with temperature, which holds its drift at a fixed control voltage, at the search tap, to 28.5 to 36.8 MHz over -40 to 105 C at tt, ss and ff (vco bench, schematic, CI run on commit 4ffc0b5), and the bias block's cascoded mirrors keep that reference nearly independent of the supply.
+The pump is a current-steering pump whose up source is held to its down sink by a replica loop. Its 6-bit DAC gives 125 uA + 5 uA x code for codes 0 to 31 and 285 uA + 10 uA x (code - 32) for codes 32 to 63, so the current runs from 125 to 595 uA and a step is at most 3.9 % of the nominal current over the trim's range of 130 to 529 uA (208 to 51 MHz/V). The doubled step in the upper half keeps the full scale within the up source's headroom at 1.71 V, where a binary DAC with the 5 uA step would need 7 bits and 760 uA. Each mantissa leg has a twin that the range bit switches in series with the leg's own bit, so the pump decodes the code without logic gates. The filter is 19.5 kOhm in series with 36 pF, with 0.1 pF of MIM beside the oscillator's own 0.54 to 1.06 pF at vctrl. Every MOSFET of the tank stays within the 1.95 V for which the kit models its 1.8 V devices: the open bank switches sit with their plates at 1.10 V rather than vdd, and the varactor's section A, whose gates are biased at vreg, has its source and drain at 0.25 V rather than vss. The regulator scales vref, 0.757 V from a current-mode bandgap on the kit's vertical PNP, by 1.846, so vreg depends on resistor ratios and not on the resistor corner. The reference reaches the regulator through 8 Mohm into 3.2 pF once good is asserted, and the regulator has a PMOS input pair, a feedforward capacitor across a 30 uA divider and a latch that holds its soft-start switches open after good, so vreg carries at most 25.9 nV/rtHz at 1 and 4 MHz and settles within 0.5 mV by good (regulator rows, table below). The tail's gate line is filtered by 300 kohm and 40 pF, bypassed until good, and the tail node carries 20 pF. The oscillator's tail reference falls with temperature, and a resistor from vreg into the tail mirror adds a current that rises with it, which holds the drift at a fixed control voltage, at the search tap, to 14.8 to 37.1 MHz over -40 to 105 C at tt, ss and ff (vco bench, schematic, CI run on commit 3072d4d), and the bias block's cascoded mirrors keep that reference nearly independent of the supply.
 
 ## 2 Operation
 
@@ -43,61 +43,67 @@ With the parameter AUTO_CAL = 1 the cold start runs from reset. With AUTO_CAL = 
 
 ## 3 Results
 
-The figures below come from the CI run of `signoff run signoff/pll.toml` on a clean clone of commit 4ffc0b5 with an empty HOME, one run per bench and corner, on schematics with estimated wire loads (no block is drawn yet). Model rows are the C++ loop model fed by block simulations of the same bench at the corner. The loop rows come from the settling run of the loop bench, and the rows marked check from its ten-cycle transistor check. The drift rows give the worst of four temperature ramps at each process corner (27 to -40 C, 27 to 105 C, -40 to 105 C and 105 to -40 C), each calibrated at its start temperature and then ramped with band and pump code frozen.
+The figures below come from the CI run of `signoff run signoff/pll.toml` on a clean clone of commit 3072d4d with an empty HOME, one run per bench and corner, on schematics with estimated wire loads (no block is drawn yet). Model rows are the C++ loop model fed by block simulations of the same bench at the corner. The loop rows come from the settling run of the loop bench, and the rows marked check from its ten-cycle transistor check. The drift rows give the worst of four temperature ramps at each process corner (27 to -40 C, 27 to 105 C, -40 to 105 C and 105 to -40 C), each calibrated at its start temperature and then ramped with band and pump code frozen. The regulator rows at 1.71 and 1.89 V and -40 and 105 C give the range or the worst over those four points and the corner's own.
 
 | Row | Limit | tt | ss | ff | Bench, run and view |
 |---|---|---|---|---|---|
-| lock, lock_typical: frequency error | at most 0.01 % | 0.0002 % | 0.0002 % | 0.0004 % | loop, settling run, schematic |
-| lock_held, lock_held_typical: phase wander | at most 10 ps | 1.18 ps | 0.87 ps | 1.03 ps | loop, settling run, schematic |
-| static_phase | at most 80 ps | 38.5 ps | 43.4 ps | 23.9 ps | loop, settling run, schematic |
+| lock, lock_typical: frequency error | at most 0.01 % | 0.0003 % | 0.0007 % | 0.0004 % | loop, settling run, schematic |
+| lock_held, lock_held_typical: phase wander | at most 10 ps | 0.61 ps | 1.00 ps | 0.72 ps | loop, settling run, schematic |
+| static_phase | at most 80 ps | 24.4 ps | 34.0 ps | 13.5 ps | loop, settling run, schematic |
 | settled, the settling run's last 20 cycles | at least 1 | 1 | 1 | 1 | loop, settling run, schematic |
-| power (tt) | at most 36 mW | 24.5 mW |  |  | loop, check, schematic |
+| power (tt) | at most 36 mW | 25.1 mW |  |  | loop, check, schematic |
 | check_divide_min, check_divide_max | 32 | 32, 32 | 32, 32 | 32, 32 | loop, check, schematic |
 | check_wrong_sign | at most 0 | 0 | 0 | 0 | loop, check, schematic |
-| model_agreement | at most 20 % | 10.8 % | 15.4 % | 12.7 % | loop, model against settling run |
-| bandwidth after trim | 3 to 5 MHz | 3.74 MHz | 4.00 MHz | 3.67 MHz | model |
-| phase_margin after trim | at least 55 deg | 65.8 deg | 64.7 deg | 65.5 deg | model |
-| cold_start | at most 40 us | 29.4 us | 33.1 us | 25.0 us | model |
+| model_agreement | at most 20 % | 13.0 % | 17.0 % | 10.8 % | loop, model against settling run |
+| bandwidth after trim | 3 to 5 MHz | 3.75 MHz | 4.00 MHz | 3.63 MHz | model |
+| phase_margin after trim | at least 55 deg | 65.8 deg | 64.1 deg | 65.8 deg | model |
+| cold_start | at most 40 us | 25.9 us | 27.1 us | 26.6 us | model |
 | drift_lock, lock kept over four ramps | 1 | 1 | 1 | 1 | model, worst of four ramps |
-| drift_bandwidth at the end of a ramp | 3 to 5 MHz | 4.73 MHz | 3.39 MHz | 3.37 MHz | model, worst of four ramps |
-| drift_phase_margin at the end of a ramp | at least 55 deg | 63.6 deg | 63.5 deg | 64.5 deg | model, worst of four ramps |
-| drift_vctrl_margin to the band's range | at least 0 V | 0.21 V | 0.41 V | 0.28 V | model, worst of four ramps |
-| band_low | at most 3.90 GHz | 3.584 GHz | 3.575 GHz | 3.605 GHz | vco, schematic |
-| band_high | at least 4.10 GHz | 4.285 GHz | 4.343 GHz | 4.248 GHz | vco, schematic |
-| band_overlap | at least 0 MHz | 86.9 MHz | 87.9 MHz | 92.9 MHz | vco, schematic |
-| vco_drift, -40 to 105 C at the search tap | at most 45 MHz | 28.5 MHz | 32.6 MHz | 36.8 MHz | vco, schematic |
-| vco_ctrl_current | at most 1 uA | 0.088 uA | 0.008 uA | 0.063 uA | vco, schematic |
-| vco_startup from the enables | at most 4000 ns | 2035 ns | 2245 ns | 1832 ns | vco, schematic |
-| vco_settle after good or a 50 mV ctrl step | at most 400 ns | 100 ns | 171 ns | 332 ns | vco, schematic |
-| vco_device_stress, largest terminal-pair voltage | at most 1.95 V | 1.832 V | 1.744 V | 1.918 V | vco, schematic |
-| vco_junction_forward | at most 0.3 V | 0.043 V | 0.041 V | 0.044 V | vco, schematic |
-| supply_pushing | at most 0.05 % | 0.0167 % | 0.0194 % | 0.0198 % | supply, schematic |
-| supply_vreg_shift | at most 10 mV | 1.32 mV | 1.38 mV | 1.35 mV | supply, schematic |
-| reference_spur (ss) | at most -42 dBc |  | -78.4 dBc |  | spur, schematic |
+| drift_bandwidth at the end of a ramp | 3 to 5 MHz | 3.00 MHz | 3.71 MHz | 3.63 MHz | model, worst of four ramps |
+| drift_phase_margin at the end of a ramp | at least 55 deg | 65.4 deg | 62.5 deg | 64.2 deg | model, worst of four ramps |
+| drift_vctrl_margin to the band's range | at least 0 V | 0.29 V | 0.44 V | 0.34 V | model, worst of four ramps |
+| band_low | at most 3.90 GHz | 3.572 GHz | 3.536 GHz | 3.594 GHz | vco, schematic |
+| band_high | at least 4.10 GHz | 4.285 GHz | 4.329 GHz | 4.227 GHz | vco, schematic |
+| band_overlap | at least 0 MHz | 91.2 MHz | 91.8 MHz | 90.4 MHz | vco, schematic |
+| vco_drift, -40 to 105 C at the search tap | at most 45 MHz | 14.8 MHz | 27.8 MHz | 37.1 MHz | vco, schematic |
+| vco_ctrl_current | at most 1 uA | 0.257 uA | 0.141 uA | 0.170 uA | vco, schematic |
+| vco_startup from the enables | at most 4000 ns | 1239 ns | 1624 ns | 976 ns | vco, schematic |
+| vco_startup_kick | at most 1 mV | 0.61 mV | 0.54 mV | 0.66 mV | vco, schematic |
+| vco_settle after good or a 50 mV ctrl step | at most 400 ns | 15.2 ns | 0.05 ns | 5.2 ns | vco, schematic |
+| band_settle, band 8 to 4 and back | at most 192 ns | 110.8 ns | 107.1 ns | 106.4 ns | vco, schematic |
+| band_change_forward | at most 0.3 V | 0.163 V | 0.139 V | 0.196 V | vco, schematic |
+| fm_noise_vreg, worse of 1 and 4 MHz | at most 10 Hz/rtHz | 5.04 | 1.68 | 8.89 | vco, .noise and pushing runs, schematic |
+| fm_noise_tail | at most 10 Hz/rtHz | 2.91 | 3.10 | 2.48 | vco, .noise and pushing runs, schematic |
+| fm_noise_tank_bias | at most 10 Hz/rtHz | 2.45 | 3.03 | 1.95 | vco, .noise and pushing runs, schematic |
+| vco_device_stress, largest terminal-pair voltage | at most 1.95 V | 1.830 V | 1.744 V | 1.932 V | vco, schematic |
+| vco_junction_forward | at most 0.3 V | 0.048 V | 0.041 V | 0.060 V | vco, schematic |
+| supply_pushing | at most 0.05 % | 0.0130 % | 0.0168 % | 0.0122 % | supply, schematic |
+| supply_vreg_shift | at most 10 mV | 0.28 mV | 0.39 mV | 0.23 mV | supply, schematic |
+| reference_spur (ss) | at most -42 dBc |  | -68.5 dBc |  | spur, schematic |
+| static_phase_mismatch (tt), mean less and plus three sigma | -80 to 80 ps | -34.6 to +22.1 ps | | | spur, schematic, 30 mismatch samples |
+| static_phase_mismatch_worst (tt) | at most 80 ps | 27.2 ps | | | spur, schematic, 30 mismatch samples |
 | pump_mismatch, codes 0, 29, 63 over 0.45 to 1.35 V | at most 5 % | 0.14 % | 0.49 % | 0.22 % | pfdcp, schematic |
-| detector_pump_offset | at most 25 ps | 3.6 ps | 0.1 ps | 6.3 ps | pfdcp, schematic |
+| detector_pump_offset | at most 25 ps | 0.36 ps | 0.20 ps | 16.4 ps | pfdcp, schematic |
 | forced_tap_error | at most 10 mV | 2.2 mV | 3.1 mV | 1.3 mV | pfdcp, schematic |
 | fbq_clearance | at least 1.5 ns | 1.97 ns | 2.00 ns | 1.94 ns | div, schematic |
-| regulator_output at 3.0 mA | 1.33 to 1.47 V | 1.411 V | 1.396 V | 1.415 V | regulator, schematic |
-| regulator_output at 4.5 mA | 1.33 to 1.47 V | 1.408 V | 1.393 V | 1.413 V | regulator, schematic |
-| regulator_step at 3.0 mA | at most 10 mV | 4.1 mV | 4.9 mV | 4.4 mV | regulator, schematic |
-| regulator_step at 4.5 mA | at most 10 mV | 4.9 mV | 6.8 mV | 4.8 mV | regulator, schematic |
-| regulator_output at 1.71 and 1.89 V, -40 and 105 C, 3.0 and 4.5 mA | 1.33 to 1.47 V | 1.393 to 1.418 V | 1.393 to 1.424 V | 1.397 to 1.415 V | regulator, schematic, 8 points a corner |
-| regulator_step at 1.71 and 1.89 V, -40 and 105 C, 3.0 and 4.5 mA | at most 10 mV | 6.8 mV | 7.2 mV | 6.4 mV | regulator, schematic, worst of 8 points |
-| reference_voltage at 1.71 and 1.89 V, -40 and 105 C | 0.738 to 0.776 V | 0.749 to 0.760 V | 0.750 to 0.764 V | 0.750 to 0.757 V | regulator, schematic, 4 points a corner |
+| regulator_output at 3.0 and 4.5 mA, with the four points | 1.33 to 1.47 V | 1.392 to 1.413 V | 1.392 to 1.420 V | 1.402 to 1.410 V | regulator, schematic |
+| regulator_step at 3.0 and 4.5 mA, with the four points | at most 10 mV | 3.3 mV | 3.4 mV | 3.4 mV | regulator, schematic |
+| regulator_noise at 1 and 4 MHz, with the four points | at most 35 nV/rtHz | 24.6 nV | 24.0 nV | 25.9 nV | regulator, .noise, schematic |
+| regulator_start_peak, enables to good, with the four points | at most 1.47 V | 1.413 V | 1.420 V | 1.410 V | regulator, schematic |
+| regulator_settle after good at 3.0 and 4.5 mA, with the four points | at most 250 ns | 0 ns | 0 ns | 0 ns | regulator, schematic |
+| reference_voltage at the four points | 0.738 to 0.776 V | 0.749 to 0.760 V | 0.750 to 0.764 V | 0.750 to 0.757 V | regulator, schematic |
 | cml_clock_margin | at least 1.5 | 3.67 | 3.36 | 3.67 | div, schematic |
 | cml_clock_margin_hot_low at 1.71 V and 105 C | at least 1.5 | 2.83 | 3.36 | 2.18 | div, schematic |
 | logic_bench failures (cases) | at most 0 | 0 (37) |  |  | logic, model around the Verilated pll_ctrl |
 | logic_reset unknown outputs | at most 0 | 0 |  |  | logic, Icarus reset test |
-| static_phase_mismatch, worst of 10 samples (tt) | at most 80 ps | 62.2 ps | | | spur, schematic, 10 mismatch samples |
 
-The drift rows are met at every corner in this run. The worst ramp for drift_bandwidth is 105 to -40 C at tt (4.73 MHz), with 0.27 MHz left to the 5 MHz limit. At a fixed control voltage the oscillator's frequency is lowest between 27 and 66 C, so a loop calibrated near room temperature moves vctrl down whichever way the temperature goes, and pll_ctrl searches the band at tap 4 so that the lock point starts high enough on the varactor's flat gain (doc/failures.md, note 82). pll_ctrl neither re-trims the pump nor changes the band while running. Along a ramp only the band curves follow the temperature: the pump, filter, detector, tap string and dividers keep their figures at the corner's temperature, so the drift rows leave out their temperature coefficients. cold_start reads 29.4, 33.1 and 25.0 us at tt, ss and ff; the CI run on commit b98a76f, with the search at tap 3 and without the quick windows of note 83, read 38.3 us at ff, and that case was not traced.
+The lines into the oscillator are each held to 10 Hz/rtHz of frequency noise at 1 and 4 MHz. The vco bench takes each line's noise density from .noise of the blocks that drive it at their operating point with good asserted, and multiplies it by the oscillator's frequency change per volt of that line alone, in the preset band at lock. vreg carries 22.3, 24.0 and 20.7 nV/rtHz at 1 MHz with the oscillator as its load, and the oscillator moves 226, 69 and 430 MHz/V with vreg and 2.54, 3.72 and 1.54 MHz/uA with iref at tt, ss and ff (same CI run). The tail's gate line is filtered by 300 kohm and 40 pF after good, and a resistor from vreg into the tail mirror keeps vco_drift within its limit at ff with the tail capacitor in place (doc/failures.md, notes 87 and 95). The static phase over mismatch reads a mean of -6.2 ps and a sigma of 9.4 ps over the 30 samples.
 
-The worst of the ten mismatch samples of static phase rose from 48.7 ps (CI run on commit 17ac21a) to 68.8 ps (CI run on commit cba6aab) with the 6-bit pump, whose unit devices are w 1 in place of w 2 and whose code switches are the kit's narrowest, and reads 62.2 ps in this run.
+The drift rows are met at every corner in this run. drift_bandwidth at tt reads 3.00 MHz on the ramp from -40 to 105 C, at its lower limit, against 4.73 MHz in the CI run on commit 4ffc0b5. Calibrated at -40 C, the loop locks in band 6 at 1.094 V, above the search tap, and ends the ramp at 1.113 V at 105 C, where the tuning gain is lower. The move came with the new tail filter, which also flattened the oscillator's drift at tt (vco_drift 14.8 MHz against 28.5 MHz), and was not traced further; the row is met with no margin. At a fixed control voltage the oscillator's frequency is lowest between 27 and 66 C, so a loop calibrated near room temperature moves vctrl down whichever way the temperature goes, and pll_ctrl searches the band at tap 4 so that the lock point starts high enough on the varactor's flat gain (doc/failures.md, note 82). pll_ctrl neither re-trims the pump nor changes the band while running. Along a ramp only the band curves follow the temperature: the pump, filter, detector, tap string and dividers keep their figures at the corner's temperature, so the drift rows leave out their temperature coefficients.
 
-The regulator's load is the oscillator core and the tap string. The core draws 3.47, 2.78 and 3.95 mA at tt, ss and ff (core_ma of the vco bench in the same CI run, read at the regulator's output, so the varactor's and the bank's bias dividers are included), and the tap string 0.202, 0.171 and 0.243 mA at 1.40 V (tap deck by hand at each corner on the circuits before the bandgap, schematic). The load is therefore about 3.67, 2.95 and 4.19 mA. The regulator rows run at 3.0 and 4.5 mA at every corner, so ss sits about 50 uA under the lower load that they hold. The oscillator core draws more than the plan's 3 mA, the price of its temperature-compensated tail.
+The regulator's load is the oscillator core with the varactor's and the bank's bias dividers, and the tap string. The core draws 3.58, 2.93 and 4.16 mA at tt, ss and ff (core_ma of the vco bench in the same CI run, read at the regulator's output), and the tap string 0.202, 0.171 and 0.243 mA at 1.40 V (tap deck by hand at each corner on the circuits before the bandgap, schematic). The regulator rows run at 3.0 and 4.5 mA at every corner, which covers that load. The oscillator core draws more than the plan's 3 mA, the price of its temperature-compensated tail.
 
-Rows that are not met or not built (jitter and the OpenROAD flow) and the parts not built (the layout and the datasheet) stand on the pending list, signoff/pending, with their reasons. The crossings that pair a process with the opposite resistor and capacitor corner, which no row can reach, stand there too (crossing_passives), with figures from doc/crossings.md.
+Rows that are not met or not built (jitter and the OpenROAD flow) and the parts not built (the layout and the datasheet) stand on the pending list, signoff/pending, with their reasons. The crossings that pair a process with the opposite resistor and capacitor corner, which no row can reach, stand there too (crossing_passives), with figures from doc/crossings.md, and so does the run of the vco, supply, model and pfdcp benches at the crossings on the present circuits, which has not been made (crossings_quiet_lines). This CI run took 59.2 minutes, against the 30 minutes that the specification aims at (ci_time).
 
 The whole transistor loop takes about an hour of CPU for 1 us at tt, over the 30 minutes a corner that the sign-off allows, so the loop bench uses the two runs that the specification allows in its place. The settling run keeps the detector, pump, filter, tap string, bias, regulator, clk divider and the logic (in d_cosim) on transistors, with the oscillator and dividers as an ideal phase integrator. The integrator is fitted to the vco bench, scaled to the whole loop's frequency by a short probe run of the whole transistor loop, and scaled again by the oscillator's own settled frequency, read 1.2 us after start-up in a run of the oscillator with its bias and regulator on transistors (doc/failures.md, note 65). fb's edges and the output frequency are read from the integrator's phase, and the time step is held near 20 ps from 0.8 ns before every reference edge for 2 ns and may grow to 200 ps in between (note 49). The run stops where the filter zero's tail, started from the bench's phase error, drifts by at most 1.25 ps over the 20 cycles that the settling test reads (1.46 to 1.52 us here). A run that ends unsettled is run once more, up to 4 us, and a second unsettled run fails the bench with no figure printed (note 64). The transistor check runs every block on transistors for ten reference cycles from lock, with fb 0.25 ns ahead, counts the output cycles in each feedback period, and reads the pump's net charge in each cycle at its output. The whole transistor loop was also run once at tt for 1.2 us outside CI (`make loop-whole`, doc/whole_loop.md): it locked, with 0.0015 % of frequency error, 2.15 ps of wander and 11.8 ps of static phase error, on the circuits before the pump and oscillator rework and before the tank's bias, the regulator's zero and the 6-bit pump.
 
