@@ -634,3 +634,9 @@ regulator rows were also run at the four crossings on commit b80463a and met
 (doc/crossings.md, section 6). The vco, supply, model and pfdcp benches have
 not been run at the crossings on these circuits, which stands on the pending
 list.
+
+One point of the N1 fix is open. The tail current's temperature shaping now
+sits in two places: the bias block's tail reference and XRV, 80 kohm from
+vreg into the core's tail mirror, which holds vco_drift at ff (note 87).
+Folding XRV into the bias block's iref_vco would keep the shaping in one
+block and take vreg out of the tail's DC current.

@@ -97,9 +97,9 @@ The figures below come from the CI run of `signoff run signoff/pll.toml` on a cl
 | logic_bench failures (cases) | at most 0 | 0 (37) |  |  | logic, model around the Verilated pll_ctrl |
 | logic_reset unknown outputs | at most 0 | 0 |  |  | logic, Icarus reset test |
 
-The lines into the oscillator are each held to 10 Hz/rtHz of frequency noise at 1 and 4 MHz. The vco bench takes each line's noise density from .noise of the blocks that drive it at their operating point with good asserted, and multiplies it by the oscillator's frequency change per volt of that line alone, in the preset band at lock. vreg carries 22.3, 24.0 and 20.7 nV/rtHz at 1 MHz with the oscillator as its load, and the oscillator moves 226, 69 and 430 MHz/V with vreg and 2.54, 3.72 and 1.54 MHz/uA with iref at tt, ss and ff (same CI run). The tail's gate line is filtered by 300 kohm and 40 pF after good, and a resistor from vreg into the tail mirror keeps vco_drift within its limit at ff with the tail capacitor in place (doc/failures.md, notes 87 and 95). The static phase over mismatch reads a mean of -6.2 ps and a sigma of 9.4 ps over the 30 samples.
+The lines into the oscillator are each held to 10 Hz/rtHz of frequency noise at 1 and 4 MHz. The vco bench takes each line's noise density from .noise of the blocks that drive it at their operating point with good asserted, and multiplies it by the oscillator's frequency change per volt of that line alone, in the preset band at lock. vreg carries 22.3, 24.0 and 20.7 nV/rtHz at 1 MHz with the oscillator as its load, and the oscillator moves 226, 69 and 430 MHz/V with vreg and 2.54, 3.72 and 1.54 MHz/uA with iref at tt, ss and ff (same CI run). The tail's gate line is filtered by 300 kohm and 40 pF after good, and a resistor from vreg into the tail mirror keeps vco_drift within its limit at ff with the tail capacitor in place (doc/failures.md, notes 87 and 95). The static phase over mismatch reads a mean of -6.2 ps and a sigma of 9.4 ps over the 30 samples (spur bench at tt, schematic, same CI run).
 
-The drift rows are met at every corner in this run. drift_bandwidth at tt reads 3.00 MHz on the ramp from -40 to 105 C, at its lower limit, against 4.73 MHz in the CI run on commit 4ffc0b5. Calibrated at -40 C, the loop locks in band 6 at 1.094 V, above the search tap, and ends the ramp at 1.113 V at 105 C, where the tuning gain is lower. The move came with the new tail filter, which also flattened the oscillator's drift at tt (vco_drift 14.8 MHz against 28.5 MHz), and was not traced further; the row is met with no margin. At a fixed control voltage the oscillator's frequency is lowest between 27 and 66 C, so a loop calibrated near room temperature moves vctrl down whichever way the temperature goes, and pll_ctrl searches the band at tap 4 so that the lock point starts high enough on the varactor's flat gain (doc/failures.md, note 82). pll_ctrl neither re-trims the pump nor changes the band while running. Along a ramp only the band curves follow the temperature: the pump, filter, detector, tap string and dividers keep their figures at the corner's temperature, so the drift rows leave out their temperature coefficients.
+The drift rows are met at every corner in this run. drift_bandwidth at tt reads 3.00 MHz on the ramp from -40 to 105 C, at its lower limit, against 4.73 MHz in the CI run on commit 4ffc0b5. Calibrated at -40 C, the loop locks in band 6 at 1.094 V, above the search tap, and ends the ramp at 1.113 V at 105 C, where the tuning gain is lower (model bench on schematic block runs, same CI run). The move came with the new tail filter, which also flattened the oscillator's drift at tt (vco_drift 14.8 MHz against 28.5 MHz, vco bench, schematic, in the two CI runs), and was not traced further; the row is met with no margin. At a fixed control voltage the oscillator's frequency is lowest between 27 and 66 C, so a loop calibrated near room temperature moves vctrl down whichever way the temperature goes, and pll_ctrl searches the band at tap 4 so that the lock point starts high enough on the varactor's flat gain (doc/failures.md, note 82). pll_ctrl neither re-trims the pump nor changes the band while running. Along a ramp only the band curves follow the temperature: the pump, filter, detector, tap string and dividers keep their figures at the corner's temperature, so the drift rows leave out their temperature coefficients.
 
 The regulator's load is the oscillator core with the varactor's and the bank's bias dividers, and the tap string. The core draws 3.58, 2.93 and 4.16 mA at tt, ss and ff (core_ma of the vco bench in the same CI run, read at the regulator's output), and the tap string 0.202, 0.171 and 0.243 mA at 1.40 V (tap deck by hand at each corner on the circuits before the bandgap, schematic). The regulator rows run at 3.0 and 4.5 mA at every corner, which covers that load. The oscillator core draws more than the plan's 3 mA, the price of its temperature-compensated tail.
 

@@ -408,7 +408,7 @@ The first tail filter (1 Mohm and 20 pF on the tail's gate line) was bypassed by
 
 With the bypass mended, the settling run failed: after good the frequency fell by 8.6 MHz/us while tg drifted by 3.7 mV/us. The cause is the trapezoidal rule and not the circuit. It leaves the wide tail device's gate a net DC current while its drain swings at 8 GHz, about 1 uA at 10 ps steps, 250 nA at 5 ps and 30 nA at 0.2 ps with tg pinned (hand runs at tt, schematic). Through 1 Mohm that is a large offset with a time constant of about 20 us. XRF was cut to about 5 kohm, where the offset is about 0.4 mV and settles in about 130 ns, and the filter then does little at 1 MHz. vco_settle caught it. fm_noise_tail reads 111.9, 205.3 and 48.2 Hz/rtHz at tt, ss and ff with 5 kohm (vco bench, schematic, branch commit d91985e), against 0.94 Hz/rtHz with 1 Mohm (hand run at tt); a 30 kohm filter was estimated at about 29 Hz/rtHz from the noise deck and not run, since its offset would break vco_settle. These are the three recorded attempts of the tail line.
 
-A fourth attempt met the row. A 20 pF MIM capacitor XCT on the tail node holds the tail still at twice the oscillation frequency, which cut the simulator's net gate current from 112 nA to about 6 nA at 5 ps steps (tt, tg pinned), so XRF could rise to about 300 kohm (six high_po segments) with 40 pF on tg, a corner near 13 kHz. Any capacitor on the tail node raised the frequency at 105 C by about 25 MHz at ff, and vco_drift read 48 to 54 MHz there for every size from 1 to 100 pF (drift deck by hand, band 4). An 80 kohm high_po resistor XRV from vreg into the mirror's diode adds a current that rises with temperature, since the diode's voltage and the resistance both fall, and the mirror ratio went from 1:60 to 1:55 to keep the tail current at tt and 27 C. XMB grew from w 2 to w 16, because at w 2 it could not charge XCF before good at ff, and the frequency crept down by 30 MHz/us after good. fm_noise_tail reads 2.91, 3.10 and 2.48 Hz/rtHz at tt, ss and ff, vco_drift 14.8, 27.8 and 37.1 MHz, and vco_settle 15.2, 0.05 and 5.2 ns (vco bench, schematic, the netlist of branch commit f5c14a2, run at ss before that commit and at tt and ff on it). XRV adds about 12.5 uA/V of vreg to iref, which the filter takes out above 13 kHz.
+A fourth attempt met the row. A 20 pF MIM capacitor XCT on the tail node holds the tail still at twice the oscillation frequency, which cut the simulator's net gate current from 112 nA to about 6 nA at 5 ps steps (hand runs at tt with tg pinned, schematic), so XRF could rise to about 300 kohm (six high_po segments) with 40 pF on tg, a corner near 13 kHz. Any capacitor on the tail node raised the frequency at 105 C by about 25 MHz at ff, and vco_drift read 48 to 54 MHz there for every size from 1 to 100 pF (drift deck by hand, band 4). An 80 kohm high_po resistor XRV from vreg into the mirror's diode adds a current that rises with temperature, since the diode's voltage and the resistance both fall, and the mirror ratio went from 1:60 to 1:55 to keep the tail current at tt and 27 C. XMB grew from w 2 to w 16, because at w 2 it could not charge XCF before good at ff, and the frequency crept down by 30 MHz/us after good. fm_noise_tail reads 2.91, 3.10 and 2.48 Hz/rtHz at tt, ss and ff, vco_drift 14.8, 27.8 and 37.1 MHz, and vco_settle 15.2, 0.05 and 5.2 ns (vco bench, schematic, the netlist of branch commit f5c14a2, run at ss before that commit and at tt and ff on it). XRV adds about 12.5 uA/V of vreg to iref, which the filter takes out above 13 kHz. XRV is a second temperature shaping of the tail current beside the bias block's own tail reference (note 78), placed in the core because only the core was open to change in that attempt; folding it into the bias block's iref_vco is left open. The line-noise deck feeds the core's supply pin from a quiet source, so vreg's noise through XRV is not in fm_noise_tail; by hand, 22.3 nV/rtHz across 80 kohm is 0.28 pA/rtHz into the diode, below 1 % of the bias block's own iref noise, and it was not run.
 
 ## 88 Tank bias through section A's gates
 
@@ -458,4 +458,4 @@ A change from band 8 to 4 drove the opening bit-3 plates to -0.63 V, and the fre
 
 ## 95 False operating point on the tail filter
 
-The CI run on a clean clone of commit 7f491e9 failed the vco bench at tt and ss: in the start-up run the tank sat at its common mode with the tail off, and the settling run read nothing useful. The operating point had put tg, the tail's filtered gate, at -30.45 kV. XRF was an xhigh_po resistor of l 0.875, whose model scales its body resistance by 1 - bp2 + bp2 sqrt(1 + (bq2 |V| Efac)^2) with bp2 = -0.1228, so the resistance passes through zero near 20 V across so short a resistor. Before good, tg has no DC path but XRF and the bypass XMB, which is off while iref is low, so Newton found the false solution at some corners and not at others (ff started). XRF is now a high_po resistor of the same value (w 0.35, l 5.4, about 6.2 kohm), whose model has no such term, and the start-up deck oscillates at tt from 0.8 us (hand run of the generated enable deck, schematic). vco_startup caught it; the bench now stops when its start-up run fails.
+The CI run on a clean clone of commit 7f491e9 failed the vco bench at tt and ss: in the start-up run the tank sat at its common mode with the tail off, and the settling run read nothing useful. The operating point had put tg, the tail's filtered gate, at -30.45 kV. XRF was an xhigh_po resistor of l 0.875, whose model scales its body resistance by 1 - bp2 + bp2 sqrt(1 + (bq2 |V| Efac)^2) with bp2 = -0.1228, so the resistance passes through zero near 20 V across so short a resistor. Before good, tg has no DC path but XRF and the bypass XMB, which is off while iref is low, so Newton found the false solution at some corners and not at others (ff started). XRF is now a high_po resistor of the same value (w 0.35, l 5.4, about 6.2 kohm), whose model has no such term, and the start-up deck oscillates at tt from 0.8 us (hand run of the generated enable deck, schematic). vco_startup caught it; a start-up run that ends below 0.1 V of swing fails the bench after its other figures are printed.
