@@ -13,6 +13,10 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
+# Levels above the listed cells, which every deck includes after the cells
+# because signoff substitutes only the cells themselves.
+LEVELS = [ROOT / "spice/varactor_rc.spice"]
+
 SPICEINIT = """set num_threads=1
 set norefvalue
 set numdgt=10
@@ -79,6 +83,7 @@ def deck(title, body, stdcells=False, extra=()):
     """A whole deck: title, the corner's header and cells, then the body."""
     where = corner()
     lines = [f"* {title}", f".include {where['header']}", f".include {where['netlist']}"]
+    lines += [f".include {path}" for path in LEVELS]
     if stdcells:
         lines.append(f".include {STDCELLS}")
     lines += [f".include {path}" for path in extra]
@@ -148,7 +153,7 @@ def plain(deck_name, name, values=None, stdcells=False, extra=(), tolerated=()):
     where = corner()
     folder = run_folder(name)
     (folder / "header.spice").write_text(f"* corner {where['name']}\n.include {where['header']}\n")
-    cells = [f".include {where['netlist']}"]
+    cells = [f".include {where['netlist']}"] + [f".include {path}" for path in LEVELS]
     if stdcells:
         cells.append(f".include {STDCELLS}")
     cells += [f".include {path}" for path in extra]

@@ -133,7 +133,8 @@ def oscillator_run(name, code, vctrl, step_v=0.0, stop_ns=TUNE_STOP_NS, step_ns=
     where = spicerun.corner()
     folder = spicerun.run_folder(name)
     (folder / "header.spice").write_text(f"* corner {where['name']}\n.include {where['header']}\n")
-    (folder / "cells.spice").write_text(f"* cells\n.include {where['netlist']}\n")
+    levels = "".join(f".include {path}\n" for path in spicerun.LEVELS)
+    (folder / "cells.spice").write_text(f"* cells\n.include {where['netlist']}\n{levels}")
     _, folder, seconds = spicerun.run(name, spicerun.set_params(text, values))
     waves = measure.read_wrdata(folder / "oscillator.txt", ["vdiff", "v(vreg)", "v(vdd)", "i(vctrl)"],
                                 min_rows=100)

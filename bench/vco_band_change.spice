@@ -30,7 +30,7 @@ XMcp   iref_cp iref_cp vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0
 * ---------------------------------------------------------------- tank and loads
 Xcoil  outp outn ct vss                          coil
 Xvco   outp outn iref good vreg vss              vco
-Xvar   outp outn ctrl vreg vss                   varactor
+Xvar   outp outn ctrl vreg vss                   varactor_rc
 Xbank  outp outn b0 b1 b2 b3 vreg vdd vss        capbank
 Cloadp outp vss 93f
 Cloadn outn vss 93f

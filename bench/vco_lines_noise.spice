@@ -29,7 +29,7 @@ vcore  vcore 0  1.4
 iload  vreg  0  {core_a}
 Xcoil  outp outn ct vss                      coil
 Xvco   outp outn iref good vcore vss         vco
-Xvar   outp outn ctrl vreg vss               varactor
+Xvar   outp outn ctrl vreg vss               varactor_rc
 Xbank  outp outn b0 b1 b2 b3 vreg vdd vss    capbank
 Cloadp outp vss 93f
 Cloadn outn vss 93f

@@ -78,7 +78,7 @@ vpb3   xbank.pb3    0  pwl(0 {pb3_v}    {at_pb3}     {pb3_v}    {at_pb3+rise}   
 * (33 fF a side) and the outbuf (26 fF differential), with 8 fF of wire.
 Xcoil  outp outn ct vss                      coil
 Xvco   outp outn iref good vcore vss         vco
-Xvar   outp outn ctrl va vss                 varactor
+Xvar   outp outn ctrl va vss                 varactor_rc
 Xbank  outp outn b0 b1 b2 b3 va vdd vss      capbank
 Cloadp outp vss 93f
 Cloadn outn vss 93f

@@ -20,7 +20,7 @@ Xtap   vreg tap2 tap1 tap0 force vctrl vss                       vtap
 
 * ---------------------------------------------------------------- oscillator and tank
 Xvco   outp outn iref_vco good vreg vss                               vco
-Xvar   outp outn vctrl vreg vss                                  varactor
+Xvar   outp outn vctrl vreg vss                                  varactor_rc
 Xbank  outp outn band0 band1 band2 band3 vreg vdd vss           capbank
 Xcoil  outp outn coil_ct vss                                     coil
 
