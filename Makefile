@@ -4,14 +4,30 @@
 
 SIGNOFF  ?= signoff
 PYTHON   ?= python3
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 PDK_ROOT ?= /opt/pdk
 CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER   ?= tt
 
-.PHONY: all loop loop-behavioural loop-whole varactor-map test unit logic signoff pending crossings crossing-% bench-% hand-% clean
+.PHONY: all layout loop loop-behavioural loop-whole varactor-map test unit logic signoff pending crossings crossing-% bench-% hand-% clean
 
 all: test
+
+# ---------------------------------------------------------------- layout
+# The drawn varactor and bank. The GDS stays in build/gds, and each cell's
+# PNG in doc/plots is committed with this target as its generator.
+
+DRAWN := varactor capbank
+
+layout: $(addprefix build/gds/,$(addsuffix .gds,$(DRAWN))) $(addprefix doc/plots/,$(addsuffix .png,$(DRAWN)))
+
+build/gds/%.gds: layout/%.py
+	$(PYTHON) $<
+
+doc/plots/%.png: build/gds/%.gds layout/plot.py
+	mkdir -p doc/plots
+	$(KLAYOUT_PYTHON) layout/plot.py $< $@
 
 # ---------------------------------------------------------------- closed loop
 
@@ -96,7 +112,7 @@ build/pll_ctrl_synth.stat: rtl/pll_ctrl.sv
 
 test: unit logic signoff
 
-signoff:
+signoff: layout
 	@set -e; for config in $(CONFIGS); do \
 	    echo "== signoff run $$config"; \
 	    $(SIGNOFF) run $$config; \

@@ -102,20 +102,41 @@ def devices(text, cell, inputs_only=False):
     return ports, found
 
 
-def placed(deck_text, ports, cell_devices, name):
-    """The devices of one instance of a cell with their nodes as ngspice names them."""
-    for line in statements(deck_text):
-        fields = line.split()
-        if fields[0] != name:
-            continue
-        nets, _ = instance(fields)
-        if len(nets) != len(ports):
-            raise spicerun.SimulationError(f"{name} has {len(nets)} nets for {len(ports)} ports")
+def instance_nets(deck_text, name, levels_text=""):
+    """Nets of an instance as ngspice names them; a dotted name reaches into the levels above a cell.
+
+    xvar.xdrawn is the instance xdrawn inside the subcircuit that xvar
+    places, looked up in levels_text.
+    """
+    path = name.split(".")
+    body = [line.split() for line in statements(deck_text)]
+    outside, prefix = {}, ""
+    for depth, part in enumerate(path):
+        found = next((fields for fields in body if fields[0] == part), None)
+        if found is None:
+            where = f"subcircuit of {prefix[:-1]}" if prefix else "deck"
+            raise spicerun.SimulationError(f"no instance {part} in the {where}")
+        nodes, model = instance(found)
+        nets = [outside.get(node, f"{prefix}{node}" if prefix else node) for node in nodes]
+        if depth == len(path) - 1:
+            return nets
+        ports, body = subcircuit(levels_text, model)
+        if len(ports) != len(nets):
+            raise spicerun.SimulationError(f"{part} has {len(nets)} nets for the {len(ports)} ports of {model}")
         outside = dict(zip(ports, nets))
-        return [Device(f"{name}.{device.name}", device.kind,
-                       {key: outside.get(node, f"{name}.{node}") for key, node in device.nodes.items()})
-                for device in cell_devices]
-    raise spicerun.SimulationError(f"no instance {name} in the deck")
+        prefix = f"{prefix}{part}."
+    raise spicerun.SimulationError(f"empty instance name {name!r}")
+
+
+def placed(deck_text, ports, cell_devices, name, levels_text=""):
+    """The devices of one instance of a cell with their nodes as ngspice names them."""
+    nets = instance_nets(deck_text, name, levels_text)
+    if len(nets) != len(ports):
+        raise spicerun.SimulationError(f"{name} has {len(nets)} nets for {len(ports)} ports")
+    outside = dict(zip(ports, nets))
+    return [Device(f"{name}.{device.name}", device.kind,
+                   {key: outside.get(node, f"{name}.{node}") for key, node in device.nodes.items()})
+            for device in cell_devices]
 
 
 def tank_devices(deck_text, netlist_text, cells):
@@ -123,11 +144,13 @@ def tank_devices(deck_text, netlist_text, cells):
 
     The devices come from the subcircuits of the netlist that the run
     includes, so a device added to a cell is judged without a change here.
+    The levels above the cells (spicerun.LEVELS) resolve dotted names.
     """
+    levels_text = "\n".join(path.read_text() for path in spicerun.LEVELS)
     found = []
     for name, cell, inputs_only in cells:
         ports, cell_devices = devices(netlist_text, cell, inputs_only)
-        found += placed(deck_text, ports, cell_devices, name)
+        found += placed(deck_text, ports, cell_devices, name, levels_text)
     return found
 
 

@@ -48,9 +48,9 @@ DECK = "supply_oscillator"
 # the capacitors that stood in for their input networks.
 LOADS_TITLE   = "* tank loads, as the top level wires them"
 STANDIN_LOADS = """\
-* div2_cml input 33 fF a side, outbuf 26 fF differential, 8 fF of wire
-Cloadp outp   vss    93f
-Cloadn outn   vss    93f
+* div2_cml input 33 fF a side, outbuf 26 fF differential
+Cloadp outp   vss    85f
+Cloadn outn   vss    85f
 """
 
 
@@ -120,7 +120,7 @@ def oscillator_run(name, code, vctrl, step_v=0.0, stop_ns=TUNE_STOP_NS, step_ns=
 
     Without step_ns the supply step and the control step fall after the end.
     With top_loads the tank drives the first two div2_cml stages and outbuf
-    as the top level wires them, else the 93 fF stand-ins.
+    as the top level wires them, else the 85 fF stand-ins.
     """
     after_end = 2 * stop_ns
     values = {**band_values(code), "vctrl_v": f"{vctrl:.5f}", "step_v": step_v,

@@ -60,7 +60,7 @@ Ikick  outp   outn   pulse(0 2m 20p 10p 10p 100p 1)
 * ============================================================================
 * The tails of both div2_cml stages and of outbuf hang from vdd through
 * resistors, so their input loading follows the supply step. supply.py puts
-* 93 fF stand-ins in place of this section for the spur bench, whose cells
+* 85 fF stand-ins in place of this section for the spur bench, whose cells
 * hold neither block.
 Xcml1  outp outn vcm d2i d2ib d2q d2qb vdd vss   div2_cml
 Xcml2  d2i d2ib vcm d4i d4ib d4q d4qb vdd vss    div2_cml
@@ -75,8 +75,6 @@ Cclkp    clk_p    vss  200f
 Cclkn    clk_n    vss  200f
 
 * wire estimates of the top level
-Cw_outp  outp     vss  8f
-Cw_outn  outn     vss  8f
 Cw_d2i   d2i      vss  3f
 Cw_d2ib  d2ib     vss  3f
 Cw_d4i   d4i      vss  3f

@@ -297,7 +297,7 @@ def reaches(curve):
 
 STRESS_BANDS = (0, 7, 15)
 STRESS_CTRL_V = (STEPS_V[0], STEPS_V[-1])
-STRESS_CELLS = (("xvco", "vco", False), ("xvar", "varactor", False), ("xbank", "capbank", False),
+STRESS_CELLS = (("xvco", "vco", False), ("xvar.xdrawn", "varactor", False), ("xbank", "capbank", False),
                 ("xcml1", "div2_cml", True), ("xout", "outbuf", True))
 
 

@@ -32,8 +32,8 @@ Xcoil  outp outn ct vss                          coil
 Xvco   outp outn iref good vreg vss              vco
 Xvar   outp outn ctrl vreg vss                   varactor_rc
 Xbank  outp outn b0 b1 b2 b3 vreg vdd vss        capbank
-Cloadp outp vss 93f
-Cloadn outn vss 93f
+Cloadp outp vss 85f
+Cloadn outn vss 85f
 rctrl  vctrl ctrl 100
 vctrl  vctrl 0  {lock_v}
 ikick  outp outn pulse(0 2m 20p 10p 10p 100p 1)

@@ -31,8 +31,8 @@ Xcoil  outp outn ct vss                      coil
 Xvco   outp outn iref good vcore vss         vco
 Xvar   outp outn ctrl vreg vss               varactor_rc
 Xbank  outp outn b0 b1 b2 b3 vreg vdd vss    capbank
-Cloadp outp vss 93f
-Cloadn outn vss 93f
+Cloadp outp vss 85f
+Cloadn outn vss 85f
 vss    vss   0  0
 vctrl  ctrl  0  {lock_v}
 
@@ -66,9 +66,9 @@ let gm_diode = @m.xvco.xmd.msky130_fd_pr__nfet_01v8[gm]
 let gds_diode = @m.xvco.xmd.msky130_fd_pr__nfet_01v8[gds]
 echo op_vreg = $&v(vreg)
 echo op_tg = $&v(xvco.tg)
-echo op_vhigh = $&v(xvar.vhigh)
-echo op_vlow = $&v(xvar.vlow)
-echo op_vsd = $&v(xvar.vsd)
+echo op_vhigh = $&v(xvar.xdrawn.vhigh)
+echo op_vlow = $&v(xvar.xdrawn.vlow)
+echo op_vsd = $&v(xvar.xdrawn.vsd)
 echo op_vplate = $&v(xbank.vplate)
 echo op_pb0 = $&v(xbank.pb0)
 echo op_pb1 = $&v(xbank.pb1)
@@ -93,7 +93,7 @@ wrdata noise_vhigh.txt onoise_spectrum
 noise v(gatesc) vdd dec 20 100k 10meg
 setplot previous
 wrdata noise_vlow.txt onoise_spectrum
-noise v(xvar.vsd) vdd dec 20 100k 10meg
+noise v(xvar.xdrawn.vsd) vdd dec 20 100k 10meg
 setplot previous
 wrdata noise_vsd.txt onoise_spectrum
 noise v(xbank.vplate) vdd dec 20 100k 10meg

@@ -64,9 +64,9 @@ iref   0            iref {iref_a}
 vcore  vcore        0  pwl(0 {vreg_v}   {at_vreg}    {vreg_v}   {at_vreg+rise}    {vreg_v+step_vreg})
 vtg    xvco.tg      0  pwl(0 {tg_v}     {at_tail}    {tg_v}     {at_tail+rise}    {tg_v+step_tail})
 va     va           0  pwl(0 {vreg_v}   {at_gates_a} {vreg_v}   {at_gates_a+rise} {vreg_v+step_gates_a})
-vhigh  xvar.vhigh   0  pwl(0 {vhigh_v}  {at_vhigh}   {vhigh_v}  {at_vhigh+rise}   {vhigh_v+step_vhigh})
-vlow   xvar.vlow    0  pwl(0 {vlow_v}   {at_vlow}    {vlow_v}   {at_vlow+rise}    {vlow_v+step_vlow})
-vsd    xvar.vsd     0  pwl(0 {vsd_v}    {at_vsd}     {vsd_v}    {at_vsd+rise}     {vsd_v+step_vsd})
+vhigh  xvar.xdrawn.vhigh   0  pwl(0 {vhigh_v}  {at_vhigh}   {vhigh_v}  {at_vhigh+rise}   {vhigh_v+step_vhigh})
+vlow   xvar.xdrawn.vlow    0  pwl(0 {vlow_v}   {at_vlow}    {vlow_v}   {at_vlow+rise}    {vlow_v+step_vlow})
+vsd    xvar.xdrawn.vsd     0  pwl(0 {vsd_v}    {at_vsd}     {vsd_v}    {at_vsd+rise}     {vsd_v+step_vsd})
 vplate xbank.vplate 0  pwl(0 {vplate_v} {at_vplate}  {vplate_v} {at_vplate+rise}  {vplate_v+step_vplate})
 vpb0   xbank.pb0    0  pwl(0 {pb0_v}    {at_pb0}     {pb0_v}    {at_pb0+rise}     {pb0_v+step_pb0})
 vpb1   xbank.pb1    0  pwl(0 {pb1_v}    {at_pb1}     {pb1_v}    {at_pb1+rise}     {pb1_v+step_pb1})
@@ -75,13 +75,13 @@ vpb3   xbank.pb3    0  pwl(0 {pb3_v}    {at_pb3}     {pb3_v}    {at_pb3+rise}   
 
 * ---------------------------------------------------------------- tank and loads
 * Cloadp and Cloadn stand in for the input networks of the first div2_cml
-* (33 fF a side) and the outbuf (26 fF differential), with 8 fF of wire.
+* (33 fF a side) and the outbuf (26 fF differential).
 Xcoil  outp outn ct vss                      coil
 Xvco   outp outn iref good vcore vss         vco
 Xvar   outp outn ctrl va vss                 varactor_rc
 Xbank  outp outn b0 b1 b2 b3 va vdd vss      capbank
-Cloadp outp vss 93f
-Cloadn outn vss 93f
+Cloadp outp vss 85f
+Cloadn outn vss 85f
 vss    vss   0  0
 rctrl  vctrl ctrl 100
 ikick  outp outn pulse(0 2m 20p 10p 10p 100p 1)

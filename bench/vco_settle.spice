@@ -34,8 +34,8 @@ Xcoil  outp outn ct vss                 coil
 Xvco   outp outn iref good vreg vss          vco
 Xvar   outp outn ctrl vreg vss          varactor_rc
 Xbank  outp outn b0 b1 b2 b3 vreg vdd vss    capbank
-Cloadp outp vss 93f
-Cloadn outn vss 93f
+Cloadp outp vss 85f
+Cloadn outn vss 85f
 vss    vss   0  0
 
 * ---------------------------------------------------------------- kick

@@ -27,8 +27,6 @@ Xcoil  outp outn ct vss                          coil
 Xvco   outp outn iref good vreg vss                   vco
 Xvar   outp outn ctrl vreg vss                   varactor_rc
 Xbank  outp outn b0 b1 b2 b3 vreg vdd vss        capbank
-Cw_outp outp vss 8f
-Cw_outn outn vss 8f
 
 * ---------------------------------------------------------------- tank loads
 * The first two divider stages and the output buffer as in the top level,

@@ -22,13 +22,13 @@ XMcp   iref_cp iref_cp vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0
 
 * ---------------------------------------------------------------- tank and loads
 * Cloadp and Cloadn stand in for the input networks of the first div2_cml
-* (33 fF a side) and the outbuf (26 fF differential), with 8 fF of wire.
+* (33 fF a side) and the outbuf (26 fF differential).
 Xcoil  outp outn ct vss                 coil
 Xvco   outp outn iref good vreg vss          vco
 Xvar   outp outn ctrl vreg vss          varactor_rc
 Xbank  outp outn b0 b1 b2 b3 vreg vdd vss    capbank
-Cloadp outp vss 93f
-Cloadn outn vss 93f
+Cloadp outp vss 85f
+Cloadn outn vss 85f
 vss    vss   0  0
 rctrl  vctrl ctrl 100
 

@@ -50,8 +50,6 @@ Cw_dn    dn    vss 3f
 Cw_dnb   dnb   vss 3f
 Cw_win   win   vss 4f
 Cw_vctrl vctrl vss 6f
-Cw_outp  outp  vss 8f
-Cw_outn  outn  vss 8f
 Cw_d2i   d2i   vss 3f
 Cw_d2ib  d2ib  vss 3f
 Cw_d4i   d4i   vss 3f

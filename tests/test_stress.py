@@ -156,6 +156,28 @@ def test_instance_with_wrong_port_count_fails():
         stress.tank_devices("title\nXbank outp outn b0 vdd bank\n", NETLIST, [("xbank", "bank", False)])
 
 
+LEVEL = """.subckt bank_rc p n b vdd vss
+Xinner p n nb vdd vss bank
+Rb b nb 1k
+.ends bank_rc
+"""
+
+
+def test_device_of_a_cell_inside_a_level_above():
+    deck = "title\nXtop outp outn b0 vdd vss bank_rc\n"
+    found = stress.placed(deck, *stress.devices(NETLIST, "bank"), "xtop.xinner", LEVEL)
+    nodes = {device.name: device.nodes for device in found}
+    assert nodes["xtop.xinner.xms"] == {"d": "xtop.xinner.xp", "g": "xtop.xinner.g",
+                                        "s": "xtop.xinner.xn", "b": "vss"}
+    assert nodes["xtop.xinner.xmp"]["g"] == "xtop.nb"
+
+
+def test_missing_level_above_fails():
+    deck = "title\nXtop outp outn b0 vdd vss bank_rc\n"
+    with pytest.raises(spicerun.SimulationError, match="bank_rc"):
+        stress.placed(deck, *stress.devices(NETLIST, "bank"), "xtop.xinner", "")
+
+
 # ---------------------------------------------------------------- raw files
 
 RAW = """Title: t

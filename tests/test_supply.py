@@ -217,8 +217,8 @@ def test_loads_wired_as_the_top_level():
 def test_standin_loads_replace_the_section():
     text = supply.standin_loads(DECK_TEXT)
     deck = element_lines(text)
-    assert deck["cloadp"] == ["outp", "vss", "93f"]
-    assert deck["cloadn"] == ["outn", "vss", "93f"]
+    assert deck["cloadp"] == ["outp", "vss", "85f"]
+    assert deck["cloadn"] == ["outn", "vss", "85f"]
     assert not any(name.startswith(("xcml", "xout", "cw_", "cclk", "cconv")) for name in deck)
     assert not any(fields[-1] in ("div2_cml", "outbuf") for fields in deck.values())
     assert text.split("* tank loads")[0] == DECK_TEXT.split("* tank loads")[0]

@@ -1,0 +1,32 @@
+# ============================================================================
+# plot.py        PNG of a drawn cell from its GDS
+# ============================================================================
+# Run with the Python that holds KLayout's module ($PYTHON_EXE):
+#   plot.py build/gds/varactor.gds doc/plots/varactor.png
+
+import os
+import sys
+
+import klayout.lay as lay
+
+LAYERS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/klayout/tech/sky130A.lyp")
+WIDTH  = 800
+HEIGHT = 600
+
+
+def main(source, target):
+    view = lay.LayoutView()
+    view.set_config("background-color", "#ffffff")
+    view.set_config("grid-visible", "false")
+    view.set_config("text-visible", "false")
+    view.load_layout(source, True)
+    view.load_layer_props(LAYERS)
+    view.max_hier()
+    view.zoom_fit()
+    view.save_image(target, WIDTH, HEIGHT)
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 3:
+        sys.exit("usage: plot.py CELL.gds CELL.png")
+    main(*sys.argv[1:])
