@@ -142,7 +142,7 @@ def resistor(x, y, length, heads):
 # Columns left to right: base capacitor, then bits 0 to 3. The p row of MIMs
 # sits above the switch row and the n row mirrors it below.
 
-BITS     = [(5, 4), (10, 8), (20, 16), (40, 32)]   # MIM length, switch fingers
+BITS     = [(5, 6), (10, 12), (20, 24), (40, 48)]   # MIM length, switch fingers
 DRIVE_L  = [1, 2, 4, 8]
 GAP      = 2.0
 BASE     = 5.6

@@ -10,8 +10,8 @@
 *
 * A unit that opens must have its plates on the way up before its gate
 * falls, or the gate's edge and the channel charge pull them about 0.6 V
-* below vss. The gate pull-down is therefore long and takes about 50 ns,
-* while an LVT plate driver lifts the plates from the reservoir on vplate.
+* below vss. The gate pull-down is therefore long and takes about 80 ns on
+* bit 3, while an LVT plate driver lifts the plates from the reservoir on vplate.
 
 .subckt capbank p n b0 b1 b2 b3 vreg vdd vss
 
@@ -28,10 +28,11 @@ XCV   vplate vss    sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 XCB   p    n    sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6
 
 * ---------------------------------------------------------------- bit 0, 1 unit
-* 50 fF a side, about 40 MHz. Switch Ron near 50 ohm for a unit Q near 30.
+* 50 fF a side, about 40 MHz. The switch is sized for Ron near 32 ohm at tt,
+* so the unit Q stays above 25 at ss after the layout's own losses.
 XCP0  p    xp0  sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 XCN0  n    xn0  sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-XMS0  xp0  g0   xn0  vss  sky130_fd_pr__nfet_01v8  w=16   l=0.15 nf=4   ad=2.32   as=3.48   pd=17.16   ps=25.74
+XMS0  xp0  g0   xn0  vss  sky130_fd_pr__nfet_01v8  w=24   l=0.15 nf=6   ad=3.48   as=4.64   pd=25.74   ps=34.32
 XRP0  xp0  pb0  vss  sky130_fd_pr__res_high_po w=0.35 l=40
 XRN0  xn0  pb0  vss  sky130_fd_pr__res_high_po w=0.35 l=40
 * switch gate driver, full swing; pull-down length in proportion to the switch
@@ -46,7 +47,7 @@ XMF0  pb0  b0   vss  vss  sky130_fd_pr__nfet_01v8  w=1    l=0.15 nf=1   ad=0.29 
 * ---------------------------------------------------------------- bit 1, 2 units
 XCP1  p    xp1  sky130_fd_pr__cap_mim_m3_1 w=5 l=10
 XCN1  n    xn1  sky130_fd_pr__cap_mim_m3_1 w=5 l=10
-XMS1  xp1  g1   xn1  vss  sky130_fd_pr__nfet_01v8  w=32   l=0.15 nf=8   ad=4.64   as=5.8    pd=34.32   ps=42.9
+XMS1  xp1  g1   xn1  vss  sky130_fd_pr__nfet_01v8  w=48   l=0.15 nf=12  ad=6.96   as=8.12   pd=51.48   ps=60.06
 XRP1  xp1  pb1  vss  sky130_fd_pr__res_high_po w=0.35 l=40
 XRN1  xn1  pb1  vss  sky130_fd_pr__res_high_po w=0.35 l=40
 XMA1  bn1  b1   vdd  vdd  sky130_fd_pr__pfet_01v8  w=1    l=0.15 nf=1   ad=0.29   as=0.29   pd=2.58    ps=2.58
@@ -59,7 +60,7 @@ XMF1  pb1  b1   vss  vss  sky130_fd_pr__nfet_01v8  w=1    l=0.15 nf=1   ad=0.29 
 * ---------------------------------------------------------------- bit 2, 4 units
 XCP2  p    xp2  sky130_fd_pr__cap_mim_m3_1 w=5 l=20
 XCN2  n    xn2  sky130_fd_pr__cap_mim_m3_1 w=5 l=20
-XMS2  xp2  g2   xn2  vss  sky130_fd_pr__nfet_01v8  w=64   l=0.15 nf=16  ad=9.28   as=10.44  pd=68.64   ps=77.22
+XMS2  xp2  g2   xn2  vss  sky130_fd_pr__nfet_01v8  w=96   l=0.15 nf=24  ad=13.92  as=15.08  pd=102.96  ps=111.54
 XRP2  xp2  pb2  vss  sky130_fd_pr__res_high_po w=0.35 l=40
 XRN2  xn2  pb2  vss  sky130_fd_pr__res_high_po w=0.35 l=40
 XMA2  bn2  b2   vdd  vdd  sky130_fd_pr__pfet_01v8  w=1    l=0.15 nf=1   ad=0.29   as=0.29   pd=2.58    ps=2.58
@@ -72,7 +73,7 @@ XMF2  pb2  b2   vss  vss  sky130_fd_pr__nfet_01v8  w=1    l=0.15 nf=1   ad=0.29 
 * ---------------------------------------------------------------- bit 3, 8 units
 XCP3  p    xp3  sky130_fd_pr__cap_mim_m3_1 w=5 l=40
 XCN3  n    xn3  sky130_fd_pr__cap_mim_m3_1 w=5 l=40
-XMS3  xp3  g3   xn3  vss  sky130_fd_pr__nfet_01v8  w=128  l=0.15 nf=32  ad=18.56  as=19.72  pd=137.28  ps=145.86
+XMS3  xp3  g3   xn3  vss  sky130_fd_pr__nfet_01v8  w=192  l=0.15 nf=48  ad=27.84  as=29     pd=205.92  ps=214.5
 XRP3  xp3  pb3  vss  sky130_fd_pr__res_high_po w=0.35 l=40
 XRN3  xn3  pb3  vss  sky130_fd_pr__res_high_po w=0.35 l=40
 XMA3  bn3  b3   vdd  vdd  sky130_fd_pr__pfet_01v8  w=1    l=0.15 nf=1   ad=0.29   as=0.29   pd=2.58    ps=2.58
