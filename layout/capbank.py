@@ -139,13 +139,12 @@ def resistor(x, y, length, heads):
 
 
 # ---------------------------------------------------------------- floor plan
-# Columns left to right: base capacitor, then bits 0 to 3. The p row of MIMs
+# Columns left to right: bits 0 to 3. The p row of MIMs
 # sits above the switch row and the n row mirrors it below.
 
 BITS     = [(5, 6), (10, 12), (20, 24), (40, 48)]   # MIM length, switch fingers
 DRIVE_L  = [1, 2, 4, 8]
 GAP      = 2.0
-BASE     = 5.6
 CAP_LOW  = 5.0          # capm edge nearest the switch row
 CAP_W    = 5.0
 PLATE    = 0.5          # met3 beyond capm
@@ -166,16 +165,10 @@ def mim(x0, y0, x1, y1, top_pitch=0.8):
     cuts(VIA3, x0 + 0.11, y0 + 0.11, x1 - 0.11, y1 - 0.11, top_pitch)
 
 
-# ---------------------------------------------------------------- base capacitor
-base_left = 0.0
-mim(base_left + PLATE, -1.5, base_left + PLATE + BASE, -1.5 + BASE)
-box(MET3, base_left, -4.3, base_left + BASE + 2 * PLATE, -1.5 + BASE + PLATE)
-cuts(VIA3, base_left + 0.3, -4.1, base_left + BASE + 2 * PLATE - 0.3, -3.1)
-box(MET4, base_left + 0.2, -1.8, base_left + BASE + 2 * PLATE - 0.2, CAP_LOW + CAP_W + 0.3)
-box(MET4, base_left + 0.2, -(CAP_LOW + CAP_W + 0.3), base_left + BASE + 2 * PLATE - 0.2, -2.7)
-
 # ---------------------------------------------------------------- bits
-left = base_left + BASE + 2 * PLATE + GAP
+# The base capacitor that once centred the band set is gone, because the
+# drawn tank's own wiring adds more than it held.
+left = 0.0
 for bit, (length, fingers) in enumerate(BITS):
     plate_left, plate_right = left, left + length + 2 * PLATE
     centre = (plate_left + plate_right) / 2

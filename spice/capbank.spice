@@ -23,10 +23,6 @@ XRV1  vreg   vplate vss sky130_fd_pr__res_high_po w=0.35 l=2.31
 XRV2  vplate vss    vss sky130_fd_pr__res_high_po w=0.35 l=10.92
 XCV   vplate vss    sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 
-* ---------------------------------------------------------------- base capacitor
-* centres the band set on 4 GHz
-XCB   p    n    sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6
-
 * ---------------------------------------------------------------- bit 0, 1 unit
 * 50 fF a side, about 40 MHz. The switch is sized for Ron near 32 ohm at tt,
 * so the unit Q stays above 25 at ss after the layout's own losses.
