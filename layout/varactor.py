@@ -34,19 +34,26 @@ NPC = (95, 20)
 TEXT = {MET1: (68, 5), MET2: (69, 5), MET3: (70, 5), MET4: (71, 5)}
 
 # ---------------------------------------------------------------- finger row
-# One row is a tap strip, a diffusion strip crossed by the gates, and the
-# gate bus. Rows repeat upwards, so every diffusion strip has an n+ tap
-# 0.27 um below it and the next row's tap 0.71 um above, past the bus.
+# Rows are drawn in pairs mirrored about a shared gate bus, so a pair is a
+# tap strip, a diffusion strip, the bus, a second diffusion strip and the
+# next pair's tap. Every diffusion strip has its n+ tap 0.27 um away on the
+# side away from the bus. The bus contacts sit 0.19 um from both diffusion
+# strips (licon.14), and NPC stops 0.09 um short of the gates.
 FINGER_W = 0.5
 FINGER_L = 0.5
 SD_GAP = 0.36
 PITCH = FINGER_L + SD_GAP
-ROW = 1.89
+PAIR = 2.50
 TAP_H = 0.41
-DIFF_Y = (0.68, 1.18)
-BUS_Y = (1.36, 1.69)
-GATE_CONTACT_Y = (1.44, 1.61)
+ENDCAP = 0.13
+DIFF_Y = ((0.68, 1.18), (1.73, 2.23))
+BUS_Y = 1.455
+BUS_POLY = (1.29, 1.62)
+BUS_NPC = (1.27, 1.64)
+BUS_MET1 = (1.31, 1.60)
+SD_MET1 = ((0.785, 1.075), (1.835, 2.125))
 STRAP_GROUP = 2
+GATE_CONTACT_STEP = 1
 
 # ---------------------------------------------------------------- floor plan
 RAIL_X = {"vss": 1.0, "vsd": 2.5, "vlow": 4.0, "vhigh": 5.5, "vreg": 7.0}
@@ -112,18 +119,19 @@ def via2_stack(cell, x, y0, y1, width):
 
 # ---------------------------------------------------------------- finger array
 def finger_array(fingers, rows):
-    """pfet_01v8 fingers in rows, strapped on met2 to met1 collectors.
+    """pfet_01v8 fingers in mirrored row pairs, strapped on met2 to met1 collectors.
 
     Returns the cell and the places the half-section connects to.
     """
     cell = gdstk.Cell(f"varactor_fingers_{fingers}x{rows}")
     width = PITCH * fingers + SD_GAP
-    top = rows * ROW
+    pairs = rows // 2
+    top = pairs * PAIR
 
-    # wells and implants
+    # wells and taps
     rect(cell, NWELL, -0.18, -0.18, width + 0.18, top + TAP_H + 0.18)
-    for row in range(rows + 1):
-        base = row * ROW
+    for pair in range(pairs + 1):
+        base = pair * PAIR
         rect(cell, TAP, 0, base, width, base + TAP_H)
         rect(cell, NSDM, -0.125, base - 0.125, width + 0.125, base + 0.545)
         for xc in span(0, width, 0.43, 0.2):
@@ -132,27 +140,33 @@ def finger_array(fingers, rows):
         rect(cell, LI, 0, base + 0.04, width, base + 0.37)
         rect(cell, MET1, 0, base + 0.06, width, base + 0.35)
 
-    # fingers
+    # fingers, each crossing both strips of its pair
     sd_x = [SD_GAP / 2 + index * PITCH for index in range(fingers + 1)]
     gate_x = [SD_GAP + index * PITCH + FINGER_L / 2 for index in range(fingers)]
-    for row in range(rows):
-        base = row * ROW
-        rect(cell, DIFF, 0, base + DIFF_Y[0], width, base + DIFF_Y[1])
-        rect(cell, PSDM, -0.125, base + 0.545, width + 0.125, base + 1.305)
+    contact_x = gate_x[::GATE_CONTACT_STEP]
+    if GATE_CONTACT_STEP == 1:
+        contact_x = sorted(gate_x + sd_x[1:-1])
+    for pair in range(pairs):
+        base = pair * PAIR
+        rect(cell, PSDM, -0.125, base + 0.545, width + 0.125, base + PAIR - 0.125)
         for xc in gate_x:
-            rect(cell, POLY, xc - FINGER_L / 2, base + 0.55, xc + FINGER_L / 2, base + BUS_Y[1])
-        rect(cell, POLY, SD_GAP, base + BUS_Y[0], width - SD_GAP, base + BUS_Y[1])
-        rect(cell, NPC, SD_GAP, base + 1.34, width - SD_GAP, base + 1.71)
-        rect(cell, LI, SD_GAP, base + BUS_Y[0], width - SD_GAP, base + BUS_Y[1])
-        rect(cell, MET1, SD_GAP, base + 1.38, width - SD_GAP, base + 1.67)
-        for xc in sorted(gate_x + sd_x[1:-1]):
-            square(cell, LICON, xc, base + 1.525, 0.17)
-            square(cell, MCON, xc, base + 1.525, 0.17)
-        for xc in sd_x:
-            square(cell, LICON, xc, base + 0.93, 0.17)
-            square(cell, MCON, xc, base + 0.93, 0.17)
-            rect(cell, LI, xc - 0.085, base + 0.75, xc + 0.085, base + 1.11)
-        rect(cell, MET1, 0, base + 0.785, width, base + 1.075)
+            rect(cell, POLY, xc - FINGER_L / 2, base + DIFF_Y[0][0] - ENDCAP,
+                 xc + FINGER_L / 2, base + DIFF_Y[1][1] + ENDCAP)
+        rect(cell, POLY, SD_GAP, base + BUS_POLY[0], width - SD_GAP, base + BUS_POLY[1])
+        rect(cell, NPC, SD_GAP, base + BUS_NPC[0], width - SD_GAP, base + BUS_NPC[1])
+        rect(cell, LI, SD_GAP, base + BUS_Y - 0.085, width - SD_GAP, base + BUS_Y + 0.085)
+        rect(cell, MET1, SD_GAP, base + BUS_MET1[0], width - SD_GAP, base + BUS_MET1[1])
+        for xc in contact_x:
+            square(cell, LICON, xc, base + BUS_Y, 0.17)
+            square(cell, MCON, xc, base + BUS_Y, 0.17)
+        for (low, high), (met_low, met_high) in zip(DIFF_Y, SD_MET1):
+            rect(cell, DIFF, 0, base + low, width, base + high)
+            centre = base + (low + high) / 2
+            for xc in sd_x:
+                square(cell, LICON, xc, centre, 0.17)
+                square(cell, MCON, xc, centre, 0.17)
+                rect(cell, LI, xc - 0.085, centre - 0.18, xc + 0.085, centre + 0.18)
+            rect(cell, MET1, 0, base + met_low, width, base + met_high)
 
     # collectors: gate above the array, source and drain below it
     gate_bar = (top + 0.65, top + 1.65)
@@ -163,16 +177,17 @@ def finger_array(fingers, rows):
     # met2 straps, a gate, a source-drain and a well strap every two fingers
     for group in range(0, fingers, STRAP_GROUP):
         centre = sd_x[group + 1]
-        gate, sd, well = centre - 0.4, centre, centre + 0.4
-        rect(cell, MET2, gate - 0.13, 1.38 - 0.1, gate + 0.13, gate_bar[1])
-        rect(cell, MET2, sd - 0.13, sd_bar[0], sd + 0.13, (rows - 1) * ROW + 1.175)
+        gate, sd, well = centre - 0.55, centre, centre + 0.4
+        rect(cell, MET2, gate - 0.13, BUS_Y - 0.245, gate + 0.13, gate_bar[1])
+        rect(cell, MET2, sd - 0.13, sd_bar[0], sd + 0.13, top - PAIR + SD_MET1[1][1] + 0.1)
         rect(cell, MET2, well - 0.13, -0.1, well + 0.13, top + 0.5)
-        for row in range(rows):
-            base = row * ROW
-            via1_across(cell, gate, base + 1.38, base + 1.67)
-            via1_across(cell, sd, base + 0.785, base + 1.075)
-        for row in range(rows + 1):
-            via1_across(cell, well, row * ROW + 0.06, row * ROW + 0.35)
+        for pair in range(pairs):
+            base = pair * PAIR
+            via1_across(cell, gate, base + BUS_MET1[0], base + BUS_MET1[1])
+            for low, high in SD_MET1:
+                via1_across(cell, sd, base + low, base + high)
+        for pair in range(pairs + 1):
+            via1_across(cell, well, pair * PAIR + 0.06, pair * PAIR + 0.35)
         for offset in (-0.32, 0, 0.32):
             square(cell, VIA1, gate, sum(gate_bar) / 2 + offset, 0.15)
             square(cell, VIA1, sd, sum(sd_bar) / 2 + offset, 0.15)
