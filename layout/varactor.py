@@ -37,21 +37,23 @@ TEXT = {MET1: (68, 5), MET2: (69, 5), MET3: (70, 5), MET4: (71, 5)}
 # Rows are drawn in pairs mirrored about a shared gate bus, so a pair is a
 # tap strip, a diffusion strip, the bus, a second diffusion strip and the
 # next pair's tap. Every diffusion strip has its n+ tap 0.27 um away on the
-# side away from the bus. The bus contacts sit 0.19 um from both diffusion
-# strips (licon.14), and NPC stops 0.09 um short of the gates.
+# side away from the bus. The bus contacts sit 0.235 um from both diffusion
+# strips, the least that Magic takes for a poly contact beside p+ diffusion
+# (licon.9 with psdm.5a), and the bus poly is no taller than its contacts.
 FINGER_W = 0.5
 FINGER_L = 0.5
 SD_GAP = 0.36
 PITCH = FINGER_L + SD_GAP
-PAIR = 2.50
+PAIR = 2.59
 TAP_H = 0.41
 ENDCAP = 0.13
-DIFF_Y = ((0.68, 1.18), (1.73, 2.23))
-BUS_Y = 1.455
-BUS_POLY = (1.29, 1.62)
-BUS_NPC = (1.27, 1.64)
-BUS_MET1 = (1.31, 1.60)
-SD_MET1 = ((0.785, 1.075), (1.835, 2.125))
+DIFF_Y = ((0.68, 1.18), (1.82, 2.32))
+BUS_Y = 1.50
+BUS_POLY = (1.335, 1.665)
+BUS_NPC = (1.315, 1.685)
+PSDM_Y = ((0.545, 1.305), (1.695, 2.465))
+BUS_MET1 = (1.355, 1.645)
+SD_MET1 = ((0.785, 1.075), (1.925, 2.215))
 STRAP_GROUP = 2
 GATE_CONTACT_STEP = 1
 
@@ -148,7 +150,8 @@ def finger_array(fingers, rows):
         contact_x = sorted(gate_x + sd_x[1:-1])
     for pair in range(pairs):
         base = pair * PAIR
-        rect(cell, PSDM, -0.125, base + 0.545, width + 0.125, base + PAIR - 0.125)
+        for low, high in PSDM_Y:
+            rect(cell, PSDM, -0.125, base + low, width + 0.125, base + high)
         for xc in gate_x:
             rect(cell, POLY, xc - FINGER_L / 2, base + DIFF_Y[0][0] - ENDCAP,
                  xc + FINGER_L / 2, base + DIFF_Y[1][1] + ENDCAP)
@@ -177,7 +180,7 @@ def finger_array(fingers, rows):
     # met2 straps, a gate, a source-drain and a well strap every two fingers
     for group in range(0, fingers, STRAP_GROUP):
         centre = sd_x[group + 1]
-        gate, sd, well = centre - 0.55, centre, centre + 0.4
+        gate, sd, well = centre - 0.43, centre + 0.15, centre + 0.73
         rect(cell, MET2, gate - 0.13, BUS_Y - 0.245, gate + 0.13, gate_bar[1])
         rect(cell, MET2, sd - 0.13, sd_bar[0], sd + 0.13, top - PAIR + SD_MET1[1][1] + 0.1)
         rect(cell, MET2, well - 0.13, -0.1, well + 0.13, top + 0.5)

@@ -14,16 +14,16 @@ Xdrawn p n vreg vss gap gan gbp gbn gcp gcn iap ian ibp ibn icp icn
 
 * ---------------------------------------------------------------- gate resistance
 * Rows are paired about a shared bus. A finger is fed from the bus at one
-* end: W/3L of poly over the channel and 0.38 sq of neck up to the contact
-* row, 34 ohm. Each pair has 2F-1 poly contacts, met2 straps every two
+* end: W/3L of poly over the channel and 0.47 sq of neck up to the contact
+* row, 39 ohm. Each pair has 2F-1 poly contacts, met2 straps every two
 * fingers and a met1 collector, assumed fed at its middle. A 3 pairs of 22,
 * B 1 of 22, C 1 of 14.
-RGAP  gap   iap   2.05
-RGAN  gan   ian   2.05
-RGBP  gbp   ibp   5.02
-RGBN  gbn   ibn   5.02
-RGCP  gcp   icp   7.81
-RGCN  gcn   icn   7.81
+RGAP  gap   iap   2.08
+RGAN  gan   ian   2.08
+RGBP  gbp   ibp   5.12
+RGBN  gbn   ibn   5.12
+RGCP  gcp   icp   7.96
+RGCN  gcn   icn   7.96
 
 * ---------------------------------------------------------------- well resistance
 * Each diffusion strip has its n+ tap 0.27 um away on the side away from the
@@ -42,9 +42,9 @@ RWCN  wcn   ctrl  21.8
 * Magic's extraction already puts 0.12 fF/um2 from every n-well to vss, more
 * than the kit's ps2nw junction gives at 0.35 V (0.073 fF/um2), so only the
 * sidewall is added here: 0.58 aF/um at zero bias, 0.51 aF/um at 0.35 V, on
-* well perimeters of 55.8, 45.8 and 32.1 um.
-CWAP  wap   vss   0.028f
-CWAN  wan   vss   0.028f
+* well perimeters of 56.4, 46.0 and 32.2 um.
+CWAP  wap   vss   0.029f
+CWAN  wan   vss   0.029f
 CWBP  wbp   vss   0.023f
 CWBN  wbn   vss   0.023f
 CWCP  wcp   vss   0.016f
