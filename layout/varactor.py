@@ -40,6 +40,10 @@ TEXT = {MET1: (68, 5), MET2: (69, 5), MET3: (70, 5), MET4: (71, 5)}
 # side away from the bus. The bus contacts sit 0.235 um from both diffusion
 # strips, the least that Magic takes for a poly contact beside p+ diffusion
 # (licon.9 with psdm.5a), and the bus poly is no taller than its contacts.
+# The bus is contacted only under the gate straps, three contacts every four
+# fingers, because the met1 and li strips that ran along the whole bus
+# coupled more to the source, drain and well strips than the fingers' own
+# gate capacitance can spare.
 FINGER_W = 0.5
 FINGER_L = 0.5
 SD_GAP = 0.36
@@ -55,7 +59,7 @@ PSDM_Y = ((0.545, 1.305), (1.695, 2.465))
 BUS_MET1 = (1.355, 1.645)
 SD_MET1 = ((0.785, 1.075), (1.925, 2.215))
 STRAP_GROUP = 2
-GATE_CONTACT_STEP = 1
+GATE_STEP = 4
 
 # ---------------------------------------------------------------- floor plan
 RAIL_X = {"vss": 1.0, "vsd": 2.5, "vlow": 4.0, "vhigh": 5.5, "vreg": 7.0}
@@ -145,9 +149,6 @@ def finger_array(fingers, rows):
     # fingers, each crossing both strips of its pair
     sd_x = [SD_GAP / 2 + index * PITCH for index in range(fingers + 1)]
     gate_x = [SD_GAP + index * PITCH + FINGER_L / 2 for index in range(fingers)]
-    contact_x = gate_x[::GATE_CONTACT_STEP]
-    if GATE_CONTACT_STEP == 1:
-        contact_x = sorted(gate_x + sd_x[1:-1])
     for pair in range(pairs):
         base = pair * PAIR
         for low, high in PSDM_Y:
@@ -157,11 +158,13 @@ def finger_array(fingers, rows):
                  xc + FINGER_L / 2, base + DIFF_Y[1][1] + ENDCAP)
         rect(cell, POLY, SD_GAP, base + BUS_POLY[0], width - SD_GAP, base + BUS_POLY[1])
         rect(cell, NPC, SD_GAP, base + BUS_NPC[0], width - SD_GAP, base + BUS_NPC[1])
-        rect(cell, LI, SD_GAP, base + BUS_Y - 0.085, width - SD_GAP, base + BUS_Y + 0.085)
-        rect(cell, MET1, SD_GAP, base + BUS_MET1[0], width - SD_GAP, base + BUS_MET1[1])
-        for xc in contact_x:
-            square(cell, LICON, xc, base + BUS_Y, 0.17)
-            square(cell, MCON, xc, base + BUS_Y, 0.17)
+        for xc in gate_x[::GATE_STEP]:
+            for offset in (0, 0.36, 0.72):
+                square(cell, LICON, xc + offset, base + BUS_Y, 0.17)
+                square(cell, MCON, xc + offset, base + BUS_Y, 0.17)
+            rect(cell, LI, xc - 0.165, base + BUS_Y - 0.085, xc + 0.885, base + BUS_Y + 0.085)
+            rect(cell, MET1, xc - 0.15, base + BUS_Y - 0.115, xc + 0.87, base + BUS_Y + 0.115)
+            rect(cell, MET1, xc - 0.15, base + BUS_Y - 0.16, xc + 0.17, base + BUS_Y + 0.16)
         for (low, high), (met_low, met_high) in zip(DIFF_Y, SD_MET1):
             rect(cell, DIFF, 0, base + low, width, base + high)
             centre = base + (low + high) / 2
@@ -177,22 +180,25 @@ def finger_array(fingers, rows):
     rect(cell, MET1, SD_GAP, gate_bar[0], width - SD_GAP, gate_bar[1])
     rect(cell, MET1, 0, sd_bar[0], width, sd_bar[1])
 
-    # met2 straps, a gate, a source-drain and a well strap every two fingers
+    # met2 straps, source-drain and well every two fingers, gate every four
     for group in range(0, fingers, STRAP_GROUP):
         centre = sd_x[group + 1]
         gate, sd, well = centre - 0.43, centre + 0.15, centre + 0.73
-        rect(cell, MET2, gate - 0.13, BUS_Y - 0.245, gate + 0.13, gate_bar[1])
+        if group % GATE_STEP == 0:
+            rect(cell, MET2, gate - 0.13, BUS_Y - 0.245, gate + 0.13, gate_bar[1])
         rect(cell, MET2, sd - 0.13, sd_bar[0], sd + 0.13, top - PAIR + SD_MET1[1][1] + 0.1)
         rect(cell, MET2, well - 0.13, -0.1, well + 0.13, top + 0.5)
         for pair in range(pairs):
             base = pair * PAIR
-            via1_across(cell, gate, base + BUS_MET1[0], base + BUS_MET1[1])
+            if group % GATE_STEP == 0:
+                square(cell, VIA1, gate, base + BUS_Y, 0.15)
             for low, high in SD_MET1:
                 via1_across(cell, sd, base + low, base + high)
         for pair in range(pairs + 1):
             via1_across(cell, well, pair * PAIR + 0.06, pair * PAIR + 0.35)
         for offset in (-0.32, 0, 0.32):
-            square(cell, VIA1, gate, sum(gate_bar) / 2 + offset, 0.15)
+            if group % GATE_STEP == 0:
+                square(cell, VIA1, gate, sum(gate_bar) / 2 + offset, 0.15)
             square(cell, VIA1, sd, sum(sd_bar) / 2 + offset, 0.15)
 
     places = {"width": width, "top": top, "gate_bar": gate_bar, "sd_bar": sd_bar}

@@ -13,17 +13,20 @@ Xdrawn p n vreg vss gap gan gbp gbn gcp gcn iap ian ibp ibn icp icn
 + wap wan wbp wbn wcp wcn varactor
 
 * ---------------------------------------------------------------- gate resistance
-* Rows are paired about a shared bus. A finger is fed from the bus at one
-* end: W/3L of poly over the channel and 0.47 sq of neck up to the contact
-* row, 39 ohm. Each pair has 2F-1 poly contacts, met2 straps every two
-* fingers and a met1 collector, assumed fed at its middle. A 3 pairs of 22,
-* B 1 of 22, C 1 of 14.
-RGAP  gap   iap   2.08
-RGAN  gan   ian   2.08
-RGBP  gbp   ibp   5.12
-RGBN  gbn   ibn   5.12
-RGCP  gcp   icp   7.96
-RGCN  gcn   icn   7.96
+* Rows are paired about a shared poly bus, 0.33 um tall, with contacts
+* only under the met2 gate straps, one strap every four fingers. A strap
+* lands on three poly contacts, each with its own mcon, 58 ohm with the via.
+* A finger is 39 ohm (W/3L over the channel and 0.47 sq of neck) and the bus
+* is 126 ohm a finger pitch. The real part of that network at 4 GHz, solved
+* node by node, is 17.5 ohm a pair of 22 fingers and 26.6 ohm a pair of 14.
+* The met2 straps, their vias and the met1 collector, fed at its middle, add
+* 0.6 to 0.8 ohm. A 3 pairs of 22, B 1 of 22, C 1 of 14.
+RGAP  gap   iap   6.57
+RGAN  gan   ian   6.57
+RGBP  gbp   ibp   18.2
+RGBN  gbn   ibn   18.2
+RGCP  gcp   icp   27.4
+RGCN  gcn   icn   27.4
 
 * ---------------------------------------------------------------- well resistance
 * Each diffusion strip has its n+ tap 0.27 um away on the side away from the
