@@ -180,14 +180,19 @@ def finger_array(fingers, rows):
     rect(cell, MET1, SD_GAP, gate_bar[0], width - SD_GAP, gate_bar[1])
     rect(cell, MET1, 0, sd_bar[0], width, sd_bar[1])
 
-    # met2 straps, source-drain and well every two fingers, gate every four
+    # met2 straps, gate and well every four fingers, source-drain every two
     for group in range(0, fingers, STRAP_GROUP):
         centre = sd_x[group + 1]
-        gate, sd, well = centre - 0.43, centre + 0.15, centre + 0.73
+        gate, sd, well = centre - 0.43, centre + 0.45, None
+        # the well strap sits in the groups without a gate strap, so that no
+        # gate strap runs beside a well strap
+        if group % GATE_STEP:
+            sd, well = centre + 0.30, centre - 0.30
         if group % GATE_STEP == 0:
             rect(cell, MET2, gate - 0.13, BUS_Y - 0.245, gate + 0.13, gate_bar[1])
         rect(cell, MET2, sd - 0.13, sd_bar[0], sd + 0.13, top - PAIR + SD_MET1[1][1] + 0.1)
-        rect(cell, MET2, well - 0.13, -0.1, well + 0.13, top + 0.5)
+        if well is not None:
+            rect(cell, MET2, well - 0.13, -0.1, well + 0.13, top + 0.5)
         for pair in range(pairs):
             base = pair * PAIR
             if group % GATE_STEP == 0:
@@ -195,7 +200,8 @@ def finger_array(fingers, rows):
             for low, high in SD_MET1:
                 via1_across(cell, sd, base + low, base + high)
         for pair in range(pairs + 1):
-            via1_across(cell, well, pair * PAIR + 0.06, pair * PAIR + 0.35)
+            if well is not None:
+                via1_across(cell, well, pair * PAIR + 0.06, pair * PAIR + 0.35)
         for offset in (-0.32, 0, 0.32):
             if group % GATE_STEP == 0:
                 square(cell, VIA1, gate, sum(gate_bar) / 2 + offset, 0.15)

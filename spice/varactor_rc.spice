@@ -32,14 +32,14 @@ RGCN  gcn   icn   27.4
 * Each diffusion strip has its n+ tap 0.27 um away on the side away from the
 * bus, 298 ohm a finger, plus 184 ohm (W/3) under the gate, which is fed
 * from that side only, 482 ohm a finger. Tap contacts every 0.43 um on one
-* tap strip a pair plus one, met2 straps and the bottom tap strip add 1.5
-* to 4.6 ohm.
-RWAP  wap   ctrl  6.38
-RWAN  wan   ctrl  6.38
-RWBP  wbp   ctrl  14.5
-RWBN  wbn   ctrl  14.5
-RWCP  wcp   ctrl  21.8
-RWCN  wcn   ctrl  21.8
+* tap strip a pair plus one, met2 straps every four fingers and the bottom
+* tap strip add 2.9 to 4.7 ohm.
+RWAP  wap   ctrl  6.50
+RWAN  wan   ctrl  6.50
+RWBP  wbp   ctrl  14.6
+RWBN  wbn   ctrl  14.6
+RWCP  wcp   ctrl  21.9
+RWCN  wcn   ctrl  21.9
 
 * ---------------------------------------------------------------- n-well junction
 * Magic's extraction already puts 0.12 fF/um2 from every n-well to vss, more
