@@ -41,9 +41,9 @@ TEXT = {MET1: (68, 5), MET2: (69, 5), MET3: (70, 5), MET4: (71, 5)}
 # strips, the least that Magic takes for a poly contact beside p+ diffusion
 # (licon.9 with psdm.5a), and the bus poly is no taller than its contacts.
 # The bus is contacted only under the gate straps, three contacts every four
-# fingers, because the met1 and li strips that ran along the whole bus
-# coupled more to the source, drain and well strips than the fingers' own
-# gate capacitance can spare.
+# fingers. A met1 and li strip along the whole bus added about 0.09 fF a
+# finger towards the source, drain and well strips, which lowers the tuning
+# ratio, at the price of a higher gate resistance.
 FINGER_W = 0.5
 FINGER_L = 0.5
 SD_GAP = 0.36
@@ -56,7 +56,6 @@ BUS_Y = 1.50
 BUS_POLY = (1.335, 1.665)
 BUS_NPC = (1.315, 1.685)
 PSDM_Y = ((0.545, 1.305), (1.695, 2.465))
-BUS_MET1 = (1.355, 1.645)
 SD_MET1 = ((0.785, 1.075), (1.925, 2.215))
 STRAP_GROUP = 2
 GATE_STEP = 4
@@ -184,8 +183,8 @@ def finger_array(fingers, rows):
     for group in range(0, fingers, STRAP_GROUP):
         centre = sd_x[group + 1]
         gate, sd, well = centre - 0.43, centre + 0.45, None
-        # the well strap sits in the groups without a gate strap, so that no
-        # gate strap runs beside a well strap
+        # A well strap sits only in the groups without a gate strap, so that no
+        # gate strap runs beside a well strap.
         if group % GATE_STEP:
             sd, well = centre + 0.30, centre - 0.30
         if group % GATE_STEP == 0:
