@@ -18,7 +18,7 @@ Attempt 3 takes 35.0 fF off the least capacitance at tt. Both rows stay unmet at
 
 ## 2 Kept geometry
 
-Two rows of fingers share one poly bus and are drawn mirrored about it, so each diffusion strip has its n+ tap 0.27 um away on the outer side only. The bus and its contacts stay inside the n-well, because the well spacing of 1.27 um needed to leave the bus over the substrate would lengthen every neck, and poly over the substrate adds about as much as poly over the well. Endcaps are at the minimum of 0.13 um. The necks end where the bus contacts are 0.235 um from the p+ diffusion, the least Magic takes for a poly contact there (licon.9 with psdm.5a).
+Two rows of fingers share one poly bus and are drawn mirrored about it, so each diffusion strip has its n+ tap 0.27 um away on the outer side only. The bus and its contacts stay inside the n-well. Taking the well away under the bus needs 1.27 um of well spacing, which would lengthen every neck, and the poly would then couple to the substrate instead of the well. That variant was not drawn. Endcaps are at the minimum of 0.13 um. The necks end where the bus contacts are 0.235 um from the p+ diffusion, the least Magic takes for a poly contact there (licon.9 with psdm.5a).
 
 The gate straps on met2 run every four fingers and each lands on three poly contacts, and the well straps run every four fingers between them. No device size, net or bias is changed, and spice/varactor.spice is unchanged.
 
