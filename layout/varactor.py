@@ -34,19 +34,31 @@ NPC = (95, 20)
 TEXT = {MET1: (68, 5), MET2: (69, 5), MET3: (70, 5), MET4: (71, 5)}
 
 # ---------------------------------------------------------------- finger row
-# One row is a tap strip, a diffusion strip crossed by the gates, and the
-# gate bus. Rows repeat upwards, so every diffusion strip has an n+ tap
-# 0.27 um below it and the next row's tap 0.71 um above, past the bus.
+# Rows are drawn in pairs mirrored about a shared gate bus, so a pair is a
+# tap strip, a diffusion strip, the bus, a second diffusion strip and the
+# next pair's tap. Every diffusion strip has its n+ tap 0.27 um away on the
+# side away from the bus. The bus contacts sit 0.235 um from both diffusion
+# strips, the least that Magic takes for a poly contact beside p+ diffusion
+# (licon.9 with psdm.5a), and the bus poly is no taller than its contacts.
+# The bus is contacted only under the gate straps, three contacts every four
+# fingers. A met1 and li strip along the whole bus added about 0.09 fF a
+# finger towards the source, drain and well strips, which lowers the tuning
+# ratio, at the price of a higher gate resistance.
 FINGER_W = 0.5
 FINGER_L = 0.5
 SD_GAP = 0.36
 PITCH = FINGER_L + SD_GAP
-ROW = 1.89
+PAIR = 2.59
 TAP_H = 0.41
-DIFF_Y = (0.68, 1.18)
-BUS_Y = (1.36, 1.69)
-GATE_CONTACT_Y = (1.44, 1.61)
+ENDCAP = 0.13
+DIFF_Y = ((0.68, 1.18), (1.82, 2.32))
+BUS_Y = 1.50
+BUS_POLY = (1.335, 1.665)
+BUS_NPC = (1.315, 1.685)
+PSDM_Y = ((0.545, 1.305), (1.695, 2.465))
+SD_MET1 = ((0.785, 1.075), (1.925, 2.215))
 STRAP_GROUP = 2
+GATE_STEP = 4
 
 # ---------------------------------------------------------------- floor plan
 RAIL_X = {"vss": 1.0, "vsd": 2.5, "vlow": 4.0, "vhigh": 5.5, "vreg": 7.0}
@@ -112,18 +124,19 @@ def via2_stack(cell, x, y0, y1, width):
 
 # ---------------------------------------------------------------- finger array
 def finger_array(fingers, rows):
-    """pfet_01v8 fingers in rows, strapped on met2 to met1 collectors.
+    """pfet_01v8 fingers in mirrored row pairs, strapped on met2 to met1 collectors.
 
     Returns the cell and the places the half-section connects to.
     """
     cell = gdstk.Cell(f"varactor_fingers_{fingers}x{rows}")
     width = PITCH * fingers + SD_GAP
-    top = rows * ROW
+    pairs = rows // 2
+    top = pairs * PAIR
 
-    # wells and implants
+    # wells and taps
     rect(cell, NWELL, -0.18, -0.18, width + 0.18, top + TAP_H + 0.18)
-    for row in range(rows + 1):
-        base = row * ROW
+    for pair in range(pairs + 1):
+        base = pair * PAIR
         rect(cell, TAP, 0, base, width, base + TAP_H)
         rect(cell, NSDM, -0.125, base - 0.125, width + 0.125, base + 0.545)
         for xc in span(0, width, 0.43, 0.2):
@@ -132,27 +145,33 @@ def finger_array(fingers, rows):
         rect(cell, LI, 0, base + 0.04, width, base + 0.37)
         rect(cell, MET1, 0, base + 0.06, width, base + 0.35)
 
-    # fingers
+    # fingers, each crossing both strips of its pair
     sd_x = [SD_GAP / 2 + index * PITCH for index in range(fingers + 1)]
     gate_x = [SD_GAP + index * PITCH + FINGER_L / 2 for index in range(fingers)]
-    for row in range(rows):
-        base = row * ROW
-        rect(cell, DIFF, 0, base + DIFF_Y[0], width, base + DIFF_Y[1])
-        rect(cell, PSDM, -0.125, base + 0.545, width + 0.125, base + 1.305)
+    for pair in range(pairs):
+        base = pair * PAIR
+        for low, high in PSDM_Y:
+            rect(cell, PSDM, -0.125, base + low, width + 0.125, base + high)
         for xc in gate_x:
-            rect(cell, POLY, xc - FINGER_L / 2, base + 0.55, xc + FINGER_L / 2, base + BUS_Y[1])
-        rect(cell, POLY, SD_GAP, base + BUS_Y[0], width - SD_GAP, base + BUS_Y[1])
-        rect(cell, NPC, SD_GAP, base + 1.34, width - SD_GAP, base + 1.71)
-        rect(cell, LI, SD_GAP, base + BUS_Y[0], width - SD_GAP, base + BUS_Y[1])
-        rect(cell, MET1, SD_GAP, base + 1.38, width - SD_GAP, base + 1.67)
-        for xc in sorted(gate_x + sd_x[1:-1]):
-            square(cell, LICON, xc, base + 1.525, 0.17)
-            square(cell, MCON, xc, base + 1.525, 0.17)
-        for xc in sd_x:
-            square(cell, LICON, xc, base + 0.93, 0.17)
-            square(cell, MCON, xc, base + 0.93, 0.17)
-            rect(cell, LI, xc - 0.085, base + 0.75, xc + 0.085, base + 1.11)
-        rect(cell, MET1, 0, base + 0.785, width, base + 1.075)
+            rect(cell, POLY, xc - FINGER_L / 2, base + DIFF_Y[0][0] - ENDCAP,
+                 xc + FINGER_L / 2, base + DIFF_Y[1][1] + ENDCAP)
+        rect(cell, POLY, SD_GAP, base + BUS_POLY[0], width - SD_GAP, base + BUS_POLY[1])
+        rect(cell, NPC, SD_GAP, base + BUS_NPC[0], width - SD_GAP, base + BUS_NPC[1])
+        for xc in gate_x[::GATE_STEP]:
+            for offset in (0, 0.36, 0.72):
+                square(cell, LICON, xc + offset, base + BUS_Y, 0.17)
+                square(cell, MCON, xc + offset, base + BUS_Y, 0.17)
+            rect(cell, LI, xc - 0.165, base + BUS_Y - 0.085, xc + 0.885, base + BUS_Y + 0.085)
+            rect(cell, MET1, xc - 0.15, base + BUS_Y - 0.115, xc + 0.87, base + BUS_Y + 0.115)
+            rect(cell, MET1, xc - 0.15, base + BUS_Y - 0.16, xc + 0.17, base + BUS_Y + 0.16)
+        for (low, high), (met_low, met_high) in zip(DIFF_Y, SD_MET1):
+            rect(cell, DIFF, 0, base + low, width, base + high)
+            centre = base + (low + high) / 2
+            for xc in sd_x:
+                square(cell, LICON, xc, centre, 0.17)
+                square(cell, MCON, xc, centre, 0.17)
+                rect(cell, LI, xc - 0.085, centre - 0.18, xc + 0.085, centre + 0.18)
+            rect(cell, MET1, 0, base + met_low, width, base + met_high)
 
     # collectors: gate above the array, source and drain below it
     gate_bar = (top + 0.65, top + 1.65)
@@ -160,21 +179,31 @@ def finger_array(fingers, rows):
     rect(cell, MET1, SD_GAP, gate_bar[0], width - SD_GAP, gate_bar[1])
     rect(cell, MET1, 0, sd_bar[0], width, sd_bar[1])
 
-    # met2 straps, a gate, a source-drain and a well strap every two fingers
+    # met2 straps, gate and well every four fingers, source-drain every two
     for group in range(0, fingers, STRAP_GROUP):
         centre = sd_x[group + 1]
-        gate, sd, well = centre - 0.4, centre, centre + 0.4
-        rect(cell, MET2, gate - 0.13, 1.38 - 0.1, gate + 0.13, gate_bar[1])
-        rect(cell, MET2, sd - 0.13, sd_bar[0], sd + 0.13, (rows - 1) * ROW + 1.175)
-        rect(cell, MET2, well - 0.13, -0.1, well + 0.13, top + 0.5)
-        for row in range(rows):
-            base = row * ROW
-            via1_across(cell, gate, base + 1.38, base + 1.67)
-            via1_across(cell, sd, base + 0.785, base + 1.075)
-        for row in range(rows + 1):
-            via1_across(cell, well, row * ROW + 0.06, row * ROW + 0.35)
+        gate, sd, well = centre - 0.43, centre + 0.45, None
+        # A well strap sits only in the groups without a gate strap, so that no
+        # gate strap runs beside a well strap.
+        if group % GATE_STEP:
+            sd, well = centre + 0.30, centre - 0.30
+        if group % GATE_STEP == 0:
+            rect(cell, MET2, gate - 0.13, BUS_Y - 0.245, gate + 0.13, gate_bar[1])
+        rect(cell, MET2, sd - 0.13, sd_bar[0], sd + 0.13, top - PAIR + SD_MET1[1][1] + 0.1)
+        if well is not None:
+            rect(cell, MET2, well - 0.13, -0.1, well + 0.13, top + 0.5)
+        for pair in range(pairs):
+            base = pair * PAIR
+            if group % GATE_STEP == 0:
+                square(cell, VIA1, gate, base + BUS_Y, 0.15)
+            for low, high in SD_MET1:
+                via1_across(cell, sd, base + low, base + high)
+        for pair in range(pairs + 1):
+            if well is not None:
+                via1_across(cell, well, pair * PAIR + 0.06, pair * PAIR + 0.35)
         for offset in (-0.32, 0, 0.32):
-            square(cell, VIA1, gate, sum(gate_bar) / 2 + offset, 0.15)
+            if group % GATE_STEP == 0:
+                square(cell, VIA1, gate, sum(gate_bar) / 2 + offset, 0.15)
             square(cell, VIA1, sd, sum(sd_bar) / 2 + offset, 0.15)
 
     places = {"width": width, "top": top, "gate_bar": gate_bar, "sd_bar": sd_bar}
