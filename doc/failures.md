@@ -459,3 +459,15 @@ A change from band 8 to 4 drove the opening bit-3 plates to -0.63 V, and the fre
 ## 95 False operating point on the tail filter
 
 The CI run on a clean clone of commit 7f491e9 failed the vco bench at tt and ss: in the start-up run the tank sat at its common mode with the tail off, and the settling run read nothing useful. The operating point had put tg, the tail's filtered gate, at -30.45 kV. XRF was an xhigh_po resistor of l 0.875, whose model scales its body resistance by 1 - bp2 + bp2 sqrt(1 + (bq2 |V| Efac)^2) with bp2 = -0.1228, so the resistance passes through zero near 20 V across so short a resistor. Before good, tg has no DC path but XRF and the bypass XMB, which is off while iref is low, so Newton found the false solution at some corners and not at others (ff started). XRF is now a high_po resistor of the same value (w 0.35, l 5.4, about 6.2 kohm), whose model has no such term, and the start-up deck oscillates at tt from 0.8 us (hand run of the generated enable deck, schematic). vco_startup caught it; a start-up run that ends below 0.1 V of swing fails the bench after its other figures are printed.
+
+## 96 Varactor Q hidden by one multi-finger device
+
+The schematic's varactor held each half-section as one pfet_01v8 of up to 132 fingers, and its Q at 4 GHz read 7.8 at tt over the control range (varactor_ac bench, schematic), where the finger-size map had promised 51. The kit's model sets rbodymod = 1 with fixed body resistances that do not scale with nf, so one 132-finger instance carries a single finger's body network: section A alone at a 1.4 V gate read Q 6.3, 7.9 and 21.6 at a well of 0.35, 0.9 and 1.45 V, against 83 to 281 for 10 fingers and 821 to 2486 for one (hand runs at tt). The map had used 10 fingers, which hid the effect. Magic extracts one device a finger, so the extracted varactor carries the physical loss. A hand run of the stress deck at ff, band 0 and 1.45 V with the fingers split gave a swing of 1.367 V against 1.357 V and the same largest device voltage (1.919 V), so the oscillator rows on the schematic were not far off. varactor_q on the extracted cell holds the case.
+
+## 97 The drawn tank pulled the band set down
+
+With both tank parts drawn and extracted, band 0 reached only 3.973, 4.019 and 4.053 GHz at ff, tt and ss at ctrl 1.45 V against band_high's 4.10 GHz (band sweeps by hand through the vco bench's own functions, signoff's corner headers, extracted varactor and bank). The varactor's least capacitance rose from 61 to 144 fF differential, from the poly bus, necks, endcaps and contacts beside each 0.5 um finger (about 0.85 fF a finger), and the open bank rose from 75 to 132 fF from its switch strips, junctions and plates. The base capacitor of the bank (5.6 by 5.6 um, about 63 fF across the tank), which had centred the band set, was taken out, which gave 4.042, 4.103 and 4.154 GHz. The varactor was then redrawn with row pairs about one shared gate bus and straps every four fingers, which took its least capacitance at tt to 109.4 fF and its ratio to 1.92, at the cost of Q (12.5 to 13.0 from 21 to 22, from the longer gate path), as doc/varactor_attempts.md records. The wire estimates on the tank nodes (8 fF a side) are dropped, because the drawn blocks carry their own. band_high on the extracted blocks holds the case, and the varactor's ratio row shows the fixed capacitance on the cell alone.
+
+## 98 Bank unit Q at the slow corner
+
+On the extracted bank, the admittance that bit 0 adds when it closes had a Q of 17.2 at ss (22.9 on the schematic) against 25, because the switch's on-resistance is highest at slow devices, 1.71 V and 105 C. The switches are 1.5 times wider (w 24 to 192 um), which gives 57.0, 25.5 and a bound at tt, ss and ff, with the unit step at 37.1, 43.6 and 31.2 MHz (capbank configuration, extracted layout, doc/capbank_attempts.md). At ff the closed and open units lose about as much, so the difference carries almost no loss and the bench prints its bound of 1000. Bit 3's gate now opens in about 79 ns at tt instead of 56 ns. unit_q holds the case.
