@@ -156,6 +156,7 @@ CHANNEL  = 98.0
 SLICE_X  = 106.5
 SLICE_Y  = [-17.0, -8.5, 0.0, 8.5]
 RESERVE  = 100.0
+LANDING  = 0.68         # pitch of the xn strip landings
 
 
 def mim(x0, y0, x1, y1, top_pitch=0.8):
@@ -169,6 +170,7 @@ def mim(x0, y0, x1, y1, top_pitch=0.8):
 # The base capacitor that once centred the band set is gone, because the
 # drawn tank's own wiring adds more than it held.
 left = 0.0
+gates = []
 for bit, (length, fingers) in enumerate(BITS):
     plate_left, plate_right = left, left + length + 2 * PLATE
     centre = (plate_left + plate_right) / 2
@@ -194,18 +196,23 @@ for bit, (length, fingers) in enumerate(BITS):
         box(PSDM, x - 0.33, -2.125, x + 0.33, 2.125)
         box(LI, x - 0.205, -2.0, x + 0.205, 2.0)
         cuts(LICON, x - 0.205, -2.0, x + 0.205, 2.0, 0.5)
+    # drain and source strips
+    # The xn strips run on met2 from short met1 landings, so that little
+    # met1 of xn lies beside the xp strips and the open unit couples less.
     for region in range(fingers + 1):
         x = dl + 0.145 + region * 0.44
         sd_column(x, -2.0, 2.0)
-        cuts(MCON, x - 0.085, -1.9, x + 0.085, 1.9, 0.36)
+        cuts(MCON, x - 0.085, -1.9, x + 0.085, 1.9, 0.36 if region % 2 else LANDING)
         if region % 2:
             box(MET1, x - 0.115, -1.96, x + 0.115, 4.0)
         else:
-            box(MET1, x - 0.115, -4.0, x + 0.115, 1.96)
+            box(MET2, x - 0.13, -4.0, x + 0.13, 1.86)
+            for y in spread(-1.7, 1.7, LANDING):
+                box(VIA1, x - 0.075, y - 0.075, x + 0.075, y + 0.075)
+                box(MET1, x - 0.13, y - 0.16, x + 0.13, y + 0.16)
     for sign in (1, -1):
         stack(dl, sign * 3.0, dr, sign * 4.0, MET1, MET3)
-    pad(dr + 0.55, GATE_Y[bit], LI, MET2, 0.17)
-    box(MET2, dr + 0.55, GATE_Y[bit] - 0.15, CHANNEL + 4 + bit + 0.2, GATE_Y[bit] + 0.15)
+    gates.append(dr + 0.55)
 
     # MIM pair, top plates on the tank buses
     # The bottom plates are kept to the capm and a neck as wide as the switch,
@@ -226,6 +233,16 @@ for bit, (length, fingers) in enumerate(BITS):
     left = plate_right + GAP
 
 bank_right = left - GAP
+
+# gate lines
+# They cross the switch row on met3, because met2 there carries the xn strips.
+for bit, x in enumerate(gates):
+    y = GATE_Y[bit]
+    pad(x, y, LI, MET3)
+    box(MET3, x, y - 0.15, bank_right + 1.0, y + 0.15)
+    pad(bank_right + 1.0, y, MET2, MET3)
+    box(MET2, bank_right + 1.0, y - 0.15, CHANNEL + 4 + bit + 0.2, y + 0.15)
+
 for sign in (1, -1):
     box(MET4, 0.2, sign * (CAP_LOW - 0.3), bank_right - 0.2, sign * (CAP_LOW + CAP_W + 0.3))
 label(MET4, 3.3, CAP_LOW + CAP_W - 0.5, "p")
