@@ -156,7 +156,7 @@ CHANNEL  = 98.0
 SLICE_X  = 106.5
 SLICE_Y  = [-17.0, -8.5, 0.0, 8.5]
 RESERVE  = 100.0
-LANDING  = 0.68         # pitch of the xn strip landings
+LANDING  = 1.36         # pitch of the xn strip landings
 
 
 def mim(x0, y0, x1, y1, top_pitch=0.8):
@@ -196,9 +196,12 @@ for bit, (length, fingers) in enumerate(BITS):
         box(PSDM, x - 0.33, -2.125, x + 0.33, 2.125)
         box(LI, x - 0.205, -2.0, x + 0.205, 2.0)
         cuts(LICON, x - 0.205, -2.0, x + 0.205, 2.0, 0.5)
+
     # drain and source strips
     # The xn strips run on met2 from short met1 landings, so that little
     # met1 of xn lies beside the xp strips and the open unit couples less.
+    # Sign-off extracts no wire resistance, so the landings' cuts and the
+    # local interconnect between them add switch resistance that unit_q omits.
     for region in range(fingers + 1):
         x = dl + 0.145 + region * 0.44
         sd_column(x, -2.0, 2.0)
