@@ -20,10 +20,17 @@ all: test
 
 DRAWN := varactor capbank
 
-layout: $(addprefix build/gds/,$(addsuffix .gds,$(DRAWN))) $(addprefix doc/plots/,$(addsuffix .png,$(DRAWN)))
+layout: $(addprefix build/gds/,$(addsuffix .gds,$(DRAWN))) $(addprefix doc/plots/,$(addsuffix .png,$(DRAWN))) \
+        $(addprefix build/merged/,$(addsuffix .spice,$(DRAWN)))
 
 build/gds/%.gds: layout/%.py
 	$(PYTHON) $<
+
+# Magic's extraction through signoff, with each device's fingers merged for
+# the tank's benches in pll.toml
+build/merged/%.spice: build/gds/%.gds layout/fingers.py spice/%.spice
+	$(SIGNOFF) extract signoff/$*.toml $*
+	$(PYTHON) layout/fingers.py build/extracted/$*.spice $@
 
 doc/plots/%.png: build/gds/%.gds layout/plot.py
 	mkdir -p doc/plots
