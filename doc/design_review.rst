@@ -640,3 +640,69 @@ sits in two places: the bias block's tail reference and XRV, 80 kohm from
 vreg into the core's tail mirror, which holds vco_drift at ff (note 87).
 Folding XRV into the bias block's iref_vco would keep the shaping in one
 block and take vreg out of the tail's DC current.
+
+7 Findings on the drawn tank
+----------------------------
+
+The varactor and the switched bank were drawn, checked and extracted, and
+every bench that lists them now simulates the extracted netlists. The cases
+below were found on the way, each with the run that showed it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and state
+   * - D1
+     - The schematic's varactor holds each half-section as one pfet_01v8 of
+       up to 132 fingers. The kit's rbodymod body resistances do not scale
+       with nf, so its Q at 4 GHz read 7.8 at tt where the finger map gave
+       51, and the map's ten fingers hid it.
+     - medium
+     - Magic extracts one device a finger, so the extracted cell carries
+       the physical loss. The split fingers moved the oscillator's swing by
+       0.7 % at ff (note 96).
+     - varactor_q on the extracted cell; pending at 12.5 to 13.0.
+   * - D2
+     - With both parts drawn, band 0 reached only 3.973 GHz at ff and
+       4.019 GHz at tt at ctrl 1.45 V. The fingers' gate bus, necks and
+       contacts added about 83 fF to the varactor's least capacitance, and
+       the bank's switch strips, junctions and plates about 57 fF to the
+       open bank.
+     - critical
+     - The bank's base capacitor is gone, the varactor's rows share one
+       gate bus a pair with straps every four fingers, and the bank's xn
+       strips run on metal 2 (note 97, doc/varactor_attempts.md,
+       doc/capbank_attempts.md).
+     - band_high on the extracted blocks; varactor_ratio pending at 1.87
+       to 1.97.
+   * - D3
+     - The admittance that bit 0 adds when it closes had a Q of 17.2 at ss
+       on the extracted bank, against 25.
+     - high
+     - The switches are 1.5 times wider (note 98).
+     - unit_q, met at 28.0 at ss.
+   * - D4
+     - The old varactor_rc took the n-well as tapped at both ends of each
+       gate (W/12L at 1700 ohm/sq), which the tap spacing of p+ fingers
+       cannot give.
+     - medium
+     - varactor_rc now takes each finger's well path to its one-sided tap
+       strip (482 ohm a finger) and the gate path through the shared bus
+       and its contacts, from the drawn geometry.
+     - varactor_q, which the new values lower.
+
+The tank's benches simulate Magic's extraction with each device's fingers
+merged into one device with m and mult, because one device a finger made
+them about ten times slower (note 99).
+
+Two points are open. The extraction keeps capacitance only, so the contact
+pieces on the bank's metal-2 xn strips add an estimated 1.7 ohm to bit 0's
+32 ohm switch that no run carries; by hand it lowers unit_q at ss from 28.0
+to about 27. The varactor's Q is set by the gate path at low ctrl and by the
+16 kohm gate bias resistors at high ctrl; larger fingers or longer bias
+resistors are the next attempt.

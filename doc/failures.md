@@ -466,8 +466,12 @@ The schematic's varactor held each half-section as one pfet_01v8 of up to 132 fi
 
 ## 97 The drawn tank pulled the band set down
 
-With both tank parts drawn and extracted, band 0 reached only 3.973, 4.019 and 4.053 GHz at ff, tt and ss at ctrl 1.45 V against band_high's 4.10 GHz (band sweeps by hand through the vco bench's own functions, signoff's corner headers, extracted varactor and bank). The varactor's least capacitance rose from 61 to 144 fF differential, from the poly bus, necks, endcaps and contacts beside each 0.5 um finger (about 0.85 fF a finger), and the open bank rose from 75 to 132 fF from its switch strips, junctions and plates. The base capacitor of the bank (5.6 by 5.6 um, about 63 fF across the tank), which had centred the band set, was taken out, which gave 4.042, 4.103 and 4.154 GHz. The varactor was then redrawn with row pairs about one shared gate bus and straps every four fingers, which took its least capacitance at tt to 109.4 fF and its ratio to 1.92, at the cost of Q (12.5 to 13.0 from 21 to 22, from the longer gate path), as doc/varactor_attempts.md records. The wire estimates on the tank nodes (8 fF a side) are dropped, because the drawn blocks carry their own. band_high on the extracted blocks holds the case, and the varactor's ratio row shows the fixed capacitance on the cell alone.
+With both tank parts drawn and extracted, band 0 reached only 3.973, 4.019 and 4.053 GHz at ff, tt and ss at ctrl 1.45 V against band_high's 4.10 GHz (band sweeps by hand through the vco bench's own functions, signoff's corner headers, extracted varactor and bank). The varactor's least capacitance rose from 61 to 144 fF differential, from the poly bus, necks, endcaps and contacts beside each 0.5 um finger (about 0.85 fF a finger), and the open bank rose from 75 to 125 fF at tt from its switch strips, junctions and plates. The base capacitor of the bank (5.6 by 5.6 um, about 63 fF across the tank), which had centred the band set, was taken out, which gave 4.042, 4.103 and 4.154 GHz. The varactor was then redrawn with row pairs about one shared gate bus and straps every four fingers, which took its least capacitance at tt to 109.4 fF and its ratio to 1.92, at the cost of Q (12.5 to 13.0 from 21 to 22, from the longer gate path), as doc/varactor_attempts.md records, and the bank's xn strips were moved to metal 2, which took the open bank to 117.6 fF at tt (doc/capbank_attempts.md). The vco bench then read band_high at 4.191, 4.247 and 4.124 GHz at tt, ss and ff (CI run on a clean clone of commit ae4d3fa, extracted layout, stopped after the vco bench's band figures, note 99). The wire estimates on the tank nodes (8 fF a side) are dropped, because the drawn blocks carry their own. band_high on the extracted blocks holds the case, and the varactor's ratio row shows the fixed capacitance on the cell alone.
 
 ## 98 Bank unit Q at the slow corner
 
 On the extracted bank, the admittance that bit 0 adds when it closes had a Q of 17.2 at ss (22.9 on the schematic) against 25, because the switch's on-resistance is highest at slow devices, 1.71 V and 105 C. The switches are 1.5 times wider (w 24 to 192 um), which gives 57.0, 25.5 and a bound at tt, ss and ff, with the unit step at 37.1, 43.6 and 31.2 MHz (capbank configuration, extracted layout, doc/capbank_attempts.md). At ff the closed and open units lose about as much, so the difference carries almost no loss and the bench prints its bound of 1000. Bit 3's gate now opens in about 79 ns at tt instead of 56 ns. unit_q holds the case.
+
+## 99 Per-finger extraction slowed the tank's decks tenfold
+
+Magic extracts each finger as a device, 408 pfet_01v8 in the varactor and 90 nfet_01v8 in the bank's switches, and a CI run on the extracted cells (clean clone of commit ae4d3fa) was still in the vco bench's drift runs after 45 minutes, where the whole run had taken 59 minutes on the schematics; it was stopped. One band sweep at tt took 103 s on Magic's netlist and 10 s with the fingers of each device merged into one device with m and mult set to their count (hand runs through the vco bench's own functions). The merged netlist keeps every extracted capacitor and shares the junction areas out evenly. It gives the same capacitance as Magic's in the varactor_ac and capbank_ac benches at tt and ss, Q within 0.4 %, and band 0's frequencies within 2.3 MHz at tt. pll.toml now simulates the merged netlists (layout/fingers.py, `make layout`), and the cells' own configurations judge Magic's.
