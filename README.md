@@ -97,13 +97,22 @@ The figures below come from the CI run of `signoff run signoff/pll.toml` on a cl
 | logic_bench failures (cases) | at most 0 | 0 (37) |  |  | logic, model around the Verilated pll_ctrl |
 | logic_reset unknown outputs | at most 0 | 0 |  |  | logic, Icarus reset test |
 
+The table above is from the schematics. The varactor and the bank are now drawn, and every bench that lists them simulates Magic's capacitance-only extraction, with each device's fingers merged into one multiplied device and varactor_rc's gate and well resistance. A CI run on a clean clone of commit 0f28a19 had printed the following on the extracted tank when this was written, before its vco bench's settling and band-change runs, the faults and the varactor's configuration had finished: band_high 4.191, 4.247 and 4.124 GHz, band_low 3.568, 3.542 and 3.578 GHz, band_overlap 93.8, 94.6 and 92.0 MHz, tuning gain 59.4 to 195 MHz/V, start-up loop gain 4.44, 3.27 and 5.65, and supply_pushing 0.0103, 0.0124 and 0.0118 % at tt, ss and ff (band figures from the run on commit ae4d3fa, which had the same drawn cells, and the rest from the run on 0f28a19). The drawn cells' own rows, from signoff/varactor.toml and signoff/capbank.toml on the extracted layout, are given below.
+
+| Row | Limit | tt | ss | ff | Configuration and view |
+|---|---|---|---|---|---|
+| unit_step, bit 0 on a 1.05 pF tank | 30 to 50 MHz | 37.7 MHz | 44.2 MHz | 31.7 MHz | capbank, extracted |
+| unit_q, bit 0 closed | at least 25 | 72.4 | 28.0 | 1000 (bound) | capbank, extracted |
+| varactor_q, least over ctrl 0.35 to 1.45 V | at least 40 | 12.7 | 13.0 | 12.5 | varactor, extracted (pending) |
+| varactor_ratio | at least 2 | 1.92 | 1.97 | 1.87 | varactor, extracted (pending) |
+
 The lines into the oscillator are each held to 10 Hz/rtHz of frequency noise at 1 and 4 MHz. The vco bench takes each line's noise density from .noise of the blocks that drive it at their operating point with good asserted, and multiplies it by the oscillator's frequency change per volt of that line alone, in the preset band at lock. vreg carries 22.3, 24.0 and 20.7 nV/rtHz at 1 MHz with the oscillator as its load, and the oscillator moves 226, 69 and 430 MHz/V with vreg and 2.54, 3.72 and 1.54 MHz/uA with iref at tt, ss and ff (same CI run). The tail's gate line is filtered by 300 kohm and 40 pF after good, and a resistor from vreg into the tail mirror keeps vco_drift within its limit at ff with the tail capacitor in place (doc/failures.md, notes 87 and 95). The static phase over mismatch reads a mean of -6.2 ps and a sigma of 9.4 ps over the 30 samples (spur bench at tt, schematic, same CI run).
 
 The drift rows are met at every corner in this run. drift_bandwidth at tt reads 3.00 MHz on the ramp from -40 to 105 C, at its lower limit, against 4.73 MHz in the CI run on commit 4ffc0b5. Calibrated at -40 C, the loop locks in band 6 at 1.094 V, above the search tap, and ends the ramp at 1.113 V at 105 C, where the tuning gain is lower (model bench on schematic block runs, same CI run). The move came with the new tail filter, which also flattened the oscillator's drift at tt (vco_drift 14.8 MHz against 28.5 MHz, vco bench, schematic, in the two CI runs), and was not traced further; the row is met with no margin. At a fixed control voltage the oscillator's frequency is lowest between 27 and 66 C, so a loop calibrated near room temperature moves vctrl down whichever way the temperature goes, and pll_ctrl searches the band at tap 4 so that the lock point starts high enough on the varactor's flat gain (doc/failures.md, note 82). pll_ctrl neither re-trims the pump nor changes the band while running. Along a ramp only the band curves follow the temperature: the pump, filter, detector, tap string and dividers keep their figures at the corner's temperature, so the drift rows leave out their temperature coefficients.
 
 The regulator's load is the oscillator core with the varactor's and the bank's bias dividers, and the tap string. The core draws 3.58, 2.93 and 4.16 mA at tt, ss and ff (core_ma of the vco bench in the same CI run, read at the regulator's output), and the tap string 0.202, 0.171 and 0.243 mA at 1.40 V (tap deck by hand at each corner on the circuits before the bandgap, schematic). The regulator rows run at 3.0 and 4.5 mA at every corner, which covers that load. The oscillator core draws more than the plan's 3 mA, the price of its temperature-compensated tail.
 
-Rows that are not met or not built (jitter and the OpenROAD flow) and the parts not built (the layout and the datasheet) stand on the pending list, signoff/pending, with their reasons. The crossings that pair a process with the opposite resistor and capacitor corner, which no row can reach, stand there too (crossing_passives), with figures from doc/crossings.md, and so does the run of the vco, supply, model and pfdcp benches at the crossings on the present circuits, which has not been made (crossings_quiet_lines). This CI run took 59.2 minutes, against the 30 minutes that the specification aims at (ci_time).
+Rows that are not met or not built (jitter, the OpenROAD flow, and the drawn varactor's Q and Cmax/Cmin) and the parts not built (the datasheet) stand on the pending list, signoff/pending, with their reasons. The crossings that pair a process with the opposite resistor and capacitor corner, which no row can reach, stand there too (crossing_passives), with figures from doc/crossings.md, and so does the run of the vco, supply, model and pfdcp benches at the crossings on the present circuits, which has not been made (crossings_quiet_lines). This CI run took 59.2 minutes, against the 30 minutes that the specification aims at (ci_time).
 
 The whole transistor loop takes about an hour of CPU for 1 us at tt, over the 30 minutes a corner that the sign-off allows, so the loop bench uses the two runs that the specification allows in its place. The settling run keeps the detector, pump, filter, tap string, bias, regulator, clk divider and the logic (in d_cosim) on transistors, with the oscillator and dividers as an ideal phase integrator. The integrator is fitted to the vco bench, scaled to the whole loop's frequency by a short probe run of the whole transistor loop, and scaled again by the oscillator's own settled frequency, read 1.2 us after start-up in a run of the oscillator with its bias and regulator on transistors (doc/failures.md, note 65). fb's edges and the output frequency are read from the integrator's phase, and the time step is held near 20 ps from 0.8 ns before every reference edge for 2 ns and may grow to 200 ps in between (note 49). The run stops where the filter zero's tail, started from the bench's phase error, drifts by at most 1.25 ps over the 20 cycles that the settling test reads (1.46 to 1.52 us here). A run that ends unsettled is run once more, up to 4 us, and a second unsettled run fails the bench with no figure printed (note 64). The transistor check runs every block on transistors for ten reference cycles from lock, with fb 0.25 ns ahead, counts the output cycles in each feedback period, and reads the pump's net charge in each cycle at its output. The whole transistor loop was also run once at tt for 1.2 us outside CI (`make loop-whole`, doc/whole_loop.md): it locked, with 0.0015 % of frequency error, 2.15 ps of wander and 11.8 ps of static phase error, on the circuits before the pump and oscillator rework and before the tank's bias, the regulator's zero and the 6-bit pump.
 
