@@ -97,7 +97,7 @@ The figures below come from the CI run of `signoff run signoff/pll.toml` on a cl
 | logic_bench failures (cases) | at most 0 | 0 (37) |  |  | logic, model around the Verilated pll_ctrl |
 | logic_reset unknown outputs | at most 0 | 0 |  |  | logic, Icarus reset test |
 
-The table above is from the schematics. The varactor and the bank are now drawn, and every bench that lists them simulates Magic's capacitance-only extraction, with each device's fingers merged into one multiplied device and varactor_rc's gate and well resistance. A CI run on a clean clone of commit 0f28a19 had printed the following on the extracted tank when this was written, before its vco bench's settling and band-change runs, the faults and the varactor's configuration had finished: band_high 4.191, 4.247 and 4.124 GHz, band_low 3.568, 3.542 and 3.578 GHz, band_overlap 93.8, 94.6 and 92.0 MHz, tuning gain 59.4 to 195 MHz/V, start-up loop gain 4.44, 3.27 and 5.65, and supply_pushing 0.0103, 0.0124 and 0.0118 % at tt, ss and ff (band figures from the run on commit ae4d3fa, which had the same drawn cells, and the rest from the run on 0f28a19). The drawn cells' own rows, from signoff/varactor.toml and signoff/capbank.toml on the extracted layout, are given below.
+The table above is from the schematics. The varactor and the bank are now drawn, and every bench that lists them simulates Magic's capacitance-only extraction, with each device's fingers merged into one multiplied device and varactor_rc's gate and well resistance. A CI run on a clean clone of commit 0f28a19 had printed the following on the extracted tank when this was written, before its vco bench's settling and band-change runs, the faults and the varactor's configuration had finished: band_high 4.190, 4.246 and 4.122 GHz, band_low 3.567, 3.542 and 3.578 GHz, band_overlap 93.9, 94.7 and 92.2 MHz, tuning gain 60.2 to 193.6 MHz/V, start-up loop gain 4.44, 3.27 and 5.65, and supply_pushing 0.0103, 0.0124 and 0.0118 % at tt, ss and ff. The drawn cells' own rows, from signoff/varactor.toml and signoff/capbank.toml on the extracted layout, are given below.
 
 | Row | Limit | tt | ss | ff | Configuration and view |
 |---|---|---|---|---|---|
