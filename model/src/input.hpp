@@ -4,6 +4,7 @@
 
 #pragma once
 
+#include <cfloat>
 #include <cmath>
 #include <fstream>
 #include <map>
@@ -85,6 +86,12 @@ public:
 
     bool has(const std::string &name) const { return quantities_.count(name) > 0; }
 
+    std::vector<std::string> names() const {
+        std::vector<std::string> all;
+        for (const auto &entry : quantities_) all.push_back(entry.first);
+        return all;
+    }
+
     double value(const std::string &name, const std::string &unit, double low, double high) const {
         return values(name, unit, low, high, 1)[0];
     }
@@ -95,4 +102,77 @@ private:
         std::string unit;
     };
     std::map<std::string, Quantity> quantities_;
+};
+
+// ---------------------------------------------------------------- noise lines
+
+constexpr double NOISE_LOW_HZ  = 10e3;     // jitter integration band
+constexpr double NOISE_HIGH_HZ = 62.5e6;
+
+// noise_KIND_NAME on the noise_frequency grid, one line a source
+struct NoiseLine {
+    std::string kind, name;
+    std::vector<double> density;
+};
+
+struct NoiseLines {
+    std::vector<double> frequency;
+    std::vector<NoiseLine> lines;
+
+    // Checked in every mode, so that a bad line never waits for a jitter run.
+    static NoiseLines read(const Input &input) {
+        static const std::map<std::string, std::string> units{
+            {"oscillator", "rad2/Hz"}, {"pump", "A2/Hz"}, {"reference", "rad2/Hz"}};
+        NoiseLines noise;
+        std::vector<std::string> named;
+        for (const std::string &name : input.names())
+            if (name.rfind("noise_", 0) == 0 && name != "noise_frequency") named.push_back(name);
+        if (!input.has("noise_frequency")) {
+            if (!named.empty()) throw InputError(named.front() + ": given without noise_frequency");
+            return noise;
+        }
+
+        noise.frequency = input.values("noise_frequency", "Hz", 1, 1e12);
+        const std::vector<double> &grid = noise.frequency;
+        if (grid.size() < 2) throw InputError("noise_frequency: needs two points or more");
+        for (size_t k = 1; k < grid.size(); ++k)
+            if (!(grid[k] > grid[k - 1])) throw InputError("noise_frequency: values must rise");
+        if (!(grid.front() <= NOISE_LOW_HZ && grid.back() >= NOISE_HIGH_HZ))
+            throw InputError("noise_frequency: must cover 10 kHz to 62.5 MHz");
+
+        for (const std::string &name : named) {
+            std::string rest = name.substr(6);
+            size_t split = rest.find('_');
+            std::string kind = rest.substr(0, split);
+            std::string source = split == std::string::npos ? "" : rest.substr(split + 1);
+            auto unit = units.find(kind);
+            if (unit == units.end())
+                throw InputError(name + ": unknown noise source, expected noise_oscillator_, noise_pump_ or noise_reference_");
+            if (source.empty() || source.find_first_not_of("abcdefghijklmnopqrstuvwxyz"
+                                                           "ABCDEFGHIJKLMNOPQRSTUVWXYZ0123456789_") != std::string::npos)
+                throw InputError(name + ": the source name must be letters, digits and '_'");
+            std::vector<double> density = input.values(name, unit->second, -DBL_MAX, DBL_MAX, grid.size());
+            for (double value : density)
+                if (value < 0) {
+                    std::ostringstream message;
+                    message << name << ": " << value << " " << unit->second << " is negative";
+                    throw InputError(message.str());
+                }
+            noise.lines.push_back({kind, source, density});
+        }
+        return noise;
+    }
+
+    size_t count(const std::string &kind) const {
+        size_t found = 0;
+        for (const NoiseLine &line : lines) found += line.kind == kind;
+        return found;
+    }
+
+    // what the jitter mode needs beyond the checks above
+    void require_jitter_sources() const {
+        if (frequency.empty()) throw InputError("noise_frequency: missing, the jitter mode needs it");
+        if (!count("oscillator")) throw InputError("noise_oscillator_NAME: missing, the jitter mode needs one or more");
+        if (!count("pump")) throw InputError("noise_pump_NAME: missing, the jitter mode needs one or more");
+    }
 };

@@ -1,10 +1,11 @@
 // ============================================================================
-// main.cpp        loop model runs: cold start and phase step
+// main.cpp        loop model runs: cold start, step, drift, jitter
 // ============================================================================
 
 #include <cstdio>
 #include <algorithm>
 #include <cstdlib>
+#include <fstream>
 #include <map>
 #include <memory>
 #include <string>
@@ -12,6 +13,7 @@
 #include "input.hpp"
 #include "loop.hpp"
 #include "measure.hpp"
+#include "noise.hpp"
 #include "verilated_control.hpp"
 
 namespace {
@@ -23,10 +25,11 @@ const char *USAGE =
     "                 [--no-bandwidth 1]\n"
     "       pllmodel step INPUT --band B --code C --vctrl V [--lead-ps P] [--cycles N]\n"
     "       pllmodel drift INPUT [--from-c T] [--to-c T] [--settle-cycles N] [--ramp-cycles N] [--hold-cycles N]\n"
-    "       pllmodel trim INPUT [--celsius T]\n";
+    "       pllmodel trim INPUT [--celsius T]\n"
+    "       pllmodel jitter INPUT [--table PATH]\n";
 
 struct Options {
-    std::string mode, input;
+    std::string mode, input, table;
     std::map<std::string, double> values;
 
     double get(const std::string &name, double fallback) const {
@@ -38,12 +41,19 @@ struct Options {
 
 Options parse(int argc, char **argv) {
     if (argc < 3) throw InputError(USAGE);
-    Options options{argv[1], argv[2], {}};
-    if (options.mode != "coldstart" && options.mode != "step" && options.mode != "drift" && options.mode != "trim")
+    Options options{argv[1], argv[2], "", {}};
+    if (options.mode != "coldstart" && options.mode != "step" && options.mode != "drift" && options.mode != "trim" &&
+        options.mode != "jitter")
         throw InputError(USAGE);
     for (int k = 3; k < argc; k += 2) {
         std::string name = argv[k];
         if (name.rfind("--", 0) != 0 || k + 1 >= argc) throw InputError(std::string("bad option ") + name);
+        if ((name == "--table") != (options.mode == "jitter"))
+            throw InputError(std::string("bad option ") + name + " for " + options.mode);
+        if (name == "--table") {
+            options.table = argv[k + 1];
+            continue;
+        }
         char *end = nullptr;
         double value = std::strtod(argv[k + 1], &end);
         if (*end || end == argv[k + 1]) throw InputError(name + ": '" + argv[k + 1] + "' is not a number");
@@ -266,6 +276,59 @@ int temperature_drift(LoopParameters p, const Options &options) {
     return 0;
 }
 
+// ---------------------------------------------------------------- jitter at the trimmed point
+// The cold start runs as in coldstart, and every noise source is shaped by
+// the closed-form loop that gives the phase margin there.
+
+int jitter(LoopParameters p, const Input &input, const NoiseLines &lines, const Options &options) {
+    lines.require_jitter_sources();
+    if (!input.has("temperature")) throw InputError("temperature: missing, the filter resistor's noise needs it");
+    std::ofstream table;
+    if (!options.table.empty()) {
+        table.open(options.table);
+        if (!table) throw InputError("jitter: cannot write " + options.table);
+    }
+
+    Scenario scenario;
+    VerilatedControl control;
+    Loop loop(p, scenario, control);
+    if (!control.sequencer()) throw InputError("jitter: pll_ctrl has no calibration sequencer");
+    while (loop.time < scenario.stop && loop.lock_time < 0) loop.run_until(loop.time + 1e-6);
+    if (loop.lock_time < 0) throw std::runtime_error("jitter: no lock within the cold start");
+    loop.run_until(std::min(scenario.stop, loop.time + 3e-6));
+    if (!loop.out.locked || loop.out.tap_force) throw std::runtime_error("jitter: lock lost after the cold start");
+
+    NoiseShaping shaping{loop_gain(loop)};
+    double output_frequency = p.ratio * p.reference;
+    auto sources = noise_sources(lines, p.r, p.oscillator.celsius);
+    JitterBudget budget = jitter_budget(shaping, output_frequency, lines.frequency, sources);
+
+    std::printf("# jitter: estimate from the input's noise spectra, shaped by the closed-form loop at the trimmed "
+                "point over 10 kHz to 62.5 MHz, with the reference outside jitter_ps\n");
+    emit("jitter_band", loop.out.band);
+    emit("jitter_code", loop.out.icp_code);
+    emit("jitter_vctrl_v", loop.filter.vctrl);
+    emit("jitter_kvco_mhz_per_v", shaping.loop.kvco * 1e-6);
+    emit("jitter_pump_ua", shaping.loop.icp * 1e6);
+    emit("jitter_ps", budget.jitter() * 1e12);
+    for (const auto &entry : budget.entries)
+        if (entry.source.on_chip()) emit(("jitter_share_" + entry.source.name + "_pct").c_str(), budget.share(entry));
+    if (budget.has_reference) {
+        emit("jitter_reference_ps", budget.reference_jitter() * 1e12);
+        emit("jitter_with_reference_ps", budget.jitter_with_reference() * 1e12);
+    } else {
+        std::printf("# jitter: no noise_reference_ line, so no figure with the reference\n");
+    }
+    emit("jitter_pn_1mhz_dbc", dbc_per_hz(on_chip_density(shaping, lines.frequency, sources, 1e6)));
+
+    if (!options.table.empty()) {
+        write_noise_table(table, budget);
+        table.close();
+        if (!table) throw std::runtime_error("jitter: cannot write " + options.table);
+    }
+    return 0;
+}
+
 // ---------------------------------------------------------------- phase step from preset
 
 int phase_step(LoopParameters p, const Options &options) {
@@ -306,8 +369,11 @@ int phase_step(LoopParameters p, const Options &options) {
 int main(int argc, char **argv) {
     try {
         Options options = parse(argc, argv);
-        LoopParameters parameters = LoopParameters::from(Input::read(options.input));
+        Input input = Input::read(options.input);
+        LoopParameters parameters = LoopParameters::from(input);
+        NoiseLines noise = NoiseLines::read(input);
         if (options.mode == "coldstart") return cold_start(parameters, options);
+        if (options.mode == "jitter") return jitter(parameters, input, noise, options);
         if (options.mode == "drift") return temperature_drift(parameters, options);
         if (options.mode == "trim") return trim(parameters, options);
         return phase_step(parameters, options);

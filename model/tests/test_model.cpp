@@ -4,6 +4,7 @@
 
 #include <cmath>
 #include <cstdio>
+#include <sstream>
 #include <string>
 
 #include "analysis.hpp"
@@ -11,6 +12,7 @@
 #include "input.hpp"
 #include "loop.hpp"
 #include "measure.hpp"
+#include "noise.hpp"
 
 namespace {
 
@@ -268,6 +270,148 @@ int main() {
     refuses([] { Input::parse("filter_r 1 ohm\nfilter_r 2 ohm\n"); }, "repeated quantity refused");
     refuses([] { Input::parse("filter_r nan ohm\n"); }, "non-finite value refused");
     refuses([] { Input::read("/nonexistent/model_input.txt"); }, "missing file refused");
+
+    // ---------------------------------------------------------------- noise shaping
+
+    // No pump current opens the loop, so the oscillator's own noise passes whole.
+    LoopGain open_loop = nominal;
+    open_loop.icp = 0;
+    NoiseShaping unshaped{open_loop};
+    NoiseShaping shaped{nominal};
+    near(unshaped.oscillator(1e6), 1, 0, "oscillator transfer with no loop");
+    check(shaped.oscillator(10e3) < 1e-4, "oscillator noise suppressed at 10 kHz in the loop");
+    near(shaped.oscillator(1e9), 1, 1e-3, "oscillator noise passes at 1 GHz in the loop");
+    near(shaped.reference(10e3) / 1024, 1, 1e-3, "reference noise far inside the bandwidth gains N^2");
+    check(shaped.reference(1e9) < 1e-2, "reference noise suppressed at 1 GHz");
+    near(shaped.pump(10e3) / 5.98016e11, 1, 1e-3, "pump noise at 10 kHz against (2 pi N / Icp)^2");
+    for (double f : {1e6, 4e6, 20e6}) {
+        double expected = std::pow(2 * M_PI * 32 / 260e-6, 2) * std::norm(nominal.closed(f));
+        char text[96];
+        std::snprintf(text, sizeof text, "pump transfer through Z against (2 pi N / Icp) L / (1 + L) at %.0f MHz", f * 1e-6);
+        near(shaped.pump(f) / expected, 1, 1e-9, text);
+    }
+    near(std::abs(shaped.resistor_to_control(1)), 0.966543, 1e-6, "filter resistor to vctrl at DC, C1 / (C1 + C2)");
+    near(std::abs(shaped.resistor_to_control(10e9)) / 8.84194e-4, 1, 1e-4,
+         "filter resistor to vctrl at 10 GHz, 1 / (w R C2)");
+    double resistor_low = shaped.resistor(10e3), resistor_high = shaped.resistor(62.5e6);
+    check(resistor_low < shaped.resistor(2e6) && resistor_high < shaped.resistor(2e6),
+          "filter resistor's output noise peaks inside the band");
+
+    // ---------------------------------------------------------------- integration
+
+    std::vector<double> wide{1e3, 1e6, 1e8};
+    std::vector<double> flat(3, 2e-11);
+    auto unity = [](double) { return 1.0; };
+    near(integrate_noise(wide, flat, unity) / 1.2498e-3, 1, 1e-9, "flat density over 10 kHz to 62.5 MHz, rad^2");
+    std::vector<double> decades{1e3, 1e4, 1e5, 1e6, 1e7, 1e8}, falling;
+    for (double f : decades) falling.push_back(2e-11 * 1e12 / (f * f));
+    near(integrate_noise(decades, falling, unity) / 1.99968e-3, 1, 1e-9, "1/f^2 density over the band, rad^2");
+    near(noise_density_at(decades, falling, 3e6) * 9 / 2e-11, 1, 1e-9, "1/f^2 density between grid points");
+    near(power_law_area(1e4, 1e-10, 1e5, 1e-11), 1e-10 * 1e4 * std::log(10.0), 1e-20, "1/f density's area, rad^2");
+    near(power_law_area(1e4, 0, 2e4, 1e-10), 0.5e-6, 1e-20, "a zero end takes the trapezoid");
+
+    // a coarse grid against a brute-force sum over a million points, in the loop
+    std::vector<double> fine_grid, fine_density;
+    for (int k = 0; k <= 80; ++k) {
+        fine_grid.push_back(1e4 * std::pow(6250.0, k / 80.0));
+        fine_density.push_back(2e-11 * std::pow(1e6 / fine_grid.back(), 2));
+    }
+    auto oscillator_transfer = [&](double f) { return shaped.oscillator(f); };
+    double brute = 0;
+    const int steps = 1000000;
+    for (int k = 0; k < steps; ++k) {
+        double f1 = 1e4 * std::pow(6250.0, double(k) / steps), f2 = 1e4 * std::pow(6250.0, double(k + 1) / steps);
+        brute += (2e-11 * 1e12 / (f1 * f1) * shaped.oscillator(f1) + 2e-11 * 1e12 / (f2 * f2) * shaped.oscillator(f2)) /
+                 2 * (f2 - f1);
+    }
+    near(integrate_noise(decades, falling, oscillator_transfer) / brute, 1, 1e-4,
+         "shaped 1/f^2 density on a grid of decades against a fine sum");
+    near(integrate_noise(fine_grid, fine_density, oscillator_transfer) / brute, 1, 1e-4,
+         "shaped 1/f^2 density on a fine grid against a fine sum");
+
+    // ---------------------------------------------------------------- jitter budget
+
+    std::vector<NoiseSource> pair{{"oscillator_a", NoiseKind::oscillator, flat},
+                                  {"oscillator_b", NoiseKind::oscillator, {6e-11, 6e-11, 6e-11}}};
+    for (int order = 0; order < 2; ++order) {
+        JitterBudget budget = jitter_budget(unshaped, 4e9, wide, pair);
+        const auto &small = budget.entries[order == 0 ? 0 : 1], &large = budget.entries[order == 0 ? 1 : 0];
+        near(budget.share(small), 25, 1e-9, "share of the smaller of two sources, % (order " + std::to_string(order) + ")");
+        near(budget.share(large), 75, 1e-9, "share of the larger of two sources, % (order " + std::to_string(order) + ")");
+        near(budget.jitter() / (1.40663e-12 * 2), 1, 1e-5, "jitter of 2e-11 and 6e-11 rad2/Hz flat, open loop");
+        std::swap(pair[0], pair[1]);
+    }
+    JitterBudget single = jitter_budget(unshaped, 4e9, wide, {{"oscillator_a", NoiseKind::oscillator, flat}});
+    near(single.jitter() / 1.40663e-12, 1, 1e-5, "jitter of 2e-11 rad2/Hz flat over the band at 4 GHz, s");
+    check(!single.has_reference, "no reference source, no reference figure");
+    near(dbc_per_hz(on_chip_density(unshaped, wide, {{"oscillator_a", NoiseKind::oscillator, flat}}, 1e6)), -110,
+         1e-9, "L(1 MHz) of 2e-11 rad2/Hz, dBc/Hz");
+
+    // A reference source is reported beside the on-chip total, never in it.
+    std::vector<NoiseSource> with_reference{{"oscillator_a", NoiseKind::oscillator, flat},
+                                            {"reference_a", NoiseKind::reference, flat}};
+    JitterBudget referenced = jitter_budget(shaped, 4e9, wide, with_reference);
+    JitterBudget alone = jitter_budget(shaped, 4e9, wide, {with_reference[0]});
+    near(referenced.jitter(), alone.jitter(), 0, "the reference leaves the on-chip jitter alone, s");
+    near(referenced.share(referenced.entries[0]), 100, 1e-9, "the reference takes no share, %");
+    near(std::pow(referenced.jitter_with_reference(), 2),
+         std::pow(referenced.jitter(), 2) + std::pow(referenced.reference_jitter(), 2), 1e-36,
+         "jitter with the reference adds as root sum of squares, s^2");
+
+    // ---------------------------------------------------------------- noise lines
+
+    const std::string grid_line = "noise_frequency 1e3 1e6 1e8 Hz\n";
+    Input noisy = Input::parse(grid_line + "noise_oscillator_core 2e-11 2e-11 2e-11 rad2/Hz\n"
+                                           "noise_pump_cp 1e-24 1e-24 0 A2/Hz\n"
+                                           "noise_reference_crystal 1e-16 1e-16 1e-16 rad2/Hz\n");
+    NoiseLines lines = NoiseLines::read(noisy);
+    check(lines.count("oscillator") == 1 && lines.count("pump") == 1 && lines.count("reference") == 1,
+          "one source of each kind read");
+    lines.require_jitter_sources();
+    auto sources = noise_sources(lines, 20e3, 27);
+    check(sources.size() == 4 && sources[0].name == "oscillator_core" && sources[1].name == "pump_cp" &&
+              sources[2].name == "filter_resistor" && sources[3].name == "reference_crystal",
+          "sources in order, the filter resistor after the pump");
+    near(sources[2].density[1] / 3.31521e-16, 1, 1e-5, "4kTR of 20 kOhm at 27 C, V2/Hz");
+
+    std::ostringstream table;
+    write_noise_table(table, jitter_budget(unshaped, 4e9, lines.frequency, {sources[0], sources[3]}));
+    std::istringstream rows(table.str());
+    std::string header, row;
+    std::getline(rows, header);
+    check(header == "frequency_hz oscillator_core total reference_crystal", "table header: " + header);
+    int count = 0;
+    std::string middle;
+    while (std::getline(rows, row)) middle = ++count == 2 ? row : middle;
+    check(count == 3, "one table row a grid frequency");
+    check(middle.rfind("1.000000e+06 -110.000 -110.000 ", 0) == 0, "table row at 1 MHz: " + middle);
+    check(NoiseLines::read(Input::parse("filter_r 20e3 ohm\n")).frequency.empty(), "an input without noise lines reads");
+
+    auto noise_refused = [&](const std::string &text, const std::string &what) {
+        refuses([&] { NoiseLines::read(Input::parse(text)).require_jitter_sources(); }, what);
+    };
+    const std::string both = "noise_oscillator_core 2e-11 2e-11 2e-11 rad2/Hz\nnoise_pump_cp 1e-24 1e-24 1e-24 A2/Hz\n";
+    noise_refused(grid_line + "noise_oscillator_core -110 -110 -110 dBc/Hz\nnoise_pump_cp 1e-24 1e-24 1e-24 A2/Hz\n",
+                  "noise line in dBc/Hz refused");
+    noise_refused(grid_line + "noise_oscillator_core 2e-11 2e-11 rad2/Hz\nnoise_pump_cp 1e-24 1e-24 1e-24 A2/Hz\n",
+                  "noise line with a wrong count refused");
+    noise_refused(grid_line + "noise_oscillator_core 2e-11 -2e-11 2e-11 rad2/Hz\nnoise_pump_cp 1e-24 1e-24 1e-24 A2/Hz\n",
+                  "negative noise density refused");
+    noise_refused(grid_line + "noise_oscillator_core 2e-11 2e-11x 2e-11 rad2/Hz\nnoise_pump_cp 1e-24 1e-24 1e-24 A2/Hz\n",
+                  "garbled noise density refused");
+    noise_refused(grid_line + "noise_pump_cp 1e-24 1e-24 1e-24 A2/Hz\n", "jitter input with no oscillator source refused");
+    noise_refused(grid_line + "noise_oscillator_core 2e-11 2e-11 2e-11 rad2/Hz\n", "jitter input with no pump source refused");
+    noise_refused(both, "noise lines without noise_frequency refused");
+    noise_refused("filter_r 20e3 ohm\n", "jitter input with no noise lines refused");
+    noise_refused("noise_frequency 1e3 1e6 5e7 Hz\n" + both, "grid short of 62.5 MHz refused");
+    noise_refused("noise_frequency 2e4 1e6 1e8 Hz\n" + both, "grid starting above 10 kHz refused");
+    noise_refused("noise_frequency 1e3 1e8 1e6 Hz\n" + both, "falling grid refused");
+    noise_refused("noise_frequency 1e3 1e6 1e8 kHz\n" + both, "grid in kHz refused");
+    noise_refused(grid_line + both + "noise_vco_core 2e-11 2e-11 2e-11 rad2/Hz\n", "unknown noise kind refused");
+    noise_refused(grid_line + both + "noise_oscillator_ 2e-11 2e-11 2e-11 rad2/Hz\n", "source without a name refused");
+    noise_refused(grid_line + both + "noise_filter_resistor 1e-16 1e-16 1e-16 V2/Hz\n",
+                  "a line for the filter resistor, which the model computes, refused");
+    noise_refused(grid_line + both + "noise_pump_cp 1e-24 1e-24 1e-24 A2/Hz\n", "repeated noise source refused");
 
     std::printf("failures = %d\n", failures);
     return failures ? 1 : 0;
