@@ -25,7 +25,9 @@ SETTLED_HZ    = 10e3
 # Lines in the order in which the push deck steps them, with the step and
 # the wait after it. The waits hold each window's mean within about 1 % of
 # the settled step at tt and ss, where the varactor's gates settle through
-# their bias resistors with time constants of 25 to 35 ns.
+# their bias resistors with time constants of 25 to 35 ns. A step of vsd
+# couples into those gates through the drawn varactor's capacitance, and the
+# frequency recovers from that dip over about 80 ns at ss.
 LINES = [
     # name        step      wait
     ("vreg",      5e-3,     100e-9),
@@ -33,7 +35,7 @@ LINES = [
     ("gates_a",   10e-3,    100e-9),
     ("vhigh",     10e-3,    60e-9),
     ("vlow",      20e-3,    50e-9),
-    ("vsd",       50e-3,    30e-9),
+    ("vsd",       50e-3,    90e-9),
     ("vplate",    50e-3,    20e-9),
     ("pb0",       50e-3,    30e-9),
     ("pb1",       50e-3,    30e-9),

@@ -475,3 +475,7 @@ On the extracted bank, the admittance that bit 0 adds when it closes had a Q of 
 ## 99 Per-finger extraction slowed the tank's decks tenfold
 
 Magic extracts each finger as a device, 408 pfet_01v8 in the varactor and 90 nfet_01v8 in the bank's switches, and a CI run on the extracted cells (clean clone of commit ae4d3fa) was still in the vco bench's drift runs after 45 minutes, where the whole run had taken 59 minutes on the schematics; it was stopped. One band sweep at tt took 103 s on Magic's netlist and 10 s with the fingers of each device merged into one device with m and mult set to their count (hand runs through the vco bench's own functions). The merged netlist keeps every extracted capacitor and shares the junction areas out evenly. It gives the same capacitance as Magic's in the varactor_ac and capbank_ac benches at tt and ss, Q within 0.4 %, and band 0's frequencies within 2.3 MHz at tt. pll.toml now simulates the merged netlists (layout/fingers.py, `make layout`), and the cells' own configurations judge Magic's.
+
+## 100 The line windows at ss on the drawn varactor
+
+The CI run on commit cba0177 (the drawn tank back in the loop) ended with the spec check failed, because the vco bench at ss stopped in its line-noise runs: "vsd: frequency still moving by +11.8 kHz within its window after a -49.4 kHz step", so no fm_noise figure came from ss. A step of vsd couples into the varactor's gates through the drawn cell's capacitance, and the gates recover through their bias resistors. The frequency first fell about 75 kHz and came back to its final -35 kHz shift only about 80 ns after the step, where the bench waited 30 ns before its window (hand analysis of the push run at ss, extracted varactor and bank). The wait after the vsd step is now 90 ns, and the same run then reads every line settled, with fm_noise_vreg 1.91, fm_noise_tail 3.06 and fm_noise_tank_bias 3.25 Hz/rtHz at ss (vco_lines by hand at ss, band 4 at 0.769 V, extracted tank). The fm_noise rows at ss hold the case, since a window that has not settled fails the bench.
