@@ -78,37 +78,37 @@ echo op_good = $&v(good)
 echo op_iref = $&iref_dc
 echo op_gm_diode = $&gm_diode
 echo op_gds_diode = $&gds_diode
-noise v(vreg) vdd dec 20 100k 10meg
+noise v(vreg) vdd dec 20 10k 100meg
 setplot previous
 wrdata noise_vreg.txt onoise_spectrum
-noise v(xvco.tg) vdd dec 20 100k 10meg
+noise v(xvco.tg) vdd dec 20 10k 100meg
 setplot previous
 wrdata noise_tail.txt onoise_spectrum
-noise v(gatesa) vdd dec 20 100k 10meg
+noise v(gatesa) vdd dec 20 10k 100meg
 setplot previous
 wrdata noise_gates_a.txt onoise_spectrum
-noise v(gatesb) vdd dec 20 100k 10meg
+noise v(gatesb) vdd dec 20 10k 100meg
 setplot previous
 wrdata noise_vhigh.txt onoise_spectrum
-noise v(gatesc) vdd dec 20 100k 10meg
+noise v(gatesc) vdd dec 20 10k 100meg
 setplot previous
 wrdata noise_vlow.txt onoise_spectrum
-noise v(xvar.xdrawn.vsd) vdd dec 20 100k 10meg
+noise v(xvar.xdrawn.vsd) vdd dec 20 10k 100meg
 setplot previous
 wrdata noise_vsd.txt onoise_spectrum
-noise v(xbank.vplate) vdd dec 20 100k 10meg
+noise v(xbank.vplate) vdd dec 20 10k 100meg
 setplot previous
 wrdata noise_vplate.txt onoise_spectrum
-noise v(plate0) vdd dec 20 100k 10meg
+noise v(plate0) vdd dec 20 10k 100meg
 setplot previous
 wrdata noise_pb0.txt onoise_spectrum
-noise v(plate1) vdd dec 20 100k 10meg
+noise v(plate1) vdd dec 20 10k 100meg
 setplot previous
 wrdata noise_pb1.txt onoise_spectrum
-noise v(plate2) vdd dec 20 100k 10meg
+noise v(plate2) vdd dec 20 10k 100meg
 setplot previous
 wrdata noise_pb2.txt onoise_spectrum
-noise v(plate3) vdd dec 20 100k 10meg
+noise v(plate3) vdd dec 20 10k 100meg
 setplot previous
 wrdata noise_pb3.txt onoise_spectrum
 .endc
