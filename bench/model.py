@@ -16,6 +16,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import model_jitter
 import spicerun
 from vco import STEPS_V, TAP_V, band_curve, control_capacitance, plateau_cycles, standin_supply
 
@@ -807,11 +808,18 @@ def main():
         if f"bw{suffix}_mhz" in shifted:
             spicerun.emit(f"bw{suffix}_code_{label}_mhz", shifted[f"bw{suffix}_mhz"])
 
-    # ---------------------------------------------------------------- temperature ramps
+    # ---------------------------------------------------------------- jitter and temperature ramps
+    # The jitter row is given at tt alone, and its runs go beside the ramps.
 
     if not figures.get("sequencer"):
         raise spicerun.SimulationError("the drift case needs pll_ctrl's calibration sequencer")
-    ramps(binary, model_input, blocks, figures)
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        noise = pool.submit(model_jitter.jitter, binary, model_input, figures, blocks["pfd"]) \
+            if where["name"] == "tt" else None
+        ramps(binary, model_input, blocks, figures)
+        if noise:
+            for name, value in noise.result().items():
+                spicerun.emit(name, value)
     spicerun.emit("cpu_s", resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - started)
 
 
