@@ -10,7 +10,7 @@ CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER   ?= tt
 
-.PHONY: all layout loop loop-behavioural loop-whole varactor-map test unit logic signoff pending crossings crossing-% bench-% hand-% clean
+.PHONY: all layout plot-noise loop loop-behavioural loop-whole varactor-map test unit logic signoff pending crossings crossing-% bench-% hand-% clean
 
 all: test
 
@@ -35,6 +35,16 @@ build/merged/%.spice: build/gds/%.gds layout/fingers.py spice/%.spice
 doc/plots/%.png: build/gds/%.gds layout/plot.py
 	mkdir -p doc/plots
 	$(KLAYOUT_PYTHON) layout/plot.py $< $@
+
+# ---------------------------------------------------------------- phase noise plot
+# Drawn from the table of the model bench's last run at tt, and committed
+# with this target as its generator.
+
+NOISE_TABLE ?= build/signoff/pll/spec/model/tt/jitter_table.txt
+
+plot-noise:
+	$(PYTHON) model/plot_noise.py $(NOISE_TABLE) doc/plots/phase_noise.png \
+	    --title "Closed loop by source, model bench at tt, commit $$(git rev-parse --short HEAD), extracted tank"
 
 # ---------------------------------------------------------------- closed loop
 
