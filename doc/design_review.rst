@@ -286,7 +286,7 @@ the run of this tree that covers it.
      - The settling run keeps the reset code (11) and starts in the
        calibration's band; the reset test prints from the logic bench and
        the jitter from the model bench.
-     - The rows themselves (static_phase keeps the reset code (11, and 29 since the 6-bit DAC of M1) in the calibration's band (33.1, 32.8 and 20.7 ps at tt, ss and ff, loop bench, schematic, commit 0a8506f); logic.reset_unknowns is printed by the logic bench (0); the jitter estimate is not built (pending)).
+     - The rows themselves (static_phase keeps the reset code (11, and 29 since the 6-bit DAC of M1) in the calibration's band (33.1, 32.8 and 20.7 ps at tt, ss and ff, loop bench, schematic, commit 0a8506f); logic.reset_unknowns is printed by the logic bench (0); model.jitter_ps is printed by the model bench at tt, 0.427 ps (model on the oscillator's and the pump's SPICE noise runs, extracted varactor and bank, commit 0f17c65)).
    * - L12
      - Every bench silenced BSIM4's model check, which hid the bias block's
        start-up pull-up in a bin whose Pclm is negative at ss.
@@ -706,3 +706,48 @@ pieces on the bank's metal-2 xn strips add an estimated 1.7 ohm to bit 0's
 to about 27. The varactor's Q is set by the gate path at low ctrl and by the
 16 kohm gate bias resistors at high ctrl; larger fingers or longer bias
 resistors are the next attempt.
+
+8 Findings of the jitter estimate
+---------------------------------
+
+The model bench at tt now estimates the integrated jitter from the
+oscillator's impulse sensitivity, the noise of its devices at sixteen frozen
+phases of the cycle, the lines into the oscillator, the pump's noise
+averaged over its on-time and the filter resistor, shaped by the trimmed
+loop. It reads 0.427 ps from 10 kHz to 62.5 MHz against 1.5 ps (model bench
+at tt on commit 0f17c65, extracted varactor and bank, other blocks
+schematic). The findings of that run are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and state
+   * - J1
+     - The oscillator's own devices give -105.1 dBc/Hz at 1 MHz open loop,
+       at the plan's -105 dBc/Hz, and the tail device's flicker noise alone
+       gives -105.3 dBc/Hz (123 pA/rtHz at 1 MHz against 35 pA/rtHz of
+       thermal noise), through a tail ISF mean of 0.50.
+     - low
+     - None yet. A tail device of l 1 um with w scaled to keep its Vdsat
+       would lower its flicker power by about 10 dB by the area law, and
+       changes the drift compensation of the tail mirror, which every
+       corner would have to show again.
+     - jitter, met with the tail device at 26.7 % of the on-chip variance.
+   * - J2
+     - No source dominates the jitter: the pump 29.2 %, the tail device
+       26.7 %, vreg through the pushing 22.5 %, the tail's gate line 11.1 %,
+       the varactor's bias 4.2 % and the filter resistor 4.3 %.
+     - none
+     - None.
+     - jitter, met.
+
+The detector's own timing noise is not in the estimate, because .noise at a
+static operating point cannot see the noise of its switching edges
+(jitter_detector on the pending list). The reference is an assumption, a
+crystal oscillator at -140 dBc/Hz at 10 kHz falling to a -155 dBc/Hz floor,
+and gives 0.077 ps beside the on-chip figure.
