@@ -10,10 +10,9 @@ if [ $# -ne 1 ]; then
     exit 2
 fi
 
-root=$(cd "$(dirname "$0")/.." && pwd)
+root=$(realpath "$(dirname "$0")/..")
 flow_home=${FLOW_HOME:-/opt/orfs/flow}
-mkdir -p "$1"
-work=$(cd "$1" && pwd)
+work=$(realpath -m "$1")
 
 case "$work/" in
     "$root"/build/*) ;;
@@ -21,6 +20,7 @@ case "$work/" in
 esac
 
 # Stale stages would be taken as done, so every run starts empty.
+mkdir -p "$work"
 rm -rf "$work/results" "$work/logs" "$work/reports" "$work/objects"
 
 make -C "$flow_home" \
