@@ -62,7 +62,7 @@ The layout of that run has the following figures.
 | Core | 313.7 by 312.8 um |
 | Flow run time | 14.7 minutes |
 
-The flow takes longer than 10 minutes here: 14.7 minutes on two cores of this shared machine, of which detailed routing took 591 s and global routing with its pin access and repair 141 s.
+The flow takes longer than 10 minutes here: 14.7 minutes on two cores of this shared machine, of which detailed routing took 591 s and global routing with its pin access and repair 141 s. A second run, `python3 bench/flow.py` on commit 2ece89c in build/flow, printed the same slack, violations, cells and area in 13.7 minutes, so the fixed seed repeats the layout.
 
 doc/plots/pll_ctrl.png shows the metal stack of that run's 6_final.gds, drawn by `$PYTHON_EXE flow/plot.py /work/runs/flow/results/sky130hd/pll_ctrl/base/6_final.gds doc/plots/pll_ctrl.png`.
 
