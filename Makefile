@@ -10,7 +10,7 @@ CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER   ?= tt
 
-.PHONY: all layout plot-noise loop loop-behavioural loop-whole varactor-map test unit logic signoff pending crossings crossing-% bench-% hand-% clean
+.PHONY: all layout plot-noise flow loop loop-behavioural loop-whole varactor-map test unit logic signoff pending crossings crossing-% bench-% hand-% clean
 
 all: test
 
@@ -45,6 +45,18 @@ NOISE_TABLE ?= build/signoff/pll/spec/model/tt/jitter_table.txt
 plot-noise:
 	$(PYTHON) model/plot_noise.py $(NOISE_TABLE) doc/plots/phase_noise.png \
 	    --title "Closed loop by source, model bench at tt, commit $$(git rev-parse --short HEAD), extracted tank"
+
+# ---------------------------------------------------------------- logic flow
+# pll_ctrl through the OpenROAD flow scripts in build/flow, timed at the slow
+# and fast corners; its PNG is committed with this target as its generator.
+
+FLOW_GDS := build/flow/results/sky130hd/pll_ctrl/base/6_final.gds
+
+flow:
+	$(PYTHON) bench/flow.py
+
+doc/plots/pll_ctrl.png: $(FLOW_GDS) flow/plot.py
+	$(KLAYOUT_PYTHON) flow/plot.py $< $@
 
 # ---------------------------------------------------------------- closed loop
 

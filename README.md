@@ -108,6 +108,10 @@ The table above is from the schematics. The varactor and the bank are now drawn,
 
 The lines into the oscillator are each held to 10 Hz/rtHz of frequency noise at 1 and 4 MHz. The vco bench takes each line's noise density from .noise of the blocks that drive it at their operating point with good asserted, and multiplies it by the oscillator's frequency change per volt of that line alone, in the preset band at lock. vreg carries 22.3, 24.0 and 20.7 nV/rtHz at 1 MHz with the oscillator as its load, and the oscillator moves 226, 69 and 430 MHz/V with vreg and 2.54, 3.72 and 1.54 MHz/uA with iref at tt, ss and ff (same CI run). The tail's gate line is filtered by 300 kohm and 40 pF after good, and a resistor from vreg into the tail mirror keeps vco_drift within its limit at ff with the tail capacitor in place (doc/failures.md, notes 87 and 95). The static phase over mismatch reads a mean of -6.2 ps and a sigma of 9.4 ps over the 30 samples (spur bench at tt, schematic, same CI run).
 
+The integrated jitter is an estimate, since ngspice has no periodic noise analysis and its devices are silent in transient. The model bench at tt takes the oscillator's impulse sensitivity from 32 charge kicks of about 1 % of q_max spread over the phases of one cycle, across the tank, on one output and on the tail node (half of them at half the charge), in one transient at the lock point after trim. The devices' noise comes from .noise at sixteen frozen phases of the cycle, for the core pairs, the tail device, the coil's loss, the varactor and the bank, and each line into the oscillator adds its noise density times the oscillator's measured sensitivity to it, as in the fm_noise rows. The pump's noise is taken with both sources switched on and averaged over its on-time, and the filter resistor's noise is the model's own. The model shapes every source by the closed-form loop at the trimmed point and integrates from 10 kHz to 62.5 MHz. It gave 0.427 ps against 1.5 ps (model bench at tt on commit 0f17c65, on SPICE noise runs of the extracted varactor and bank with the other blocks as schematics), with the pump at 29.2 % of the variance, the tail device's flicker noise at 26.7 %, vreg through the pushing at 22.5 % and the tail's gate line at 11.1 %. The oscillator's own devices give -105.1 dBc/Hz at 1 MHz open loop, and the closed loop -108.8 dBc/Hz. The reference is not part of the IP: a crystal oscillator at -140 dBc/Hz at 10 kHz falling 10 dB a decade to a -155 dBc/Hz floor is assumed, which adds 0.077 ps (0.434 ps together). doc/plots/phase_noise.png plots each source through the loop, and the detector's own timing noise is not in the figure (jitter_detector on the pending list).
+
+pll_ctrl is taken through the stock OpenROAD flow scripts on sky130hd with a 16 ns clk, repaired at the slow and fast library corners together, and the flow bench times the routed design with its extracted parasitics at each corner alone with a 5% derate. It read a worst setup slack of 0.956 ns (slow corner) and a worst hold slack of 0.157 ns (fast corner), with no routing DRC violation, unrouted net or antenna violation, on 5583 cells and 53616 um2 in a core of 313.7 by 312.8 um (`signoff sim signoff/pll.toml flow` on commit fa32a45, routed layout). The flow took 14.1 minutes on two cores, over the 10 minutes that a bench in CI should take, most of it in detailed routing, and it stays in `signoff run`. flow/README.md gives its settings and constraints, and doc/plots/pll_ctrl.png shows the routed metal.
+
 The drift rows are met at every corner in this run. drift_bandwidth at tt reads 3.00 MHz on the ramp from -40 to 105 C, at its lower limit, against 4.73 MHz in the CI run on commit 4ffc0b5. Calibrated at -40 C, the loop locks in band 6 at 1.094 V, above the search tap, and ends the ramp at 1.113 V at 105 C, where the tuning gain is lower (model bench on schematic block runs, same CI run). The move came with the new tail filter, which also flattened the oscillator's drift at tt (vco_drift 14.8 MHz against 28.5 MHz, vco bench, schematic, in the two CI runs), and was not traced further; the row is met with no margin. At a fixed control voltage the oscillator's frequency is lowest between 27 and 66 C, so a loop calibrated near room temperature moves vctrl down whichever way the temperature goes, and pll_ctrl searches the band at tap 4 so that the lock point starts high enough on the varactor's flat gain (doc/failures.md, note 82). pll_ctrl neither re-trims the pump nor changes the band while running. Along a ramp only the band curves follow the temperature: the pump, filter, detector, tap string and dividers keep their figures at the corner's temperature, so the drift rows leave out their temperature coefficients.
 
 The regulator's load is the oscillator core with the varactor's and the bank's bias dividers, and the tap string. The core draws 3.58, 2.93 and 4.16 mA at tt, ss and ff (core_ma of the vco bench in the same CI run, read at the regulator's output), and the tap string 0.202, 0.171 and 0.243 mA at 1.40 V (tap deck by hand at each corner on the circuits before the bandgap, schematic). The regulator rows run at 3.0 and 4.5 mA at every corner, which covers that load. The oscillator core draws more than the plan's 3 mA, the price of its temperature-compensated tail.
@@ -118,7 +122,7 @@ The whole transistor loop takes about an hour of CPU for 1 us at tt, over the 30
 
 ## 4 Use
 
-The project needs the sign-off command `signoff`, installed on the build machine, besides ngspice 45 with its d_cosim library for Icarus, Icarus Verilog 13, Verilator 5, Yosys with read_slang, g++, Magic, netgen and KLayout with its Python module in $PYTHON_EXE, the SKY130 PDK under $PDK_ROOT (sky130A), and Python 3 with numpy, pytest and gdstk (`.ci/run` installs the Python packages with pip from the package registry). Only a `signoff run` whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands on the pending list, signoff/pending, which CI prints.
+The project needs the sign-off command `signoff`, installed on the build machine, besides ngspice 45 with its d_cosim library for Icarus, Icarus Verilog 13, Verilator 5, Yosys with read_slang, g++, Magic, netgen and KLayout with its Python module in $PYTHON_EXE, the OpenROAD flow scripts in $FLOW_HOME with OpenROAD, the SKY130 PDK under $PDK_ROOT (sky130A), and Python 3 with numpy, pytest and gdstk (`.ci/run` installs the Python packages with pip from the package registry). `make plot-noise` also needs matplotlib. Only a `signoff run` whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands on the pending list, signoff/pending, which CI prints.
 
 The closed loop at the typical corner runs and prints its figures with
 
@@ -148,10 +152,11 @@ The folders are listed below.
 | layout/ | the gdstk scripts of the drawn varactor and bank, and the script that draws their PNGs |
 | bench/ | bench scripts and plain ngspice decks, the measurement code and the behavioural loop |
 | rtl/, tb/ | pll_ctrl in SystemVerilog, its co-simulation wrapper, the SystemVerilog testbench and the reset test |
-| model/ | the C++ loop model around the Verilated pll_ctrl, its parameter sets for the logic bench and its tests |
+| flow/ | pll_ctrl's settings and constraints for the OpenROAD flow scripts, the script that runs the flow, and the script that draws the routed layout's PNG |
+| model/ | the C++ loop model around the Verilated pll_ctrl, its jitter mode, its parameter sets for the logic bench, its tests and the phase noise plot script |
 | signoff/ | the locked limits, pll.toml, the configurations of the drawn varactor and bank, and the pending list |
 | crossings/ | the configuration of the crossings and the script that tabulates their rows |
-| doc/ | design review table, design failure notes, the crossing runs, the whole-loop run, the drawn blocks' attempt records, device tables (generated by bench/tables.py), layout plots (generated by `make layout`) |
+| doc/ | design review table, design failure notes, the crossing runs, the whole-loop run, the drawn blocks' attempt records, device tables (generated by bench/tables.py), layout plots (generated by `make layout`), the phase noise plot (generated by `make plot-noise` from the model bench's table) and the routed logic's plot (flow/plot.py) |
 | tests/ | unit tests of the measurement code, cases/, fixtures/, faults/ |
 
-The varactor and the switched bank are drawn by one gdstk script each, layout/varactor.py and layout/capbank.py, which `make layout` runs into build/gds before it draws doc/plots/varactor.png and doc/plots/capbank.png with KLayout. signoff/varactor.toml and signoff/capbank.toml judge each cell alone: DRC in the kit's KLayout deck and in Magic's full rules, LVS with netgen, capacitance-only extraction, and the cell's own rows on the extracted netlist. signoff/pll.toml gives both cells their layout, so every bench that lists them simulates the extracted netlists. The extraction keeps no resistance, so spice/varactor_rc.spice adds the gate and well resistance and the n-well's sidewall junction computed from the drawn fingers, and every deck includes it. OpenROAD is not used yet, because the flow of the logic is not built.
+The varactor and the switched bank are drawn by one gdstk script each, layout/varactor.py and layout/capbank.py, which `make layout` runs into build/gds before it draws doc/plots/varactor.png and doc/plots/capbank.png with KLayout. signoff/varactor.toml and signoff/capbank.toml judge each cell alone: DRC in the kit's KLayout deck and in Magic's full rules, LVS with netgen, capacitance-only extraction, and the cell's own rows on the extracted netlist. signoff/pll.toml gives both cells their layout, so every bench that lists them simulates the extracted netlists. The extraction keeps no resistance, so spice/varactor_rc.spice adds the gate and well resistance and the n-well's sidewall junction computed from the drawn fingers, and every deck includes it. pll_ctrl is taken through the stock OpenROAD flow scripts on sky130hd (flow/README.md), and the flow bench times the routed design at the slow and fast library corners.
