@@ -144,7 +144,7 @@ The blocks' short benches (vco, div, pfdcp, regulator, supply and model) run at 
 
 outside CI, from the configuration crossings/crossings.toml, which includes signoff/pll.toml and adds the crossings as corners. It takes about 40 minutes on 8 cores and gathers the rows of all four into build/crossings/figures.md. doc/crossings.md records its runs.
 
-A single block bench runs with `make bench-NAME CORNER=tt` (NAME one of vco, div, pfdcp, regulator, supply, spur, loop, model, logic, tables). Every bench deck is a plain ngspice file in bench/, and `make hand-DECK` runs one with its default parameters at tt in build/hand/. `make loop-whole` runs the whole transistor loop at tt for an hour of CPU, `make loop-behavioural` the behavioural loop that fixed the loop dynamics before the transistor blocks were swapped in, and `make varactor-map` the varactor's Q and Cmax/Cmin against finger size at 4 GHz, for ten fingers in one device with the gate fed from one end and the well tapped at the fingers' ends, which the drawn cell cannot give (doc/failures.md, note 96).
+A single block bench runs with `make bench-NAME CORNER=tt` (NAME one of vco, div, pfdcp, regulator, supply, spur, loop, model, logic, tables), and `make flow` runs the flow bench alone in build/flow. Every bench deck is a plain ngspice file in bench/, and `make hand-DECK` runs one with its default parameters at tt in build/hand/. `make loop-whole` runs the whole transistor loop at tt for an hour of CPU, `make loop-behavioural` the behavioural loop that fixed the loop dynamics before the transistor blocks were swapped in, and `make varactor-map` the varactor's Q and Cmax/Cmin against finger size at 4 GHz, for ten fingers in one device with the gate fed from one end and the well tapped at the fingers' ends, which the drawn cell cannot give (doc/failures.md, note 96).
 
 ## 5 Repository
 
