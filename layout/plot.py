@@ -14,16 +14,27 @@ WIDTH  = 800
 HEIGHT = 600
 
 
-def main(source, target):
+def main(source, target, width=WIDTH, height=HEIGHT, shown=None):
+    """Draw source into target; with shown, only the layers of those names."""
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "false")
     view.load_layout(source, True)
     view.load_layer_props(LAYERS)
+
+    if shown is not None:
+        layer = view.begin_layers()
+        while not layer.at_end():
+            properties = layer.current()
+            if not properties.has_children():
+                properties.visible = properties.name.split(" - ")[0] in shown
+                view.set_layer_properties(layer, properties)
+            layer.next()
+
     view.max_hier()
     view.zoom_fit()
-    view.save_image(target, WIDTH, HEIGHT)
+    view.save_image(target, width, height)
 
 
 if __name__ == "__main__":
